@@ -1,0 +1,77 @@
+# Reading ngspice wrdata files and finding edges
+
+namespace eval wave {}
+
+# wrdata written with wr_singlescale and wr_vecnames: one header line, then rows
+proc wave::read {path} {
+    if {![file readable $path]} {
+        error "wave: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "wave: $path holds no data"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [llength $names]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $count} {
+            error "wave: $path line $row has [llength $values] values, not $count"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "wave: $path line $row has a non-number '$value'"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Linearly interpolated crossings of level; edge is rise, fall or both
+proc wave::crossings {times values level edge} {
+    if {[llength $times] != [llength $values]} {
+        error "wave: [llength $times] times against [llength $values] values"
+    }
+    if {$edge ni {rise fall both}} {
+        error "wave: edge must be rise, fall or both, not '$edge'"
+    }
+    set found {}
+    set previousTime [lindex $times 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set current [expr {$value - $level}]
+        set rising [expr {$previous < 0 && $current >= 0}]
+        set falling [expr {$previous > 0 && $current <= 0}]
+        if {($rising && $edge ne "fall") || ($falling && $edge ne "rise")} {
+            set share [expr {double($previous) / ($previous - $current)}]
+            lappend found [expr {$previousTime + $share * ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previous $current
+    }
+    return $found
+}
+
+proc wave::periods {times} {
+    set result {}
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        lappend result [expr {$later - $earlier}]
+    }
+    return $result
+}
