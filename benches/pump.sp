@@ -1,0 +1,61 @@
+skilo charge pump and loop filter, static currents over the output window
+
+* Supplies
+vsupply vdd 0 dc {vdd}
+vbandgap vrefsrc 0 dc {vref}
+rbandgap vrefsrc vref 10k
+
+* Switch and code drivers, kit cells on vdd
+vselup selup 0 dc 0
+vseldn seldn 0 dc 0
+vselicp0 selicp0 0 dc 1.8
+vselicp1 selicp1 0 dc 0
+vselicp2 selicp2 0 dc 0
+vselhold selhold 0 dc 0
+xdrvup selup 0 0 vdd vdd up sky130_fd_sc_hd__buf_4
+xdrvupb selup 0 0 vdd vdd upb sky130_fd_sc_hd__inv_4
+xdrvdn seldn 0 0 vdd vdd dn sky130_fd_sc_hd__buf_4
+xdrvdnb seldn 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_4
+xdrvicp0 selicp0 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_2
+xdrvicp1 selicp1 0 0 vdd vdd icp1 sky130_fd_sc_hd__buf_2
+xdrvicp2 selicp2 0 0 vdd vdd icp2 sky130_fd_sc_hd__buf_2
+xdrvhold selhold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+
+* Pump into the filter, out forced over the window
+xpump vdd 0 vref up upb dn dnb icp2 icp1 icp0 hold out vlo vhi pump
+xfilt out vctrl 0 filt
+vforce out 0 dc 0.85
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Up on, down off
+alter vselup dc = 1.8
+alter vseldn dc = 0
+dc vforce 0.5 1.2 0.05
+let iout_up = vforce#branch
+
+* Down on, up off
+alter vselup dc = 0
+alter vseldn dc = 1.8
+dc vforce 0.5 1.2 0.05
+let iout_dn = vforce#branch
+
+* Both off, bleed alone
+alter vselup dc = 0
+alter vseldn dc = 0
+dc vforce 0.5 1.2 0.05
+let iout_off = vforce#branch
+let vout = v(out)
+let iout_up = dc1.iout_up
+let iout_dn = dc2.iout_dn
+let isupply = -vsupply#branch
+wrdata pump_currents.txt vout iout_up iout_dn iout_off
+
+* Supply current with both switches open, bleed on, at 0.85 V
+meas dc isupply_off find isupply at=0.85
+let supply_ua = isupply_off * 1e6
+echo "supply_ua = $&supply_ua"
+.endc
+.end

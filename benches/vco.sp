@@ -1,0 +1,109 @@
+vco bench: oscillator band and gain over all 64 codes at vctrl 0.5 and 1.2 V
+.csparam high={vdd}
+
+* Supplies
+Vdd supply 0 {vdd}
+Rdd supply vdd 0.2
+Vref reference 0 {vref}
+Rref reference vref 10k
+Ven enable 0 {vdd}
+Ren enable en 1k
+
+* Regulator
+Xldo vdd 0 vref en vreg nbias ldo
+
+* Tank
+* Vsense is an ammeter for the core current and carries no voltage.
+Vsense vreg vcore 0
+Xvco vcore 0 vctrl tp tn vco
+Xcoil tp tn ct coil
+Xbank tp tn vctrl vreg 0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 bank
+
+* Divide-by-two and its load
+Xdiv vreg 0 nbias tp tn ip in qp qn div2
+XLip ip 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XLin in 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XLqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XLqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+
+* Tuning voltage through the loop filter's last section
+Vtune tune 0 0.5
+XR3 tune vctrl 0 sky130_fd_pr__res_high_po w=1 l=15
+XC3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Code bits from 1.8 V logic
+Vt6 s6 0 0
+Vt5 s5 0 0
+Vt4 s4 0 0
+Vt3 s3 0 0
+Vt2 s2 0 0
+Vt1 s1 0 0
+Vt0 s0 0 0
+Vb2 r2 0 0
+Vb1 r1 0 0
+Vb0 r0 0 0
+Rt6 s6 t6 1k
+Rt5 s5 t5 1k
+Rt4 s4 t4 1k
+Rt3 s3 t3 1k
+Rt2 s2 t2 1k
+Rt1 s1 t1 1k
+Rt0 s0 t0 1k
+Rb2 r2 b2 1k
+Rb1 r1 b1 1k
+Rb0 r0 b0 1k
+
+* Start-up kick
+Ikick tp tn pulse(0 1m 10p 20p 20p 60p)
+
+.control
+option klu
+set wr_singlescale
+set wr_vecnames
+save tp tn vsense#branch
+
+* Each run starts from its own operating point. The first 3 ns are not kept,
+* and about 20 cycles follow at 50 time steps a cycle of the fastest code.
+foreach tune 0.5 1.2 0.75 0.95
+  alter vtune dc = $tune
+  let millivolts = 1000 * $tune
+  let code = 0
+  let last = 63
+  if $tune > 0.6 and $tune < 1.0
+    let code = 32
+    let last = 32
+  end
+  while code le last
+    let segments = floor(code / 8)
+    let binary = code - 8 * segments
+    let level = high * (segments gt 0)
+    alter vt6 dc = $&level
+    let level = high * (segments gt 1)
+    alter vt5 dc = $&level
+    let level = high * (segments gt 2)
+    alter vt4 dc = $&level
+    let level = high * (segments gt 3)
+    alter vt3 dc = $&level
+    let level = high * (segments gt 4)
+    alter vt2 dc = $&level
+    let level = high * (segments gt 5)
+    alter vt1 dc = $&level
+    let level = high * (segments gt 6)
+    alter vt0 dc = $&level
+    let level = high * floor(binary / 4)
+    alter vb2 dc = $&level
+    let level = high * (floor(binary / 2) - 2 * floor(binary / 4))
+    alter vb1 dc = $&level
+    let level = high * (binary - 2 * floor(binary / 2))
+    alter vb0 dc = $&level
+
+    tran 6p 9.5n 3n 6p
+    let tank = v(tp) - v(tn)
+    let current = i(vsense)
+    wrdata vco_{$&code}_{$&millivolts}.txt tank current
+    destroy all
+    let code = code + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases by hand and with numpy, with no circuit simulation. A second reading of the plan and the specification added four cases later. Every finding below was accepted and the plan carries its fix. No limit of the specification was eased.
+
+The last column names the test or run that covers the finding today. Where that test or run is not built yet, the entry says "pending" with the reason, and the same item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The first filter (R1 18.7 kOhm, C1 19 pF, C2 2.1 pF, R3 10 kOhm, C3 2.5 pF at 400 uA and 40 MHz/V) has 34 degrees of phase margin because C3 is larger than C2 and loads node A. The closed-loop -3 dB point is 2.0 MHz with 4.8 dB of peaking, so a 25 % change of Kvco breaks a bandwidth row. The plan also never said which bandwidth it meant.
+     - high
+     - Bandwidth is the closed-loop -3 dB bandwidth of the reference-to-LO phase transfer. The filter is now R1 12 kOhm, C1 150 pF, C2 6 pF, R3 5 kOhm, C3 1.2 pF with the varactor load, which gives 1.09 to 1.75 MHz over 30 to 50 MHz/V with 58 degrees and 1.0 dB of peaking.
+     - Pending: the model bench's bandwidth and peaking figures and the test of the linear loop against a second-order loop with a known -3 dB point are not built yet. The filter values are in the filt cell.
+   * - 2
+     - The modulator moves the divider edge by up to 1.4 ns either way. At zero detector offset each pulse meets the pump's mismatch and folds shaped noise into the band, 2.3 to 3.1 ps with the 5 % mismatch that the pump row allows.
+     - high
+     - A constant 70 uA bleed at node A keeps every detector pulse an up pulse (1.8 ns offset). The budget takes the modulator term from its own sequence and carries up and down currents apart.
+     - The bleed is in the pump cell and the pump bench prints it. Pending: the jitter budget and its test with and without the bleed are not built yet.
+   * - 3
+     - A six-step search against the bare target ends on one side of it, up to one step plus 2.8 MHz away, so vctrl may have to reach 0.42 V at ss_m40.
+     - high
+     - Compare against the target less half a code step, so that the search ends on the nearest code (see case 3 of the second reading, which corrects the sign).
+     - Pending: the band search and the logic bench are not built yet.
+   * - 4
+     - An nfet_01v8 varactor with its gate on the tank (about 0.75 V) and its channel on vctrl never inverts over 0.5 to 1.2 V.
+     - high
+     - Every varactor gate is coupled to the tank through a MIM capacitor and biased from vreg through res_high_po.
+     - vco bench at tt, ss_m40 and ff: range_low, range_high, code_overlap, kvco_flatness.
+   * - 5
+     - After reset the sequencer holds the divider in reset, so a short transistor run with the logic in it sees no divider edge.
+     - high
+     - A preset input skips the wait and the search, keeps the registers set by the simulation wrapper at time zero, and releases hold and the divider reset on the first reference edge.
+     - loop bench (lock_tt, lock_corners). Pending: the logic bench case through preset.
+   * - 6
+     - Lock counted over 256 cycles with one count of slack accepts 11.5 MHz of error, and a retune while locked can rail vctrl and still read locked.
+     - high
+     - Count over 1024 cycles against the fractional target, add window comparators on vctrl, search again on every nint or frac write, and set search_fail when the final count is more than one code away.
+     - The window comparators are in the pump cell. Pending: the lock detector and its logic bench cases are not built yet.
+   * - 7
+     - Ten cycles after a 100 ps step cannot tell a good model from one with half or twice the loop gain, because the modulator's wander buries the step.
+     - medium
+     - Two transistor runs from the same state, one with the step, each with three warm-up cycles and 40 measured cycles. Their difference is compared with the model's.
+     - loop bench: model_agreement. tests/compare.test fails a response scaled by 0.5 and by 2.
+   * - 8
+     - A model lock from reset with the oscillator at 2.94 GHz takes 14.7 million points, and a model-then-loop chain in one bench takes 25 minutes a corner.
+     - medium
+     - The model oscillator runs at the LO rate at 20 points a cycle, and model and loop are separate benches.
+     - The model and loop benches report their point counts and CPU times in their logs.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The modulator runs on fdiv, whose period changes every cycle. At 1492 MHz with nint 15 and a modulator output of -3 the ratio is 12 and the period 8.04 ns, not the 10.42 ns of a 96 MHz clock. A path that passes at 96 MHz can fail after each short period.
+     - high
+     - The flow constrains fdiv at 7.9 ns (ratio 12 at the highest LO with overshoot) and sets output delays on m and a from the divider's measured load point.
+     - Pending: the flow is not built yet.
+   * - 10
+     - A settling run with a behavioural detector and pump lets the pump drive node A beyond its supply, so the model can settle where the transistors slew and overshoot.
+     - high
+     - The settling run keeps the transistor detector, pump and filter at every corner and makes only the oscillator and dividers behavioural. The model used for cold start carries the pump's saturation.
+     - Pending: the settling run is not built yet.
+   * - 11
+     - A successive approximation that keeps a bit while the count is above target plus half a step ends 0.5 to 1.5 steps above the target, not on the nearest code.
+     - high
+     - A bit is kept when the count is at least the target less half a step. The final code and vctrl are tested at several channels across a full code step.
+     - Pending: the band search is not built yet.
+   * - 12
+     - The jitter budget has no term for regulator noise. At 300 nV per root hertz on vreg and 30 MHz/V of pushing at the LO, this term alone is about 1.2 ps.
+     - high
+     - The budget runs .noise on the loaded regulator at each corner, multiplies it by the measured pushing and the loop's oscillator-noise transfer, and adds it to the jitter.
+     - Pending: the budget is not built yet.

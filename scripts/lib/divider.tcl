@@ -1,0 +1,117 @@
+# Divider period checks against the asked ratios
+
+namespace eval divider {}
+
+proc divider::ascending {name times} {
+    if {[llength $times] == 0} {
+        error "divider: no $name edges"
+    }
+    set previous {}
+    foreach time $times {
+        if {![string is double -strict $time]} {
+            error "divider: $name edge '$time' is not a number"
+        }
+        if {$previous ne "" && $time <= $previous} {
+            error "divider: $name edges are not in ascending order at $time"
+        }
+        set previous $time
+    }
+}
+
+# Clock rising edges in each divider period, from one divider edge (excluded)
+# to the next (included)
+proc divider::counts {clockEdges dividerEdges} {
+    divider::ascending clock $clockEdges
+    if {[llength $dividerEdges] > 0} {
+        divider::ascending divider $dividerEdges
+        if {[lindex $dividerEdges 0] < [lindex $clockEdges 0]
+                || [lindex $dividerEdges end] > [lindex $clockEdges end]} {
+            error "divider: the clock record does not span the divider edges"
+        }
+    }
+
+    set result {}
+    if {[llength $dividerEdges] < 2} {
+        return $result
+    }
+    set index 0
+    set total [llength $clockEdges]
+    set start [lindex $dividerEdges 0]
+    while {$index < $total && [lindex $clockEdges $index] <= $start} {
+        incr index
+    }
+    foreach stop [lrange $dividerEdges 1 end] {
+        set count 0
+        while {$index < $total && [lindex $clockEdges $index] <= $stop} {
+            incr count
+            incr index
+        }
+        lappend result $count
+    }
+    return $result
+}
+
+# Number of divider periods whose clock count differs from the asked ratio.
+# asked holds one ratio for each period, starting at the first divider edge.
+# An asked period that never ended (too few divider edges) counts as wrong,
+# and periods beyond the asked list are not judged.
+proc divider::errors {clockEdges dividerEdges asked} {
+    if {[llength $asked] == 0} {
+        error "divider: no asked ratios"
+    }
+    foreach ratio $asked {
+        if {![string is integer -strict $ratio] || $ratio < 1} {
+            error "divider: asked ratio '$ratio' is not a positive integer"
+        }
+    }
+
+    set counts [divider::counts $clockEdges $dividerEdges]
+    set wrong 0
+    foreach ratio $asked count [lrange $counts 0 [expr {[llength $asked] - 1}]] {
+        if {$count eq "" || $count != $ratio} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+# Value of a sampled waveform at a time, linearly interpolated
+proc divider::sample {times values at} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "divider: waveform of [llength $times] times and [llength $values] values"
+    }
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "divider: time $at is outside the waveform"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Ratio 4m + a from logic levels, bits MSB first
+proc divider::ratio {mBits aBits threshold} {
+    set m 0
+    foreach level $mBits {
+        set m [expr {2 * $m + ($level > $threshold)}]
+    }
+    set a 0
+    foreach level $aBits {
+        set a [expr {2 * $a + ($level > $threshold)}]
+    }
+    return [expr {4 * $m + $a}]
+}

@@ -1,0 +1,119 @@
+# Oscillator band measurements: frequency, code overlap and gain spread
+
+namespace eval vco {
+    variable codes 64
+    variable lowTune 0.5
+    variable highTune 1.2
+}
+
+# Frequency from the rising zero crossings of a differential signal
+proc vco::frequency {times values} {
+    foreach value $values {
+        if {$value != $value} {
+            error "vco: the signal holds a NaN"
+        }
+    }
+    set edges [wave::crossings $times $values 0 rise]
+    if {[llength $edges] < 3} {
+        error "vco: only [llength $edges] rising crossings, too few for a frequency"
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    return [expr {([llength $edges] - 1) / ($last - $first)}]
+}
+
+# Overlap of two code ranges, each given as {f at the low tune, f at the high tune}.
+# The share is of the smaller span. The endpoints are used as given, so a range
+# whose gain has the wrong sign comes out as a negative overlap.
+proc vco::overlap {first second} {
+    foreach range [list $first $second] {
+        if {[llength $range] != 2} {
+            error "vco: a code range needs two frequencies, not '$range'"
+        }
+    }
+    lassign $first lowA highA
+    lassign $second lowB highB
+    set common [expr {min($highA, $highB) - max($lowA, $lowB)}]
+    set span [expr {min(abs($highA - $lowA), abs($highB - $lowB))}]
+    if {$span == 0} {
+        error "vco: a code range has no span"
+    }
+    return [expr {100.0 * $common / $span}]
+}
+
+# The table is a dict of code -> {f at the low tune, f at the high tune}
+proc vco::check {table} {
+    variable codes
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $table $code]} {
+            error "vco: code $code is missing"
+        }
+        set range [dict get $table $code]
+        if {[llength $range] != 2} {
+            error "vco: code $code has '$range', not two frequencies"
+        }
+        foreach value $range {
+            if {![string is double -strict $value]} {
+                error "vco: code $code has a non-number '$value'"
+            }
+        }
+    }
+}
+
+# Least overlap over every pair of adjacent codes, in percent
+proc vco::overlap_min {table} {
+    variable codes
+    check $table
+    set least {}
+    for {set code 1} {$code < $codes} {incr code} {
+        set share [overlap [dict get $table [expr {$code - 1}]] [dict get $table $code]]
+        if {$least eq "" || $share < $least} {
+            set least $share
+        }
+    }
+    return $least
+}
+
+# Gain of each code averaged over the tuning window, in the table's unit per volt
+proc vco::gains {table} {
+    variable codes
+    variable lowTune
+    variable highTune
+    check $table
+    set result {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lassign [dict get $table $code] low high
+        lappend result [expr {($high - $low) / ($highTune - $lowTune)}]
+    }
+    return $result
+}
+
+# Half the spread of a list of gains as a share of their mean, in percent
+proc vco::spread {gains} {
+    if {[llength $gains] < 2} {
+        error "vco: a spread needs two gains or more"
+    }
+    set sum 0.0
+    foreach gain $gains {
+        set sum [expr {$sum + $gain}]
+    }
+    set mean [expr {$sum / [llength $gains]}]
+    if {$mean <= 0} {
+        error "vco: the mean gain is $mean, not positive"
+    }
+    set largest [tcl::mathfunc::max {*}$gains]
+    set smallest [tcl::mathfunc::min {*}$gains]
+    return [expr {100.0 * ($largest - $smallest) / 2.0 / $mean}]
+}
+
+# Mean step between adjacent codes at mid window, positive when a higher code is lower
+proc vco::code_step {table} {
+    variable codes
+    check $table
+    set last [expr {$codes - 1}]
+    lassign [dict get $table 0] low high
+    set top [expr {($low + $high) / 2.0}]
+    lassign [dict get $table $last] low high
+    set bottom [expr {($low + $high) / 2.0}]
+    return [expr {($top - $bottom) / $last}]
+}

@@ -1,0 +1,96 @@
+# Divider periods of the mmd bench against the ratio words that were asked
+source [file join [file dirname [info script]] lib wave.tcl]
+source [file join [file dirname [info script]] lib divider.tcl]
+
+# Each ratio must be judged over at least this many periods
+set wanted 3
+set ratios {12 13 14 15 16 17 18 19}
+
+if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "mmd_post: SIGNOFF_DIR and SIGNOFF_VDD must be set"
+    exit 1
+}
+set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+
+if {[catch {
+    set data [wave::read [file join $env(SIGNOFF_DIR) mmd.txt]]
+    foreach name {time v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)} {
+        if {![dict exists $data $name]} {
+            error "mmd.txt has no column $name"
+        }
+    }
+    set times [dict get $data time]
+    set ckRises [wave::crossings $times [dict get $data v(ck)] $threshold rise]
+    set fdivRises [wave::crossings $times [dict get $data v(fdiv)] $threshold rise]
+    set fdivFalls [wave::crossings $times [dict get $data v(fdiv)] $threshold fall]
+    set release [lindex [wave::crossings $times [dict get $data v(rstb)] $threshold rise] 0]
+    if {$release eq ""} {
+        error "rstb never rises"
+    }
+} message]} {
+    puts stderr "mmd_post: $message"
+    exit 1
+}
+
+# The word seen just before fdiv edge k was loaded at that edge and sets period k
+set asked {}
+foreach edge [lrange $fdivRises 0 end-1] {
+    set at [expr {$edge - 100e-12}]
+    set mBits {}
+    foreach name {v(m3) v(m2) v(m1) v(m0)} {
+        lappend mBits [divider::sample $times [dict get $data $name] $at]
+    }
+    set aBits {}
+    foreach name {v(a1) v(a0)} {
+        lappend aBits [divider::sample $times [dict get $data $name] $at]
+    }
+    lappend asked [divider::ratio $mBits $aBits $threshold]
+}
+
+# Wrong periods, then ratios judged too few times
+if {[llength $asked] > 0} {
+    set errors [divider::errors $ckRises $fdivRises $asked]
+} else {
+    set errors 0
+}
+foreach ratio $ratios {
+    set seen [llength [lsearch -all -exact $asked $ratio]]
+    if {$seen < $wanted} {
+        incr errors [expr {$wanted - $seen}]
+    }
+}
+puts "ratio_errors = $errors"
+puts "periods = [llength $asked]"
+
+# ck edges from reset release to the first fdiv edge, that edge's own included
+if {[llength $fdivRises] > 0} {
+    set first [lindex $fdivRises 0]
+    set count 0
+    foreach edge $ckRises {
+        if {$edge > $release && $edge <= $first} {
+            incr count
+        }
+    }
+    puts "reset_to_fdiv_ck = $count"
+}
+
+# Narrowest fdiv pulse in ck periods
+if {[llength $ckRises] < 2} {
+    exit 0
+}
+set clockPeriod [expr {([lindex $ckRises end] - [lindex $ckRises 0]) / ([llength $ckRises] - 1)}]
+set narrowest {}
+foreach rise $fdivRises {
+    foreach fall $fdivFalls {
+        if {$fall > $rise} {
+            set width [expr {($fall - $rise) / $clockPeriod}]
+            if {$narrowest eq "" || $width < $narrowest} {
+                set narrowest $width
+            }
+            break
+        }
+    }
+}
+if {$narrowest ne ""} {
+    puts "fdiv_high_min_ck = [format %.2f $narrowest]"
+}

@@ -1,0 +1,237 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts lib wave.tcl]
+source [file join $here .. scripts lib divider.tcl]
+set cases [file join $here cases]
+
+# Clock edges every period from start, count of them
+proc clockEdges {start period count} {
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend edges [expr {$start + $i * $period}]
+    }
+    return $edges
+}
+
+# Divider edges a fixed delay after the clock edges that end each ratio
+proc dividerEdges {start period delay ratios} {
+    set edge 0
+    set edges [list [expr {$start + $delay}]]
+    foreach ratio $ratios {
+        incr edge $ratio
+        lappend edges [expr {$start + $edge * $period + $delay}]
+    }
+    return $edges
+}
+
+set period 0.67e-9
+set ck [clockEdges 1e-9 $period 200]
+
+test divider-counts-known {clock edges in each period of a known sequence} -body {
+    divider::counts $ck [dividerEdges 1e-9 $period 0.4e-9 {12 19 15}]
+} -result {12 19 15}
+
+test divider-right {every period as asked gives no error} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12 13 19 16}] {12 13 19 16}
+} -result 0
+
+test divider-planted {one planted wrong period is caught} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12 13 18 16}] {12 13 19 16}
+} -result 1
+
+test divider-order-ab {unequal periods in one order} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12 19}] {19 12}
+} -result 2
+
+test divider-order-ba {the same periods in the other order} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {19 12}] {12 19}
+} -result 2
+
+test divider-off-by-one {a period one clock long or short is wrong} -body {
+    list [divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {15}] {14}] \
+        [divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {15}] {16}]
+} -result {1 1}
+
+test divider-clock-halved {a clock at half the rate halves the counts} -body {
+    set slow [clockEdges 1e-9 [expr {2 * $period}] 100]
+    divider::errors $slow [dividerEdges 1e-9 $period 0.4e-9 {12 14 16}] {12 14 16}
+} -result 3
+
+test divider-delay-near-edge {a divider delay just short of a clock period still counts right} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.66e-9 {12 17}] {12 17}
+} -result 0
+
+test divider-missing-periods {asked periods that never end are wrong} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12}] {12 13 14}
+} -result 2
+
+test divider-no-divider-edges {no divider edge leaves every asked period wrong} -body {
+    divider::errors $ck {} {12 13}
+} -result 2
+
+test divider-extra-periods {periods beyond the asked list are not judged} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12 13 11}] {12 13}
+} -result 0
+
+test divider-no-clock {a missing clock record fails} -body {
+    divider::errors {} {1e-9 2e-9} {12}
+} -returnCodes error -match glob -result {*no clock edges*}
+
+test divider-garbled-edge {a non-number edge fails} -body {
+    divider::errors {1e-9 2e-9 x3e-9} {1.5e-9 2.5e-9} {1}
+} -returnCodes error -match glob -result {*not a number*}
+
+test divider-unordered {edges out of order fail} -body {
+    divider::errors $ck {3e-9 2e-9} {1}
+} -returnCodes error -match glob -result {*ascending*}
+
+test divider-no-asked {an empty asked list fails} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12}] {}
+} -returnCodes error -match glob -result {*no asked ratios*}
+
+test divider-garbled-asked {a ratio that is not a positive integer fails} -body {
+    divider::errors $ck [dividerEdges 1e-9 $period 0.4e-9 {12}] {12.5}
+} -returnCodes error -match glob -result {*positive integer*}
+
+test divider-short-clock {a clock record that stops before the divider fails} -body {
+    divider::errors [lrange $ck 0 20] [dividerEdges 1e-9 $period 0.4e-9 {12 13}] {12 13}
+} -returnCodes error -match glob -result {*does not span*}
+
+test divider-wave-file {a written waveform with periods 3 and 4} -body {
+    set data [wave::read [file join $cases divider_wave.txt]]
+    set times [dict get $data time]
+    set ckRises [wave::crossings $times [dict get $data v(ck)] 0.9 rise]
+    set fdivRises [wave::crossings $times [dict get $data v(fdiv)] 0.9 rise]
+    list [divider::counts $ckRises $fdivRises] \
+        [divider::errors $ckRises $fdivRises {3 4}] \
+        [divider::errors $ckRises $fdivRises {4 3}]
+} -result {{3 4} 0 2}
+
+test divider-coincident {a clock edge at a divider edge ends that period} -body {
+    divider::counts $ck [dividerEdges 1e-9 $period 0 {12 16}]
+} -result {12 16}
+
+test divider-wave-garbled {a garbled waveform file fails} -body {
+    wave::read [file join $cases divider_garbled.txt]
+} -returnCodes error -match glob -result {*non-number*}
+
+test divider-sample {interpolated value between points and at the ends} -body {
+    list [divider::sample {0 1 2} {0 1.8 0} 0.5] [divider::sample {0 1 2} {0 1.8 0} 2]
+} -result {0.9 0.0}
+
+test divider-sample-outside {a time outside the waveform fails} -body {
+    divider::sample {0 1 2} {0 1.8 0} 3
+} -returnCodes error -match glob -result {*outside*}
+
+test divider-ratio {4m + a from levels, MSB first} -body {
+    list [divider::ratio {0 1.8 0 0} {1.8 1.8} 0.9] [divider::ratio {0 0 1.8 1.8} {0 0} 0.9] \
+        [divider::ratio {0 0 1.8 1.8} {0 1.8} 0.9] [divider::ratio {0 0 1.8 1.8} {1.8 0} 0.9]
+} -result {19 12 13 14}
+
+# A bench record as the mmd deck writes it: ck at 1492 MHz, fdiv 0.3 ck periods after
+# the ck edge that ends each period, and words that change 0.3 ns after each fdiv edge.
+# The word seen before fdiv edge k sets period k. Period number wrong, if any, runs one
+# ck period long.
+proc benchRecord {path ratios {wrong -1}} {
+    set period [expr {1.0 / 1492e6}]
+    set ramp 20e-12
+    set first [expr {1e-9 + 0.3 * $period}]
+    set fdivEdges [list $first]
+    set index 0
+    foreach ratio $ratios {
+        if {$index == $wrong} {
+            incr ratio
+        }
+        lappend fdivEdges [expr {[lindex $fdivEdges end] + $ratio * $period}]
+        incr index
+    }
+    set stop [expr {[lindex $fdivEdges end] + 5 * $period}]
+    set channel [open $path w]
+    puts $channel "time v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)"
+    set step [expr {$period / 10}]
+    for {set time 0.0} {$time < $stop} {set time [expr {$time + $step}]} {
+        set phase [expr {fmod($time, $period) / $period}]
+        set ck [expr {$phase < 0.5 ? 1.8 : 0.0}]
+        set fdiv 0.0
+        set word [lindex $ratios 0]
+        set k 0
+        foreach edge $fdivEdges {
+            if {$time >= $edge && $time < $edge + 4 * $period} {
+                set fdiv [expr {min(1.8, 1.8 * ($time - $edge) / $ramp)}]
+            }
+            if {$time >= $edge + 0.3e-9 && $k + 1 < [llength $ratios]} {
+                set word [lindex $ratios [expr {$k + 1}]]
+            }
+            incr k
+        }
+        set rstb [expr {$time > 0.5e-9 ? 1.8 : 0.0}]
+        set m [expr {$word / 4}]
+        set a [expr {$word % 4}]
+        set bits {}
+        foreach shift {3 2 1 0} {
+            lappend bits [expr {(($m >> $shift) & 1) ? 1.8 : 0.0}]
+        }
+        foreach shift {1 0} {
+            lappend bits [expr {(($a >> $shift) & 1) ? 1.8 : 0.0}]
+        }
+        puts $channel [join [list [format %.6e $time] $ck $fdiv $rstb {*}$bits]]
+    }
+    close $channel
+}
+
+proc runPost {folder} {
+    set script [file join $::here .. scripts mmd_post.tcl]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    set code [catch {exec [info nameofexecutable] $script 2>@1} output]
+    array unset ::env SIGNOFF_DIR
+    array unset ::env SIGNOFF_VDD
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {[regexp "$name = (\\S+)" $output -> value]} {
+        return $value
+    }
+    return none
+}
+
+set sequence {}
+foreach ratio {12 19 13 18 14 17 15 16} {
+    lappend sequence $ratio $ratio $ratio
+}
+
+test divider-post-right {a right record gives no ratio error} -body {
+    set folder [makeDirectory post_right]
+    benchRecord [file join $folder mmd.txt] $sequence
+    lassign [runPost $folder] code output
+    list $code [figure $output ratio_errors] [figure $output periods] [figure $output reset_to_fdiv_ck]
+} -result {0 0 24 1}
+
+test divider-post-planted {a record with one long period gives one ratio error} -body {
+    set folder [makeDirectory post_planted]
+    benchRecord [file join $folder mmd.txt] $sequence 7
+    lassign [runPost $folder] code output
+    list $code [figure $output ratio_errors]
+} -result {0 1}
+
+test divider-post-short {a record with too few periods of a ratio counts the shortfall} -body {
+    set folder [makeDirectory post_short]
+    benchRecord [file join $folder mmd.txt] [lrange $sequence 0 end-2]
+    lassign [runPost $folder] code output
+    list $code [figure $output ratio_errors]
+} -result {0 2}
+
+test divider-post-missing {a missing record fails} -body {
+    set folder [makeDirectory post_missing]
+    lindex [runPost $folder] 0
+} -result 1
+
+test divider-post-garbled {a garbled record fails} -body {
+    set folder [makeDirectory post_garbled]
+    file copy -force [file join $cases divider_garbled.txt] [file join $folder mmd.txt]
+    lindex [runPost $folder] 0
+} -result 1
+
+cleanupTests

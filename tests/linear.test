@@ -1,0 +1,227 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts lib model.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}
+}
+
+# second-order loop R1 C1: natural frequency (Hz), damping, -3 dB point (Hz), peaking (dB), margin (deg)
+proc textbook {icp kvco n r1 c1} {
+    set pi [expr {acos(-1)}]
+    set wn [expr {sqrt($icp * 2 * $pi * $kvco / (2 * $pi * $n * $c1))}]
+    set zeta [expr {$r1 * $c1 * $wn / 2}]
+    set a [expr {1 + 2 * $zeta * $zeta}]
+    set w3 [expr {$wn * sqrt($a + sqrt($a * $a + 1))}]
+    set x [expr {(sqrt(1 + 8 * $zeta * $zeta) - 1) / (4 * $zeta * $zeta)}]
+    set d [expr {4 * $zeta * $zeta}]
+    set peak [expr {(1 + $d * $x) / ((1 - $x) ** 2 + $d * $x)}]
+    set y [expr {2 * $zeta ** 2 + sqrt(4 * $zeta ** 4 + 1)}]
+    return [dict create fn [expr {$wn / (2 * $pi)}] zeta $zeta bw [expr {$w3 / (2 * $pi)}] \
+                peaking [expr {10 * log10($peak)}] margin [expr {atan(2 * $zeta * sqrt($y)) * 180 / $pi}]]
+}
+
+set plan {r1 12e3 c1 150e-12 c2 6e-12 r3 5e3 c3 1.2e-12}
+
+# input in the test's own folder from a gain list; the filter is the plan's
+proc planInput {name icp kvcos} {
+    global plan
+    set codes {}
+    set code 30
+    foreach kvco $kvcos {
+        lappend codes [dict create code $code kvco $kvco]
+        incr code
+    }
+    set path [file join [temporaryDirectory] linear_$name.json]
+    linear::write $path $icp 30.6667 $plan $codes
+    return $path
+}
+
+# textbook loop
+
+test linear-textbook {damping 0.70: -3 dB point, peaking and margin as the second-order formulas} -body {
+    set expected [textbook 400e-6 40e6 30.6667 5000 150e-12]
+    set code [dict get [linear::run [file join $cases linear_textbook.json]] codes 20]
+    list [format %.2f [dict get $expected zeta]] \
+        [near [dict get $code bw_mhz] [expr {[dict get $expected bw] / 1e6}] 0.01] \
+        [near [dict get $code peaking_db] [dict get $expected peaking] 0.01] \
+        [near [dict get $code phase_margin_deg] [dict get $expected margin] 0.01]
+} -result {0.70 1 1 1}
+
+test linear-textbook-light {damping 0.35 at a quarter of the gain, same formulas} -body {
+    set expected [textbook 400e-6 10e6 30.6667 5000 150e-12]
+    set code [dict get [linear::run [file join $cases linear_textbook.json]] codes 21]
+    list [format %.2f [dict get $expected zeta]] \
+        [near [dict get $code bw_mhz] [expr {[dict get $expected bw] / 1e6}] 0.01] \
+        [near [dict get $code peaking_db] [dict get $expected peaking] 0.01] \
+        [near [dict get $code phase_margin_deg] [dict get $expected margin] 0.01]
+} -result {0.35 1 1 1}
+
+test linear-textbook-worst {the worst peaking and margin come from the lightly damped code} -body {
+    set result [linear::run [file join $cases linear_textbook.json]]
+    set light [dict get $result codes 21]
+    list [expr {[dict get $result peaking_db] == [dict get $light peaking_db]}] \
+        [expr {[dict get $result phase_margin_deg] == [dict get $light phase_margin_deg]}] \
+        [expr {[dict get $result bw_min_mhz] == [dict get $light bw_mhz]}]
+} -result {1 1 1}
+
+# first-cut loop
+
+test linear-plan {the first cut gives 1.09 to 1.75 MHz with about 1 dB of peaking} -body {
+    set result [linear::run [file join $cases linear_plan.json]]
+    list [format %.2f [dict get $result bw_min_mhz]] [format %.2f [dict get $result bw_max_mhz]] \
+        [expr {abs([dict get $result peaking_db] - 1.0) < 0.2}] \
+        [expr {[dict get $result phase_margin_deg] > 50}] [dict get $result unstable_codes]
+} -result {1.09 1.75 1 1 0}
+
+test linear-order {least and greatest are the same with the codes in either order} -body {
+    set forward [linear::run [file join $cases linear_plan.json]]
+    set reverse [linear::run [file join $cases linear_plan_reversed.json]]
+    set result {}
+    foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
+        lappend result [expr {[dict get $forward $key] == [dict get $reverse $key]}]
+    }
+    lappend result [expr {[dict get $forward bw_min_mhz] == [dict get $forward codes 30 bw_mhz]}]
+    lappend result [expr {[dict get $forward bw_max_mhz] == [dict get $forward codes 32 bw_mhz]}]
+} -result {1 1 1 1 1 1}
+
+test linear-order-peaking {the worst peaking is found first or last} -body {
+    set first [linear::run [planInput first 400e-6 {10e6 40e6}]]
+    set last [linear::run [planInput last 400e-6 {40e6 10e6}]]
+    list [expr {[dict get $first peaking_db] == [dict get $first codes 30 peaking_db]}] \
+        [expr {[dict get $last peaking_db] == [dict get $last codes 31 peaking_db]}] \
+        [expr {[dict get $first peaking_db] == [dict get $last peaking_db]}] \
+        [expr {[dict get $first peaking_db] > [dict get $first codes 31 peaking_db] + 0.5}]
+} -result {1 1 1 1}
+
+# factor of 2
+
+test linear-double-icp {twice the pump current widens the loop by more than a quarter} -body {
+    set single [linear::run [planInput single 400e-6 {40e6}]]
+    set double [linear::run [planInput double 800e-6 {40e6}]]
+    set ratio [expr {[dict get $double bw_max_mhz] / [dict get $single bw_max_mhz]}]
+    expr {$ratio > 1.25 && $ratio < 2.5}
+} -result 1
+
+test linear-half-kvco {half the gain narrows the loop by more than a fifth} -body {
+    set single [linear::run [planInput full 400e-6 {40e6}]]
+    set half [linear::run [planInput half 400e-6 {20e6}]]
+    set ratio [expr {[dict get $half bw_max_mhz] / [dict get $single bw_max_mhz]}]
+    expr {$ratio > 0.4 && $ratio < 0.8}
+} -result 1
+
+test linear-load {varactor load on vctrl costs phase margin} -body {
+    set path [file join [temporaryDirectory] linear_load.json]
+    linear::write $path 400e-6 30.6667 $plan [list {code 30 kvco 40e6} {code 31 kvco 40e6 cload 1e-12}]
+    set result [linear::run $path]
+    expr {[dict get $result codes 31 phase_margin_deg] < [dict get $result codes 30 phase_margin_deg] - 3}
+} -result 1
+
+
+# filter values from port admittances
+
+# admittance g b of R1 C1 in parallel with C2 at f
+proc admittance {f r1 c1 c2} {
+    set w [expr {2 * acos(-1) * $f}]
+    set x [expr {$w * $r1 * $c1}]
+    list $f [expr {$w * $x * $c1 / (1 + $x * $x)}] [expr {$w * $c2 + $w * $c1 / (1 + $x * $x)}]
+}
+
+test linear-filter-values {R1 C1 C2 come back from the admittance at two frequencies} -body {
+    set values [model::solveFilter [admittance 1e3 12e3 150e-12 6e-12] [admittance 1e5 12e3 150e-12 6e-12]]
+    list [near [dict get $values r1] 12e3 1e-6] [near [dict get $values c1] 150e-12 1e-6] \
+        [near [dict get $values c2] 6e-12 1e-6]
+} -result {1 1 1}
+
+test linear-filter-corner {values 14 % and 11.5 % high come back as such} -body {
+    set values [model::solveFilter [admittance 1e3 13680 167.25e-12 6.69e-12] [admittance 1e5 13680 167.25e-12 6.69e-12]]
+    list [format %.0f [dict get $values r1]] [format %.2f [expr {1e12 * [dict get $values c1]}]] \
+        [format %.3f [expr {1e12 * [dict get $values c2]}]]
+} -result {13680 167.25 6.690}
+
+test linear-filter-garbled {an admittance with no real part fails} -body {
+    model::solveFilter {1e3 0 1e-6} {1e5 0 1e-4}
+} -returnCodes error -match glob -result {*the filter gives no capacitance*}
+
+# gain where a code locks
+
+# LO points of a quadratic curve over the window levels
+proc curve {f0 slope curvature} {
+    set points {}
+    foreach v {0.5 0.675 0.85 1.025 1.2} {
+        lappend points $v [expr {$f0 + $slope * ($v - 0.85) + $curvature * ($v - 0.85) ** 2}]
+    }
+    return $points
+}
+
+test linear-code-gain {vctrl and gain where a code meets the target} -body {
+    set gain [model::codeGain [curve 1470e6 19e6 2e6] 1472e6]
+    set v [dict get $gain vctrl]
+    list [near [expr {19e6 * ($v - 0.85) + 2e6 * ($v - 0.85) ** 2}] 2e6 1e-6] \
+        [near [dict get $gain gain] [expr {19e6 + 4e6 * ($v - 0.85)}] 1e-6] \
+        [format %.3f [expr {[dict get $gain low] / 1e6}]] [format %.3f [expr {[dict get $gain high] / 1e6}]]
+} -result {1 1 1463.595 1476.895}
+
+test linear-code-gain-ends {a code short of the target takes the window end nearest it} -body {
+    set high [model::codeGain [curve 1470e6 19e6 2e6] 1490e6]
+    set low [model::codeGain [curve 1470e6 19e6 2e6] 1450e6]
+    list [dict get $high vctrl] [format %.3f [expr {[dict get $high gain] / 1e6}]] \
+        [dict get $low vctrl] [format %.3f [expr {[dict get $low gain] / 1e6}]]
+} -result {1.2 20.400 0.5 17.600}
+
+test linear-code-gain-short {two points give no gain curve} -body {
+    model::codeGain {0.5 1460e6 1.2 1480e6} 1472e6
+} -returnCodes error -match glob -result {*give no gain curve*}
+
+# walk over the bank, on a synthetic bank of 4 MHz codes and 10 MHz/V at the LO
+
+rename model::runVco model::runVcoSaved
+proc model::runVco {workDir header netlist vdd code levels args} {
+    lappend ::visited $code
+    set table {}
+    foreach v $levels {
+        lappend table $code $v [expr {1600e6 - 4e6 * $code + 10e6 * ($v - 0.85)}]
+    }
+    dict create table $table figures [dict create vco_$code {points 1 cpu_s 1}]
+}
+
+test linear-band {codes 27 to 37 overlap the channels, and the walk stops one code beyond} -body {
+    set ::visited {}
+    set band [model::bandGains [temporaryDirectory] header netlist 1.8 {preset 32} 1472e6]
+    list [dict keys [dict get $band codes]] [lsort -integer $::visited] \
+        [format %.4f [dict get $band codes 30 vctrl]] [format %.1f [expr {[dict get $band codes 30 gain] / 1e6}]]
+} -result {{32 31 30 29 28 27 33 34 35 36 37} {26 27 28 29 30 31 32 33 34 35 36 37 38} 0.5000 10.0}
+
+rename model::runVco {}
+rename model::runVcoSaved model::runVco
+
+# bad inputs
+
+test linear-missing {a missing input fails} -body {
+    linear::run [file join $cases linear_nothing_here.json]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test linear-garbled {a garbled input fails} -body {
+    linear::run [file join $cases linear_garbled.json]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test linear-no-filter {an input without the filter fails} -body {
+    linear::run [file join $cases linear_no_filter.json]
+} -returnCodes error -match glob -result {*has no filter*}
+
+test linear-bad-gain {a negative gain fails} -body {
+    linear::run [file join $cases linear_bad_gain.json]
+} -returnCodes error -match glob -result {*kvco of code 31*}
+
+test linear-write-nan {a value that is not a number is refused when the input is written} -body {
+    linear::write [file join [temporaryDirectory] linear_nan.json] 400e-6 30.6667 $plan [list {code 30 kvco NaN}]
+} -returnCodes error -match glob -result {*kvco is 'NaN'*}
+
+test linear-write-filter {a filter without R3 is refused when the input is written} -body {
+    linear::write [file join [temporaryDirectory] linear_short.json] 400e-6 30.6667 {r1 1 c1 1 c2 1 c3 1} [list {code 30 kvco 1e6}]
+} -returnCodes error -match glob -result {*no r3*}
+
+file delete {*}[glob -nocomplain -directory [temporaryDirectory] linear_*.json]
+cleanupTests

@@ -1,0 +1,143 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts lib wave.tcl]
+set work [file join $root build tests logic]
+file mkdir $work
+
+# Icarus testbench run with parameter overrides, giving its error count
+proc icarus_run {name settings} {
+    global root work
+    set image [file join $work $name.vvp]
+    set overrides {}
+    foreach {parameter value} $settings {
+        lappend overrides -P skilo_ctrl_tb.$parameter=$value
+    }
+    exec iverilog -g2012 -o $image {*}$overrides \
+        [file join $root tests rtl skilo_ctrl_tb.sv] [file join $root rtl skilo_ctrl.sv] 2>@1
+    set log [exec vvp -n $image]
+    set channel [open [file join $work $name.log] w]
+    puts $channel $log
+    close $channel
+    if {![regexp {checks = (\d+)} $log -> checks] || ![regexp {errors = (\d+)} $log -> errors]} {
+        error "$name: no summary in the testbench log"
+    }
+    if {$errors > 0} {
+        puts [join [regexp -all -inline -line {^FAIL.*$} $log] \n]
+    }
+    return [list errors $errors enough_checks [expr {$checks >= 40}]]
+}
+
+set passed {errors 0 enough_checks 1}
+
+test logic-product-word {product reset values with dither, preset start} -body {
+    icarus_run product {}
+} -result $passed
+
+test logic-integer-word {frac 0 then the smallest word, with dither} -body {
+    icarus_run integer {FRAC 0 NINT2 15 FRAC2 1}
+} -result $passed
+
+test logic-top-word {largest frac without dither, then nint 12 and one half} -body {
+    icarus_run top {FRAC 1048575 CTRL 6 NINT2 12 FRAC2 524288}
+} -result $passed
+
+test logic-smallest-word {frac 1 without dither, band and icp at their ends} -body {
+    icarus_run smallest {FRAC 1 CTRL 6 BAND 63 ICP 7}
+} -result $passed
+
+test logic-no-preset {without preset only a ctrl.en write raises en} -body {
+    icarus_run no_preset {PRESET 0 BAND 0 ICP 0}
+} -result $passed
+
+test logic-zero-seed {a zero dither seed still dithers} -body {
+    icarus_run zero_seed {SEED 0 FRAC 699050}
+} -result $passed
+
+test logic-lint {Verilator lint with every warning is clean} -body {
+    exec verilator --lint-only -Wall \
+        [file join $root rtl skilo_ctrl_cosim.v] [file join $root rtl skilo_ctrl.sv] 2>@1
+    return clean
+} -result clean
+
+test logic-synthesis {yosys maps skilo_ctrl to generic gates without latches} -body {
+    set script [file join $work synth.ys]
+    set channel [open $script w]
+    puts $channel "read_slang [file join $root rtl skilo_ctrl.sv] --top skilo_ctrl"
+    puts $channel "synth -top skilo_ctrl -flatten"
+    puts $channel "stat"
+    close $channel
+    set log [file join $work synth.log]
+    set env(TMPDIR) /tmp
+    exec yosys -q -l $log $script
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set counts [regexp -all -inline -line {^\s+(\d+) cells$} $text]
+    if {$counts eq ""} {
+        error "no cell count in $log"
+    }
+    puts "skilo_ctrl: [lindex $counts end] generic cells"
+    list latches [regexp -nocase {\$_?(dlatch|adlatch|sr_)} $text] flops [regexp {\$_DFF} $text]
+} -result {latches 0 flops 1}
+
+# d_cosim deck on a library with its own reset values
+test logic-cosim {d_cosim changes m and a just after fdiv and shows the band register} -body {
+    set folder [file join $work cosim]
+    file delete -force $folder
+    file mkdir $folder
+    exec [file join $root scripts build_cosim.sh] $folder \
+        BAND_RESET=45 ICP_RESET=5 FRAC_RESET=524288 CTRL_RESET=6
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    close $channel
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b [file join $root tests cases logic_cosim.sp] > ngspice.log 2>@1}
+    cd $here
+    set data [wave::read [file join $folder logic_cosim.txt]]
+    set times [dict get $data time]
+
+    set release [lindex [wave::crossings $times [dict get $data rst_level] 0.9 rise] 0]
+    set refEdges [wave::crossings $times [dict get $data ref_level] 0.9 rise]
+    set fdivEdges [wave::crossings $times [dict get $data fdiv_level] 0.5 rise]
+    set firstRef [lindex [lmap edge $refEdges {expr {$edge > $release ? $edge : [continue]}}] 0]
+    set holdFall [lindex [wave::crossings $times [dict get $data hold_level] 0.5 fall] 0]
+    set rstbRise [lindex [wave::crossings $times [dict get $data rstb_level] 0.5 rise] 0]
+    set enRise [lindex [wave::crossings $times [dict get $data en_level] 0.5 rise] 0]
+
+    # Ratio changes and the fdiv edge before each
+    set changes 0
+    set late 0
+    set previous [lindex [dict get $data ratio] 0]
+    foreach time $times ratio [dict get $data ratio] {
+        if {abs($ratio - $previous) > 0.5 && $time > $rstbRise} {
+            incr changes
+            set before [lindex [lmap edge $fdivEdges {expr {$edge <= $time ? $edge : [continue]}}] end]
+            if {$before eq "" || $time - $before > 2e-9} {
+                incr late
+            }
+        }
+        set previous $ratio
+    }
+
+    # Ratio of each divider period after the release
+    set sum 0.0
+    set periods 0
+    foreach edge [lrange [lmap edge $fdivEdges {expr {$edge > $rstbRise ? $edge : [continue]}}] 0 end-1] {
+        set index [lsearch -bisect -real $times [expr {$edge + 1e-9}]]
+        set sum [expr {$sum + [lindex [dict get $data ratio] $index]}]
+        incr periods
+    }
+    set average [expr {$sum / $periods}]
+
+    list \
+        start_delay_ok [expr {abs($holdFall - $firstRef) < 1e-9 && abs($rstbRise - $firstRef) < 1e-9 && abs($enRise - $firstRef) < 1e-9}] \
+        enough_changes [expr {$changes >= 20}] late_changes $late \
+        average_ok [expr {abs($average - 15.5) < 8.0 / $periods}] \
+        code [expr {round([lindex [dict get $data code] end])}] \
+        icp [expr {round([lindex [dict get $data icp] end])}]
+} -result {start_delay_ok 1 enough_changes 1 late_changes 0 average_ok 1 code 45 icp 5}
+
+cleanupTests

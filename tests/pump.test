@@ -1,0 +1,97 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts lib pump.tcl]
+
+set cases [file join $here cases]
+set post [file join $here .. scripts pump_post.tcl]
+
+proc near {expected actual {tolerance 1e-9}} {
+    expr {abs($expected - $actual) <= $tolerance}
+}
+
+proc runPost {folder} {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] $::post 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    if {$saved ne ""} { array set ::env $saved }
+    list $code $output
+}
+
+# Bleed removal
+
+test pump-switched-known {70 uA of bleed comes off both switched currents} -body {
+    lassign [pump::switched {330e-6} {-470e-6} {-70e-6}] up down
+    list [near 400e-6 [lindex $up 0] 1e-12] [near 400e-6 [lindex $down 0] 1e-12]
+} -result {1 1}
+
+test pump-switched-lengths {unequal lists fail} -body {
+    pump::switched {1 2} {1 2} {1}
+} -returnCodes error -match glob -result {*currents}
+
+test pump-switched-garbled {a non-number fails} -body {
+    pump::switched {1e-4 nan} {-1e-4 -1e-4} {0 0}
+} -returnCodes error -match glob -result {*not a number}
+
+# Mismatch and its sign
+
+test pump-mismatch-up-high {410 up against 390 down is +5 %} -body {
+    near 5.0 [pump::mismatch {410e-6} {390e-6}]
+} -result 1
+
+test pump-mismatch-down-high {swapped currents give -5 %} -body {
+    near -5.0 [pump::mismatch {390e-6} {410e-6}]
+} -result 1
+
+test pump-mismatch-dead {no switched current fails} -body {
+    pump::mismatch {0} {0}
+} -returnCodes error -match glob -result {*no switched current*}
+
+# Worst of the window
+
+test pump-worst-first {a negative worst placed first keeps its sign} -body {
+    pump::worst {-3.5 1.0 2.0}
+} -result -3.5
+
+test pump-worst-last {a negative worst placed last keeps its sign} -body {
+    pump::worst {1.0 2.0 -3.5}
+} -result -3.5
+
+test pump-worst-positive {a positive worst beats a smaller negative} -body {
+    pump::worst {-2.0 3.5 1.0}
+} -result 3.5
+
+test pump-worst-empty {an empty window fails} -body {
+    pump::worst {}
+} -returnCodes error -match glob -result {*nothing*}
+
+test pump-at-middle {interpolates between grid points} -body {
+    near 3.0 [pump::at {0.5 1.0 1.5} {1.0 5.0 0.0} 0.75]
+} -result 1
+
+test pump-at-outside {a point outside the sweep fails} -body {
+    pump::at {0.5 1.0} {1.0 2.0} 1.3
+} -returnCodes error -match glob -result {*outside*}
+
+# Post script on written files
+
+test pump-post-known {known currents give -4 % at 1.2 V, 400 uA and 70 uA} -body {
+    lassign [runPost [file join $cases pump_good]] code output
+    list $code [regexp -inline {mismatch_pct = \S+} $output] \
+        [regexp -inline {icp_ua = \S+} $output] [regexp -inline {bleed_ua = \S+} $output]
+} -result {0 {{mismatch_pct = -4.0000}} {{icp_ua = 400.00}} {{bleed_ua = 70.00}}}
+
+test pump-post-missing {a missing file fails} -body {
+    lindex [runPost [file join $cases pump_no_such_folder]] 0
+} -result 1
+
+test pump-post-garbled {a garbled file fails} -body {
+    lindex [runPost [file join $cases pump_garbled]] 0
+} -result 1
+
+test pump-post-column {a file without the down currents fails} -body {
+    runPost [file join $cases pump_nocolumn]
+} -match glob -result {1 *no column iout_dn*}
+
+cleanupTests

@@ -1,0 +1,231 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts lib wave.tcl]
+source [file join $here .. scripts lib vco.tcl]
+set cases [file join $here cases]
+set post [file join $here .. scripts vco_post.tcl]
+
+# A sine of frequency f (Hz) sampled 20 times a cycle for the given number of cycles
+proc sine {frequency cycles {phase 0.3}} {
+    set times {}
+    set values {}
+    set step [expr {1.0 / $frequency / 20}]
+    for {set k 0} {$k <= 20 * $cycles} {incr k} {
+        set time [expr {$k * $step}]
+        lappend times $time
+        lappend values [expr {sin(2 * acos(-1) * $frequency * $time + $phase)}]
+    }
+    return [list $times $values]
+}
+
+# A band of 64 codes: 3000 MHz at code 0 and the low tune, 8 MHz a code, gain as given
+proc band {gain} {
+    set table {}
+    for {set code 0} {$code < 64} {incr code} {
+        set low [expr {3000.0 - 8 * $code}]
+        dict set table $code [list $low [expr {$low + 0.7 * [apply $gain $code]}]]
+    }
+    return $table
+}
+
+# The bench's run files for a band, with a constant current
+proc write_runs {folder gain {skip {}}} {
+    file mkdir $folder
+    foreach {code millivolts} [concat [runs] {32 750 32 950}] {
+        if {"$code $millivolts" eq $skip} {
+            continue
+        }
+        set megahertz [expr {3000.0 - 8 * $code + ($millivolts / 1000.0 - 0.5) * [apply $gain $code]}]
+        lassign [sine [expr {$megahertz * 1e6}] 20] times values
+        set channel [open [file join $folder vco_${code}_$millivolts.txt] w]
+        puts $channel "time tank current"
+        foreach time $times value $values {
+            puts $channel "$time $value 0.004"
+        }
+        close $channel
+    }
+}
+
+proc runs {} {
+    set result {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend result $code 500 $code 1200
+    }
+    return $result
+}
+
+proc run_post {folder} {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] $::post 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no figure $name in: $output"
+    }
+    return $value
+}
+
+set flat {{code} {expr {40.0}}}
+set uneven {{code} {expr {$code == 10 ? 44.0 : ($code == 50 ? 38.0 : 40.0)}}}
+
+# Frequency
+
+test vco-frequency-sine {a 3 GHz sine reads 3 GHz} -body {
+    lassign [sine 3e9 20] times values
+    format %.3f [expr {[vco::frequency $times $values] / 1e6}]
+} -result 3000.000
+
+test vco-frequency-inverted {an inverted sine has the same frequency} -body {
+    lassign [sine 2.5e9 20] times values
+    set inverted {}
+    foreach value $values {
+        lappend inverted [expr {-$value}]
+    }
+    format %.3f [expr {[vco::frequency $times $inverted] / 1e6}]
+} -result 2500.000
+
+test vco-frequency-too-short {two crossings give no frequency} -body {
+    lassign [sine 1e9 1.5] times values
+    vco::frequency $times $values
+} -returnCodes error -match glob -result {*too few*}
+
+test vco-frequency-nan {a NaN in the signal fails} -body {
+    vco::frequency {0 1 2 3 4 5 6} {-1 1 nan -1 1 -1 1}
+} -returnCodes error -match glob -result {*NaN*}
+
+# Overlap of two codes
+
+test vco-overlap-known {20 MHz shared by two 30 MHz spans is two thirds} -body {
+    format %.2f [vco::overlap {2900 2930} {2890 2920}]
+} -result 66.67
+
+test vco-overlap-smaller-span {the share is of the smaller span, in either order} -body {
+    list [format %.2f [vco::overlap {2900 2940} {2890 2920}]] \
+         [format %.2f [vco::overlap {2890 2920} {2900 2940}]]
+} -result {66.67 66.67}
+
+test vco-overlap-gap {a gap between codes is a negative overlap} -body {
+    format %.2f [vco::overlap {2900 2930} {2860 2890}]
+} -result -33.33
+
+test vco-overlap-swapped-endpoint {a range with its endpoints swapped shows as no overlap} -body {
+    list [format %.2f [vco::overlap {2900 2930} {2920 2890}]] \
+         [format %.2f [vco::overlap {2920 2890} {2900 2930}]]
+} -result {-100.00 -100.00}
+
+test vco-overlap-garbled {a range of one frequency fails} -body {
+    vco::overlap {2900} {2890 2920}
+} -returnCodes error -match glob -result {*two frequencies*}
+
+# Over the band
+
+test vco-overlap-min-flat {8 MHz steps under 28 MHz spans overlap by 20 of 28} -body {
+    format %.2f [vco::overlap_min [band $flat]]
+} -result 71.43
+
+test vco-overlap-min-worst {the least pair is found wherever it is} -body {
+    set table [band $flat]
+    dict set table 40 {2685 2713}
+    set first [vco::overlap_min $table]
+    set table [band $flat]
+    dict set table 41 {2666 2694}
+    list [format %.2f $first] [format %.2f [vco::overlap_min $table]]
+} -result {53.57 50.00}
+
+test vco-overlap-min-missing {a missing code fails} -body {
+    set table [band $flat]
+    dict unset table 17
+    vco::overlap_min $table
+} -returnCodes error -match glob -result {*code 17 is missing*}
+
+test vco-overlap-min-garbled {a code with a non-number fails} -body {
+    set table [band $flat]
+    dict set table 5 {2960 nan?}
+    vco::overlap_min $table
+} -returnCodes error -match glob -result {*non-number*}
+
+# Gain and its spread
+
+test vco-gains {gains come back per code in MHz/V} -body {
+    set gains [vco::gains [band $uneven]]
+    list [llength $gains] [format %.1f [lindex $gains 0]] [format %.1f [lindex $gains 10]] [format %.1f [lindex $gains 50]]
+} -result {64 40.0 44.0 38.0}
+
+test vco-spread-known {30, 40 and 50 spread by half of 20 over 40} -body {
+    format %.2f [vco::spread {30 40 50}]
+} -result 25.00
+
+test vco-spread-orders {the extremes are found in either order} -body {
+    list [format %.2f [vco::spread {50 30 34}]] [format %.2f [vco::spread {34 30 50}]]
+} -result {26.32 26.32}
+
+test vco-spread-negative {a negative mean gain fails} -body {
+    vco::spread {-30 -40}
+} -returnCodes error -match glob -result {*not positive*}
+
+test vco-code-step {a higher code is lower by 8 MHz} -body {
+    format %.3f [vco::code_step [band $flat]]
+} -result 8.000
+
+# The post script on written runs
+
+test vco-post-figures {every figure of a known band} -setup {
+    set folder [makeDirectory vco_known]
+    write_runs $folder $uneven
+} -body {
+    lassign [run_post $folder] code output
+    list $code \
+        [format %.2f [figure $output f_low_mhz]] \
+        [format %.2f [figure $output f_high_mhz]] \
+        [format %.2f [figure $output overlap_min_pct]] \
+        [format %.2f [figure $output kvco_spread_pct]] \
+        [format %.2f [figure $output kvco_mid_mhz_per_v]] \
+        [format %.3f [figure $output code_step_mhz]] \
+        [format %.2f [figure $output vco_ma]]
+} -cleanup {
+    removeDirectory vco_known
+} -result {0 2496.00 3028.00 69.92 7.49 40.00 8.000 4.00}
+
+test vco-post-missing {a missing run fails} -setup {
+    set folder [makeDirectory vco_missing]
+    write_runs $folder $flat {40 1200}
+} -body {
+    lassign [run_post $folder] code output
+    list $code [string match {*vco_40_1200.txt*} $output]
+} -cleanup {
+    removeDirectory vco_missing
+} -result {1 1}
+
+test vco-post-garbled {a garbled run fails} -setup {
+    set folder [makeDirectory vco_garbled]
+    write_runs $folder $flat
+    file copy -force [file join $cases vco_garbled.txt] [file join $folder vco_7_500.txt]
+} -body {
+    lassign [run_post $folder] code output
+    list $code [string match {*non-number*} $output]
+} -cleanup {
+    removeDirectory vco_garbled
+} -result {1 1}
+
+test vco-post-nan {a run with a NaN in it fails} -setup {
+    set folder [makeDirectory vco_nan]
+    write_runs $folder $flat
+    file copy -force [file join $cases vco_nan.txt] [file join $folder vco_63_500.txt]
+} -body {
+    lassign [run_post $folder] code output
+    list $code [string match {*vco_63_500*} $output]
+} -cleanup {
+    removeDirectory vco_nan
+} -result {1 1}
+
+test vco-post-no-folder {no run folder fails} -body {
+    lindex [run_post [file join [temporaryDirectory] vco_nowhere]] 0
+} -result 1
+
+cleanupTests
