@@ -8,7 +8,15 @@ export TMPDIR := /tmp
 
 -include mk/logic.mk
 
-.PHONY: loop model bench test netlist budget bank-gds logic datasheet signoff
+.PHONY: build loop model bench test netlist osdi budget bank-gds logic datasheet signoff
+
+build: cosim osdi netlist
+
+osdi: build/osdi/lo.osdi
+
+build/osdi/lo.osdi: model/lo.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
 
 netlist: build/netlist/skilo.spice
 

@@ -13,9 +13,7 @@ Ren enable en 1k
 Xldo vdd 0 vref en vreg nbias ldo
 
 * Tank
-* Vsense is an ammeter for the core current and carries no voltage.
-Vsense vreg vcore 0
-Xvco vcore 0 vctrl tp tn vco
+Xvco vreg 0 vctrl tp tn vco
 Xcoil tp tn ct coil
 Xbank tp tn vctrl vreg 0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 bank
 
@@ -60,7 +58,7 @@ Ikick tp tn pulse(0 1m 10p 20p 20p 60p)
 option klu
 set wr_singlescale
 set wr_vecnames
-save tp tn vsense#branch
+save tp tn vdd#branch
 
 * Each run starts from its own operating point. The first 3 ns are not kept,
 * and about 20 cycles follow at 50 time steps a cycle of the fastest code.
@@ -99,7 +97,7 @@ foreach tune 0.5 1.2 0.75 0.95
 
     tran 6p 9.5n 3n 6p
     let tank = v(tp) - v(tn)
-    let current = i(vsense)
+    let current = -i(vdd)
     wrdata vco_{$&code}_{$&millivolts}.txt tank current
     destroy all
     let code = code + 1

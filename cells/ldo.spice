@@ -23,7 +23,7 @@ xoffn nbc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffs st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the kick off
 xoffg gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off
 xoffb nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the CML tails
-xoffr vreg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the decap in about 2 us with no load
+xoffr vreg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the decap in about 3 us with no load
 
 * nbias output
 xnbp nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the 20 uA
@@ -33,7 +33,7 @@ xnbc vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20
 * error amplifier first stage
 xtaila sa nbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 27 uA a side, 4x area: tail mismatch is the main offset
 xtailb sb nbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtaila
-xdeg sa sb vss sky130_fd_pr__res_high_po w=1 l=25 $ 8 k: pair gm down to about 140 uS
+xdeg sa sb vss sky130_fd_pr__res_high_po w=1 l=12 $ 4 k: pair gm down to about 230 uS
 xina n1 vref sa vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: tail headroom at 1.2 V input
 xinb n2 fb sb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xina
 xlda n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: headroom at 1.71 V
@@ -72,8 +72,8 @@ xr4 d2 d3 vss sky130_fd_pr__res_high_po w=1 l=30
 xr5 d3 vss vss sky130_fd_pr__res_high_po w=1 l=30
 
 * output decap
-xdmos vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=600 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 470 pF in inversion: sets the 10 MHz rejection
-xdmim vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=66 $ 120 pF stacked over the MOS decap
+xdmos vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=900 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 700 pF in inversion: sets the 10 MHz rejection
+xdmim vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=100 $ 180 pF stacked over the MOS decap
 
 * wire estimates
 cwgate gate vss 100f $ wire estimate: gate bus along the 200 pass fingers

@@ -30,7 +30,7 @@ First review
    * - 3
      - A six-step search against the bare target ends on one side of it, up to one step plus 2.8 MHz away, so vctrl may have to reach 0.42 V at ss_m40.
      - high
-     - Compare against the target less half a code step, so that the search ends on the nearest code (see case 3 of the second reading, which corrects the sign).
+     - Compare against a threshold offset by half a nominal code step (about 1.5 counts), so that the search ends on the nearest code. The plan first put the offset on the wrong side; case 11 below corrects it.
      - Pending: the band search and the logic bench are not built yet.
    * - 4
      - An nfet_01v8 varactor with its gate on the tank (about 0.75 V) and its channel on vctrl never inverts over 0.5 to 1.2 V.

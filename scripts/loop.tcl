@@ -74,8 +74,11 @@ exec bash [file join $here build_cosim.sh] $cosimDir CTRL_RESET=15 BAND_RESET=$c
     NINT_RESET=$nint FRAC_RESET=$frac ICP_RESET=$icp >@ stdout 2>@ stderr
 set cosim [file join $cosimDir skilo_ctrl_cosim.so]
 
-# logic behind its bridges; the kit buffers in the top stand between it and the blocks
-proc controlSubckt {cosim vdd} {
+# Logic behind its bridges; the kit buffers in the top stand between it and the blocks.
+# d_cosim gives 0 on every output until its first evaluation, a few hundred ps in, which
+# would glitch the regulator enable, the bank and the pump code. Each output is held at its
+# preset value for the first 1 ns, as the logic's reset holds it on silicon.
+proc controlSubckt {cosim vdd levels} {
     set inputs {ref fdiv rst_n sclk sen sdi preset vlo vhi}
     set outputs {sdo en rstb hold m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0}
     set half [expr {$vdd / 2.0}]
@@ -84,21 +87,67 @@ proc controlSubckt {cosim vdd} {
     append text ".model ctrl_in adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12\n"
     append text "acore \[[join [lmap n $inputs {string cat d_$n}]]\] \[[join [lmap n $outputs {string cat q_$n}]]\] ctrl_core\n"
     append text ".model ctrl_core d_cosim simulation=\"$cosim\" delay=300e-12\n"
-    append text "aout \[[join [lmap n $outputs {string cat q_$n}]]\] \[[join $outputs]\] ctrl_out\n"
+    append text "vready ready_source 0 pwl(0 0 1e-9 0 1.01e-9 1)\n"
+    append text "aready \[ready_source\] \[ready\] ready_bridge\n"
+    append text ".model ready_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12\n"
+    append text "anotready ready not_ready ready_inverter\n"
+    append text ".model ready_inverter d_inverter rise_delay=1e-12 fall_delay=1e-12\n"
+    foreach name $outputs {
+        if {[dict exists $levels $name] && [dict get $levels $name]} {
+            append text "a_hold_$name \[q_$name not_ready\] l_$name preset_high\n"
+        } else {
+            append text "a_hold_$name \[q_$name ready\] l_$name preset_low\n"
+        }
+    }
+    append text ".model preset_high d_or rise_delay=1e-12 fall_delay=1e-12\n"
+    append text ".model preset_low d_and rise_delay=1e-12 fall_delay=1e-12\n"
+    append text "aout \[[join [lmap n $outputs {string cat l_$n}]]\] \[[join $outputs]\] ctrl_out\n"
     append text ".model ctrl_out dac_bridge out_low=0 out_high=$vdd t_rise=60e-12 t_fall=60e-12\n"
     append text ".ends skilo_ctrl\n"
     return $text
 }
 
+# The logic's outputs read 0 at the operating point, before its first evaluation, so the
+# operating point is taken with them at their preset values. Otherwise the regulator would
+# start disabled and run its soft start, and the bank would start at code 0.
+proc presetLevels {code} {
+    global nint icp
+    set ones [expr {$code >> 3}]
+    set levels [dict create en 1 rstb 0 hold 1]
+    foreach bit {6 5 4 3 2 1 0} {
+        dict set levels t$bit [expr {$bit < $ones}]
+    }
+    foreach bit {2 1 0} {
+        dict set levels b$bit [expr {($code >> $bit) & 1}]
+        dict set levels icp$bit [expr {($icp >> $bit) & 1}]
+    }
+    foreach bit {3 2 1 0} {
+        dict set levels m$bit [expr {(($nint >> 2) >> $bit) & 1}]
+    }
+    foreach bit {1 0} {
+        dict set levels a$bit [expr {($nint >> $bit) & 1}]
+    }
+    return $levels
+}
+
+proc presetIc {levels} {
+    global vdd
+    set text ".ic"
+    dict for {name level} $levels {
+        append text " v(xtop.$name)=[expr {$level ? $vdd : 0}] v(xtop.${name}_b)=[expr {$level ? $vdd : 0}]"
+    }
+    return $text
+}
+
 # one transistor run; the step moves every reference edge from cycle warmup on
 proc transistorDeck {name stepSize} {
-    global header netlist top cosim vdd period warmup cycles vstart corner
+    global header netlist top cosim vdd period warmup cycles vstart corner code
     set total [expr {$warmup + $cycles + 1}]
     set stop [expr {($total + 0.5) * $period}]
     set refPoints [loopdeck::clockPwl $period 80e-12 $vdd $total [expr {$period / 2}] $stepSize $warmup]
     set text "skilo closed loop on transistors, $name at $corner\n"
     append text ".include $header\n.include $netlist\n.include $top\n"
-    append text [controlSubckt $cosim $vdd]
+    append text [controlSubckt $cosim $vdd [presetLevels $code]]
     append text "
 * supply, bandgap and reference with real source impedance
 vsupply vdd 0 {vdd}
@@ -123,7 +172,8 @@ clo_qn lo_qn 0 200f
 xtop vdd 0 vref ref rst_n sclk sen sdi preset sdo lo_ip lo_in lo_qp lo_qn skilo
 
 * start in lock at the fitted vctrl, tank kicked
-.ic v(xtop.vctrl)=$vstart v(xtop.node_a)=$vstart v(xtop.xfilt.n1)=$vstart v(xtop.vreg)=1.5 v(xtop.tp)=0.85 v(xtop.tn)=0.65
+.ic v(xtop.vctrl)=$vstart v(xtop.node_a)=$vstart v(xtop.xfilt.n1)=$vstart v(xtop.tp)=0.85 v(xtop.tn)=0.65
+[presetIc [presetLevels $code]]
 .options method=trap reltol=1e-4 klu
 .tran 1e-12 $stop 0 6e-12
 

@@ -8,7 +8,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# One run's frequency in MHz and mean core current in mA
+# One run's frequency in MHz and mean supply current in mA
 proc measure {folder code millivolts} {
     set name vco_${code}_$millivolts.txt
     set data [wave::read [file join $folder $name]]
@@ -56,7 +56,7 @@ if {[catch {
         kvco_max_mhz_per_v [tcl::mathfunc::max {*}$gains] \
         kvco_mid_mhz_per_v [expr {($above - $below) / 0.2}] \
         code_step_mhz [vco::code_step $table] \
-        vco_ma [expr {($current(32,500) + $current(32,1200)) / 2.0}]]
+        supply_ma [expr {($current(32,500) + $current(32,1200)) / 2.0}]]
 } message]} {
     puts stderr "vco_post: $message"
     exit 1

@@ -25,7 +25,7 @@ proc textbook {icp kvco n r1 c1} {
 
 set plan {r1 12e3 c1 150e-12 c2 6e-12 r3 5e3 c3 1.2e-12}
 
-# input in the test's own folder from a gain list; the filter is the plan's
+# input in the test's own folder from a gain list, on the first-cut filter
 proc planInput {name icp kvcos} {
     global plan
     set codes {}
@@ -194,6 +194,33 @@ test linear-band {codes 27 to 37 overlap the channels, and the walk stops one co
         [format %.4f [dict get $band codes 30 vctrl]] [format %.1f [expr {[dict get $band codes 30 gain] / 1e6}]]
 } -result {{32 31 30 29 28 27 33 34 35 36 37} {26 27 28 29 30 31 32 33 34 35 36 37 38} 0.5000 10.0}
 
+rename model::filterValues model::filterValuesSaved
+proc model::filterValues {workDir header netlist loads} {
+    set load {}
+    foreach {code vctrl} $loads {
+        dict set load $code 0.0
+    }
+    dict merge $::plan [dict create load $load figures {cpu_s 1}]
+}
+
+test linear-loop-figures {a bank of equal gains gives one bandwidth at every code and channel} -body {
+    set fit {preset 32 sources {vco pump divider} pump {iup 400e-6 sup 0.0}}
+    set result [model::loopFigures [temporaryDirectory] header netlist 1.8 $fit]
+    set single [linear::run [planInput single 400e-6 {20e6}]]
+    set served [dict get $result served]
+    list [expr {[dict get $result bw_min_mhz] == [dict get $single bw_min_mhz]}] \
+        [expr {[dict get $result bw_max_mhz] == [dict get $single bw_max_mhz]}] \
+        [expr {[dict get $served bw_min_mhz] == [dict get $single bw_min_mhz]}] \
+        [dict size [dict get $served channels]] [dict get $served channels 1472 code] \
+        [dict get $served channels 1472 vctrl] [dict get $served channels 1492 code] [dict get $served channels 1452 code]
+} -result {1 1 1 41 32 0.8500 27 37}
+
+test linear-loop-first-cut {a fit without a measured pump is refused} -body {
+    model::loopFigures [temporaryDirectory] header netlist 1.8 {preset 32 sources {vco divider}}
+} -returnCodes error -match glob -result {*first-cut pump*}
+
+rename model::filterValues {}
+rename model::filterValuesSaved model::filterValues
 rename model::runVco {}
 rename model::runVcoSaved model::runVco
 
@@ -223,5 +250,5 @@ test linear-write-filter {a filter without R3 is refused when the input is writt
     linear::write [file join [temporaryDirectory] linear_short.json] 400e-6 30.6667 {r1 1 c1 1 c2 1 c3 1} [list {code 30 kvco 1e6}]
 } -returnCodes error -match glob -result {*no r3*}
 
-file delete {*}[glob -nocomplain -directory [temporaryDirectory] linear_*.json]
+file delete {*}[glob -nocomplain -directory [temporaryDirectory] linear_*.json] [file join [temporaryDirectory] linear.json]
 cleanupTests

@@ -187,7 +187,7 @@ test vco-post-figures {every figure of a known band} -setup {
         [format %.2f [figure $output kvco_spread_pct]] \
         [format %.2f [figure $output kvco_mid_mhz_per_v]] \
         [format %.3f [figure $output code_step_mhz]] \
-        [format %.2f [figure $output vco_ma]]
+        [format %.2f [figure $output supply_ma]]
 } -cleanup {
     removeDirectory vco_known
 } -result {0 2496.00 3028.00 69.92 7.49 40.00 8.000 4.00}

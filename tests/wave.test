@@ -21,6 +21,10 @@ test wave-read-garbled {a non-number fails} -body {
     wave::read [file join $cases wave_garbled.txt]
 } -returnCodes error -match glob -result {*non-number*}
 
+test wave-read-nan {a NaN is not a number here} -body {
+    wave::read [file join $cases wave_nan.txt]
+} -returnCodes error -match glob -result {*non-number*}
+
 test wave-crossings-rise {rising crossings are interpolated} -body {
     wave::crossings {0 1 2 3 4} {0 2 0 2 0} 1 rise
 } -result {0.5 2.5}

@@ -1164,33 +1164,28 @@ proc model::codeGain {points target} {
 }
 
 # every code whose LO range over the vctrl window overlaps the channels, walking out from the preset
-# code until a code lies wholly beyond the channels; swept codes of the fit are reused. Returns dict
-# codes (code -> dict low high vctrl gain) runs (run name -> points cpu_s)
+# code until a code lies wholly beyond the channels. Returns dict
+# codes (code -> dict low high vctrl gain points) runs (run name -> points cpu_s)
 proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
     variable windowLevels
     variable channelLow
     variable channelHigh
     set points {}
-    if {[dict exists $fit table]} {
-        dict for {code own} [model::byCode [dict get $fit table]] {
-            if {[llength $own] >= 8} {
-                dict set points $code $own
-            }
-        }
-    }
     set runs {}
     set codes {}
     set measured 0
     set preset [dict get $fit preset]
 
     # A higher code is a lower frequency; a code beyond the channels on the other side is skipped over.
+    # Each level settles 2.5 ns because the 1 k sweep resistor and the oscillator's own load on vctrl
+    # (near 0.8 pF) make a 0.8 ns lag, which after 1 ns would still bias the slope by some 7 %.
     foreach {direction beyond} {-1 above 1 below} {
         for {set code [expr {$direction < 0 ? $preset : $preset + 1}]} {$code >= 0 && $code <= 63} {incr code $direction} {
             if {![dict exists $points $code]} {
                 if {[incr measured] > $limit} {
                     error "model: more than $limit codes reach the channels"
                 }
-                set run [model::runVco $workDir $header $netlist $vdd $code $windowLevels 0 4e-9 1e-9 20e-9]
+                set run [model::runVco $workDir $header $netlist $vdd $code $windowLevels 0 5e-9 2.5e-9 20e-9]
                 set own {}
                 foreach {c v f} [dict get $run table] {
                     lappend own $v $f
@@ -1198,7 +1193,7 @@ proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
                 dict set points $code $own
                 set runs [dict merge $runs [dict get $run figures]]
             }
-            set gain [model::codeGain [dict get $points $code] $target]
+            set gain [dict merge [model::codeGain [dict get $points $code] $target] [dict create points [dict get $points $code]]]
             if {[dict get $gain high] >= $channelLow && [dict get $gain low] <= $channelHigh} {
                 dict set codes $code $gain
             } elseif {($beyond eq "above" && [dict get $gain low] > $channelHigh)
@@ -1216,7 +1211,8 @@ proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
 # bandwidth, peaking and phase margin of the linear loop at pump code 1 over every in-range code, from
 # the fit of model::fitCorner and the corner's own filter values; returns dict bw_min_mhz bw_max_mhz
 # peaking_db phase_margin_deg unstable_codes codes (code -> dict vctrl kvco_mhz_v icp_ua cload_pf bw_mhz
-# peaking_db phase_margin_deg stable) filter runs
+# peaking_db phase_margin_deg stable points) served (the same figures over the channels as the search
+# serves them, with channels: LO MHz -> dict code vctrl kvco_mhz_v bw_mhz ...) filter runs
 proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}} {
     variable centre
     foreach source {vco pump} {
@@ -1247,10 +1243,48 @@ proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}}
     linear::write $input [dict get $pump iup] $n $filter $entries
     set result [linear::run $input]
 
+    # The same loop on each 1 MHz LO channel as the band search serves it: the code whose frequency at
+    # the hold point is nearest, at the vctrl where that code reaches the channel. Each code keeps the
+    # load on vctrl taken at its own vctrl above.
+    variable channelLow
+    variable channelHigh
+    set served {}
+    set choices {}
+    for {set mhz [expr {round($channelLow / 1e6)}]} {$mhz <= round($channelHigh / 1e6)} {incr mhz} {
+        set channel [expr {$mhz * 1e6}]
+        set best {}
+        dict for {code gain} [dict get $band codes] {
+            set error [expr {abs([model::centreFrequency [dict get $gain points]] - $channel)}]
+            if {$best eq {} || $error < $bestError} {
+                set best $code
+                set bestError $error
+            }
+        }
+        set gain [model::codeGain [dict get $band codes $best points] $channel]
+        set vctrl [dict get $gain vctrl]
+        set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
+        lappend served [dict create code $mhz vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
+                            icp $icp cload [dict get $filter load $best]]
+        dict set choices $mhz [list $best $vctrl]
+    }
+    set servedInput [file join $workDir linear_channels.json]
+    linear::write $servedInput [dict get $pump iup] $n $filter $served
+    set channels [linear::run $servedInput]
+    dict for {mhz choice} $choices {
+        dict set channels codes $mhz code [lindex $choice 0]
+        dict set channels codes $mhz vctrl [format %.4f [lindex $choice 1]]
+    }
+    dict set channels channels [dict get $channels codes]
+    dict unset channels codes
+    dict set result served $channels
+
     foreach entry $entries {
         set code [dict get $entry code]
         dict set result codes $code vctrl [format %.4f [dict get $entry vctrl]]
         dict set result codes $code cload_pf [format %.4f [expr {1e12 * [dict get $entry cload]}]]
+    }
+    dict for {code gain} [dict get $band codes] {
+        dict set result codes $code points [dict get $gain points]
     }
     dict set result filter [dict remove $filter load figures]
     dict set result runs [dict merge [dict get $band runs] [dict create filter [dict get $filter figures]]]

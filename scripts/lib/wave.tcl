@@ -34,7 +34,7 @@ proc wave::read {path} {
             error "wave: $path line $row has [llength $values] values, not $count"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string match -nocase *n* $value] || [string match -nocase *i* $value]} {
                 error "wave: $path line $row has a non-number '$value'"
             }
             dict lappend columns $name $value

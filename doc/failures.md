@@ -1,0 +1,66 @@
+# Design failures
+
+Each entry is something that did not work on the way, with its cause and the fix. Figures are from the schematic unless an entry says otherwise.
+
+## Detector and pump
+
+- The reference pfet (regular pfet_01v8, L of 1 um or more) has a threshold near 1 V, so it ran out of gate range and gave 45 uA instead of 50 uA. The reference, its copies, the sources and the cascodes are now low-threshold pfets.
+- pfet_01v8_lvt has no model below L = 0.35 um. Switches and aid devices are short regular pfets.
+- A one-quarter replica with L = 1 nfets gave 1.39 % sigma and a 3-sigma mismatch of 4.4 % at tt. The nfet sources are now W = 32 L = 4, the pfet sources W = 100 L = 4, and the replica carries two quarters.
+- An amplifier that held the replica node at 0.85 V through 5 kOhm turned its own offset into about 1 % of current error (sigma 2.7 %), and a larger resistor made it too slow. The replica is a plain diode again.
+- At ff the sources sat at the edge of saturation and the current sloped by 2 % across the window. The nfet sources are wider, the cascodes are L = 1, and the sources have 0.35 V (pfet) and 0.30 V (nfet) of headroom.
+- Switching the source gates for the code and for hold kicked the pfet bias by 0.2 to 0.5 V and left the pump dead for microseconds. The code now enables slices through series devices at the sources, and hold gates the switch drives.
+- A three-inverter set pulse in the detector could not flip its latch. It has five stages now.
+- An inner detector node shared the name upb with an output port, which closed a ring and made the outputs oscillate. The inner nodes were renamed.
+- The detector drove 0.6 pF of switch gates and gave 400 ps edges. Gates inside the pump now drive the switches, and the detector drives only those gates.
+- Scratch decks that still included an old cell netlist silently kept an outdated pump ("redefinition ignored"). Scratch decks now include only the current cells.
+
+## Divider
+
+- A TSPC counter bit flipped during evaluation. With the clock pfet at the supply end of the first-stage stack, charge from the stack's inner nodes raised the first-stage node to about 0.84 V while the clock was high, which discharged the next stage. The clock pfet now sits next to that node, and the output stage's clock nfet sits next to q.
+- The first mmd bench took 10.5 minutes at tt with a 5 ps maximum step and six kit flip-flops for the word. It now uses a 10 ps maximum step, KLU, and three flip-flops with two inverters, and takes about 3.5 minutes.
+
+## Regulator
+
+- Long-channel pfet_01v8 needs about 1.3 V of gate drive at ss_m40, so the PMOS mirrors starved at 1.71 V and vreg sat at 1.58 to 1.60 V. The mirrors, bias and driver are low-threshold pfets.
+- Plain Miller compensation, with its low internal pole, cannot work with hundreds of pF on vreg. A series resistor makes the amplifier's gain flat above the zero, set by a degenerated input pair.
+- Rejection at 10 MHz was 8.7 dB at ss_m40 with a 1 MHz crossover. The crossover is now about 25 MHz (larger series resistor, less degeneration, a 300 uA second stage with a small driver).
+- A larger tail and mirror for lower offset cost about 4 degrees of margin. Only the tail was enlarged.
+- An 18 pF Miller capacitor left a slow tail after a load step (zero at 590 kHz). It is 7 pF now, with the zero near 1.5 MHz.
+- A restart from en overshot to 1.80 V at ff, because the amplifier wound up while the pass device charged the decap in nanoseconds. A soft start on the feedback node fixed it.
+- Filtering the sink bias delayed the gate pull-down and broke the soft start at ss_m40 (122 mV of overshoot). The soft start is wider and slower.
+- Not mended: a 10 us supply ramp with en tied to the supply overshoots by 60 to 110 mV for under 1 us (1.60 V peak at ss_m40). vreg stays below vdd throughout.
+- A `*` comment after a device line stops ngspice under ngbehavior=hsa. Reasons beside devices use `$`.
+
+## Divide-by-two, buffers and converter
+
+- The first div2 used nfet_01v8 pairs of 6 to 8 um with the clock biased at 1.1 V. The tails collapsed to 0.09 V and the latches never regenerated, because nfet_01v8 at L = 0.15 needs about 1 V of gate drive at that current density. The pairs are 20 um low-threshold devices and the clock is biased at 0.8 of vreg.
+- Dummy MIM loads on Q to balance the converter's load made the I/Q error worse (+0.6 degrees). The converter's load is negligible and the dummies are gone.
+- The single-ended converter gave 45.5 % duty at ss_m40 with the real mmd as load, because the mean of ip sits off the differential zero and the first stage had little gain near threshold. It is differential now, with low-threshold nfets in the first two stages.
+- A cross-coupled pair on the second-stage outputs latched the converter at ss_m40 and stopped ck. The pair sits on the full-swing third-stage outputs at half strength.
+- The mmd's clock input is about 30 fF of TSPC gates, not 5 fF, so the bench uses the real mmd. With rstb high from time zero fdiv never toggled at tt or ss_m40, so the bench releases reset at 5 ns.
+- With the mmd and a twin regulator in the deck, the divider's frequency sweep took 10 minutes a corner. The converter and mmd are unpowered during the sweep, which uses 25 % steps and two halvings.
+
+## Logic
+
+- ngspice vectors named ref, fdiv and en, made with let, were confused with the digital nodes of the same names ("different lengths", no wrdata). The vectors have other names.
+- Icarus reported "sorry: constant selects in always_*" and ignored unique. always_comb now takes whole signals, y is a continuous assignment, and unique is gone.
+- Verilator takes -G values as 32 bits, so FRAC_RESET = 1048575 stopped the build with WIDTHTRUNC. The build script checks each range itself and turns that warning off.
+- The first latch check of the synthesis log matched the pass name PROC_DLATCH. It matches cell names only now, and it was shown to catch a deliberate latch.
+- The first cell count came from an early optimisation pass (142 cells). The count is now read from the final statistics (935 generic cells).
+- The modulator output first added a live carry on top of a 20-bit adder. It now sums only registered carries, which adds one constant fdiv cycle inside the modulator and leaves one adder on each path.
+- Verilator sees no edge on an input that starts low, so a reset held from time zero left the flops at 0 instead of their reset values. The library is built with --x-initial-edge.
+- Two d_cosim instances of the same library in one ngspice process crash (exit 139), even from two copies of the library. Every run that needs the logic has one instance, and the step pair runs as two processes.
+
+## Behavioural model
+
+- A quadrature oscillator under trapezoidal integration ran 0.8 % slow at 20 points a cycle, by an amount that changed with the step. The oscillator is a phase integrator now.
+- An absolute phase state reaches 1.5e5 cycles in 100 us, where the relative tolerance allows about 150 cycles of error. Only the offset from the target frequency is integrated.
+- The phase node had no DC solution and went to 1e6 after gmin stepping. It is held at its starting phase while time is zero.
+- adc_bridge samples only at time points, so edges came up to a step late. Each step is limited to end just past the next crossing, with the maximum step at 1 ns, and edges are exact to 1 fs at constant vctrl.
+- The first XSPICE divider raised fdiv a full period after reset release, so the detector pumped up for a whole cycle, vctrl went to 1.7 V and the loop slipped ten cycles. The divider copies the cell's reset now, and the first up pulse is 1.5 ns.
+- A .dc sweep of the pump took 3 minutes because of gmin stepping at every point. A slow transient ramp takes 33 s.
+- The oscillator drifted while being characterised because vreg creeps after start-up. Each characterisation run starts 40 ns in, and the remaining error is about 3 % of the gain.
+- 1 us windows read about 40 kHz of error from the modulator's phase wander. The settling test uses 1024-cycle windows of cycle-averaged phase, with a floor of about 500 Hz.
+- Stepping the code search one code at a time took six full sweeps. The code is bracketed with short runs at 0.85 V, then swept three times.
+- Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
