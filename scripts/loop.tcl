@@ -50,6 +50,15 @@ report vstart_v [format %.4f $vstart]
 set shared [model::prepare [file join $work model] $header $netlist $vdd $fit $nint $frac $icp]
 
 if {$mode eq "model"} {
+    # Each in-range code is judged at the vctrl where it locks the channels that the band
+    # search gives it. The same codes at the window ends, where no channel is locked on
+    # them, are printed under other names for reference.
+    set linear [model::loopFigures [file join $work linear] $header $netlist $vdd $fit $nint $frac]
+    foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
+        report $key [dict get $linear served $key]
+        report window_$key [dict get $linear $key]
+    }
+
     set settle [model::settle [file join $work model] $fit $shared 3000 1e-9]
     set figures [dict get $settle figures]
     report settled [dict get $figures settled]

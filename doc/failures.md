@@ -41,6 +41,29 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The mmd's clock input is about 30 fF of TSPC gates, not 5 fF, so the bench uses the real mmd. With rstb high from time zero fdiv never toggled at tt or ss_m40, so the bench releases reset at 5 ns.
 - With the mmd and a twin regulator in the deck, the divider's frequency sweep took 10 minutes a corner. The converter and mmd are unpowered during the sweep, which uses 25 % steps and two halvings.
 
+## Oscillator and bank
+
+- A standard-threshold core at vreg 1.5 V has only about 0.75 V of gate drive and drew 187 uA at tt, so it did not oscillate (at ss and -40 C it gets 2 uA for 10 um). The core uses low-threshold devices of 80 um.
+- The devices and the bank alone gave 0.3 to 0.5 pF, so the tank ran at 5.6 to 7.3 GHz, while the 1.6 nH coil needs 1.83 pF. A 1.0 pF fixed MIM sits across the tank.
+- Code 63 did not oscillate with the standard-threshold core. It does with the low-threshold core.
+- Segment varactors sized from the small-signal ratio (10 % of the base each) over-compensated, because the tank swing falls at high codes. The gain rose from 31 to 38.6 MHz/V with code (10.7 % spread at tt). At 6 % each the spread is 3.3 % at tt and 7.0 % at ss_m40.
+- For 1.5 to 2.9 ns after the kick the frequency read 9 MHz high while the amplitude settled. The vco bench drops the first 3 ns of each run.
+- In ngspice, destroy all removes vectors made with let after an analysis. The bank bench reads each result by its plot name.
+- Tcl's string is double accepts NaN, so a failed measurement could pass as a number. The wave reader and the oscillator measurement refuse NaN.
+- The supply pushing is about -160 MHz/V at code 32, tt (about -110 from the core and -50 from the varactor gate bias), against the 60 MHz/V that the plan budgets. Not mended yet. The ripple bench, when it is built, will show what it costs against the supply spur row.
+
+## Linear loop
+
+- A fixed-point iteration for C2 from the filter's port admittances diverged at ss_m40 values. C2 is found by bisection.
+- ngspice echo prints six significant digits, so subtracting the R3 current in Tcl lost precision. The difference is formed inside ngspice.
+- A 1 ns settle at each vctrl level left window-end gains 9 to 15 % low. Each level settles 2.5 ns with a 5 ns dwell.
+- Taking each code at the window end when it cannot reach the channel gave a least bandwidth of 0.52 to 0.73 MHz, because the varactor gain halves at 0.5 and 1.2 V. The bandwidth rows judge each code where the band search locks channels on it, and the window-end figures are printed beside them.
+
+## Closed loop on transistors
+
+- d_cosim gives 0 on every output until its first evaluation, a few hundred ps into the run. The regulator enable dipped to 1.1 V for 0.5 ns, which pulled the pass gate to the rail, and the first-stage slew (about 4 mV/ns) then let vreg sag to 1.13 V over 70 ns. The loop deck holds each logic output at its preset value for the first nanosecond.
+- An initial condition on vreg made the operating point supply the oscillator from the initial-condition source rather than the pass device, so vreg fell at 6.5 mV/ns as soon as the run started. vreg is left to the operating point.
+
 ## Logic
 
 - ngspice vectors named ref, fdiv and en, made with let, were confused with the digital nodes of the same names ("different lengths", no wrdata). The vectors have other names.
