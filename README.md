@@ -15,7 +15,33 @@ The oscillator gain is kept flat across the bank with Kvco compensation. The ban
  sclk sen sdi --> skilo_ctrl (registers, MASH, decoder, preset) --> sdo
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (nothing is drawn yet) and was printed by the first whole `signoff run signoff/skilo.toml` of this tree, in a fresh clone, at the corner named. The model figures come from the behavioural loop fitted to transistor runs at that corner. Random jitter and phase noise are not estimated yet.
+
+| Row | Limit | tt | ss_m40 | ff | From |
+|---|---|---|---|---|---|
+| range_low, lowest frequency (MHz) | at most 2904 | 2726.0 | 2604.5 | 2853.7 | vco bench, transistors |
+| range_high, highest frequency (MHz) | at least 2984 | 3250.1 | 3149.9 | 3362.6 | vco bench, transistors |
+| code_overlap (%) | at least 25 | 55.5 | 54.7 | 51.5 | vco bench, transistors |
+| kvco_flatness, stretch (%) | at most 10 | 3.3 | 7.0 | 2.7 | vco bench, transistors |
+| bandwidth_low (MHz) | at least 1.0 | 1.20 | 1.09 | 1.26 | model bench, model |
+| bandwidth_high (MHz) | at most 2.0 | 1.33 | 1.25 | 1.45 | model bench, model |
+| peaking, stretch (dB) | at most 1.5 | 0.97 | 0.99 | 1.08 | model bench, model |
+| model_settled | 1 | 1 | 1 | 1 | model bench, model |
+| pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.0 to 1.7 | -1.4 to 1.6 | 0.5 to 1.7 | pump bench, transistors |
+| divider_ratios, wrong periods over 12 to 19 | 0 | 0 | 0 | 0 | mmd bench, transistors |
+| lock_tt, ten cycles from lock on transistors | 1 | 1 | | | loop bench, transistors |
+| lock_corners | 1 | 1 | 1 | 0 | loop bench, transistors |
+| power (mW) | at most 50 | 25.5 | | | loop bench, transistors |
+| model_agreement (%) | at most 20 | 65.0 | 69.7 | 135.2 | loop bench, model against transistors |
+| jitter, ref_spur, lock_time, supply_spur, frac_spur | | not built | | | see signoff/pending |
+
+In the ten cycles after the 100 ps reference step every divider period at tt, ss_m40 and ff held the ratio that the modulator asked. At tt and ss_m40 the step run's vctrl ended 6.3 mV and 12.6 mV below the base run on average over those ten cycles, the right sign for a late reference. At ff it ended 19 mV above, because both runs start about 0.6 ns away from the phase that the 70 uA bleed needs, and the loop pulls vctrl down to about 0.25 V while it corrects that. The step then lands in a large-signal transient, which is also why the model and the transistors disagree by 65 to 135 %. Starting the pair at the bleed's phase is the next step for these two rows.
+
+The bandwidth rows take each in-range code at the vctrl where it locks the channels that the band search gives it (every 1 MHz channel from 1452 to 1492 MHz on its nearest code). Taken at the window ends instead, where the varactor gain halves and no channel is locked, the least bandwidth reads 0.56 to 0.68 MHz; the model bench prints those figures as window_bw_min_mhz and window_bw_max_mhz.
+
+Other figures of the same run, not rows of the specification: the oscillator gain at code 32 near vctrl 0.85 V is 39 to 42 MHz/V, the mean code step 7.7 to 8.3 MHz, and the preset codes chosen by the fit for the 1472 MHz channel are 33 (tt), 20 (ss_m40) and 50 (ff). The closed loop has a phase margin of 55 to 58 degrees in the model.
 
 ## Use
 
