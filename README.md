@@ -43,6 +43,16 @@ The bandwidth rows take each in-range code at the vctrl where it locks the chann
 
 Other figures of the same run, not rows of the specification: the oscillator gain at code 32 near vctrl 0.85 V is 39 to 42 MHz/V, the mean code step 7.7 to 8.3 MHz, and the preset codes chosen by the fit for the 1472 MHz channel are 33 (tt), 20 (ss_m40) and 50 (ff). The closed loop has a phase margin of 55 to 58 degrees in the model.
 
+## Plots
+
+The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from the same first whole run, all schematic.
+
+| Plot | What it shows |
+|---|---|
+| doc/plots/tuning.png | each code's range over vctrl 0.5 to 1.2 V at the three corners, vco bench (transistors) |
+| doc/plots/settling.png | vctrl of the model's settling run from preset with a 1 ns phase error (model) |
+| doc/plots/step_tt.png | the step run less the base run at tt, transistors against the model |
+
 ## Use
 
 On a fresh machine, beside the sign-off tool:
