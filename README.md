@@ -17,7 +17,7 @@ The oscillator gain is kept flat across the bank with Kvco compensation. The ban
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet) and was printed by the first whole `signoff run signoff/skilo.toml` of this tree, in a fresh clone, at the corner named. The model figures come from the behavioural loop fitted to transistor runs at that corner. Random jitter and phase noise are not estimated yet.
+Every figure below is from the schematic (nothing is drawn yet) and was printed by the first whole `signoff run signoff/skilo.toml` of this tree in a fresh clone (before the pump fault and the plots were added), at the corner named. The model figures come from the behavioural loop fitted to transistor runs at that corner. Random jitter and phase noise are not estimated yet.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is from the schematic (nothing is drawn yet) and was printed 
 | model_agreement (%) | at most 20 | 65.0 | 69.7 | 135.2 | loop bench, model against transistors |
 | jitter, ref_spur, lock_time, supply_spur, frac_spur | | not built | | | see signoff/pending |
 
-In the ten cycles after the 100 ps reference step every divider period at tt, ss_m40 and ff held the ratio that the modulator asked. At tt and ss_m40 the step run's vctrl ended 6.3 mV and 12.6 mV below the base run on average over those ten cycles, the right sign for a late reference. At ff it ended 19 mV above, because both runs start with the divider edge about 1.4 ns closer to the reference than the 70 uA bleed needs, and the loop pulls vctrl down to about 0.25 V while it corrects that. The step then lands in a large-signal transient, which is also why the model and the transistors disagree by 65 to 135 %. Starting the pair at the bleed's phase is the next step for these two rows.
+In the ten cycles after the 100 ps reference step every divider period at tt, ss_m40 and ff held the ratio that the modulator asked. At tt and ss_m40 the step run's vctrl ended 6.3 mV and 12.6 mV below the base run on average over those ten cycles, the right sign for a late reference. At ff it ended 19 mV above, because both runs start with the divider edge about 1.4 ns closer to the reference than the 70 uA bleed needs, and the loop pulls vctrl down to about 0.25 V while it corrects that. The step then lands in a large-signal transient, which we take to be the main reason why the model and the transistors disagree by 65 to 135 %; that has not been shown by a run yet. Starting the pair at the bleed's phase is the next step for these two rows.
 
 The bandwidth rows take each in-range code at the vctrl where it locks the channels that the band search gives it (every 1 MHz channel from 1452 to 1492 MHz on its nearest code). Taken at the window ends instead, where the varactor gain halves and no channel is locked, the least bandwidth reads 0.56 to 0.68 MHz; the model bench prints those figures as window_bw_min_mhz and window_bw_max_mhz.
 
