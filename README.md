@@ -37,7 +37,7 @@ Every figure below is from the schematic (nothing is drawn yet) and was printed 
 | model_agreement (%) | at most 20 | 65.0 | 69.7 | 135.2 | loop bench, model against transistors |
 | jitter, ref_spur, lock_time, supply_spur, frac_spur | | not built | | | see signoff/pending |
 
-In the ten cycles after the 100 ps reference step every divider period at tt, ss_m40 and ff held the ratio that the modulator asked. At tt and ss_m40 the step run's vctrl ended 6.3 mV and 12.6 mV below the base run on average over those ten cycles, the right sign for a late reference. At ff it ended 19 mV above, because both runs start with the divider edge about 1.4 ns closer to the reference than the 70 uA bleed needs, and the loop pulls vctrl down to about 0.25 V while it corrects that. The step then lands in a large-signal transient, which we take to be the main reason why the model and the transistors disagree by 65 to 135 %; that has not been shown by a run yet. Starting the pair at the bleed's phase is the next step for these two rows.
+In the ten cycles after the 100 ps reference step every divider period at tt, ss_m40 and ff held the ratio that the modulator asked. At tt and ss_m40 the step run's vctrl ended 6.3 mV and 12.6 mV below the base run on average over those ten cycles, the right sign for a late reference. At ff it ended 19 mV above. In every corner vctrl falls from its preset value to about 0.2 V within the first four reference cycles and then climbs back, so the step lands in a large-signal transient; we take that to be the main reason for the wrong sign at ff and for the 65 to 135 % disagreement with the model, though no run has shown it yet. The cause of the fall is not found. A scratch run that started the pair with the divider edge at the lag the 70 uA bleed needs (about 1.8 ns) still fell, to 0.13 V, so the start phase is not the cause.
 
 The bandwidth rows take each in-range code at the vctrl where it locks the channels that the band search gives it (every 1 MHz channel from 1452 to 1492 MHz on its nearest code). Taken at the window ends instead, where the varactor gain halves and no channel is locked, the least bandwidth reads 0.56 to 0.68 MHz; the model bench prints those figures as window_bw_min_mhz and window_bw_max_mhz.
 

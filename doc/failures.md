@@ -63,7 +63,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 
 - d_cosim gives 0 on every output until its first evaluation, a few hundred ps into the run. The regulator enable dipped to 1.1 V for 0.5 ns, which pulled the pass gate to the rail, and the first-stage slew (about 4 mV/ns) then let vreg sag to 1.13 V over 70 ns. The loop deck holds each logic output at its preset value for the first nanosecond.
 - An initial condition on vreg made the operating point supply the oscillator from the initial-condition source rather than the pass device, so vreg fell at 6.5 mV/ns as soon as the run started. vreg is left to the operating point.
-- Not mended yet: the step pair starts with the divider edge about 0.4 ns behind the reference on average, while the 70 uA bleed needs about 1.8 ns. The loop spends the forty measured cycles pulling in, with vctrl down near 0.25 V, so the step lands in a large-signal transient. At ff the step run's correction came out with the wrong sign (+19 mV) and the model disagreed by 135 %. Moving the reference edges after the first by an offset worked out from the first divider edge's lag and the modulator's ratios is the planned fix; it is not in the loop bench yet.
+- Not mended yet: in the step pair, vctrl falls from its preset value to about 0.2 V within the first four reference cycles at every corner and then climbs back over the forty measured cycles, so the 100 ps step lands in a large-signal transient. At ff the step run's correction came out with the wrong sign (+19 mV) and the model disagreed by 135 %. The divider edge starts about 1.4 ns closer to the reference than the bleed needs, but a scratch run that moved the reference edges to that lag (tt and ff, reltol 1e-3) still fell, to 0.13 V, and stayed there, so the cause lies elsewhere (the detector's or the pump's state at the operating point are the next suspects).
 
 ## Logic
 
