@@ -270,6 +270,19 @@ proc model::solveVctrl {vco code target} {
 
 # ---------------------------------------------------------------- pump fit
 
+# the points of a pump table inside the vctrl window 0.5 to 1.2 V: {vs currents}
+proc model::inWindow {vs currents} {
+    set xs {}
+    set ys {}
+    foreach v $vs i $currents {
+        if {$v >= 0.5 - 1e-9 && $v <= 1.2 + 1e-9} {
+            lappend xs $v
+            lappend ys $i
+        }
+    }
+    return [list $xs $ys]
+}
+
 # fit of the pump currents; columns is a dict v iup idn ioff ihold (A, out of the pump), vdd in V
 proc model::fitPump {columns vdd} {
     variable centre
@@ -299,14 +312,7 @@ proc model::fitPump {columns vdd} {
 
     set result {}
     foreach {name currents rail} [list up $up $vdd dn $down 0.0 bleed $bleed 0.0] {
-        set xs {}
-        set ys {}
-        foreach v $vs i $currents {
-            if {$v >= 0.5 - 1e-9 && $v <= 1.2 + 1e-9} {
-                lappend xs $v
-                lappend ys $i
-            }
-        }
+        lassign [model::inWindow $vs $currents] xs ys
         if {[llength $xs] < 3} {
             error "model: the pump table has too few points in 0.5 to 1.2 V"
         }
@@ -333,14 +339,7 @@ proc model::fitPump {columns vdd} {
     }
 
     # hold: a conductance towards its hold voltage
-    set xs {}
-    set ys {}
-    foreach v $vs i $hold {
-        if {$v >= 0.5 - 1e-9 && $v <= 1.2 + 1e-9} {
-            lappend xs $v
-            lappend ys $i
-        }
-    }
+    lassign [model::inWindow $vs $hold] xs ys
     lassign [model::polyfit $xs $ys 1 $centre] h0 h1
     if {$h1 >= 0} {
         error "model: the hold current does not fall with vctrl"
