@@ -26,7 +26,7 @@ asdi sdi pin_low
 
 * logic
 acosim [ref fdiv rst_n sclk sen sdi preset vlo vhi]
-+ [sdo en rstb hold m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0] ctrl
++ [sdo lock en rstb hold clrb m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0] ctrl
 .model ctrl d_cosim simulation="@COSIM@" delay=@TLOGIC@
 abank [t6 t5 t4 t3 t2 t1 t0 b2 b1 b0] [vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0] logic_bridge
 aicp [icp2 icp1 icp0 hold] [vicp2 vicp1 vicp0 vhold] logic_bridge
@@ -35,11 +35,15 @@ aicp [icp2 icp1 icp0 hold] [vicp2 vicp1 vicp0 vhold] logic_bridge
 * detector
 aup one ref zero clear up upn detector_flop
 adn one fdiv zero clear dn dnn detector_flop
-aclear [up dn] clear detector_and
+aboth [up dn] both detector_and
+aclearb clrb clear_request clear_inverter
+aclear [both clear_request] clear detector_or
 aone one pin_high
 azero zero pin_low
 .model detector_flop d_dff clk_delay=@TDETECTOR@ reset_delay=@TDETECTOR@ rise_delay=1e-12 fall_delay=1e-12
 .model detector_and d_and rise_delay=@TRESET@ fall_delay=@TRESET@
+.model detector_or d_or rise_delay=1e-12 fall_delay=1e-12
+.model clear_inverter d_inverter rise_delay=1e-12 fall_delay=1e-12
 
 * pump
 * Currents are the fitted ones at icp code 1, scaled by (1 + code) / 2, and

@@ -25,9 +25,11 @@ module skilo_ctrl #(
   input  logic       vlo,
   input  logic       vhi,
   output logic       sdo,
+  output logic       lock,
   output logic       en,
   output logic       rstb,
   output logic       hold,
+  output logic       clrb,
   output logic [3:0] m,
   output logic [1:0] a,
   output logic [6:0] t,
@@ -161,10 +163,13 @@ module skilo_ctrl #(
 
   // Register writes and preset start
   // The upper frac bits wait in frac_staged until the low byte is written, so
-  // the modulator never sees half of a new word. Preset acts on the first ref
-  // rising edge after reset, and rst_n has no synchroniser here, so a bench must
+  // the modulator never sees half of a new word. With preset high the first ref
+  // rising edge after reset enables everything and releases the detector's
+  // clear, and the second releases hold and the divider reset, so the detector
+  // sees a reference edge first. rst_n has no synchroniser here, so a bench must
   // release it away from a ref rising edge.
   logic started;
+  logic armed;
   logic running;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -176,21 +181,26 @@ module skilo_ctrl #(
       icp_reg     <= ICP_RESET;
       band        <= BAND_RESET;
       started     <= 1'b0;
+      armed       <= 1'b0;
       running     <= 1'b0;
     end else begin
       started <= 1'b1;
 
       if (!started && preset) begin
         ctrl[CTRL_EN] <= 1'b1;
-        running       <= 1'b1;
+        armed         <= 1'b1;
       end
+      if (started && armed && !running && preset)
+        running <= 1'b1;
 
       if (write_valid) begin
         case (address)
           ADDR_CTRL: begin
             ctrl <= write_data[4:0];
-            if (!write_data[CTRL_EN])
+            if (!write_data[CTRL_EN]) begin
+              armed   <= 1'b0;
               running <= 1'b0;
+            end
           end
           ADDR_NINT:   nint <= write_data[4:0];
           ADDR_FRAC_H: frac_staged[11:8] <= write_data[3:0];
@@ -207,6 +217,8 @@ module skilo_ctrl #(
   assign en   = ctrl[CTRL_EN];
   assign rstb = running;
   assign hold = ~running;
+  assign clrb = armed;
+  assign lock = 1'b0;
   assign icp  = icp_reg;
 
   // Thermometer decoder

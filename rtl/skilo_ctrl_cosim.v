@@ -6,8 +6,8 @@
 //   din  | bit | 8   | 7    | 6     | 5    | 4   | 3   | 2      | 1   | 0
 //        |     | ref | fdiv | rst_n | sclk | sen | sdi | preset | vlo | vhi
 //
-//   dout | bit | 22  | 21 | 20   | 19   | 18:15 | 14:13 | 12:6  | 5:3   | 2:0
-//        |     | sdo | en | rstb | hold | m3-m0 | a1-a0 | t6-t0 | b2-b0 | icp2-icp0
+//   dout | bit | 24  | 23   | 22 | 21   | 20   | 19   | 18:15 | 14:13 | 12:6  | 5:3   | 2:0
+//        |     | sdo | lock | en | rstb | hold | clrb | m3-m0 | a1-a0 | t6-t0 | b2-b0 | icp2-icp0
 module skilo_ctrl_cosim #(
   parameter [4:0]  CTRL_RESET  = 5'b01110,
   parameter [4:0]  NINT_RESET  = 5'd15,
@@ -17,7 +17,7 @@ module skilo_ctrl_cosim #(
   parameter [22:0] DITHER_SEED = 23'd1
 ) (
   input  [8:0]  din,
-  output [22:0] dout
+  output [24:0] dout
 );
 
   skilo_ctrl #(
@@ -37,10 +37,12 @@ module skilo_ctrl_cosim #(
     .preset (din[2]),
     .vlo    (din[1]),
     .vhi    (din[0]),
-    .sdo    (dout[22]),
-    .en     (dout[21]),
-    .rstb   (dout[20]),
-    .hold   (dout[19]),
+    .sdo    (dout[24]),
+    .lock   (dout[23]),
+    .en     (dout[22]),
+    .rstb   (dout[21]),
+    .hold   (dout[20]),
+    .clrb   (dout[19]),
     .m      (dout[18:15]),
     .a      (dout[14:13]),
     .t      (dout[12:6]),

@@ -17,7 +17,7 @@ adivide lo fdiv divide15
 
 * Controller
 actrl [ref fdiv rst_n low low low preset low low]
-+ [sdo en rstb hold m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0] controller
++ [sdo lock en rstb hold clrb m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0] controller
 .model controller d_cosim simulation="./skilo_ctrl_cosim.so" delay=10p
 
 * Outputs as voltages
