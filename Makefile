@@ -6,9 +6,9 @@ BLOCKS := vco bank pump pfd mmd ldo buf
 
 export TMPDIR := /tmp
 
--include mk/logic.mk
+include $(wildcard mk/*.mk)
 
-.PHONY: build loop model bench test netlist osdi budget bank-gds logic datasheet signoff
+.PHONY: build loop model bench test netlist osdi budget bank-gds datasheet signoff
 
 build: cosim osdi netlist
 
@@ -39,5 +39,5 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-budget bank-gds logic datasheet:
+budget bank-gds datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
