@@ -90,3 +90,83 @@ Second reading
      - high
      - The budget runs .noise on the loaded regulator at each corner, multiplies it by the measured pushing and the loop's oscillator-noise transfer, and adds it to the jitter.
      - Pending: the budget is not built yet.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it, with one extra run of the base deck at tt over 90 ns that recorded node A, the filter's C1 node, up, dn, the buffered reference and fdiv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The detector comes out of the operating point with dn set. The first reference edge resets both latches, the first divider edge 1.26 ns later sets dn again, and dn then stays high for 9.2 ns of every cycle. Node A falls to 0.15 V within five cycles while C1 still holds 0.87 V. With the latches clear the run no longer slips, but vctrl still falls 0.25 V in seven cycles, because the divider lags by 1.26 ns and then by 0.14 ns where the 70 uA bleed needs about 1.8 ns.
+     - high
+     - The pfd has a clear input (clrb) that holds both latches reset. The controller drives it low with hold, and the preset start releases it on the first reference edge and hold and the divider reset on the second. The model's detector clears the same way. The transistor runs place the reference edges so that the divider lags by the offset of the model's settled run at that corner, and locked also needs the base run's vctrl, averaged over four reference cycles, to stay within 25 mV of its start.
+     - pfd bench case from a latched down state; loop bench at tt, ss_m40 and ff (lock_tt, lock_corners, with vctrl_drift_mv and node_a_release_mv printed)
+   * - L2
+     - The agreement took every point of both vctrl differences. The two transistor runs drift apart by a fraction of an oscillator cycle, so the reference-rate ripple at node A entered both the difference and the peak it was divided by.
+     - high
+     - Model and transistor step responses are sampled once a reference cycle, just before each reference edge, when no pump current flows.
+     - tests/compare.test: responses at 0.5 and 2 times fail, and a ripple with a drifting phase offset reads within 2 points of the clean response; loop bench model_agreement at every corner
+   * - L3
+     - The pump and detector cells were written by Python generators and the top schematic by a Tcl writer.
+     - medium
+     - cells/pump.spice, cells/pfd.spice, xschem/skilo.sch and its symbols are the hand-edited sources. The generators and the writer are removed, and the pump fault patches the cell.
+     - the tree itself; the pump_reference_short fault still fails bandwidth_high
+   * - L4
+     - CI took 88 minutes, with each 43-cycle transistor run at about 52 minutes of CPU.
+     - high
+     - Each transistor run is held to 20 minutes of CPU by its tolerance and a shorter measured span, both runs side by side. The finer, longer pair is ``make loop-long``.
+     - CI duration; the points and CPU seconds each run prints
+   * - L5
+     - The supply pushing measured about -160 MHz/V at vreg against the 60 MHz/V the supply sideband needs with 10 dB of rejection.
+     - high
+     - The varactor gate bias is taken from vreg through a low-pass well below 10 MHz, and the regulator must reject at least 13 dB at 10 MHz at every corner.
+     - Pending: the ripple bench (supply_spur) is the next piece of work.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read once more with a behavioural loop of the reviewer's own (ideal detector, pump and oscillator with the plan's filter and modulator) and the start and mode sequences worked cycle by cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The 1.3 ns first-edge lag of the preset start rests on a divider that raises fdiv on the first clock edge after its reset, which was never stated. Hold at the operating point also drives node A towards 0.85 V, away from the fitted vctrl.
+     - high
+     - The divider's first edge comes on the first clock edge after its reset rises, and the mmd bench prints that delay. Hold lasts only until the second reference edge, the filter starts at the fitted voltages, and node A's move at the release is printed.
+     - mmd bench (first_edge_ns); loop bench (node_a_release_mv) at every corner
+   * - P2
+     - A 25 mV bound on single vctrl samples fails a loop in lock, because the modulator alone moves vctrl 30 to 51 mV over ten cycles.
+     - high
+     - The bound applies to a four-cycle running mean of the cycle-sampled vctrl.
+     - loop bench (vctrl_drift_mv) at every corner; tests/loopdeck.test
+   * - P3
+     - After a search, hold and the clear were released at a random phase, node A left the comparator window for 17 to 47 cycles, and loss of lock would start a new search every time.
+     - high
+     - The loop closes from the same aligned start as the preset path. Before the first lock a failed window only restarts the count, and the comparators are sampled at the end of each window.
+     - logic bench (lock from reset, retune); model bench lock_time at every corner
+   * - P4
+     - At 20 minutes a transistor run the loop bench still needs its fit first, so CI would reach 56 to 68 minutes.
+     - medium
+     - Both runs side by side with about 25 measured cycles, and the lock figures come from the first cycles of the same pair.
+     - CI duration
+   * - P5
+     - The search's end cases were undefined: above the bank's top code 0 was never counted, a reachable target near code 0 failed the one-code rule, and a failed search repeated every 77 us.
+     - medium
+     - A seventh count at the final code, failure judged against vctrl's pull-in range (about 5 counts), search_fail cleared when a search starts, and no new search after a failure until the next write.
+     - logic bench cases at both ends of the bank and a calibration that cannot succeed
