@@ -1,0 +1,214 @@
+# Block characterisation at the corner for the model fit
+
+# does a netlist file define subcircuit cell
+proc model::hasCell {netlist cell} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]
+}
+
+# bank bits of a code as the cells expect them: t0 first, then binary b2..b0
+proc model::codeBits {code} {
+    set segments [expr {$code / 8}]
+    set bits {}
+    for {set i 6} {$i >= 0} {incr i -1} {
+        lappend bits t$i [expr {$i < $segments}]
+    }
+    foreach i {2 1 0} {
+        lappend bits b$i [expr {($code >> $i) & 1}]
+    }
+    return $bits
+}
+
+# run one oscillator characterisation at code over levels of vctrl in workDir, with the divider when
+# withDivider and the netlist has it; returns dict table figures (run name -> points cpu_s), and delay ratios
+proc model::runVco {workDir header netlist vdd code levels {withDivider 0} {dwell 4e-9} {settle 1e-9} {start 40e-9}} {
+    set bits {}
+    dict for {bit value} [model::codeBits $code] {
+        append bits "xr$bit [expr {$value ? {bits_high} : 0}] $bit 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+    }
+    set sweep "0 [lindex $levels 0]"
+    set windows {}
+    set time $start
+    foreach level $levels {
+        append sweep " [format %.4e $time] $level"
+        lappend windows [expr {$time + $settle}] [expr {$time + $dwell}]
+        set time [expr {$time + $dwell}]
+        append sweep " [format %.4e [expr {$time - 50e-12}]] $level"
+    }
+    set stop $time
+
+    # divider
+    set divider [expr {$withDivider && [model::hasCell $netlist mmd]}]
+    if {$divider} {
+        set probes "v(ck) v(fdiv)"
+        set text "xmmd vdd 0 ck rstb m3 m2 m1 m0 a1 a0 fdiv mmd\n"
+        append text "* N = 15\n"
+        foreach {pin high} {m3 0 m2 0 m1 1 m0 1 a1 1 a0 1} {
+            append text "xr$pin [expr {$high ? {bits_high} : 0}] $pin 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+        }
+        append text "vrelease release 0 pwl(0 0 3e-9 0 3.05e-9 {vdd})\n"
+        append text "xrrelease release rstb 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+        append text "xfdivload fdiv 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2\n"
+    } else {
+        set probes "v(ck)"
+        set text "* wire estimate for the divider input\nxckload ck 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2\n"
+    }
+
+    set name [expr {[llength $levels] > 1 ? "vco_$code" : "vco_${code}_centre"}]
+    set deck [model::fill vco_char.sp [dict create CODE $code HEADER $header NETLIST $netlist \
+        DIVIDER $text BITS $bits SWEEP $sweep TSTEP 6.8e-12 TSTOP [format %.4e $stop] \
+        OUTPUT $name.txt PROBES $probes]]
+    set log [model::ngspice $workDir $name $deck]
+    set columns [wave::read [file join $workDir $name.txt]]
+    set times [dict get $columns time]
+    set frequencies [model::windowFrequencies $times [dict get $columns lo] $windows]
+    set table {}
+    foreach level $levels f $frequencies {
+        lappend table $code $level $f
+    }
+    set result [dict create table $table]
+    if {$divider} {
+        set lo [wave::crossings $times [dict get $columns lo] 0.0 rise]
+        set ck [wave::crossings $times [dict get $columns v(ck)] [expr {$vdd / 2.0}] rise]
+        set fdiv [lrange [wave::crossings $times [dict get $columns v(fdiv)] [expr {$vdd / 2.0}] rise] 1 end]
+        if {[llength $fdiv] >= 2} {
+            dict set result delay [model::edgeDelay $lo $fdiv]
+            dict set result ratios [model::counts $lo $fdiv]
+        } else {
+            dict set result divider_failure "[llength $ck] ck and [llength $fdiv] fdiv edges in $name"
+        }
+    }
+    set figures [model::runFigures $log]
+    model::appendFigures $workDir $name $figures
+    dict set result figures [dict create $name $figures]
+    return $result
+}
+
+# oscillator table near target: codes at the centre vctrl until two neighbours bracket target,
+# then full sweeps at the nearest code and its neighbours; returns dict table preset delay runs (run name -> points cpu_s)
+proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55 0.7 0.85 1.0 1.15 1.3}}} {
+    variable centre
+    set table {}
+    set runs {}
+    set centres {}
+    set delays {}
+
+    # The first code near the target also carries the divider, released at 3 ns
+    # and run long enough for three periods after its first, for its delay.
+    # A higher code is a lower frequency, and 1 / f^2 is nearly linear in the
+    # code, so each new code comes from the bracketing pair by that line.
+    foreach code {0 63} {
+        set run [model::runVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
+        dict set centres $code [lindex [dict get $run table] 2]
+        set runs [dict merge $runs [dict get $run figures]]
+    }
+    while {1} {
+        set below 0
+        set above 63
+        dict for {code f} $centres {
+            if {$f >= $target && $code >= $below} { set below $code }
+            if {$f < $target && $code <= $above} { set above $code }
+        }
+        if {$above - $below <= 1} { break }
+        set fBelow [dict get $centres $below]
+        set fAbove [dict get $centres $above]
+        if {$fBelow < $target || $fAbove >= $target} {
+            error "model: the bank does not bracket [format %.3f [expr {$target / 1e6}]] MHz at $centre V"
+        }
+        set share [expr {(1.0 / ($target * $target) - 1.0 / ($fBelow * $fBelow)) / (1.0 / ($fAbove * $fAbove) - 1.0 / ($fBelow * $fBelow))}]
+        set code [expr {min(max(round($below + $share * ($above - $below)), $below + 1), $above - 1)}]
+        set withDivider [expr {![llength $delays]}]
+        set run [model::runVco $workDir $header $netlist $vdd $code [list $centre] $withDivider 4e-9 1e-9 [expr {$withDivider ? 40e-9 : 20e-9}]]
+        dict set centres $code [lindex [dict get $run table] 2]
+        set runs [dict merge $runs [dict get $run figures]]
+        if {[dict exists $run delay]} {
+            lappend delays [dict get $run delay]
+        }
+        if {[dict exists $run divider_failure]} {
+            lappend delays failed
+            set failure [dict get $run divider_failure]
+        }
+    }
+    set nearest [expr {abs([dict get $centres $below] - $target) <= abs([dict get $centres $above] - $target) ? $below : $above}]
+
+    # full sweeps; their own centre points settle the choice
+    set swept {}
+    foreach code [list [expr {$nearest - 1}] $nearest [expr {$nearest + 1}]] {
+        if {$code < 0 || $code > 63} { continue }
+        set run [model::runVco $workDir $header $netlist $vdd $code $levels]
+        lappend swept {*}[dict get $run table]
+        set runs [dict merge $runs [dict get $run figures]]
+        dict unset centres $code
+    }
+    dict for {code f} $centres {
+        lappend table $code $centre $f
+    }
+    lappend table {*}$swept
+    set result [dict create table $table preset [model::presetCode $swept $target] runs $runs]
+    if {[info exists failure]} {
+        dict set result divider_failure $failure
+    } elseif {[llength $delays]} {
+        dict set result delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+    return $result
+}
+
+# pump currents at icp code 1 over the output voltage; returns the fit dict
+proc model::characterisePump {workDir header netlist vdd} {
+    set rampEnd [expr {100e-9 + $vdd * 1e-6}]
+    set deck [model::fill pump_char.sp [dict create HEADER $header NETLIST $netlist OUTPUT pump.txt \
+                                            RAMP_END [format %.4e $rampEnd]]]
+    model::ngspice $workDir pump $deck
+    set columns [wave::read [file join $workDir pump.txt]]
+    set table [dict create v {}]
+    foreach name {iup idn ioff ihold} {
+        dict set table $name {}
+    }
+    foreach t [dict get $columns time] v [dict get $columns vout] up [dict get $columns iup] \
+            down [dict get $columns idn] off [dict get $columns ioff] hold [dict get $columns ihold] {
+        if {$t < 100e-9} { continue }
+        dict lappend table v $v
+        dict lappend table iup $up
+        dict lappend table idn $down
+        dict lappend table ioff $off
+        dict lappend table ihold $hold
+    }
+    return [model::fitPump $table $vdd]
+}
+
+# every block at the corner in workDir; a block missing from netlist, or a divider that gives no edge, keeps its
+# first-cut figures; returns dict vco pump divider preset vstart table runs sources (blocks measured) notes
+proc model::characterise {workDir header netlist target vdd} {
+    variable firstCut
+    set result [dict create vco [dict get $firstCut vco] pump [dict get $firstCut pump] \
+                    divider [dict get $firstCut divider] preset 0 sources {} notes {}]
+    if {[model::hasCell $netlist vco] && [model::hasCell $netlist bank]} {
+        set oscillator [model::characteriseVco $workDir $header $netlist $vdd $target]
+        set preset [dict get $oscillator preset]
+        dict set result preset $preset
+        dict set result table [dict get $oscillator table]
+        dict set result runs [dict get $oscillator runs]
+        dict set result vco [model::fitVco [dict get $oscillator table] $preset]
+        dict lappend result sources vco
+        if {[dict exists $oscillator delay]} {
+            dict set result divider [dict get $oscillator delay]
+            dict lappend result sources divider
+        }
+        if {[dict exists $oscillator divider_failure]} {
+            dict lappend result notes "divider delay is the first cut: [dict get $oscillator divider_failure]"
+        }
+    }
+    if {[model::hasCell $netlist pump]} {
+        dict set result pump [model::characterisePump $workDir $header $netlist $vdd]
+        dict lappend result sources pump
+    }
+    dict set result vstart [model::solveVctrl [dict get $result vco] [dict get $result preset] $target]
+    return $result
+}
+
+# characterise at the corner and fit for the channel nint, frac; returns the fit of model::characterise
+proc model::fitCorner {workDir header netlist vdd nint frac} {
+    return [model::characterise $workDir $header $netlist [model::target $nint $frac] $vdd]
+}

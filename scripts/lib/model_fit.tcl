@@ -1,0 +1,335 @@
+# Model fit: numerics, oscillator law against vctrl and bank code, pump currents
+
+# solve rows (list of lists) * x = rhs by Gaussian elimination with pivoting
+proc model::solve {rows rhs} {
+    set n [llength $rhs]
+    if {[llength $rows] != $n} {
+        error "model: [llength $rows] rows against $n right-hand sides"
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lset rows $i [concat [lindex $rows $i] [lindex $rhs $i]]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $n} {incr i} {
+            if {abs([lindex $rows $i $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) < 1e-300} {
+            error "model: singular system"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i == $column} { continue }
+            set factor [expr {[lindex $rows $i $column] / double([lindex $rows $column $column])}]
+            if {$factor == 0} { continue }
+            set row [lindex $rows $i]
+            for {set j $column} {$j <= $n} {incr j} {
+                lset row $j [expr {[lindex $row $j] - $factor * [lindex $rows $column $j]}]
+            }
+            lset rows $i $row
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend result [expr {[lindex $rows $i $n] / double([lindex $rows $i $i])}]
+    }
+    return $result
+}
+
+# least-squares coefficients of sum c_k (x - centre)^k, k = 0..degree
+proc model::polyfit {xs ys degree {centre 0.0}} {
+    if {[llength $xs] != [llength $ys]} {
+        error "model: [llength $xs] abscissae against [llength $ys] values"
+    }
+    if {[llength $xs] <= $degree} {
+        error "model: [llength $xs] points cannot fit degree $degree"
+    }
+    set size [expr {$degree + 1}]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set rhs [lrepeat $size 0.0]
+    foreach x $xs y $ys {
+        set powers {}
+        set power 1.0
+        for {set k 0} {$k < $size} {incr k} {
+            lappend powers $power
+            set power [expr {$power * ($x - $centre)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            lset rhs $i [expr {[lindex $rhs $i] + [lindex $powers $i] * $y}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
+            }
+        }
+    }
+    return [model::solve $normal $rhs]
+}
+
+proc model::median {values} {
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {$n == 0} {
+        error "model: median of nothing"
+    }
+    if {$n % 2} {
+        return [lindex $sorted [expr {$n / 2}]]
+    }
+    return [expr {0.5 * ([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]])}]
+}
+
+# oscillator fit
+
+# LO frequency in Hz of the fitted oscillator (the formula in lo.va); vco is a fit dict
+proc model::frequency {vco code vctrl} {
+    dict with vco {
+        set v [expr {min(max($vctrl, $vmin), $vmax)}]
+        set dv [expr {$v - $vcentre}]
+        set x [expr {$code - $ccentre}]
+        set f [expr {1e9 / sqrt($r0 + $r1 * $x + $r2 * $x * $x)
+                     + ($k10 + $k11 * $x) * $dv + $k2 * $dv * $dv + $k3 * $dv * $dv * $dv}]
+    }
+    return $f
+}
+
+# code whose measured frequency at the centre vctrl is nearest target; table is {code vctrl hz ...}
+proc model::presetCode {table target} {
+    set best {}
+    dict for {code points} [model::byCode $table] {
+        set f [model::centreFrequency $points]
+        if {$best eq {} || abs($f - $target) < $bestError} {
+            set best $code
+            set bestError [expr {abs($f - $target)}]
+        }
+    }
+    if {$best eq {}} {
+        error "model: no oscillator points"
+    }
+    return $best
+}
+
+# table {code vctrl hz ...} grouped into dict code -> {vctrl hz ...}, checked
+proc model::byCode {table} {
+    if {[llength $table] == 0 || [llength $table] % 3} {
+        error "model: an oscillator table needs code, vctrl, frequency triples"
+    }
+    set groups {}
+    foreach {code vctrl hz} $table {
+        foreach value [list $code $vctrl $hz] {
+            if {![string is double -strict $value]} {
+                error "model: oscillator table holds '$value'"
+            }
+        }
+        if {$hz <= 0} {
+            error "model: oscillator table holds a frequency of $hz at code $code"
+        }
+        dict lappend groups [expr {int($code)}] $vctrl $hz
+    }
+    return $groups
+}
+
+# frequency at the centre vctrl from {vctrl hz ...}: the point there, else a fit
+proc model::centreFrequency {points} {
+    variable centre
+    set xs {}
+    set ys {}
+    foreach {v f} $points {
+        if {abs($v - $centre) < 1e-6} {
+            return $f
+        }
+        lappend xs $v
+        lappend ys $f
+    }
+    set degree [expr {min(3, [llength $xs] - 1)}]
+    if {$degree < 1} {
+        error "model: one point away from $centre V gives no centre frequency"
+    }
+    return [lindex [model::polyfit $xs $ys $degree $centre] 0]
+}
+
+# fit of lo.va's parameters to {code vctrl hz ...}, exact in its cubic at code preset
+proc model::fitVco {table preset} {
+    variable centre
+    set groups [model::byCode $table]
+    if {![dict exists $groups $preset]} {
+        error "model: the preset code $preset has no points"
+    }
+    set own [dict get $groups $preset]
+    if {[llength $own] < 8} {
+        error "model: the preset code $preset needs at least four vctrl points"
+    }
+
+    # preset code's own cubic
+    set xs {}
+    set ys {}
+    set vmin Inf
+    set vmax -Inf
+    foreach {v f} $own {
+        lappend xs $v
+        lappend ys $f
+        set vmin [expr {min($vmin, $v)}]
+        set vmax [expr {max($vmax, $v)}]
+    }
+    lassign [model::polyfit $xs $ys 3 $centre] c0 c1 c2 c3
+    set r0 [expr {1.0 / pow($c0 / 1e9, 2)}]
+
+    # other codes: 1 / f^2 against code through the preset point, gain against code
+    set codes {}
+    set inverse {}
+    set gainCodes {}
+    set gains {}
+    dict for {code points} $groups {
+        if {$code == $preset} { continue }
+        lappend codes [expr {$code - $preset}]
+        lappend inverse [expr {1.0 / pow([model::centreFrequency $points] / 1e9, 2) - $r0}]
+        if {[llength $points] >= 8} {
+            set vs {}
+            set fs {}
+            foreach {v f} $points {
+                lappend vs $v
+                lappend fs $f
+            }
+            lappend gainCodes [expr {$code - $preset}]
+            lappend gains [expr {[lindex [model::polyfit $vs $fs 3 $centre] 1] - $c1}]
+        }
+    }
+    set r1 0.0
+    set r2 0.0
+    if {[llength $codes] == 1} {
+        set r1 [expr {[lindex $inverse 0] / [lindex $codes 0]}]
+    } elseif {[llength $codes] >= 2} {
+        # through the origin: r1 x + r2 x^2
+        set sxx 0.0; set sx3 0.0; set sx4 0.0; set sxy 0.0; set sx2y 0.0
+        foreach x $codes y $inverse {
+            set sxx [expr {$sxx + $x * $x}]
+            set sx3 [expr {$sx3 + $x * $x * $x}]
+            set sx4 [expr {$sx4 + $x * $x * $x * $x}]
+            set sxy [expr {$sxy + $x * $y}]
+            set sx2y [expr {$sx2y + $x * $x * $y}]
+        }
+        lassign [model::solve [list [list $sxx $sx3] [list $sx3 $sx4]] [list $sxy $sx2y]] r1 r2
+    }
+    set k11 0.0
+    if {[llength $gainCodes] > 0} {
+        set num 0.0
+        set den 0.0
+        foreach x $gainCodes g $gains {
+            set num [expr {$num + $x * $g}]
+            set den [expr {$den + $x * $x}]
+        }
+        set k11 [expr {$num / $den}]
+    }
+    return [dict create r0 $r0 r1 $r1 r2 $r2 k10 $c1 k11 $k11 k2 $c2 k3 $c3 \
+                ccentre $preset vcentre $centre vmin $vmin vmax $vmax]
+}
+
+# vctrl where the fit gives target at code, by bisection over the fitted span
+proc model::solveVctrl {vco code target} {
+    set low [dict get $vco vmin]
+    set high [dict get $vco vmax]
+    set fLow [expr {[model::frequency $vco $code $low] - $target}]
+    set fHigh [expr {[model::frequency $vco $code $high] - $target}]
+    if {$fLow * $fHigh > 0} {
+        error "model: code $code does not reach [format %.4f [expr {$target / 1e6}]] MHz between $low and $high V"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set fMiddle [expr {[model::frequency $vco $code $middle] - $target}]
+        if {$fMiddle * $fLow > 0} {
+            set low $middle
+            set fLow $fMiddle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# pump fit
+
+# the points of a pump table inside the vctrl window 0.5 to 1.2 V: {vs currents}
+proc model::inWindow {vs currents} {
+    set xs {}
+    set ys {}
+    foreach v $vs i $currents {
+        if {$v >= 0.5 - 1e-9 && $v <= 1.2 + 1e-9} {
+            lappend xs $v
+            lappend ys $i
+        }
+    }
+    return [list $xs $ys]
+}
+
+# fit of the pump currents; columns is a dict v iup idn ioff ihold (A, out of the pump), vdd in V
+proc model::fitPump {columns vdd} {
+    variable centre
+    foreach name {v iup idn ioff ihold} {
+        if {![dict exists $columns $name]} {
+            error "model: the pump table has no column $name"
+        }
+    }
+    set vs [dict get $columns v]
+    foreach name {iup idn ioff ihold} {
+        if {[llength [dict get $columns $name]] != [llength $vs]} {
+            error "model: the pump column $name is not as long as v"
+        }
+    }
+
+    # currents by state: up and down less the bleed, bleed and hold as sinks
+    set up {}
+    set down {}
+    set bleed {}
+    set hold {}
+    foreach v $vs on [dict get $columns iup] dn [dict get $columns idn] off [dict get $columns ioff] h [dict get $columns ihold] {
+        lappend up [expr {$on - $off}]
+        lappend down [expr {$off - $dn}]
+        lappend bleed [expr {-$off}]
+        lappend hold [expr {$h - $off}]
+    }
+
+    set result {}
+    foreach {name currents rail} [list up $up $vdd dn $down 0.0 bleed $bleed 0.0] {
+        lassign [model::inWindow $vs $currents] xs ys
+        if {[llength $xs] < 3} {
+            error "model: the pump table has too few points in 0.5 to 1.2 V"
+        }
+        lassign [model::polyfit $xs $ys 1 $centre] i0 i1
+        if {$i0 <= 0} {
+            error "model: the fitted $name current is [format %.3g $i0] A, not positive"
+        }
+
+        # Headroom from the points where the current has fallen to 5 to 95 %
+        # of its line; the collapse is modelled as 1 - exp(-distance / h).
+        set heads {}
+        foreach v $vs i $currents {
+            set line [expr {$i0 + $i1 * ($v - $centre)}]
+            set share [expr {$i / $line}]
+            set distance [expr {abs($rail - $v)}]
+            if {$share > 0.05 && $share < 0.95 && ($v < 0.5 || $v > 1.2) && $distance > 0} {
+                lappend heads [expr {-$distance / log(1.0 - $share)}]
+            }
+        }
+        set h [expr {[llength $heads] ? [model::median $heads] : 0.05}]
+        dict set result i$name $i0
+        dict set result s$name [expr {$i1 / $i0}]
+        dict set result h$name $h
+    }
+
+    # hold: a conductance towards its hold voltage
+    lassign [model::inWindow $vs $hold] xs ys
+    lassign [model::polyfit $xs $ys 1 $centre] h0 h1
+    if {$h1 >= 0} {
+        error "model: the hold current does not fall with vctrl"
+    }
+    dict set result ghold [expr {-$h1}]
+    dict set result vhold [expr {$centre + $h0 / (-$h1)}]
+
+    # names as the deck uses them
+    return [dict create iup [dict get $result iup] sup [dict get $result sup] hup [dict get $result hup] \
+                idn [dict get $result idn] sdn [dict get $result sdn] hdn [dict get $result hdn] \
+                ibleed [dict get $result ibleed] sbleed [dict get $result sbleed] hbleed [dict get $result hbleed] \
+                ghold [dict get $result ghold] vhold [dict get $result vhold]]
+}
+

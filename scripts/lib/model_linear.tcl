@@ -1,0 +1,303 @@
+# Linear loop figures from the fit and the corner's own filter
+
+# R1 C1 C2 from the input admittance y = g + jb (less 1/R3) at a low and a mid frequency,
+# y = jwC2 + 1 / (R1 + 1 / jwC1); returns dict r1 c1 c2
+proc model::solveFilter {low high} {
+    lassign $low f1 g1 b1
+    lassign $high f2 g2 b2
+    set w1 [expr {2 * acos(-1) * $f1}]
+    set w2 [expr {2 * acos(-1) * $f2}]
+
+    # For a trial C2 the mid frequency gives R1 and C1, and the low frequency's susceptance checks
+    # it; the residual rises with C2, so bisect it below the capacitance either frequency allows.
+    set residual {{c2 w1 w2 g2 b1 b2} {
+        set b [expr {$b2 - $w2 * $c2}]
+        set magnitude [expr {$g2 * $g2 + $b * $b}]
+        set r1 [expr {$g2 / $magnitude}]
+        set c1 [expr {$magnitude / ($w2 * $b)}]
+        set x [expr {$w1 * $r1 * $c1}]
+        list [expr {$c2 - ($b1 / $w1 - $c1 / (1 + $x * $x))}] $r1 $c1
+    }}
+    set low 0.0
+    set high [expr {min($b1 / $w1, $b2 / $w2)}]
+    if {!($high > 0) || !($g2 > 0)} {
+        error "model: the filter gives no capacitance or conductance"
+    }
+    for {set i 0} {$i < 100} {incr i} {
+        set c2 [expr {0.5 * ($low + $high)}]
+        if {[lindex [apply $residual $c2 $w1 $w2 $g2 $b1 $b2] 0] > 0} {
+            set high $c2
+        } else {
+            set low $c2
+        }
+    }
+    lassign [apply $residual $c2 $w1 $w2 $g2 $b1 $b2] -> r1 c1
+    foreach {name value} [list r1 $r1 c1 $c1 c2 $c2] {
+        if {!($value > 0) || $value == Inf} {
+            error "model: the filter gives $name = $value"
+        }
+    }
+    return [dict create r1 $r1 c1 $c1 c2 $c2]
+}
+
+# filter values of the filt cell at the corner, and the oscillator's load on vctrl at each entry of
+# loads {code vctrl ...}; returns dict r1 c1 c2 r3 c3 load (code -> F) figures (cpu_s)
+proc model::filterValues {workDir header netlist loads} {
+    foreach cell {filt ldo vco bank coil} {
+        if {![model::hasCell $netlist $cell]} {
+            error "model: the netlist has no $cell for the filter values"
+        }
+    }
+    set deck "skilo filter values and vctrl load at the corner\n.include $header\n.include $netlist\n"
+    append deck "
+* filter driven at in with vctrl shorted, and at vctrl with in shorted; the input
+* current less the short's is the admittance of R1 C1 and C2 alone
+vforward forward 0 dc 0 ac 1
+xforward forward forward_out 0 filt
+vforward_short forward_out 0 dc 0
+vbackward backward 0 dc 0 ac 1
+xbackward backward_in backward 0 filt
+vbackward_short backward_in 0 dc 0
+
+* oscillators at their locked vctrl, each with its own regulator
+vsupply vdd 0 {vdd}
+vbandgap bandgap 0 {vref}
+vbits bits_high 0 {vdd}
+"
+    set probes {}
+    foreach {code vctrl} $loads {
+        set k c$code
+        append deck "\n* code $code at [format %.4f $vctrl] V\n"
+        append deck "xrbandgap_$k bandgap vref_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+        append deck "xren_$k vdd en_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+        append deck "xldo_$k vdd 0 vref_$k en_$k vreg_$k nbias_$k ldo\n"
+        append deck "xvco_$k vreg_$k 0 vctrl_$k tp_$k tn_$k vco\n"
+        set pins {}
+        dict for {bit value} [model::codeBits $code] {
+            lappend pins ${bit}_$k
+            append deck "xr${bit}_$k [expr {$value ? {bits_high} : 0}] ${bit}_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+        }
+        append deck "xbank_$k tp_$k tn_$k vctrl_$k vreg_$k 0 [join $pins] bank\n"
+        append deck "xcoil_$k tp_$k tn_$k ct_$k coil\n"
+        append deck "vsweep_$k sweep_$k 0 dc [format %.6f $vctrl] ac 1\n"
+        append deck "xrsweep_$k sweep_$k vctrl_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+        lappend probes $k
+    }
+
+    # The load is taken at the oscillator's operating point, not over its swing, at 1 MHz where the
+    # loop's phase is decided.
+    append deck "\n.control\n"
+    foreach frequency {1e3 1e5 1e6} {
+        set tag [dict get {1e3 low 1e5 mid 1e6 high} $frequency]
+        append deck "ac lin 1 $frequency $frequency\n"
+        append deck "let y = -i(vforward) - i(vforward_short)\nlet g = real(y)\nlet b = imag(y)\nlet short = real(i(vforward_short))\n"
+        append deck "echo \"${tag}_g = \$&g\"\necho \"${tag}_b = \$&b\"\necho \"${tag}_short = \$&short\"\n"
+        append deck "let back = imag(-i(vbackward))\necho \"${tag}_back = \$&back\"\n"
+        if {$tag eq "high"} {
+            foreach k $probes {
+                append deck "let load = imag(-i(vsweep_$k) / v(vctrl_$k))\necho \"load_$k = \$&load\"\n"
+            }
+        }
+    }
+    append deck "rusage time\n.endc\n.end\n"
+    set log [model::ngspice $workDir filter $deck]
+
+    set values {}
+    foreach tag {low mid high} {
+        foreach name {g b short back} {
+            if {![regexp -line "^${tag}_$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+                error "model: the filter run gave no ${tag}_$name"
+            }
+            dict set values ${tag}_$name $value
+        }
+    }
+    dict with values {}
+    set r3 [expr {1.0 / $low_short}]
+    set result [model::solveFilter [list 1e3 $low_g $low_b] [list 1e5 $mid_g $mid_b]]
+    dict set result r3 $r3
+    dict set result c3 [expr {$high_back / (2 * acos(-1) * 1e6)}]
+    set load {}
+    foreach {code vctrl} $loads {
+        if {![regexp -line "^load_c$code = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "model: the filter run gave no load at code $code"
+        }
+        dict set load $code [expr {$value / (2 * acos(-1) * 1e6)}]
+    }
+    dict set result load $load
+    dict set result figures [model::runFigures $log]
+    return $result
+}
+
+# LO frequency range over the vctrl window and the vctrl and gain (Hz/V at the LO) where the code
+# serves target, from its points {vctrl hz ...}. The vctrl is the one that gives target, or the window
+# end nearest it in frequency when the code cannot reach it. Returns dict low high vctrl gain
+proc model::codeGain {points target} {
+    variable windowLevels
+    set xs {}
+    set ys {}
+    foreach {v f} $points {
+        lappend xs $v
+        lappend ys $f
+    }
+    set degree [expr {min(3, [llength $xs] - 1)}]
+    if {$degree < 2} {
+        error "model: [llength $xs] points give no gain curve"
+    }
+    set bottom [lindex $windowLevels 0]
+    set top [lindex $windowLevels end]
+    set coefficients [model::polyfit $xs $ys $degree 0.0]
+    set curve [list apply {{coefficients v} {
+        set f 0.0
+        foreach c [lreverse $coefficients] {
+            set f [expr {$f * $v + $c}]
+        }
+        return $f
+    }} $coefficients]
+    set fBottom [{*}$curve $bottom]
+    set fTop [{*}$curve $top]
+    if {($fBottom - $target) * ($fTop - $target) <= 0} {
+        set low $bottom
+        set high $top
+        for {set i 0} {$i < 60} {incr i} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {([{*}$curve $middle] - $target) * ($fBottom - $target) > 0} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set vctrl [expr {0.5 * ($low + $high)}]
+    } else {
+        set vctrl [expr {abs($fBottom - $target) < abs($fTop - $target) ? $bottom : $top}]
+    }
+    set gain [lindex [model::polyfit $xs $ys $degree $vctrl] 1]
+    return [dict create low [expr {min($fBottom, $fTop)}] high [expr {max($fBottom, $fTop)}] vctrl $vctrl gain $gain]
+}
+
+# every code whose LO range over the vctrl window overlaps the channels, walking out from the preset
+# code until a code lies wholly beyond the channels. Returns dict
+# codes (code -> dict low high vctrl gain points) runs (run name -> points cpu_s)
+proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
+    variable windowLevels
+    variable channelLow
+    variable channelHigh
+    set points {}
+    set runs {}
+    set codes {}
+    set measured 0
+    set preset [dict get $fit preset]
+
+    # A higher code is a lower frequency; a code beyond the channels on the other side is skipped over.
+    # Each level settles 2.5 ns because the 1 k sweep resistor and the oscillator's own load on vctrl
+    # (near 0.8 pF) make a 0.8 ns lag, which after 1 ns would still bias the slope by some 7 %.
+    foreach {direction beyond} {-1 above 1 below} {
+        for {set code [expr {$direction < 0 ? $preset : $preset + 1}]} {$code >= 0 && $code <= 63} {incr code $direction} {
+            if {![dict exists $points $code]} {
+                if {[incr measured] > $limit} {
+                    error "model: more than $limit codes reach the channels"
+                }
+                set run [model::runVco $workDir $header $netlist $vdd $code $windowLevels 0 5e-9 2.5e-9 20e-9]
+                set own {}
+                foreach {c v f} [dict get $run table] {
+                    lappend own $v $f
+                }
+                dict set points $code $own
+                set runs [dict merge $runs [dict get $run figures]]
+            }
+            set gain [dict merge [model::codeGain [dict get $points $code] $target] [dict create points [dict get $points $code]]]
+            if {[dict get $gain high] >= $channelLow && [dict get $gain low] <= $channelHigh} {
+                dict set codes $code $gain
+            } elseif {($beyond eq "above" && [dict get $gain low] > $channelHigh)
+                      || ($beyond eq "below" && [dict get $gain high] < $channelLow)} {
+                break
+            }
+        }
+    }
+    if {[dict size $codes] == 0} {
+        error "model: no code reaches the channels"
+    }
+    return [dict create codes $codes runs $runs]
+}
+
+# bandwidth, peaking and phase margin of the linear loop at pump code 1 over every in-range code, from
+# the fit of model::fitCorner and the corner's own filter values; returns dict bw_min_mhz bw_max_mhz
+# peaking_db phase_margin_deg unstable_codes codes (code -> dict vctrl kvco_mhz_v icp_ua cload_pf bw_mhz
+# peaking_db phase_margin_deg stable points) served (the same figures over the channels as the search
+# serves them, with channels: LO MHz -> dict code vctrl kvco_mhz_v bw_mhz ...) filter runs
+proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}} {
+    variable centre
+    foreach source {vco pump} {
+        if {$source ni [dict get $fit sources]} {
+            error "model: the fit holds first-cut $source figures, not measured ones"
+        }
+    }
+    file mkdir $workDir
+    set target [model::target $nint $frac]
+    set band [model::bandGains $workDir $header $netlist $vdd $fit $target]
+    set loads {}
+    dict for {code gain} [dict get $band codes] {
+        lappend loads $code [dict get $gain vctrl]
+    }
+    set filter [model::filterValues $workDir $header $netlist $loads]
+
+    # The gain doubles from the LO to the oscillator; N counts from the oscillator.
+    set pump [dict get $fit pump]
+    set entries {}
+    dict for {code gain} [dict get $band codes] {
+        set vctrl [dict get $gain vctrl]
+        set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
+        lappend entries [dict create code $code vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
+                             icp $icp cload [dict get $filter load $code]]
+    }
+    set n [expr {2 * ($nint + $frac / double(1 << 20))}]
+    set input [file join $workDir linear.json]
+    linear::write $input [dict get $pump iup] $n $filter $entries
+    set result [linear::run $input]
+
+    # The same loop on each 1 MHz LO channel as the band search serves it: the code whose frequency at
+    # the hold point is nearest, at the vctrl where that code reaches the channel. Each code keeps the
+    # load on vctrl taken at its own vctrl above.
+    variable channelLow
+    variable channelHigh
+    set served {}
+    set choices {}
+    for {set mhz [expr {round($channelLow / 1e6)}]} {$mhz <= round($channelHigh / 1e6)} {incr mhz} {
+        set channel [expr {$mhz * 1e6}]
+        set best {}
+        dict for {code gain} [dict get $band codes] {
+            set error [expr {abs([model::centreFrequency [dict get $gain points]] - $channel)}]
+            if {$best eq {} || $error < $bestError} {
+                set best $code
+                set bestError $error
+            }
+        }
+        set gain [model::codeGain [dict get $band codes $best points] $channel]
+        set vctrl [dict get $gain vctrl]
+        set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
+        lappend served [dict create code $mhz vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
+                            icp $icp cload [dict get $filter load $best]]
+        dict set choices $mhz [list $best $vctrl]
+    }
+    set servedInput [file join $workDir linear_channels.json]
+    linear::write $servedInput [dict get $pump iup] $n $filter $served
+    set channels [linear::run $servedInput]
+    dict for {mhz choice} $choices {
+        dict set channels codes $mhz code [lindex $choice 0]
+        dict set channels codes $mhz vctrl [format %.4f [lindex $choice 1]]
+    }
+    dict set channels channels [dict get $channels codes]
+    dict unset channels codes
+    dict set result served $channels
+
+    foreach entry $entries {
+        set code [dict get $entry code]
+        dict set result codes $code vctrl [format %.4f [dict get $entry vctrl]]
+        dict set result codes $code cload_pf [format %.4f [expr {1e12 * [dict get $entry cload]}]]
+    }
+    dict for {code gain} [dict get $band codes] {
+        dict set result codes $code points [dict get $gain points]
+    }
+    dict set result filter [dict remove $filter load figures]
+    dict set result runs [dict merge [dict get $band runs] [dict create filter [dict get $filter figures]]]
+    return $result
+}
