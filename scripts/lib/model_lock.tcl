@@ -1,0 +1,1 @@
+# Lock from reset through the serial port, band search included

@@ -1,0 +1,1 @@
+# Settling run on the transistor detector, pump and filter
