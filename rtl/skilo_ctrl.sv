@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
-// skilo_ctrl holds the serial register port, the preset start, the third-order MASH
-// modulator and the bank's thermometer decoder. The register port and the start-up
-// outputs run on ref, and the modulator runs on fdiv. At every fdiv rising edge the
-// modulator registers a new ratio N = nint + y, with y from -3 to +4, as m = N / 4 and
-// a = N mod 4, so each value holds for exactly one divider period. The registers'
-// reset values are parameters, which lets a simulation start from any channel and band
-// without a serial write.
+// skilo_ctrl holds the serial register port, the start-up sequencer, the band search,
+// the lock detector, the third-order MASH modulator and the bank's thermometer decoder.
+// Everything but the modulator and the divider-edge counter runs on ref. The sequencer
+// enables the regulator, waits, searches the bank with the divider frozen at nint, and
+// then closes the loop from an aligned start and watches it in 1024-cycle windows.
+// The registers' reset values are parameters, which lets a simulation start from any
+// channel and band without a serial write.
 module skilo_ctrl #(
   parameter logic [4:0]  CTRL_RESET  = 5'b01110,
   parameter logic [4:0]  NINT_RESET  = 5'd15,
@@ -48,9 +48,17 @@ module skilo_ctrl #(
   localparam logic [6:0] ADDR_STATUS = 7'd7;
 
   // ctrl bits
-  localparam int CTRL_EN        = 0;
-  localparam int CTRL_MASH_EN   = 2;
-  localparam int CTRL_DITHER_EN = 3;
+  localparam int CTRL_EN          = 0;
+  localparam int CTRL_SEARCH_EN   = 1;
+  localparam int CTRL_MASH_EN     = 2;
+  localparam int CTRL_DITHER_EN   = 3;
+  localparam int CTRL_MANUAL_BAND = 4;
+
+  // Sequencer timing in ref cycles
+  localparam int STARTUP_CYCLES = 256;
+  localparam int SETTLE_CYCLES  = 32;
+  localparam int WINDOW_CYCLES  = 1024;
+  localparam int ACK_CYCLES     = 32;
 
   // A zero seed would stall the LFSR, so it is replaced by one.
   localparam logic [22:0] LFSR_SEED = (DITHER_SEED == 23'd0) ? 23'd1 : DITHER_SEED;
@@ -63,7 +71,7 @@ module skilo_ctrl #(
 
   // Reference clock domain
 
-  // Serial port synchronisers
+  // Input synchronisers
   logic [2:0] sclk_sync;
   logic [1:0] sen_sync;
   logic [1:0] sdi_sync;
@@ -114,12 +122,17 @@ module skilo_ctrl #(
   logic [2:0]  icp_reg;
   logic [5:0]  band;
 
+  // Status flags
+  logic lol;
+  logic search_done;
+  logic search_fail;
+
   // Read multiplexer
   wire [6:0] header_address = {shift_in[5:0], bit_in};
   wire [7:0] frac_high      = {4'h0, frac[19:16]};
   wire [7:0] frac_middle    = frac[15:8];
   wire [7:0] frac_low       = frac[7:0];
-  wire [7:0] status         = {6'b000000, vhi_sync[1], vlo_sync[1]};
+  wire [7:0] status         = {2'b00, vhi_sync[1], vlo_sync[1], search_fail, search_done, lol, lock};
   logic [7:0] read_data;
 
   always_comb begin
@@ -161,16 +174,18 @@ module skilo_ctrl #(
 
   assign sdo = shift_out[7];
 
-  // Register writes and preset start
+  wire status_read = header_done && shift_in[6] && header_address == ADDR_STATUS;
+  wire ctrl_write  = write_valid && address == ADDR_CTRL;
+  wire band_write  = write_valid && address == ADDR_BAND;
+
+  // nint and the frac low byte change the channel, and so start a new search.
+  wire retune = write_valid && (address == ADDR_NINT || address == ADDR_FRAC_L);
+
+  // Register writes
   // The upper frac bits wait in frac_staged until the low byte is written, so
-  // the modulator never sees half of a new word. With preset high the first ref
-  // rising edge after reset enables everything and releases the detector's
-  // clear, and the second releases hold and the divider reset, so the detector
-  // sees a reference edge first. rst_n has no synchroniser here, so a bench must
-  // release it away from a ref rising edge.
+  // the modulator never sees half of a new word. The preset start sets ctrl.en
+  // on the first ref edge after reset.
   logic started;
-  logic armed;
-  logic running;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -179,47 +194,308 @@ module skilo_ctrl #(
       frac        <= FRAC_RESET;
       frac_staged <= FRAC_RESET[19:8];
       icp_reg     <= ICP_RESET;
-      band        <= BAND_RESET;
       started     <= 1'b0;
-      armed       <= 1'b0;
-      running     <= 1'b0;
     end else begin
       started <= 1'b1;
-
-      if (!started && preset) begin
+      if (!started && preset)
         ctrl[CTRL_EN] <= 1'b1;
-        armed         <= 1'b1;
-      end
-      if (started && armed && !running && preset)
-        running <= 1'b1;
 
       if (write_valid) begin
         case (address)
-          ADDR_CTRL: begin
-            ctrl <= write_data[4:0];
-            if (!write_data[CTRL_EN]) begin
-              armed   <= 1'b0;
-              running <= 1'b0;
-            end
-          end
+          ADDR_CTRL:   ctrl <= write_data[4:0];
           ADDR_NINT:   nint <= write_data[4:0];
           ADDR_FRAC_H: frac_staged[11:8] <= write_data[3:0];
           ADDR_FRAC_M: frac_staged[7:0] <= write_data;
           ADDR_FRAC_L: frac <= {frac_staged, write_data};
           ADDR_ICP:    icp_reg <= write_data[2:0];
-          ADDR_BAND:   band <= write_data[5:0];
           default: ;
         endcase
       end
     end
   end
 
-  assign en   = ctrl[CTRL_EN];
-  assign rstb = running;
-  assign hold = ~running;
-  assign clrb = armed;
-  assign lock = 1'b0;
-  assign icp  = icp_reg;
+  // Divider-edge counter, ref side
+  // A window raises count_gate for exactly WINDOW_CYCLES ref cycles. The fdiv side
+  // counts its edges while it sees the gate high and answers with count_ack once
+  // the gate has fallen, after which its count is still until the next gate. A
+  // window only counts if the acknowledge was high at the start and fell during
+  // the gate; otherwise, or if it never comes back, the window reads zero, so a
+  // stopped divider fails its window instead of stalling the sequencer.
+  logic        count_gate;
+  logic        count_ack;
+  logic [11:0] count_fdiv;
+  logic [1:0]  ack_sync;
+  logic        collecting;
+  logic        ack_at_start;
+  logic        ack_seen_low;
+  logic [9:0]  window_timer;
+  logic [4:0]  ack_timer;
+  logic        measure_done;
+  logic [11:0] measured;
+  logic        window_quiet;
+  logic        measure_start;
+  logic        measure_abort;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ack_sync <= 2'b11;
+    end else begin
+      ack_sync <= {ack_sync[0], count_ack};
+    end
+  end
+
+  wire acknowledged = ack_sync[1];
+  wire counter_idle = !count_gate && !collecting && !measure_done;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_gate   <= 1'b0;
+      collecting   <= 1'b0;
+      ack_at_start <= 1'b0;
+      ack_seen_low <= 1'b0;
+      window_timer <= '0;
+      ack_timer    <= '0;
+      measure_done <= 1'b0;
+      measured     <= '0;
+      window_quiet <= 1'b0;
+    end else begin
+      measure_done <= 1'b0;
+      if (measure_abort) begin
+        count_gate <= 1'b0;
+        collecting <= 1'b0;
+      end else if (measure_start) begin
+        count_gate   <= 1'b1;
+        window_timer <= '0;
+        ack_at_start <= acknowledged;
+        ack_seen_low <= 1'b0;
+      end else if (count_gate) begin
+        window_timer <= window_timer + 10'd1;
+        if (!acknowledged)
+          ack_seen_low <= 1'b1;
+        if (window_timer == 10'(WINDOW_CYCLES - 1)) begin
+          count_gate   <= 1'b0;
+          collecting   <= 1'b1;
+          ack_timer    <= '0;
+          window_quiet <= !vlo_sync[1] && !vhi_sync[1];
+        end
+      end else if (collecting) begin
+        ack_timer <= ack_timer + 5'd1;
+        if (acknowledged && ack_at_start && ack_seen_low) begin
+          collecting   <= 1'b0;
+          measure_done <= 1'b1;
+          measured     <= count_fdiv;
+        end else if (ack_timer == 5'(ACK_CYCLES - 1)) begin
+          collecting   <= 1'b0;
+          measure_done <= 1'b1;
+          measured     <= '0;
+        end
+      end
+    end
+  end
+
+  // Search decisions
+  // Counts are compared as divider ratio times count, in LO cycles with ten
+  // fraction bits: the target is 1024 (nint + frac / 2^20) LO cycles, which is
+  // nint * 2^20 + frac in this scale. A bit is kept when the count is at least
+  // the target less 1.5 counts (1536 nint), which ends the search on the code
+  // nearest the target. The final count fails outside 5 counts (5120 nint).
+  wire [16:0] count_product = 17'(measured) * 17'(nint);
+  wire [26:0] scaled_count  = {count_product, 10'b0};
+  wire [26:0] target        = {2'b00, nint, 20'b0} + {7'b0, frac};
+  wire [26:0] keep_margin   = 27'(nint) * 27'd1536;
+  wire [26:0] pull_in       = 27'(nint) * 27'd5120;
+
+  wire keep_bit    = scaled_count >= target - keep_margin;
+  wire out_of_pull = scaled_count > target + pull_in || scaled_count + pull_in < target;
+  wire window_good = measured >= 12'd1023 && measured <= 12'd1025 && window_quiet;
+
+  // Sequencer
+  typedef enum logic [3:0] {
+    IDLE,
+    STARTUP,
+    SETTLE,
+    MEASURE,
+    DECIDE,
+    PARKED,
+    ALIGN_RESET,
+    ALIGN_CLEAR,
+    TRACK
+  } state_t;
+
+  state_t     state;
+  state_t     state_next;
+  logic [7:0] timer;
+  logic [2:0] step;
+  logic [1:0] good_windows;
+  logic       search_start;
+  logic       modulate;
+
+  wire manual = ctrl[CTRL_MANUAL_BAND];
+  wire lost   = state == TRACK && measure_done && !window_good && lock;
+
+  always_comb begin
+    state_next    = state;
+    search_start  = 1'b0;
+    measure_start = 1'b0;
+    measure_abort = 1'b0;
+
+    case (state)
+      IDLE: begin
+        if (!started && preset)
+          state_next = ALIGN_CLEAR;
+        else if (ctrl[CTRL_EN])
+          state_next = STARTUP;
+      end
+
+      STARTUP: begin
+        if (timer == 8'(STARTUP_CYCLES - 1)) begin
+          if (manual)
+            state_next = ALIGN_RESET;
+          else
+            search_start = 1'b1;
+        end
+      end
+
+      SETTLE: begin
+        if (timer == 8'(SETTLE_CYCLES - 1)) begin
+          measure_start = 1'b1;
+          state_next    = MEASURE;
+        end
+      end
+
+      MEASURE: begin
+        if (measure_done)
+          state_next = DECIDE;
+      end
+
+      DECIDE: begin
+        if (step != 3'd6)
+          state_next = SETTLE;
+        else if (out_of_pull)
+          state_next = PARKED;
+        else
+          state_next = ALIGN_RESET;
+      end
+
+      PARKED: begin
+        if (ctrl_write && write_data[CTRL_EN]) begin
+          if (write_data[CTRL_MANUAL_BAND])
+            state_next = ALIGN_RESET;
+          else
+            search_start = 1'b1;
+        end
+      end
+
+      ALIGN_RESET: state_next = ALIGN_CLEAR;
+
+      ALIGN_CLEAR: state_next = TRACK;
+
+      TRACK: begin
+        if (counter_idle)
+          measure_start = 1'b1;
+        if (lost && ctrl[CTRL_SEARCH_EN] && !manual)
+          search_start = 1'b1;
+      end
+
+      default: state_next = IDLE;
+    endcase
+
+    // A new channel while running
+    if (retune && state != IDLE && state != STARTUP) begin
+      if (manual) begin
+        search_start = 1'b0;
+        state_next   = ALIGN_RESET;
+      end else begin
+        search_start = 1'b1;
+      end
+    end
+
+    if (search_start) begin
+      measure_start = 1'b0;
+      state_next    = SETTLE;
+    end
+
+    if (ctrl_write && !write_data[CTRL_EN]) begin
+      search_start  = 1'b0;
+      measure_start = 1'b0;
+      state_next    = IDLE;
+    end
+
+    if (state_next != state && (state_next == IDLE || state_next == SETTLE || state_next == ALIGN_RESET))
+      measure_abort = 1'b1;
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      timer        <= '0;
+      step         <= '0;
+      band         <= BAND_RESET;
+      good_windows <= '0;
+      lock         <= 1'b0;
+      lol          <= 1'b0;
+      search_done  <= 1'b0;
+      search_fail  <= 1'b0;
+      rstb         <= 1'b0;
+      hold         <= 1'b1;
+      clrb         <= 1'b0;
+      modulate     <= 1'b0;
+    end else begin
+      state <= state_next;
+      timer <= (state_next != state || search_start) ? 8'd0 : timer + 8'd1;
+
+      // Band search
+      if (band_write)
+        band <= write_data[5:0];
+      if (search_start) begin
+        band        <= 6'b100000;
+        step        <= '0;
+        search_done <= 1'b0;
+        search_fail <= 1'b0;
+      end else if (state == DECIDE) begin
+        if (step != 3'd6) begin
+          if (!keep_bit)
+            band[3'd5 - step] <= 1'b0;
+          if (step != 3'd5)
+            band[3'd4 - step] <= 1'b1;
+          step <= step + 3'd1;
+        end else begin
+          search_done <= 1'b1;
+          search_fail <= out_of_pull;
+        end
+      end
+
+      // Lock detector
+      if (state_next != TRACK) begin
+        lock         <= 1'b0;
+        good_windows <= '0;
+      end else if (state == TRACK && measure_done) begin
+        if (!window_good) begin
+          lock         <= 1'b0;
+          good_windows <= '0;
+        end else if (good_windows == 2'd3) begin
+          lock <= 1'b1;
+        end else begin
+          good_windows <= good_windows + 2'd1;
+        end
+      end
+
+      if (lost)
+        lol <= 1'b1;
+      else if (ctrl_write || status_read)
+        lol <= 1'b0;
+
+      // Outputs of the next state
+      rstb     <= state_next == SETTLE || state_next == MEASURE || state_next == DECIDE
+                  || state_next == PARKED || state_next == TRACK;
+      hold     <= state_next != TRACK;
+      clrb     <= state_next == ALIGN_CLEAR || state_next == TRACK;
+      modulate <= state_next == TRACK;
+    end
+  end
+
+  assign en  = ctrl[CTRL_EN];
+  assign icp = icp_reg;
 
   // Thermometer decoder
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -236,10 +512,14 @@ module skilo_ctrl #(
 
   // Word synchronisers
   // nint and frac are static while the divider runs, so a plain two-flop
-  // synchroniser on each bit is enough.
+  // synchroniser on each bit is enough. The modulate bit resets high, so a
+  // preset start runs the modulator from the divider's first edge.
   logic [19:0] frac_meta, frac_sync;
   logic [4:0]  nint_meta, nint_sync;
-  logic [1:0]  mode_meta, mode_sync;
+  logic [2:0]  mode_meta, mode_sync;
+  logic [1:0]  gate_sync;
+
+  localparam logic [2:0] MODE_RESET = {1'b1, CTRL_RESET[CTRL_DITHER_EN], CTRL_RESET[CTRL_MASH_EN]};
 
   always_ff @(posedge fdiv or negedge rst_n) begin
     if (!rst_n) begin
@@ -247,20 +527,43 @@ module skilo_ctrl #(
       frac_sync <= FRAC_RESET;
       nint_meta <= NINT_RESET;
       nint_sync <= NINT_RESET;
-      mode_meta <= {CTRL_RESET[CTRL_DITHER_EN], CTRL_RESET[CTRL_MASH_EN]};
-      mode_sync <= {CTRL_RESET[CTRL_DITHER_EN], CTRL_RESET[CTRL_MASH_EN]};
+      mode_meta <= MODE_RESET;
+      mode_sync <= MODE_RESET;
+      gate_sync <= '0;
     end else begin
       frac_meta <= frac;
       frac_sync <= frac_meta;
       nint_meta <= nint;
       nint_sync <= nint_meta;
-      mode_meta <= {ctrl[CTRL_DITHER_EN], ctrl[CTRL_MASH_EN]};
+      mode_meta <= {modulate, ctrl[CTRL_DITHER_EN], ctrl[CTRL_MASH_EN]};
       mode_sync <= mode_meta;
+      gate_sync <= {gate_sync[0], count_gate};
     end
   end
 
-  wire mash_on   = mode_sync[0];
+  wire mash_on   = mode_sync[0] & mode_sync[2];
   wire dither_on = mode_sync[1];
+
+  // Divider-edge counter, fdiv side
+  logic counting;
+
+  always_ff @(posedge fdiv or negedge rst_n) begin
+    if (!rst_n) begin
+      counting   <= 1'b0;
+      count_ack  <= 1'b1;
+      count_fdiv <= '0;
+    end else if (gate_sync[1]) begin
+      counting  <= 1'b1;
+      count_ack <= 1'b0;
+      if (!counting)
+        count_fdiv <= 12'd1;
+      else if (count_fdiv != 12'hfff)
+        count_fdiv <= count_fdiv + 12'd1;
+    end else if (counting) begin
+      counting  <= 1'b0;
+      count_ack <= 1'b1;
+    end
+  end
 
   // MASH 1-1-1
   // Each stage adds the previous stage's registered residue, and the output sums

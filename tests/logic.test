@@ -83,7 +83,7 @@ test logic-synthesis {yosys maps skilo_ctrl to generic gates without latches} -b
 } -result {latches 0 flops 1}
 
 # d_cosim deck on a library with its own reset values
-test logic-cosim {d_cosim changes m and a just after fdiv and shows the band register} -body {
+test logic-cosim {d_cosim preset start clears on the first ref edge and releases hold on the second; m and a change just after fdiv} -body {
     set folder [file join $work cosim]
     file delete -force $folder
     file mkdir $folder
@@ -102,8 +102,9 @@ test logic-cosim {d_cosim changes m and a just after fdiv and shows the band reg
     set release [lindex [wave::crossings $times [dict get $data rst_level] 0.9 rise] 0]
     set refEdges [wave::crossings $times [dict get $data ref_level] 0.9 rise]
     set fdivEdges [wave::crossings $times [dict get $data fdiv_level] 0.5 rise]
-    set firstRef [lindex [lmap edge $refEdges {expr {$edge > $release ? $edge : [continue]}}] 0]
+    lassign [lmap edge $refEdges {expr {$edge > $release ? $edge : [continue]}}] firstRef secondRef
     set holdFall [lindex [wave::crossings $times [dict get $data hold_level] 0.5 fall] 0]
+    set clrbRise [lindex [wave::crossings $times [dict get $data clrb_level] 0.5 rise] 0]
     set rstbRise [lindex [wave::crossings $times [dict get $data rstb_level] 0.5 rise] 0]
     set enRise [lindex [wave::crossings $times [dict get $data en_level] 0.5 rise] 0]
 
@@ -133,11 +134,12 @@ test logic-cosim {d_cosim changes m and a just after fdiv and shows the band reg
     set average [expr {$sum / $periods}]
 
     list \
-        start_delay_ok [expr {abs($holdFall - $firstRef) < 1e-9 && abs($rstbRise - $firstRef) < 1e-9 && abs($enRise - $firstRef) < 1e-9}] \
+        first_edge_ok [expr {abs($enRise - $firstRef) < 1e-9 && abs($clrbRise - $firstRef) < 1e-9}] \
+        second_edge_ok [expr {abs($holdFall - $secondRef) < 1e-9 && abs($rstbRise - $secondRef) < 1e-9}] \
         enough_changes [expr {$changes >= 20}] late_changes $late \
         average_ok [expr {abs($average - 15.5) < 8.0 / $periods}] \
         code [expr {round([lindex [dict get $data code] end])}] \
         icp [expr {round([lindex [dict get $data icp] end])}]
-} -result {start_delay_ok 1 enough_changes 1 late_changes 0 average_ok 1 code 45 icp 5}
+} -result {first_edge_ok 1 second_edge_ok 1 enough_changes 1 late_changes 0 average_ok 1 code 45 icp 5}
 
 cleanupTests

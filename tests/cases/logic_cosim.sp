@@ -21,8 +21,8 @@ actrl [ref fdiv rst_n low low low preset low low]
 .model controller d_cosim simulation="./skilo_ctrl_cosim.so" delay=10p
 
 * Outputs as voltages
-aobserve [fdiv en rstb hold m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0]
-+ [fdiv_v en_v rstb_v hold_v m3_v m2_v m1_v m0_v a1_v a0_v t6_v t5_v t4_v t3_v t2_v t1_v t0_v b2_v b1_v b0_v icp2_v icp1_v icp0_v] to_analog
+aobserve [fdiv en rstb hold clrb m3 m2 m1 m0 a1 a0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 icp2 icp1 icp0]
++ [fdiv_v en_v rstb_v hold_v clrb_v m3_v m2_v m1_v m0_v a1_v a0_v t6_v t5_v t4_v t3_v t2_v t1_v t0_v b2_v b1_v b0_v icp2_v icp1_v icp0_v] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
 
 .tran 5p 1.1u
@@ -39,8 +39,9 @@ let fdiv_level = v(fdiv_v)
 let en_level = v(en_v)
 let rstb_level = v(rstb_v)
 let hold_level = v(hold_v)
+let clrb_level = v(clrb_v)
 set wr_singlescale
 set wr_vecnames
-wrdata logic_cosim.txt ref_level rst_level fdiv_level en_level rstb_level hold_level ratio code icp
+wrdata logic_cosim.txt ref_level rst_level fdiv_level en_level rstb_level hold_level clrb_level ratio code icp
 .endc
 .end

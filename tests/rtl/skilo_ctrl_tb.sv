@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of skilo_ctrl in Icarus: reset and preset start, the serial
-// port, the thermometer decoder and the modulator's average ratio.
+// port, the thermometer decoder and the modulator's average ratio. fdiv runs free here,
+// so every start after the preset one uses manual_band to skip the search.
 module skilo_ctrl_tb;
 
   parameter int NINT    = 15;
@@ -29,7 +30,7 @@ module skilo_ctrl_tb;
   logic vlo     = 1'b0;
   logic vhi     = 1'b0;
 
-  logic       sdo, en, rstb, hold;
+  logic       sdo, lock, en, rstb, hold, clrb;
   logic [3:0] m;
   logic [1:0] a;
   logic [6:0] t;
@@ -178,8 +179,9 @@ module skilo_ctrl_tb;
 
     // Reset state
     #25;
-    check(!$isunknown({sdo, en, rstb, hold, m, a, t, b, icp}), "an output is unknown in reset");
-    check(en === 1'b0 && rstb === 1'b0 && hold === 1'b1, "start-up outputs wrong in reset");
+    check((^{sdo, lock, en, rstb, hold, clrb, m, a, t, b, icp}) !== 1'bx, "an output is unknown in reset");
+    check(en === 1'b0 && rstb === 1'b0 && hold === 1'b1 && clrb === 1'b0 && lock === 1'b0,
+          "start-up outputs wrong in reset");
     check(4 * m + a == NINT, "ratio in reset is not nint");
     check(t == segments(BAND) && b == 3'(BAND), "bank code in reset is not the band register");
     check(icp == 3'(ICP), "icp in reset is not its register");
@@ -190,21 +192,37 @@ module skilo_ctrl_tb;
     @(posedge ref_clk);
     #0.5;
     if (PRESET) begin
-      check(en === 1'b1 && rstb === 1'b1 && hold === 1'b0, "preset did not start on the first ref edge");
+      check(en === 1'b1 && clrb === 1'b1 && rstb === 1'b0 && hold === 1'b1,
+            "preset did not enable and clear on the first ref edge");
+      @(posedge ref_clk);
+      #0.5;
+      check(en === 1'b1 && clrb === 1'b1 && rstb === 1'b1 && hold === 1'b0,
+            "preset did not release hold on the second ref edge");
     end else begin
       repeat (20) @(posedge ref_clk);
       check(en === 1'b0 && rstb === 1'b0 && hold === 1'b1, "outputs left reset state without preset");
-      write_register(0, CTRL | 1);
-      check(en === 1'b1 && rstb === 1'b0 && hold === 1'b1, "ctrl.en write did not raise en alone");
+      write_register(0, CTRL | 17);
+      check(en === 1'b1 && rstb === 1'b0 && hold === 1'b1 && clrb === 1'b0,
+            "ctrl.en write did not raise en alone");
+      steady = 0;
+      while (hold === 1'b1 && steady < 400) begin
+        @(posedge ref_clk);
+        steady++;
+      end
+      #0.5;
+      check(steady > 220 && steady < 260, $sformatf("manual band start took %0d ref cycles", steady));
+      check(rstb === 1'b1 && clrb === 1'b1, "manual band start did not release the divider and clear");
     end
-    check(!$isunknown({sdo, en, rstb, hold, m, a, t, b, icp}), "an output is unknown after release");
+    check((^{sdo, lock, en, rstb, hold, clrb, m, a, t, b, icp}) !== 1'bx, "an output is unknown after release");
 
     // Word from the reset values
     mash_window(NINT, CTRL[2] ? FRAC : 0, "reset word");
 
     // Register readback
     read_register(0, data);
-    check(data == 8'(CTRL | 1), $sformatf("ctrl reads %02h", data));
+    check(data == 8'(PRESET ? CTRL | 1 : CTRL | 17), $sformatf("ctrl reads %02h", data));
+    write_register(0, CTRL | 17);
+    check(hold === 1'b0 && rstb === 1'b1, "ctrl write while running restarted the loop");
     read_register(2, data);
     check(data == 8'(FRAC >> 16), $sformatf("frac high reads %02h", data));
     read_register(4, data);
@@ -214,11 +232,11 @@ module skilo_ctrl_tb;
     vlo = 1'b1;
     vhi = 1'b0;
     read_register(7, data);
-    check(data == 8'h01, $sformatf("status with vlo reads %02h", data));
+    check(data[5:4] == 2'b01, $sformatf("status with vlo reads %02h", data));
     vlo = 1'b0;
     vhi = 1'b1;
     read_register(7, data);
-    check(data == 8'h02, $sformatf("status with vhi reads %02h", data));
+    check(data[5:4] == 2'b10, $sformatf("status with vhi reads %02h", data));
     vhi = 1'b0;
 
     // Thermometer decoder
@@ -249,7 +267,7 @@ module skilo_ctrl_tb;
     mash_window(NINT2, CTRL[2] ? FRAC2 : 0, "written word");
 
     // Modulator off
-    write_register(0, CTRL & ~4 | 1);
+    write_register(0, CTRL & ~4 | 17);
     steady = 1;
     repeat (8) @(posedge fdiv);
     repeat (64) begin
