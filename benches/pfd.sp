@@ -13,14 +13,22 @@ rdivclk fdivsrc fdivin 200
 xbufref refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbufdiv fdivin 0 0 vdd vdd fdiv sky130_fd_sc_hd__buf_2
 
+* Clear from the logic through a kit buffer, a short pulse before the first edges
+vclear clearsrc 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 0.5n 0 0.6n {vdd})
+rclear clearsrc clearin 200
+xbufclear clearin 0 0 vdd vdd clrb sky130_fd_sc_hd__buf_2
+
 * Pump code 1, hold low
 xtiehigh vdd 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_2
 xtielow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * Detector driving the pump, out held at mid-window
-xpfd vdd 0 ref fdiv up upb dn dnb pfd
+xpfd vdd 0 ref fdiv clrb up upb dn dnb pfd
 xpump vdd 0 vref up upb dn dnb low low icp0 low out vlo vhi pump
 vforce out 0 dc 0.85
+
+* Every run starts with the down latch set, as the first loop did, so each needs the clear
+.ic v(xpfd.qdn)={vdd} v(xpfd.dnqb)=0 v(xpfd.qup)=0 v(xpfd.upqb)={vdd}
 
 .control
 let cycle = 10.4167e-9
@@ -87,6 +95,27 @@ let up_m20 = upw * 1e12
 let dn_m20 = dnw * 1e12
 let q_m20 = charge * 1e15
 
+* Latched down state cleared before the first reference edge, divider 1.3 ns behind
+alter @vrefclk[pulse] = [ 0 1.7 6n 100p 100p 5.1083n 10.4167n ]
+alter @vdivclk[pulse] = [ 0 1.7 7.3n 100p 100p 5.1083n 10.4167n ]
+let high = v(vdd)[0]
+alter @vclear[pwl] = [ 0 $&high 1n $&high 1.1n 0 3n 0 3.1n $&high ]
+tran 5p 20n
+let settled = 5.5e-9
+let after = settled + cycle
+meas tran dn_latched find v(dn) at=0.9n
+meas tran dn_held find v(dn) at=2.9n
+meas tran dn_cleared find v(dn) at=$&settled
+meas tran up_cleared find v(up) at=$&settled
+meas tran up_area integ v(up) from=$&settled to=$&after
+meas tran dn_area integ v(dn) from=$&settled to=$&after
+let latched_dn = dn_latched
+let held_dn = dn_held
+let cleared_dn = dn_cleared
+let cleared_up = up_cleared
+let first_up = up_area / v(vdd)[0] * 1e9
+let first_dn = dn_area / v(vdd)[0] * 1e9
+
 * Figures
 let net_p500 = tran2.up_p500 - tran2.dn_p500
 let net_m500 = tran3.up_m500 - tran3.dn_m500
@@ -102,5 +131,11 @@ echo "net_m500_ps = $&net_m500"
 echo "small_skew_gain = $&small_gain"
 echo "pump_gain_ua = $&pump_gain"
 echo "charge_zero_fc = $&q_zero"
+echo "latched_dn_v = $&latched_dn"
+echo "held_dn_v = $&held_dn"
+echo "cleared_dn_v = $&cleared_dn"
+echo "cleared_up_v = $&cleared_up"
+echo "first_up_ns = $&first_up"
+echo "first_dn_ns = $&first_dn"
 .endc
 .end
