@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -80 -50 80 50 {}
+B 4 -80 -50 80 70 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=vdd dir=inout}
 L 4 -100 -30 -80 -30 {}
 T {vdd} -75 -36 0 0 0.15 0.15 {}
@@ -19,6 +19,9 @@ T {ref} -75 4 0 0 0.15 0.15 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=fdiv dir=in}
 L 4 -100 30 -80 30 {}
 T {fdiv} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=clrb dir=in}
+L 4 -100 50 -80 50 {}
+T {clrb} -75 44 0 0 0.15 0.15 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=up dir=out}
 L 4 80 -30 100 -30 {}
 T {up} 75 -36 0 1 0.15 0.15 {}
@@ -32,4 +35,4 @@ B 5 97.5 27.5 102.5 32.5 {name=dnb dir=out}
 L 4 80 30 100 30 {}
 T {dnb} 75 24 0 1 0.15 0.15 {}
 T {@symname} -30 -70 0 0 0.25 0.25 {}
-T {@name} -30 55 0 0 0.2 0.2 {}
+T {@name} -30 75 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -80 -240 80 240 {}
+B 4 -80 -240 80 280 {}
 B 5 -102.5 -222.5 -97.5 -217.5 {name=vdd dir=inout}
 L 4 -100 -220 -80 -220 {}
 T {vdd} -75 -226 0 0 0.15 0.15 {}
@@ -43,71 +43,77 @@ T {vhi} -75 -26 0 0 0.15 0.15 {}
 B 5 97.5 -222.5 102.5 -217.5 {name=sdo dir=out}
 L 4 80 -220 100 -220 {}
 T {sdo} 75 -226 0 1 0.15 0.15 {}
-B 5 97.5 -202.5 102.5 -197.5 {name=en dir=out}
+B 5 97.5 -202.5 102.5 -197.5 {name=lock dir=out}
 L 4 80 -200 100 -200 {}
-T {en} 75 -206 0 1 0.15 0.15 {}
-B 5 97.5 -182.5 102.5 -177.5 {name=rstb dir=out}
+T {lock} 75 -206 0 1 0.15 0.15 {}
+B 5 97.5 -182.5 102.5 -177.5 {name=en dir=out}
 L 4 80 -180 100 -180 {}
-T {rstb} 75 -186 0 1 0.15 0.15 {}
-B 5 97.5 -162.5 102.5 -157.5 {name=hold dir=out}
+T {en} 75 -186 0 1 0.15 0.15 {}
+B 5 97.5 -162.5 102.5 -157.5 {name=rstb dir=out}
 L 4 80 -160 100 -160 {}
-T {hold} 75 -166 0 1 0.15 0.15 {}
-B 5 97.5 -142.5 102.5 -137.5 {name=m3 dir=out}
+T {rstb} 75 -166 0 1 0.15 0.15 {}
+B 5 97.5 -142.5 102.5 -137.5 {name=hold dir=out}
 L 4 80 -140 100 -140 {}
-T {m3} 75 -146 0 1 0.15 0.15 {}
-B 5 97.5 -122.5 102.5 -117.5 {name=m2 dir=out}
+T {hold} 75 -146 0 1 0.15 0.15 {}
+B 5 97.5 -122.5 102.5 -117.5 {name=clrb dir=out}
 L 4 80 -120 100 -120 {}
-T {m2} 75 -126 0 1 0.15 0.15 {}
-B 5 97.5 -102.5 102.5 -97.5 {name=m1 dir=out}
+T {clrb} 75 -126 0 1 0.15 0.15 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=m3 dir=out}
 L 4 80 -100 100 -100 {}
-T {m1} 75 -106 0 1 0.15 0.15 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=m0 dir=out}
+T {m3} 75 -106 0 1 0.15 0.15 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=m2 dir=out}
 L 4 80 -80 100 -80 {}
-T {m0} 75 -86 0 1 0.15 0.15 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=a1 dir=out}
+T {m2} 75 -86 0 1 0.15 0.15 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=m1 dir=out}
 L 4 80 -60 100 -60 {}
-T {a1} 75 -66 0 1 0.15 0.15 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=a0 dir=out}
+T {m1} 75 -66 0 1 0.15 0.15 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=m0 dir=out}
 L 4 80 -40 100 -40 {}
-T {a0} 75 -46 0 1 0.15 0.15 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=t6 dir=out}
+T {m0} 75 -46 0 1 0.15 0.15 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=a1 dir=out}
 L 4 80 -20 100 -20 {}
-T {t6} 75 -26 0 1 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=t5 dir=out}
+T {a1} 75 -26 0 1 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=a0 dir=out}
 L 4 80 0 100 0 {}
-T {t5} 75 -6 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=t4 dir=out}
+T {a0} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=t6 dir=out}
 L 4 80 20 100 20 {}
-T {t4} 75 14 0 1 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=t3 dir=out}
+T {t6} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=t5 dir=out}
 L 4 80 40 100 40 {}
-T {t3} 75 34 0 1 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=t2 dir=out}
+T {t5} 75 34 0 1 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=t4 dir=out}
 L 4 80 60 100 60 {}
-T {t2} 75 54 0 1 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=t1 dir=out}
+T {t4} 75 54 0 1 0.15 0.15 {}
+B 5 97.5 77.5 102.5 82.5 {name=t3 dir=out}
 L 4 80 80 100 80 {}
-T {t1} 75 74 0 1 0.15 0.15 {}
-B 5 97.5 97.5 102.5 102.5 {name=t0 dir=out}
+T {t3} 75 74 0 1 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=t2 dir=out}
 L 4 80 100 100 100 {}
-T {t0} 75 94 0 1 0.15 0.15 {}
-B 5 97.5 117.5 102.5 122.5 {name=b2 dir=out}
+T {t2} 75 94 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=t1 dir=out}
 L 4 80 120 100 120 {}
-T {b2} 75 114 0 1 0.15 0.15 {}
-B 5 97.5 137.5 102.5 142.5 {name=b1 dir=out}
+T {t1} 75 114 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=t0 dir=out}
 L 4 80 140 100 140 {}
-T {b1} 75 134 0 1 0.15 0.15 {}
-B 5 97.5 157.5 102.5 162.5 {name=b0 dir=out}
+T {t0} 75 134 0 1 0.15 0.15 {}
+B 5 97.5 157.5 102.5 162.5 {name=b2 dir=out}
 L 4 80 160 100 160 {}
-T {b0} 75 154 0 1 0.15 0.15 {}
-B 5 97.5 177.5 102.5 182.5 {name=icp2 dir=out}
+T {b2} 75 154 0 1 0.15 0.15 {}
+B 5 97.5 177.5 102.5 182.5 {name=b1 dir=out}
 L 4 80 180 100 180 {}
-T {icp2} 75 174 0 1 0.15 0.15 {}
-B 5 97.5 197.5 102.5 202.5 {name=icp1 dir=out}
+T {b1} 75 174 0 1 0.15 0.15 {}
+B 5 97.5 197.5 102.5 202.5 {name=b0 dir=out}
 L 4 80 200 100 200 {}
-T {icp1} 75 194 0 1 0.15 0.15 {}
-B 5 97.5 217.5 102.5 222.5 {name=icp0 dir=out}
+T {b0} 75 194 0 1 0.15 0.15 {}
+B 5 97.5 217.5 102.5 222.5 {name=icp2 dir=out}
 L 4 80 220 100 220 {}
-T {icp0} 75 214 0 1 0.15 0.15 {}
+T {icp2} 75 214 0 1 0.15 0.15 {}
+B 5 97.5 237.5 102.5 242.5 {name=icp1 dir=out}
+L 4 80 240 100 240 {}
+T {icp1} 75 234 0 1 0.15 0.15 {}
+B 5 97.5 257.5 102.5 262.5 {name=icp0 dir=out}
+L 4 80 260 100 260 {}
+T {icp0} 75 254 0 1 0.15 0.15 {}
 T {@symname} -30 -260 0 0 0.25 0.25 {}
-T {@name} -30 245 0 0 0.2 0.2 {}
+T {@name} -30 285 0 0 0.2 0.2 {}
