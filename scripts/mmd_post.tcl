@@ -63,20 +63,37 @@ puts "ratio_errors = $errors"
 puts "periods = [llength $asked]"
 
 # ck edges from reset release to the first fdiv edge, that edge's own included
-if {[llength $fdivRises] > 0} {
-    set first [lindex $fdivRises 0]
-    set count 0
-    foreach edge $ckRises {
-        if {$edge > $release && $edge <= $first} {
-            incr count
-        }
-    }
-    puts "reset_to_fdiv_ck = $count"
+if {[llength $fdivRises] == 0} {
+    puts stderr "mmd_post: fdiv never rises"
+    exit 1
 }
+set first [lindex $fdivRises 0]
+set count 0
+foreach edge $ckRises {
+    if {$edge > $release && $edge <= $first} {
+        incr count
+    }
+}
+puts "reset_to_fdiv_ck = $count"
+
+# Delay from the reset's release to the first fdiv rise after it
+set firstAfter {}
+foreach edge $fdivRises {
+    if {$edge > $release} {
+        set firstAfter $edge
+        break
+    }
+}
+if {$firstAfter eq ""} {
+    puts stderr "mmd_post: fdiv never rises after rstb"
+    exit 1
+}
+puts "first_edge_ns = [format %.3f [expr {($firstAfter - $release) * 1e9}]]"
 
 # Narrowest fdiv pulse in ck periods
 if {[llength $ckRises] < 2} {
-    exit 0
+    puts stderr "mmd_post: fewer than two ck edges"
+    exit 1
 }
 set clockPeriod [expr {([lindex $ckRises end] - [lindex $ckRises 0]) / ([llength $ckRises] - 1)}]
 set narrowest {}
@@ -91,6 +108,8 @@ foreach rise $fdivRises {
         }
     }
 }
-if {$narrowest ne ""} {
-    puts "fdiv_high_min_ck = [format %.2f $narrowest]"
+if {$narrowest eq ""} {
+    puts stderr "mmd_post: fdiv never falls after a rise"
+    exit 1
 }
+puts "fdiv_high_min_ck = [format %.2f $narrowest]"

@@ -132,8 +132,9 @@ test divider-ratio {4m + a from levels, MSB first} -body {
 # A bench record as the mmd deck writes it: ck at 1492 MHz, fdiv 0.3 ck periods after
 # the ck edge that ends each period, and words that change 0.3 ns after each fdiv edge.
 # The word seen before fdiv edge k sets period k. Period number wrong, if any, runs one
-# ck period long.
-proc benchRecord {path ratios {wrong -1}} {
+# ck period long. rstb rises at release; with swapped set, rstb first falls at 0.2 ns and
+# fdiv starts high and falls 0.1 ns after the release, so only the rising edges give the answer.
+proc benchRecord {path ratios {wrong -1} {release 0.5e-9} {swapped 0}} {
     set period [expr {1.0 / 1492e6}]
     set ramp 20e-12
     set first [expr {1e-9 + 0.3 * $period}]
@@ -165,7 +166,15 @@ proc benchRecord {path ratios {wrong -1}} {
             }
             incr k
         }
-        set rstb [expr {$time > 0.5e-9 ? 1.8 : 0.0}]
+        set rstb [expr {$time > $release ? 1.8 : 0.0}]
+        if {$swapped} {
+            if {$time < 0.2e-9} {
+                set rstb 1.8
+            }
+            if {$time < $release + 0.1e-9} {
+                set fdiv 1.8
+            }
+        }
         set m [expr {$word / 4}]
         set a [expr {$word % 4}]
         set bits {}
@@ -222,6 +231,38 @@ test divider-post-short {a record with too few periods of a ratio counts the sho
     lassign [runPost $folder] code output
     list $code [figure $output ratio_errors]
 } -result {0 2}
+
+# rstb crosses half-way between the samples at 469 and 536 ps, fdiv between 1206 and 1273 ps
+# on its 20 ps ramp, so the first edge reads 0.725 ns after the release
+test divider-post-first-edge {delay from the reset's release to the first fdiv rise} -body {
+    set folder [makeDirectory post_first]
+    benchRecord [file join $folder mmd.txt] $sequence
+    lassign [runPost $folder] code output
+    set delay [figure $output first_edge_ns]
+    list $code [expr {abs($delay - 0.725) < 0.01}]
+} -result {0 1}
+
+test divider-post-first-edge-later {a later release shortens the delay by as much} -body {
+    set folder [makeDirectory post_first_later]
+    benchRecord [file join $folder mmd.txt] $sequence -1 0.9e-9
+    lassign [runPost $folder] code output
+    set delay [figure $output first_edge_ns]
+    list $code [expr {abs($delay - 0.323) < 0.01}]
+} -result {0 1}
+
+test divider-post-first-edge-swapped {a falling rstb and a falling fdiv are not taken for the edges} -body {
+    set folder [makeDirectory post_first_swapped]
+    benchRecord [file join $folder mmd.txt] $sequence -1 0.5e-9 1
+    lassign [runPost $folder] code output
+    set delay [figure $output first_edge_ns]
+    list $code [expr {abs($delay - 0.725) < 0.01}]
+} -result {0 1}
+
+test divider-post-first-edge-none {a release after the last fdiv edge fails} -body {
+    set folder [makeDirectory post_first_none]
+    benchRecord [file join $folder mmd.txt] $sequence -1 252e-9
+    lindex [runPost $folder] 0
+} -result 1
 
 test divider-post-missing {a missing record fails} -body {
     set folder [makeDirectory post_missing]
