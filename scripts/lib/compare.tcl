@@ -63,43 +63,63 @@ proc compare::difference {times values baseTimes baseValues} {
     return [dict create times $times values $result]
 }
 
-# worst absolute difference of two responses over span after each one's step time,
-# as a share in % of the transistors' peak absolute response there
-proc compare::agreement {modelTimes modelValues modelStep transistorTimes transistorValues transistorStep span} {
-    compare::check $modelTimes $modelValues model
-    compare::check $transistorTimes $transistorValues transistor
-    if {![string is double -strict $span] || $span <= 0} {
-        error "compare: the span must be a positive time, not '$span'"
-    }
-    foreach {what times step} [list model $modelTimes $modelStep transistor $transistorTimes $transistorStep] {
-        if {![string is double -strict $step]} {
-            error "compare: the $what step time is '$step'"
-        }
-        if {$step < [lindex $times 0] || $step + $span > [lindex $times end]} {
-            error "compare: the $what response does not cover its step time plus the span"
+# instants just before each of count reference edges after the step edge at step
+proc compare::cycleInstants {step period count lead} {
+    foreach {name value} [list step $step period $period lead $lead] {
+        if {![string is double -strict $value]} {
+            error "compare: the $name is '$value', not a number"
         }
     }
-
-    # every point of both grids inside the window, in time after the step
-    set grid {}
-    foreach t $modelTimes {
-        set after [expr {$t - $modelStep}]
-        if {$after >= 0 && $after <= $span} { lappend grid $after }
+    if {$period <= 0 || $lead < 0 || $lead >= $period} {
+        error "compare: a lead of $lead must lie within the period of $period"
     }
-    foreach t $transistorTimes {
-        set after [expr {$t - $transistorStep}]
-        if {$after >= 0 && $after <= $span} { lappend grid $after }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "compare: the cycle count must be a positive integer, not '$count'"
     }
-    lappend grid 0.0 $span
-    set grid [lsort -real -unique $grid]
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend result [expr {$step + $k * $period - $lead}]
+    }
+    return $result
+}
 
+# values of a response at rising instants, each inside the response
+proc compare::samples {times values instants what} {
+    compare::check $times $values $what
+    set index 0
+    set previous -Inf
+    set result {}
+    foreach instant $instants {
+        if {![string is double -strict $instant]} {
+            error "compare: the $what sampling instant '$instant' is not a number"
+        }
+        if {$instant <= $previous} {
+            error "compare: the $what sampling instants do not rise at $instant"
+        }
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "compare: the $what response does not cover the instant $instant"
+        }
+        lappend result [compare::sample $times $values $instant index]
+        set previous $instant
+    }
+    return $result
+}
+
+# worst absolute difference of two cycle-sampled responses, as a share in %
+# of the transistors' peak absolute sample
+proc compare::worstShare {modelSamples transistorSamples} {
+    if {[llength $modelSamples] != [llength $transistorSamples]} {
+        error "compare: [llength $modelSamples] model samples against [llength $transistorSamples] transistor samples"
+    }
+    if {[llength $modelSamples] == 0} {
+        error "compare: no samples to compare"
+    }
     set worst 0.0
     set peak 0.0
-    set modelIndex 0
-    set transistorIndex 0
-    foreach after $grid {
-        set m [compare::sample $modelTimes $modelValues [expr {$modelStep + $after}] modelIndex]
-        set x [compare::sample $transistorTimes $transistorValues [expr {$transistorStep + $after}] transistorIndex]
+    foreach m $modelSamples x $transistorSamples {
+        if {![string is double -strict $m] || ![string is double -strict $x]} {
+            error "compare: a sample is a non-number"
+        }
         set worst [expr {max($worst, abs($m - $x))}]
         set peak [expr {max($peak, abs($x))}]
     }
@@ -107,4 +127,16 @@ proc compare::agreement {modelTimes modelValues modelStep transistorTimes transi
         error "compare: the transistors' response is zero over the span"
     }
     return [expr {100.0 * $worst / $peak}]
+}
+
+# Agreement of two step responses, each sampled just before the reference edges
+# that follow its own step edge, lead seconds ahead of them, where no pump current
+# flows. The two runs drift apart by a fraction of an oscillator cycle, so a
+# point-by-point comparison would mostly measure the reference-rate ripple.
+proc compare::agreement {modelTimes modelValues modelStep transistorTimes transistorValues transistorStep period cycles lead} {
+    set model [compare::samples $modelTimes $modelValues \
+                   [compare::cycleInstants $modelStep $period $cycles $lead] model]
+    set transistor [compare::samples $transistorTimes $transistorValues \
+                        [compare::cycleInstants $transistorStep $period $cycles $lead] transistor]
+    return [compare::worstShare $model $transistor]
 }

@@ -4,19 +4,88 @@ source [file join [file dirname [info script]] compare.tcl]
 
 namespace eval loopdeck {}
 
-# PWL points of a 0 to vdd square wave; edges from cycle stepCycle on come late by step
-proc loopdeck::clockPwl {period edge vdd cycles delay {step 0} {stepCycle 0}} {
+# Rising reference edges: cycle k at start + k period. Edges from cycle advanceCycle
+# on come advance earlier, and from stepCycle on step later.
+proc loopdeck::referenceEdges {period cycles start {advance 0.0} {advanceCycle 0} {step 0.0} {stepCycle 0}} {
+    set edges {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set t [expr {$start + $k * $period}]
+        if {$k >= $advanceCycle} { set t [expr {$t - $advance}] }
+        if {$k >= $stepCycle} { set t [expr {$t + $step}] }
+        lappend edges $t
+    }
+    return $edges
+}
+
+# PWL points of a 0 to vdd clock with the given rising edges, high for half a period
+proc loopdeck::edgesPwl {edges period edge vdd} {
     set points [list 0 0]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set start [expr {$delay + $cycle * $period + ($cycle >= $stepCycle ? $step : 0)}]
+    set previous 0.0
+    foreach start $edges {
+        if {![string is double -strict $start] || $start <= $previous} {
+            error "loopdeck: reference edge '$start' does not follow $previous"
+        }
         set middle [expr {$start + $period / 2.0}]
         lappend points $start 0 [expr {$start + $edge}] $vdd $middle $vdd [expr {$middle + $edge}] 0
+        set previous [expr {$middle + $edge}]
     }
     set text {}
     foreach {time value} $points {
         append text [format " %.6e %.4f" $time $value]
     }
     return $text
+}
+
+# Largest offset of the running mean of window consecutive samples from its first value
+proc loopdeck::drift {samples window} {
+    if {![string is integer -strict $window] || $window < 1} {
+        error "loopdeck: the window must be a positive integer, not '$window'"
+    }
+    if {[llength $samples] < $window} {
+        error "loopdeck: [llength $samples] samples, fewer than a window of $window"
+    }
+    foreach value $samples {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "loopdeck: sample '$value' is not a number"
+        }
+    }
+    set worst 0.0
+    set first {}
+    for {set i 0} {$i + $window <= [llength $samples]} {incr i} {
+        set mean [expr {[tcl::mathop::+ {*}[lrange $samples $i [expr {$i + $window - 1}]]] / double($window)}]
+        if {$first eq {}} { set first $mean }
+        set worst [expr {max($worst, abs($mean - $first))}]
+    }
+    return $worst
+}
+
+# Delay of each divider edge after the latest reference edge before it; divider edges
+# before the first reference edge are left out
+proc loopdeck::lags {referenceEdges dividerEdges} {
+    foreach {name edges} [list reference $referenceEdges divider $dividerEdges] {
+        set previous -Inf
+        foreach t $edges {
+            if {![string is double -strict $t] || $t <= $previous} {
+                error "loopdeck: $name edge '$t' is not a number after $previous"
+            }
+            set previous $t
+        }
+    }
+    set result {}
+    set index -1
+    set count [llength $referenceEdges]
+    foreach t $dividerEdges {
+        while {$index + 1 < $count && [lindex $referenceEdges [expr {$index + 1}]] < $t} {
+            incr index
+        }
+        if {$index >= 0} {
+            lappend result [expr {$t - [lindex $referenceEdges $index]}]
+        }
+    }
+    if {[llength $result] == 0} {
+        error "loopdeck: no divider edge follows a reference edge"
+    }
+    return $result
 }
 
 # Time average of a sampled response over [from, to], trapezoidal
@@ -52,4 +121,65 @@ proc loopdeck::levels {times values instants vdd} {
         lappend result [expr {[compare::sample $times $values $instant index] > $vdd / 2.0}]
     }
     return $result
+}
+
+# Mean phase wander of the divider over reference edges first to last: edge k lags the
+# divider's first edge (at edge 1) by the sum of the first k - 1 divider periods, ratios
+# of clock cycles at frequency, less k - 1 reference periods
+proc loopdeck::wander {ratios frequency period first last} {
+    if {![string is integer -strict $first] || ![string is integer -strict $last] || $first < 1 || $last < $first} {
+        error "loopdeck: edges $first to $last are not a range from edge 1 on"
+    }
+    if {[llength $ratios] < $last - 1} {
+        error "loopdeck: [llength $ratios] divider periods, fewer than the [expr {$last - 1}] before edge $last"
+    }
+    set sum 0.0
+    set wander 0.0
+    for {set k 1} {$k <= $last} {incr k} {
+        if {$k >= $first} {
+            set sum [expr {$sum + $wander}]
+        }
+        if {$k < $last} {
+            set ratio [lindex $ratios [expr {$k - 1}]]
+            if {![string is integer -strict $ratio] || $ratio < 1} {
+                error "loopdeck: divider ratio '$ratio' is not a positive integer"
+            }
+            set wander [expr {$wander + $ratio / double($frequency) - $period}]
+        }
+    }
+    return [expr {$sum / ($last - $first + 1)}]
+}
+
+# Pin names of an xschem symbol, in its order
+proc loopdeck::symbolPins {path} {
+    if {![file readable $path]} {
+        error "loopdeck: cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins [lmap {-> name} [regexp -all -inline -line {^B 5 .*\{name=(\S+) dir=} $text] {set name}]
+    if {[llength $pins] == 0} {
+        error "loopdeck: $path has no pins"
+    }
+    return $pins
+}
+
+# Instance line of the top subcircuit skilo, its ports on the deck's nets of the same
+# names and vss on ground; every port must be one of nets or vss
+proc loopdeck::topInstance {topText nets} {
+    if {![regexp -line {^\.subckt\s+skilo\s+(.*)$} $topText -> ports]} {
+        error "loopdeck: the top netlist has no .subckt skilo line"
+    }
+    set connections {}
+    foreach port $ports {
+        if {$port eq "vss"} {
+            lappend connections 0
+        } elseif {$port in $nets} {
+            lappend connections $port
+        } else {
+            error "loopdeck: the top has a port $port that the deck does not connect"
+        }
+    }
+    return "xtop [join $connections] skilo"
 }
