@@ -6,10 +6,13 @@ module lo(vctrl, out, delta, t6, t5, t4, t3, t2, t1, t0, b2, b1, b0);
   output out, delta;
   electrical vctrl, out, delta, t6, t5, t4, t3, t2, t1, t0, b2, b1, b0;
 
-  // Centre frequency against code, as 1 / f0^2 = r0 + r1 x + r2 x^2 in 1/GHz^2, x = code - ccentre
+  // Centre frequency against code, as 1 / f0^2 = r0 + r1 x + r2 x^2 + rs (s - scentre) in 1/GHz^2,
+  // x = code - ccentre and s the number of thermometer segments on
   parameter real r0 = 0.4615 from (0:inf);
   parameter real r1 = 0.0 from (-inf:inf);
   parameter real r2 = 0.0 from (-inf:inf);
+  parameter real rs = 0.0 from (-inf:inf);
+  parameter real scentre = 0;
 
   // Gain against code and vctrl, about vcentre
   parameter real k10 = 20e6 from (-inf:inf);
@@ -29,13 +32,13 @@ module lo(vctrl, out, delta, t6, t5, t4, t3, t2, t1, t0, b2, b1, b0);
   parameter real tedge = 0.2e-12 from (0:inf);
   parameter real steps = 2 from [1:inf);
 
-  real code, x, vc, dv, f, phase, half, tnext;
+  real segments, code, x, vc, dv, f, phase, half, tnext;
 
   analog begin
     // Bank code
-    code = 8 * ((V(t6) > vbit) + (V(t5) > vbit) + (V(t4) > vbit) + (V(t3) > vbit)
-                + (V(t2) > vbit) + (V(t1) > vbit) + (V(t0) > vbit))
-           + 4 * (V(b2) > vbit) + 2 * (V(b1) > vbit) + (V(b0) > vbit);
+    segments = (V(t6) > vbit) + (V(t5) > vbit) + (V(t4) > vbit) + (V(t3) > vbit)
+               + (V(t2) > vbit) + (V(t1) > vbit) + (V(t0) > vbit);
+    code = 8 * segments + 4 * (V(b2) > vbit) + 2 * (V(b1) > vbit) + (V(b0) > vbit);
 
     // The cubic is clamped to the fitted span of vctrl, so a railed vctrl pins
     // the frequency as the varactors do, instead of running off the polynomial.
@@ -44,7 +47,7 @@ module lo(vctrl, out, delta, t6, t5, t4, t3, t2, t1, t0, b2, b1, b0);
     if (vc > vmax) vc = vmax;
     dv = vc - vcentre;
     x = code - ccentre;
-    f = 1e9 / sqrt(r0 + r1 * x + r2 * x * x)
+    f = 1e9 / sqrt(r0 + r1 * x + r2 * x * x + rs * (segments - scentre))
         + (k10 + k11 * x) * dv + k2 * dv * dv + k3 * dv * dv * dv;
     if (f < 0.1 * fnom) f = 0.1 * fnom;
 

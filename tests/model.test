@@ -103,7 +103,7 @@ test model-solve-vctrl-reach {a target beyond the code's span fails} -body {
     model::solveVctrl $linear 0 1.5e9
 } -returnCodes error -match glob -result {*does not reach*}
 
-# pump currents out of the pump: up less bleed, down and bleed as sinks
+# pump currents out of the pump: up less bleed, down and bleed as sinks, hold with the bleed off
 proc pumpTable {vdd} {
     set table [dict create v {} iup {} idn {} ioff {} ihold {}]
     for {set i 0} {$i <= 180} {incr i} {
@@ -116,7 +116,7 @@ proc pumpTable {vdd} {
         dict lappend table iup [expr {$up - $bleed}]
         dict lappend table idn [expr {-$down - $bleed}]
         dict lappend table ioff [expr {-$bleed}]
-        dict lappend table ihold [expr {$hold - $bleed}]
+        dict lappend table ihold $hold
     }
     return $table
 }
@@ -241,5 +241,227 @@ test model-settling {a run within the limit settles after its transient} -body {
 test model-settling-off {a run 2 kHz off never settles} -body {
     dict get [model::settling [syntheticRun -2000.0] 10.667e-6 1e3] settled
 } -result 0
+
+# bank law
+
+# the same oscillator with a segment term, and a table that holds codes on both sides of segment edges
+set segmented [dict merge $known {rs 0.0008 scentre 3}]
+proc bankTable {parameters} {
+    set table [table $parameters]
+    foreach code {7 56} {
+        lappend table $code 0.85 [model::frequency $parameters $code 0.85]
+    }
+    return $table
+}
+
+test model-bank-law {the fit recovers the segment term of the bank law} -body {
+    set fit [model::fitVco [bankTable $segmented] 30]
+    list [near [dict get $fit rs] 0.0008 1e-6] [near [dict get $fit r1] -0.00120 1e-6] \
+         [near [dict get $fit r2] 2.0e-6 1e-6] [dict get $fit scentre]
+} -result {1 1 1 3}
+
+test model-bank-law-code {a segment adds rs beyond eight binary units: codes 7 and 8 against a known law} -body {
+    set law {r0 0.45 r1 0.001 r2 0 rs 0.002 k10 0 k11 0 k2 0 k3 0 ccentre 0 scentre 0 vcentre 0.85 vmin 0.4 vmax 1.3}
+    list [format %.6f [expr {pow(1e9 / [model::frequency $law 7 0.85], 2)}]] \
+         [format %.6f [expr {pow(1e9 / [model::frequency $law 8 0.85], 2)}]]
+} -result {0.457000 0.460000}
+
+test model-bank-law-one-segment {codes within one segment leave the segment term at zero} -body {
+    set table {}
+    foreach code {24 25 26 27} {
+        foreach v {0.4 0.6 0.85 1.0 1.3} {
+            lappend table $code $v [model::frequency $known $code $v]
+        }
+    }
+    dict get [model::fitVco $table 25] rs
+} -result 0.0
+
+test model-fit-error {the worst error of a fit, signed, whichever order the table is in} -body {
+    set fit [model::fitVco [bankTable $segmented] 30]
+    set table [list 0 0.85 [expr {[model::frequency $fit 0 0.85] - 2e6}] 63 0.85 [expr {[model::frequency $fit 63 0.85] + 1e6}] \
+                   30 0.85 [model::frequency $fit 30 0.85]]
+    set reversed [lreverse [lmap {c v f} $table {list $f $v $c}]]
+    set reversed [concat {*}[lmap {f v c} [concat {*}$reversed] {list $c $v $f}]]
+    set a [model::fitError $fit $table]
+    set b [model::fitError $fit $reversed]
+    list [format %.0f [dict get $a hz]] [dict get $a code] [format %.0f [dict get $b hz]] [dict get $b code] [dict get $a points]
+} -result {2000000 0 2000000 0 3}
+
+test model-fit-error-outside {a table with no point in the fitted vctrl span fails} -body {
+    model::fitError $known {30 1.5 1.4e9}
+} -returnCodes error -match glob -result {*no point*}
+
+# serial port
+
+test model-write-frame {a ctrl write is a zero read flag, address 0 and the data, MSB first} -body {
+    list [model::writeFrame 0 0x0f] [model::writeFrame 5 0x81]
+} -result {{0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1} {0 0 0 0 0 1 0 1 1 0 0 0 0 0 0 1}}
+
+test model-write-frame-garbled {an address or data out of range or not a number fails} -body {
+    list [catch {model::writeFrame 128 0}] [catch {model::writeFrame 0 256}] [catch {model::writeFrame 0 x}]
+} -result {1 1 1}
+
+# sdi sampled on each sclk rise while sen is high
+proc sampled {levels} {
+    set bits {}
+    set sclk 0
+    set sen 0
+    set rises {}
+    foreach {t c e d} $levels {
+        if {$c && !$sclk && $e} {
+            lappend bits $d
+            lappend rises $t
+        }
+        set sclk $c
+        set sen $e
+    }
+    return [list $bits $rises]
+}
+
+test model-serial-levels {the frame is read back on the sclk rises, a period apart, half a period in} -body {
+    set frame [model::writeFrame 3 0xa5]
+    lassign [sampled [model::serialLevels 1e-6 100e-9 [list $frame]]] bits rises
+    list [expr {$bits eq $frame}] [llength $rises] [format %.3f [expr {1e6 * [lindex $rises 0]}]] \
+         [format %.3f [expr {1e6 * ([lindex $rises end] - [lindex $rises 0])}]]
+} -result {1 16 1.050 1.500}
+
+test model-serial-levels-frames {two frames, sen low between them} -body {
+    set levels [model::serialLevels 0 100e-9 [list [model::writeFrame 0 1] [model::writeFrame 1 2]]]
+    set lows 0
+    set previous 0
+    foreach {t c e d} $levels {
+        if {$previous && !$e} { incr lows }
+        set previous $e
+    }
+    list [lindex [sampled $levels] 0] $lows
+} -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 1 0 0 0 0 0 0 1 0} 2}
+
+test model-serial-garbled {a frame with a bit that is not 0 or 1, or an empty frame, fails} -body {
+    list [catch {model::serialLevels 0 1e-7 {{0 1 2}}}] [catch {model::serialLevels 0 1e-7 {{}}}]
+} -result {1 1}
+
+# bank codes and the lock's parts
+
+test model-bank-codes {the codes a search passes through, from an edge file} -body {
+    set edges [model::readVcd [file join $cases model_lock.vcd]]
+    list [model::bankCodes $edges] [model::bankCodeAt $edges 10e-6] [model::bankCodeAt $edges 1e-3]
+} -result {{0 32 48 40 44 42 43} 32 43}
+
+test model-bank-code-gap {a thermometer code with a gap fails} -body {
+    set edges {}
+    foreach name {t6 t5 t4 t3 t2 t1 t0 b2 b1 b0} {
+        dict set edges $name {0 0}
+    }
+    dict set edges t1 {0 1}
+    model::bankCodeAt $edges 1e-9
+} -returnCodes error -match glob -result {*gap*}
+
+test model-bank-code-unknown {an unknown bank bit fails} -body {
+    set edges {}
+    foreach name {t6 t5 t4 t3 t2 t1 t0 b2 b1 b0} {
+        dict set edges $name {0 0}
+    }
+    dict set edges b1 {0 x}
+    model::bankCodeAt $edges 1e-9
+} -returnCodes error -match glob -result {*b1 is 'x'*}
+
+# a lock run: LO error falling from 2 MHz with a 2 us time constant from the close at 82 us, the
+# phase in cycles as lo.va's delta, the edges of model_lock.vcd
+proc lockRun {error} {
+    global cases
+    set times {}
+    set delta {}
+    set vctrl {}
+    set phase 0.0
+    set step 2.5e-9
+    for {set i 0} {$i <= 48000} {incr i} {
+        set t [expr {$i * $step}]
+        set f [expr {$t < 82e-6 ? 3e6 : 2e6 * exp(-($t - 82e-6) / 2e-6) + $error}]
+        set phase [expr {$phase + $f * $step}]
+        lappend times $t
+        lappend delta $phase
+        lappend vctrl [expr {$t < 82e-6 ? 0.83 : 0.91}]
+    }
+    return [dict create analog [dict create time $times delta $delta vctrl $vctrl] \
+                edges [model::readVcd [file join $cases model_lock.vcd]]]
+}
+
+test model-lock-figures {the parts of a lock from reset and the lock time} -body {
+    set figures [model::lockFigures [lockRun 300.0] 0.4e-6 4e-6 1e3 2e-6]
+    set lock [dict get $figures lock_time_us]
+    list [format %.2f [dict get $figures write_us]] [format %.2f [dict get $figures startup_us]] \
+         [format %.2f [dict get $figures search_us]] [expr {$lock > 82 + 10 && $lock < 82 + 20}] \
+         [format %.2f [expr {abs([dict get $figures settling_us] + 81.6 - $lock)}]] \
+         [dict get $figures band] [format %.2f [dict get $figures vctrl]] [dict get $figures settled]
+} -result {1.60 2.70 77.30 1 0.00 43 0.91 1}
+
+test model-lock-figures-off {an LO that stays 2 kHz off never locks and gives no lock time} -body {
+    set figures [model::lockFigures [lockRun 2000.0] 0.4e-6 4e-6 1e3 2e-6]
+    list [dict get $figures settled] [dict exists $figures lock_time_us]
+} -result {0 0}
+
+test model-lock-figures-missing {a lock run without hold in its edges fails} -body {
+    set run [lockRun 0.0]
+    dict unset run edges hold
+    model::lockFigures $run 0.4e-6
+} -returnCodes error -match glob -result {*no hold*}
+
+# frequency errors
+
+# phase in cycles with a frequency error of error Hz and a reference-rate ripple of a tenth of a cycle
+proc phaseRun {error} {
+    set times {}
+    set delta {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 1.3e-9}]
+        lappend times $t
+        lappend delta [expr {$error * $t + 0.1 * sin(2 * acos(-1) * 96e6 * $t)}]
+    }
+    return [list $times $delta]
+}
+
+test model-frequency-errors {the slope of the phase over each window, ripple removed, sign kept} -body {
+    lassign [phaseRun 700.0] times delta
+    set up [model::frequencyErrors $times $delta 4e-6]
+    lassign [phaseRun -700.0] times delta
+    set down [model::frequencyErrors $times $delta 4e-6]
+    set worst 0.0
+    foreach {t e} $up {
+        set worst [expr {max($worst, abs($e - 700.0))}]
+    }
+    list [expr {$worst < 20}] [expr {abs([lindex $down 1] + 700.0) < 20}] [expr {[lindex $up 0] > 1.9e-6 && [lindex $up 0] < 2.1e-6}]
+} -result {1 1 1}
+
+test model-frequency-errors-short {a run shorter than one window fails} -body {
+    lassign [phaseRun 0.0] times delta
+    model::frequencyErrors $times $delta 20e-6
+} -returnCodes error -match glob -result {*fewer than one window*}
+
+test model-settled-from {the first time from which every error is within the limit} -body {
+    list [model::settledFrom {0 5000 1 500 2 -2000 3 300 4 200} 1e3] \
+         [model::settledFrom {0 300 1 -200 2 100 3 1500} 1e3] \
+         [model::settledFrom {0 300 1 -200} 1e3]
+} -result {3 -1 0}
+
+# cells of the transistor settling run
+
+test model-cell-ports {the ports of a subcircuit, continuation lines and parameters aside} -body {
+    list [model::cellPorts [file join $cases model_netlist.spice] filt] \
+         [model::cellPorts [file join $cases model_cells_old.spice] pfd]
+} -result {{in vctrl vss} {vdd vss ref fdiv up upb dn dnb}}
+
+test model-cell-ports-missing {a cell the netlist lacks fails} -body {
+    model::cellPorts [file join $cases model_netlist.spice] pump
+} -returnCodes error -match glob -result {*no pump*}
+
+test model-settle-old-detector {a detector without the clear port fails the settling run's set-up} -body {
+    model::settleSettings [dict create netlist [file join $cases model_cells_old.spice]] 10 2e-9
+} -returnCodes error -match glob -result {*pfd cell's ports*}
+
+test model-cpu-seconds {a busy child's time is counted once it has been waited for} -body {
+    set before [model::cpuSeconds]
+    exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
+    expr {[model::cpuSeconds] - $before > 0.05}
+} -result 1
 
 cleanupTests

@@ -95,11 +95,13 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55
     set centres {}
     set delays {}
 
-    # The first code near the target also carries the divider, released at 3 ns
-    # and run long enough for three periods after its first, for its delay.
-    # A higher code is a lower frequency, and 1 / f^2 is nearly linear in the
-    # code, so each new code comes from the bracketing pair by that line.
-    foreach code {0 63} {
+    # The bank's ends and the codes beside them give the bank law over every code
+    # the search may visit. The first code near the target also carries the
+    # divider, released at 3 ns and run long enough for three periods after its
+    # first, for its delay. A higher code is a lower frequency, and 1 / f^2 is
+    # nearly linear in the code, so each new code comes from the bracketing pair
+    # by that line.
+    foreach code {0 7 56 63} {
         set run [model::runVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
         dict set centres $code [lindex [dict get $run table] 2]
         set runs [dict merge $runs [dict get $run figures]]
@@ -179,7 +181,7 @@ proc model::characterisePump {workDir header netlist vdd} {
 }
 
 # every block at the corner in workDir; a block missing from netlist, or a divider that gives no edge, keeps its
-# first-cut figures; returns dict vco pump divider preset vstart table runs sources (blocks measured) notes
+# first-cut figures; returns dict vco pump divider preset vstart table fit_error (model::fitError) runs sources (blocks measured) notes
 proc model::characterise {workDir header netlist target vdd} {
     variable firstCut
     set result [dict create vco [dict get $firstCut vco] pump [dict get $firstCut pump] \
@@ -191,6 +193,7 @@ proc model::characterise {workDir header netlist target vdd} {
         dict set result table [dict get $oscillator table]
         dict set result runs [dict get $oscillator runs]
         dict set result vco [model::fitVco [dict get $oscillator table] $preset]
+        dict set result fit_error [model::fitError [dict get $result vco] [dict get $oscillator table]]
         dict lappend result sources vco
         if {[dict exists $oscillator delay]} {
             dict set result divider [dict get $oscillator delay]

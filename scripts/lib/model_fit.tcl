@@ -82,13 +82,17 @@ proc model::median {values} {
 
 # oscillator fit
 
-# LO frequency in Hz of the fitted oscillator (the formula in lo.va); vco is a fit dict
+# LO frequency in Hz of the fitted oscillator (the formula in lo.va); vco is a fit dict. The bank
+# law is 1 / f0^2 = r0 + r1 x + r2 x^2 + rs (s - scentre) in 1/GHz^2, with x the code less ccentre and
+# s the number of thermometer segments, so rs is what a segment adds beyond eight binary units.
 proc model::frequency {vco code vctrl} {
+    set vco [dict merge {rs 0.0 scentre 0} $vco]
     dict with vco {
         set v [expr {min(max($vctrl, $vmin), $vmax)}]
         set dv [expr {$v - $vcentre}]
         set x [expr {$code - $ccentre}]
-        set f [expr {1e9 / sqrt($r0 + $r1 * $x + $r2 * $x * $x)
+        set ds [expr {int($code) / 8 - $scentre}]
+        set f [expr {1e9 / sqrt($r0 + $r1 * $x + $r2 * $x * $x + $rs * $ds)
                      + ($k10 + $k11 * $x) * $dv + $k2 * $dv * $dv + $k3 * $dv * $dv * $dv}]
     }
     return $f
@@ -195,22 +199,7 @@ proc model::fitVco {table preset} {
             lappend gains [expr {[lindex [model::polyfit $vs $fs 3 $centre] 1] - $c1}]
         }
     }
-    set r1 0.0
-    set r2 0.0
-    if {[llength $codes] == 1} {
-        set r1 [expr {[lindex $inverse 0] / [lindex $codes 0]}]
-    } elseif {[llength $codes] >= 2} {
-        # through the origin: r1 x + r2 x^2
-        set sxx 0.0; set sx3 0.0; set sx4 0.0; set sxy 0.0; set sx2y 0.0
-        foreach x $codes y $inverse {
-            set sxx [expr {$sxx + $x * $x}]
-            set sx3 [expr {$sx3 + $x * $x * $x}]
-            set sx4 [expr {$sx4 + $x * $x * $x * $x}]
-            set sxy [expr {$sxy + $x * $y}]
-            set sx2y [expr {$sx2y + $x * $x * $y}]
-        }
-        lassign [model::solve [list [list $sxx $sx3] [list $sx3 $sx4]] [list $sxy $sx2y]] r1 r2
-    }
+    lassign [model::bankLaw $codes $inverse $preset] r1 r2 rs
     set k11 0.0
     if {[llength $gainCodes] > 0} {
         set num 0.0
@@ -221,8 +210,72 @@ proc model::fitVco {table preset} {
         }
         set k11 [expr {$num / $den}]
     }
-    return [dict create r0 $r0 r1 $r1 r2 $r2 k10 $c1 k11 $k11 k2 $c2 k3 $c3 \
-                ccentre $preset vcentre $centre vmin $vmin vmax $vmax]
+    return [dict create r0 $r0 r1 $r1 r2 $r2 rs $rs k10 $c1 k11 $k11 k2 $c2 k3 $c3 \
+                ccentre $preset scentre [expr {$preset / 8}] vcentre $centre vmin $vmin vmax $vmax]
+}
+
+# r1 r2 rs of the bank law from codes (less the preset) and 1 / f^2 less r0 at each, through the
+# preset point. The segment term needs a code in another segment whose binary part differs from the
+# preset's, else it is left at zero; with fewer codes the law drops to a line or to a constant.
+proc model::bankLaw {codes inverse preset} {
+    set columns {}
+    set separate 0
+    foreach x $codes {
+        set code [expr {$preset + $x}]
+        if {$code / 8 != $preset / 8 && $code % 8 != $preset % 8} {
+            set separate 1
+        }
+    }
+    set terms [expr {min([llength $codes], $separate ? 3 : 2)}]
+    if {$terms == 0} {
+        return {0.0 0.0 0.0}
+    }
+    set rows {}
+    foreach x $codes {
+        set row [list $x [expr {$x * $x}] [expr {($preset + $x) / 8 - $preset / 8}]]
+        lappend rows [lrange $row 0 [expr {$terms - 1}]]
+    }
+    set normal {}
+    set rhs {}
+    for {set i 0} {$i < $terms} {incr i} {
+        set line {}
+        for {set j 0} {$j < $terms} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend normal $line
+        set sum 0.0
+        foreach row $rows y $inverse {
+            set sum [expr {$sum + [lindex $row $i] * $y}]
+        }
+        lappend rhs $sum
+    }
+    return [lrange [concat [model::solve $normal $rhs] 0.0 0.0] 0 2]
+}
+
+# worst error of the fit against a table {code vctrl hz ...} over the points inside the fitted vctrl
+# span; returns dict hz (signed, fit less measured, at the LO) code vctrl points
+proc model::fitError {vco table} {
+    set worst [dict create hz 0.0 code {} vctrl {} points 0]
+    set count 0
+    dict for {code points} [model::byCode $table] {
+        foreach {v f} $points {
+            if {$v < [dict get $vco vmin] - 1e-9 || $v > [dict get $vco vmax] + 1e-9} { continue }
+            incr count
+            set error [expr {[model::frequency $vco $code $v] - $f}]
+            if {abs($error) >= abs([dict get $worst hz])} {
+                set worst [dict create hz $error code $code vctrl $v]
+            }
+        }
+    }
+    if {$count == 0} {
+        error "model: no point of the table lies in the fitted vctrl span"
+    }
+    dict set worst points $count
+    return $worst
 }
 
 # vctrl where the fit gives target at code, by bisection over the fitted span
@@ -277,7 +330,8 @@ proc model::fitPump {columns vdd} {
         }
     }
 
-    # currents by state: up and down less the bleed, bleed and hold as sinks
+    # currents by state: up and down less the bleed, the bleed as a sink, and hold alone
+    # because the cell turns its bleed off while hold is high
     set up {}
     set down {}
     set bleed {}
@@ -286,7 +340,7 @@ proc model::fitPump {columns vdd} {
         lappend up [expr {$on - $off}]
         lappend down [expr {$off - $dn}]
         lappend bleed [expr {-$off}]
-        lappend hold [expr {$h - $off}]
+        lappend hold $h
     }
 
     set result {}

@@ -1,1 +1,204 @@
 # Lock from reset through the serial port, band search included
+
+namespace eval model {
+    # serial port: sclk period, and the ctrl word written (en with search, modulator and dither on)
+    variable sclkPeriod 100e-9
+    variable ctrlWrite 0x0f
+}
+
+# bits of a register write frame, MSB first: read flag 0, 7 address bits, 8 data bits
+proc model::writeFrame {address data} {
+    foreach {name value bits} [list address $address 7 data $data 8] {
+        if {![string is entier -strict $value] || $value < 0 || $value >= (1 << $bits)} {
+            error "model: a write frame needs a $name of $bits bits, not '$value'"
+        }
+    }
+    set word [expr {($address << 8) | $data}]
+    set bits {}
+    for {set i 15} {$i >= 0} {incr i -1} {
+        lappend bits [expr {($word >> $i) & 1}]
+    }
+    return $bits
+}
+
+# serial port levels {time sclk sen sdi ...} for frames (lists of bits) sent from start. sen and the
+# first bit come a half period before the first sclk rise, each later bit with the sclk fall before
+# its rise, and sen falls a period after the last rise; frames are a period apart.
+proc model::serialLevels {start period frames} {
+    set levels {}
+    set t $start
+    foreach bits $frames {
+        if {[llength $bits] == 0} {
+            error "model: an empty serial frame"
+        }
+        foreach bit $bits {
+            if {$bit ni {0 1}} {
+                error "model: a serial frame holds '$bit'"
+            }
+        }
+        lappend levels $t 0 1 [lindex $bits 0]
+        set k 0
+        foreach bit $bits {
+            if {$k > 0} {
+                lappend levels $t 0 1 $bit
+            }
+            lappend levels [expr {$t + 0.5 * $period}] 1 1 $bit
+            set t [expr {$t + $period}]
+            incr k
+        }
+        lappend levels $t 0 1 [lindex $bits end]
+        lappend levels [expr {$t + 0.5 * $period}] 0 0 0
+        set t [expr {$t + 1.5 * $period}]
+    }
+    return $levels
+}
+
+# last value of each signal at or before time t, from readVcd signals; unknown for none
+proc model::levelAt {changes t} {
+    set value x
+    foreach {time level} $changes {
+        if {$time > $t} { break }
+        set value $level
+    }
+    return $value
+}
+
+# bank code of t6..t0 b2..b0 at time t from readVcd signals; fails on an unknown or a gap in the segments
+proc model::bankCodeAt {edges t} {
+    set segments 0
+    set seen 0
+    foreach i {0 1 2 3 4 5 6} {
+        set level [model::levelAt [dict get $edges t$i] $t]
+        if {$level ni {0 1}} {
+            error "model: t$i is '$level' at [format %.4e $t] s"
+        }
+        if {$level && $seen} {
+            error "model: the thermometer code has a gap at [format %.4e $t] s"
+        }
+        if {!$level} { set seen 1 }
+        incr segments $level
+    }
+    set code [expr {8 * $segments}]
+    foreach i {2 1 0} {
+        set level [model::levelAt [dict get $edges b$i] $t]
+        if {$level ni {0 1}} {
+            error "model: b$i is '$level' at [format %.4e $t] s"
+        }
+        incr code [expr {$level << $i}]
+    }
+    return $code
+}
+
+# the codes the bank passes through, in order, from readVcd signals; each change of any bit is read
+# 1 ps later, so the bits of one logic update count once
+proc model::bankCodes {edges} {
+    set times {}
+    foreach name {t6 t5 t4 t3 t2 t1 t0 b2 b1 b0} {
+        if {![dict exists $edges $name]} {
+            error "model: the run's edges have no $name"
+        }
+        foreach {t level} [dict get $edges $name] {
+            lappend times $t
+        }
+    }
+    set codes {}
+    foreach t [lsort -real -unique $times] {
+        set code [model::bankCodeAt $edges [expr {$t + 1e-12}]]
+        if {$code ne [lindex $codes end]} {
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+# first rising and last falling edge of a signal, each -1 if it has none
+proc model::firstRise {changes {after 0.0}} {
+    foreach t [model::rises $changes] {
+        if {$t >= $after} {
+            return $t
+        }
+    }
+    return -1
+}
+
+proc model::lastFall {changes} {
+    set result -1
+    set previous {}
+    foreach {time value} $changes {
+        if {$value eq "0" && $previous eq "1"} {
+            set result $time
+        }
+        set previous $value
+    }
+    return $result
+}
+
+# figures of a lock from reset: the write begins at start; run as from model::run. The parts are the
+# write (to en), the start-up (en to the divider's release), the search (to hold's last fall, the
+# aligned close) and the settling (to the time the LO is within limit and stays). Returns dict
+# lock_time_us write_us startup_us search_us settling_us band vctrl codes settled errors
+proc model::lockFigures {run start {window 2e-6} {limit 1e3} {hold 5e-6}} {
+    set edges [dict get $run edges]
+    foreach name {en rstb hold} {
+        if {![dict exists $edges $name]} {
+            error "model: the lock run's edges have no $name"
+        }
+    }
+    set en [model::firstRise [dict get $edges en] $start]
+    set released [expr {$en < 0 ? -1 : [model::firstRise [dict get $edges rstb] $en]}]
+    set closed [model::lastFall [dict get $edges hold]]
+    set figures [model::settling $run $window $limit $hold]
+    set end [lindex [dict get $run analog time] end]
+    set result [dict create settled [dict get $figures settled] errors [dict get $figures errors] \
+                    vctrl [dict get $figures vctrl_mean] band [model::bankCodeAt $edges $end] \
+                    codes [model::bankCodes $edges]]
+    if {$en >= 0} {
+        dict set result write_us [expr {1e6 * ($en - $start)}]
+    }
+    if {$released >= 0} {
+        dict set result startup_us [expr {1e6 * ($released - $en)}]
+        if {$closed > $released} {
+            dict set result search_us [expr {1e6 * ($closed - $released)}]
+        }
+    }
+    set settleTime [dict get $figures settle_time]
+    if {[dict get $figures settled]} {
+        dict set result lock_time_us [expr {1e6 * ($settleTime - $start)}]
+        if {$closed > 0} {
+            dict set result settling_us [expr {1e6 * ($settleTime - $closed)}]
+        }
+    }
+    return $result
+}
+
+# settings of the lock run from the shared settings of model::prepare and the pump fit: registers at
+# reset (band 32), preset low, the ctrl write at start, cycles reference cycles. The loop starts at
+# the hold voltage, as after a long reset.
+proc model::lockSettings {shared fit cycles start} {
+    variable reference
+    variable sclkPeriod
+    variable ctrlWrite
+    set vco [dict get $fit vco]
+    set vhold [dict get $fit pump vhold]
+    set vstart [expr {min(max($vhold, [dict get $vco vmin]), [dict get $vco vmax])}]
+    set serial [model::serialLevels $start $sclkPeriod [list [model::writeFrame 0 $ctrlWrite]]]
+    return [dict merge $shared [dict create name lock cycles $cycles offset 0.0 step 0.0 stepCycle -1 \
+                                    tstep [expr {0.25 / $reference}] preset 0 serial $serial vstart $vstart \
+                                    vcd {ref fdiv rstb en hold clrb lock t6 t5 t4 t3 t2 t1 t0 b2 b1 b0}]]
+}
+
+# start the lock from reset in workDir, with its own logic library at the registers' reset values;
+# returns a handle for model::lockCollect
+proc model::lockStart {workDir fit shared nint frac icp {cycles 12000} {start 0.25e-6}} {
+    file mkdir $workDir
+    set settings [model::lockSettings $shared $fit $cycles $start]
+    dict set settings cosim [model::cosim $workDir 32 $nint $frac $icp]
+    return [dict create handle [model::start $workDir $fit $settings] start $start]
+}
+
+# wait for the lock run; returns dict run figures (model::lockFigures, points, cpu_s)
+proc model::lockCollect {lock} {
+    set run [model::collect [dict get $lock handle]]
+    set figures [dict merge [model::lockFigures $run [dict get $lock start]] [dict get $run figures]]
+    return [dict create run $run figures $figures]
+}

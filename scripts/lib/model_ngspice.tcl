@@ -19,6 +19,11 @@ proc model::fill {template fields} {
 
 # run deck text as NAME.sp in workDir, one thread; returns the log and fails on an ngspice error
 proc model::ngspice {workDir name text} {
+    return [model::finish [model::launch $workDir $name $text]]
+}
+
+# start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for model::finish
+proc model::launch {workDir name text} {
     file mkdir $workDir
     set channel [open [file join $workDir .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
@@ -26,14 +31,26 @@ proc model::ngspice {workDir name text} {
     set channel [open [file join $workDir $name.sp] w]
     puts -nonewline $channel $text
     close $channel
-    set here [pwd]
-    cd $workDir
-    set code [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    cd $here
+    file delete [file join $workDir $name.rc]
+    set script {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.rc"}
+    set pid [exec sh -c $script sh [file normalize $workDir] $name &]
+    return [dict create workDir $workDir name $name pid $pid]
+}
+
+# wait for a run of model::launch; returns its log and fails on an ngspice error
+proc model::finish {handle} {
+    dict with handle {}
+    set done [file join $workDir $name.rc]
+    while {![file exists $done] || [file size $done] == 0} {
+        after 500
+    }
+    set channel [open $done]
+    set code [string trim [read $channel]]
+    close $channel
     set channel [open [file join $workDir $name.log]]
     set log [read $channel]
     close $channel
-    if {$code || [regexp -line {^(Error|ERROR)|simulation\(s\) aborted|[Tt]imestep too small|singular matrix} $log]} {
+    if {$code ne "0" || [regexp -line {^(Error|ERROR)|simulation\(s\) aborted|[Tt]imestep too small|singular matrix} $log]} {
         error "model: ngspice failed on $name, see [file join $workDir $name.log]"
     }
     return $log
@@ -80,4 +97,18 @@ proc model::cosim {workDir band nint frac icp} {
         error "model: the logic library did not build: $message"
     }
     return [file join $folder skilo_ctrl_cosim.so]
+}
+
+# CPU seconds of this process and of every child it has waited for, from /proc/self/stat
+proc model::cpuSeconds {} {
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} {
+        incr total [lindex $fields $index]
+    }
+    return [expr {double($total) / $ticks}]
 }

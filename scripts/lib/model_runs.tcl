@@ -34,17 +34,29 @@ proc model::sourceFile {path edges} {
 }
 
 
-# model deck text, writing the divider fragment into workDir; fit is from characterise, settings as for model::run
+# d_source file of the serial port, sclk sen sdi, from a list {time sclk sen sdi ...}
+proc model::serialFile {path levels} {
+    set channel [open $path w]
+    puts $channel "0 0s 0s 0s"
+    foreach {t sclk sen sdi} $levels {
+        puts $channel [format "%.6e %ss %ss %ss" $t $sclk $sen $sdi]
+    }
+    close $channel
+}
+
+# model deck text, writing the divider fragment into workDir; fit is from characterise, settings as for
+# model::run. The detector, pump and filter are the behavioural ones (detector model) or the cells
+# (detector cells, model::cellsDetector).
 proc model::loopDeck {workDir fit settings} {
     variable delays
-    variable reference
+    set settings [dict merge {detector model preset 1 vcd {ref fdiv ck up dn rstb}} $settings]
     dict with settings {}
     set vco [dict get $fit vco]
     set pump [dict get $fit pump]
 
     # lo.va parameters
     set parameters "fnom=[format %.9e $fnom] phase0=$phase0"
-    foreach key {r0 r1 r2 k10 k11 k2 k3 ccentre vcentre vmin vmax} {
+    foreach key {r0 r1 r2 rs k10 k11 k2 k3 ccentre scentre vcentre vmin vmax} {
         append parameters " $key=[format %.9e [dict get $vco $key]]"
     }
 
@@ -59,37 +71,64 @@ proc model::loopDeck {workDir fit settings} {
     }
     set mmd [model::fill mmd.sp [dict create TGATE [dict get $delays gate] TFLOP [dict get $delays flop] \
                                      TOUT [format %.4e [expr {$delay - $internal}]]]]
-    set channel [open [file join $workDir mmd_model.sp] w]
+    set channel [open [file join $workDir ${name}_mmd.sp] w]
     puts -nonewline $channel $mmd
     close $channel
 
-    set fields [dict create RUN $name HEADER $header NETLIST $netlist MMD mmd_model.sp \
-        LO_PARAMETERS $parameters TBRIDGE [dict get $delays bridge] \
-        REF_FILE $name.ref RESET_FILE $name.reset COSIM $cosim TLOGIC [dict get $delays logic] \
-        TPUMP [dict get $delays pump] TDETECTOR [dict get $delays detector] TRESET [dict get $delays reset] \
-        VDD $vdd VSTART [format %.6f $vstart] TSTEP $tstep TSTOP [format %.6e $tstop] TMAX 1e-9 OSDI $osdi]
-    foreach key {iup sup hup idn sdn hdn ibleed sbleed hbleed ghold vhold} {
-        dict set fields [string toupper $key] [format %.6e [dict get $pump $key]]
+    # detector, pump and filter
+    set common [dict create TBRIDGE [dict get $delays bridge] TDETECTOR [dict get $delays detector] \
+                    TRESET [dict get $delays reset] VDD $vdd VHALF [expr {$vdd / 2.0}]]
+    switch -- $detector {
+        model {
+            foreach key {iup sup hup idn sdn hdn ibleed sbleed hbleed ghold vhold} {
+                dict set common [string toupper $key] [format %.6e [dict get $pump $key]]
+            }
+            set text [model::fill detector_model.sp $common]
+        }
+        cells {
+            set text [model::fill detector_cells.sp $common]
+        }
+        default {
+            error "model: no detector '$detector'"
+        }
     }
+
+    set fields [dict create RUN $name HEADER $header NETLIST $netlist MMD ${name}_mmd.sp \
+        LO_PARAMETERS $parameters TBRIDGE [dict get $delays bridge] \
+        REF_FILE $name.ref RESET_FILE $name.reset SERIAL_FILE $name.serial \
+        PRESET [expr {$preset ? {pin_high} : {pin_low}}] COSIM $cosim TLOGIC [dict get $delays logic] \
+        TPUMP [dict get $delays pump] DETECTOR $text VCD $vcd \
+        VSTART [format %.6f $vstart] TSTEP $tstep TSTOP [format %.6e $tstop] TMAX 1e-9 OSDI $osdi]
     return [model::fill loop.sp $fields]
 }
 
 # one model run in workDir. settings: name header netlist osdi cosim vdd fnom vstart phase0
-# cycles offset step stepCycle tstep; returns dict analog (wave columns) edges (vcd signals) figures
+# cycles offset step stepCycle tstep, and optionally detector preset vcd serial (a level list for
+# model::serialFile); returns dict analog (wave columns) edges (vcd signals) figures
 proc model::run {workDir fit settings} {
+    return [model::collect [model::start $workDir $fit $settings]]
+}
+
+# start a run of model::run in the background; returns a handle for model::collect
+proc model::start {workDir fit settings} {
     variable reference
     dict with settings {}
     set period [expr {1.0 / $reference}]
-    set start [expr {$period / 2}]
-    set edges [model::referenceEdges $cycles $start $offset $step $stepCycle]
+    set begin [expr {$period / 2}]
+    set edges [model::referenceEdges $cycles $begin $offset $step $stepCycle]
     model::sourceFile [file join $workDir $name.ref] $edges
     set channel [open [file join $workDir $name.reset] w]
-    puts $channel "0 0s\n[format %.6e [expr {$start / 2}]] 1s"
+    puts $channel "0 0s\n[format %.6e [expr {$begin / 2}]] 1s"
     close $channel
-    dict set settings tstop [expr {$start + $cycles * $period}]
-    set log [model::ngspice $workDir $name [model::loopDeck $workDir $fit $settings]]
-    file rename -force [file join $workDir analog.txt] [file join $workDir $name.txt]
-    file rename -force [file join $workDir edges.vcd] [file join $workDir $name.vcd]
+    model::serialFile [file join $workDir $name.serial] [expr {[info exists serial] ? $serial : {}}]
+    dict set settings tstop [expr {$begin + $cycles * $period}]
+    return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings]]
+}
+
+# wait for a run of model::start; returns as model::run
+proc model::collect {handle} {
+    set log [model::finish $handle]
+    dict with handle {}
     set figures [model::runFigures $log]
     model::appendFigures $workDir $name $figures
     return [dict create analog [wave::read [file join $workDir $name.txt]] \
@@ -98,54 +137,85 @@ proc model::run {workDir fit settings} {
 
 # figures of a run
 
-# settling figures of a run. The LO error is the slope of the phase integrator over windows of
-# window seconds, from its reference-cycle averages, so that the modulator's phase wander averages
-# out. settled: some window is within limit (Hz) and every later one too, for at least two windows.
-# vctrl_mean is over the last window.
-proc model::settling {run window limit} {
-    variable reference
-    set period [expr {1.0 / $reference}]
-    set analog [dict get $run analog]
-    set times [dict get $analog time]
-    set delta [dict get $analog delta]
-    set vctrl [dict get $analog vctrl]
-
-    # reference-cycle averages of the phase
-    set averages {}
+# reference-cycle averages of a waveform, cycle k from k period on; returns {time average ...} with
+# the time at the middle of each whole cycle
+proc model::cycleAverages {times values period} {
+    set result {}
     set edge $period
     set sum 0.0
     set count 0
-    foreach t $times d $delta {
+    foreach t $times v $values {
         if {$t >= $edge} {
             if {$count} {
-                lappend averages [expr {$sum / $count}]
+                lappend result [expr {$edge - 0.5 * $period}] [expr {$sum / $count}]
             }
             set sum 0.0
             set count 0
-            set edge [expr {$edge + $period}]
+            set edge [expr {$edge + $period * (1 + floor(($t - $edge) / $period))}]
         }
-        set sum [expr {$sum + $d}]
+        set sum [expr {$sum + $v}]
         incr count
     }
-    set span [expr {max(1, round($window / $period))}]
-    set cycles [llength $averages]
-    if {$cycles < 2 * $span + 1} {
-        error "model: the run holds $cycles reference cycles, fewer than two windows of $span"
-    }
+    return $result
+}
 
-    set stride [expr {max(1, $span / 16)}]
-    set errors {}
-    set good -1
-    for {set i 0} {$i + $span < $cycles} {incr i $stride} {
-        set error [expr {([lindex $averages [expr {$i + $span}]] - [lindex $averages $i]) / ($span * $period)}]
-        lappend errors [expr {$i * $period}] $error
+# LO frequency error in Hz against time from the phase integrator delta (cycles less fnom t): the
+# least-squares slope of its reference-cycle averages over windows of window seconds, one every
+# stride cycles. A slope over the whole window, not the difference of its ends, keeps the modulator's
+# phase wander out. Returns {window centre, error ...}.
+proc model::frequencyErrors {times delta window {stride 4}} {
+    variable reference
+    set period [expr {1.0 / $reference}]
+    set averages [model::cycleAverages $times $delta $period]
+    set span [expr {max(3, round($window / $period))}]
+    set cycles [expr {[llength $averages] / 2}]
+    if {$cycles < $span} {
+        error "model: the run holds $cycles reference cycles, fewer than one window of $span"
+    }
+    set result {}
+    for {set i 0} {$i + $span <= $cycles} {incr i $stride} {
+        set sx 0.0
+        set sy 0.0
+        set sxx 0.0
+        set sxy 0.0
+        foreach {t y} [lrange $averages [expr {2 * $i}] [expr {2 * ($i + $span) - 1}]] {
+            set x [expr {$t - [lindex $averages [expr {2 * $i}]]}]
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxy [expr {$sxy + $x * $y}]
+        }
+        set slope [expr {($span * $sxy - $sx * $sy) / ($span * $sxx - $sx * $sx)}]
+        lappend result [expr {0.5 * ([lindex $averages [expr {2 * $i}]] + [lindex $averages [expr {2 * ($i + $span - 1)}]])}] $slope
+    }
+    return $result
+}
+
+# first time of {time error ...} from which every error is within limit, or -1
+proc model::settledFrom {errors limit} {
+    set from -1
+    foreach {t error} $errors {
         if {abs($error) > $limit} {
-            set good -1
-        } elseif {$good < 0} {
-            set good $i
+            set from -1
+        } elseif {$from < 0} {
+            set from $t
         }
     }
-    set settled [expr {$good >= 0 && $good + 2 * $span <= $cycles - 1}]
+    return $from
+}
+
+# settling figures of a run from the LO frequency error of model::frequencyErrors over windows of
+# window seconds. settled: from settle_time on every window is within limit (Hz), for at least hold
+# seconds of window centres before the end. vctrl_mean is over the last window.
+proc model::settling {run window limit {hold 0.0}} {
+    set analog [dict get $run analog]
+    set times [dict get $analog time]
+    set vctrl [dict get $analog vctrl]
+    set errors [model::frequencyErrors $times [dict get $analog delta] $window]
+    set from [model::settledFrom $errors $limit]
+    set last [lindex $errors end-1]
+    set held [expr {$hold > 0 ? $hold : $window}]
+    set settled [expr {$from >= 0 && $last - $from >= $held}]
     set sum 0.0
     set count 0
     foreach t $times v $vctrl {
@@ -154,14 +224,16 @@ proc model::settling {run window limit} {
             incr count
         }
     }
-    set result [dict create errors $errors settled $settled \
-                    settle_time [expr {$good >= 0 ? ($good + $span + 0.5) * $period : -1}] \
+    set result [dict create errors $errors settled $settled settle_time $from \
                     final_error [lindex $errors end] vctrl_final [lindex $vctrl end] \
                     vctrl_mean [expr {$sum / $count}]]
 
     # divider over the last half of the run
     set end [lindex $times end]
     set edges [dict get $run edges]
+    if {![dict exists $edges ck] || ![dict exists $edges fdiv]} {
+        return $result
+    }
     set ck [model::rises [dict get $edges ck]]
     set fdiv [model::rises [dict get $edges fdiv]]
     set late [lmap t $fdiv {expr {$t >= $end / 2 ? $t : [continue]}}]
