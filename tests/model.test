@@ -392,8 +392,9 @@ test model-lock-figures {the parts of a lock from reset and the lock time} -body
     list [format %.2f [dict get $figures write_us]] [format %.2f [dict get $figures startup_us]] \
          [format %.2f [dict get $figures search_us]] [expr {$lock > 82 + 10 && $lock < 82 + 20}] \
          [format %.2f [expr {abs([dict get $figures settling_us] + 81.6 - $lock)}]] \
-         [dict get $figures band] [format %.2f [dict get $figures vctrl]] [dict get $figures settled]
-} -result {1.60 2.70 77.30 1 0.00 43 0.91 1}
+         [dict get $figures band] [format %.2f [dict get $figures vctrl]] [dict get $figures settled] \
+         [format %.2f [dict get $figures flag_us]]
+} -result {1.60 2.70 77.30 1 0.00 43 0.91 1 117.60}
 
 test model-lock-figures-off {an LO that stays 2 kHz off never locks and gives no lock time} -body {
     set figures [model::lockFigures [lockRun 2000.0] 0.4e-6 4e-6 1e3 2e-6]

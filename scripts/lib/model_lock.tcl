@@ -135,9 +135,11 @@ proc model::lastFall {changes} {
 
 # figures of a lock from reset: the write begins at start; run as from model::run. The parts are the
 # write (to en), the start-up (en to the divider's release), the search (to hold's last fall, the
-# aligned close) and the settling (to the time the LO is within limit and stays). Returns dict
-# lock_time_us write_us startup_us search_us settling_us band vctrl codes settled errors
-proc model::lockFigures {run start {window 2e-6} {limit 1e3} {hold 5e-6}} {
+# aligned close) and the settling (to the time the LO is within limit and stays, for hold seconds at
+# least). The LO error is taken over windows of 4 us by default, because over 2 us the modulator's
+# phase wander alone reads about 1.5 kHz. Returns dict lock_time_us write_us startup_us search_us
+# settling_us flag_us (to the lock output) band vctrl codes settled errors
+proc model::lockFigures {run start {window 4e-6} {limit 1e3} {hold 10e-6}} {
     set edges [dict get $run edges]
     foreach name {en rstb hold} {
         if {![dict exists $edges $name]} {
@@ -154,6 +156,12 @@ proc model::lockFigures {run start {window 2e-6} {limit 1e3} {hold 5e-6}} {
                     codes [model::bankCodes $edges]]
     if {$en >= 0} {
         dict set result write_us [expr {1e6 * ($en - $start)}]
+    }
+    if {[dict exists $edges lock]} {
+        set flag [model::firstRise [dict get $edges lock] $start]
+        if {$flag >= 0} {
+            dict set result flag_us [expr {1e6 * ($flag - $start)}]
+        }
     }
     if {$released >= 0} {
         dict set result startup_us [expr {1e6 * ($released - $en)}]
@@ -189,7 +197,7 @@ proc model::lockSettings {shared fit cycles start} {
 
 # start the lock from reset in workDir, with its own logic library at the registers' reset values;
 # returns a handle for model::lockCollect
-proc model::lockStart {workDir fit shared nint frac icp {cycles 12000} {start 0.25e-6}} {
+proc model::lockStart {workDir fit shared nint frac icp {cycles 13000} {start 0.25e-6}} {
     file mkdir $workDir
     set settings [model::lockSettings $shared $fit $cycles $start]
     dict set settings cosim [model::cosim $workDir 32 $nint $frac $icp]

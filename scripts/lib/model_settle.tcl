@@ -40,7 +40,7 @@ proc model::settleStart {workDir fit shared {cycles 1500} {offset 2e-9}} {
 }
 
 # wait for the settling run; returns dict run figures (model::settling, points, cpu_s)
-proc model::settleCollect {handle {window 2e-6} {limit 1e3} {hold 5e-6}} {
+proc model::settleCollect {handle {window 4e-6} {limit 1e3} {hold 2e-6}} {
     set run [model::collect $handle]
     set figures [dict merge [model::settling $run $window $limit $hold] [dict get $run figures]]
     return [dict create run $run figures $figures]
