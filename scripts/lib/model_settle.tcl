@@ -12,9 +12,11 @@ proc model::cellPorts {netlist cell} {
     return [lmap port [split [string trim $ports]] {expr {[string match *=* $port] || $port eq "" ? [continue] : [string tolower $port]}}]
 }
 
-# settings of the settling run from the preset with a reference phase error of offset seconds over
-# cycles reference cycles, on the detector, pump and filter cells of the netlist
-proc model::settleSettings {shared cycles offset} {
+# settings of the settling run from the preset, on the detector, pump and filter cells of the netlist,
+# over cycles reference cycles with a reference phase step of step seconds at cycle 2. The preset
+# start releases the divider on the second reference edge (cycle 1), so a shift of the edges from
+# cycle 1 on would move the divider with them; the step comes one cycle after it.
+proc model::settleSettings {shared cycles step} {
     variable reference
     set netlist [dict get $shared netlist]
     set wanted {pfd {vdd vss ref fdiv clrb up upb dn dnb}
@@ -28,15 +30,15 @@ proc model::settleSettings {shared cycles offset} {
     foreach cell {sky130_fd_sc_hd__buf_2} {
         model::cellPorts $netlist $cell
     }
-    return [dict merge $shared [dict create name settle cycles $cycles offset $offset step 0.0 stepCycle -1 \
+    return [dict merge $shared [dict create name settle cycles $cycles offset 0.0 step $step stepCycle 2 \
                                     tstep [expr {0.25 / $reference}] detector cells \
                                     vcd {ref fdiv ck rstb hold clrb}]]
 }
 
 # start the settling run in workDir; returns a handle for model::settleCollect
-proc model::settleStart {workDir fit shared {cycles 1500} {offset 2e-9}} {
+proc model::settleStart {workDir fit shared {cycles 1550} {step 2e-9}} {
     file mkdir $workDir
-    return [model::start $workDir $fit [model::settleSettings $shared $cycles $offset]]
+    return [model::start $workDir $fit [model::settleSettings $shared $cycles $step]]
 }
 
 # wait for the settling run; returns dict run figures (model::settling, points, cpu_s)
