@@ -31,9 +31,21 @@ set nint 15
 set frac 349525
 set icp 1
 set period [expr {1.0 / 96e6}]
-set warmup 3
-set cycles 40
 set step 100e-12
+
+# transistor pair: SKILO_LOOP_RUN=long gives the finer pair of make loop-long
+set warmup 3
+set runLength short
+if {[info exists env(SKILO_LOOP_RUN)] && $env(SKILO_LOOP_RUN) ne ""} {
+    set runLength $env(SKILO_LOOP_RUN)
+}
+# (fine is the short pair at the long pair's tolerance, to compare the two tolerances)
+switch -- $runLength {
+    short { set cycles 25; set reltol 1e-3 }
+    fine { set cycles 25; set reltol 1e-4 }
+    long { set cycles 40; set reltol 1e-4 }
+    default { error "loop: SKILO_LOOP_RUN must be short, fine or long, not '$runLength'" }
+}
 
 proc report {name value} {
     puts "$name = $value"

@@ -87,6 +87,46 @@ test compare-ripple-pointwise {the same ripple taken point by point would swamp 
     expr {100.0 * $worst / $peak > 20}
 } -result 1
 
+# the response with the oscillator's ripple on vctrl: the stepped run's ripple less the
+# base run's, their phases apart by a share of a cycle that grows over the record
+proc rfResponse {step count amplitude} {
+    set times {}
+    set values {}
+    set omega [expr {2 * acos(-1) * 2.944e9}]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {320e-9 * $i / ($count - 1)}]
+        set shift [expr {$t > $step ? 2.0 * ($t - $step) / (320e-9 - $step) : 0.0}]
+        lappend times $t
+        lappend values [expr {[clean [expr {$t - $step}] 1.0] + $amplitude * (sin($omega * $t + $shift) - sin($omega * $t))}]
+    }
+    return [list $times $values]
+}
+
+test compare-rf-window {the oscillator's ripple averages out over a window of a few of its cycles} -body {
+    set model [response $stepTime 2001 0.9]
+    lassign $model modelTimes modelValues
+    lassign [rfResponse $stepTime 64001 0.015] times values
+    set windowed [compare::agreement $modelTimes $modelValues $stepTime $times $values $stepTime $period 25 $lead 2e-9]
+    set point [compare::agreement $modelTimes $modelValues $stepTime $times $values $stepTime $period 25 $lead]
+    list [expr {abs($windowed - 10.0) < 2.0}] [expr {abs($point - 10.0) > 5.0}]
+} -result {1 1}
+
+test compare-window-ramp {the mean of a ramp over a window is its middle} -body {
+    lmap v [compare::samples {0 1 2 3 4} {0 1 2 3 4} {2.5 4} ramp 1.0] {format %.3f $v}
+} -result {2.000 3.500}
+
+test compare-window-grid {a window inside one grid step is still a mean} -body {
+    format %.3f [compare::samples {0 10} {0 10} {3} ramp 2.0]
+} -result 2.000
+
+test compare-window-outside {a window that starts before the response fails} -body {
+    compare::samples {0 1 2} {0 1 2} {0.5} ramp 1.0
+} -returnCodes error -match glob -result {*does not cover*}
+
+test compare-window-garbled {a negative width fails} -body {
+    compare::samples {0 1 2} {0 1 2} {1.5} ramp -1
+} -returnCodes error -match glob -result {*sampling width*}
+
 test compare-offset {a constant offset of a tenth of the peak reads 10 %} -body {
     lassign [response $stepTime 5001] times values
     set peak 0.0

@@ -83,12 +83,17 @@ proc compare::cycleInstants {step period count lead} {
     return $result
 }
 
-# values of a response at rising instants, each inside the response
-proc compare::samples {times values instants what} {
+# Values of a response at rising instants, each inside the response. With a width, each
+# value is the mean over the width that ends at the instant (trapezoidal).
+proc compare::samples {times values instants what {width 0.0}} {
     compare::check $times $values $what
+    if {![string is double -strict $width] || $width < 0} {
+        error "compare: the sampling width must be a time of zero or more, not '$width'"
+    }
     set index 0
     set previous -Inf
     set result {}
+    set count [llength $times]
     foreach instant $instants {
         if {![string is double -strict $instant]} {
             error "compare: the $what sampling instant '$instant' is not a number"
@@ -96,10 +101,28 @@ proc compare::samples {times values instants what} {
         if {$instant <= $previous} {
             error "compare: the $what sampling instants do not rise at $instant"
         }
-        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+        set from [expr {$instant - $width}]
+        if {$from < [lindex $times 0] || $instant > [lindex $times end]} {
             error "compare: the $what response does not cover the instant $instant"
         }
-        lappend result [compare::sample $times $values $instant index]
+        set value [compare::sample $times $values $from index]
+        if {$width > 0} {
+            set sum 0.0
+            set time $from
+            set next [expr {$index + 1}]
+            while {$next < $count && [lindex $times $next] < $instant} {
+                set t1 [lindex $times $next]
+                set v1 [lindex $values $next]
+                set sum [expr {$sum + 0.5 * ($value + $v1) * ($t1 - $time)}]
+                set time $t1
+                set value $v1
+                incr next
+            }
+            set end [compare::sample $times $values $instant index]
+            set sum [expr {$sum + 0.5 * ($value + $end) * ($instant - $time)}]
+            set value [expr {$sum / $width}]
+        }
+        lappend result $value
         set previous $instant
     }
     return $result
@@ -130,13 +153,14 @@ proc compare::worstShare {modelSamples transistorSamples} {
 }
 
 # Agreement of two step responses, each sampled just before the reference edges
-# that follow its own step edge, lead seconds ahead of them, where no pump current
-# flows. The two runs drift apart by a fraction of an oscillator cycle, so a
-# point-by-point comparison would mostly measure the reference-rate ripple.
-proc compare::agreement {modelTimes modelValues modelStep transistorTimes transistorValues transistorStep period cycles lead} {
+# that follow its own step edge, as its mean over width ending lead seconds ahead of
+# each, where no pump current flows. The two runs drift apart by a fraction of an
+# oscillator cycle, so a point-by-point comparison would mostly measure the
+# reference-rate ripple, and a single point the oscillator's own ripple on vctrl.
+proc compare::agreement {modelTimes modelValues modelStep transistorTimes transistorValues transistorStep period cycles lead {width 0.0}} {
     set model [compare::samples $modelTimes $modelValues \
-                   [compare::cycleInstants $modelStep $period $cycles $lead] model]
+                   [compare::cycleInstants $modelStep $period $cycles $lead] model $width]
     set transistor [compare::samples $transistorTimes $transistorValues \
-                        [compare::cycleInstants $transistorStep $period $cycles $lead] transistor]
+                        [compare::cycleInstants $transistorStep $period $cycles $lead] transistor $width]
     return [compare::worstShare $model $transistor]
 }

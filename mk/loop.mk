@@ -1,0 +1,6 @@
+# Finer transistor pair: 40 measured cycles at reltol 1e-4, about an hour of CPU a run
+
+.PHONY: loop-long
+
+loop-long:
+	SKILO_LOOP_RUN=long signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-long/$(CORNER)
