@@ -459,6 +459,12 @@ test model-settle-old-detector {a detector without the clear port fails the sett
     model::settleSettings [dict create netlist [file join $cases model_cells_old.spice]] 10 2e-9
 } -returnCodes error -match glob -result {*pfd cell's ports*}
 
+test model-settle-settings {the settling run steps the reference a cycle after the divider's release, on the cells} -body {
+    set settings [model::settleSettings [dict create netlist [file join $cases model_cells.spice] vdd 1.8] 1550 2e-9]
+    list [dict get $settings detector] [dict get $settings step] [dict get $settings stepCycle] \
+         [dict get $settings offset] [dict get $settings cycles] [dict get $settings vdd]
+} -result {cells 2e-9 2 0.0 1550 1.8}
+
 test model-cpu-seconds {a busy child's time is counted once it has been waited for} -body {
     set before [model::cpuSeconds]
     exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
