@@ -1,9 +1,9 @@
-# skilo_ctrl: d_cosim library and unit tests
+# skilo_ctrl: d_cosim library, unit tests and the closed-loop bench
 
 COSIM_DIR ?= build/cosim
 LOGIC_SOURCES := rtl/skilo_ctrl.sv rtl/skilo_ctrl_cosim.v scripts/build_cosim.sh
 
-.PHONY: cosim logic-test
+.PHONY: cosim logic-test logic
 
 cosim: $(COSIM_DIR)/skilo_ctrl_cosim.so
 
@@ -12,3 +12,7 @@ $(COSIM_DIR)/skilo_ctrl_cosim.so: $(LOGIC_SOURCES)
 
 logic-test:
 	tclsh tests/all.tcl -file logic.test
+
+# Logs in build/logic
+logic:
+	tclsh scripts/logic_bench.tcl

@@ -310,6 +310,8 @@ module skilo_ctrl #(
   wire window_good = measured >= 12'd1023 && measured <= 12'd1025 && window_quiet;
 
   // Sequencer
+  // A failed search parks with vctrl held and the divider in reset until the next
+  // write of ctrl, nint or frac.
   typedef enum logic [3:0] {
     IDLE,
     STARTUP,
@@ -487,7 +489,7 @@ module skilo_ctrl #(
 
       // Outputs of the next state
       rstb     <= state_next == SETTLE || state_next == MEASURE || state_next == DECIDE
-                  || state_next == PARKED || state_next == TRACK;
+                  || state_next == TRACK;
       hold     <= state_next != TRACK;
       clrb     <= state_next == ALIGN_CLEAR || state_next == TRACK;
       modulate <= state_next == TRACK;

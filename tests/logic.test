@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts lib wave.tcl]
+source [file join $root scripts lib logicbench.tcl]
 set work [file join $root build tests logic]
 file mkdir $work
 
@@ -141,5 +142,65 @@ test logic-cosim {d_cosim preset start clears on the first ref edge and releases
         code [expr {round([lindex [dict get $data code] end])}] \
         icp [expr {round([lindex [dict get $data icp] end])}]
 } -result {first_edge_ok 1 second_edge_ok 1 enough_changes 1 late_changes 0 average_ok 1 code 45 icp 5}
+
+# Logic bench readers
+proc case_text {name} {
+    global root
+    set channel [open [file join $root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test logic-table-good {the vco table gives 64 codes with both ends as written} -body {
+    set rows [logicbench::read_table [file join $root tests cases logic_vco_tt.txt]]
+    list [llength $rows] [lindex $rows 0] [lindex $rows 63 1]
+} -result {64 {0 3225.315 3250.144 35.470} 2726.008}
+
+test logic-table-garbled {a table with a letter in a number fails} -body {
+    logicbench::read_table [file join $root tests cases logic_vco_garbled.txt]
+} -returnCodes error -match glob -result {*'3038.7l6' is not a number*}
+
+test logic-table-short {a table missing its last code fails} -body {
+    logicbench::read_table [file join $root tests cases logic_vco_short.txt]
+} -returnCodes error -match glob -result {*holds 63 codes, not 64*}
+
+test logic-table-swapped {a table with its two tuning columns swapped fails} -body {
+    logicbench::read_table [file join $root tests cases logic_vco_swapped.txt]
+} -returnCodes error -match glob -result {*code 0 does not rise with vctrl*}
+
+test logic-table-missing {a missing table fails} -body {
+    logicbench::read_table [file join $root tests cases logic_vco_nothere.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test logic-case-good {a case log gives its checks, failures and figures} -body {
+    set result [logicbench::parse_case demo [case_text logic_case_good.log]]
+    list [dict get $result checks] [dict get $result failures] [dict get $result failed] \
+        [dict get $result figures]
+} -result {3 1 {{second_check: band register 32, bank 32, nearest code 33}} {lock_time_us 124.805}}
+
+test logic-case-other {a log of another case fails} -body {
+    logicbench::parse_case other [case_text logic_case_good.log]
+} -returnCodes error -match glob -result {*a check of case demo*}
+
+test logic-case-garbled {an unknown line fails} -body {
+    logicbench::parse_case demo [case_text logic_case_garbled.log]
+} -returnCodes error -match glob -result {*unparsed line 'check demo second_check passed'*}
+
+test logic-case-nosummary {a log cut before its summary fails} -body {
+    logicbench::parse_case demo [case_text logic_case_nosummary.log]
+} -returnCodes error -match glob -result {*no summary line*}
+
+test logic-case-miscount {a summary that disagrees with the checks fails} -body {
+    logicbench::parse_case demo [case_text logic_case_miscount.log]
+} -returnCodes error -match glob -result {*says 2 checks and 0 failures*}
+
+test logic-reset-good {the reset log gives its count} -body {
+    logicbench::parse_reset [case_text logic_reset_good.log]
+} -result 2
+
+test logic-reset-nocount {a reset log without its count fails} -body {
+    logicbench::parse_reset [case_text logic_reset_nocount.log]
+} -returnCodes error -match glob -result {*no count*}
 
 cleanupTests
