@@ -203,4 +203,12 @@ test logic-reset-nocount {a reset log without its count fails} -body {
     logicbench::parse_reset [case_text logic_reset_nocount.log]
 } -returnCodes error -match glob -result {*no count*}
 
+test logic-bench-no-tool {the bench fails at once when its simulators cannot be found} -body {
+    set folder [file join $work no_tool]
+    file mkdir $folder
+    set code [catch {exec env PATH=$folder SIGNOFF_DIR=$folder [info nameofexecutable] \
+        [file join $root scripts logic_bench.tcl] 2>@1} message]
+    list $code [string match {*verilator is not installed*} $message]
+} -result {1 1}
+
 cleanupTests
