@@ -217,7 +217,7 @@ module skilo_ctrl #(
   // Divider-edge counter, ref side
   // A window raises count_gate for exactly WINDOW_CYCLES ref cycles. The fdiv side
   // counts its edges while it sees the gate high and answers with count_ack once
-  // the gate has fallen, after which its count is still until the next gate. A
+  // the gate has fallen, after which its count holds until the next gate. A
   // window only counts if the acknowledge was high at the start and fell during
   // the gate; otherwise, or if it never comes back, the window reads zero, so a
   // stopped divider fails its window instead of stalling the sequencer.

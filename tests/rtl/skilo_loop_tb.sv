@@ -546,6 +546,18 @@ module skilo_loop_tb;
     $fclose(channel);
     filter_setup();
 
+    // The filter step must keep the charge it is given
+    begin
+      real given, kept;
+      given = STEP * 1e-9;
+      kept = C2 * gamma_in[0] + C1 * gamma_in[1] + C3 * gamma_in[2];
+      check(kept > 0.999 * given && kept < 1.001 * given, "filter_charge",
+            $sformatf("a step keeps %0.4g C of %0.4g C", kept, given));
+      kept = C2 * phi[0][0] + C1 * phi[1][0] + C3 * phi[2][0];
+      check(kept > 0.999 * C2 && kept < 1.001 * C2, "filter_share",
+            $sformatf("node A's charge becomes %0.4g C of %0.4g C", kept, C2));
+    end
+
     // Reset, released away from a ref edge
     preset = case_name == "preset";
     if (case_name == "preset") begin
