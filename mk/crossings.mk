@@ -10,7 +10,6 @@ CROSSINGS_RUNS := $(foreach bench,$(BLOCKS),$(foreach corner,$(CROSSINGS),$(CROS
 # A run that fails still leaves its log, with its exit status as the last line,
 # so one failure never stops the others. The summary then fails.
 crossings: $(CROSSINGS_RUNS)
-	@grep -h '^exit = ' $(CROSSINGS_RUNS) >/dev/null
 	@failed=0; for log in $(CROSSINGS_RUNS); do \
 	    status=$$(sed -n 's/^exit = //p' $$log); \
 	    if [ "$$status" != 0 ]; then echo "failed: $$log (exit $$status)"; failed=1; fi; \
