@@ -465,6 +465,22 @@ test model-settle-settings {the settling run steps the reference a cycle after t
          [dict get $settings offset] [dict get $settings cycles] [dict get $settings vdd]
 } -result {cells 2e-9 2 0.0 1550 1.8}
 
+test model-launch {two runs side by side, each log read back once it has finished} -body {
+    set folder [file join [configure -tmpdir] model_launch]
+    set deck "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb = \$&v(b)\"\n.endc\n.end\n"
+    set one [model::launch $folder one $deck]
+    set two [model::launch $folder two [string map {3k 1k} $deck]]
+    set b [model::finish $two]
+    set a [model::finish $one]
+    regexp -line {^vb = (\S+)} $a -> va
+    regexp -line {^vb = (\S+)} $b -> vb
+    list [format %.3f $va] [format %.3f $vb]
+} -result {0.750 0.500}
+
+test model-launch-failure {a deck that ngspice cannot run fails when it is collected} -body {
+    model::finish [model::launch [file join [configure -tmpdir] model_launch] broken "* broken\nr1 a\n.tran 1n 10n\n.end\n"]
+} -returnCodes error -match glob -result {*ngspice failed on broken*}
+
 test model-cpu-seconds {a busy child's time is counted once it has been waited for} -body {
     set before [model::cpuSeconds]
     exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}

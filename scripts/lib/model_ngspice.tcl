@@ -47,6 +47,10 @@ proc model::finish {handle} {
     set channel [open $done]
     set code [string trim [read $channel]]
     close $channel
+
+    # The shell exits just after writing its code. Tcl reaps a background child on its next
+    # exec, and only a reaped child's CPU time counts in model::cpuSeconds.
+    model::reap $pid
     set channel [open [file join $workDir $name.log]]
     set log [read $channel]
     close $channel
@@ -97,6 +101,19 @@ proc model::cosim {workDir band nint frac icp} {
         error "model: the logic library did not build: $message"
     }
     return [file join $folder skilo_ctrl_cosim.so]
+}
+
+# wait until a background child has exited, then let Tcl reap it
+proc model::reap {pid} {
+    while {![catch {open /proc/$pid/stat} channel]} {
+        set stat [read $channel]
+        close $channel
+        if {[lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 0] eq "Z"} {
+            break
+        }
+        after 50
+    }
+    catch {exec true}
 }
 
 # CPU seconds of this process and of every child it has waited for, from /proc/self/stat
