@@ -19,7 +19,7 @@ file mkdir $work
 set cases {
     lock_1472 lock_1452 lock_1492 boundary_above boundary_below
     top_inside top_outside bottom_inside bottom_outside no_calibration
-    retune rail_low rail_high preset manual_band unused_address partial_frac
+    retune rail_low rail_high early_rail preset manual_band unused_address partial_frac
 }
 set rtl [file join $root rtl skilo_ctrl.sv]
 set tableFile [file join $root tests cases logic_vco_tt.txt]

@@ -600,6 +600,9 @@ module skilo_loop_tb;
     end else if (case_name == "no_calibration") begin
       refuse_case("no_calibration", 1700.0, 0);
       write_register(0, 8'h0f);
+      read_status(data);
+      check(!data[2] && !data[3], "no_calibration_cleared",
+            $sformatf("status %02h while the new search runs", data));
       cycles(8000);
       read_status(data);
       check(searches == 2 && data[2] && data[3] && lock_rises == 0, "no_calibration_rewrite",
@@ -640,6 +643,29 @@ module skilo_loop_tb;
       check(lock === 1'b1, "relock", $sformatf("no lock %0d cycles after the rail", waited));
       if (lock === 1'b1)
         check_locked(case_name, word_mhz(15, 349525), nearest_code(word_mhz(15, 349525)), 1'b1);
+
+    // A failed window before the first lock only restarts the count
+    end else if (case_name == "early_rail") begin
+      start_channel(word_mhz(15, 349525), 8'h0f);
+      waited = 0;
+      while (hold && waited < 9000) begin
+        @(posedge ref_clk);
+        waited++;
+      end
+      count = cycle;
+      force_level = 0.0;
+      forcing = 1'b1;
+      cycles(500);
+      forcing = 1'b0;
+      wait_lock(16000, waited);
+      figure("early_rail_windows", real'(cycle - count) / 1024.0);
+      check(lock === 1'b1 && cycle - count > 4608, "restarted",
+            $sformatf("lock %b %0d cycles after the loop closed", lock, cycle - count));
+      read_status(data);
+      check(data[0] && !data[1] && searches == 1, "no_lol",
+            $sformatf("status %02h, %0d searches", data, searches));
+      if (lock === 1'b1)
+        check_locked("early_rail", word_mhz(15, 349525), nearest_code(word_mhz(15, 349525)), 1'b1);
 
     end else if (case_name == "preset") begin
       check(en === 1'b1 && hold === 1'b0 && rstb === 1'b1, "started", "preset did not start the loop");
