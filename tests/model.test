@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts lib model.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
+set scratch [file join [file dirname [file normalize [info script]]] .. build tests]
 
 # a table from known oscillator parameters: ends of the bank at 0.85 V, three codes swept
 set known {r0 0.4700 r1 -0.00120 r2 2.0e-6 k10 21e6 k11 -0.05e6 k2 -4e6 k3 1.5e6 ccentre 30 vcentre 0.85 vmin 0.4 vmax 1.3}
@@ -466,7 +467,7 @@ test model-settle-settings {the settling run steps the reference a cycle after t
 } -result {cells 2e-9 2 0.0 1550 1.8}
 
 test model-launch {two runs side by side, each log read back once it has finished} -body {
-    set folder [file join [configure -tmpdir] model_launch]
+    set folder [file join $scratch model_launch]
     set deck "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb = \$&v(b)\"\n.endc\n.end\n"
     set one [model::launch $folder one $deck]
     set two [model::launch $folder two [string map {3k 1k} $deck]]
@@ -478,7 +479,7 @@ test model-launch {two runs side by side, each log read back once it has finishe
 } -result {0.750 0.500}
 
 test model-launch-failure {a deck that ngspice cannot run fails when it is collected} -body {
-    model::finish [model::launch [file join [configure -tmpdir] model_launch] broken "* broken\nr1 a\n.tran 1n 10n\n.end\n"]
+    model::finish [model::launch [file join $scratch model_launch] broken "* broken\nr1 a\n.tran 1n 10n\n.end\n"]
 } -returnCodes error -match glob -result {*ngspice failed on broken*}
 
 test model-cpu-seconds {a busy child's time is counted once it has been waited for} -body {
