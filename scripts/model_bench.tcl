@@ -1,6 +1,11 @@
 # Model bench: oscillator fit error, linear loop figures, lock from reset and the settling run at one
 # corner, sourced by loop.tcl
 
+# the fit, kept for the record
+set channel [open [file join $work fit.dict] w]
+puts $channel $fit
+close $channel
+
 # fit error over the characterised codes
 set error [dict get $fit fit_error]
 report vco_fit_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
@@ -47,7 +52,7 @@ report vco_band_error_code [dict get $error code]
 # settling from the preset with the phase error
 set figures [dict get [model::settleCollect $settle] figures]
 report settled [dict get $figures settled]
-foreach key {settle_time final_error vctrl_mean ratio_average fdiv_period points cpu_s} {
+foreach key {settle_time held final_error vctrl_mean ratio_average fdiv_period points cpu_s} {
     if {[dict exists $figures $key]} {
         report model_$key [dict get $figures $key]
     }

@@ -236,8 +236,9 @@ proc syntheticRun {error} {
 test model-settling {a run within the limit settles after its transient} -body {
     set figures [model::settling [syntheticRun 500.0] 10.667e-6 1e3]
     list [dict get $figures settled] [near [dict get $figures final_error] 500.0 0.01] \
-         [expr {[dict get $figures settle_time] > 10e-6 && [dict get $figures settle_time] < 30e-6}]
-} -result {1 1 1}
+         [expr {[dict get $figures settle_time] > 10e-6 && [dict get $figures settle_time] < 30e-6}] \
+         [near [expr {[dict get $figures settle_time] + [dict get $figures held]}] [expr {40e-6 - 10.667e-6 / 2}] 0.01]
+} -result {1 1 1 1}
 
 test model-settling-off {a run 2 kHz off never settles} -body {
     dict get [model::settling [syntheticRun -2000.0] 10.667e-6 1e3] settled

@@ -206,7 +206,7 @@ proc model::settledFrom {errors limit} {
 
 # settling figures of a run from the LO frequency error of model::frequencyErrors over windows of
 # window seconds. settled: from settle_time on every window is within limit (Hz), for at least hold
-# seconds of window centres before the end. vctrl_mean is over the last window.
+# seconds of window centres before the end (held, the span it did hold). vctrl_mean is over the last window.
 proc model::settling {run window limit {hold 0.0}} {
     set analog [dict get $run analog]
     set times [dict get $analog time]
@@ -214,8 +214,8 @@ proc model::settling {run window limit {hold 0.0}} {
     set errors [model::frequencyErrors $times [dict get $analog delta] $window]
     set from [model::settledFrom $errors $limit]
     set last [lindex $errors end-1]
-    set held [expr {$hold > 0 ? $hold : $window}]
-    set settled [expr {$from >= 0 && $last - $from >= $held}]
+    set needed [expr {$hold > 0 ? $hold : $window}]
+    set settled [expr {$from >= 0 && $last - $from >= $needed}]
     set sum 0.0
     set count 0
     foreach t $times v $vctrl {
@@ -225,6 +225,7 @@ proc model::settling {run window limit {hold 0.0}} {
         }
     }
     set result [dict create errors $errors settled $settled settle_time $from \
+                    held [expr {$from >= 0 ? $last - $from : 0.0}] \
                     final_error [lindex $errors end] vctrl_final [lindex $vctrl end] \
                     vctrl_mean [expr {$sum / $count}]]
 
