@@ -136,10 +136,11 @@ proc model::lastFall {changes} {
 # figures of a lock from reset: the write begins at start; run as from model::run. The parts are the
 # write (to en), the start-up (en to the divider's release), the search (to hold's last fall, the
 # aligned close) and the settling (to the time the LO is within limit and stays, for hold seconds at
-# least). The LO error is taken over windows of 4 us by default, because over 2 us the modulator's
-# phase wander alone reads about 1.5 kHz. Returns dict lock_time_us write_us startup_us search_us
-# settling_us flag_us (to the lock output) band vctrl codes settled errors
-proc model::lockFigures {run start {window 4e-6} {limit 1e3} {hold 10e-6}} {
+# least). The LO error is taken over windows of 8 us by default: over 2 us the modulator's phase
+# wander alone reads about 1.5 kHz, and over 4 us it still reaches 1.1 kHz at times at ss_m40.
+# Returns dict lock_time_us write_us startup_us search_us settling_us flag_us (to the lock output)
+# band vctrl codes settled errors
+proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
     set edges [dict get $run edges]
     foreach name {en rstb hold} {
         if {![dict exists $edges $name]} {
