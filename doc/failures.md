@@ -14,6 +14,8 @@ Each entry is something that did not work on the way, with its cause and the fix
 - An inner detector node shared the name upb with an output port, which closed a ring and made the outputs oscillate. The inner nodes were renamed.
 - The detector drove 0.6 pF of switch gates and gave 400 ps edges. Gates inside the pump now drive the switches, and the detector drives only those gates.
 - Scratch decks that still included an old cell netlist silently kept an outdated pump ("redefinition ignored"). Scratch decks now include only the current cells.
+- A detector whose latches come out of the operating point with dn set never recovers in a bench with a fixed skew. With the divider 500 ps behind, dn stayed high for 9.9 ns of every cycle and the pump gain read -3710 uA. The detector now has a clear input (clrb) that holds both latches reset, and the pfd bench clears it before the first edge.
+- The NOR that merges the clear into the reset chain lengthened the reset pulse from 256 to 279 ps at tt. Its reset-side nfet is 0.84 um wide now, which gives 254 ps.
 
 ## Divider
 
@@ -63,7 +65,11 @@ Each entry is something that did not work on the way, with its cause and the fix
 
 - d_cosim gives 0 on every output until its first evaluation, a few hundred ps into the run. The regulator enable dipped to 1.1 V for 0.5 ns, which pulled the pass gate to the rail, and the first-stage slew (about 4 mV/ns) then let vreg sag to 1.13 V over 70 ns. The loop deck holds each logic output at its preset value for the first nanosecond.
 - An initial condition on vreg made the operating point supply the oscillator from the initial-condition source rather than the pass device, so vreg fell at 6.5 mV/ns as soon as the run started. vreg is left to the operating point.
-- Not mended yet: in the step pair, vctrl falls from its preset value to about 0.2 V within the first four reference cycles at every corner and then climbs back over the forty measured cycles, so the 100 ps step lands in a large-signal transient. At ff the step run's correction came out with the wrong sign (+19 mV) and the model disagreed by 135 %. The divider edge starts about 1.4 ns closer to the reference than the bleed needs, but a scratch run that moved the reference edges to that lag (tt and ff, reltol 1e-3) still fell, to 0.13 V, and stayed there, so the cause lies elsewhere (the detector's or the pump's state at the operating point are the next suspects).
+- In the first step pair vctrl fell from its preset value to about 0.2 V within four reference cycles at every corner, and at ff the correction had the wrong sign. Two causes were found. The detector came out of the operating point with dn set, so it read the first divider edge as 9.2 ns early, and the start phase was short of the 1.8 ns that the 70 uA bleed needs. The detector is now cleared while hold is high, the preset start releases the clear one reference edge before hold, and the reference edges are placed so that the divider lags them by the offset of the model's settled run at the same corner (256 model cycles from preset, the modulator's wander taken out, then a trim of at most 0.5 ns to the model's steadiest phase; a two-cycle transistor run measures the transistors' own release lag). The pair now locks at every corner.
+- vctrl carries about 15 mV of ripple at the oscillator frequency on the varactor channels, so one sample a reference cycle gave 54 to 57 % of disagreement at tt. Both model and transistors are now averaged over 2 ns ending 0.5 ns before each reference edge (15.7 to 16.0 % for windows of 1 to 4 ns).
+- The model's reference offset applied from cycle 1, which is the edge that releases the divider in the preset start, so it moved the release as well and did nothing to the phase. The loop bench places its own edges from cycle 2 on.
+- Tolerance at tt, 3 warm-up and 25 measured cycles: reltol 1e-3 gave locked 1, a 14.3 mV drift and 15.8 % agreement at 713 s of CPU a run; reltol 1e-4 gave locked 1, 13.2 mV and 15.9 % at 1063 to 1125 s. The pair runs at 1e-3. A 10 ps maximum step cut the points by a third but rejected 845 of 5820 steps, so the step stays at 6 ps.
+- Not mended: in model and transistors alike vctrl rises 85 to 125 mV above the fitted value over the first 3 to 5 cycles and then decays slowly, and the lags of cycles 2 to 4 run 0.2 to 0.6 ns above the settled mean. The lock cycles sit on the plateau, so the running mean stays within 25 mV, but the pair is not at its settled vctrl. We suspect the modulator's start from empty accumulators; no run has shown it yet.
 
 ## Logic
 
@@ -75,6 +81,10 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The modulator output first added a live carry on top of a 20-bit adder. It now sums only registered carries, which adds one constant fdiv cycle inside the modulator and leaves one adder on each path.
 - Verilator sees no edge on an input that starts low, so a reset held from time zero left the flops at 0 instead of their reset values. The library is built with --x-initial-edge.
 - Two d_cosim instances of the same library in one ngspice process crash (exit 139), even from two copies of the library. Every run that needs the logic has one instance, and the step pair runs as two processes.
+- The logic bench's loop predicted a divider edge from the negative phase left between fdiv's rise and fall, and fired again and again at one instant (Icarus hung, Verilator reported DIDNOTCONVERGE). It predicts an edge only while fdiv is low.
+- A testbench that starts rst_n at 0 gives no negative edge, so the fdiv-domain flops stayed unknown and the first search count read 0. The testbenches take rst_n from x to 0, and Verilator builds with --x-initial-edge.
+- Icarus's $isunknown on a 19-bit concatenation returned 1 for known values. The reset test uses an XOR reduction compared with x.
+- A failed search first parked with the divider running, so a new search after a ctrl write showed on no port. It parks with the divider in reset now.
 
 ## Behavioural model
 
@@ -87,4 +97,6 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The oscillator drifted while being characterised because vreg creeps after start-up. Each characterisation run starts 40 ns in, and the remaining error is about 3 % of the gain.
 - 1 us windows read about 40 kHz of error from the modulator's phase wander. The settling test uses 1024-cycle windows of cycle-averaged phase, with a floor of about 500 Hz.
 - Stepping the code search one code at a time took six full sweeps. The code is bracketed with short runs at 0.85 V, then swept three times.
+- A hold fitted on the old pump (0.13 mS towards 1.39 V) lifted node A by about 110 mV during hold. The fit on the present pump gives 0.83 V, and the lift is gone.
+- The settling run on the transistor detector and pump costs about 5 ms a time point, and the oscillator at the LO rate keeps the step near 40 ps, so 1550 cycles take about 35 minutes of CPU. With the pump removed the same deck takes a twentieth of that. The model bench timed out at its first 30-minute limit at ff on a loaded machine and has an hour now.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
