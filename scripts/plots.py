@@ -53,22 +53,41 @@ def settling(run, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     drawn = 0
     for corner in CORNERS:
-        path = run / "model" / corner / "model" / "settle.txt"
+        path = run / "model" / corner / "settle" / "settle.txt"
         if not path.exists():
             continue
         wave = read_columns(path)
-        shown = wave["time"] <= 5e-6
-        axes.plot(wave["time"][shown] * 1e6, wave["vctrl"][shown], color=COLOURS[corner], linewidth=0.6,
-                  label=corner)
+        axes.plot(wave["time"] * 1e6, wave["vctrl"], color=COLOURS[corner], linewidth=0.6, label=corner)
         drawn += 1
     if not drawn:
-        raise FileNotFoundError(f"no settle.txt under {run / 'model'}")
+        raise FileNotFoundError(f"no settle/settle.txt under {run / 'model'}")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vctrl (V)")
-    axes.set_title("Settling from preset with a 1 ns phase error (model)")
+    axes.set_title("Settling from preset after a 2 ns reference step\n"
+                   "(model oscillator and dividers, transistor detector, pump and filter)", fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output / "settling.png", dpi=90)
+
+
+def lock(run, output):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    drawn = 0
+    for corner in CORNERS:
+        path = run / "model" / corner / "lock" / "lock.txt"
+        if not path.exists():
+            continue
+        wave = read_columns(path)
+        axes.plot(wave["time"] * 1e6, wave["vctrl"], color=COLOURS[corner], linewidth=0.6, label=corner)
+        drawn += 1
+    if not drawn:
+        raise FileNotFoundError(f"no lock/lock.txt under {run / 'model'}")
+    axes.set_xlabel("time (us); the ctrl write starts at 0.25 us")
+    axes.set_ylabel("vctrl (V)")
+    axes.set_title("Lock from reset at 1472 MHz: write, start-up, band search, settling (model)", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output / "lock.png", dpi=90)
 
 
 def difference(base, stepped, column):
@@ -85,7 +104,7 @@ def step(run, output, corner="tt"):
     axes.plot((times - step_time) * 1e9, values * 1e3, label="transistors", linewidth=0.8)
     times, values = difference(*model, "vctrl")
     axes.plot((times - step_time) * 1e9, values * 1e3, label="model", linewidth=0.8)
-    axes.set_xlim(-10, 40 * PERIOD * 1e9)
+    axes.set_xlim(-10, 25 * PERIOD * 1e9)
     axes.set_xlabel("time after the 100 ps reference step (ns)")
     axes.set_ylabel("vctrl, step run less base run (mV)")
     axes.set_title(f"Response to a late reference edge at {corner}")
@@ -102,6 +121,7 @@ def main():
     output.mkdir(parents=True, exist_ok=True)
     tuning(run, output)
     settling(run, output)
+    lock(run, output)
     step(run, output)
 
 
