@@ -31,7 +31,7 @@ First review
      - A six-step search against the bare target ends on one side of it, up to one step plus 2.8 MHz away, so vctrl may have to reach 0.42 V at ss_m40.
      - high
      - Compare against a threshold offset by half a nominal code step (about 1.5 counts), so that the search ends on the nearest code. The plan first put the offset on the wrong side; case 11 below corrects it.
-     - Pending: the band search and the logic bench are not built yet.
+     - logic bench: channels half a code step either side of the 31/32 boundary end on the nearest code with vctrl within 0.2 V of 0.85 V, and both ends of the bank inside and outside reach; model bench: the band chosen and the settled vctrl of the lock from reset at every corner. A planted fault with the keep rule's sign flipped fails the logic bench.
    * - 4
      - An nfet_01v8 varactor with its gate on the tank (about 0.75 V) and its channel on vctrl never inverts over 0.5 to 1.2 V.
      - high
@@ -41,12 +41,12 @@ First review
      - After reset the sequencer holds the divider in reset, so a short transistor run with the logic in it sees no divider edge.
      - high
      - A preset input skips the wait and the search, keeps the registers set by the simulation wrapper at time zero, and releases hold and the divider reset on the first reference edge.
-     - loop bench (lock_tt, lock_corners). Pending: the logic bench case through preset.
+     - loop bench (lock_tt, lock_corners) at every corner; logic bench case preset.
    * - 6
      - Lock counted over 256 cycles with one count of slack accepts 11.5 MHz of error, and a retune while locked can rail vctrl and still read locked.
      - high
      - Count over 1024 cycles against the fractional target, add window comparators on vctrl, search again on every nint or frac write, and set search_fail when the final count is more than one code away.
-     - The window comparators are in the pump cell. Pending: the lock detector and its logic bench cases are not built yet.
+     - logic bench cases retune, rail_low, rail_high, early_rail, top_outside, bottom_outside and no_calibration. The window comparators are in the pump cell.
    * - 7
      - Ten cycles after a 100 ps step cannot tell a good model from one with half or twice the loop gain, because the modulator's wander buries the step.
      - medium
@@ -79,12 +79,12 @@ Second reading
      - A settling run with a behavioural detector and pump lets the pump drive node A beyond its supply, so the model can settle where the transistors slew and overshoot.
      - high
      - The settling run keeps the transistor detector, pump and filter at every corner and makes only the oscillator and dividers behavioural. The model used for cold start carries the pump's saturation.
-     - Pending: the settling run is not built yet.
+     - model bench: model_settled at every corner, run on the transistor pfd, pump and filt cells with the model's oscillator and dividers. It settles at tt and ss_m40 and is pending at ff, where the 1550-cycle run ends 1046 Hz off.
    * - 11
      - A successive approximation that keeps a bit while the count is above target plus half a step ends 0.5 to 1.5 steps above the target, not on the nearest code.
      - high
      - A bit is kept when the count is at least the target less half a step. The final code and vctrl are tested at several channels across a full code step.
-     - Pending: the band search is not built yet.
+     - logic bench boundary cases at both sides of the 31/32 boundary, and the planted keep-rule fault, which the bench fails with 30 failed checks.
    * - 12
      - The jitter budget has no term for regulator noise. At 300 nV per root hertz on vreg and 30 MHz/V of pushing at the LO, this term alone is about 1.2 ps.
      - high
