@@ -21,7 +21,7 @@ First review
      - The first filter (R1 18.7 kOhm, C1 19 pF, C2 2.1 pF, R3 10 kOhm, C3 2.5 pF at 400 uA and 40 MHz/V) has 34 degrees of phase margin because C3 is larger than C2 and loads node A. The closed-loop -3 dB point is 2.0 MHz with 4.8 dB of peaking, so a 25 % change of Kvco breaks a bandwidth row. The plan also never said which bandwidth it meant.
      - high
      - Bandwidth is the closed-loop -3 dB bandwidth of the reference-to-LO phase transfer. The filter is now R1 12 kOhm, C1 150 pF, C2 6 pF, R3 5 kOhm, C3 1.2 pF with the varactor load, which gives 1.09 to 1.75 MHz over 30 to 50 MHz/V with 58 degrees and 1.0 dB of peaking.
-     - Pending: the model bench's bandwidth and peaking figures and the test of the linear loop against a second-order loop with a known -3 dB point are not built yet. The filter values are in the filt cell.
+     - model bench: bandwidth_low, bandwidth_high and peaking at every corner. tests/linear.test checks the linear loop against the second-order formulas for the -3 dB point, peaking and margin.
    * - 2
      - The modulator moves the divider edge by up to 1.4 ns either way. At zero detector offset each pulse meets the pump's mismatch and folds shaped noise into the band, 2.3 to 3.1 ps with the 5 % mismatch that the pump row allows.
      - high
@@ -50,7 +50,7 @@ First review
    * - 7
      - Ten cycles after a 100 ps step cannot tell a good model from one with half or twice the loop gain, because the modulator's wander buries the step.
      - medium
-     - Two transistor runs from the same state, one with the step, each with three warm-up cycles and 40 measured cycles. Their difference is compared with the model's.
+     - Two transistor runs from the same state, one with the step, each with three warm-up cycles and 25 measured cycles in CI (40 in ``make loop-long``). Their difference is compared with the model's.
      - loop bench: model_agreement. tests/compare.test fails a response scaled by 0.5 and by 2.
    * - 8
      - A model lock from reset with the oscillator at 2.94 GHz takes 14.7 million points, and a model-then-loop chain in one bench takes 25 minutes a corner.
