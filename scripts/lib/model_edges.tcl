@@ -39,17 +39,22 @@ proc model::readVcd {path} {
     return $signals
 }
 
-# rising edges of a {time value ...} list
-proc model::rises {changes} {
+# times of a {time value ...} list where the value goes from before to after
+proc model::transitions {changes before after} {
     set result {}
     set previous {}
     foreach {time value} $changes {
-        if {$value eq "1" && $previous eq "0"} {
+        if {$value eq $after && $previous eq $before} {
             lappend result $time
         }
         set previous $value
     }
     return $result
+}
+
+# rising edges of a {time value ...} list
+proc model::rises {changes} {
+    return [model::transitions $changes 0 1]
 }
 
 # clock rising edges in each period of the output, a clock edge within guard before an output edge counting to the next period

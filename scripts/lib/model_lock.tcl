@@ -122,15 +122,8 @@ proc model::firstRise {changes {after 0.0}} {
 }
 
 proc model::lastFall {changes} {
-    set result -1
-    set previous {}
-    foreach {time value} $changes {
-        if {$value eq "0" && $previous eq "1"} {
-            set result $time
-        }
-        set previous $value
-    }
-    return $result
+    set falls [model::transitions $changes 1 0]
+    return [expr {[llength $falls] ? [lindex $falls end] : -1}]
 }
 
 # figures of a lock from reset: the write begins at start; run as from model::run. The parts are the
