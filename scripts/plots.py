@@ -94,20 +94,30 @@ def difference(base, stepped, column):
     return stepped["time"], stepped[column] - np.interp(stepped["time"], base["time"], base[column])
 
 
-def step(run, output, corner="tt"):
+def cycle_means(times, values, start, cycles):
+    edges = start + PERIOD * np.arange(cycles + 1)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    means = [values[(times >= low) & (times < high)].mean() for low, high in zip(edges[:-1], edges[1:])]
+    return centres, np.array(means)
+
+
+def step(run, output, corner="tt", cycles=25):
     folder = run / "loop" / corner
     transistor = [read_columns(folder / "transistor" / f"{name}.txt") for name in ("base", "stepped")]
     model = [read_columns(folder / "model" / f"{name}.txt") for name in ("base", "stepped")]
     step_time = PERIOD / 2 + 3 * PERIOD
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    times, values = difference(*transistor, "xtop.vctrl")
-    axes.plot((times - step_time) * 1e9, values * 1e3, label="transistors", linewidth=0.8)
-    times, values = difference(*model, "vctrl")
-    axes.plot((times - step_time) * 1e9, values * 1e3, label="model", linewidth=0.8)
-    axes.set_xlim(-10, 25 * PERIOD * 1e9)
+    for label, pair, column, colour in (("transistors", transistor, "xtop.vctrl", "tab:blue"),
+                                        ("model", model, "vctrl", "tab:orange")):
+        times, values = difference(*pair, column)
+        axes.plot((times - step_time) * 1e9, values * 1e3, color=colour, linewidth=0.3, alpha=0.35)
+        centres, means = cycle_means(times, values, step_time, cycles)
+        axes.plot((centres - step_time) * 1e9, means * 1e3, "o-", color=colour, markersize=3,
+                  linewidth=1.0, label=f"{label}, mean of each reference cycle")
+    axes.set_xlim(-10, cycles * PERIOD * 1e9)
     axes.set_xlabel("time after the 100 ps reference step (ns)")
     axes.set_ylabel("vctrl, step run less base run (mV)")
-    axes.set_title(f"Response to a late reference edge at {corner}")
+    axes.set_title(f"Response to a late reference edge at {corner} (schematic)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output / f"step_{corner}.png", dpi=90)

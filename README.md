@@ -99,7 +99,7 @@ The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/ski
 | doc/plots/tuning.png | each code's range over vctrl 0.5 to 1.2 V at the three corners, vco bench (transistors) |
 | doc/plots/lock.png | vctrl during the lock from reset at the three corners (model) |
 | doc/plots/settling.png | vctrl of the settling run after the 2 ns reference step (model oscillator and dividers, transistor detector, pump and filter) |
-| doc/plots/step_tt.png | the step run less the base run at tt, transistors against the model |
+| doc/plots/step_tt.png | the step run less the base run at tt, transistors against the model, raw (shaded) and as the mean of each reference cycle |
 
 ## Use
 
