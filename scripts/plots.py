@@ -49,45 +49,35 @@ def tuning(run, output):
     figure.savefig(output / "tuning.png", dpi=90)
 
 
-def settling(run, output):
+def vctrl_by_corner(run, folder, title, xlabel, output, name):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     drawn = 0
     for corner in CORNERS:
-        path = run / "model" / corner / "settle" / "settle.txt"
+        path = run / "model" / corner / folder / f"{folder}.txt"
         if not path.exists():
             continue
         wave = read_columns(path)
         axes.plot(wave["time"] * 1e6, wave["vctrl"], color=COLOURS[corner], linewidth=0.6, label=corner)
         drawn += 1
     if not drawn:
-        raise FileNotFoundError(f"no settle/settle.txt under {run / 'model'}")
-    axes.set_xlabel("time (us)")
+        raise FileNotFoundError(f"no {folder}/{folder}.txt under {run / 'model'}")
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("vctrl (V)")
-    axes.set_title("Settling from preset after a 2 ns reference step\n"
-                   "(model oscillator and dividers, transistor detector, pump and filter)", fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(output / "settling.png", dpi=90)
+    figure.savefig(output / name, dpi=90)
+
+
+def settling(run, output):
+    vctrl_by_corner(run, "settle", "Settling from preset after a 2 ns reference step\n"
+                    "(model oscillator and dividers, transistor detector, pump and filter)",
+                    "time (us)", output, "settling.png")
 
 
 def lock(run, output):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    drawn = 0
-    for corner in CORNERS:
-        path = run / "model" / corner / "lock" / "lock.txt"
-        if not path.exists():
-            continue
-        wave = read_columns(path)
-        axes.plot(wave["time"] * 1e6, wave["vctrl"], color=COLOURS[corner], linewidth=0.6, label=corner)
-        drawn += 1
-    if not drawn:
-        raise FileNotFoundError(f"no lock/lock.txt under {run / 'model'}")
-    axes.set_xlabel("time (us); the ctrl write starts at 0.25 us")
-    axes.set_ylabel("vctrl (V)")
-    axes.set_title("Lock from reset at 1472 MHz: write, start-up, band search, settling (model)", fontsize=10)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output / "lock.png", dpi=90)
+    vctrl_by_corner(run, "lock", "Lock from reset at 1472 MHz: write, start-up, band search, settling (model)",
+                    "time (us); the ctrl write starts at 0.25 us", output, "lock.png")
 
 
 def difference(base, stepped, column):
