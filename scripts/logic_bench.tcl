@@ -46,7 +46,7 @@ set objects [file join $work loop_obj]
 file delete -force $objects
 set env(TMPDIR) /tmp
 if {[catch {exec verilator --binary --timing --x-initial-edge -Wno-fatal -Wno-lint -Wno-style \
-        -Wno-ZERODLY --top-module skilo_loop_tb -Mdir $objects -o loop_tb \
+        -Wno-ZERODLY -I[file join $root tests rtl] --top-module skilo_loop_tb -Mdir $objects -o loop_tb \
         [file join $root tests rtl skilo_loop_tb.sv] $rtl >& [file join $work build.log]} message]} {
     fail "Verilator build failed ($message), see [file join $work build.log]"
 }
@@ -83,7 +83,7 @@ foreach name $cases {
 set unknowns 0
 foreach preset {0 1} {
     set image [file join $work reset_$preset.vvp]
-    if {[catch {exec iverilog -g2012 -o $image -P skilo_ctrl_reset_tb.PRESET=$preset \
+    if {[catch {exec iverilog -g2012 -I [file join $root tests rtl] -o $image -P skilo_ctrl_reset_tb.PRESET=$preset \
             [file join $root tests rtl skilo_ctrl_reset_tb.sv] $rtl >& [file join $work reset_build.log]} message]} {
         fail "Icarus build of the reset test failed ($message)"
     }

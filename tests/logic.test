@@ -15,7 +15,7 @@ proc icarus_run {name settings} {
     foreach {parameter value} $settings {
         lappend overrides -P skilo_ctrl_tb.$parameter=$value
     }
-    exec iverilog -g2012 -o $image {*}$overrides \
+    exec iverilog -g2012 -I [file join $root tests rtl] -o $image {*}$overrides \
         [file join $root tests rtl skilo_ctrl_tb.sv] [file join $root rtl skilo_ctrl.sv] 2>@1
     set log [exec vvp -n $image]
     set channel [open [file join $work $name.log] w]

@@ -67,22 +67,7 @@ module skilo_ctrl_reset_tb;
       sample();
   end
 
-  task automatic write_register(input int address, input int data);
-    logic [15:0] word;
-    word = {1'b0, 7'(address), 8'(data)};
-    sen = 1'b1;
-    #(SCLK_HALF);
-    for (int i = 15; i >= 0; i--) begin
-      sdi = word[i];
-      #(SCLK_HALF);
-      sclk = 1'b1;
-      #(SCLK_HALF);
-      sclk = 1'b0;
-    end
-    #(SCLK_HALF);
-    sen = 1'b0;
-    sdi = 1'b0;
-  endtask
+  `include "serial_frame.svh"
 
   initial begin
     int count;
