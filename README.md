@@ -88,7 +88,7 @@ Every block's bench was also run once at six crossings of supply, temperature an
 
 ### CI time
 
-Run ci1 is far over the 45 minutes that CI is allowed. Its main sign-off took 52 minutes on 8 cores, most of it the model bench, whose settling run on the transistor pump costs 35 to 40 minutes of CPU a corner (about 5 ms a time point and 250 points a reference cycle). The planted pump fault then runs the whole model bench again at every corner. In ci1 signoff gave each of the three faults two cores, so the pump fault's model runs went two at a time. The first two took 42 minutes and the third only started then, which puts the whole run at about 2 h 15 min. CI now signs off on nine cores, which gives each fault three, so the three model runs go side by side. We expect about 100 minutes for a whole run from that, but no whole run has been made with it yet. A looser charge tolerance (chgtol 1e-13) cut the settling run's CPU by 45 %, but the loop then failed to settle at tt and ff, so it was not taken. This stands in signoff/pending as ci_time.
+Run ci1 is far over the 45 minutes that CI is allowed. Its main sign-off took 52 minutes on 8 cores, most of it the model bench, whose settling run on the transistor pump costs 35 to 40 minutes of CPU a corner (about 5 ms a time point and 250 points a reference cycle). The planted pump fault then runs the whole model bench again at every corner. In ci1 signoff gave each of the three faults two cores, so the pump fault's model runs went two at a time. The first two took 42 minutes, the third only started then, and signoff stopped the fault run at its 60-minute limit (ERROR faults in ci1). The run ended after 6639 s of sign-off, with the mmd and logic faults caught. CI now signs off on nine cores, which gives each fault three, so the three model runs go side by side. The configuration also sets patience = 2, which doubles signoff's time limits, so a fault run under load is not cut at 60 minutes. We expect about 100 minutes for a whole run from these two changes, but no whole run has been made with them yet. A looser charge tolerance (chgtol 1e-13) cut the settling run's CPU by 45 %, but the loop then failed to settle at tt and ff, so it was not taken. This stands in signoff/pending as ci_time.
 
 ## Plots
 

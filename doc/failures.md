@@ -101,5 +101,5 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Not mended: at the aligned close after the band search, the model's vctrl dips to 0.21, 0.31 and 0.18 V (tt, ss_m40, ff in run ci1) and node A stays below the 0.45 V comparator for 0.33, 0.23 and 0.47 us in all, before the loop settles within the lock time. The plan expected the aligned close to keep node A inside the window. The first divider edge lags the reference by about 1.3 ns where the bleed needs about 1.8 ns, and the bleed switches on at the release, but no run has yet split the dip between these causes. Lock before the first lock only restarts its count, so the lock output is not affected.
 - The settling run on the transistor detector and pump costs about 5 ms a time point, and the oscillator at the LO rate keeps the step near 40 ps, so 1550 cycles take about 35 minutes of CPU. With the pump removed the same deck takes a twentieth of that. The model bench timed out at its first 30-minute limit at ff on a loaded machine. Under the whole CI load it took about 50 minutes, and its limit is 90 minutes now.
 - A charge tolerance of 1e-13 (ten times the default) cut the settling run to 206,000 to 225,000 points and about 1,400 s of CPU, but the loop then failed to settle at tt and ff (vctrl ended near 0.15 V, 5 to 7 MHz off), and ss_m40 ended 1108 Hz off. The default stays. KLU gave nothing, because it is already the default, and reltol 2e-3 saved 8 %.
-- In run ci1 signoff shared its eight cores among the three faults, two each, so the pump fault's three model runs went two and then one. CI signs off on nine cores now, three a fault.
+- In run ci1 signoff shared its eight cores among the three faults, two each, so the pump fault's three model runs went two and then one, and signoff stopped that fault run at its 60-minute limit. CI signs off on nine cores now, three a fault, and the configuration sets patience = 2.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
