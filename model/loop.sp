@@ -4,10 +4,7 @@ skilo behavioural loop @RUN@
 .include @MMD@
 
 * oscillator and divide-by-two
-nlo vctrl lo delta vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0 lo_fit
-.model lo_fit lo @LO_PARAMETERS@
-alo [lo] [ck] lo_bridge
-.model lo_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=@TBRIDGE@ fall_delay=@TBRIDGE@
+@OSCILLATOR@
 
 * divider
 xmmd ck rstb m3 m2 m1 m0 a1 a0 fdiv mmd_model
@@ -38,13 +35,13 @@ abank [t6 t5 t4 t3 t2 t1 t0 b2 b1 b0] [vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0] 
 .control
 set wr_singlescale
 set wr_vecnames
-pre_osdi @OSDI@
+@PRE_OSDI@
 run
 rusage time
 let points = length(time)
 echo "points = $&points"
-linearize vctrl node_a delta
-wrdata @RUN@.txt vctrl node_a delta
+linearize @COLUMNS@
+wrdata @RUN@.txt @COLUMNS@
 eprvcd @VCD@ > @RUN@.vcd
 .endc
 .end

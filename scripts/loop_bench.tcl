@@ -284,11 +284,13 @@ wrdata $name.txt [join $columns]
     return $text
 }
 
-# transistor runs, one ngspice thread each, side by side
+# transistor runs, one ngspice thread each, side by side. They run at trtol 7, SPICE's default, where
+# ngspice would set 1 because the logic's XSPICE devices are present: at tt that gave the same locked,
+# correction, drift and agreement figures as trtol 1 in about two thirds of the time.
 set deckDir [file join $work transistor]
 file mkdir $deckDir
 set channel [open [file join $deckDir .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset norefvalue"
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset norefvalue\nset xtrtol=7"
 close $channel
 
 proc transistorRuns {runs} {

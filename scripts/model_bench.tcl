@@ -14,7 +14,7 @@ report vco_fit_error_code [dict get $error code]
 # The settling run on the transistor detector and pump is the longest, so it starts first and
 # runs beside the lock from reset and then beside the linear figures, two ngspice processes at a
 # time. Its reference steps 2 ns late two cycles after the preset start.
-set settle [model::settleStart [file join $work settle] $fit $shared 1550 2e-9]
+set settle [model::settleStart [file join $work settle] $fit $shared 1900 2e-9]
 
 # lock from reset
 set figures [dict get [model::lockCollect [model::lockStart [file join $work lock] $fit $shared $nint $frac $icp]] figures]

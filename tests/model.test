@@ -446,6 +446,115 @@ test model-settled-from {the first time from which every error is within the lim
          [model::settledFrom {0 300 1 -200} 1e3]
 } -result {3 -1 0}
 
+# the digital oscillator of the settling run and the phase from its edges
+
+test model-oscillator-table {the table follows the fitted law over the span and is flat beyond it} -body {
+    set table [model::oscillatorTable $known 30 0.05]
+    set worst 0.0
+    foreach {v f} [lrange $table 2 end-2] {
+        set worst [expr {max($worst, abs($f - [model::frequency $known 30 $v]))}]
+    }
+    list [llength $table] $worst [lindex $table 0] [expr {[lindex $table 1] == [model::frequency $known 30 0.4]}] \
+         [lindex $table end-1] [expr {[lindex $table end] == [model::frequency $known 30 1.3]}] \
+         [expr {[lindex $table 3] < [lindex $table end-2]}]
+} -result {42 0.0 -0.6 1 2.3 1 1}
+
+test model-oscillator-table-empty {a table with no span or no step fails} -body {
+    list [catch {model::oscillatorTable $known 30 0.0}] [catch {model::oscillatorTable [dict merge $known {vmax 0.4}] 30}]
+} -result {1 1}
+
+proc edgeRises {path name} {
+    return [model::rises [dict get [model::readVcd $path] $name]]
+}
+
+test model-digital-oscillator {ngspice runs the table at the fitted frequency, high at first, clamped on a rail} -body {
+    set folder [file join $scratch model_digital]
+    set deck "* digital oscillator\nvctrl vctrl 0 pwl(0 0.85 0.4u 0.85 0.401u 1.1 0.8u 1.1 0.801u 1.7 1.2u 1.7)\n"
+    append deck [model::digitalOscillator $known 30 1e-12]
+    append deck "\n.tran 1n 1.2u\n.control\nrun\neprvcd ck > osc.vcd\n.endc\n.end\n"
+    model::finish [model::launch $folder osc $deck]
+    set rises [edgeRises [file join $folder osc.vcd] ck]
+    set result {}
+    foreach {from to v} {0.05e-6 0.39e-6 0.85 0.45e-6 0.79e-6 1.1 0.85e-6 1.19e-6 1.3} {
+        set inside [lmap t $rises {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+        set f [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+        lappend result [expr {abs($f - [model::frequency $known 30 $v]) < 2e3}]
+    }
+    set period [expr {1.0 / [model::frequency $known 30 0.85]}]
+    lappend result [expr {abs([lindex $rises 0] - $period) < 3e-12}]
+} -result {1 1 1 1}
+
+test model-edge-phase {the slope of the edges' phase is the frequency error, with its sign} -body {
+    set fnom 1.472e9
+    set result {}
+    foreach error {700.0 -700.0} {
+        set rises {}
+        for {set i 1} {$i <= 12000} {incr i} {
+            lappend rises [expr {$i / ($fnom + $error)}]
+        }
+        lassign [model::edgePhase $rises $fnom] times delta
+        set errors [model::frequencyErrors $times $delta 4e-6 1]
+        lappend result [expr {abs([lindex $errors 1] - $error) < 5}]
+    }
+    set result
+} -result {1 1}
+
+test model-edge-phase-short {fewer than two edges fail} -body {
+    model::edgePhase {1e-9} 1.472e9
+} -returnCodes error -match glob -result {*fewer than two*}
+
+# a settling run with no delta, the phase in its oscillator edges, relaxing to 500 Hz off
+proc edgeRun {error} {
+    set fnom 1.472e9
+    set ck {}
+    set phase 0.0
+    set t 0.0
+    while {$t < 40e-6} {
+        # invert phase(t) = fnom t + 2 exp(-t / 2 us) + error t by Newton steps at each whole cycle
+        set t [expr {$t + 1.0 / $fnom}]
+        set target [expr {$phase + 1.0}]
+        for {set k 0} {$k < 3} {incr k} {
+            set p [expr {$fnom * $t + 2.0 * exp(-$t / 2e-6) + $error * $t}]
+            set slope [expr {$fnom - 1e6 * exp(-$t / 2e-6) + $error}]
+            set t [expr {$t - ($p - $target) / $slope}]
+        }
+        set phase $target
+        lappend ck $t 1 [expr {$t + 0.5 / $fnom}] 0
+    }
+    set times {}
+    set vctrl {}
+    for {set i 0} {$i <= 400} {incr i} {
+        lappend times [expr {$i * 1e-7}]
+        lappend vctrl 0.85
+    }
+    return [dict create analog [dict create time $times vctrl $vctrl] edges [dict create ck [linsert $ck 0 0 0]]]
+}
+
+test model-settling-edges {without delta the oscillator's edges give the settling, both ways round} -body {
+    list [dict get [model::settling [edgeRun 500.0] 10.667e-6 1e3 0.0 1.472e9] settled] \
+         [near [dict get [model::settling [edgeRun 500.0] 10.667e-6 1e3 0.0 1.472e9] final_error] 500.0 0.02] \
+         [dict get [model::settling [edgeRun -2000.0] 10.667e-6 1e3 0.0 1.472e9] settled]
+} -result {1 1 0}
+
+test model-settling-no-phase {a run with neither delta nor edges and fnom fails} -body {
+    model::settling [edgeRun 500.0] 10.667e-6 1e3
+} -returnCodes error -match glob -result {*neither*}
+
+test model-loop-deck-oscillator {the deck holds lo.va and its delta, or the digital oscillator without them, and the largest step} -body {
+    set folder [file join $scratch model_deck]
+    file mkdir $folder
+    set fit [dict create vco [dict merge $known {rs 0.0 scentre 0}] pump [dict get $model::firstCut pump] divider 300e-12 preset 30]
+    set settings [dict create name deck header h.spice netlist n.spice osdi lo.osdi cosim c.so vdd 1.8 \
+                      fnom 1.472e9 vstart 0.85 phase0 0.0 tstep 1e-9 tstop 1e-6]
+    set va [model::loopDeck $folder $fit $settings]
+    set digital [model::loopDeck $folder $fit [dict merge $settings {oscillator digital tmax 3.4e-10}]]
+    list [regexp {\nnlo vctrl lo delta} $va] [regexp {wrdata deck.txt vctrl node_a delta} $va] \
+         [regexp {pre_osdi lo.osdi} $va] [regexp -line {^\.tran 1e-9 1\.000000e-06 0 1\.0000e-09$} $va] \
+         [regexp {d_osc} $va] [regexp {d_osc} $digital] [regexp {\nnlo } $digital] [regexp {delta} $digital] \
+         [regexp -line {^\.tran 1e-9 1\.000000e-06 0 3\.4000e-10$} $digital] \
+         [catch {model::loopDeck $folder $fit [dict merge $settings {oscillator ring}]}]
+} -result {1 1 1 1 0 1 0 0 1 1}
+
 # cells of the transistor settling run
 
 test model-cell-ports {the ports of a subcircuit, continuation lines and parameters aside} -body {
@@ -462,10 +571,11 @@ test model-settle-old-detector {a detector without the clear port fails the sett
 } -returnCodes error -match glob -result {*pfd cell's ports*}
 
 test model-settle-settings {the settling run steps the reference a cycle after the divider's release, on the cells} -body {
-    set settings [model::settleSettings [dict create netlist [file join $cases model_cells.spice] vdd 1.8] 1550 2e-9]
+    set settings [model::settleSettings [dict create netlist [file join $cases model_cells.spice] vdd 1.8 fnom 1.472e9] 1550 2e-9]
     list [dict get $settings detector] [dict get $settings step] [dict get $settings stepCycle] \
-         [dict get $settings offset] [dict get $settings cycles] [dict get $settings vdd]
-} -result {cells 2e-9 2 0.0 1550 1.8}
+         [dict get $settings offset] [dict get $settings cycles] [dict get $settings vdd] \
+         [dict get $settings oscillator] [dict get $settings xtrtol]
+} -result {cells 2e-9 2 0.0 1550 1.8 digital 2}
 
 test model-launch {two runs side by side, each log read back once it has finished} -body {
     set folder [file join $scratch model_launch]

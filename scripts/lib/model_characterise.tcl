@@ -24,6 +24,11 @@ proc model::codeBits {code} {
 # run one oscillator characterisation at code over levels of vctrl in workDir, with the divider when
 # withDivider and the netlist has it; returns dict table figures (run name -> points cpu_s), and delay ratios
 proc model::runVco {workDir header netlist vdd code levels {withDivider 0} {dwell 4e-9} {settle 1e-9} {start 40e-9}} {
+    return [model::collectVco [model::startVco $workDir $header $netlist $vdd $code $levels $withDivider $dwell $settle $start]]
+}
+
+# start the run of model::runVco in the background; returns a handle for model::collectVco
+proc model::startVco {workDir header netlist vdd code levels {withDivider 0} {dwell 4e-9} {settle 1e-9} {start 40e-9}} {
     set bits {}
     dict for {bit value} [model::codeBits $code] {
         append bits "xr$bit [expr {$value ? {bits_high} : 0}] $bit 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
@@ -60,7 +65,14 @@ proc model::runVco {workDir header netlist vdd code levels {withDivider 0} {dwel
     set deck [model::fill vco_char.sp [dict create CODE $code HEADER $header NETLIST $netlist \
         DIVIDER $text BITS $bits SWEEP $sweep TSTEP 6.8e-12 TSTOP [format %.4e $stop] \
         OUTPUT $name.txt PROBES $probes]]
-    set log [model::ngspice $workDir $name $deck]
+    return [dict create handle [model::launch $workDir $name $deck] workDir $workDir name $name code $code \
+                levels $levels windows $windows divider $divider vdd $vdd]
+}
+
+# wait for a run of model::startVco; returns as model::runVco
+proc model::collectVco {run} {
+    dict with run {}
+    set log [model::finish $handle]
     set columns [wave::read [file join $workDir $name.txt]]
     set times [dict get $columns time]
     set frequencies [model::windowFrequencies $times [dict get $columns lo] $windows]
@@ -101,9 +113,14 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55
     # first, for its delay. A higher code is a lower frequency, and 1 / f^2 is
     # nearly linear in the code, so each new code comes from the bracketing pair
     # by that line.
+    # The four run side by side, as do the three sweeps below.
+    set started {}
     foreach code {0 7 56 63} {
-        set run [model::runVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
-        dict set centres $code [lindex [dict get $run table] 2]
+        lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
+    }
+    foreach handle $started {
+        set run [model::collectVco $handle]
+        dict set centres [lindex [dict get $run table] 0] [lindex [dict get $run table] 2]
         set runs [dict merge $runs [dict get $run figures]]
     }
     while {1} {
@@ -137,12 +154,16 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55
 
     # full sweeps; their own centre points settle the choice
     set swept {}
+    set started {}
     foreach code [list [expr {$nearest - 1}] $nearest [expr {$nearest + 1}]] {
         if {$code < 0 || $code > 63} { continue }
-        set run [model::runVco $workDir $header $netlist $vdd $code $levels]
+        lappend started [model::startVco $workDir $header $netlist $vdd $code $levels]
+    }
+    foreach handle $started {
+        set run [model::collectVco $handle]
         lappend swept {*}[dict get $run table]
         set runs [dict merge $runs [dict get $run figures]]
-        dict unset centres $code
+        dict unset centres [dict get $handle code]
     }
     dict for {code f} $centres {
         lappend table $code $centre $f
@@ -159,10 +180,21 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55
 
 # pump currents at icp code 1 over the output voltage; returns the fit dict
 proc model::characterisePump {workDir header netlist vdd} {
+    return [model::collectPump [model::startPump $workDir $header $netlist $vdd] $vdd]
+}
+
+# start the pump's run of model::characterisePump in the background; returns a handle for model::collectPump
+proc model::startPump {workDir header netlist vdd} {
     set rampEnd [expr {100e-9 + $vdd * 1e-6}]
     set deck [model::fill pump_char.sp [dict create HEADER $header NETLIST $netlist OUTPUT pump.txt \
                                             RAMP_END [format %.4e $rampEnd]]]
-    model::ngspice $workDir pump $deck
+    return [model::launch $workDir pump $deck]
+}
+
+# wait for the pump's run and fit it
+proc model::collectPump {handle vdd} {
+    model::finish $handle
+    set workDir [dict get $handle workDir]
     set columns [wave::read [file join $workDir pump.txt]]
     set table [dict create v {}]
     foreach name {iup idn ioff ihold} {
@@ -186,6 +218,11 @@ proc model::characterise {workDir header netlist target vdd} {
     variable firstCut
     set result [dict create vco [dict get $firstCut vco] pump [dict get $firstCut pump] \
                     divider [dict get $firstCut divider] preset 0 sources {} notes {}]
+
+    # the pump's run goes beside the oscillator's
+    if {[model::hasCell $netlist pump]} {
+        set pumpRun [model::startPump $workDir $header $netlist $vdd]
+    }
     if {[model::hasCell $netlist vco] && [model::hasCell $netlist bank]} {
         set oscillator [model::characteriseVco $workDir $header $netlist $vdd $target]
         set preset [dict get $oscillator preset]
@@ -203,8 +240,8 @@ proc model::characterise {workDir header netlist target vdd} {
             dict lappend result notes "divider delay is the first cut: [dict get $oscillator divider_failure]"
         }
     }
-    if {[model::hasCell $netlist pump]} {
-        dict set result pump [model::characterisePump $workDir $header $netlist $vdd]
+    if {[info exists pumpRun]} {
+        dict set result pump [model::collectPump $pumpRun $vdd]
         dict lappend result sources pump
     }
     dict set result vstart [model::solveVctrl [dict get $result vco] [dict get $result preset] $target]

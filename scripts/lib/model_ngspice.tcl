@@ -22,11 +22,15 @@ proc model::ngspice {workDir name text} {
     return [model::finish [model::launch $workDir $name $text]]
 }
 
-# start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for model::finish
-proc model::launch {workDir name text} {
+# start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for model::finish.
+# init holds further lines for the run's .spiceinit.
+proc model::launch {workDir name text {init {}}} {
     file mkdir $workDir
     set channel [open [file join $workDir .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    foreach line $init {
+        puts $channel $line
+    }
     close $channel
     set channel [open [file join $workDir $name.sp] w]
     puts -nonewline $channel $text

@@ -44,20 +44,77 @@ proc model::serialFile {path levels} {
     close $channel
 }
 
+# LO frequency against vctrl at one bank code as a table {vctrl hz ...}: the fitted law every step volts
+# over the fitted span, and one point a volt beyond each end, where the law is clamped, so that a railed
+# vctrl pins the frequency as lo.va does
+proc model::oscillatorTable {vco code {step 0.005}} {
+    set vmin [dict get $vco vmin]
+    set vmax [dict get $vco vmax]
+    if {$step <= 0 || $vmax <= $vmin} {
+        error "model: no oscillator table from $vmin to $vmax V in steps of $step"
+    }
+    set points [expr {int(round(($vmax - $vmin) / $step))}]
+    set table [list [expr {$vmin - 1.0}] [model::frequency $vco $code $vmin]]
+    for {set i 0} {$i <= $points} {incr i} {
+        set v [expr {min($vmin + $i * $step, $vmax)}]
+        lappend table $v [model::frequency $vco $code $v]
+    }
+    lappend table [expr {$vmax + 1.0}] [model::frequency $vco $code $vmax]
+    return $table
+}
+
+# XSPICE's controlled digital oscillator in place of lo.va at a fixed bank code, for the settling run: ck
+# from vctrl through the fitted table, high at time zero and falling half a cycle later as lo.va's output
+# does. An analog oscillator output needs two time points every half LO cycle, each of which solves every
+# transistor of the detector and pump; this one's edges are digital events.
+proc model::digitalOscillator {vco code delay} {
+    set cntl {}
+    set freq {}
+    foreach {v f} [model::oscillatorTable $vco $code] {
+        lappend cntl [format %.4f $v]
+        lappend freq [format %.9e $f]
+    }
+    return [join [list "alo vctrl ck lo_digital" \
+                      ".model lo_digital d_osc(cntl_array=\[$cntl\] freq_array=\[$freq\] duty_cycle=0.5" \
+                      "+ init_phase=180 rise_delay=$delay fall_delay=$delay)"] \n]
+}
+
 # model deck text, writing the divider fragment into workDir; fit is from characterise, settings as for
 # model::run. The detector, pump and filter are the behavioural ones (detector model) or the cells
 # (detector cells, model::cellsDetector).
 proc model::loopDeck {workDir fit settings} {
     variable delays
-    set settings [dict merge {detector model preset 1 vcd {ref fdiv ck up dn rstb}} $settings]
+    set settings [dict merge {detector model oscillator va preset 1 tmax 1e-9 vcd {ref fdiv ck up dn rstb}} $settings]
     dict with settings {}
     set vco [dict get $fit vco]
     set pump [dict get $fit pump]
 
-    # lo.va parameters
-    set parameters "fnom=[format %.9e $fnom] phase0=$phase0"
-    foreach key {r0 r1 r2 rs k10 k11 k2 k3 ccentre scentre vcentre vmin vmax} {
-        append parameters " $key=[format %.9e [dict get $vco $key]]"
+    # oscillator: lo.va, or XSPICE's controlled digital oscillator at the preset code
+    switch -- $oscillator {
+        va {
+            set parameters "fnom=[format %.9e $fnom] phase0=$phase0"
+            foreach key {r0 r1 r2 rs k10 k11 k2 k3 ccentre scentre vcentre vmin vmax} {
+                append parameters " $key=[format %.9e [dict get $vco $key]]"
+            }
+            set oscillatorText [join [list \
+                "nlo vctrl lo delta vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0 lo_fit" \
+                ".model lo_fit lo $parameters" \
+                "alo \[lo\] \[ck\] lo_bridge" \
+                ".model lo_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=[dict get $delays bridge] fall_delay=[dict get $delays bridge]"] \n]
+            set columns {vctrl node_a delta}
+            set preOsdi "pre_osdi $osdi"
+        }
+        digital {
+            if {$phase0 != 0} {
+                error "model: the digital oscillator starts at phase 0 only, not $phase0"
+            }
+            set oscillatorText [model::digitalOscillator $vco [dict get $fit preset] [dict get $delays bridge]]
+            set columns {vctrl node_a}
+            set preOsdi "* no Verilog-A device in this run"
+        }
+        default {
+            error "model: no oscillator '$oscillator'"
+        }
     }
 
     # divider delays: the output buffer makes up the measured lo-to-fdiv delay, less
@@ -94,17 +151,18 @@ proc model::loopDeck {workDir fit settings} {
     }
 
     set fields [dict create RUN $name HEADER $header NETLIST $netlist MMD ${name}_mmd.sp \
-        LO_PARAMETERS $parameters TBRIDGE [dict get $delays bridge] \
+        OSCILLATOR $oscillatorText COLUMNS $columns PRE_OSDI $preOsdi \
         REF_FILE $name.ref RESET_FILE $name.reset SERIAL_FILE $name.serial \
         PRESET [expr {$preset ? {pin_high} : {pin_low}}] COSIM $cosim TLOGIC [dict get $delays logic] \
         TPUMP [dict get $delays pump] DETECTOR $text VCD $vcd \
-        VSTART [format %.6f $vstart] TSTEP $tstep TSTOP [format %.6e $tstop] TMAX 1e-9 OSDI $osdi]
+        VSTART [format %.6f $vstart] TSTEP $tstep TSTOP [format %.6e $tstop] TMAX [format %.4e $tmax]]
     return [model::fill loop.sp $fields]
 }
 
 # one model run in workDir. settings: name header netlist osdi cosim vdd fnom vstart phase0
-# cycles offset step stepCycle tstep, and optionally detector preset vcd serial (a level list for
-# model::serialFile); returns dict analog (wave columns) edges (vcd signals) figures
+# cycles offset step stepCycle tstep, and optionally detector oscillator preset vcd serial (a level list
+# for model::serialFile) xtrtol (ngspice's trtol where XSPICE devices would set it to 1); returns dict
+# analog (wave columns) edges (vcd signals) figures
 proc model::run {workDir fit settings} {
     return [model::collect [model::start $workDir $fit $settings]]
 }
@@ -122,7 +180,8 @@ proc model::start {workDir fit settings} {
     close $channel
     model::serialFile [file join $workDir $name.serial] [expr {[info exists serial] ? $serial : {}}]
     dict set settings tstop [expr {$begin + $cycles * $period}]
-    return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings]]
+    set init [expr {[info exists xtrtol] ? [list "set xtrtol=$xtrtol"] : {}}]
+    return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings] $init]
 }
 
 # wait for a run of model::start; returns as model::run
@@ -191,6 +250,20 @@ proc model::frequencyErrors {times delta window {stride 4}} {
     return $result
 }
 
+# the LO phase at its rising edges, in cycles less fnom times time, as lo.va's delta: returns {times delta}
+proc model::edgePhase {rises fnom} {
+    if {[llength $rises] < 2} {
+        error "model: fewer than two oscillator edges"
+    }
+    set delta {}
+    set i 0
+    foreach t $rises {
+        lappend delta [expr {$i - $fnom * $t}]
+        incr i
+    }
+    return [list $rises $delta]
+}
+
 # first time of {time error ...} from which every error is within limit, or -1
 proc model::settledFrom {errors limit} {
     set from -1
@@ -205,13 +278,21 @@ proc model::settledFrom {errors limit} {
 }
 
 # settling figures of a run from the LO frequency error of model::frequencyErrors over windows of
-# window seconds. settled: from settle_time on every window is within limit (Hz), for at least hold
+# window seconds, taken from lo.va's delta, or from the oscillator's edges and fnom where the run has no
+# delta. settled: from settle_time on every window is within limit (Hz), for at least hold
 # seconds of window centres before the end (held, the span it did hold). vctrl_mean is over the last window.
-proc model::settling {run window limit {hold 0.0}} {
+proc model::settling {run window limit {hold 0.0} {fnom {}}} {
     set analog [dict get $run analog]
     set times [dict get $analog time]
     set vctrl [dict get $analog vctrl]
-    set errors [model::frequencyErrors $times [dict get $analog delta] $window]
+    if {[dict exists $analog delta]} {
+        set errors [model::frequencyErrors $times [dict get $analog delta] $window]
+    } elseif {$fnom ne {} && [dict exists $run edges ck]} {
+        lassign [model::edgePhase [model::rises [dict get $run edges ck]] $fnom] edgeTimes delta
+        set errors [model::frequencyErrors $edgeTimes $delta $window]
+    } else {
+        error "model: the run has neither the phase integrator delta nor the oscillator's edges and fnom"
+    }
     set from [model::settledFrom $errors $limit]
     set last [lindex $errors end-1]
     set needed [expr {$hold > 0 ? $hold : $window}]
