@@ -79,7 +79,7 @@ Second reading
      - A settling run with a behavioural detector and pump lets the pump drive node A beyond its supply, so the model can settle where the transistors slew and overshoot.
      - high
      - The settling run keeps the transistor detector, pump and filter at every corner and makes only the oscillator and dividers behavioural. The model used for cold start carries the pump's saturation.
-     - model bench: model_settled at every corner, run on the transistor pfd, pump and filt cells with the model's oscillator and dividers. It settles at tt and ss_m40 and is pending at ff, where the 1550-cycle run ends 1046 Hz off.
+     - model bench: model_settled at every corner, run on the transistor pfd, pump and filt cells with the model's oscillator and dividers. In run ci3 it settled at every corner (11.7, 13.2 and 10.9 us at tt, ss_m40 and ff, within 1 kHz over 8 us windows) in a 1900-cycle run.
    * - 11
      - A successive approximation that keeps a bit while the count is above target plus half a step ends 0.5 to 1.5 steps above the target, not on the nearest code.
      - high

@@ -100,10 +100,11 @@ Each entry is something that did not work on the way, with its cause and the fix
 - A hold fitted on the old pump (0.13 mS towards 1.39 V) lifted node A by about 110 mV during hold. The fit on the present pump gives 0.83 V, and the lift is gone.
 - Not mended: at the aligned close after the band search, the model's vctrl dips to 0.21, 0.31 and 0.18 V (tt, ss_m40, ff in run ci1) and node A stays below the 0.45 V comparator for 0.33, 0.23 and 0.47 us in all, before the loop settles within the lock time. The plan expected the aligned close to keep node A inside the window. The first divider edge lags the reference by about 1.3 ns where the bleed needs about 1.8 ns, and the bleed switches on at the release, but no run has yet split the dip between these causes. Lock before the first lock only restarts its count, so the lock output is not affected.
 - The settling run on the transistor detector and pump costs about 5 ms a time point, and the oscillator at the LO rate keeps the step near 40 ps, so 1550 cycles took about 35 minutes of CPU (run ci1). With the pump removed the same deck takes a twentieth of that. The model bench timed out at its first 30-minute limit at ff on a loaded machine, and under the whole CI load it took about 50 minutes.
-- ngspice sets trtol to 1 whenever an XSPICE device is in the circuit ("Reducing trtol to 1 for xspice 'A' devices"), seven times tighter than SPICE's default, and .options trtol does not change that; the variable xtrtol does. At trtol 7 the first 58 cycles of the settling run at tt kept vctrl within 8 mV of trtol 1 in 0.45 of the CPU, and the loop bench's pair at tt gave the same figures as run ci1 (locked 1, correction -14.13 mV, drift 14.26 mV, agreement 15.83 %) at 520 and 544 s of CPU a run against 796 and 782 s, so the pair runs at trtol 7 now. Over a whole settling run, though, trtol 7 made the LO wander by 1.3 to 3 kHz over 4 us windows, and by up to 2.2 kHz over 8 us windows, where trtol 1 settled smoothly (2000-cycle scratch runs at every corner), so it was not taken there.
+- ngspice sets trtol to 1 whenever an XSPICE device is in the circuit ("Reducing trtol to 1 for xspice 'A' devices"), seven times tighter than SPICE's default, and .options trtol does not change that; the variable xtrtol does. At trtol 7 the first 58 cycles of the settling run at tt kept vctrl within 8 mV of trtol 1 in 0.45 of the CPU, and the loop bench's pair at tt gave the same figures as run ci1 (locked 1, correction -14.13 mV, drift 14.26 mV, agreement 15.83 %) at 520 and 544 s of CPU a run against 796 and 782 s, so the pair runs at trtol 7 now. Over a whole settling run, though, trtol 7 made the LO wander by 1.3 to 3 kHz over 4 us windows, and by up to 2.2 kHz over 8 us windows, where trtol 1 settled smoothly (2000-cycle scratch runs at every corner), so it was not taken there. With the digital oscillator below, trtol 2 settled at the same times as trtol 1 over 8 us windows (11.71 us at tt, 10.88 us at ff) in 0.74 of the CPU, and trtol 3 left tt 1.25 kHz off from 14.8 us on, so the settling run runs at trtol 2.
 - The settling run now drives the divider from XSPICE's controlled digital oscillator, fitted as lo.va is and tabulated every 5 mV at the preset code, because lo.va's analog output needs two time points each half LO cycle, each of which solves every transistor of the detector and pump. Alone, on a vctrl of 0.85 V plus a 1 MHz, 100 mV sine, its edges stayed within 1.4 ps of lo.va's over 3 us. With 1 ns steps at trtol 7 the detector lost a reference edge two cycles in (its dynamic nodes) and the loop slipped cycles; at trtol 1 or 2 the same steps tracked lo.va's run within 6 mV over 58 cycles, and the digital oscillator took 0.6 of lo.va's time at trtol 1.
 - Over 4 us windows the LO error of every settling run, whatever the oscillator or tolerance, dips to -1.1 to -1.6 kHz near 14.5 to 15 us at tt and ff and comes back by 17.5 us: a wander of about 3 ps of LO phase. The undershoot at ff in run ci1 (-1046 Hz in the last window) was this wander, not the step's tail. The settling run is now judged as the lock from reset is, over 8 us windows, on which the 2000-cycle runs at trtol 1 settled at 11.71 (tt), 12.75 (ss_m40) and 10.88 us (ff) and stayed within 650 Hz, and the run is 1900 cycles long so that ss_m40 holds its 2 us.
 - A charge tolerance of 1e-13 (ten times the default) cut the settling run to 206,000 to 225,000 points and about 1,400 s of CPU, but the loop then failed to settle at tt and ff (vctrl ended near 0.15 V, 5 to 7 MHz off), and ss_m40 ended 1108 Hz off. The default stays. KLU gave nothing, because it is already the default, and reltol 2e-3 saved 8 %.
 - In run ci1 signoff shared its eight cores among the three faults, two each, so the pump fault's three model runs went two and then one, and signoff stopped that fault run at its 60-minute limit. CI signs off on nine cores now, three a fault, and the configuration sets patience = 2.
+- CI time, second attempt: with the settling run on the digital oscillator at trtol 2 (1900 cycles), the loop pair at trtol 7 and the fit's runs side by side, run ci3 took 3585 s against 82 minutes for the last landed run before them. Both the specification (1825 s) and the faults (1677 s) wait on a model bench, because signoff runs the faults afterwards and the pump fault repeats the model bench at every corner. The specification alone is bound by CPU: the three model benches printed 5634 s of CPU between them, the loop benches' runs add about 75 minutes and the vco, pump, mmd and logic benches about 55 minutes of wall time at one core each, about 230 minutes in all or 29 minutes on 8 cores, so the two halves cannot fit 45 minutes without cutting what the benches simulate. Not tried yet: starting the settling run at the model's settled lag, which would shorten its transient, and a loop filter whose slow R1 C1 tail (1.8 us) settles sooner.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
 - The fit ran its eleven characterisation runs one after another, about 3 minutes before the settling run could start. The bank's four end codes, the three sweeps and the pump now run side by side.
