@@ -178,12 +178,8 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55
     return $result
 }
 
-# pump currents at icp code 1 over the output voltage; returns the fit dict
-proc model::characterisePump {workDir header netlist vdd} {
-    return [model::collectPump [model::startPump $workDir $header $netlist $vdd] $vdd]
-}
-
-# start the pump's run of model::characterisePump in the background; returns a handle for model::collectPump
+# start the run of the pump's currents at icp code 1 over the output voltage in the background; returns
+# a handle for model::collectPump
 proc model::startPump {workDir header netlist vdd} {
     set rampEnd [expr {100e-9 + $vdd * 1e-6}]
     set deck [model::fill pump_char.sp [dict create HEADER $header NETLIST $netlist OUTPUT pump.txt \
@@ -191,7 +187,7 @@ proc model::startPump {workDir header netlist vdd} {
     return [model::launch $workDir pump $deck]
 }
 
-# wait for the pump's run and fit it
+# wait for the pump's run and fit it; returns the fit dict
 proc model::collectPump {handle vdd} {
     model::finish $handle
     set workDir [dict get $handle workDir]
