@@ -589,6 +589,21 @@ test model-launch {two runs side by side, each log read back once it has finishe
     list [format %.3f $va] [format %.3f $vb]
 } -result {0.750 0.500}
 
+test model-launch-settings {runs started together in one folder each read the whole .spiceinit} -body {
+    set folder [file join $scratch model_launch_settings]
+    set deck "* settings\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"settings = \$numdgt \$num_threads \$ngbehavior\"\n.endc\n.end\n"
+    set handles {}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend handles [model::launch $folder run$i $deck]
+    }
+    set seen {}
+    foreach handle $handles {
+        regexp -line {^settings = (.*)$} [model::finish $handle] -> settings
+        lappend seen [string trim $settings]
+    }
+    list [lsort -unique $seen] [llength [glob -nocomplain -directory $folder .spiceinit.*]]
+} -result {{{10 1 hsa}} 0}
+
 test model-launch-failure {a deck that ngspice cannot run fails when it is collected} -body {
     model::finish [model::launch [file join $scratch model_launch] broken "* broken\nr1 a\n.tran 1n 10n\n.end\n"]
 } -returnCodes error -match glob -result {*ngspice failed on broken*}

@@ -23,15 +23,20 @@ proc model::ngspice {workDir name text} {
 }
 
 # start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for model::finish.
-# init holds further lines for the run's .spiceinit.
+# init holds further lines for the run's .spiceinit, which the runs of one folder share. The file is
+# written whole under another name and then renamed, because a run started just before may be reading
+# it: a run that read it half written ran without these settings.
 proc model::launch {workDir name text {init {}}} {
     file mkdir $workDir
-    set channel [open [file join $workDir .spiceinit] w]
+    set spiceinit [file join $workDir .spiceinit]
+    set partial [file join $workDir .spiceinit.$name]
+    set channel [open $partial w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
     foreach line $init {
         puts $channel $line
     }
     close $channel
+    file rename -force $partial $spiceinit
     set channel [open [file join $workDir $name.sp] w]
     puts -nonewline $channel $text
     close $channel
