@@ -36,7 +36,7 @@ The preset input (tied low in the application) starts a simulation in lock. With
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet). They were printed by run ci3, the whole `.ci/run` on a clean clone of commit 5465e2a on 2026-12-20, at the corner named. The model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
+Every figure below is from the schematic (nothing is drawn yet). They were printed by run ci4, the whole `.ci/run` on a clean clone of commit 74b042f on 2026-12-20, at the corner named (run ci3, on commit 5465e2a, gave the same figures but lock_time 92.71 us at tt, see doc/failures.md). The model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below is from the schematic (nothing is drawn yet). They were print
 | bandwidth_low (MHz) | at least 1.0 | 1.20 | 1.09 | 1.26 | model bench, model |
 | bandwidth_high (MHz) | at most 2.0 | 1.33 | 1.25 | 1.45 | model bench, model |
 | peaking, stretch (dB) | at most 1.5 | 0.97 | 0.99 | 1.08 | model bench, model |
-| lock_time, lock from reset (us) | at most 100 | 92.7 | 93.7 | 91.5 | model bench, model |
+| lock_time, lock from reset (us) | at most 100 | 92.8 | 93.7 | 91.5 | model bench, model |
 | model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
 | pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.0 to 1.7 | -1.4 to 1.6 | 0.5 to 1.7 | pump bench, transistors |
 | divider_ratios, wrong periods over 12 to 19 | 0 | 0 | 0 | 0 | mmd bench, transistors |
@@ -62,7 +62,7 @@ Every figure below is from the schematic (nothing is drawn yet). They were print
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 25 measured cycles at reltol 1e-3 and trtol 7 (ngspice would set trtol 1 because XSPICE devices are present; ci3 at trtol 7 gave the same lock and agreement figures as ci1 at trtol 1 at every corner). The detector starts cleared, and the reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. In ci3 every divider period of the ten lock cycles held the ratio the modulator asked at every corner, and the step run's vctrl ended 14.1, 13.1 and 16.0 mV below the base run (tt, ss_m40, ff), the right sign for a late reference. The base run's vctrl, sampled once a cycle and averaged over four cycles, stayed within 14.3, 16.2 and 19.2 mV of its start (the bound is 25 mV). Node A moved -8.2, -1.3 and +10.7 mV across the release of hold. Each transistor run took 615 to 636 s of CPU in ci3 (780 to 850 s at trtol 1 in ci1).
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 25 measured cycles at reltol 1e-3 and trtol 7 (ngspice would set trtol 1 because XSPICE devices are present; ci4 at trtol 7 gave the same lock and agreement figures as ci1 at trtol 1 at every corner). The detector starts cleared, and the reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. In ci4 every divider period of the ten lock cycles held the ratio the modulator asked at every corner, and the step run's vctrl ended 14.1, 13.1 and 16.0 mV below the base run (tt, ss_m40, ff), the right sign for a late reference. The base run's vctrl, sampled once a cycle and averaged over four cycles, stayed within 14.3, 16.2 and 19.2 mV of its start (the bound is 25 mV). Node A moved -8.2, -1.3 and +10.7 mV across the release of hold. Each transistor run took 615 to 636 s of CPU in ci3 and 745 to 778 s in ci4, against 780 to 850 s at trtol 1 in ci1; a run's CPU time grows with the machine's load.
 
 The agreement compares the two step responses, step run less base run, sampled once a reference cycle as the mean of vctrl over 2 ns ending 0.5 ns before each reference edge, and divides the worst difference by the transistors' peak. CI measures it over 25 cycles. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4, which gave locked 1, a 13.2 mV drift and 15.9 % agreement at about 31 minutes of CPU a run.
 
@@ -72,13 +72,13 @@ The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset
 
 | Corner | lock_time_us | Band chosen | Settled vctrl (V) | Write, start-up, search, settling (us) | lock output (us) |
 |---|---|---|---|---|---|
-| tt | 92.7 | 33 | 0.876 | 1.6, 2.7, 77.5, 10.9 | 124.7 |
+| tt | 92.8 | 33 | 0.876 | 1.6, 2.7, 77.5, 11.0 | 124.7 |
 | ss_m40 | 93.7 | 20 | 0.928 | 1.6, 2.7, 77.5, 11.9 | 124.7 |
 | ff | 91.5 | 50 | 0.815 | 1.6, 2.7, 77.5, 9.7 | 124.7 |
 
 The margin is 6 to 9 us. The plan's first remedy, should it shrink, is a 512-cycle count for the early search steps.
 
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors. It starts from preset, and the reference steps 2 ns late one cycle after the divider's release. Its oscillator is XSPICE's controlled digital oscillator, fitted as lo.va is and tabulated every 5 mV at the preset code, and the LO phase is read from its edges; ngspice runs it at trtol 2. The LO error is judged as in the lock from reset, over 8 us windows, and must stay within 1 kHz for 2 us of window centres. In ci3 it settled at 11.7, 13.2 and 10.9 us (tt, ss_m40, ff) and held 4.1, 2.6 and 4.9 us to the end of the 1900-cycle run, ending 673, 14 and 559 Hz low. The run took 1519 to 1647 s of CPU a corner. doc/failures.md gives the steps from the first settling run (lo.va at trtol 1, 4 us windows, 35 to 40 minutes of CPU) and why trtol 3 and 7 and 4 us windows were not taken.
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors. It starts from preset, and the reference steps 2 ns late one cycle after the divider's release. Its oscillator is XSPICE's controlled digital oscillator, fitted as lo.va is and tabulated every 5 mV at the preset code, and the LO phase is read from its edges; ngspice runs it at trtol 2. The LO error is judged as in the lock from reset, over 8 us windows, and must stay within 1 kHz for 2 us of window centres. In ci4 it settled at 11.7, 13.2 and 10.9 us (tt, ss_m40, ff) and held 4.1, 2.6 and 4.9 us to the end of the 1900-cycle run, ending 673, 14 and 559 Hz low. The run took 1519 to 1647 s of CPU a corner in ci3 and 1819 to 1925 s in ci4. doc/failures.md gives the steps from the first settling run (lo.va at trtol 1, 4 us windows, 35 to 40 minutes of CPU) and why trtol 3 and 7 and 4 us windows were not taken.
 
 ### Controller and crossings
 
@@ -88,7 +88,7 @@ Every block's bench was also run once at six crossings of supply, temperature an
 
 ### CI time
 
-Run ci3 took 3585 s, about 60 minutes, on this 8-core machine, against the 45 minutes that CI is allowed: 82 s of set-up, build and tests, 1825 s for the specification and 1677 s for the faults, which signoff runs after the specification. Both halves wait on the model bench: the specification on its run at ss_m40, and the faults on the pump fault, which runs the whole model bench again at every corner (it read bw_max 2.14 to 2.63 MHz, caught). Most of the model bench is the settling run, 1900 reference cycles of the transistor detector and pump at about 0.8 s of CPU a cycle under the full load. Since run ci1 (about 110 minutes of sign-off, the pump fault cut at signoff's limit) the settling run has moved from lo.va at trtol 1 to the digital oscillator at trtol 2, the loop pair to trtol 7, and the fit's runs go side by side, and CI signs off on nine cores, three for each fault, with patience = 2. The last landed run before these changes took 82 minutes. This stands in signoff/pending as ci_time, at its second recorded attempt; doc/failures.md lists what was tried.
+Runs ci3 and ci4 took 3585 and 3752 s, about an hour, on this 8-core machine, against the 45 minutes that CI is allowed: 82 and 93 s of set-up, build and tests, 1825 and 2056 s for the specification and 1677 and 1602 s for the faults, which signoff runs after the specification. Both halves wait on the model bench: the specification on its run at ss_m40, and the faults on the pump fault, which runs the whole model bench again at every corner (it read bw_max 2.14 to 2.63 MHz, caught). Most of the model bench is the settling run, 1900 reference cycles of the transistor detector and pump at about 0.8 s of CPU a cycle under the full load. Since run ci1 (about 110 minutes of sign-off, the pump fault cut at signoff's limit) the settling run has moved from lo.va at trtol 1 to the digital oscillator at trtol 2, the loop pair to trtol 7, and the fit's runs go side by side, and CI signs off on nine cores, three for each fault, with patience = 2. The last landed run before these changes took 82 minutes. This stands in signoff/pending as ci_time, at its second recorded attempt; doc/failures.md lists what was tried.
 
 ## Plots
 

@@ -105,6 +105,6 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Over 4 us windows the LO error of every settling run, whatever the oscillator or tolerance, dips to -1.1 to -1.6 kHz near 14.5 to 15 us at tt and ff and comes back by 17.5 us: a wander of about 3 ps of LO phase. The undershoot at ff in run ci1 (-1046 Hz in the last window) was this wander, not the step's tail. The settling run is now judged as the lock from reset is, over 8 us windows, on which the 2000-cycle runs at trtol 1 settled at 11.71 (tt), 12.75 (ss_m40) and 10.88 us (ff) and stayed within 650 Hz, and the run is 1900 cycles long so that ss_m40 holds its 2 us.
 - A charge tolerance of 1e-13 (ten times the default) cut the settling run to 206,000 to 225,000 points and about 1,400 s of CPU, but the loop then failed to settle at tt and ff (vctrl ended near 0.15 V, 5 to 7 MHz off), and ss_m40 ended 1108 Hz off. The default stays. KLU gave nothing, because it is already the default, and reltol 2e-3 saved 8 %.
 - In run ci1 signoff shared its eight cores among the three faults, two each, so the pump fault's three model runs went two and then one, and signoff stopped that fault run at its 60-minute limit. CI signs off on nine cores now, three a fault, and the configuration sets patience = 2.
-- CI time, second attempt: with the settling run on the digital oscillator at trtol 2 (1900 cycles), the loop pair at trtol 7 and the fit's runs side by side, run ci3 took 3585 s against 82 minutes for the last landed run before them. Both the specification (1825 s) and the faults (1677 s) wait on a model bench, because signoff runs the faults afterwards and the pump fault repeats the model bench at every corner. The specification alone is bound by CPU: the three model benches printed 5634 s of CPU between them, the loop benches' runs add about 75 minutes and the vco, pump, mmd and logic benches about 55 minutes of wall time at one core each, about 230 minutes in all or 29 minutes on 8 cores, so the two halves cannot fit 45 minutes without cutting what the benches simulate. Not tried yet: starting the settling run at the model's settled lag, which would shorten its transient, and a loop filter whose slow R1 C1 tail (1.8 us) settles sooner.
+- CI time, second attempt: with the settling run on the digital oscillator at trtol 2 (1900 cycles), the loop pair at trtol 7 and the fit's runs side by side, runs ci3 and ci4 took 3585 and 3752 s against 82 minutes for the last landed run before them. Both the specification (1825 and 2056 s) and the faults (1677 and 1602 s) wait on a model bench, because signoff runs the faults afterwards and the pump fault repeats the model bench at every corner. The specification alone is bound by CPU: in ci3 the three model benches printed 5634 s of CPU between them, the loop benches' runs add about 75 minutes and the vco, pump, mmd and logic benches about 55 minutes of wall time at one core each, about 230 minutes in all or 29 minutes on 8 cores, so the two halves cannot fit 45 minutes without cutting what the benches simulate. Not tried yet: starting the settling run at the model's settled lag, which would shorten its transient, and a loop filter whose slow R1 C1 tail (1.8 us) settles sooner.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
-- The fit ran its eleven characterisation runs one after another, about 3 minutes before the settling run could start. The bank's four end codes, the three sweeps and the pump now run side by side.
+- The fit ran its eleven characterisation runs one after another, about 3 minutes before the settling run could start. The bank's four end codes, the three sweeps and the pump now run side by side. Each launch rewrote the folder's .spiceinit, and in run ci3 the pump's run at tt read it half written: it ran without numdgt, ngbehavior=hsa and num_threads=1, printed 8 digits and read the off currents 1 % apart, which moved lock_time at tt from 92.83 to 92.71 us. The file is now written under another name and renamed; run ci4 read it whole in every run of every corner.
