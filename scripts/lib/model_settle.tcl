@@ -19,7 +19,9 @@ proc model::cellPorts {netlist cell} {
 # The oscillator is XSPICE's controlled digital oscillator at the preset code, fitted as lo.va is:
 # lo.va's analog output needs two time points each half LO cycle, each of which solves every
 # transistor of the detector and pump. Over the first 58 cycles at tt the 50 ns means of vctrl agreed
-# with lo.va's within 6 mV, and the run took 0.6 of the time.
+# with lo.va's within 6 mV, and the run took 0.6 of the time. It runs at trtol 2 where the XSPICE devices
+# would set 1: over 2000 cycles that settled at the same times as trtol 1 at tt and ff in 0.74 of the CPU,
+# while trtol 3 left tt 1.25 kHz off and trtol 7 made the LO wander by 1.3 to 3 kHz.
 proc model::settleSettings {shared cycles step} {
     variable reference
     set netlist [dict get $shared netlist]
