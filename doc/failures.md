@@ -106,5 +106,6 @@ Each entry is something that did not work on the way, with its cause and the fix
 - A charge tolerance of 1e-13 (ten times the default) cut the settling run to 206,000 to 225,000 points and about 1,400 s of CPU, but the loop then failed to settle at tt and ff (vctrl ended near 0.15 V, 5 to 7 MHz off), and ss_m40 ended 1108 Hz off. The default stays. KLU gave nothing, because it is already the default, and reltol 2e-3 saved 8 %.
 - In run ci1 signoff shared its eight cores among the three faults, two each, so the pump fault's three model runs went two and then one, and signoff stopped that fault run at its 60-minute limit. CI signs off on nine cores now, three a fault, and the configuration sets patience = 2.
 - CI time, second attempt: with the settling run on the digital oscillator at trtol 2 (1900 cycles), the loop pair at trtol 7 and the fit's runs side by side, runs ci3 and ci4 took 3585 and 3752 s against 82 minutes for the last landed run before them. Both the specification (1825 and 2056 s) and the faults (1677 and 1602 s) wait on a model bench, because signoff runs the faults afterwards and the pump fault repeats the model bench at every corner. The specification alone is bound by CPU: in ci3 the three model benches printed 5634 s of CPU between them, the loop benches' runs add about 75 minutes and the vco, pump, mmd and logic benches about 55 minutes of wall time at one core each, about 230 minutes in all or 29 minutes on 8 cores, so the two halves cannot fit 45 minutes without cutting what the benches simulate. Not tried yet: starting the settling run at the model's settled lag, which would shorten its transient, and a loop filter whose slow R1 C1 tail (1.8 us) settles sooner.
+- CI time, third attempt: a tolerance scan of the settling run, 100 reference cycles of the tt deck of run ci4 on the digital oscillator at trtol 2, each variant alone on one core of this machine, against the default (13,455 points, 80 s). The 2 ns step drives vctrl down to 0.26 V for about 40 cycles, and that excursion is where looser tolerances fail: reltol 3e-3 and 5e-3 and chgtol 3e-14, 5e-14 and 1e-13 all slipped cycles and sent vctrl to about 1.6 V within 20 cycles of the step. reltol 2e-3 (9,708 points, 61 s) and chgtol 2e-14 (10,433 points, 58 s) kept vctrl within 2.5 mV and the divider's edges within 4 ps of the default, a quarter off the CPU one step short of a slip, so neither was taken. bypass=1 (63 s) moved the edges by 21 ps and vctrl by 8 mV, gear took 116 s, and abstol 1e-10 gave nothing. The run's length is set by the loop: from 4.7 us on, the LO error over 8 us windows decays with a time constant of about 1.9 us (55.8 kHz at 4.7 us to 10.2 kHz at 7.9 us at tt, run ci4), the tail of R1 C1, so a 2 ns phase error needs about 12 us to read within 1 kHz, and the hold and half a window follow. The landed run of the change before took 4026 s. With the specification's benches at about 230 minutes of CPU (29 minutes on 8 cores) and the faults unable to end before one settling run (about 25 minutes), 45 minutes needs the settling run and the loop pair each cut by more than half; tolerance gives a quarter at most and the present filter fixes the run's length, so ci_time stays pending until the filter's zero is revisited with the jitter budget.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
 - The fit ran its eleven characterisation runs one after another, about 3 minutes before the settling run could start. The bank's four end codes, the three sweeps and the pump now run side by side. Each launch rewrote the folder's .spiceinit, and in run ci3 the pump's run at tt read it half written: it ran without numdgt, ngbehavior=hsa and num_threads=1, printed 8 digits and read the off currents 1 % apart, which moved lock_time at tt from 92.83 to 92.71 us. The file is now written under another name and renamed; run ci4 read it whole in every run of every corner.
