@@ -5,9 +5,13 @@
 XCP tp gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 5x the segment varactors at inversion
 XCN tn gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 5x the segment varactors at inversion
 
+* Varactor gate bias low-pass
+XRG vreg gbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 93 kohm: with XCG a pole near 0.84 MHz, a decade under the 10 MHz ripple
+XCG gbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: large beside the gates' load, small enough to draw
+
 * Varactor gate bias
-XRP vreg gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: far above the gate reactance
-XRN vreg gn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: far above the gate reactance
+XRP gbias gp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: far above the gate reactance
+XRN gbias gn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: far above the gate reactance
 
 * Park bias divider
 XRT vreg park vss sky130_fd_pr__res_high_po w=0.35 l=65 $ park near mid window, 10 uA
