@@ -1,4 +1,4 @@
-bank bench: capacitance per unit and switch losses at 2.94 GHz
+bank bench: capacitance per unit, segment carries and switch losses at 2.94 GHz
 .csparam high={vdd}
 
 * Supplies and tuning
@@ -38,36 +38,63 @@ Rb0 r0 b0 1k
 .control
 option klu
 let omega = 2 * pi * 2.94e9
+echo "code c_ff" > bank_caps.txt
 
 * Code 0
 ac lin 1 2.94e9 2.94e9
+let code = 0
+let c_ff = imag(vn#branch - vp#branch) / 2 / omega * 1e15
+echo "$&code $&c_ff" >> bank_caps.txt
 
 * Code 1, the least bit alone
 alter vb0 dc = $&high
 ac lin 1 2.94e9 2.94e9
-alter vb0 dc = 0
+let code = 1
+let c_ff = imag(vn#branch - vp#branch) / 2 / omega * 1e15
+echo "$&code $&c_ff" >> bank_caps.txt
 
-* Code 8, one segment alone
-alter vt6 dc = $&high
+* Code 7, every binary bit
+alter vb1 dc = $&high
+alter vb2 dc = $&high
 ac lin 1 2.94e9 2.94e9
+let code = 7
+let c_ff = imag(vn#branch - vp#branch) / 2 / omega * 1e15
+echo "$&code $&c_ff" >> bank_caps.txt
 
-* Code 63 at mid window and at both ends
-foreach name vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0
-  alter $name dc = $&high
+* Segments in thermometer order (t0 first), binary bits off then on
+* Codes 8, 15, 16, 23 and so on up to 56 and 63
+foreach index 0 1 2 3 4 5 6
+  foreach name vb2 vb1 vb0
+    alter $name dc = 0
+  end
+  alter vt$index dc = $&high
+  ac lin 1 2.94e9 2.94e9
+  let code = 8 * ($index + 1)
+  let c_ff = imag(vn#branch - vp#branch) / 2 / omega * 1e15
+  echo "$&code $&c_ff" >> bank_caps.txt
+
+  foreach name vb2 vb1 vb0
+    alter $name dc = $&high
+  end
+  ac lin 1 2.94e9 2.94e9
+  let code = 8 * ($index + 1) + 7
+  let c_ff = imag(vn#branch - vp#branch) / 2 / omega * 1e15
+  echo "$&code $&c_ff" >> bank_caps.txt
 end
-ac lin 1 2.94e9 2.94e9
+
+* Code 63 at both ends of the window
 alter vtune dc = 0.5
 ac lin 1 2.94e9 2.94e9
 alter vtune dc = 1.2
 ac lin 1 2.94e9 2.94e9
 
-* ac1 to ac6 hold codes 0, 1, 8 and 63 at 0.85, 0.5 and 1.2 V
+* ac1, ac2, ac4 and ac17 hold codes 0, 1, 8 and 63 at 0.85 V, ac18 and ac19 code 63 at 0.5 and 1.2 V
 let y0 = (ac1.vn#branch - ac1.vp#branch) / 2
 let y1 = (ac2.vn#branch - ac2.vp#branch) / 2
-let y8 = (ac3.vn#branch - ac3.vp#branch) / 2
-let y63 = (ac4.vn#branch - ac4.vp#branch) / 2
-let y63low = (ac5.vn#branch - ac5.vp#branch) / 2
-let y63high = (ac6.vn#branch - ac6.vp#branch) / 2
+let y8 = (ac4.vn#branch - ac4.vp#branch) / 2
+let y63 = (ac17.vn#branch - ac17.vp#branch) / 2
+let y63low = (ac18.vn#branch - ac18.vp#branch) / 2
+let y63high = (ac19.vn#branch - ac19.vp#branch) / 2
 
 let c0 = imag(y0) / omega
 let unit = (imag(y63) - imag(y0)) / omega / 63
