@@ -40,7 +40,9 @@ if {[catch {
         error "the binary bits add no capacitance (code 7 against code 0)"
     }
 
-    # Step at each carry, 8k - 1 to 8k, in LSB; the worst has the largest magnitude
+    # Step at each carry, 8k - 1 to 8k, in LSB
+    # The worst is printed as a magnitude, because the row bounds the error's size
+    # and a signed figure would meet its lone max merely by being negative.
     set errors {}
     set worst 0.0
     for {set k 1} {$k <= 7} {incr k} {
@@ -56,7 +58,7 @@ if {[catch {
     exit 1
 }
 
-puts [format "carry_error_lsb = %.3f" $worst]
+puts [format "carry_error_lsb = %.3f" [expr {abs($worst)}]]
 set k 0
 foreach error $errors {
     puts [format "carry_error_%d = %.3f" [incr k] $error]

@@ -24,19 +24,19 @@ proc figures {output} {
 
 # Tables with a 10 fF LSB: code 7 at +70 fF, every segment 80 fF unless set otherwise
 
-test bank-carry-negative-worst {a 1.6 LSB carry and a 0.3 LSB carry give -0.7} -body {
+test bank-carry-negative-worst {a 1.6 LSB carry and a 0.3 LSB carry give a worst of 0.7} -body {
     lassign [runPost [file join $cases bank_known]] code output
     set result [figures $output]
     list $code [dict get $result carry_error_lsb] [dict get $result carry_error_2] \
         [dict get $result carry_error_5] [dict get $result carry_error_1]
-} -result {0 -0.700 0.600 -0.700 0.000}
+} -result {0 0.700 0.600 -0.700 0.000}
 
-test bank-carry-negative-swapped {the same carries swapped keep -0.7} -body {
+test bank-carry-negative-swapped {the same carries swapped keep 0.7} -body {
     lassign [runPost [file join $cases bank_swapped]] code output
     set result [figures $output]
     list $code [dict get $result carry_error_lsb] [dict get $result carry_error_2] \
         [dict get $result carry_error_5]
-} -result {0 -0.700 -0.700 0.600}
+} -result {0 0.700 -0.700 0.600}
 
 test bank-carry-positive-worst {a 1.8 LSB carry beats a 0.6 LSB carry} -body {
     lassign [runPost [file join $cases bank_positive]] code output
