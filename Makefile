@@ -10,7 +10,7 @@ include $(wildcard mk/*.mk)
 
 .PHONY: build loop model bench test netlist osdi budget bank-gds datasheet signoff
 
-build: cosim osdi netlist
+build: cosim osdi netlist bank-gds
 
 osdi: build/osdi/lo.osdi
 
@@ -39,5 +39,15 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-budget bank-gds datasheet:
+bank-gds: build/gds/bank.gds
+
+# Magic exits with 0 after an error in its script and skips the rest, so the
+# old layout is removed first and the new one must exist afterwards.
+build/gds/bank.gds: scripts/bank_layout.tcl cells/bank.spice
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	test -s $@
+
+budget datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -185,9 +185,4 @@ XDb0N f0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XUb0P e0 b0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: weak pull to vreg, little loss when off
 XUb0N f0 b0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: weak pull to vreg, little loss when off
 
-* Wire estimates
-cwtp tp vss 15f $ wire estimate: tank bus along ten cells
-cwtn tn vss 15f $ wire estimate: tank bus along ten cells
-cwvc vctrl vss 5f $ wire estimate: tuning line to seven segments
-
 .ends bank
