@@ -67,10 +67,11 @@ proc mim {name x1 y1 w l flip} {
 
 # Floor plan, P half (the N half mirrors it). Each switch is an array of
 # three-finger units, so its junctions and inner wiring scale with the bit. The
-# tank capacitors sit against the array and their pulls lie under them, so a
-# switched plate carries almost no wire of its own. Each segment's gain
-# varactor circuit sits outside the P trunks, and its channel line crosses
-# above the capacitors to the N varactor.
+# tank capacitors sit against the array and their pulls lie under them, so the
+# wire on a switched plate outside the array is short and alike in every row.
+# Each segment's inverter and transmission gates sit outside the P trunks, and
+# its channel line runs above the capacitors to both varactors, which lie under
+# the tank buses.
 
 # Rows from the bottom: the binary bits in the middle, the segments in code
 # order alternately below and above them
