@@ -159,8 +159,8 @@ XVt0N s0 gn s0 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.478 as=0.478 pd=3.8
 XFt0 s0 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ holds the channel still at the second harmonic
 
 * Binary bit 2
-XCb2P tp e2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 4 units
-XCb2N tn f2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ 4 units
+XCb2P tp e2 sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82 $ 4 units, sides 1.8 % long: the fixed plate pulls take a larger share of a small bit
+XCb2N tn f2 sky130_fd_pr__cap_mim_m3_1 w=6.82 l=6.82 $ 4 units, sides 1.8 % long: the fixed plate pulls take a larger share of a small bit
 XSb2 e2 b2 f2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the capacitor
 XDb2P e2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the plates at vss when on
 XDb2N f2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the plates at vss when on
@@ -168,8 +168,8 @@ XUb2P e2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.
 XUb2N f2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: weak pull to vreg, little loss when off
 
 * Binary bit 1
-XCb1P tp e1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=6.7 $ 2 units
-XCb1N tn f1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=6.7 $ 2 units
+XCb1P tp e1 sky130_fd_pr__cap_mim_m3_1 w=3.41 l=6.82 $ 2 units, trimmed as bit 2
+XCb1N tn f1 sky130_fd_pr__cap_mim_m3_1 w=3.41 l=6.82 $ 2 units, trimmed as bit 2
 XSb1 e1 b1 f1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the capacitor
 XDb1P e1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the plates at vss when on
 XDb1N f1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the plates at vss when on
@@ -177,8 +177,8 @@ XUb1P e1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.
 XUb1N f1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: weak pull to vreg, little loss when off
 
 * Binary bit 0
-XCb0P tp e0 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 1 unit
-XCb0N tn f0 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 $ 1 unit
+XCb0P tp e0 sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 $ 1 unit, trimmed as bit 2
+XCb0N tn f0 sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 $ 1 unit, trimmed as bit 2
 XSb0 e0 b0 f0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the capacitor
 XDb0P e0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the plates at vss when on
 XDb0N f0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the plates at vss when on

@@ -77,7 +77,7 @@ proc mim {name x1 y1 w l flip} {
 # order alternately below and above them
 set rows {t6 t4 t2 t0 b1 b2 b0 t1 t3 t5}
 array set units {t 8 b2 4 b1 2 b0 1}
-array set capsize {t {6.7 13.4} b2 {6.7 6.7} b1 {3.35 6.7} b0 {3.35 3.35}}
+array set capsize {t {6.7 13.4} b2 {6.82 6.82} b1 {3.41 6.82} b0 {3.41 3.41}}
 array set pitch {t 20.0 b 12.4}
 
 set busin 21.9
