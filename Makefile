@@ -2,7 +2,7 @@
 CORNER ?= tt
 BLOCK ?= vco
 CONFIG := signoff/skilo.toml
-BLOCKS := vco bank pump pfd mmd ldo buf
+BLOCKS := vco bank pump pfd mmd ldo buf ripple
 
 export TMPDIR := /tmp
 

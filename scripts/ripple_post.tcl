@@ -1,0 +1,317 @@
+# Supply sideband, pushing and regulator rejection from the ripple bench's record
+
+source [file join [file dirname [info script]] lib wave.tcl]
+
+namespace eval ripple {
+    variable modulation 10e6
+    variable pi [expr {acos(-1)}]
+}
+
+# Least-squares solution of rows * x = values, rows given as lists of basis values
+proc ripple::fit {rows values {weights {}}} {
+    set size [llength [lindex $rows 0]]
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j <= $size} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    if {$weights eq ""} {
+        set weights [lrepeat [llength $rows] 1.0]
+    }
+    foreach row $rows value $values weight $weights {
+        for {set i 0} {$i < $size} {incr i} {
+            set scaled [expr {$weight * [lindex $row $i]}]
+            for {set j $i} {$j < $size} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + $scaled * [lindex $row $j]}]
+            }
+            set normal($i,$size) [expr {$normal($i,$size) + $scaled * $value}]
+        }
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j < $i} {incr j} {
+            set normal($i,$j) $normal($j,$i)
+        }
+    }
+
+    # Gauss-Jordan with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs($normal($i,$column)) > abs($normal($pivot,$column))} {
+                set pivot $i
+            }
+        }
+        if {abs($normal($pivot,$column)) < 1e-300} {
+            error "ripple: singular fit"
+        }
+        for {set j 0} {$j <= $size} {incr j} {
+            set swap $normal($column,$j)
+            set normal($column,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {$normal($i,$column) / $normal($column,$column)}]
+            for {set j $column} {$j <= $size} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($column,$j)}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {$normal($i,$size) / $normal($i,$i)}]
+    }
+    return $result
+}
+
+# Complex amplitude {re im} of the tone at frequency in values, v = re cos(wt) - im sin(wt),
+# fitted beside a cubic drift over the span of times
+proc ripple::tone {times values frequency {weights {}}} {
+    variable pi
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set middle [expr {0.5 * ($first + $last)}]
+    set half [expr {0.5 * ($last - $first)}]
+    if {$half <= 0} {
+        error "ripple: the record spans no time"
+    }
+    set rows {}
+    foreach time $times {
+        set u [expr {($time - $middle) / $half}]
+        set angle [expr {2 * $pi * $frequency * $time}]
+        lappend rows [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] [expr {cos($angle)}] [expr {sin($angle)}]]
+    }
+    lassign [lrange [ripple::fit $rows $values $weights] 4 5] inPhase quadrature
+    return [list $inPhase [expr {-$quadrature}]]
+}
+
+# Samples of a record that lie in its last whole number of modulation periods
+proc ripple::window {times} {
+    variable modulation
+    set end [lindex $times end]
+    set periods [expr {int(floor(($end - [lindex $times 0]) * $modulation + 1e-3))}]
+    if {$periods < 2} {
+        error "ripple: the record holds $periods whole periods of the ripple, not 2"
+    }
+    set start [expr {$end - $periods / $modulation}]
+    set first [lsearch -bisect -real $times $start]
+    if {$first < 0 || [lindex $times $first] < $start} {
+        incr first
+    }
+    return [list $first $periods]
+}
+
+# Trapezoid weights, so that unequal time steps count by the time they cover
+proc ripple::weights {times} {
+    set count [llength $times]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set before [lindex $times [expr {max($k - 1, 0)}]]
+        set after [lindex $times [expr {min($k + 1, $count - 1)}]]
+        lappend result [expr {0.5 * ($after - $before)}]
+    }
+    return $result
+}
+
+# Rising zero crossings, each placed on the cubic through the two samples either side.
+# A straight line between samples errs by a part that follows the phase, so it would
+# read as modulation.
+proc ripple::crossings {times values} {
+    set found {}
+    set last [expr {[llength $values] - 2}]
+    for {set k 1} {$k < $last} {incr k} {
+        set y1 [lindex $values $k]
+        set y2 [lindex $values $k+1]
+        if {!($y1 < 0 && $y2 >= 0)} {
+            continue
+        }
+        set xs [lrange $times $k-1 $k+2]
+        set ys [lrange $values $k-1 $k+2]
+        set t1 [lindex $times $k]
+        set t2 [lindex $times $k+1]
+        set time [expr {$t1 - $y1 * ($t2 - $t1) / ($y2 - $y1)}]
+
+        # Newton steps on the Lagrange cubic
+        for {set step 0} {$step < 4} {incr step} {
+            set value 0.0
+            set slope 0.0
+            foreach i {0 1 2 3} {
+                set basis 1.0
+                set derivative 0.0
+                foreach j {0 1 2 3} {
+                    if {$j == $i} {
+                        continue
+                    }
+                    set denominator [expr {[lindex $xs $i] - [lindex $xs $j]}]
+                    set factor [expr {($time - [lindex $xs $j]) / $denominator}]
+                    set derivative [expr {$derivative * $factor + $basis / $denominator}]
+                    set basis [expr {$basis * $factor}]
+                }
+                set value [expr {$value + [lindex $ys $i] * $basis}]
+                set slope [expr {$slope + [lindex $ys $i] * $derivative}]
+            }
+            if {$slope <= 0} {
+                break
+            }
+            set time [expr {$time - $value / $slope}]
+        }
+        if {$time < $t1 || $time > $t2} {
+            set time [expr {$t1 - $y1 * ($t2 - $t1) / ($y2 - $y1)}]
+        }
+        lappend found $time
+    }
+    return $found
+}
+
+# Phase modulation of a carrier at the ripple frequency, from its rising zero crossings.
+# Returns the carrier frequency and the phase's complex amplitude {re im} in radians.
+proc ripple::phase {times values} {
+    variable modulation
+    variable pi
+    set edges [ripple::crossings $times $values]
+    set count [llength $edges]
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$count < 20 * $span * $modulation} {
+        error "ripple: $count carrier edges in [format %.3g $span] s, too few for a carrier"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ($count - 1)}]
+    foreach width [wave::periods $edges] {
+        if {$width > 1.5 * $period || $width < 0.5 * $period} {
+            error "ripple: a carrier period of [format %.4g $width] s against a mean of [format %.4g $period] s"
+        }
+    }
+
+    # A crossing late by dt means a phase behind by 2 pi dt / period
+    set residuals {}
+    set k 0
+    foreach edge $edges {
+        lappend residuals [expr {$edge - [lindex $edges 0] - $k * $period}]
+        incr k
+    }
+    lassign [ripple::tone $edges $residuals $modulation] re im
+    set scale [expr {-2 * $pi / $period}]
+    return [list [expr {1.0 / $period}] [list [expr {$scale * $re}] [expr {$scale * $im}]]]
+}
+
+# Level of each first sideband against the carrier, in dBc.
+# Only the phase counts, because the mixer's switches do not see the LO's amplitude.
+proc ripple::sideband {times values} {
+    lassign [ripple::phase $times $values] frequency amplitude
+    set index [expr {hypot([lindex $amplitude 0], [lindex $amplitude 1])}]
+    return [expr {20 * log10($index / 2)}]
+}
+
+# Oscillator pushing in Hz/V at the ripple frequency, signed by the in-phase part
+proc ripple::pushing {times tank supply} {
+    variable modulation
+    lassign [ripple::phase $times $tank] frequency phase
+    lassign $phase phaseRe phaseIm
+
+    # Frequency deviation F = j fm Phi
+    set fr [expr {-$modulation * $phaseIm}]
+    set fi [expr {$modulation * $phaseRe}]
+    lassign [ripple::tone $times $supply $modulation [ripple::weights $times]] vr vi
+    set magnitude [expr {hypot($vr, $vi)}]
+    if {$magnitude == 0} {
+        error "ripple: no ripple on the supply"
+    }
+    set real [expr {($fr * $vr + $fi * $vi) / ($magnitude * $magnitude)}]
+    set imaginary [expr {($fi * $vr - $fr * $vi) / ($magnitude * $magnitude)}]
+    set size [expr {hypot($real, $imaginary)}]
+    return [expr {$real < 0 ? -$size : $size}]
+}
+
+# Rejection in dB of the ripple from one node to another
+proc ripple::rejection {times from to} {
+    variable modulation
+    set weights [ripple::weights $times]
+    lassign [ripple::tone $times $from $modulation $weights] fromRe fromIm
+    lassign [ripple::tone $times $to $modulation $weights] toRe toIm
+    set outer [expr {hypot($fromRe, $fromIm)}]
+    set inner [expr {hypot($toRe, $toIm)}]
+    if {$outer == 0 || $inner == 0} {
+        error "ripple: no ripple to compare"
+    }
+    return [expr {20 * log10($outer / $inner)}]
+}
+
+# Time points and CPU seconds of every analysis in a run log
+proc ripple::effort {path} {
+    if {![file readable $path]} {
+        error "ripple: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]
+    set seconds [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
+    if {[llength $points] != 4 || [llength $seconds] != 4} {
+        error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not 2 of each"
+    }
+    set totalPoints 0
+    set totalSeconds 0.0
+    foreach {-> count} $points {-> time} $seconds {
+        if {![string is integer -strict $count] || ![string is double -strict $time]} {
+            error "ripple: $path has an unreadable count '$count' or time '$time'"
+        }
+        incr totalPoints $count
+        set totalSeconds [expr {$totalSeconds + $time}]
+    }
+    return [list $totalPoints $totalSeconds]
+}
+
+# The columns of a record, cut to its last whole ripple periods
+proc ripple::record {path columns} {
+    set data [wave::read $path]
+    foreach column $columns {
+        if {![dict exists $data $column]} {
+            error "[file tail $path] has no column $column"
+        }
+    }
+    lassign [ripple::window [dict get $data time]] first periods
+    set result [dict create periods $periods]
+    foreach column $columns {
+        dict set result $column [lrange [dict get $data $column] $first end]
+    }
+    return $result
+}
+
+# Every figure from the bench's folder
+proc ripple::figures {folder} {
+    set main [ripple::record [file join $folder ripple.txt] {time tank lo_i lo_q rail regulated}]
+    dict with main {
+        set spurI [ripple::sideband $time $lo_i]
+        set spurQ [ripple::sideband $time $lo_q]
+        set rejection [ripple::rejection $time $rail $regulated]
+        lassign [ripple::phase $time $tank] frequency
+    }
+    set second [ripple::record [file join $folder pushing.txt] {time tank regulated}]
+    set pushing [dict with second {ripple::pushing $time $tank $regulated}]
+    lassign [ripple::effort [file join $folder run.log]] points seconds
+    return [list \
+        spur_dbc [expr {max($spurI, $spurQ)}] \
+        spur_i_dbc $spurI \
+        spur_q_dbc $spurQ \
+        pushing_mhz_per_v [expr {$pushing / 1e6}] \
+        psrr_10mhz_db $rejection \
+        oscillator_mhz [expr {$frequency / 1e6}] \
+        window_periods [dict get $main periods] \
+        ripple_points $points \
+        ripple_cpu_s $seconds]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "ripple_post: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {ripple::figures $env(SIGNOFF_DIR)} figures]} {
+        puts stderr "ripple_post: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

@@ -1,0 +1,205 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set post [file join $here .. scripts ripple_post.tcl]
+source $post
+set cases [file join $here cases]
+set pi [expr {acos(-1)}]
+
+# Sample times, 16 a cycle of a 2944 MHz oscillator
+proc samples {stop} {
+    set step [expr {1.0 / (16 * 2944e6)}]
+    set times {}
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        lappend times [expr {$k * $step}]
+    }
+    return $times
+}
+
+# A carrier with a 10 MHz phase modulation of the given index in radians and a slow chirp in Hz/s
+proc carrier {times frequency index {chirp 0.0}} {
+    global pi
+    set values {}
+    foreach time $times {
+        set phase [expr {2 * $pi * ($frequency * $time + 0.5 * $chirp * $time * $time) \
+            + $index * cos(2 * $pi * 10e6 * $time + 0.7)}]
+        lappend values [expr {0.25 * sin($phase)}]
+    }
+    return $values
+}
+
+# Index of a phase modulation whose first sidebands sit at the given level
+proc index {dbc} {
+    return [expr {2 * pow(10, $dbc / 20.0)}]
+}
+
+# A bench folder: the LO ports' sidebands as given, the oscillator pushed by its supply
+# at the given MHz/V, 10 mV on the rail and 2 mV on vreg
+proc bench {folder iDbc qDbc pushing {log {}}} {
+    global pi cases
+    file mkdir $folder
+    set times [samples 250e-9]
+    set channel [open [file join $folder ripple.txt] w]
+    set second [open [file join $folder pushing.txt] w]
+    puts $channel "time tank lo_i lo_q rail regulated"
+    puts $second "time tank regulated"
+    set iIndex [index $iDbc]
+    set qIndex [index $qDbc]
+    set swing [expr {$pushing * 1e6 * 2e-3 / 10e6}]
+    foreach time $times {
+        set angle [expr {2 * $pi * 10e6 * $time}]
+        set tank [expr {sin(2 * $pi * 2944e6 * $time + $swing * sin($angle + 0.4))}]
+        set loI [expr {sin($pi * 2944e6 * $time + $iIndex * cos($angle + 0.7))}]
+        set loQ [expr {sin($pi * 2944e6 * $time - $pi / 2 + $qIndex * cos($angle - 0.2))}]
+        set rail [expr {1.8 + 10e-3 * cos($angle)}]
+        set regulated [expr {1.5 + 2e-3 * cos($angle + 0.4)}]
+        puts $channel "$time $tank $loI $loQ $rail $regulated"
+        puts $second "$time $tank $regulated"
+    }
+    close $channel
+    close $second
+    if {$log eq ""} {
+        set log [file join $cases ripple_run.log]
+    }
+    file copy $log [file join $folder run.log]
+}
+
+# The post script's figures, or an error with its message
+proc post {folder} {
+    global post env
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] $post} output]
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+    if {$code} {
+        error $output
+    }
+    set figures {}
+    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+set times [samples 200e-9]
+
+test ripple-1.1 {a sideband at -40 dBc reads within 0.5 dB under a drifting carrier} -body {
+    set level [ripple::sideband $times [carrier $times 1472e6 [index -40] 2e13]]
+    expr {abs($level + 40) < 0.5}
+} -result 1
+
+test ripple-1.2 {a sideband at -50 dBc reads within 0.5 dB} -body {
+    set level [ripple::sideband $times [carrier $times 1472e6 [index -50]]]
+    expr {abs($level + 50) < 0.5}
+} -result 1
+
+test ripple-1.3 {a carrier without modulation reads below -80 dBc} -body {
+    expr {[ripple::sideband $times [carrier $times 1472e6 0.0 2e13]] < -80}
+} -result 1
+
+test ripple-1.4 {a carrier that stops for a while fails} -body {
+    set values [carrier $times 1472e6 0.0]
+    set values [lreplace $values 3000 3200 {*}[lrepeat 201 -0.1]]
+    ripple::sideband $times $values
+} -returnCodes error -match glob -result {*carrier period*}
+
+test ripple-1.5 {a record without a carrier fails} -body {
+    ripple::sideband $times [lrepeat [llength $times] 0.1]
+} -returnCodes error -match glob -result {*too few*}
+
+test ripple-2.1 {the window is the last two whole periods of a 250 ns record} -body {
+    set long [samples 250e-9]
+    lassign [ripple::window $long] first periods
+    list $periods [expr {abs([lindex $long $first] - 50e-9) < 25e-12}]
+} -result {2 1}
+
+test ripple-2.2 {a record under two periods fails} -body {
+    ripple::window [samples 150e-9]
+} -returnCodes error -match glob -result {*1 whole periods*}
+
+test ripple-3.1 {rejection of 10 mV to 2 mV is 14.0 dB, and negative the other way} -body {
+    set rail {}
+    set regulated {}
+    foreach time $times {
+        lappend rail [expr {1.8 + 10e-3 * cos(2 * $pi * 10e6 * $time)}]
+        lappend regulated [expr {1.5 + 2e-3 * sin(2 * $pi * 10e6 * $time) + 1e-3 * sin(2 * $pi * 2944e6 * $time)}]
+    }
+    list [format %.2f [ripple::rejection $times $rail $regulated]] \
+        [format %.2f [ripple::rejection $times $regulated $rail]]
+} -result {13.98 -13.98}
+
+test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V read with their signs} -setup {
+    set folder [makeDirectory ripple_push]
+} -body {
+    bench $folder/down -40 -40 -120
+    bench $folder/up -40 -40 60
+    list [format %.0f [dict get [post $folder/down] pushing_mhz_per_v]] \
+        [format %.0f [dict get [post $folder/up] pushing_mhz_per_v]]
+} -cleanup {
+    removeDirectory ripple_push
+} -result {-120 60}
+
+test ripple-5.1 {the larger sideband is taken, I at -40 and Q at -50 dBc, then swapped} -setup {
+    set folder [makeDirectory ripple_worst]
+} -body {
+    bench $folder/i -40 -50 -100
+    bench $folder/q -50 -40 -100
+    set first [post $folder/i]
+    set second [post $folder/q]
+    list [format %.1f [dict get $first spur_dbc]] [format %.1f [dict get $first spur_q_dbc]] \
+        [format %.1f [dict get $second spur_dbc]] [format %.1f [dict get $second spur_i_dbc]] \
+        [format %.2f [dict get $first psrr_10mhz_db]] [dict get $first window_periods]
+} -cleanup {
+    removeDirectory ripple_worst
+} -result {-40.0 -50.0 -40.0 -50.0 13.98 2}
+
+test ripple-5.2 {points and CPU seconds are the sums over both analyses} -setup {
+    set folder [makeDirectory ripple_effort]
+} -body {
+    bench $folder -40 -40 -100
+    set figures [post $folder]
+    list [dict get $figures ripple_points] [dict get $figures ripple_cpu_s]
+} -cleanup {
+    removeDirectory ripple_effort
+} -result {150020 312.5}
+
+test ripple-6.1 {a garbled record fails} -setup {
+    set folder [makeDirectory ripple_garbled]
+    file copy [file join $cases ripple_garbled.txt] [file join $folder ripple.txt]
+    file copy [file join $cases ripple_run.log] [file join $folder run.log]
+} -body {
+    post $folder
+} -cleanup {
+    removeDirectory ripple_garbled
+} -returnCodes error -match glob -result {*non-number*}
+
+test ripple-6.2 {a missing record fails} -setup {
+    set folder [makeDirectory ripple_missing]
+    file copy [file join $cases ripple_run.log] [file join $folder run.log]
+} -body {
+    post $folder
+} -cleanup {
+    removeDirectory ripple_missing
+} -returnCodes error -match glob -result {*cannot read*}
+
+test ripple-6.3 {a record without the rail column fails} -setup {
+    set folder [makeDirectory ripple_column]
+    file copy [file join $cases ripple_nocolumn.txt] [file join $folder ripple.txt]
+    file copy [file join $cases ripple_run.log] [file join $folder run.log]
+} -body {
+    post $folder
+} -cleanup {
+    removeDirectory ripple_column
+} -returnCodes error -match glob -result {*no column rail*}
+
+test ripple-6.4 {a run log with one analysis time fails} -setup {
+    set folder [makeDirectory ripple_nocpu]
+} -body {
+    bench $folder -40 -40 -100 [file join $cases ripple_short.log]
+    post $folder
+} -cleanup {
+    removeDirectory ripple_nocpu
+} -returnCodes error -match glob -result {*1 analysis times, not 2*}
+
+cleanupTests
