@@ -13,7 +13,7 @@ Rdd supply vdd 0.2
 Vref reference 0 sin({vref} {bandgap_ripple} 10meg 0 0 90)
 Rref reference vref 10k
 
-* Enable and code 33 from 1.8 V logic
+* Enable and code 33 (the locked code at tt) from 1.8 V logic
 xben vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbt6 vdd 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
 xbt5 vdd 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
@@ -37,8 +37,10 @@ Xdiv vreg 0 nbias tp tn ip in qp qn div2
 Xbuf vdd 0 nbias ip in qp qn lo_ip lo_in lo_qp lo_qn buf
 Xc2c vdd 0 ip in ck c2c
 
-* Loads
+* Divider clock input, 30 fF
 XLck ck 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+
+* Mixer, 200 fF a port
 XLip lo_ip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XLin lo_in 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XLqp lo_qp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -72,9 +74,10 @@ set wr_singlescale
 set wr_vecnames
 save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg
 
-* The regulator and the bias low-pass settle in about 200 ns from the start, and the
-* record keeps the four ripple periods after that, a resolution of 2.5 MHz.
-tran 6p 600n 195n 6p
+* The first 150 ns are left out while the regulator takes up the oscillator's load.
+* A fit from 100 ns reads within 0.1 dB of one from 200 ns, one from 80 ns 1 dB off.
+* The sideband is fitted over the two ripple periods that follow, a resolution of 5 MHz.
+tran 6p 350n 145n 6p
 rusage tranpoints time
 let tank = v(tp) - v(tn)
 let lo_i = v(lo_ip) - v(lo_in)
@@ -85,11 +88,11 @@ wrdata ripple.txt tank lo_i lo_q rail regulated
 
 * Pushing
 * The ripple moves from the rail to the bandgap, so that only vreg moves the
-* oscillator. Two periods follow the same settling.
+* oscillator. The record is cut as above.
 alterparam rail_ripple=0
 alterparam bandgap_ripple=1m
 reset
-tran 6p 400n 195n 6p
+tran 6p 350n 145n 6p
 rusage tranpoints time
 let tank = v(tp) - v(tn)
 let regulated = v(vreg)
