@@ -13,7 +13,7 @@ Rdd supply vdd 0.2
 Vref reference 0 sin({vref} {bandgap_ripple} 10meg 0 0 90)
 Rref reference vref 10k
 
-* Enable and code 33 (the locked code at tt) from 1.8 V logic
+* Enable and code 33, mid bank, from 1.8 V logic
 xben vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbt6 vdd 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
 xbt5 vdd 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
