@@ -58,8 +58,8 @@ Cwvctrl vctrl 0 8f
 Cwnode node_a 0 5f
 
 * Tuning voltage
-* The pump is a current source, so node_a is held at the locked voltage through
-* 93 kohm, far above the filter's own impedance at 10 MHz.
+* The pump is a current source, so node_a is set to 0.85 V through 93 kohm, far
+* above the filter's own impedance at 10 MHz.
 Vhold hold 0 0.85
 XRhold hold node_a 0 sky130_fd_pr__res_high_po w=0.35 l=100
 Xfilt node_a vctrl 0 filt
