@@ -128,8 +128,8 @@ The first transistor loop was read as a designer reads it, with one extra run of
    * - L5
      - The supply pushing measured about -160 MHz/V at vreg against the 60 MHz/V the supply sideband needs with 10 dB of rejection.
      - high
-     - The varactor gate bias is taken from vreg through a low-pass well below 10 MHz, and the regulator must reject at least 13 dB at 10 MHz at every corner.
-     - Pending: the ripple bench (supply_spur) is the next piece of work.
+     - The varactor gates of the core and the bank take their bias from vreg through a 93 kohm, 2 pF low-pass (0.84 MHz). The regulator already rejected 26 to 28 dB at 10 MHz, so it was not changed.
+     - ripple bench at every corner: supply_spur with the pushing at vreg and the rejection at 10 MHz printed beside it (on the extracted bank about -115 to -120 MHz/V, 26 to 28 dB, -54 to -57 dBc), and the same bench at the six crossings; ripple tests on a synthetic phase-modulated carrier
 
 Review of the revised plan
 --------------------------

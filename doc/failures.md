@@ -52,7 +52,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - For 1.5 to 2.9 ns after the kick the frequency read 9 MHz high while the amplitude settled. The vco bench drops the first 3 ns of each run.
 - In ngspice, destroy all removes vectors made with let after an analysis. The bank bench reads each result by its plot name.
 - Tcl's string is double accepts NaN, so a failed measurement could pass as a number. The wave reader and the oscillator measurement refuse NaN.
-- The supply pushing is about -160 MHz/V at code 32, tt (about -110 from the core and -50 from the varactor gate bias), against the 60 MHz/V that the plan budgets. Not mended yet. The ripple bench, when it is built, will show what it costs against the supply spur row.
+- The supply pushing was about -160 MHz/V at code 32, tt, on the first cut (about -110 from the core and -50 from the varactor gate bias), against the 60 MHz/V that the plan first budgeted. The varactor gates of the core and the bank now take their bias from vreg through a 93 kohm, 2 pF low-pass (0.84 MHz). In the ripple bench at tt, on the schematic bank, shorting that resistor gave -142 MHz/V at 10 MHz and -54.5 dBc, and the low-pass gave -118 MHz/V and -55.7 dBc. The gates' share at 10 MHz was about 24 MHz/V, half the first estimate, and the rest is the core's. At DC both read about -150 MHz/V. The regulator already rejects 26 to 28 dB at 10 MHz at the sign-off corners (ripple bench), twice the 13 dB that the supply sideband needs at 120 MHz/V, so the regulator was not changed.
 
 ## Linear loop
 
@@ -109,3 +109,13 @@ Each entry is something that did not work on the way, with its cause and the fix
 - CI time, third attempt: a tolerance scan of the settling run, 100 reference cycles of the tt deck of run ci4 on the digital oscillator at trtol 2, each variant alone on one core of this machine, against the default (13,455 points, 80 s). The 2 ns step drives vctrl down to 0.26 V for about 40 cycles, and that excursion is where looser tolerances fail: reltol 3e-3 and 5e-3 and chgtol 3e-14, 5e-14 and 1e-13 all slipped cycles and sent vctrl to about 1.6 V within 20 cycles of the step. reltol 2e-3 (9,708 points, 61 s) and chgtol 2e-14 (10,433 points, 58 s) kept vctrl within 2.5 mV and the divider's edges within 4 ps of the default, a quarter off the CPU one step short of a slip, so neither was taken. bypass=1 (63 s) moved the edges by 21 ps and vctrl by 8 mV, gear took 116 s, and abstol 1e-10 gave nothing. The run's length is set by the loop: from 4.7 us on, the LO error over 8 us windows decays with a time constant of about 1.9 us (55.8 kHz at 4.7 us to 10.2 kHz at 7.9 us at tt, run ci4), the tail of R1 C1, so a 2 ns phase error needs about 12 us to read within 1 kHz, and the hold and half a window follow. The landed run of the change before took 4026 s. With the specification's benches at about 230 minutes of CPU (29 minutes on 8 cores) and the faults unable to end before one settling run (about 25 minutes), 45 minutes needs the settling run and the loop pair each cut by more than half; tolerance gives a quarter at most and the present filter fixes the run's length, so ci_time stays pending until the filter's zero is revisited with the jitter budget.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
 - The fit ran its eleven characterisation runs one after another, about 3 minutes before the settling run could start. The bank's four end codes, the three sweeps and the pump now run side by side. Each launch rewrote the folder's .spiceinit, and in run ci3 the pump's run at tt read it half written: it ran without numdgt, ngbehavior=hsa and num_threads=1, printed 8 digits and read the off currents 1 % apart, which moved lock_time at tt from 92.83 to 92.71 us. The file is now written under another name and renamed; run ci4 read it whole in every run of every corner.
+- The ripple bench first fitted the LO phase from time zero and read I and Q 6 dB apart (-47.7 and -53.6 dBc) with -59 MHz/V of pushing, because vreg dips by 12 mV when the oscillator starts. The fit now leaves out the first 150 ns; a fit from 100 ns reads within 0.1 dB of one from 200 ns.
+- Straight-line zero crossings read a synthetic -120 MHz/V of pushing as -122.7, because the interpolation error follows the phase. Each crossing is now placed on a local cubic, which reads -120.1.
+- Pushing taken from the rail run read -160 MHz/V, because the rail also reaches the tank past the regulator (the bit buffers, the converter and the LO buffers). With only the regulator's supply rippled the LO read -58.5 dBc, with everything else rippled and the regulator quiet -67.6 dBc, and -55.8 dBc with both. The pushing now comes from a second run with the ripple on the bandgap source, where only vreg moves.
+- On the extracted bank, runs of 600 ns and 400 ns took 653 to 676 s of CPU a corner under load. Two 350 ns runs, the last two 10 MHz periods of each fitted, take 486 to 513 s.
+- On the schematic the bank's carry figure was 0.304, 0.105 and 0.524 LSB at tt, ss_m40 and ff, so ff missed the 0.5 LSB bound before anything was drawn. Every bit and segment has the same minimum plate pulls (XD, XU; the long XU's channel alone is about 14 fF when it is on), which are a larger share of a small binary bit's plate, so the binary steps came out low against the 8-unit segment. Removing the pulls from the binary bits of a scratch netlist brought ff to 0.216. The binary bits' capacitors are now 1.8 % longer a side, which put the extracted bank at 0.008, 0.177 and 0.200 LSB (2.5 % had over-shot to -0.30 at ss_m40).
+- The first floor plan of the bank put the tank capacitors at the outer edges with trunks between them and one multi-finger switch a bit. Each plate had about 24 um of line whatever the bit's size, so the small bits carried several times a segment's plate capacitance per unit, and the carry figure was 0.550 at tt and 0.795 at ff. The capacitors now sit against their switch, the pulls under the plates, and each switch is an array of three-finger units, so the plate wiring scales with the bit.
+- The first layout also weakened the segment varactors: with the gp and gn trunks beside the others and 27 um gate lines in every row, gp had about 55 fF to ground and a segment varactor's swing fell from 13.5 to 10.0 fF at tt. The trunks now run under the tank buses with the varactors on them, which gives 11.3 fF.
+- Magic's MIM generator clamps a side at 30 um unless told otherwise, so the 32 um gate-bias capacitor was drawn short. The layout script passes a 40 um limit.
+- Magic's extraction adds a coupling between the two plates of every MIM (about 84 aF/um2 and edges) on top of the kit's device, 9.5 fF on a lone 10 x 10 um capacitor beside its 200 fF. It lowers the extracted carry figure (about 0.416 LSB at tt without it, 0.365 with it, on the untrimmed bank) and adds to the tank's fixed capacitance. The sign-off netlist keeps it.
+- On the extracted bank code 0 carries about 100 fF more than on the schematic, the steps are about 5 % smaller and a segment's Q at code 0 falls from 34 to 28 at tt. The oscillator moved down by 90 to 105 MHz and its gain by 7 to 8 %, so the loop locks about eight codes lower (25 at tt instead of 33), and vctrl starts near 0.95 V, where hold pulls node A towards 0.85 V: node A now moves -26 mV at the release in the loop bench at tt, against -8 mV on the schematic bank.
