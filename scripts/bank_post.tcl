@@ -2,18 +2,8 @@
 
 source [file join [file dirname [info script]] lib wave.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "bank_post: SIGNOFF_DIR is not set"
-    exit 1
-}
-
 if {[catch {
-    set columns [wave::read [file join $env(SIGNOFF_DIR) bank_caps.txt]]
-    foreach name {code c_ff} {
-        if {![dict exists $columns $name]} {
-            error "bank_caps.txt has no column $name"
-        }
-    }
+    set columns [wave::runTable bank_caps.txt {code c_ff}]
 
     # Capacitance by code, each code once
     set capacitance [dict create]

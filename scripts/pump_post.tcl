@@ -3,18 +3,8 @@
 source [file join [file dirname [info script]] lib wave.tcl]
 source [file join [file dirname [info script]] lib pump.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "pump_post: SIGNOFF_DIR is not set"
-    exit 1
-}
-
 if {[catch {
-    set columns [wave::read [file join $env(SIGNOFF_DIR) pump_currents.txt]]
-    foreach name {vout iout_up iout_dn iout_off} {
-        if {![dict exists $columns $name]} {
-            error "pump_currents.txt has no column $name"
-        }
-    }
+    set columns [wave::runTable pump_currents.txt {vout iout_up iout_dn iout_off}]
     set vout [dict get $columns vout]
     lassign [pump::switched [dict get $columns iout_up] [dict get $columns iout_dn] \
         [dict get $columns iout_off]] up down

@@ -75,3 +75,18 @@ proc wave::periods {times} {
     }
     return $result
 }
+
+# columns of a table that a bench wrote in its run folder, each of names present
+proc wave::runTable {file names} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set columns [wave::read [file join $env(SIGNOFF_DIR) $file]]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            error "$file has no column $name"
+        }
+    }
+    return $columns
+}
