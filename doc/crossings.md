@@ -17,7 +17,7 @@ vref follows the supply as at the sign-off corners, high at the low supply where
 
 ## Running them
 
-`make -j2 crossings` runs the seven block benches (vco, bank, pump, pfd, mmd, ldo and buf) at each crossing, 42 runs with one ngspice thread each. The configuration benches/crossings.toml includes the sign-off configuration and adds the six corners, so the cells, decks and post scripts are exactly those that sign-off uses. It is kept outside signoff/ because CI signs off every configuration in that folder.
+`make -j2 crossings` runs the block benches (vco, bank, pump, pfd, mmd, ldo, buf and ripple) at each crossing, 48 runs with one ngspice thread each. The first set, below, had no ripple bench yet. The configuration benches/crossings.toml includes the sign-off configuration and adds the six corners, so the cells, decks and post scripts are exactly those that sign-off uses. It is kept outside signoff/ because CI signs off every configuration in that folder.
 
 Each run writes build/crossings/BENCH_CORNER.log, which holds what `signoff sim` printed and ends with its exit status, and keeps the deck, the ngspice log and the post script's output in build/crossings/BENCH_CORNER/. A run that fails still leaves its log, the other runs go on, and the target fails once all of them are done. build/crossings/figures.txt collects every run's line of figures. `make crossings-clean` removes the lot, and a changed benches/crossings.toml runs everything again.
 
@@ -202,12 +202,42 @@ At sf_lv the regulator's dropout rises to 83 mV and its low-frequency rejection 
 
 The detector's reset pulse is widest at ss_hot_lv (351 ps), and the small-skew gain stays between 1.09 and 1.16, so there is no dead zone at any crossing. The divider counted every ratio from 12 to 19 at every crossing, including ss_hot_lv, the slowest logic. The restart from en takes 4.0 us at ff_passives_high, because the soft start's resistor and capacitor are both at their high corners.
 
+## On the extracted bank
+
+Once the bank was drawn, the vco and model benches ran again at ff_passives_high, now on the extracted bank, and the new ripple bench ran at all six crossings (2026-12-21, `signoff sim benches/crossings.toml`, one ngspice thread a run, on the cells of commits a0871da to c4f3c31). The vco and model figures come from the extracted bank with the other blocks as schematics. The ripple bench keeps code 33 with 0.85 V on the filter.
+
+| Figure | Limit | ff_passives_high, schematic bank | ff_passives_high, extracted bank |
+|---|---|---:|---:|
+| vco.f_low_mhz | at most 2904 | 2577.5 | 2544.5 |
+| vco.f_high_mhz | at least 2984 | 3101.2 | 3011.7 |
+| vco.overlap_min_pct | at least 25 | 49.80 | 50.65 |
+| vco.kvco_min_mhz_per_v | | 27.84 | 25.95 |
+| model.bw_min_mhz | at least 1.0 | 1.013 | 0.953 |
+| model.bw_max_mhz | at most 2.0 | 1.136 | 1.077 |
+| model.peaking_db (stretch) | at most 1.5 | 0.921 | 0.892 |
+| model.lock_time_us | at most 100 | 94.1 | 94.2 |
+
+The band's high end keeps 27.7 MHz (0.9 %) above 2984 MHz. The least bandwidth falls below the bandwidth_low limit at this crossing, because the extracted bank lowers the oscillator gain by 7 to 8 % at every corner and this crossing had 1.3 % in hand. At the sign-off corners the model on the extracted bank gives 1.13, 1.05 and 1.16 MHz (tt, ss_m40, ff). The case is listed in signoff/pending as crossings_extracted.
+
+| Crossing | ripple.spur_dbc (limit -40) | Pushing at vreg (MHz/V) | Regulator rejection at 10 MHz (dB) | CPU (s) |
+|---|---:|---:|---:|---:|
+| ss_hot_lv | -51.03 | -90.7 | 20.31 | 527 |
+| ff_hot_lv | -50.19 | -99.6 | 19.32 | 557 |
+| sf_lv | -50.00 | -127.8 | 21.17 | 673 |
+| fs_lv | -51.87 | -101.0 | 22.05 | 653 |
+| ss_m40_passives_low | -50.70 | -159.6 | 24.06 | 669 |
+| ff_passives_high | -58.22 | -92.6 | 28.19 | 501 |
+
+The supply sideband holds at every crossing, with 10 dB to spare at sf_lv, where the pushing is high and the regulator's rejection low. This replaces the estimate made from the pushing before the ripple bench existed.
+
 ## Failures
 
 No block bench failed and no row was missed at any crossing, so no cell was changed. The thinnest margins are range_low at ss_m40_passives_low (5.1 MHz), range_high at ff_passives_high (3.9 % before extraction) and, in the model, bandwidth_low at ff_passives_high (1.3 %).
 
 The model bench timed out at ff_passives_high and at ff alike, in its settling run, so the time-out belongs to the bench and not to the crossing.
 
+On the extracted bank the model's least bandwidth at ff_passives_high is 0.953 MHz, under the 1.0 MHz of bandwidth_low. Nothing has been changed for it yet, and it stands in signoff/pending.
+
 ## Not run
 
-The pump's 30 mismatch samples, the loop bench (ten cycles on transistors) and the model at the other five crossings were not run at the crossings. The supply spur has no bench yet, so the estimate above stands in for it until the ripple bench runs at ss_hot_lv.
+The pump's 30 mismatch samples, the loop bench (ten cycles on transistors) and the model at the other five crossings were not run at the crossings. The block benches other than vco have not run again on the extracted bank; the bank's own bench runs on it at the sign-off corners in signoff/bank.toml.
