@@ -116,7 +116,7 @@ Runs ci3 and ci4 took 3585 and 3752 s, about an hour, on this 8-core machine, ag
 
 ## Plots
 
-The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from run ci3, all schematic.
+The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from run ci6, with the bank extracted and the other blocks as schematics, except the layout, which `klayout -zz -r scripts/bank_plot.py` draws from build/gds/bank.gds.
 
 | Plot | What it shows |
 |---|---|
