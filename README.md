@@ -112,7 +112,7 @@ Every block's bench was also run once at six crossings of supply, temperature an
 
 ### CI time
 
-Runs ci3 and ci4 took 3585 and 3752 s, about an hour, on this 8-core machine, against the 45 minutes that CI is allowed: 82 and 93 s of set-up, build and tests, 1825 and 2056 s for the specification and 1677 and 1602 s for the faults, which signoff runs after the specification. Both halves wait on the model bench: the specification on its run at ss_m40, and the faults on the pump fault, which runs the whole model bench again at every corner (it read bw_max 2.14 to 2.63 MHz, caught). Most of the model bench is the settling run, 1900 reference cycles of the transistor detector and pump at about 0.8 s of CPU a cycle under the full load. Since run ci1 (about 110 minutes of sign-off, the pump fault cut at signoff's limit) the settling run has moved from lo.va at trtol 1 to the digital oscillator at trtol 2, the loop pair to trtol 7, and the fit's runs go side by side, and CI signs off on nine cores, three for each fault, with patience = 2. The last landed run before these changes took 82 minutes. The landed run of the change before took 4026 s. A third attempt, a tolerance scan of the settling run, found at most a quarter of its CPU one step short of cycle slips, and the run's length is set by the filter's 1.9 us R1 C1 tail, so ci_time stands in signoff/pending as out of reach with the present filter, after three recorded attempts; doc/failures.md lists what was tried.
+Run ci6 took 5886 s on this 8-core machine, against the 45 minutes that CI is allowed: 118 s of set-up, build and tests, 3879 s for the specification and 1888 s for the faults, which signoff runs after the specification, with the bank's own sign-off beside them (75 s). Runs ci3 and ci4, before the bank was extracted and the ripple bench added, took 3585 and 3752 s. Both halves wait on the model bench: the specification on its settling run, and the faults on the pump fault, which runs the whole model bench again at every corner (in ci6 it read bw_max 2.08 to 2.42 MHz, caught). The settling run is 1900 reference cycles of the transistor detector and pump, and its length is set by the filter's 1.9 us R1 C1 tail. The extracted bank carries 332 device instances and 420 capacitors where the schematic had 142 devices, so every bench that holds it is slower (a loop transistor run took 1146 to 1212 s of CPU in ci6 against 745 to 778 s in ci4, and a model bench 3704 to 3980 s against 2094 to 2131 s), and the ripple bench adds about 1450 s of CPU a corner under load. Since run ci1 the settling run has moved from lo.va at trtol 1 to the digital oscillator at trtol 2, the loop pair to trtol 7, the fit's runs go side by side, and CI signs off on nine cores with patience = 2. A third attempt, a tolerance scan of the settling run, found at most a quarter of its CPU one step short of cycle slips, so ci_time stands in signoff/pending as out of reach with the present filter, after three recorded attempts; doc/failures.md lists what was tried.
 
 ## Plots
 
