@@ -264,12 +264,7 @@ proc ripple::effort {path} {
 
 # The columns of a record, cut to its last whole ripple periods
 proc ripple::record {path columns} {
-    set data [wave::read $path]
-    foreach column $columns {
-        if {![dict exists $data $column]} {
-            error "[file tail $path] has no column $column"
-        }
-    }
+    set data [wave::table $path $columns]
     lassign [ripple::window [dict get $data time]] first periods
     set result [dict create periods $periods]
     foreach column $columns {

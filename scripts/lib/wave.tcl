@@ -76,17 +76,22 @@ proc wave::periods {times} {
     return $result
 }
 
+# columns of a table file, each of names present
+proc wave::table {path names} {
+    set columns [wave::read $path]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            error "[file tail $path] has no column $name"
+        }
+    }
+    return $columns
+}
+
 # columns of a table that a bench wrote in its run folder, each of names present
 proc wave::runTable {file names} {
     global env
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set columns [wave::read [file join $env(SIGNOFF_DIR) $file]]
-    foreach name $names {
-        if {![dict exists $columns $name]} {
-            error "$file has no column $name"
-        }
-    }
-    return $columns
+    return [wave::table [file join $env(SIGNOFF_DIR) $file] $names]
 }
