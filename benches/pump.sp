@@ -1,4 +1,4 @@
-skilo charge pump and loop filter, static currents over the output window
+skilo charge pump and loop filter, static currents over the output window and the filter's R1
 
 * Supplies
 vsupply vdd 0 dc {vdd}
@@ -25,6 +25,10 @@ xdrvhold selhold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xpump vdd 0 vref up upb dn dnb icp2 icp1 icp0 hold out vlo vhi pump
 xfilt out vctrl 0 filt
 vforce out 0 dc 0.85
+
+* R1 probe across the filter's zero resistor
+* Held at 0 V through the pump sweeps, where R1 carries no DC current anyway.
+vprobe out xfilt.n1 dc 0
 
 .control
 set wr_singlescale
@@ -57,5 +61,14 @@ wrdata pump_currents.txt vout iout_up iout_dn iout_off
 meas dc isupply_off find isupply at=0.85
 let supply_ua = isupply_off * 1e6
 echo "supply_ua = $&supply_ua"
+
+* R1 at 0.85 V, n1 held 10 mV below the filter input, and the bandgap beside it
+alter vforce dc = 0.85
+alter vprobe dc = 0.01
+op
+let r1_drop = v(out) - v(xfilt.n1)
+let r1_current = -vprobe#branch
+let vref_source = v(vrefsrc)
+wrdata pump_r1.txt r1_drop r1_current vref_source
 .endc
 .end

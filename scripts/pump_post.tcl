@@ -1,4 +1,4 @@
-# Pump figures from the static currents that benches/pump.sp writes
+# Pump figures from the static currents and the R1 probe that benches/pump.sp writes
 
 source [file join [file dirname [info script]] lib wave.tcl]
 source [file join [file dirname [info script]] lib pump.tcl]
@@ -12,6 +12,10 @@ if {[catch {
     set icp [pump::at $vout $up 0.85]
     set icpDown [pump::at $vout $down 0.85]
     set bleed [expr {-[pump::at $vout [dict get $columns iout_off] 0.85]}]
+
+    set probe [wave::runTable pump_r1.txt {r1_drop r1_current vref_source}]
+    set r1 [pump::resistance [pump::single $probe r1_drop] [pump::single $probe r1_current]]
+    set gain [pump::gain $icp $r1 [pump::single $probe vref_source]]
 } message]} {
     puts stderr "pump_post: $message"
     exit 1
@@ -21,3 +25,5 @@ puts [format "mismatch_pct = %.4f" $mismatch]
 puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
 puts [format "icp_down_ua = %.2f" [expr {$icpDown * 1e6}]]
 puts [format "bleed_ua = %.2f" [expr {$bleed * 1e6}]]
+puts [format "r1_kohm = %.3f" [expr {$r1 / 1e3}]]
+puts [format "icp_r1_over_vref = %.4f" $gain]

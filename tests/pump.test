@@ -74,6 +74,44 @@ test pump-at-outside {a point outside the sweep fails} -body {
     pump::at {0.5 1.0} {1.0 2.0} 1.3
 } -returnCodes error -match glob -result {*outside*}
 
+# R1 and the product Icp R1 / vref
+
+test pump-resistance-known {10 mV over 714.29 nA is 14 k} -body {
+    near 14000.0 [pump::resistance 0.01 7.1428571429e-07] 1e-3
+} -result 1
+
+test pump-resistance-reversed {a current of the wrong sign fails} -body {
+    pump::resistance 0.01 -7.1428571429e-07
+} -returnCodes error -match glob -result {*current * is not positive}
+
+test pump-resistance-garbled {a non-number drop fails} -body {
+    pump::resistance nan 7.1428571429e-07
+} -returnCodes error -match glob -result {*drop 'nan' is not a number}
+
+test pump-gain-known {400 uA into 14 k over 1.2 V is 4.667} -body {
+    near [expr {14.0 / 3.0}] [pump::gain 400e-6 14000.0 1.2] 1e-12
+} -result 1
+
+test pump-gain-double {twice the current gives twice the product} -body {
+    near 2.0 [expr {[pump::gain 800e-6 14000.0 1.2] / [pump::gain 400e-6 14000.0 1.2]}] 1e-12
+} -result 1
+
+test pump-gain-no-vref {a zero vref fails} -body {
+    pump::gain 400e-6 14000.0 0
+} -returnCodes error -match glob -result {*vref 0 is not positive}
+
+test pump-gain-empty-vref {an empty vref fails} -body {
+    pump::gain 400e-6 14000.0 {}
+} -returnCodes error -match glob -result {*vref '' is not a number}
+
+test pump-single-rows {two rows of a probe column fail} -body {
+    pump::single {r1_drop {0.01 0.01}} r1_drop
+} -returnCodes error -match glob -result {*2 values of r1_drop*}
+
+test pump-single-absent {an absent probe column fails} -body {
+    pump::single {r1_drop 0.01} vref_source
+} -returnCodes error -match glob -result {*no column vref_source}
+
 # Post script on written files
 
 test pump-post-known {known currents give -4 % at 1.2 V, 400 uA and 70 uA} -body {
@@ -81,6 +119,34 @@ test pump-post-known {known currents give -4 % at 1.2 V, 400 uA and 70 uA} -body
     list $code [regexp -inline {mismatch_pct = \S+} $output] \
         [regexp -inline {icp_ua = \S+} $output] [regexp -inline {bleed_ua = \S+} $output]
 } -result {0 {{mismatch_pct = -4.0000}} {{icp_ua = 400.00}} {{bleed_ua = 70.00}}}
+
+test pump-post-gain {400 uA, 14 k and 1.2 V give R1 and the product} -body {
+    lassign [runPost [file join $cases pump_good]] code output
+    list $code [regexp -inline {r1_kohm = \S+} $output] \
+        [regexp -inline {icp_r1_over_vref = \S+} $output]
+} -result {0 {{r1_kohm = 14.000}} {{icp_r1_over_vref = 4.6667}}}
+
+test pump-post-double {twice the pump current doubles the product} -body {
+    lassign [runPost [file join $cases pump_double]] code output
+    list $code [regexp -inline {icp_ua = \S+} $output] \
+        [regexp -inline {icp_r1_over_vref = \S+} $output]
+} -result {0 {{icp_ua = 800.00}} {{icp_r1_over_vref = 9.3333}}}
+
+test pump-post-r1-missing {currents without the R1 probe fail} -body {
+    runPost [file join $cases pump_r1_missing]
+} -match glob -result {1 *cannot read*pump_r1.txt*}
+
+test pump-post-r1-garbled {a garbled R1 current fails} -body {
+    runPost [file join $cases pump_r1_garbled]
+} -match glob -result {1 *non-number*}
+
+test pump-post-vref-missing {an R1 probe without vref fails} -body {
+    runPost [file join $cases pump_vref_missing]
+} -match glob -result {1 *no column vref_source*}
+
+test pump-post-vref-garbled {a nan vref fails} -body {
+    runPost [file join $cases pump_vref_garbled]
+} -match glob -result {1 *non-number 'nan'*}
 
 test pump-post-missing {a missing file fails} -body {
     lindex [runPost [file join $cases pump_no_such_folder]] 0

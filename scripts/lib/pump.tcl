@@ -70,3 +70,40 @@ proc pump::at {xs ys x} {
     }
     error "pump: $x lies outside $xs"
 }
+
+# The one value of a probe column; a probe run writes a single row
+proc pump::single {columns name} {
+    if {![dict exists $columns $name]} {
+        error "pump: no column $name"
+    }
+    set values [dict get $columns $name]
+    if {[llength $values] != 1} {
+        error "pump: [llength $values] values of $name, not 1"
+    }
+    return [lindex $values 0]
+}
+
+proc pump::positive {name value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "pump: $name '$value' is not a number"
+    }
+    if {$value <= 0} {
+        error "pump: $name $value is not positive"
+    }
+    return $value
+}
+
+# Resistance from the drop across it and the current through it
+proc pump::resistance {drop current} {
+    pump::positive "resistor drop" $drop
+    pump::positive "resistor current" $current
+    return [expr {double($drop) / $current}]
+}
+
+# Icp R1 / vref, the loop gain factor that pump and filter set together
+proc pump::gain {icp resistance vref} {
+    pump::positive "pump current" $icp
+    pump::positive "resistance" $resistance
+    pump::positive "vref" $vref
+    return [expr {double($icp) * $resistance / $vref}]
+}
