@@ -514,14 +514,14 @@ module skilo_ctrl #(
 
   // Word synchronisers
   // nint and frac are static while the divider runs, so a plain two-flop
-  // synchroniser on each bit is enough. The modulate bit resets high, so a
-  // preset start runs the modulator from the divider's first edge.
+  // synchroniser on each bit is enough.
   logic [19:0] frac_meta, frac_sync;
   logic [4:0]  nint_meta, nint_sync;
-  logic [2:0]  mode_meta, mode_sync;
+  logic [1:0]  mode_meta, mode_sync;
+  logic [1:0]  modulate_sync;
   logic [1:0]  gate_sync;
 
-  localparam logic [2:0] MODE_RESET = {1'b1, CTRL_RESET[CTRL_DITHER_EN], CTRL_RESET[CTRL_MASH_EN]};
+  localparam logic [1:0] MODE_RESET = {CTRL_RESET[CTRL_DITHER_EN], CTRL_RESET[CTRL_MASH_EN]};
 
   always_ff @(posedge fdiv or negedge rst_n) begin
     if (!rst_n) begin
@@ -537,13 +537,28 @@ module skilo_ctrl #(
       frac_sync <= frac_meta;
       nint_meta <= nint;
       nint_sync <= nint_meta;
-      mode_meta <= {modulate, ctrl[CTRL_DITHER_EN], ctrl[CTRL_MASH_EN]};
+      mode_meta <= {ctrl[CTRL_DITHER_EN], ctrl[CTRL_MASH_EN]};
       mode_sync <= mode_meta;
       gate_sync <= {gate_sync[0], count_gate};
     end
   end
 
-  wire mash_on   = mode_sync[0] & mode_sync[2];
+  // The modulate bit is preset while the divider is held in reset, so that every
+  // close, like the preset start, runs the modulator from the divider's first edge
+  // instead of two edges later. fdiv is stopped while rstb is low, and its first
+  // edge comes about 1.3 ns after rstb rises, well past the flops' recovery time.
+  // A search releases the divider with the bit set too, and it falls two edges
+  // later, inside the search's settling wait.
+  wire divider_reset_n = rst_n & rstb;
+
+  always_ff @(posedge fdiv or negedge divider_reset_n) begin
+    if (!divider_reset_n)
+      modulate_sync <= 2'b11;
+    else
+      modulate_sync <= {modulate_sync[0], modulate};
+  end
+
+  wire mash_on   = modulate_sync[1] & mode_sync[0];
   wire dither_on = mode_sync[1];
 
   // Divider-edge counter, fdiv side
@@ -614,8 +629,34 @@ module skilo_ctrl #(
     end
   end
 
+  // Start cycles
+  // From a start the modulator gives nint for its first four periods (three of
+  // carry pipeline and the ratio register), 4 frac / 2^20 LO cycles short of the
+  // mean ratio, and the divider's first edge comes about 1.3 ns after the
+  // reference, 0.88 LO cycles short of the bleed's 1.9 ns offset. The periods
+  // after the first therefore take one LO cycle more, round(0.88 + 4 frac / 2^20)
+  // times, which starts the divider at the offset the loop holds. The extra
+  // cycles fall where the pipeline still gives zero, so the ratio stays in range.
+  localparam logic [22:0] START_BIAS = 23'd1447035;   // (0.88 + 0.5) 2^20
+
+  // Only the whole LO cycles of the sum are used.
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire [22:0] start_sum    = {1'b0, frac_sync, 2'b00} + START_BIAS;
+  /* verilator lint_on UNUSEDSIGNAL */
+  wire [1:0]  start_cycles = start_sum[22] ? 2'd3 : start_sum[21:20];
+  logic [1:0] start_count;
+
+  always_ff @(posedge fdiv or negedge divider_reset_n) begin
+    if (!divider_reset_n)
+      start_count <= '0;
+    else if (start_count != 2'd3)
+      start_count <= start_count + 2'd1;
+  end
+
+  wire start_extra = mash_on && start_count < start_cycles;
+
   // Divider ratio
-  wire [5:0] ratio = {1'b0, nint_sync} + (mash_on ? 6'(y) : 6'd0);
+  wire [5:0] ratio = {1'b0, nint_sync} + (mash_on ? 6'(y) : 6'd0) + 6'(start_extra);
 
   always_ff @(posedge fdiv or negedge rst_n) begin
     if (!rst_n) begin

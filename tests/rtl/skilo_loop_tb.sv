@@ -12,9 +12,9 @@ module skilo_loop_tb;
   localparam real REF_PERIOD    = 1000.0 / 96.0;
   localparam int  STEPS         = 8;
   localparam real STEP          = REF_PERIOD / STEPS;
-  localparam real R1            = 12e3;
-  localparam real C1            = 150e-12;
-  localparam real C2            = 6e-12;
+  localparam real R1            = 15e3;
+  localparam real C1            = 80e-12;
+  localparam real C2            = 3e-12;
   localparam real R3            = 5e3;
   localparam real C3            = 1.2e-12;
   localparam real PUMP_UNIT     = 200e-6;
@@ -63,19 +63,23 @@ module skilo_loop_tb;
     bank_code += int'(bits);
   endfunction
 
-  function automatic int nearest_code(input real lo_mhz);
-    real best;
-    nearest_code = 0;
-    best = 1e9;
-    for (int code = 0; code < 64; code++) begin
-      real distance;
-      distance = oscillator_mhz(code, HOLD_LEVEL) - 2.0 * lo_mhz;
-      if (distance < 0.0)
-        distance = -distance;
-      if (distance < best) begin
-        best = distance;
-        nearest_code = code;
-      end
+  // Code that the band search ends on for a channel, by the controller's keep rule on the
+  // count at the hold level, with every window's count rounded down or, round_up, up. A
+  // window holds one or the other by its phase to the divider's edges.
+  function automatic int search_code(input real lo_mhz, input bit round_up);
+    int nint;
+    longint frac, count;
+    real edges;
+    nint = int'($floor(lo_mhz / 96.0));
+    frac = longint'($floor((lo_mhz / 96.0 - real'(nint)) * 1048576.0 + 0.5));
+    search_code = 0;
+    for (int i = 5; i >= 0; i--) begin
+      int trial;
+      trial = search_code | (1 << i);
+      edges = 1024.0 * oscillator_mhz(trial, HOLD_LEVEL) / (2.0 * real'(nint) * 96.0);
+      count = round_up ? longint'($ceil(edges)) : longint'($floor(edges));
+      if (longint'(nint) * count * 1024 >= longint'(nint) * 1048576 + frac - 1536 * longint'(nint))
+        search_code = trial;
     end
   endfunction
 
@@ -406,15 +410,16 @@ module skilo_loop_tb;
                               input bit near_hold);
     logic [7:0] data;
     real start_cycles, start_time, error_low, error_high, lo_khz;
-    int drops_before, searches_before;
+    int drops_before, searches_before, neighbour;
 
     check(lock === 1'b1, {label, "_lock"}, "lock is low");
     read_status(data);
     check(data[0] && !data[3] && data[2], {label, "_status"},
           $sformatf("status %02h: lock %0d search_done %0d search_fail %0d", data, data[0], data[2], data[3]));
     read_register(6, data);
-    check(int'(data) == code && bank_code(t, b) == code, {label, "_code"},
-          $sformatf("band register %0d, bank %0d, nearest code %0d", data, bank_code(t, b), code));
+    neighbour = search_code(lo_mhz, 1'b1);
+    check((int'(data) == code || int'(data) == neighbour) && bank_code(t, b) == int'(data), {label, "_code"},
+          $sformatf("band register %0d, bank %0d, search code %0d or %0d", data, bank_code(t, b), code, neighbour));
     figure({label, "_code"}, real'(bank_code(t, b)));
     figure({label, "_vctrl"}, vctrl);
     if (near_hold)
@@ -545,11 +550,11 @@ module skilo_loop_tb;
     #200.0;
 
     if (case_name == "lock_1472") begin
-      lock_case("lock_1472", word_mhz(15, 349525), 1'b1, nearest_code(word_mhz(15, 349525)));
+      lock_case("lock_1472", word_mhz(15, 349525), 1'b1, search_code(word_mhz(15, 349525), 1'b0));
     end else if (case_name == "lock_1452") begin
-      lock_case("lock_1452", 1452.0, 1'b1, nearest_code(1452.0));
+      lock_case("lock_1452", 1452.0, 1'b1, search_code(1452.0, 1'b0));
     end else if (case_name == "lock_1492") begin
-      lock_case("lock_1492", 1492.0, 1'b1, nearest_code(1492.0));
+      lock_case("lock_1492", 1492.0, 1'b1, search_code(1492.0, 1'b0));
 
     // Channels half a code step either side of the boundary between codes 31 and 32,
     // which is the centre of each code at the hold level
@@ -580,7 +585,7 @@ module skilo_loop_tb;
             $sformatf("after a ctrl write: %0d searches, status %02h, %0d lock rises", searches, data, lock_rises));
 
     end else if (case_name == "retune") begin
-      lock_case("retune_first", word_mhz(15, 349525), 1'b1, nearest_code(word_mhz(15, 349525)));
+      lock_case("retune_first", word_mhz(15, 349525), 1'b1, search_code(word_mhz(15, 349525), 1'b0));
       lo_mhz = 1480.0;
       write_register(1, channel_nint(lo_mhz));
       check(lock === 1'b0 && searches == 2, "retune_drop",
@@ -592,10 +597,10 @@ module skilo_loop_tb;
       check(lock === 1'b1 && lock_rises == 2, "retune_lock",
             $sformatf("lock %b, %0d lock rises, %0d cycles", lock, lock_rises, waited));
       if (lock === 1'b1)
-        check_locked("retune", word_mhz(channel_nint(lo_mhz), channel_frac(lo_mhz)), nearest_code(lo_mhz), 1'b1);
+        check_locked("retune", word_mhz(channel_nint(lo_mhz), channel_frac(lo_mhz)), search_code(lo_mhz, 1'b0), 1'b1);
 
     end else if (case_name == "rail_low" || case_name == "rail_high") begin
-      lock_case({case_name, "_first"}, word_mhz(15, 349525), 1'b1, nearest_code(word_mhz(15, 349525)));
+      lock_case({case_name, "_first"}, word_mhz(15, 349525), 1'b1, search_code(word_mhz(15, 349525), 1'b0));
       force_level = case_name == "rail_low" ? 0.0 : 1.8;
       forcing = 1'b1;
       waited = 0;
@@ -613,7 +618,7 @@ module skilo_loop_tb;
       wait_lock(16000, waited);
       check(lock === 1'b1, "relock", $sformatf("no lock %0d cycles after the rail", waited));
       if (lock === 1'b1)
-        check_locked(case_name, word_mhz(15, 349525), nearest_code(word_mhz(15, 349525)), 1'b1);
+        check_locked(case_name, word_mhz(15, 349525), search_code(word_mhz(15, 349525), 1'b0), 1'b1);
 
     // A failed window before the first lock only restarts the count
     end else if (case_name == "early_rail") begin
@@ -636,7 +641,7 @@ module skilo_loop_tb;
       check(data[0] && !data[1] && searches == 1, "no_lol",
             $sformatf("status %02h, %0d searches", data, searches));
       if (lock === 1'b1)
-        check_locked("early_rail", word_mhz(15, 349525), nearest_code(word_mhz(15, 349525)), 1'b1);
+        check_locked("early_rail", word_mhz(15, 349525), search_code(word_mhz(15, 349525), 1'b0), 1'b1);
 
     end else if (case_name == "preset") begin
       check(en === 1'b1 && hold === 1'b0 && rstb === 1'b1, "started", "preset did not start the loop");
@@ -653,7 +658,7 @@ module skilo_loop_tb;
       end
 
     end else if (case_name == "manual_band") begin
-      code = nearest_code(word_mhz(15, 349525));
+      code = search_code(word_mhz(15, 349525), 1'b0);
       write_register(6, code);
       write_register(0, 8'h1f);
       wait_lock(8000, waited);
@@ -663,7 +668,7 @@ module skilo_loop_tb;
       check(data[0] && !data[2], "status", $sformatf("status %02h", data));
 
     end else if (case_name == "unused_address") begin
-      lock_case("unused_first", word_mhz(15, 349525), 1'b1, nearest_code(word_mhz(15, 349525)));
+      lock_case("unused_first", word_mhz(15, 349525), 1'b1, search_code(word_mhz(15, 349525), 1'b0));
       for (int i = 0; i < 8; i++)
         read_register(i, original[i]);
       write_register(9, 8'hff);
@@ -681,7 +686,7 @@ module skilo_loop_tb;
             $sformatf("lock %b, %0d drops, %0d searches", lock, lock_falls, searches));
 
     end else if (case_name == "partial_frac") begin
-      lock_case("partial_first", word_mhz(15, 349525), 1'b1, nearest_code(word_mhz(15, 349525)));
+      lock_case("partial_first", word_mhz(15, 349525), 1'b1, search_code(word_mhz(15, 349525), 1'b0));
       lo_mhz = 1480.0;
       write_register(2, (channel_frac(lo_mhz) >> 16) & 15);
       write_register(3, (channel_frac(lo_mhz) >> 8) & 255);
@@ -695,7 +700,7 @@ module skilo_loop_tb;
             $sformatf("after the low byte lock is %b with %0d searches", lock, searches));
       wait_lock(16000, waited);
       if (lock === 1'b1)
-        check_locked("partial", word_mhz(15, channel_frac(lo_mhz)), nearest_code(lo_mhz), 1'b1);
+        check_locked("partial", word_mhz(15, channel_frac(lo_mhz)), search_code(lo_mhz, 1'b0), 1'b1);
       else
         check(1'b0, "partial_lock", "no lock on the committed word");
 
