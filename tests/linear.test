@@ -175,6 +175,56 @@ test linear-code-gain-short {two points give no gain curve} -body {
     model::codeGain {0.5 1460e6 1.2 1480e6} 1472e6
 } -returnCodes error -match glob -result {*give no gain curve*}
 
+# the band search's keep rule, on a bank of 4 MHz codes at the hold point (1600 - 4 code MHz)
+
+proc centres {codes} {
+    set result {}
+    foreach code $codes {
+        dict set result $code [expr {1600e6 - 4e6 * $code}]
+    }
+    return $result
+}
+
+test linear-channel-word {1452 and 1472 MHz give the reset word and its neighbour} -body {
+    list [model::channelWord 1452e6] [model::channelWord 1472e6] [model::channelWord 1536e6]
+} -result {{15 131072} {15 349525} {16 0}}
+
+test linear-search-nearest {1472 MHz ends on code 32 whichever way the count rounds} -body {
+    model::searchCodes [centres {28 29 30 31 32 33 34 35 36}] 15 349525
+} -result {32 32}
+
+# 1473.9 MHz: code 32 is nearest at the hold point (1.9 MHz low against 2.1 high), but its count
+# 1046.76 rounds down to 1046, below the target 1048.11 less 1.5, so the search keeps 31; a window
+# whose count rounds up to 1047 keeps 32.
+test linear-search-not-nearest {a channel where the search's code is not the nearest} -body {
+    lassign [model::channelWord 1473.9e6] nint frac
+    model::searchCodes [centres {28 29 30 31 32 33 34 35 36}] $nint $frac
+} -result {31 32}
+
+test linear-search-not-nearest-order {the same channel with the codes given in the other order} -body {
+    lassign [model::channelWord 1473.9e6] nint frac
+    model::searchCodes [centres {36 35 34 33 32 31 30 29 28}] $nint $frac
+} -result {31 32}
+
+test linear-search-rounding {rounding each count down keeps fewer bits than rounding up} -body {
+    set centres [centres {28 29 30 31 32 33 34 35 36}]
+    list [model::searchKeeps $centres 32 15 [lindex [model::channelWord 1473.9e6] 1] floor] \
+        [model::searchKeeps $centres 32 15 [lindex [model::channelWord 1473.9e6] 1] ceil] \
+        [model::searchKeeps $centres 20 15 0 floor] [model::searchKeeps $centres 50 15 0 ceil]
+} -result {0 1 1 0}
+
+test linear-search-gap {a visited code inside the measured ones without a frequency fails} -body {
+    model::searchCodes [centres {28 29 30 31 33 34 35 36}] 15 349525
+} -returnCodes error -match glob -result {*visits code 32*}
+
+test linear-search-garbled {a frequency that is not a number fails} -body {
+    model::searchCodes {31 1476e6 32 fast} 15 349525
+} -returnCodes error -match glob -result {*code '32' at 'fast'*}
+
+test linear-search-word {a frac of 2^20 is no word} -body {
+    model::searchCodes [centres {31 32}] 15 [expr {1 << 20}]
+} -returnCodes error -match glob -result {*needs a word*}
+
 # walk over the bank, on a synthetic bank of 4 MHz codes and 10 MHz/V at the LO
 
 rename model::runVco model::runVcoSaved
@@ -214,6 +264,16 @@ test linear-loop-figures {a bank of equal gains gives one bandwidth at every cod
         [dict size [dict get $served channels]] [dict get $served channels 1472 code] \
         [dict get $served channels 1472 vctrl] [dict get $served channels 1492 code] [dict get $served channels 1452 code]
 } -result {1 1 1 41 32 0.8500 27 37}
+
+# 1474 MHz: code 31 at 0.65 V, and code 32 at 1.05 V where the window's count rounds up. The
+# extremes are 1469 MHz on code 32 (0.55 V) and 1463 MHz on code 35 (1.15 V), both neighbours.
+test linear-loop-neighbour {a channel judged at the search's code and its neighbour} -body {
+    set fit {preset 32 sources {vco pump divider} pump {iup 400e-6 sup 0.0}}
+    set served [dict get [model::loopFigures [temporaryDirectory] header netlist 1.8 $fit] served]
+    list [dict get $served channels 1474 code] [dict get $served channels 1474 vctrl] \
+        [dict get $served channels 1474 neighbour code] [dict get $served channels 1474 neighbour vctrl] \
+        [dict exists $served channels 1472 neighbour] [dict get $served vctrl_min_v] [dict get $served vctrl_max_v]
+} -result {31 0.6500 32 1.0500 0 0.5500 1.1500}
 
 test linear-loop-first-cut {a fit without a measured pump is refused} -body {
     model::loopFigures [temporaryDirectory] header netlist 1.8 {preset 32 sources {vco divider}}

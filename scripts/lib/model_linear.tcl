@@ -176,7 +176,8 @@ proc model::codeGain {points target} {
 
 # every code whose LO range over the vctrl window overlaps the channels, walking out from the preset
 # code until a code lies wholly beyond the channels. Returns dict
-# codes (code -> dict low high vctrl gain points) runs (run name -> points cpu_s)
+# codes (code -> dict low high vctrl gain points) centres (every measured code -> LO Hz at the hold
+# point) runs (run name -> points cpu_s)
 proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
     variable windowLevels
     variable channelLow
@@ -216,14 +217,83 @@ proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
     if {[dict size $codes] == 0} {
         error "model: no code reaches the channels"
     }
-    return [dict create codes $codes runs $runs]
+    set centres {}
+    dict for {code own} $points {
+        dict set centres $code [model::centreFrequency $own]
+    }
+    return [dict create codes $codes centres $centres runs $runs]
+}
+
+# word of a channel: nint and frac for an LO frequency in Hz
+proc model::channelWord {lo} {
+    variable reference
+    set ratio [expr {$lo / $reference}]
+    set nint [expr {int(floor($ratio))}]
+    set frac [expr {int(round(($ratio - $nint) * (1 << 20)))}]
+    if {$frac == (1 << 20)} {
+        incr nint
+        set frac 0
+    }
+    return [list $nint $frac]
+}
+
+# Whether the band search keeps a trial code, as skilo_ctrl decides it: the count of fdiv edges over
+# 1024 reference cycles with the divider at nint is kept when nint count 2^10 >= nint 2^20 + frac - 1536 nint.
+# The window holds the real count rounded down or up, by its phase to the edges (rounding floor or ceil).
+# A code outside the measured ones lies wholly beyond the channels, so one below them all is kept and
+# one above them all is not.
+proc model::searchKeeps {centres code nint frac rounding} {
+    variable reference
+    if {[dict exists $centres $code]} {
+        set count [expr {1024.0 * [dict get $centres $code] / ($nint * $reference)}]
+        set count [expr {$rounding eq "floor" ? int(floor($count)) : int(ceil($count))}]
+        return [expr {$nint * $count * 1024 >= $nint * (1 << 20) + $frac - 1536 * $nint}]
+    }
+    set codes [lsort -integer [dict keys $centres]]
+    if {$code < [lindex $codes 0]} {
+        return 1
+    }
+    if {$code > [lindex $codes end]} {
+        return 0
+    }
+    error "model: the search visits code $code, which was not measured inside the measured codes"
+}
+
+# codes the six-step band search can end on for nint and frac, from centres (code -> LO Hz at the hold
+# point): every count rounded down, and every count rounded up. Returns {low high}; the search ends on
+# one of the codes from low to high, most often on one of the two.
+proc model::searchCodes {centres nint frac} {
+    if {[dict size $centres] == 0} {
+        error "model: the search needs the measured codes' frequencies"
+    }
+    dict for {code f} $centres {
+        if {![string is entier -strict $code] || ![string is double -strict $f] || !($f > 0)} {
+            error "model: the search's frequencies hold code '$code' at '$f'"
+        }
+    }
+    if {![string is entier -strict $nint] || $nint < 1 || ![string is entier -strict $frac] || $frac < 0 || $frac >= (1 << 20)} {
+        error "model: the search needs a word, not nint '$nint' and frac '$frac'"
+    }
+    set result {}
+    foreach rounding {floor ceil} {
+        set code 0
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            set trial [expr {$code | (1 << $bit)}]
+            if {[model::searchKeeps $centres $trial $nint $frac $rounding]} {
+                set code $trial
+            }
+        }
+        lappend result $code
+    }
+    return $result
 }
 
 # bandwidth, peaking and phase margin of the linear loop at pump code 1 over every in-range code, from
 # the fit of model::fitCorner and the corner's own filter values; returns dict bw_min_mhz bw_max_mhz
 # peaking_db phase_margin_deg unstable_codes codes (code -> dict vctrl kvco_mhz_v icp_ua cload_pf bw_mhz
-# peaking_db phase_margin_deg stable points) served (the same figures over the channels as the search
-# serves them, with channels: LO MHz -> dict code vctrl kvco_mhz_v bw_mhz ...) filter runs
+# peaking_db phase_margin_deg stable points) served (the same figures over the codes that the search
+# gives each channel, with vctrl_min_v vctrl_max_v and channels: LO MHz -> dict code vctrl kvco_mhz_v
+# bw_mhz ... and neighbour, where counts rounded up end on another code) filter runs
 proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}} {
     variable centre
     foreach source {vco pump} {
@@ -254,40 +324,51 @@ proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}}
     linear::write $input [dict get $pump iup] $n $filter $entries
     set result [linear::run $input]
 
-    # The same loop on each 1 MHz LO channel as the band search serves it: the code whose frequency at
-    # the hold point is nearest, at the vctrl where that code reaches the channel. Each code keeps the
-    # load on vctrl taken at its own vctrl above.
+    # The same loop on each 1 MHz LO channel as the band search serves it: the code that the search's
+    # keep rule gives with its counts rounded down, and the neighbour that counts rounded up give, each at
+    # the vctrl where it locks the channel. Each code keeps the load on vctrl taken at its own vctrl above.
     variable channelLow
     variable channelHigh
     set served {}
     set choices {}
     for {set mhz [expr {round($channelLow / 1e6)}]} {$mhz <= round($channelHigh / 1e6)} {incr mhz} {
         set channel [expr {$mhz * 1e6}]
-        set best {}
-        dict for {code gain} [dict get $band codes] {
-            set error [expr {abs([model::centreFrequency [dict get $gain points]] - $channel)}]
-            if {$best eq {} || $error < $bestError} {
-                set best $code
-                set bestError $error
+        lassign [model::searchCodes [dict get $band centres] {*}[model::channelWord $channel]] low high
+        for {set code $low} {$code <= $high} {incr code} {
+            if {![dict exists $band codes $code]} {
+                error "model: the search ends on code $code for $mhz MHz, which does not reach the channels"
             }
+            set gain [model::codeGain [dict get $band codes $code points] $channel]
+            set vctrl [dict get $gain vctrl]
+            set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
+            lappend served [dict create code [llength $choices] vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
+                                icp $icp cload [dict get $filter load $code]]
+            lappend choices [list $mhz $code $vctrl]
         }
-        set gain [model::codeGain [dict get $band codes $best points] $channel]
-        set vctrl [dict get $gain vctrl]
-        set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
-        lappend served [dict create code $mhz vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
-                            icp $icp cload [dict get $filter load $best]]
-        dict set choices $mhz [list $best $vctrl]
     }
     set servedInput [file join $workDir linear_channels.json]
     linear::write $servedInput [dict get $pump iup] $n $filter $served
-    set channels [linear::run $servedInput]
-    dict for {mhz choice} $choices {
-        dict set channels codes $mhz code [lindex $choice 0]
-        dict set channels codes $mhz vctrl [format %.4f [lindex $choice 1]]
+    set figures [linear::run $servedInput]
+    if {[dict size [dict get $figures codes]] != [llength $choices]} {
+        error "model: the linear loop gave [dict size [dict get $figures codes]] figures for [llength $choices] searched codes"
     }
-    dict set channels channels [dict get $channels codes]
-    dict unset channels codes
-    dict set result served $channels
+    set channels {}
+    set vctrls {}
+    foreach choice $choices index [lsort -integer [dict keys [dict get $figures codes]]] {
+        lassign $choice mhz code vctrl
+        set entry [dict merge [dict get $figures codes $index] [dict create vctrl [format %.4f $vctrl]]]
+        if {![dict exists $channels $mhz]} {
+            dict set channels $mhz [dict merge $entry [dict create code $code]]
+        } else {
+            dict set channels $mhz neighbour [dict merge $entry [dict create code $code]]
+        }
+        lappend vctrls $vctrl
+    }
+    dict unset figures codes
+    dict set figures channels $channels
+    dict set figures vctrl_min_v [format %.4f [tcl::mathfunc::min {*}$vctrls]]
+    dict set figures vctrl_max_v [format %.4f [tcl::mathfunc::max {*}$vctrls]]
+    dict set result served $figures
 
     foreach entry $entries {
         set code [dict get $entry code]
