@@ -5,20 +5,35 @@ source [file join [file dirname [file normalize [info script]]] .. scripts lib m
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set scratch [file join [file dirname [file normalize [info script]]] .. build tests]
 
+# a saturating law of vctrl, zero at 0.85 V and about 22 MHz/V there
+set levels {0.1 0.25 0.4 0.55 0.7 0.85 1.0 1.15 1.3 1.45 1.6}
+proc law {v} {
+    expr {8e6 * (tanh(($v - 0.8) / 0.35) - tanh(0.05 / 0.35))}
+}
+
+# known oscillator parameters: the law tabled at the levels, the bank law and the gain's share per code
+set values [lmap v $levels {law $v}]
+set known [dict create r0 0.4700 r1 -0.00120 r2 2.0e-6 rs 0.0 gcode 0.004 ccentre 30 scentre 3 vcentre 0.85 \
+               vmin 0.1 vmax 1.6 knots $levels values $values slopes [model::splineSlopes $levels $values]]
+
 # a table from known oscillator parameters: ends of the bank at 0.85 V, three codes swept
-set known {r0 0.4700 r1 -0.00120 r2 2.0e-6 k10 21e6 k11 -0.05e6 k2 -4e6 k3 1.5e6 ccentre 30 vcentre 0.85 vmin 0.4 vmax 1.3}
 proc table {parameters} {
+    global levels
     set table {}
     foreach code {0 63} {
         lappend table $code 0.85 [model::frequency $parameters $code 0.85]
     }
     foreach code {29 30 31} {
-        foreach v {0.4 0.5 0.6 0.7 0.85 1.0 1.1 1.2 1.3} {
+        foreach v $levels {
             lappend table $code $v [model::frequency $parameters $code $v]
         }
     }
     return $table
 }
+
+# a linear oscillator at 20 MHz/V over 0.4 to 1.3 V
+set linear {r0 0.461509 r1 0 r2 0 rs 0 gcode 0 ccentre 0 scentre 0 vcentre 0.85 vmin 0.4 vmax 1.3
+            knots {0.4 1.3} values {-9e6 9e6} slopes {20e6 20e6}}
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
@@ -42,24 +57,81 @@ test model-polyfit-short {too few points for the degree fail} -body {
     model::polyfit {1 2 3} {1 2 3} 3
 } -returnCodes error -match glob -result {*cannot fit degree 3*}
 
-test model-frequency-gain {the gain at the centre is k10 at the centre code} -body {
-    set f1 [model::frequency $known 30 0.851]
-    set f0 [model::frequency $known 30 0.849]
-    format %.3f [expr {($f1 - $f0) / 0.002 / 1e6}]
-} -result 21.000
+test model-frequency-law {at the centre code the frequency is the bank's less the table's offset, at the knots and between} -body {
+    set f0 [expr {1e9 / sqrt(0.47)}]
+    list [format %.1f [expr {[model::frequency $known 30 0.85] - $f0}]] \
+         [format %.1f [expr {[model::frequency $known 30 0.4] - $f0 - [law 0.4]}]] \
+         [expr {abs([model::frequency $known 30 0.62] - $f0 - [law 0.62]) < 20e3}] \
+         [expr {[model::frequency $known 30 0.9] > [model::frequency $known 30 0.8]}]
+} -result {0.0 0.0 1 1}
 
-test model-frequency-clamped {vctrl beyond the fitted span pins the frequency} -body {
-    expr {[model::frequency $known 30 1.6] == [model::frequency $known 30 1.3]}
+test model-frequency-code {the table's offsets scale by 1 + gcode x away from the centre code} -body {
+    set f0 [expr {1e9 / sqrt(0.47 - 0.0012 * 10 + 2e-6 * 100)}]
+    expr {abs([model::frequency $known 40 1.3] - $f0 - 1.04 * [law 1.3]) < 1e-3}
 } -result 1
+
+test model-frequency-clamped {vctrl beyond the characterised span pins the frequency} -body {
+    list [expr {[model::frequency $known 30 1.9] == [model::frequency $known 30 1.6]}] \
+         [expr {[model::frequency $known 30 -0.2] == [model::frequency $known 30 0.1]}] \
+         [expr {[model::frequency $known 30 1.6] > [model::frequency $known 30 1.55]}]
+} -result {1 1 1}
 
 test model-fit-vco {the oscillator fit recovers known parameters} -body {
     set fit [model::fitVco [table $known] 30]
     set result {}
-    foreach key {r0 r1 r2 k10 k11 k2 k3} {
+    foreach key {r0 r1 r2 gcode} {
         lappend result $key [near [dict get $fit $key] [dict get $known $key] 1e-6]
     }
-    lappend result ccentre [dict get $fit ccentre] vmin [dict get $fit vmin] vmax [dict get $fit vmax]
-} -result {r0 1 r1 1 r2 1 k10 1 k11 1 k2 1 k3 1 ccentre 30 vmin 0.4 vmax 1.3}
+    set worst 0.0
+    foreach key {values slopes} {
+        foreach a [dict get $fit $key] b [dict get $known $key] {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+    }
+    lappend result [expr {$worst < 1e-3}] ccentre [dict get $fit ccentre] vmin [dict get $fit vmin] vmax [dict get $fit vmax]
+} -result {r0 1 r1 1 r2 1 gcode 1 1 ccentre 30 vmin 0.1 vmax 1.6}
+
+test model-fit-vco-law {the fit to a saturating law is exact at its points and within 10 kHz between} -body {
+    set table {}
+    foreach code {0 63} {
+        lappend table $code 0.85 [expr {1e9 / sqrt(0.47 - 0.0012 * ($code - 30) + 2e-6 * ($code - 30) ** 2)}]
+    }
+    foreach code {29 30 31} {
+        set f0 [expr {1e9 / sqrt(0.47 - 0.0012 * ($code - 30) + 2e-6 * ($code - 30) ** 2)}]
+        foreach v [lreverse $levels] {
+            lappend table $code $v [expr {$f0 + (1 + 0.004 * ($code - 30)) * [law $v]}]
+        }
+    }
+    set fit [model::fitVco $table 30]
+    set f0 [expr {1e9 / sqrt(0.47)}]
+    set atPoints 0.0
+    foreach v $levels {
+        set atPoints [expr {max($atPoints, abs([model::frequency $fit 30 $v] - $f0 - [law $v]))}]
+    }
+    set between 0.0
+    for {set v 0.1} {$v <= 1.6} {set v [expr {$v + 0.005}]} {
+        set between [expr {max($between, abs([model::frequency $fit 30 $v] - $f0 - [law $v]))}]
+    }
+    set gain [expr {([model::frequency $fit 30 0.851] - [model::frequency $fit 30 0.849]) / 0.002}]
+    list [expr {$atPoints < 1e-3}] [expr {$between < 10e3}] [expr {$between > 1e3}] \
+         [near [dict get $fit gcode] 0.004 1e-6] [near $gain [expr {8e6 / 0.35 / cosh(0.05 / 0.35) ** 2}] 0.01]
+} -result {1 1 1 1 1}
+
+test model-fit-vco-monotone {points that flatten at the ends give a curve that never turns back} -body {
+    set table {}
+    foreach v {0.1 0.2 0.3 0.4 0.85 1.3 1.4 1.5 1.6} f {1.4600 1.4600 1.4601 1.4640 1.4720 1.4800 1.4839 1.4840 1.4840} {
+        lappend table 30 $v [expr {$f * 1e9}]
+    }
+    set fit [model::fitVco $table 30]
+    set previous 0.0
+    set falls 0
+    for {set v 0.1} {$v <= 1.6} {set v [expr {$v + 0.002}]} {
+        set f [model::frequency $fit 30 $v]
+        if {$f < $previous} { incr falls }
+        set previous $f
+    }
+    set falls
+} -result 0
 
 test model-fit-vco-order {the fit does not depend on the table's order} -body {
     set table [table $known]
@@ -73,6 +145,38 @@ test model-fit-vco-order {the fit does not depend on the table's order} -body {
 test model-fit-vco-preset {a preset code without a sweep fails} -body {
     model::fitVco [table $known] 63
 } -returnCodes error -match glob -result {*needs at least four vctrl points*}
+
+test model-fit-vco-twice {a preset code with two points at one vctrl fails} -body {
+    model::fitVco {30 0.4 1.46e9 30 0.85 1.47e9 30 0.85 1.471e9 30 1.0 1.475e9 30 1.3 1.48e9} 30
+} -returnCodes error -match glob -result {*two points at 0.85 V*}
+
+test model-fit-vco-centre {a sweep that does not reach the centre vctrl fails} -body {
+    model::fitVco {30 0.1 1.46e9 30 0.2 1.461e9 30 0.3 1.462e9 30 0.4 1.463e9} 30
+} -returnCodes error -match glob -result {*do not reach 0.85 V*}
+
+test model-fit-vco-size {a sweep with more points than lo.va's table fails} -body {
+    set table {}
+    for {set i 0} {$i <= 16} {incr i} {
+        lappend table 30 [expr {0.1 + 0.09 * $i}] [expr {1.46e9 + 1e6 * $i}]
+    }
+    model::fitVco $table 30
+} -returnCodes error -match glob -result {*more than lo.va's 16*}
+
+test model-spline-slopes {the spline is exact on a cubic, not-a-knot at both ends} -body {
+    set xs {0.1 0.3 0.4 0.7 1.0 1.6}
+    set ys [lmap x $xs {expr {2.0 + $x - 0.5 * $x * $x + 0.1 * $x ** 3}}]
+    set slopes [model::splineSlopes $xs $ys]
+    set worst 0.0
+    foreach x $xs d $slopes {
+        set worst [expr {max($worst, abs($d - (1 - $x + 0.3 * $x * $x)))}]
+    }
+    list [expr {$worst < 1e-9}] [expr {abs([model::hermite $xs $ys $slopes 0.55] - (2.0 + 0.55 - 0.5 * 0.55 ** 2 + 0.1 * 0.55 ** 3)) < 1e-12}]
+} -result {1 1}
+
+test model-spline-garbled {points out of order, too few or unequal lists fail, as does a point off the table} -body {
+    list [catch {model::splineSlopes {0.1 0.3 0.2 0.4} {1 2 3 4}}] [catch {model::splineSlopes {0.1 0.2 0.3} {1 2 3}}] \
+         [catch {model::splineSlopes {0.1 0.2 0.3 0.4} {1 2 3}}] [catch {model::hermite {0.1 0.2} {1 2} {0 0} 0.3}]
+} -result {1 1 1 1}
 
 test model-fit-vco-garbled {a garbled table fails} -body {
     model::fitVco {30 0.85 1.47e9 30 0.9 oops} 30
@@ -94,13 +198,11 @@ test model-preset-code-centre {the preset code is judged at 0.85 V, not at the s
 } -result 5
 
 test model-solve-vctrl {the vctrl that gives the target on a linear oscillator} -body {
-    set linear {r0 0.461509 r1 0 r2 0 k10 20e6 k11 0 k2 0 k3 0 ccentre 0 vcentre 0.85 vmin 0.4 vmax 1.3}
     set f0 [model::frequency $linear 0 0.85]
     format %.6f [model::solveVctrl $linear 0 [expr {$f0 + 2e6}]]
 } -result 0.950000
 
 test model-solve-vctrl-reach {a target beyond the code's span fails} -body {
-    set linear {r0 0.461509 r1 0 r2 0 k10 20e6 k11 0 k2 0 k3 0 ccentre 0 vcentre 0.85 vmin 0.4 vmax 1.3}
     model::solveVctrl $linear 0 1.5e9
 } -returnCodes error -match glob -result {*does not reach*}
 
@@ -263,7 +365,8 @@ test model-bank-law {the fit recovers the segment term of the bank law} -body {
 } -result {1 1 1 3}
 
 test model-bank-law-code {a segment adds rs beyond eight binary units: codes 7 and 8 against a known law} -body {
-    set law {r0 0.45 r1 0.001 r2 0 rs 0.002 k10 0 k11 0 k2 0 k3 0 ccentre 0 scentre 0 vcentre 0.85 vmin 0.4 vmax 1.3}
+    set law {r0 0.45 r1 0.001 r2 0 rs 0.002 gcode 0 ccentre 0 scentre 0 vcentre 0.85 vmin 0.4 vmax 1.3
+             knots {0.4 1.3} values {0 0} slopes {0 0}}
     list [format %.6f [expr {pow(1e9 / [model::frequency $law 7 0.85], 2)}]] \
          [format %.6f [expr {pow(1e9 / [model::frequency $law 8 0.85], 2)}]]
 } -result {0.457000 0.460000}
@@ -271,7 +374,7 @@ test model-bank-law-code {a segment adds rs beyond eight binary units: codes 7 a
 test model-bank-law-one-segment {codes within one segment leave the segment term at zero} -body {
     set table {}
     foreach code {24 25 26 27} {
-        foreach v {0.4 0.6 0.85 1.0 1.3} {
+        foreach v {0.1 0.4 0.6 0.85 1.0 1.3 1.6} {
             lappend table $code $v [model::frequency $known $code $v]
         }
     }
@@ -290,7 +393,7 @@ test model-fit-error {the worst error of a fit, signed, whichever order the tabl
 } -result {2000000 0 2000000 0 3}
 
 test model-fit-error-outside {a table with no point in the fitted vctrl span fails} -body {
-    model::fitError $known {30 1.5 1.4e9}
+    model::fitError $known {30 1.7 1.4e9}
 } -returnCodes error -match glob -result {*no point*}
 
 # serial port
@@ -382,7 +485,11 @@ proc lockRun {error} {
         set phase [expr {$phase + $f * $step}]
         lappend times $t
         lappend delta $phase
-        lappend vctrl [expr {$t < 82e-6 ? 0.83 : 0.91}]
+        if {$t < 82e-6} {
+            lappend vctrl [expr {$t >= 10e-6 && $t < 11e-6 ? 0.2 : 0.83}]
+        } else {
+            lappend vctrl [expr {$t >= 83e-6 && $t < 84e-6 ? 0.55 : 0.91}]
+        }
     }
     return [dict create analog [dict create time $times delta $delta vctrl $vctrl] \
                 edges [model::readVcd [file join $cases model_lock.vcd]]]
@@ -398,6 +505,17 @@ test model-lock-figures {the parts of a lock from reset and the lock time} -body
          [format %.2f [dict get $figures flag_us]]
 } -result {1.60 2.70 77.30 1 0.00 43 0.91 1 117.60}
 
+test model-lock-vctrl-after-close {the least vctrl from the aligned close on, not the search's own} -body {
+    set figures [model::lockFigures [lockRun 300.0] 0.4e-6 4e-6 1e3 2e-6]
+    format %.2f [dict get $figures vctrl_min_after_close]
+} -result 0.55
+
+test model-lock-vctrl-no-close {a lock run whose hold never falls gives no vctrl after the close} -body {
+    set run [lockRun 300.0]
+    dict set run edges hold {0 1}
+    dict exists [model::lockFigures $run 0.4e-6 4e-6 1e3 2e-6] vctrl_min_after_close
+} -result 0
+
 test model-lock-figures-off {an LO that stays 2 kHz off never locks and gives no lock time} -body {
     set figures [model::lockFigures [lockRun 2000.0] 0.4e-6 4e-6 1e3 2e-6]
     list [dict get $figures settled] [dict exists $figures lock_time_us]
@@ -408,6 +526,105 @@ test model-lock-figures-missing {a lock run without hold in its edges fails} -bo
     dict unset run edges hold
     model::lockFigures $run 0.4e-6
 } -returnCodes error -match glob -result {*no hold*}
+
+# lo.va compiled, on the known law at code 40, inside the span and beyond both ends
+test model-lo-va {the compiled oscillator runs the law that the fit gives} -body {
+    set folder [file join $scratch model_lo_va]
+    set osdi [model::compile $folder]
+    set deck "* lo.va against the fitted law\n"
+    append deck "vctrl vctrl 0 pwl(0 -0.2 10n -0.2 10.01n 0.62 20n 0.62 20.01n 1.3 30n 1.3 30.01n 1.9 40n 1.9)\n"
+    foreach {pin level} [model::codeBits 40] {
+        append deck "v$pin v$pin 0 $level\n"
+    }
+    append deck "nlo vctrl lo delta vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0 lo_fit\n"
+    append deck ".model lo_fit lo fnom=1.472e9 phase0=0\n[join [model::vaParameters $known] \n]\n"
+    append deck ".tran 10p 40n\n.control\npre_osdi $osdi\nrun\n"
+    foreach {name from to} {low 3n 9n inside 13n 19n knot 23n 29n high 33n 39n} {
+        append deck "meas tran ${name}_a find v(delta) at=$from\nmeas tran ${name}_b find v(delta) at=$to\n"
+        append deck "let ${name}_hz = (${name}_b - ${name}_a) / 6e-9\necho \"$name = \$&${name}_hz\"\n"
+    }
+    append deck ".endc\n.end\n"
+    set log [model::finish [model::launch $folder lo $deck]]
+    set result {}
+    foreach {name v} {low 0.1 inside 0.62 knot 1.3 high 1.6} {
+        regexp -line "^$name = (\\S+)" $log -> offset
+        lappend result [expr {abs(1.472e9 + $offset - [model::frequency $known 40 $v]) < 100}]
+    }
+    set result
+} -result {1 1 1 1}
+
+# the characterised span of vctrl in a run
+
+test model-vctrl-range {the least and greatest vctrl, whichever comes first} -body {
+    list [model::vctrlRange lock {time {0 1 2 3} vctrl {0.85 0.31 1.42 0.9}}] \
+         [model::vctrlRange lock {time {0 1 2 3} vctrl {0.85 1.42 0.31 0.9}}]
+} -result {{0.31 1.42} {0.31 1.42}}
+
+test model-vctrl-range-garbled {a run with no vctrl, an empty one or one that holds a non-number fails} -body {
+    list [catch {model::vctrlRange lock {time {0 1}}} a] [catch {model::vctrlRange lock {time {} vctrl {}}} b] \
+         [catch {model::vctrlRange lock {time {0 1} vctrl {0.85 oops}}} c] [catch {model::vctrlRange lock {time {0 1} vctrl {0.85 nan}}} d] $a $c
+} -result {1 1 1 1 {model: the lock run recorded no vctrl} {model: the lock run's vctrl holds 'oops'}}
+
+test model-vctrl-check-below {a run that takes vctrl below the span fails, named with the voltage} -body {
+    model::checkVctrl settle {0.083 1.2} 0.1 1.6
+} -returnCodes error -result {model: the settle run took vctrl to 0.083 V, below the characterised 0.100 V}
+
+test model-vctrl-check-above {a run that takes vctrl above the span fails, named with the voltage} -body {
+    model::checkVctrl stepped {0.4 1.647} 0.1 1.6
+} -returnCodes error -result {model: the stepped run took vctrl to 1.647 V, above the characterised 1.600 V}
+
+test model-vctrl-check-inside {a run within the span, ends included, passes} -body {
+    list [model::checkVctrl lock {0.2 1.5} 0.1 1.6] [model::checkVctrl lock {0.1 1.6} 0.1 1.6]
+} -result {{} {}}
+
+test model-vctrl-check-garbled {a garbled range or span cannot pass} -body {
+    list [catch {model::checkVctrl lock {0.2} 0.1 1.6}] [catch {model::checkVctrl lock {0.2 x} 0.1 1.6}] \
+         [catch {model::checkVctrl lock {0.2 1.5} 1.6 0.1}] [catch {model::checkVctrl lock {0.2 1.5} {} 1.6}]
+} -result {1 1 1 1}
+
+# a finished run in the scratch folder from a case file, as model::launch leaves it
+proc finishedRun {name wave} {
+    global cases scratch
+    set folder [file join $scratch model_collect]
+    file mkdir $folder
+    file copy -force [file join $cases $wave] [file join $folder $name.txt]
+    file copy -force [file join $cases model_edges.vcd] [file join $folder $name.vcd]
+    set channel [open [file join $folder $name.log] w]
+    puts $channel "points = 5"
+    close $channel
+    set channel [open [file join $folder $name.rc] w]
+    puts $channel 0
+    close $channel
+    return [dict create workDir $folder name $name pid [exec true &]]
+}
+
+test model-collect-span {collecting a run fails once its vctrl leaves its deck's span, below or above} -body {
+    set vco [dict create vmin 0.1 vmax 1.6]
+    set folder [file join $scratch model_collect]
+    model::recordSpan $folder dip $vco
+    model::recordSpan $folder rise $vco
+    model::recordSpan $folder inside $vco
+    list [catch {model::collect [finishedRun dip model_run_dip.txt]} a] $a \
+         [catch {model::collect [finishedRun rise model_run_rise.txt]} b] $b \
+         [dict get [model::collect [finishedRun inside model_run_inside.txt]] figures]
+} -result {1 {model: the dip run took vctrl to 0.083 V, below the characterised 0.100 V} 1 {model: the rise run took vctrl to 1.612 V, above the characterised 1.600 V} {points 5 vctrl_min 0.214 vctrl_max 1.43}}
+
+test model-collect-no-span {a run whose deck left no span on record fails} -body {
+    model::collect [finishedRun unknown model_run_inside.txt]
+} -returnCodes error -match glob -result {*no characterised vctrl span*}
+
+test model-deck-span {the deck writes lo.va's table, padded past its last point, and records its span} -body {
+    set folder [file join $scratch model_deck_span]
+    file mkdir $folder
+    set fit [dict create vco $known pump [dict get $model::firstCut pump] divider 300e-12 preset 30]
+    set deck [model::loopDeck $folder $fit [dict create name spanned header h.spice netlist n.spice osdi lo.osdi \
+                  cosim c.so vdd 1.8 fnom 1.472e9 vstart 0.85 phase0 0.0 tstep 1e-9 tstop 1e-6]]
+    regexp -line {v10=(\S+) f10=(\S+)} $deck -> v10 f10
+    regexp -line {v11=(\S+) f11=(\S+) d11=(\S+)} $deck -> v11 f11 d11
+    regexp -line {v15=(\S+)} $deck -> v15
+    list [format %.2f $v10] [expr {abs($f10 - [law 1.6]) < 1}] [format %.2f $v11] [expr {$f11 + $d11}] [format %.2f $v15] \
+         [model::vctrlSpan $folder spanned] [catch {model::vaParameters [dict merge $known {knots {0.1}}]}]
+} -result {1.60 1 2.60 0.0 6.60 {0.1 1.6} 1}
 
 # frequency errors
 
@@ -454,31 +671,32 @@ test model-oscillator-table {the table follows the fitted law over the span and 
     foreach {v f} [lrange $table 2 end-2] {
         set worst [expr {max($worst, abs($f - [model::frequency $known 30 $v]))}]
     }
-    list [llength $table] $worst [lindex $table 0] [expr {[lindex $table 1] == [model::frequency $known 30 0.4]}] \
-         [lindex $table end-1] [expr {[lindex $table end] == [model::frequency $known 30 1.3]}] \
-         [expr {[lindex $table 3] < [lindex $table end-2]}]
-} -result {42 0.0 -0.6 1 2.3 1 1}
+    list [llength $table] $worst [lindex $table 0] [expr {[lindex $table 1] == [model::frequency $known 30 0.1]}] \
+         [lindex $table end-1] [expr {[lindex $table end] == [model::frequency $known 30 1.6]}] \
+         [expr {[lindex $table 3] < [lindex $table end-2]}] [expr {[lindex $table 1] < [lindex $table end]}]
+} -result {66 0.0 -0.9 1 2.6 1 1 1}
 
 test model-oscillator-table-empty {a table with no span or no step fails} -body {
-    list [catch {model::oscillatorTable $known 30 0.0}] [catch {model::oscillatorTable [dict merge $known {vmax 0.4}] 30}]
+    list [catch {model::oscillatorTable $known 30 0.0}] [catch {model::oscillatorTable [dict merge $known {vmax 0.1}] 30}]
 } -result {1 1}
 
 proc edgeRises {path name} {
     return [model::rises [dict get [model::readVcd $path] $name]]
 }
 
+# The edge file holds times to 1 ps, which over a third of a microsecond reads up to 3 kHz off.
 test model-digital-oscillator {ngspice runs the table at the fitted frequency, high at first, clamped on a rail} -body {
     set folder [file join $scratch model_digital]
-    set deck "* digital oscillator\nvctrl vctrl 0 pwl(0 0.85 0.4u 0.85 0.401u 1.1 0.8u 1.1 0.801u 1.7 1.2u 1.7)\n"
+    set deck "* digital oscillator\nvctrl vctrl 0 pwl(0 0.85 0.4u 0.85 0.401u 1.1 0.8u 1.1 0.801u 1.8 1.2u 1.8)\n"
     append deck [model::digitalOscillator $known 30 1e-12]
     append deck "\n.tran 1n 1.2u\n.control\nrun\neprvcd ck > osc.vcd\n.endc\n.end\n"
     model::finish [model::launch $folder osc $deck]
     set rises [edgeRises [file join $folder osc.vcd] ck]
     set result {}
-    foreach {from to v} {0.05e-6 0.39e-6 0.85 0.45e-6 0.79e-6 1.1 0.85e-6 1.19e-6 1.3} {
+    foreach {from to v} {0.05e-6 0.39e-6 0.85 0.45e-6 0.79e-6 1.1 0.85e-6 1.19e-6 1.6} {
         set inside [lmap t $rises {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
         set f [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
-        lappend result [expr {abs($f - [model::frequency $known 30 $v]) < 2e3}]
+        lappend result [expr {abs($f - [model::frequency $known 30 $v]) < 5e3}]
     }
     set period [expr {1.0 / [model::frequency $known 30 0.85]}]
     lappend result [expr {abs([lindex $rises 0] - $period) < 3e-12}]
@@ -543,7 +761,7 @@ test model-settling-no-phase {a run with neither delta nor edges and fnom fails}
 test model-loop-deck-oscillator {the deck holds lo.va and its delta, or the digital oscillator without them, and the largest step} -body {
     set folder [file join $scratch model_deck]
     file mkdir $folder
-    set fit [dict create vco [dict merge $known {rs 0.0 scentre 0}] pump [dict get $model::firstCut pump] divider 300e-12 preset 30]
+    set fit [dict create vco $known pump [dict get $model::firstCut pump] divider 300e-12 preset 30]
     set settings [dict create name deck header h.spice netlist n.spice osdi lo.osdi cosim c.so vdd 1.8 \
                       fnom 1.472e9 vstart 0.85 phase0 0.0 tstep 1e-9 tstop 1e-6]
     set va [model::loopDeck $folder $fit $settings]

@@ -82,18 +82,117 @@ proc model::median {values} {
 
 # oscillator fit
 
+namespace eval model {
+    # lo.va's table holds at most this many vctrl points
+    variable tableSize 16
+}
+
+# slopes of a cubic spline through xs (increasing) and ys, not-a-knot at both ends, then limited where
+# the points rise or fall steadily so that the curve between them does too (Fritsch and Carlson)
+proc model::splineSlopes {xs ys} {
+    set n [llength $xs]
+    if {$n < 4 || [llength $ys] != $n} {
+        error "model: a spline needs four or more points, each with a value"
+    }
+    set h {}
+    set delta {}
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set step [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+        if {$step <= 0} {
+            error "model: spline points are not in rising order at [lindex $xs $i+1]"
+        }
+        lappend h $step
+        lappend delta [expr {([lindex $ys $i+1] - [lindex $ys $i]) / $step}]
+    }
+
+    # continuous curvature inside, one cubic over each pair of end intervals
+    set rows {}
+    set rhs {}
+    set zeros [lrepeat $n 0.0]
+    set row $zeros
+    lassign $h h0 h1
+    lassign $delta s0 s1
+    lset row 0 $h1
+    lset row 1 [expr {$h0 + $h1}]
+    lappend rows $row
+    lappend rhs [expr {(($h0 + 2 * ($h0 + $h1)) * $h1 * $s0 + $h0 * $h0 * $s1) / ($h0 + $h1)}]
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set before [lindex $h $i-1]
+        set after [lindex $h $i]
+        set row $zeros
+        lset row $i-1 $after
+        lset row $i [expr {2 * ($before + $after)}]
+        lset row $i+1 $before
+        lappend rows $row
+        lappend rhs [expr {3 * ($after * [lindex $delta $i-1] + $before * [lindex $delta $i])}]
+    }
+    set hA [lindex $h end-1]
+    set hB [lindex $h end]
+    set sA [lindex $delta end-1]
+    set sB [lindex $delta end]
+    set row $zeros
+    lset row end-1 [expr {$hA + $hB}]
+    lset row end $hA
+    lappend rows $row
+    lappend rhs [expr {($hB * $hB * $sA + (2 * ($hA + $hB) + $hB) * $hA * $sB) / ($hA + $hB)}]
+    set slopes [model::solve $rows $rhs]
+
+    # monotone limit
+    for {set i 0} {$i < $n} {incr i} {
+        set left [expr {$i > 0 ? [lindex $delta $i-1] : [lindex $delta 0]}]
+        set right [expr {$i < $n - 1 ? [lindex $delta $i] : [lindex $delta end]}]
+        if {$left * $right <= 0 || [lindex $slopes $i] * $right <= 0} {
+            lset slopes $i 0.0
+        }
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set s [lindex $delta $i]
+        if {$s == 0} { continue }
+        set a [expr {[lindex $slopes $i] / $s}]
+        set b [expr {[lindex $slopes $i+1] / $s}]
+        if {$a * $a + $b * $b > 9} {
+            set scale [expr {3.0 / sqrt($a * $a + $b * $b)}]
+            lset slopes $i [expr {$scale * $a * $s}]
+            lset slopes $i+1 [expr {$scale * $b * $s}]
+        }
+    }
+    return $slopes
+}
+
+# value of the cubic Hermite curve through knots, values and slopes at x, which must lie within the knots
+proc model::hermite {knots values slopes x} {
+    set last [expr {[llength $knots] - 1}]
+    if {$last < 1 || [llength $values] != $last + 1 || [llength $slopes] != $last + 1} {
+        error "model: a table needs two or more knots, each with a value and a slope"
+    }
+    if {$x < [lindex $knots 0] - 1e-12 || $x > [lindex $knots end] + 1e-12} {
+        error "model: $x lies outside the table's [lindex $knots 0] to [lindex $knots end]"
+    }
+    set i 0
+    while {$i < $last - 1 && $x > [lindex $knots $i+1]} {
+        incr i
+    }
+    set h [expr {[lindex $knots $i+1] - [lindex $knots $i]}]
+    set t [expr {($x - [lindex $knots $i]) / $h}]
+    return [expr {(2 * $t * $t * $t - 3 * $t * $t + 1) * [lindex $values $i]
+                  + ($t * $t * $t - 2 * $t * $t + $t) * $h * [lindex $slopes $i]
+                  + (3 * $t * $t - 2 * $t * $t * $t) * [lindex $values $i+1]
+                  + ($t * $t * $t - $t * $t) * $h * [lindex $slopes $i+1]}]
+}
+
 # LO frequency in Hz of the fitted oscillator (the formula in lo.va); vco is a fit dict. The bank
 # law is 1 / f0^2 = r0 + r1 x + r2 x^2 + rs (s - scentre) in 1/GHz^2, with x the code less ccentre and
-# s the number of thermometer segments, so rs is what a segment adds beyond eight binary units.
+# s the number of thermometer segments, so rs is what a segment adds beyond eight binary units. The
+# vctrl law is the preset code's table, offsets from the centre vctrl held between vmin and vmax, scaled
+# by 1 + gcode x.
 proc model::frequency {vco code vctrl} {
     set vco [dict merge {rs 0.0 scentre 0} $vco]
     dict with vco {
         set v [expr {min(max($vctrl, $vmin), $vmax)}]
-        set dv [expr {$v - $vcentre}]
         set x [expr {$code - $ccentre}]
         set ds [expr {int($code) / 8 - $scentre}]
         set f [expr {1e9 / sqrt($r0 + $r1 * $x + $r2 * $x * $x + $rs * $ds)
-                     + ($k10 + $k11 * $x) * $dv + $k2 * $dv * $dv + $k3 * $dv * $dv * $dv}]
+                     + (1 + $gcode * $x) * [model::hermite $knots $values $slopes $v]}]
     }
     return $f
 }
@@ -153,65 +252,73 @@ proc model::centreFrequency {points} {
     return [lindex [model::polyfit $xs $ys $degree $centre] 0]
 }
 
-# fit of lo.va's parameters to {code vctrl hz ...}, exact in its cubic at code preset
+# fit of lo.va's parameters to {code vctrl hz ...}: the table through the preset code's points, exact
+# there, the bank law through its centre, and the gain's share per code from the other swept codes
 proc model::fitVco {table preset} {
     variable centre
+    variable tableSize
     set groups [model::byCode $table]
     if {![dict exists $groups $preset]} {
         error "model: the preset code $preset has no points"
     }
-    set own [dict get $groups $preset]
+    set own [lsort -real -index 0 -stride 2 [dict get $groups $preset]]
     if {[llength $own] < 8} {
         error "model: the preset code $preset needs at least four vctrl points"
     }
-
-    # preset code's own cubic
-    set xs {}
-    set ys {}
-    set vmin Inf
-    set vmax -Inf
-    foreach {v f} $own {
-        lappend xs $v
-        lappend ys $f
-        set vmin [expr {min($vmin, $v)}]
-        set vmax [expr {max($vmax, $v)}]
+    if {[llength $own] > 2 * $tableSize} {
+        error "model: the preset code $preset has [expr {[llength $own] / 2}] vctrl points, more than lo.va's $tableSize"
     }
-    lassign [model::polyfit $xs $ys 3 $centre] c0 c1 c2 c3
-    set r0 [expr {1.0 / pow($c0 / 1e9, 2)}]
 
-    # other codes: 1 / f^2 against code through the preset point, gain against code
+    # preset code's table
+    set knots {}
+    set measured {}
+    foreach {v f} $own {
+        if {[llength $knots] && $v - [lindex $knots end] < 1e-6} {
+            error "model: the preset code $preset has two points at $v V"
+        }
+        lappend knots $v
+        lappend measured $f
+    }
+    set vmin [lindex $knots 0]
+    set vmax [lindex $knots end]
+    if {$centre < $vmin || $centre > $vmax} {
+        error "model: the preset code's points from $vmin to $vmax V do not reach $centre V"
+    }
+    set slopes [model::splineSlopes $knots $measured]
+    set fCentre [model::hermite $knots $measured $slopes $centre]
+    set values [lmap f $measured {expr {$f - $fCentre}}]
+    set r0 [expr {1.0 / pow($fCentre / 1e9, 2)}]
+
+    # other codes: 1 / f^2 against code through the preset point, and the swept ones' offsets
+    # from their own centre against the preset table's
     set codes {}
     set inverse {}
-    set gainCodes {}
-    set gains {}
+    set num 0.0
+    set den 0.0
     dict for {code points} $groups {
         if {$code == $preset} { continue }
-        lappend codes [expr {$code - $preset}]
-        lappend inverse [expr {1.0 / pow([model::centreFrequency $points] / 1e9, 2) - $r0}]
-        if {[llength $points] >= 8} {
-            set vs {}
-            set fs {}
-            foreach {v f} $points {
-                lappend vs $v
-                lappend fs $f
-            }
-            lappend gainCodes [expr {$code - $preset}]
-            lappend gains [expr {[lindex [model::polyfit $vs $fs 3 $centre] 1] - $c1}]
+        set x [expr {$code - $preset}]
+        set fOwn [model::centreFrequency $points]
+        lappend codes $x
+        lappend inverse [expr {1.0 / pow($fOwn / 1e9, 2) - $r0}]
+        if {[llength $points] < 8} { continue }
+        foreach {v f} $points {
+            if {$v < $vmin || $v > $vmax} { continue }
+            set g [model::hermite $knots $values $slopes $v]
+            set num [expr {$num + $x * $g * ($f - $fOwn - $g)}]
+            set den [expr {$den + $x * $x * $g * $g}]
         }
     }
     lassign [model::bankLaw $codes $inverse $preset] r1 r2 rs
-    set k11 0.0
-    if {[llength $gainCodes] > 0} {
-        set num 0.0
-        set den 0.0
-        foreach x $gainCodes g $gains {
-            set num [expr {$num + $x * $g}]
-            set den [expr {$den + $x * $x}]
-        }
-        set k11 [expr {$num / $den}]
-    }
-    return [dict create r0 $r0 r1 $r1 r2 $r2 rs $rs k10 $c1 k11 $k11 k2 $c2 k3 $c3 \
-                ccentre $preset scentre [expr {$preset / 8}] vcentre $centre vmin $vmin vmax $vmax]
+    set gcode [expr {$den > 0 ? $num / $den : 0.0}]
+
+    # The gain at the centre and its change per code are kept for the record only.
+    set low [expr {max($centre - 1e-4, $vmin)}]
+    set high [expr {min($centre + 1e-4, $vmax)}]
+    set k10 [expr {([model::hermite $knots $values $slopes $high] - [model::hermite $knots $values $slopes $low]) / ($high - $low)}]
+    return [dict create r0 $r0 r1 $r1 r2 $r2 rs $rs gcode $gcode ccentre $preset scentre [expr {$preset / 8}] \
+                vcentre $centre vmin $vmin vmax $vmax knots $knots values $values slopes $slopes \
+                k10 $k10 k11 [expr {$gcode * $k10}]]
 }
 
 # r1 r2 rs of the bank law from codes (less the preset) and 1 / f^2 less r0 at each, through the

@@ -132,7 +132,7 @@ proc model::lastFall {changes} {
 # least). The LO error is taken over windows of 8 us by default: over 2 us the modulator's phase
 # wander alone reads about 1.5 kHz, and over 4 us it still reaches 1.1 kHz at times at ss_m40.
 # Returns dict lock_time_us write_us startup_us search_us settling_us flag_us (to the lock output)
-# band vctrl codes settled errors
+# vctrl_min_after_close (the least vctrl from the aligned close on) band vctrl codes settled errors
 proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
     set edges [dict get $run edges]
     foreach name {en rstb hold} {
@@ -155,6 +155,12 @@ proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
         set flag [model::firstRise [dict get $edges lock] $start]
         if {$flag >= 0} {
             dict set result flag_us [expr {1e6 * ($flag - $start)}]
+        }
+    }
+    if {$closed >= 0} {
+        set after [lmap t [dict get $run analog time] v [dict get $run analog vctrl] {expr {$t >= $closed ? $v : [continue]}}]
+        if {[llength $after]} {
+            dict set result vctrl_min_after_close [tcl::mathfunc::min {*}$after]
         }
     }
     if {$released >= 0} {
@@ -198,7 +204,7 @@ proc model::lockStart {workDir fit shared nint frac icp {cycles 13000} {start 0.
     return [dict create handle [model::start $workDir $fit $settings] start $start]
 }
 
-# wait for the lock run; returns dict run figures (model::lockFigures, points, cpu_s)
+# wait for the lock run; returns dict run figures (model::lockFigures, points, cpu_s, vctrl_min, vctrl_max)
 proc model::lockCollect {lock} {
     set run [model::collect [dict get $lock handle]]
     set figures [dict merge [model::lockFigures $run [dict get $lock start]] [dict get $run figures]]

@@ -63,6 +63,37 @@ proc model::oscillatorTable {vco code {step 0.005}} {
     return $table
 }
 
+# lo.va's parameters for a fit dict, as .model continuation lines; the knots past the table's last lie
+# a volt apart beyond it
+proc model::vaParameters {vco} {
+    variable tableSize
+    set knots [dict get $vco knots]
+    set values [dict get $vco values]
+    set slopes [dict get $vco slopes]
+    set count [llength $knots]
+    if {$count < 2 || $count > $tableSize || [llength $values] != $count || [llength $slopes] != $count} {
+        error "model: lo.va takes 2 to $tableSize vctrl points, each with a value and a slope, not $count"
+    }
+    set line "+"
+    foreach key {r0 r1 r2 rs gcode ccentre scentre vcentre vmin vmax} {
+        append line " $key=[format %.9e [dict get $vco $key]]"
+    }
+    set lines [list $line]
+    for {set i 0} {$i < $tableSize} {incr i} {
+        if {$i < $count} {
+            set v [lindex $knots $i]
+            set f [lindex $values $i]
+            set d [lindex $slopes $i]
+        } else {
+            set v [expr {[lindex $knots end] + $i - $count + 1}]
+            set f 0.0
+            set d 0.0
+        }
+        lappend lines [format "+ v%d=%.9e f%d=%.9e d%d=%.9e" $i $v $i $f $i $d]
+    }
+    return $lines
+}
+
 # XSPICE's controlled digital oscillator in place of lo.va at a fixed bank code, for the settling run: ck
 # from vctrl through the fitted table, high at time zero and falling half a cycle later as lo.va's output
 # does. An analog oscillator output needs two time points every half LO cycle, each of which solves every
@@ -88,17 +119,15 @@ proc model::loopDeck {workDir fit settings} {
     dict with settings {}
     set vco [dict get $fit vco]
     set pump [dict get $fit pump]
+    model::recordSpan $workDir $name $vco
 
     # oscillator: lo.va, or XSPICE's controlled digital oscillator at the preset code
     switch -- $oscillator {
         va {
-            set parameters "fnom=[format %.9e $fnom] phase0=$phase0"
-            foreach key {r0 r1 r2 rs k10 k11 k2 k3 ccentre scentre vcentre vmin vmax} {
-                append parameters " $key=[format %.9e [dict get $vco $key]]"
-            }
             set oscillatorText [join [list \
                 "nlo vctrl lo delta vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0 lo_fit" \
-                ".model lo_fit lo $parameters" \
+                ".model lo_fit lo fnom=[format %.9e $fnom] phase0=$phase0" \
+                {*}[model::vaParameters $vco] \
                 "alo \[lo\] \[ck\] lo_bridge" \
                 ".model lo_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=[dict get $delays bridge] fall_delay=[dict get $delays bridge]"] \n]
             set columns {vctrl node_a delta}
@@ -184,14 +213,68 @@ proc model::start {workDir fit settings} {
     return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings] $init]
 }
 
-# wait for a run of model::start; returns as model::run
+# wait for a run of model::start; returns as model::run, with the least and greatest vctrl in its figures
+# (vctrl_min, vctrl_max). A run whose vctrl leaves the span its deck was characterised over fails.
 proc model::collect {handle} {
     set log [model::finish $handle]
     dict with handle {}
     set figures [model::runFigures $log]
+    set analog [wave::read [file join $workDir $name.txt]]
+    lassign [model::vctrlSpan $workDir $name] vmin vmax
+    set range [model::vctrlRange $name $analog]
+    dict set figures vctrl_min [lindex $range 0]
+    dict set figures vctrl_max [lindex $range 1]
     model::appendFigures $workDir $name $figures
-    return [dict create analog [wave::read [file join $workDir $name.txt]] \
-                edges [model::readVcd [file join $workDir $name.vcd]] figures $figures]
+    model::checkVctrl $name $range $vmin $vmax
+    return [dict create analog $analog edges [model::readVcd [file join $workDir $name.vcd]] figures $figures]
+}
+
+# characterised vctrl span of each deck model::loopDeck wrote, by run folder and name
+namespace eval model {
+    variable spans {}
+}
+
+proc model::recordSpan {workDir name vco} {
+    variable spans
+    dict set spans [file normalize [file join $workDir $name]] [list [dict get $vco vmin] [dict get $vco vmax]]
+}
+
+proc model::vctrlSpan {workDir name} {
+    variable spans
+    set key [file normalize [file join $workDir $name]]
+    if {![dict exists $spans $key]} {
+        error "model: the $name run has no characterised vctrl span on record"
+    }
+    return [dict get $spans $key]
+}
+
+# least and greatest vctrl of a run's analog columns, every value a number
+proc model::vctrlRange {name analog} {
+    if {![dict exists $analog vctrl] || ![llength [dict get $analog vctrl]]} {
+        error "model: the $name run recorded no vctrl"
+    }
+    set vctrl [dict get $analog vctrl]
+    foreach v $vctrl {
+        if {![string is double -strict $v] || [string match -nocase *n* $v] || [string match -nocase *i* $v]} {
+            error "model: the $name run's vctrl holds '$v'"
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$vctrl] [tcl::mathfunc::max {*}$vctrl]]
+}
+
+# fail a run whose vctrl range {least greatest} leaves the characterised vmin to vmax
+proc model::checkVctrl {name range vmin vmax} {
+    lassign $range least greatest
+    if {[llength $range] != 2 || ![string is double -strict $least] || ![string is double -strict $greatest]
+        || ![string is double -strict $vmin] || ![string is double -strict $vmax] || $vmin >= $vmax} {
+        error "model: the $name run's vctrl range '$range' cannot be checked against '$vmin' to '$vmax' V"
+    }
+    if {$least < $vmin} {
+        error [format "model: the %s run took vctrl to %.3f V, below the characterised %.3f V" $name $least $vmin]
+    }
+    if {$greatest > $vmax} {
+        error [format "model: the %s run took vctrl to %.3f V, above the characterised %.3f V" $name $greatest $vmax]
+    }
 }
 
 # figures of a run

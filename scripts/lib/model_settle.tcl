@@ -49,10 +49,10 @@ proc model::settleStart {workDir fit shared {cycles 1900} {step 2e-9}} {
                 [dict create fnom [dict get $shared fnom]]]
 }
 
-# wait for the settling run; returns dict run figures (model::settling, points, cpu_s). The LO error is
-# judged over 8 us windows, as in the lock from reset: over 4 us windows the loop in lock reads up to
-# 1.1 to 1.3 kHz near 14.5 to 15 us at tt and ff, a wander of about 3 ps of LO phase that every
-# tolerance and oscillator tried showed alike.
+# wait for the settling run; returns dict run figures (model::settling, points, cpu_s, vctrl_min,
+# vctrl_max). The LO error is judged over 8 us windows, as in the lock from reset: over 4 us windows
+# the loop in lock reads up to 1.1 to 1.3 kHz near 14.5 to 15 us at tt and ff, a wander of about 3 ps
+# of LO phase that every tolerance and oscillator tried showed alike.
 proc model::settleCollect {handle {window 8e-6} {limit 1e3} {hold 2e-6}} {
     set run [model::collect $handle]
     set figures [dict merge [model::settling $run $window $limit $hold [dict get $handle fnom]] \
