@@ -39,10 +39,12 @@ set runLength short
 if {[info exists env(SKILO_LOOP_RUN)] && $env(SKILO_LOOP_RUN) ne ""} {
     set runLength $env(SKILO_LOOP_RUN)
 }
-# (fine is the short pair at the long pair's tolerance, to compare the two tolerances)
+# (fine is the short pair at the long pair's tolerance, to compare the two tolerances). The model's
+# step response peaks near the tenth cycle after the step and is down to three quarters of its peak
+# by the twentieth, so the short pair measures 20 cycles.
 switch -- $runLength {
-    short { set cycles 25; set reltol 1e-3 }
-    fine { set cycles 25; set reltol 1e-4 }
+    short { set cycles 20; set reltol 1e-3 }
+    fine { set cycles 20; set reltol 1e-4 }
     long { set cycles 40; set reltol 1e-4 }
     default { error "loop: SKILO_LOOP_RUN must be short, fine or long, not '$runLength'" }
 }
@@ -52,8 +54,9 @@ proc report {name value} {
     flush stdout
 }
 
-# characterise and fit at this corner
-set fit [model::fitCorner [file join $work fit] $header $netlist $vdd $nint $frac]
+# characterise and fit at this corner. The loop bench runs the model at the preset code alone, so
+# its fit sweeps that code only and takes its neighbours at the centre vctrl.
+set fit [model::fitCorner [file join $work fit] $header $netlist $vdd $nint $frac [expr {$mode eq "model"}]]
 set code [dict get $fit preset]
 set vstart [dict get $fit vstart]
 report preset_code $code

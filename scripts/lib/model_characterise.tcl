@@ -98,22 +98,32 @@ proc model::collectVco {run} {
     return $result
 }
 
-# oscillator table near target: codes at the centre vctrl until two neighbours bracket target,
-# then full sweeps at the nearest code and its neighbours; returns dict table preset delay runs (run name -> points cpu_s)
-proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55 0.7 0.85 1.0 1.15 1.3}}} {
+namespace eval model {
+    # vctrl levels of the characterisation sweeps
+    variable sweepLevels {0.1 0.25 0.4 0.55 0.7 0.85 1.0 1.15 1.3 1.45 1.6}
+}
+
+# oscillator table near target: the bank's end codes at the centre vctrl, then full sweeps at the code
+# nearest target and its neighbours, with the divider's delay beside them; returns dict table preset delay
+# runs (run name -> points cpu_s). With neighbours 0 the neighbours are taken at the centre vctrl alone,
+# which serves a fit used only at the preset code. The sweeps reach 0.1 and 1.6 V, where the varactors
+# have flattened: the model holds the frequency beyond the span, and a run whose vctrl leaves it fails.
+proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neighbours 1}} {
     variable centre
-    set table {}
+    variable sweepLevels
+    if {![llength $levels]} {
+        set levels $sweepLevels
+    }
     set runs {}
     set centres {}
-    set delays {}
 
     # The bank's ends and the codes beside them give the bank law over every code
-    # the search may visit. The first code near the target also carries the
-    # divider, released at 3 ns and run long enough for three periods after its
-    # first, for its delay. A higher code is a lower frequency, and 1 / f^2 is
-    # nearly linear in the code, so each new code comes from the bracketing pair
-    # by that line.
-    # The four run side by side, as do the three sweeps below.
+    # the search may visit. A higher code is a lower frequency, and 1 / f^2 is
+    # nearly linear in the code, so the code nearest the target comes from the
+    # bracketing pair by that line; its sweeps, the neighbours' and the divider's
+    # run (released at 3 ns, three periods after its first edge) then go side by
+    # side. Should the sweeps' own centre points put the nearest code at the edge
+    # of those swept, the code beyond is swept too.
     set started {}
     foreach code {0 7 56 63} {
         lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
@@ -123,57 +133,78 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {0.4 0.55
         dict set centres [lindex [dict get $run table] 0] [lindex [dict get $run table] 2]
         set runs [dict merge $runs [dict get $run figures]]
     }
-    while {1} {
-        set below 0
-        set above 63
-        dict for {code f} $centres {
-            if {$f >= $target && $code >= $below} { set below $code }
-            if {$f < $target && $code <= $above} { set above $code }
-        }
-        if {$above - $below <= 1} { break }
-        set fBelow [dict get $centres $below]
-        set fAbove [dict get $centres $above]
-        if {$fBelow < $target || $fAbove >= $target} {
-            error "model: the bank does not bracket [format %.3f [expr {$target / 1e6}]] MHz at $centre V"
-        }
-        set share [expr {(1.0 / ($target * $target) - 1.0 / ($fBelow * $fBelow)) / (1.0 / ($fAbove * $fAbove) - 1.0 / ($fBelow * $fBelow))}]
-        set code [expr {min(max(round($below + $share * ($above - $below)), $below + 1), $above - 1)}]
-        set withDivider [expr {![llength $delays]}]
-        set run [model::runVco $workDir $header $netlist $vdd $code [list $centre] $withDivider 4e-9 1e-9 [expr {$withDivider ? 40e-9 : 20e-9}]]
-        dict set centres $code [lindex [dict get $run table] 2]
-        set runs [dict merge $runs [dict get $run figures]]
-        if {[dict exists $run delay]} {
-            lappend delays [dict get $run delay]
-        }
-        if {[dict exists $run divider_failure]} {
-            lappend delays failed
-            set failure [dict get $run divider_failure]
-        }
-    }
-    set nearest [expr {abs([dict get $centres $below] - $target) <= abs([dict get $centres $above] - $target) ? $below : $above}]
-
-    # full sweeps; their own centre points settle the choice
-    set swept {}
-    set started {}
-    foreach code [list [expr {$nearest - 1}] $nearest [expr {$nearest + 1}]] {
-        if {$code < 0 || $code > 63} { continue }
-        lappend started [model::startVco $workDir $header $netlist $vdd $code $levels]
-    }
-    foreach handle $started {
-        set run [model::collectVco $handle]
-        lappend swept {*}[dict get $run table]
-        set runs [dict merge $runs [dict get $run figures]]
-        dict unset centres [dict get $handle code]
-    }
+    set below 0
+    set above 63
     dict for {code f} $centres {
-        lappend table $code $centre $f
+        if {$f >= $target && $code >= $below} { set below $code }
+        if {$f < $target && $code <= $above} { set above $code }
     }
-    lappend table {*}$swept
-    set result [dict create table $table preset [model::presetCode $swept $target] runs $runs]
-    if {[info exists failure]} {
-        dict set result divider_failure $failure
-    } elseif {[llength $delays]} {
-        dict set result delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set fBelow [dict get $centres $below]
+    set fAbove [dict get $centres $above]
+    if {$fBelow < $target || $fAbove >= $target} {
+        error "model: the bank does not bracket [format %.3f [expr {$target / 1e6}]] MHz at $centre V"
+    }
+    set share [expr {(1.0 / ($target * $target) - 1.0 / ($fBelow * $fBelow)) / (1.0 / ($fAbove * $fAbove) - 1.0 / ($fBelow * $fBelow))}]
+    set nearest [expr {min(max(round($below + $share * ($above - $below)), 0), 63)}]
+
+    set divider [model::startVco $workDir $header $netlist $vdd $nearest [list $centre] 1 4e-9 1e-9 40e-9]
+    set focus $nearest
+    set full {}
+    set single {}
+    while {1} {
+        set started {}
+        foreach code [list [expr {$focus - 1}] $focus [expr {$focus + 1}]] {
+            if {$code < 0 || $code > 63 || [dict exists $full $code]} { continue }
+            if {$neighbours || $code == $focus} {
+                lappend started [model::startVco $workDir $header $netlist $vdd $code $levels]
+            } elseif {![dict exists $single $code]} {
+                lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
+            }
+        }
+        foreach handle $started {
+            set run [model::collectVco $handle]
+            set code [dict get $handle code]
+            set points {}
+            foreach {c v f} [dict get $run table] {
+                lappend points $v $f
+            }
+            dict set centres $code [model::centreFrequency $points]
+            dict set [expr {[llength $points] > 2 ? "full" : "single"}] $code [dict get $run table]
+            set runs [dict merge $runs [dict get $run figures]]
+        }
+
+        # the nearest of the codes measured beside the focus
+        set best $focus
+        foreach code [concat [dict keys $full] [dict keys $single]] {
+            if {abs([dict get $centres $code] - $target) < abs([dict get $centres $best] - $target)} {
+                set best $code
+            }
+        }
+        if {$best == $focus} {
+            break
+        }
+        set focus $best
+    }
+    set run [model::collectVco $divider]
+    set runs [dict merge $runs [dict get $run figures]]
+
+    # the swept codes' own points, and the centre points of the others
+    set table {}
+    set sweeps {}
+    dict for {code f} $centres {
+        if {[dict exists $full $code]} {
+            lappend sweeps {*}[dict get $full $code]
+        } else {
+            lappend table $code $centre $f
+        }
+    }
+    lappend table {*}$sweeps
+    set full $sweeps
+    set result [dict create table $table preset [model::presetCode $full $target] runs $runs]
+    if {[dict exists $run divider_failure]} {
+        dict set result divider_failure [dict get $run divider_failure]
+    } elseif {[dict exists $run delay]} {
+        dict set result delay [dict get $run delay]
     }
     return $result
 }
@@ -210,7 +241,7 @@ proc model::collectPump {handle vdd} {
 
 # every block at the corner in workDir; a block missing from netlist, or a divider that gives no edge, keeps its
 # first-cut figures; returns dict vco pump divider preset vstart table fit_error (model::fitError) runs sources (blocks measured) notes
-proc model::characterise {workDir header netlist target vdd} {
+proc model::characterise {workDir header netlist target vdd {neighbours 1}} {
     variable firstCut
     set result [dict create vco [dict get $firstCut vco] pump [dict get $firstCut pump] \
                     divider [dict get $firstCut divider] preset 0 sources {} notes {}]
@@ -220,7 +251,7 @@ proc model::characterise {workDir header netlist target vdd} {
         set pumpRun [model::startPump $workDir $header $netlist $vdd]
     }
     if {[model::hasCell $netlist vco] && [model::hasCell $netlist bank]} {
-        set oscillator [model::characteriseVco $workDir $header $netlist $vdd $target]
+        set oscillator [model::characteriseVco $workDir $header $netlist $vdd $target {} $neighbours]
         set preset [dict get $oscillator preset]
         dict set result preset $preset
         dict set result table [dict get $oscillator table]
@@ -245,6 +276,6 @@ proc model::characterise {workDir header netlist target vdd} {
 }
 
 # characterise at the corner and fit for the channel nint, frac; returns the fit of model::characterise
-proc model::fitCorner {workDir header netlist vdd nint frac} {
-    return [model::characterise $workDir $header $netlist [model::target $nint $frac] $vdd]
+proc model::fitCorner {workDir header netlist vdd nint frac {neighbours 1}} {
+    return [model::characterise $workDir $header $netlist [model::target $nint $frac] $vdd $neighbours]
 }

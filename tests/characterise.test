@@ -1,0 +1,76 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts lib model.tcl]
+
+# Synthetic bank: 1 / f^2 linear in the code, so code 30 is exactly 1472 MHz at 0.85 V, and a
+# 20 MHz/V gain at every code. Runs are recorded, not simulated.
+proc bankFrequency {code v} {
+    expr {1e9 / sqrt(1.0 / (1.472 ** 2) + 0.004 * ($code - 30)) + 20e6 * ($v - 0.85)}
+}
+
+rename model::startVco model::startVcoSaved
+rename model::collectVco model::collectVcoSaved
+proc model::startVco {workDir header netlist vdd code levels {withDivider 0} args} {
+    lappend ::started [list $code [llength $levels] $withDivider]
+    dict create code $code levels $levels divider $withDivider
+}
+proc model::collectVco {run} {
+    set table {}
+    foreach v [dict get $run levels] {
+        lappend table [dict get $run code] $v [bankFrequency [dict get $run code] $v]
+    }
+    set result [dict create table $table figures [dict create vco_[dict get $run code] {points 1 cpu_s 1}]]
+    if {[dict get $run divider]} {
+        dict set result delay 1.3e-9
+    }
+    return $result
+}
+
+proc swept {table} {
+    set codes {}
+    foreach {code v f} $table {
+        if {abs($v - 0.85) > 1e-9} {
+            dict set codes $code 1
+        }
+    }
+    lsort -integer [dict keys $codes]
+}
+
+test characterise-parallel {ends, then the nearest code and both neighbours swept beside the divider} -body {
+    set ::started {}
+    set result [model::characteriseVco scratch header netlist 1.8 1472e6]
+    list [dict get $result preset] [swept [dict get $result table]] [dict get $result delay] \
+        [lrange $::started 0 3] [lsort [lrange $::started 4 end]]
+} -result {30 {29 30 31} 1.3e-9 {{0 1 0} {7 1 0} {56 1 0} {63 1 0}} {{29 11 0} {30 1 1} {30 11 0} {31 11 0}}}
+
+test characterise-narrow {neighbours 0 sweeps the nearest code alone and takes its neighbours at 0.85 V} -body {
+    set ::started {}
+    set result [model::characteriseVco scratch header netlist 1.8 1472e6 {} 0]
+    list [dict get $result preset] [swept [dict get $result table]] [lsort [lrange $::started 4 end]]
+} -result {30 30 {{29 1 0} {30 1 1} {30 11 0} {31 1 0}}}
+
+# The ends predict code 30 where a bend in the bank law puts the target nearest code 29: a
+# second round sweeps code 28 and the preset moves to 29.
+test characterise-moves {a prediction one code off sweeps the code beyond and moves the preset} -body {
+    set ::started {}
+    rename bankFrequency bankStraight
+    proc bankFrequency {code v} {
+        set f [bankStraight $code $v]
+        expr {$code >= 29 && $code <= 33 ? $f - 4.6e6 : $f}
+    }
+    set result [model::characteriseVco scratch header netlist 1.8 1472e6]
+    rename bankFrequency {}
+    rename bankStraight bankFrequency
+    list [dict get $result preset] [swept [dict get $result table]] [lsort [lrange $::started 4 end]]
+} -result {29 {28 29 30 31} {{28 11 0} {29 11 0} {30 1 1} {30 11 0} {31 11 0}}}
+
+test characterise-unbracketed {a target beyond the bank fails} -body {
+    model::characteriseVco scratch header netlist 1.8 1800e6
+} -returnCodes error -match glob -result {*does not bracket 1800.000 MHz*}
+
+rename model::startVco {}
+rename model::collectVco {}
+rename model::startVcoSaved model::startVco
+rename model::collectVcoSaved model::collectVco
+
+cleanupTests
