@@ -11,31 +11,57 @@ set error [dict get $fit fit_error]
 report vco_fit_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
 report vco_fit_error_code [dict get $error code]
 
+# SKILO_MODEL_RUN=bandwidth, as make crossings-model sets it, leaves out the settling run and the
+# lock from reset, which are judged at the sign-off corners, and keeps the fit and the bandwidth rows.
+set parts all
+if {[info exists env(SKILO_MODEL_RUN)] && $env(SKILO_MODEL_RUN) ne ""} {
+    set parts $env(SKILO_MODEL_RUN)
+}
+if {$parts ni {all bandwidth}} {
+    error "loop: SKILO_MODEL_RUN must be all or bandwidth, not '$parts'"
+}
+
 # The settling run on the transistor detector and pump is the longest, so it starts first and
 # runs beside the lock from reset and then beside the linear figures, two ngspice processes at a
 # time. Its reference steps 2 ns late two cycles after the preset start.
-set settle [model::settleStart [file join $work settle] $fit $shared 1900 2e-9]
+if {$parts eq "all"} {
+    set settle [model::settleStart [file join $work settle] $fit $shared 1900 2e-9]
+}
 
 # lock from reset
-set figures [dict get [model::lockCollect [model::lockStart [file join $work lock] $fit $shared $nint $frac $icp]] figures]
-report lock_settled [dict get $figures settled]
-foreach {key name format} {lock_time_us lock_time_us %.2f band lock_band %d vctrl lock_vctrl_v %.4f
-                           write_us lock_write_us %.3f startup_us lock_startup_us %.3f
-                           search_us lock_search_us %.3f settling_us lock_settling_us %.3f
-                           flag_us lock_flag_us %.3f points lock_points %d cpu_s lock_cpu_s %.1f} {
-    if {[dict exists $figures $key]} {
-        report $name [format $format [dict get $figures $key]]
+if {$parts eq "all"} {
+    set figures [dict get [model::lockCollect [model::lockStart [file join $work lock] $fit $shared $nint $frac $icp]] figures]
+    report lock_settled [dict get $figures settled]
+    foreach {key name format} {lock_time_us lock_time_us %.2f band lock_band %d vctrl lock_vctrl_v %.4f
+                               write_us lock_write_us %.3f startup_us lock_startup_us %.3f
+                               search_us lock_search_us %.3f settling_us lock_settling_us %.3f
+                               flag_us lock_flag_us %.3f vctrl_min_after_close lock_vctrl_min_v %.4f
+                               points lock_points %d cpu_s lock_cpu_s %.1f} {
+        if {[dict exists $figures $key]} {
+            report $name [format $format [dict get $figures $key]]
+        }
     }
+    puts "lock_codes: [dict get $figures codes]"
 }
-puts "lock_codes: [dict get $figures codes]"
 
-# Each in-range code is judged at the vctrl where it locks the channels that the band
-# search gives it. The same codes at the window ends, where no channel is locked on
-# them, are printed under other names for reference.
+# Every 1 MHz channel is judged at the code that the band search ends on and at the
+# neighbour that a window's count rounded up gives, each at the vctrl where it locks.
+# Each in-range code at the vctrl where it reaches the reset channel, or at the window
+# end nearest it, is printed under window_ names for reference.
 set linear [model::loopFigures [file join $work linear] $header $netlist $vdd $fit $nint $frac]
 foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
     report $key [dict get $linear served $key]
     report window_$key [dict get $linear $key]
+}
+report bw_vctrl_min_v [dict get $linear served vctrl_min_v]
+report bw_vctrl_max_v [dict get $linear served vctrl_max_v]
+dict for {mhz entry} [dict get $linear served channels] {
+    set line "channel $mhz: code [dict get $entry code] at [dict get $entry vctrl] V, [dict get $entry bw_mhz] MHz"
+    if {[dict exists $entry neighbour]} {
+        set other [dict get $entry neighbour]
+        append line ", code [dict get $other code] at [dict get $other vctrl] V, [dict get $other bw_mhz] MHz"
+    }
+    puts $line
 }
 
 # the fit against the in-range codes' own sweeps, which it was not made from
@@ -50,11 +76,13 @@ report vco_band_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
 report vco_band_error_code [dict get $error code]
 
 # settling from the preset with the phase error
-set figures [dict get [model::settleCollect $settle] figures]
-report settled [dict get $figures settled]
-foreach key {settle_time held final_error vctrl_mean ratio_average fdiv_period points cpu_s} {
-    if {[dict exists $figures $key]} {
-        report model_$key [dict get $figures $key]
+if {$parts eq "all"} {
+    set figures [dict get [model::settleCollect $settle] figures]
+    report settled [dict get $figures settled]
+    foreach key {settle_time held final_error vctrl_mean vctrl_min ratio_average fdiv_period points cpu_s} {
+        if {[dict exists $figures $key]} {
+            report model_$key [dict get $figures $key]
+        }
     }
 }
 
