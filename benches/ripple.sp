@@ -1,4 +1,4 @@
-ripple bench: a 10 mV, 10 MHz sine on the 1.8 V rail and its sideband at the LO ports
+ripple bench: a 10 mV, 10 MHz sine on the 1.8 V rail and its sideband at the LO ports, at the band and tuning that lock the middle channel
 
 * Rail with its ripple
 * 0.2 ohm stands for the pads, bond wires and rail metal between the board's decoupled
@@ -13,18 +13,31 @@ Rdd supply vdd 0.2
 Vref reference 0 sin({vref} {bandgap_ripple} 10meg 0 0 90)
 Rref reference vref 10k
 
-* Enable and code 33, mid bank, from 1.8 V logic
+* Enable and bank code from 1.8 V logic
+* The segments turn on from t0 up, as the controller's decoder drives them.
+.param code=32 tune=0.85
+.csparam high={vdd}
 xben vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbt6 vdd 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
-xbt5 vdd 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbt4 vdd 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
-xbt3 vdd 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbt2 0 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbt1 0 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbt0 0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xbb2 0 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbb1 0 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbb0 vdd 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+Vt6 st6 0 {vdd * (floor(code / 8) > 6)}
+Vt5 st5 0 {vdd * (floor(code / 8) > 5)}
+Vt4 st4 0 {vdd * (floor(code / 8) > 4)}
+Vt3 st3 0 {vdd * (floor(code / 8) > 3)}
+Vt2 st2 0 {vdd * (floor(code / 8) > 2)}
+Vt1 st1 0 {vdd * (floor(code / 8) > 1)}
+Vt0 st0 0 {vdd * (floor(code / 8) > 0)}
+Vb2 sb2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vb1 sb1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vb0 sb0 0 {vdd * (code - 2 * floor(code / 2))}
+xbt6 st6 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
+xbt5 st5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
+xbt4 st4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+xbt3 st3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+xbt2 st2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xbt1 st1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xbt0 st0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xbb2 sb2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbb1 sb1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbb0 sb0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * Regulator and tank
 Xldo vdd 0 vref en vreg nbias ldo
@@ -58,9 +71,9 @@ Cwvctrl vctrl 0 8f
 Cwnode node_a 0 5f
 
 * Tuning voltage
-* The pump is a current source, so node_a is set to 0.85 V through 93 kohm, far
-* above the filter's own impedance at 10 MHz.
-Vhold hold 0 0.85
+* The pump is a current source, so node_a is set through 93 kohm, far above the
+* filter's own impedance at 10 MHz.
+Vhold hold 0 {tune}
 XRhold hold node_a 0 sky130_fd_pr__res_high_po w=0.35 l=100
 Xfilt node_a vctrl 0 filt
 
@@ -72,11 +85,155 @@ Ikick tp tn pulse(0 1m 10p 20p 20p 60p)
 option klu
 set wr_singlescale
 set wr_vecnames
-save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg
 
+* Band search
+* Each count is a run of its own from the operating point, read over 14 periods of
+* the tank from 15 ns, once the amplitude has settled. One run carried on from code
+* to code is no cheaper and reads wrong: at ss_m40 a code just after a bit switched
+* off read 4.7 MHz low and took some 200 ns to recover. The frequency is quantised
+* as the divider-edge counter counts 1024 cycles of 96 MHz at nint 15, and the
+* controller's keep rule for frac 349525 is applied to the count. The rail is quiet
+* and node A sits at 0.85 V, as the hold switch holds it.
+alterparam rail_ripple = 0
+reset
+option klu
+save tp tn vctrl
+let nint = 15
+let frac = 349525
+let target = nint * 1048576 + frac
+let centre = 2 * 96e6 * target / 1048576
+let code = 32
+let bit = 32
+let step = 0
+let measured = -1
+while step le 6
+
+  * Bank code from the controller's decoder
+  let segments = floor(code / 8)
+  let level = high * (segments gt 0)
+  alter vt0 dc = $&level
+  let level = high * (segments gt 1)
+  alter vt1 dc = $&level
+  let level = high * (segments gt 2)
+  alter vt2 dc = $&level
+  let level = high * (segments gt 3)
+  alter vt3 dc = $&level
+  let level = high * (segments gt 4)
+  alter vt4 dc = $&level
+  let level = high * (segments gt 5)
+  alter vt5 dc = $&level
+  let level = high * (segments gt 6)
+  alter vt6 dc = $&level
+  let level = high * (floor(code / 4) - 2 * floor(code / 8))
+  alter vb2 dc = $&level
+  let level = high * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb1 dc = $&level
+  let level = high * (code - 2 * floor(code / 2))
+  alter vb0 dc = $&level
+
+  * Count, once a code
+  * The final count repeats the last one when the last bit was kept, and the
+  * same run would give the same count.
+  if code ne measured
+    tran 6p 22n 0 6p
+    meas tran edge_first when v(tp)=v(tn) rise=1 from=15n
+    meas tran edge_last when v(tp)=v(tn) rise=15 from=15n
+    let period = (edge_last - edge_first) / 14
+    set period = "$&period"
+    destroy all
+    let fosc = 1 / $period
+    let measured = code
+  end
+  let count = floor(1024 * fosc / (2 * nint * 96e6))
+  let keep = count * nint * 1024 ge target - 1536 * nint
+  let fmhz = fosc / 1e6
+  echo "search step $&step code $&code f_mhz $&fmhz count $&count keep $&keep"
+
+  * Next code
+  if step lt 6
+    if keep eq 0
+      let code = code - bit
+    end
+    let bit = bit / 2
+    if step lt 5
+      let code = code + bit
+    end
+  end
+  let step = step + 1
+end
+
+* Pull-in test on the final count
+let scaled = count * nint * 1024
+if scaled gt target + 5120 * nint or scaled lt target - 5120 * nint
+  echo "ripple: the band search fails at code $&code with count $&count"
+  quit 1
+end
+
+* Node A for the channel's centre
+* The first step assumes 40 MHz/V and moves at least 50 mV, so that the secant
+* that follows has a slope well clear of the reading's error. The second point
+* is the setting the sideband runs take.
+let shift = (centre - fosc) / 40e6
+if shift gt 0.25
+  let shift = 0.25
+end
+if shift lt -0.25
+  let shift = -0.25
+end
+if shift ge 0 and shift lt 0.05
+  let shift = 0.05
+end
+if shift lt 0 and shift gt -0.05
+  let shift = -0.05
+end
+let previous = 0.85
+let fprevious = fosc
+let tune = previous + shift
+let pass = 0
+while pass lt 2
+  alter vhold dc = $&tune
+  tran 6p 22n 0 6p
+  meas tran edge_first when v(tp)=v(tn) rise=1 from=15n
+  meas tran edge_last when v(tp)=v(tn) rise=15 from=15n
+  meas tran vctrl_mean avg v(vctrl) from=15n to=22n
+  let period = (edge_last - edge_first) / 14
+  set period = "$&period"
+  set vctrl = "$&vctrl_mean"
+  destroy all
+  let fosc = 1 / $period
+  let fmhz = fosc / 1e6
+  echo "search tune $&tune f_mhz $&fmhz vctrl $vctrl"
+  if pass eq 0
+    if abs(fosc - fprevious) lt 1e6
+      echo "ripple: no gain at code $&code, $&fosc Hz at node A $&tune V against $&fprevious Hz at $&previous V"
+      quit 1
+    end
+    let next = tune + (centre - fosc) * (tune - previous) / (fosc - fprevious)
+    let previous = tune
+    let fprevious = fosc
+    let tune = next
+    if tune lt 0.3 or tune gt 1.4
+      echo "ripple: code $&code needs node A at $&tune V for the channel"
+      quit 1
+    end
+  end
+  let pass = pass + 1
+end
+rusage tranpoints time
+echo "ripple_code = $&code"
+echo "ripple_vctrl_v = $&tune"
+echo "f_osc_mhz = $&fmhz"
+
+* Sideband
 * The first 150 ns are left out while the regulator takes up the oscillator's load.
 * A fit from 100 ns reads within 0.1 dB of one from 200 ns, one from 80 ns 1 dB off.
 * The sideband is fitted over the two ripple periods that follow, a resolution of 5 MHz.
+alterparam code = $&code
+alterparam tune = $&tune
+alterparam rail_ripple = 10m
+reset
+option klu
+save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg
 tran 6p 350n 145n 6p
 rusage tranpoints time
 let tank = v(tp) - v(tn)
@@ -89,9 +246,11 @@ wrdata ripple.txt tank lo_i lo_q rail regulated
 * Pushing
 * The ripple moves from the rail to the bandgap, so that only vreg moves the
 * oscillator. The record is cut as above.
-alterparam rail_ripple=0
-alterparam bandgap_ripple=1m
+alterparam rail_ripple = 0
+alterparam bandgap_ripple = 1m
 reset
+option klu
+save tp tn vreg
 tran 6p 350n 145n 6p
 rusage tranpoints time
 let tank = v(tp) - v(tn)

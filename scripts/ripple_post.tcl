@@ -5,6 +5,10 @@ source [file join [file dirname [info script]] lib wave.tcl]
 namespace eval ripple {
     variable modulation 10e6
     variable pi [expr {acos(-1)}]
+    variable bandLow 2904e6
+    variable bandHigh 2984e6
+    variable nint 15
+    variable frac 349525
 }
 
 # Least-squares solution of rows * x = values, rows given as lists of basis values
@@ -237,7 +241,8 @@ proc ripple::rejection {times from to} {
     return [expr {20 * log10($outer / $inner)}]
 }
 
-# Time points and CPU seconds of every analysis in a run log
+# Time points and CPU seconds of each analysis in a run log: the band search, the
+# sideband run and the pushing run
 proc ripple::effort {path} {
     if {![file readable $path]} {
         error "ripple: cannot read $path"
@@ -247,19 +252,96 @@ proc ripple::effort {path} {
     close $channel
     set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]
     set seconds [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
-    if {[llength $points] != 4 || [llength $seconds] != 4} {
-        error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not 2 of each"
+    if {[llength $points] != 6 || [llength $seconds] != 6} {
+        error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not 3 of each"
     }
-    set totalPoints 0
-    set totalSeconds 0.0
+    set result {}
     foreach {-> count} $points {-> time} $seconds {
         if {![string is integer -strict $count] || ![string is double -strict $time]} {
             error "ripple: $path has an unreadable count '$count' or time '$time'"
         }
-        incr totalPoints $count
-        set totalSeconds [expr {$totalSeconds + $time}]
+        lappend result [list $count $time]
     }
-    return [list $totalPoints $totalSeconds]
+    return $result
+}
+
+# Whether the controller keeps a search bit at this count of divider edges.
+# The rule is the controller's own, in LO cycles with ten fraction bits.
+proc ripple::keep {count nint frac} {
+    foreach value [list $count $nint $frac] {
+        if {![string is entier -strict $value] || $value < 0} {
+            error "ripple: '$value' is not a count"
+        }
+    }
+    if {$nint == 0} {
+        error "ripple: nint is 0"
+    }
+    return [expr {$count * $nint * 1024 >= $nint * 1048576 + $frac - 1536 * $nint}]
+}
+
+# Replay of the bench's band search, given as seven {code count kept} steps, the last
+# being the count at the code found. Returns that code, and fails on a step that did
+# not follow the rule or on a final count outside the controller's pull-in.
+proc ripple::search {steps nint frac} {
+    if {[llength $steps] != 7} {
+        error "ripple: the band search has [llength $steps] steps, not 7"
+    }
+    set expected 32
+    set bit 32
+    set step 0
+    foreach entry $steps {
+        if {[llength $entry] != 3} {
+            error "ripple: search step $step reads '$entry'"
+        }
+        lassign $entry code count kept
+        if {![string is entier -strict $code]} {
+            error "ripple: search step $step is at code '$code'"
+        }
+        if {$code != $expected} {
+            error "ripple: search step $step is at code $code where the rule leads to $expected"
+        }
+        set keep [ripple::keep $count $nint $frac]
+        if {$kept ne $keep} {
+            error "ripple: search step $step at code $code read $count edges and kept '$kept', where the rule gives $keep"
+        }
+        if {$step < 6} {
+            if {!$keep} {
+                incr expected -$bit
+            }
+            set bit [expr {$bit / 2}]
+            incr expected $bit
+        }
+        incr step
+    }
+    set scaled [expr {$count * $nint * 1024}]
+    set target [expr {$nint * 1048576 + $frac}]
+    if {abs($scaled - $target) > 5120 * $nint} {
+        error "ripple: the band search fails, $count edges at code $code"
+    }
+    return $code
+}
+
+# The band search's steps and the code the deck ran at, from a run log
+proc ripple::searchLog {path} {
+    if {![file readable $path]} {
+        error "ripple: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set steps {}
+    foreach {-> step code count kept} [regexp -all -inline -line \
+            {^search step (\S+) code (\S+) f_mhz \S+ count (\S+) keep (\S+)$} $text] {
+        if {$step != [llength $steps]} {
+            error "ripple: $path gives search step '$step' where [llength $steps] was due"
+        }
+        lappend steps [list $code $count $kept]
+    }
+    set codes [regexp -all -inline -line {^ripple_code = (\S+)$} $text]
+    if {[llength $codes] != 2} {
+        error "ripple: $path prints ripple_code [expr {[llength $codes] / 2}] times, not once"
+    }
+    return [list $steps [lindex $codes 1]]
 }
 
 # The columns of a record, cut to its last whole ripple periods
@@ -275,16 +357,39 @@ proc ripple::record {path columns} {
 
 # Every figure from the bench's folder
 proc ripple::figures {folder} {
+    variable bandLow
+    variable bandHigh
+    variable nint
+    variable frac
+    set log [file join $folder run.log]
+    lassign [ripple::searchLog $log] steps code
+    set found [ripple::search $steps $nint $frac]
+    if {$code != $found} {
+        error "ripple: the deck ran at code $code, the band search found $found"
+    }
+
     set main [ripple::record [file join $folder ripple.txt] {time tank lo_i lo_q rail regulated}]
     dict with main {
+        lassign [ripple::phase $time $tank] frequency
+        if {$frequency < $bandLow || $frequency > $bandHigh} {
+            error [format "ripple: the oscillator runs at %.1f MHz in the sideband run, outside %.0f to %.0f MHz" \
+                [expr {$frequency / 1e6}] [expr {$bandLow / 1e6}] [expr {$bandHigh / 1e6}]]
+        }
         set spurI [ripple::sideband $time $lo_i]
         set spurQ [ripple::sideband $time $lo_q]
         set rejection [ripple::rejection $time $rail $regulated]
-        lassign [ripple::phase $time $tank] frequency
     }
     set second [ripple::record [file join $folder pushing.txt] {time tank regulated}]
     set pushing [dict with second {ripple::pushing $time $tank $regulated}]
-    lassign [ripple::effort [file join $folder run.log]] points seconds
+    set analyses [ripple::effort $log]
+    lassign [lindex $analyses 0] searchPoints searchSeconds
+    set points 0
+    set seconds 0.0
+    foreach analysis $analyses {
+        lassign $analysis count time
+        incr points $count
+        set seconds [expr {$seconds + $time}]
+    }
     return [list \
         spur_dbc [expr {max($spurI, $spurQ)}] \
         spur_i_dbc $spurI \
@@ -293,6 +398,8 @@ proc ripple::figures {folder} {
         psrr_10mhz_db $rejection \
         oscillator_mhz [expr {$frequency / 1e6}] \
         window_periods [dict get $main periods] \
+        search_points $searchPoints \
+        search_cpu_s $searchSeconds \
         ripple_points $points \
         ripple_cpu_s $seconds]
 }

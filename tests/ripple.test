@@ -33,9 +33,9 @@ proc index {dbc} {
     return [expr {2 * pow(10, $dbc / 20.0)}]
 }
 
-# A bench folder: the LO ports' sidebands as given, the oscillator pushed by its supply
-# at the given MHz/V, 10 mV on the rail and 2 mV on vreg
-proc bench {folder iDbc qDbc pushing {log {}}} {
+# A bench folder: the LO ports' sidebands as given, the oscillator at the given frequency
+# pushed by its supply at the given MHz/V, 10 mV on the rail and 2 mV on vreg
+proc bench {folder iDbc qDbc pushing {log {}} {frequency 2944e6}} {
     global pi cases
     file mkdir $folder
     set times [samples 250e-9]
@@ -48,9 +48,9 @@ proc bench {folder iDbc qDbc pushing {log {}}} {
     set swing [expr {$pushing * 1e6 * 2e-3 / 10e6}]
     foreach time $times {
         set angle [expr {2 * $pi * 10e6 * $time}]
-        set tank [expr {sin(2 * $pi * 2944e6 * $time + $swing * sin($angle + 0.4))}]
-        set loI [expr {sin($pi * 2944e6 * $time + $iIndex * cos($angle + 0.7))}]
-        set loQ [expr {sin($pi * 2944e6 * $time - $pi / 2 + $qIndex * cos($angle - 0.2))}]
+        set tank [expr {sin(2 * $pi * $frequency * $time + $swing * sin($angle + 0.4))}]
+        set loI [expr {sin($pi * $frequency * $time + $iIndex * cos($angle + 0.7))}]
+        set loQ [expr {sin($pi * $frequency * $time - $pi / 2 + $qIndex * cos($angle - 0.2))}]
         set rail [expr {1.8 + 10e-3 * cos($angle)}]
         set regulated [expr {1.5 + 2e-3 * cos($angle + 0.4)}]
         puts $channel "$time $tank $loI $loQ $rail $regulated"
@@ -154,15 +154,16 @@ test ripple-5.1 {the larger sideband is taken, I at -40 and Q at -50 dBc, then s
     removeDirectory ripple_worst
 } -result {-40.0 -50.0 -40.0 -50.0 13.98 2}
 
-test ripple-5.2 {points and CPU seconds are the sums over both analyses} -setup {
+test ripple-5.2 {points and CPU seconds are the sums over all three analyses, and the search's alone} -setup {
     set folder [makeDirectory ripple_effort]
 } -body {
     bench $folder -40 -40 -100
     set figures [post $folder]
-    list [dict get $figures ripple_points] [dict get $figures ripple_cpu_s]
+    list [dict get $figures ripple_points] [dict get $figures ripple_cpu_s] \
+        [dict get $figures search_points] [dict get $figures search_cpu_s]
 } -cleanup {
     removeDirectory ripple_effort
-} -result {150020 312.5}
+} -result {190020 374.5 40000 62}
 
 test ripple-6.1 {a garbled record fails} -setup {
     set folder [makeDirectory ripple_garbled]
@@ -193,13 +194,95 @@ test ripple-6.3 {a record without the rail column fails} -setup {
     removeDirectory ripple_column
 } -returnCodes error -match glob -result {*no column rail*}
 
-test ripple-6.4 {a run log with one analysis time fails} -setup {
+test ripple-6.4 {a run log missing an analysis time fails} -setup {
     set folder [makeDirectory ripple_nocpu]
 } -body {
     bench $folder -40 -40 -100 [file join $cases ripple_short.log]
     post $folder
 } -cleanup {
     removeDirectory ripple_nocpu
-} -returnCodes error -match glob -result {*1 analysis times, not 2*}
+} -returnCodes error -match glob -result {*2 analysis times, not 3*}
+
+test ripple-7.1 {an oscillator at 2906 or 2982 MHz passes} -setup {
+    set folder [makeDirectory ripple_band]
+} -body {
+    bench $folder/low -50 -50 -100 {} 2906e6
+    bench $folder/high -50 -50 -100 {} 2982e6
+    list [format %.1f [dict get [post $folder/low] oscillator_mhz]] \
+        [format %.1f [dict get [post $folder/high] oscillator_mhz]]
+} -cleanup {
+    removeDirectory ripple_band
+} -result {2906.0 2982.0}
+
+test ripple-7.2 {an oscillator at 2900 MHz fails} -setup {
+    set folder [makeDirectory ripple_below]
+} -body {
+    bench $folder -50 -50 -100 {} 2900e6
+    post $folder
+} -cleanup {
+    removeDirectory ripple_below
+} -returnCodes error -match glob -result {*2900.0 MHz in the sideband run, outside 2904 to 2984*}
+
+test ripple-7.3 {an oscillator at 2990 MHz fails} -setup {
+    set folder [makeDirectory ripple_above]
+} -body {
+    bench $folder -50 -50 -100 {} 2990e6
+    post $folder
+} -cleanup {
+    removeDirectory ripple_above
+} -returnCodes error -match glob -result {*2990.0 MHz in the sideband run, outside 2904 to 2984*}
+
+test ripple-7.4 {a run log without ripple_code fails} -setup {
+    set folder [makeDirectory ripple_nocode]
+} -body {
+    bench $folder -50 -50 -100 [file join $cases ripple_nocode.log]
+    post $folder
+} -cleanup {
+    removeDirectory ripple_nocode
+} -returnCodes error -match glob -result {*prints ripple_code 0 times, not once*}
+
+test ripple-7.5 {a run at another code than the search found fails} -setup {
+    set folder [makeDirectory ripple_othercode]
+} -body {
+    bench $folder -50 -50 -100 [file join $cases ripple_othercode.log]
+    post $folder
+} -cleanup {
+    removeDirectory ripple_othercode
+} -returnCodes error -match glob -result {*ran at code 25, the band search found 24*}
+
+test ripple-8.1 {the middle channel keeps a bit from 1046 edges, not from 1045} -body {
+    list [ripple::keep 1046 15 349525] [ripple::keep 1045 15 349525]
+} -result {1 0}
+
+test ripple-8.2 {nint 15 and frac 0 keep a bit from 1023 edges, not from 1022} -body {
+    list [ripple::keep 1023 15 0] [ripple::keep 1022 15 0]
+} -result {1 0}
+
+test ripple-8.3 {a count that is not a whole number fails} -body {
+    ripple::keep 1046.5 15 349525
+} -returnCodes error -match glob -result {*'1046.5' is not a count*}
+
+# The band search of a run at tt: code, edges counted, bit kept
+set tt {{32 1027 0} {16 1069 1} {24 1047 1} {28 1037 0} {26 1042 0} {25 1045 0} {24 1047 1}}
+
+test ripple-9.1 {a recorded search replays to its code} -body {
+    ripple::search $tt 15 349525
+} -result 24
+
+test ripple-9.2 {a step that keeps a bit the rule clears fails} -body {
+    ripple::search [lreplace $tt 3 3 {28 1037 1}] 15 349525
+} -returnCodes error -match glob -result {*step 3 at code 28 read 1037 edges and kept '1'*}
+
+test ripple-9.3 {a step at a code off the rule's path fails} -body {
+    ripple::search [lreplace $tt 4 4 {30 1042 0}] 15 349525
+} -returnCodes error -match glob -result {*step 4 is at code 30 where the rule leads to 26*}
+
+test ripple-9.4 {a final count outside the pull-in fails} -body {
+    ripple::search {{32 1000 0} {16 1010 0} {8 1015 0} {4 1017 0} {2 1018 0} {1 1019 0} {0 1019 0}} 15 349525
+} -returnCodes error -match glob -result {*search fails, 1019 edges at code 0*}
+
+test ripple-9.5 {a search of six steps fails} -body {
+    ripple::search [lrange $tt 0 5] 15 349525
+} -returnCodes error -match glob -result {*6 steps, not 7*}
 
 cleanupTests
