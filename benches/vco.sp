@@ -1,5 +1,8 @@
 vco bench: oscillator band and gain over all 64 codes at vctrl 0.5 and 1.2 V
 .csparam high={vdd}
+* codes first to final; the command bench runs four such ranges side by side
+.csparam first=0
+.csparam final=63
 
 * Supplies
 Vdd supply 0 {vdd}
@@ -61,15 +64,19 @@ set wr_vecnames
 save tp tn vdd#branch
 
 * Each run starts from its own operating point. The first 3 ns are not kept,
-* and about 20 cycles follow at 50 time steps a cycle of the fastest code.
+* and about 14 cycles follow at 50 time steps a cycle of the fastest code.
+* The mid-window gain at code 32 comes from the range that holds it.
 foreach tune 0.5 1.2 0.75 0.95
   alter vtune dc = $tune
   let millivolts = 1000 * $tune
-  let code = 0
-  let last = 63
+  let code = first
+  let last = final
   if $tune > 0.6 and $tune < 1.0
     let code = 32
     let last = 32
+    if first > 32 or final < 32
+      let last = 31
+    end
   end
   while code le last
     let segments = floor(code / 8)
@@ -95,7 +102,7 @@ foreach tune 0.5 1.2 0.75 0.95
     let level = high * (binary - 2 * floor(binary / 2))
     alter vb0 dc = $&level
 
-    tran 6p 9.5n 3n 6p
+    tran 6p 7.5n 3n 6p
     let tank = v(tp) - v(tn)
     let current = -i(vdd)
     wrdata vco_{$&code}_{$&millivolts}.txt tank current

@@ -228,4 +228,24 @@ test vco-post-no-folder {no run folder fails} -body {
     lindex [run_post [file join [temporaryDirectory] vco_nowhere]] 0
 } -result 1
 
+# deck of a code range
+
+set deckText "vco bench title\n.csparam high={vdd}\n.csparam first=0\n.csparam final=63\n.end"
+
+test vco-part-deck {a range sets first and final and includes the models and cells after the title} -body {
+    split [vco::partDeck $deckText /h/header.spice /h/cells.spice 16 31] \n
+} -result {{vco bench title} {.include /h/header.spice} {.include /h/cells.spice} {.csparam high={vdd}} {.csparam first=16} {.csparam final=31} .end}
+
+test vco-part-deck-reversed {a range given high to low fails} -body {
+    vco::partDeck $deckText h n 31 16
+} -returnCodes error -match glob -result {*is empty*}
+
+test vco-part-deck-outside {a code beyond the bank fails} -body {
+    vco::partDeck $deckText h n 0 64
+} -returnCodes error -match glob -result {*not '64'*}
+
+test vco-part-deck-no-default {a deck without the default range fails} -body {
+    vco::partDeck "title\n.csparam first=0\n.end" h n 0 15
+} -returnCodes error -match glob -result {*no default .csparam final*}
+
 cleanupTests

@@ -117,3 +117,25 @@ proc vco::code_step {table} {
     set bottom [expr {($low + $high) / 2.0}]
     return [expr {($top - $bottom) / $last}]
 }
+
+# The vco bench deck for codes first to final, with the corner's models and cells included, for a
+# command bench that runs several such ranges side by side
+proc vco::partDeck {text header netlist first final} {
+    foreach value [list $first $final] {
+        if {![string is entier -strict $value] || $value < 0 || $value >= $vco::codes} {
+            error "vco: a code range needs codes from 0 to [expr {$vco::codes - 1}], not '$value'"
+        }
+    }
+    if {$first > $final} {
+        error "vco: the code range $first to $final is empty"
+    }
+    set lines [split $text \n]
+    foreach {name value} [list first $first final $final] {
+        set index [lsearch -exact $lines ".csparam $name=[expr {$name eq {first} ? 0 : $vco::codes - 1}]"]
+        if {$index < 0} {
+            error "vco: the deck has no default .csparam $name"
+        }
+        lset lines $index ".csparam $name=$value"
+    }
+    return [join [linsert $lines 1 ".include $header" ".include $netlist"] \n]
+}
