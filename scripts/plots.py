@@ -91,7 +91,7 @@ def cycle_means(times, values, start, cycles):
     return centres, np.array(means)
 
 
-def step(run, output, corner="tt", cycles=25):
+def step(run, output, corner="tt", cycles=20):
     folder = run / "loop" / corner
     transistor = [read_columns(folder / "transistor" / f"{name}.txt") for name in ("base", "stepped")]
     model = [read_columns(folder / "model" / f"{name}.txt") for name in ("base", "stepped")]

@@ -49,9 +49,9 @@ test characterise-narrow {neighbours 0 sweeps the nearest code alone and takes i
     list [dict get $result preset] [swept [dict get $result table]] [lsort [lrange $::started 4 end]]
 } -result {30 30 {{29 1 0} {30 1 1} {30 11 0} {31 1 0}}}
 
-# The ends predict code 30 where a bend in the bank law puts the target nearest code 29: a
-# second round sweeps code 28 and the preset moves to 29.
-test characterise-moves {a prediction one code off sweeps the code beyond and moves the preset} -body {
+# The ends predict code 30 where a bend in the bank law puts the target nearest code 29:
+# the preset is the nearest of the swept codes, and no further code is swept.
+test characterise-bend {a prediction one code off keeps the sweeps and takes the nearest swept code} -body {
     set ::started {}
     rename bankFrequency bankStraight
     proc bankFrequency {code v} {
@@ -62,7 +62,7 @@ test characterise-moves {a prediction one code off sweeps the code beyond and mo
     rename bankFrequency {}
     rename bankStraight bankFrequency
     list [dict get $result preset] [swept [dict get $result table]] [lsort [lrange $::started 4 end]]
-} -result {29 {28 29 30 31} {{28 11 0} {29 11 0} {30 1 1} {30 11 0} {31 11 0}}}
+} -result {29 {29 30 31} {{29 11 0} {30 1 1} {30 11 0} {31 11 0}}}
 
 test characterise-unbracketed {a target beyond the bank fails} -body {
     model::characteriseVco scratch header netlist 1.8 1800e6

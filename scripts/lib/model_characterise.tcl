@@ -104,7 +104,7 @@ namespace eval model {
 }
 
 # oscillator table near target: the bank's end codes at the centre vctrl, then full sweeps at the code
-# nearest target and its neighbours, with the divider's delay beside them; returns dict table preset delay
+# they predict nearest target and its neighbours, with the divider's delay beside them; returns dict table preset delay
 # runs (run name -> points cpu_s). With neighbours 0 the neighbours are taken at the centre vctrl alone,
 # which serves a fit used only at the preset code. The sweeps reach 0.1 and 1.6 V, where the varactors
 # have flattened: the model holds the frequency beyond the span, and a run whose vctrl leaves it fails.
@@ -122,8 +122,10 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
     # nearly linear in the code, so the code nearest the target comes from the
     # bracketing pair by that line; its sweeps, the neighbours' and the divider's
     # run (released at 3 ns, three periods after its first edge) then go side by
-    # side. Should the sweeps' own centre points put the nearest code at the edge
-    # of those swept, the code beyond is swept too.
+    # side, and the preset is the swept code nearest the target at 0.85 V. A sweep
+    # reads 0.85 V about 1.5 MHz lower than a run held there from its operating
+    # point, because the varactor gates' bias settles over tens of nanoseconds, so
+    # the sweeps are compared with one another and not with the end codes' runs.
     set started {}
     foreach code {0 7 56 63} {
         lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
@@ -148,42 +150,28 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
     set nearest [expr {min(max(round($below + $share * ($above - $below)), 0), 63)}]
 
     set divider [model::startVco $workDir $header $netlist $vdd $nearest [list $centre] 1 4e-9 1e-9 40e-9]
-    set focus $nearest
     set full {}
-    set single {}
-    while {1} {
-        set started {}
-        foreach code [list [expr {$focus - 1}] $focus [expr {$focus + 1}]] {
-            if {$code < 0 || $code > 63 || [dict exists $full $code]} { continue }
-            if {$neighbours || $code == $focus} {
-                lappend started [model::startVco $workDir $header $netlist $vdd $code $levels]
-            } elseif {![dict exists $single $code]} {
-                lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
-            }
+    set started {}
+    foreach code [list [expr {$nearest - 1}] $nearest [expr {$nearest + 1}]] {
+        if {$code < 0 || $code > 63} { continue }
+        if {$neighbours || $code == $nearest} {
+            lappend started [model::startVco $workDir $header $netlist $vdd $code $levels]
+        } else {
+            lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
         }
-        foreach handle $started {
-            set run [model::collectVco $handle]
-            set code [dict get $handle code]
-            set points {}
-            foreach {c v f} [dict get $run table] {
-                lappend points $v $f
-            }
-            dict set centres $code [model::centreFrequency $points]
-            dict set [expr {[llength $points] > 2 ? "full" : "single"}] $code [dict get $run table]
-            set runs [dict merge $runs [dict get $run figures]]
+    }
+    foreach handle $started {
+        set run [model::collectVco $handle]
+        set code [dict get $handle code]
+        set points {}
+        foreach {c v f} [dict get $run table] {
+            lappend points $v $f
         }
-
-        # the nearest of the codes measured beside the focus
-        set best $focus
-        foreach code [concat [dict keys $full] [dict keys $single]] {
-            if {abs([dict get $centres $code] - $target) < abs([dict get $centres $best] - $target)} {
-                set best $code
-            }
+        dict set centres $code [model::centreFrequency $points]
+        if {[llength $points] > 2} {
+            dict set full $code [dict get $run table]
         }
-        if {$best == $focus} {
-            break
-        }
-        set focus $best
+        set runs [dict merge $runs [dict get $run figures]]
     }
     set run [model::collectVco $divider]
     set runs [dict merge $runs [dict get $run figures]]
