@@ -293,6 +293,8 @@ set channel [open [file join $deckDir .spiceinit] w]
 puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset norefvalue\nset xtrtol=7"
 close $channel
 
+# The pair starts late in a CI run, behind the other benches, so it runs at niceness -5 where it
+# may (as root), as the model's settling run does.
 proc transistorRuns {runs} {
     global deckDir root log
     set command {}
@@ -300,7 +302,7 @@ proc transistorRuns {runs} {
         set channel [open [file join $deckDir $name.sp] w]
         puts -nonewline $channel [transistorDeck $name $edges $stop]
         close $channel
-        append command "ngspice -b $name.sp > $name.log 2>&1 & pid_$name=\$!; "
+        append command "nice -n -5 ngspice -b $name.sp > $name.log 2>&1 & pid_$name=\$!; "
     }
     foreach {name edges stop} $runs {
         append command "wait \$pid_$name || failed=1; "

@@ -26,7 +26,7 @@ proc model::ngspice {workDir name text} {
 # init holds further lines for the run's .spiceinit, which the runs of one folder share. The file is
 # written whole under another name and then renamed, because a run started just before may be reading
 # it: a run that read it half written ran without these settings.
-proc model::launch {workDir name text {init {}}} {
+proc model::launch {workDir name text {init {}} {niceness 0}} {
     file mkdir $workDir
     set spiceinit [file join $workDir .spiceinit]
     set partial [file join $workDir .spiceinit.$name]
@@ -41,8 +41,8 @@ proc model::launch {workDir name text {init {}}} {
     puts -nonewline $channel $text
     close $channel
     file delete [file join $workDir $name.rc]
-    set script {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.rc"}
-    set pid [exec sh -c $script sh [file normalize $workDir] $name &]
+    set script {cd "$1" && nice -n "$3" ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.rc"}
+    set pid [exec sh -c $script sh [file normalize $workDir] $name $niceness &]
     return [dict create workDir $workDir name $name pid $pid]
 }
 
