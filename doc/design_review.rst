@@ -119,7 +119,7 @@ The first transistor loop was read as a designer reads it, with one extra run of
      - The pump and detector cells were written by Python generators and the top schematic by a Tcl writer.
      - medium
      - cells/pump.spice, cells/pfd.spice, xschem/skilo.sch and its symbols are the hand-edited sources. The generators and the writer are removed, and the pump fault patches the cell.
-     - the tree itself; the pump_reference_short fault still fails bandwidth_high
+     - the tree itself; the pump_reference_short fault patches the cell and fails pump_gain on the pump bench
    * - L4
      - CI took 88 minutes, with each 43-cycle transistor run at about 52 minutes of CPU.
      - high
@@ -170,3 +170,49 @@ The revised plan was read once more with a behavioural loop of the reviewer's ow
      - medium
      - A seventh count at the final code, failure judged against vctrl's pull-in range (about 5 counts), search_fail cleared when a search starts, and no new search after a failure until the next write.
      - logic bench cases at both ends of the bank and a calibration that cannot succeed
+
+Review of the landed loop
+-------------------------
+
+The landed tree was read as a designer reads it, with one whole CI run on a clean clone and two short single-block runs at ss_m40. F2 and F3 are not built yet and stand in ``signoff/pending`` under the keys ``bleed_at_codes`` and ``oscillator_startup``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - CI took 69 minutes on a clean clone and 98 on a busier host, against 45. The faults took 27.5 minutes because the pump fault re-ran the whole model bench at every corner, and the specification waited on a 1,900-cycle settling run set by a 1.9 us R1 C1 tail.
+     - high
+     - The pump fault fails pump_gain, a row of the pump bench (the pump current at code 1 times the filter's simulated R1 over vref, within 15 % of its typical value). The filter's zero moved up, the fit's sweeps run side by side, the loop bench sweeps the preset code alone, the model and characterisation decks use KLU, and the transistor pair measures 20 cycles.
+     - CI duration on a clean clone; the CPU table in the README; pump bench at every corner
+   * - F2
+     - The bleed is a fixed 70 uA sink, so the detector offset is 3.8 ns at pump code 0 and 0.55 ns at code 7, where the modulator's span brings down pulses back.
+     - high
+     - One 35 uA bleed slice beside each 200 uA pump slice, switched by the same code bit.
+     - pending (``bleed_at_codes``): the pump bench's offset at codes 0, 1, 3 and 7
+   * - F3
+     - The vco bench reads a frequency from a tank kicked with 1 mA, so it never shows the core's small-signal loop gain, which is about 1.4 at code 63, ss_m40.
+     - high
+     - A start-up run from a kick of 1 mV or less at the highest and lowest code, with a loop gain of at least 2 at every corner on the extracted bank.
+     - pending (``oscillator_startup``)
+   * - F4
+     - The bandwidth rows judged each channel at the code nearest at 0.85 V, while the band search keeps a bit on the quantised count and can end on a code that locks well away from the hold point.
+     - high
+     - Each 1 MHz channel is judged at the code the keep rule gives with the count rounded down, and at the neighbour a count rounded up gives, each at the vctrl where it locks. The filter centres the bandwidth in its window.
+     - model bench: bandwidth_low, bandwidth_high and peaking with the least and greatest locked vctrl at every corner; tests/linear.test, a channel where the search's code is not the nearest; ``make crossings-model`` on the extracted bank
+   * - F5
+     - The ripple bench held code 33 with node A at 0.85 V, which put the oscillator at 2881 MHz at tt and 2776 MHz at ss_m40, outside the band.
+     - medium
+     - The ripple bench runs the band search at its corner, solves the vctrl that gives 2944 MHz, and its post script fails outside 2904 to 2984 MHz.
+     - ripple bench at every corner; tests/ripple.test, the band check and the search replay
+   * - F6
+     - At every aligned close vctrl fell to about 0.2 V, and the oscillator model held its 0.5 to 1.2 V fit constant beyond the window, so the lock time came from a model used outside its fit. The 1.9 us R1 C1 tail made settling after the close about 11 us.
+     - high
+     - Short model runs split the dip (doc/failures.md): the modulator's start held the divider at nint for its first periods, which cost 1.36 ns, and the first edge's 0.6 ns shortfall came on top; the bleed's switching played no part. The close now presets the modulator's enable while the divider is in reset and adds round(0.88 + 4 frac / 2^20) LO cycles to the first periods. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.2 us (R1 15 kOhm, C1 80 pF, C2 3 pF).
+     - model bench: lock_time and lock_vctrl_min_v, model_settled with its least vctrl, at every corner; tests/model.test, runs that leave the span fail
+

@@ -30,7 +30,7 @@ skilo_ctrl is synthesisable SystemVerilog. It holds a 3-wire register port, the 
 
 A frame is 16 bits, MSB first, sampled on sclk rising edges while sen is high: a read flag, 7 address bits and 8 data bits. The port is sampled on ref, so sclk must stay below about 20 MHz.
 
-After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A seventh count at the final code fails the search when it is more than 5 counts from the target. The loop then closes from an aligned start: the clear is released on one reference edge, and hold, the divider reset and the modulator on the next. Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
+After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. The loop then closes from an aligned start: the clear is released on one reference edge, and hold, the divider reset and the modulator on the next. The modulator's enable is preset while the divider is held in reset, so it runs from the divider's first edge, and the periods after the first take round(0.88 + 4 frac / 2^20) extra LO cycles: the modulator's carry pipeline and ratio register give nint for its first four periods, and the divider's first edge comes about 0.6 ns short of the bleed's 1.9 ns offset, so without them the divider would start about 2 ns ahead of where the loop holds it. Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
 
 The preset input (tied low in the application) starts a simulation in lock. With preset high at reset release the controller skips the start-up wait and the search, keeps its registers, releases the detector's clear on the first reference edge and hold and the divider reset on the second.
 
@@ -44,79 +44,86 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below were printed by run ci6, the whole `.ci/run` on a clean clone of commit c6eaa44 on 2026-12-21, at the corner named. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. The model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
+The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its model bandwidths, settling runs, loop benches, ripple figures and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 change the fit's choice of preset (no further sweep round), the priority of the two longest runs, and the vco bench's run length back to 9.5 ns; they were checked by make test and short runs, not by a whole run.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 2904 | 2687.4 | 2568.2 | 2810.1 | vco bench, transistors, extracted bank |
-| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.2 | 3257.5 | vco bench, transistors, extracted bank |
-| code_overlap (%) | at least 25 | 55.9 | 55.6 | 55.9 | vco bench, transistors, extracted bank |
-| kvco_flatness, stretch (%) | at most 10 | 2.9 | 7.3 | 2.5 | vco bench, transistors, extracted bank |
-| bandwidth_low (MHz) | at least 1.0 | 1.13 | 1.05 | 1.16 | model bench, model fitted on the extracted bank |
-| bandwidth_high (MHz) | at most 2.0 | 1.21 | 1.22 | 1.31 | model bench, model fitted on the extracted bank |
-| peaking, stretch (dB) | at most 1.5 | 0.98 | 0.93 | 1.12 | model bench, model |
-| lock_time, lock from reset (us) | at most 100 | 93.2 | 94.5 | 91.5 | model bench, model |
-| model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
-| supply_spur, 10 mV at 10 MHz on the rail (dBc) | at most -40 | -56.1 | -54.2 | -56.6 | ripple bench, transistors, extracted bank |
-| pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.0 to 1.7 | -1.4 to 1.6 | 0.5 to 1.7 | pump bench, transistors |
-| divider_ratios, wrong periods over 12 to 19 | 0 | 0 | 0 | 0 | mmd bench, transistors |
-| lock_tt, ten cycles from lock on transistors | 1 | 1 | | | loop bench, transistors, extracted bank |
-| lock_corners | 1 | 1 | 1 | 1 | loop bench, transistors, extracted bank |
-| model_agreement (%) | at most 20 | 14.1 | 11.1 | 16.3 | loop bench, model against transistors |
-| power (mW) | at most 50 | 25.5 | | | loop bench, transistors |
-| logic_bench, failed checks | 0 | 0 | | | logic bench, RTL in Verilator |
-| logic_cases | at least 5 | 18 | | | logic bench, RTL in Verilator |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
-| carry_step (LSB), signoff/bank.toml | at most 0.5 | 0.008 | 0.177 | 0.200 | bank bench, extracted bank |
+| range_low, lowest frequency (MHz) | at most 2904 | 2687.6 | 2566.5 | 2810.2 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
+| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.8 | 3257.7 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
+| code_overlap (%) | at least 25 | 55.9 | 55.7 | 55.9 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
+| kvco_flatness, stretch (%) | at most 10 | 2.95 | 9.13 | 2.47 | vco bench, ci9 (7.5 ns runs); 2.9, 7.3 and 2.5 at 9.5 ns in ci6 |
+| bandwidth_low (MHz) | at least 1.0 | 1.35 | 1.13 | 1.40 | model, linear loop over the searched codes, runs m0 with R1 recomputed at 15 kOhm |
+| bandwidth_high (MHz) | at most 2.0 | 1.52 | 1.53 | 1.64 | the same |
+| peaking, stretch (dB) | at most 1.5 | 1.19 | 1.11 | 1.38 | the same |
+| lock_time, lock from reset (us) | at most 100 | 88.54 | 90.29 | 86.13 | model bench, ci9, model |
+| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.696 | 0.662 | 0.534 | model bench, ci9, model |
+| pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, ci9, transistors (the 3-sigma figure is in the run's report) |
+| pump_gain, Icp R1 / vref | 4.23 to 5.73 | 4.98 | 5.12 | 4.94 | pump bench, ci9, transistors |
+| divider_ratios, wrong periods over 12 to 19 | 0 | 0 | 0 | 0 | mmd bench, ci9, transistors |
+| logic_bench, failed checks / cases / unknowns after reset | 0 / at least 5 / 0 | 0 / 18 / 0 | | | logic bench, ci9, RTL in Verilator and Icarus |
+| ripple code and node A (V) | | 24, 0.759 | 11, 0.702 | 42, 0.899 | ripple bench's band search, ci9, transistors |
+| supply_spur (dBc) | at most -40 | -56.35 | -54.54 | -56.60 | ripple bench, scratch runs of the same deck (ripple/tt, ss_m40, ff), transistors, extracted bank |
+| model_settled, model_agreement, lock_tt, lock_corners, power | | | | | not yet printed by ci9 |
 | jitter, ref_spur, frac_spur, flow rows | | not built | | | see signoff/pending |
 
-The run's verdicts were SIGNOFF OPEN for signoff/skilo.toml (17 of 22 specification items passed, everything failing on the pending list) and SIGNOFF PASS for signoff/bank.toml. Against run ci4, on the schematic bank, the band sits 90 to 105 MHz lower, the least bandwidth is 1.05 MHz at ss_m40 against 1.09, and the loop locks about eight codes lower.
+### Loop bandwidth
+
+The filter's zero sits at 1.2 us (R1 15 kOhm, C1 80 pF, C2 3 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF), which saves 70 pF of MIM. It is as high as the 1.5 dB peaking row allows, because C1 at 70 pF takes the peaking at ff past 1.5 dB, and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
+
+The figures in the table were chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank with R1 at 14 kOhm), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. With R1 at 14 kOhm the least was 1.056 MHz there, inside the window but short of 10 % of margin. `make crossings-model` judged the same rows with the final model code at the six crossings (doc/crossings.md), from 1.077 MHz at ff_passives_high to 1.775 MHz at sf_lv.
 
 ### Supply sideband
 
-The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of a 350 ns run (5 MHz resolution), and the larger of the two ports is taken. A second run moves the ripple to the bandgap source so that only vreg moves the oscillator, which gives the pushing. The varactor gates of the core and the bank take their bias from vreg through a 0.84 MHz low-pass.
+The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It first runs the band search at its corner: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps and runs the sideband and pushing runs there. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of a 350 ns run, and a second run with the ripple on the bandgap source gives the pushing at vreg. The post script replays the search from the log and fails when the oscillator lies outside 2904 to 2984 MHz.
 
-| Corner | spur_dbc | Pushing at vreg (MHz/V, oscillator) | Regulator rejection at 10 MHz (dB) | Oscillator (MHz, code 33) |
-|---|---|---|---|---|
-| tt | -56.1 | -115.5 | 27.6 | 2881.4 |
-| ss_m40 | -54.2 | -119.9 | 26.3 | 2776.1 |
-| ff | -56.6 | -113.1 | 27.3 | 2998.1 |
+| Corner | Code | Node A (V) | Oscillator in the sideband run (MHz) | spur_dbc | Pushing at vreg (MHz/V) | Rejection at 10 MHz (dB) |
+|---|---|---|---|---|---|---|
+| tt | 24 | 0.759 | 2941.7 | -56.35 | -118.6 | 27.7 |
+| ss_m40 | 11 | 0.702 | 2941.1 | -54.54 | -137.2 | 26.4 |
+| ff | 42 | 0.899 | 2941.9 | -56.60 | -110.3 | 27.3 |
 
-The bench took 1424 to 1497 s of CPU a corner under the CI load (486 to 513 s alone). It also ran at the six crossings, where the worst figure is -50.0 dBc at sf_lv (doc/crossings.md).
+These are scratch runs of the committed deck, one corner at a time on a loaded machine, where the search took 214 to 287 s of CPU and the whole bench 855 to 1221 s. Run ci9 chose the same codes and node A voltages. The model's lock from reset ended on codes 24, 12 and 41 in ci9 and 25, 12 and 42 in runs m0: a code near the keep threshold can go either way, the bench reads each code from its operating point about 2 to 3 MHz above the settled oscillator, and at ff code 42 was kept 0.29 MHz above the threshold.
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 25 measured cycles at reltol 1e-3 and trtol 7 (ngspice would set trtol 1 because XSPICE devices are present; ci4 at trtol 7 gave the same lock and agreement figures as ci1 at trtol 1 at every corner). The detector starts cleared, and the reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. In ci6, on the extracted bank, every divider period of the ten lock cycles held the ratio the modulator asked at every corner, and the step run's vctrl ended 14.2, 13.2 and 15.9 mV below the base run (tt, ss_m40, ff), the right sign for a late reference. The base run's vctrl, sampled once a cycle and averaged over four cycles, stayed within 13.2, 17.2 and 18.2 mV of its start (the bound is 25 mV). Node A moved -26.4, -1.6 and -23.9 mV across the release of hold, against -8.2, -1.3 and +10.7 mV on the schematic bank in ci4: the loop now starts near 0.95 V at tt and 0.90 V at ff, further from the 0.85 V towards which hold drives node A. Each transistor run took 1146 to 1212 s of CPU in ci6 under the heavier load of the ripple bench and the bank's sign-off beside it, against 745 to 778 s in ci4.
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step and is down to three quarters of its peak by the twentieth, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4. Run ci9's loop figures had not been printed when this was written.
 
-The agreement compares the two step responses, step run less base run, sampled once a reference cycle as the mean of vctrl over 2 ns ending 0.5 ns before each reference edge, and divides the worst difference by the transistors' peak. CI measures it over 25 cycles. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4, which gave locked 1, a 13.2 mV drift and 15.9 % agreement at about 31 minutes of CPU a run.
+### Lock from reset and settling
 
-### Lock from reset
+The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V), and prints the least vctrl after the aligned close.
 
-The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase.
+| Corner | lock_time_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) | ci6, first filter and close |
+|---|---|---|---|---|---|---|
+| tt | 88.54 | 24 | 0.769 | 0.696 | 1.6, 2.7, 77.5, 6.8 | 93.2 us, band 25, settling 11.4 us |
+| ss_m40 | 90.29 | 12 | 0.966 | 0.662 | 1.6, 2.7, 77.5, 8.5 | 94.5 us, band 12, settling 12.7 us |
+| ff | 86.13 | 41 | 0.758 | 0.534 | 1.6, 2.7, 77.5, 4.3 | 91.5 us, band 42, settling 9.8 us |
 
-| Corner | lock_time_us | Band chosen | Settled vctrl (V) | Write, start-up, search, settling (us) | lock output (us) |
-|---|---|---|---|---|---|
-| tt | 93.2 | 25 | 0.946 | 1.6, 2.7, 77.5, 11.4 | 124.7 |
-| ss_m40 | 94.5 | 12 | 0.944 | 1.6, 2.7, 77.5, 12.7 | 124.7 |
-| ff | 91.5 | 42 | 0.905 | 1.6, 2.7, 77.5, 9.8 | 124.7 |
+The figures are from run ci9. The margin is 9.7 to 13.9 us, short of the 15 us aimed at. Settling after the close is the frequency acquisition from the 0.85 V hold, 4.3 to 8.5 us with the R1 C1 tail at 1.2 us; the search's seven windows take 77.5 us. In ci6 the close took vctrl to about 0.2 V on a model held constant below 0.5 V.
 
-The figures are from run ci6, on the extracted bank. The margin is 5.5 to 8.5 us. The plan's first remedy, should it shrink, is a 512-cycle count for the early search steps.
-
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors. It starts from preset, and the reference steps 2 ns late one cycle after the divider's release. Its oscillator is XSPICE's controlled digital oscillator, fitted as lo.va is and tabulated every 5 mV at the preset code, and the LO phase is read from its edges; ngspice runs it at trtol 2. The LO error is judged as in the lock from reset, over 8 us windows, and must stay within 1 kHz for 2 us of window centres. In ci6 it settled at 11.75, 11.79 and 10.54 us (tt, ss_m40, ff) and held 4.0, 4.0 and 5.3 us to the end of the 1900-cycle run, ending 426, 136 and 612 Hz low. The run took 2786 to 2900 s of CPU a corner under the load of ci6, 1301 to 1413 s in scratch runs of the same cells with three model benches alone on the machine, and 1819 to 1925 s in ci4. doc/failures.md gives the steps from the first settling run (lo.va at trtol 1, 4 us windows, 35 to 40 minutes of CPU) and why trtol 3 and 7 and 4 us windows were not taken.
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU. The reference steps 2 ns late two cycles after the preset start, which takes vctrl down to about 0.27 V. Scratch runs of 1500 cycles with the revised filter (R1 at 14 kOhm) read the LO within 1 kHz over 8 us windows from 8.1 us at tt and 7.6 us at ff, where ci6 read 11.75 and 10.54 us, but at ss_m40 the error wandered between 0.9 and 1.44 kHz to the run's end, so the run stays 1900 cycles long. ci9's settling runs had not ended when this was written.
 
 ### Controller and crossings
 
-The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the plan's pump and filter. Its 18 cases and 293 checks cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A reset test in Icarus counts unknown outputs.
+The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. A reset test in Icarus counts unknown outputs.
 
-Every block's bench was also run once at six crossings of supply, temperature and passives (`make crossings`) on the schematic bank, and all rows held. On the extracted bank the vco and model benches ran again at ff_passives_high and the ripple bench at all six. There the band's top keeps 0.9 %, and the model's least bandwidth is 0.953 MHz, under the 1.0 MHz of bandwidth_low, which stands in signoff/pending. The figures and the thin margins are in doc/crossings.md.
+`make crossings` runs every block bench at six crossings of supply, temperature and passives, and `make crossings-model` the model's bandwidth rows there. The figures and the thin margins are in doc/crossings.md.
 
 ### CI time
 
-Run ci6 took 5886 s on this 8-core machine, against the 45 minutes that CI is allowed: 118 s of set-up, build and tests, 3879 s for the specification and 1888 s for the faults, which signoff runs after the specification, with the bank's own sign-off beside them (75 s). Runs ci3 and ci4, before the bank was extracted and the ripple bench added, took 3585 and 3752 s. Both halves wait on the model bench: the specification on its settling run, and the faults on the pump fault, which runs the whole model bench again at every corner (in ci6 it read bw_max 2.08 to 2.42 MHz, caught). The settling run is 1900 reference cycles of the transistor detector and pump, and its length is set by the filter's 1.9 us R1 C1 tail. The extracted bank carries 332 device instances and 420 capacitors where the schematic had 142 devices, so every bench that holds it is slower (a loop transistor run took 1146 to 1212 s of CPU in ci6 against 745 to 778 s in ci4, and a model bench 3704 to 3980 s against 2094 to 2131 s), and the ripple bench adds about 1450 s of CPU a corner under load. Since run ci1 the settling run has moved from lo.va at trtol 1 to the digital oscillator at trtol 2, the loop pair to trtol 7, the fit's runs go side by side, and CI signs off on nine cores with patience = 2. A third attempt, a tolerance scan of the settling run, found at most a quarter of its CPU one step short of cycle slips, so ci_time stands in signoff/pending as out of reach with the present filter, after three recorded attempts; doc/failures.md lists what was tried.
+Run ci9 had taken more than 70 minutes when this was written, against 45: set-up, build and tests took 4 minutes, and the specification then waited on its model benches. In a CI run every bench at every corner shares the 8 cores, so the run is bound by the CPU of all benches together, and signoff starts the loop benches only after the pump's 90 mismatch samples and the mmd bench. Under that load each oscillator sweep of the fit took about 630 s of CPU, the model's band sweeps about 150 s a code, the vco bench about 1780 s a corner, and the settling run crawled at about a fifth of a microsecond a minute. The pump fault no longer reruns the model bench, so the faults need a few minutes where they took 27.5 in the landed tree. ci_time stays in signoff/pending with this figure.
+
+| Run in ci9 | CPU (s) | Points |
+|---|---|---|
+| oscillator sweep of the fit, 11 levels, 84 ns | 589 to 645 | 12,425 |
+| end code or neighbour at 0.85 V, 24 ns | 195 to 200 | 3,543 |
+| divider delay run, 44 ns | 160 in run m0 | 6,490 |
+| lock from reset, 13,000 cycles | 373 (tt), 622 (ss_m40), 589 (ff) | 525,562 to 622,052 |
+| vco bench, 130 runs in four ranges | 1705 to 1783 | |
+| transistor probe of the loop bench | 213 to 221 | |
 
 ## Plots
 
-The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from run ci6, with the bank extracted and the other blocks as schematics, except the layout, which `klayout -zz -r scripts/bank_plot.py` draws from build/gds/bank.gds.
+The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from run ci6, with the first filter and the first close, the bank extracted and the other blocks as schematics, except the layout, which `klayout -zz -r scripts/bank_plot.py` draws from build/gds/bank.gds. They have not been redrawn from a run of the revised loop yet.
 
 | Plot | What it shows |
 |---|---|
@@ -135,7 +142,7 @@ make loop CORNER=tt     # netlist the xschem top and run the closed loop on tran
 make test               # the project's own tests of its measurements and logic
 ```
 
-`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf or ripple), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` every block bench at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make budget` and `make datasheet` are not built yet.
+`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf or ripple), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` every block bench at the crossings. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make budget` and `make datasheet` are not built yet.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs.
 

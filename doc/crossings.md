@@ -217,7 +217,7 @@ Once the bank was drawn, the vco and model benches ran again at ff_passives_high
 | model.peaking_db (stretch) | at most 1.5 | 0.921 | 0.892 |
 | model.lock_time_us | at most 100 | 94.1 | 94.2 |
 
-The band's high end keeps 27.7 MHz (0.9 %) above 2984 MHz. The least bandwidth falls below the bandwidth_low limit at this crossing, because the extracted bank lowers the oscillator gain by 7 to 8 % at every corner and this crossing had 1.3 % in hand. At the sign-off corners the model on the extracted bank gives 1.13, 1.05 and 1.16 MHz (tt, ss_m40, ff). The case is listed in signoff/pending as crossings_extracted.
+The band's high end keeps 27.7 MHz (0.9 %) above 2984 MHz. The least bandwidth falls below the bandwidth_low limit at this crossing, because the extracted bank lowers the oscillator gain by 7 to 8 % at every corner and this crossing had 1.3 % in hand. At the sign-off corners the model on the extracted bank gives 1.13, 1.05 and 1.16 MHz (tt, ss_m40, ff). The revised filter mends it (next section).
 
 | Crossing | ripple.spur_dbc (limit -40) | Pushing at vreg (MHz/V) | Regulator rejection at 10 MHz (dB) | CPU (s) |
 |---|---:|---:|---:|---:|
@@ -230,13 +230,28 @@ The band's high end keeps 27.7 MHz (0.9 %) above 2984 MHz. The least bandwidth f
 
 The supply sideband holds at every crossing, with 10 dB to spare at sf_lv, where the pushing is high and the regulator's rejection low. This replaces the estimate made from the pushing before the ripple bench existed.
 
+## The bandwidth with the revised filter
+
+After the filter's zero moved up (R1 15 kOhm, C1 80 pF, C2 3 pF) and the bandwidth rows came to be judged at the codes the band search ends on, `make crossings-model` ran the model bench's fit and bandwidth rows at all six crossings on the extracted bank (2026-12-21 from 11:27 UTC, the tree of commit 9e9fe3a less the ripple bench, one ngspice thread a run, six crossings side by side). It leaves out the settling run and the lock from reset, which are judged at the sign-off corners. Every figure comes from the model fitted to transistor runs of the blocks at that crossing, with the bank extracted.
+
+| Crossing | bw_min_mhz (at least 1.0) | bw_max_mhz (at most 2.0) | peaking_db (stretch, 1.5) | Phase margin (deg) | Locked vctrl (V) | Preset code | CPU (s) |
+|---|---:|---:|---:|---:|---|---:|---:|
+| ss_hot_lv | 1.412 | 1.593 | 1.16 | 56.2 | 0.711 to 1.053 | 25 | 1900 |
+| ff_hot_lv | 1.162 | 1.501 | 1.25 | 57.7 | 0.646 to 1.071 | 21 | 2004 |
+| sf_lv | 1.456 | 1.775 | 1.15 | 55.2 | 0.665 to 1.051 | 26 | 1837 |
+| fs_lv | 1.333 | 1.520 | 1.19 | 58.0 | 0.647 to 1.054 | 23 | 1846 |
+| ss_m40_passives_low | 1.528 | 1.763 | 1.40 | 56.7 | 0.701 to 1.018 | 49 | 2191 |
+| ff_passives_high | 1.077 | 1.358 | 1.09 | 57.9 | 0.631 to 1.092 | 6 | 1831 |
+
+The bandwidth lies inside its window at every crossing. The least is 1.077 MHz at ff_passives_high, where it was 0.953 MHz with the first filter, and the greatest 1.775 MHz at sf_lv. The ripple bench was not run again at the crossings after it came to search its own code.
+
 ## Failures
 
 No block bench failed and no row was missed at any crossing, so no cell was changed. The thinnest margins are range_low at ss_m40_passives_low (5.1 MHz), range_high at ff_passives_high (3.9 % before extraction) and, in the model, bandwidth_low at ff_passives_high (1.3 %).
 
 The model bench timed out at ff_passives_high and at ff alike, in its settling run, so the time-out belongs to the bench and not to the crossing.
 
-On the extracted bank the model's least bandwidth at ff_passives_high is 0.953 MHz, under the 1.0 MHz of bandwidth_low. Nothing has been changed for it yet, and it stands in signoff/pending.
+On the extracted bank with the first filter the model's least bandwidth at ff_passives_high was 0.953 MHz, under the 1.0 MHz of bandwidth_low. The revised filter and the rows judged at the searched codes give 1.077 MHz there (above).
 
 ## Not run
 

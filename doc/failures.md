@@ -98,7 +98,16 @@ Each entry is something that did not work on the way, with its cause and the fix
 - 1 us windows read about 40 kHz of error from the modulator's phase wander. The settling test uses 1024-cycle windows of cycle-averaged phase, with a floor of about 500 Hz.
 - Stepping the code search one code at a time took six full sweeps. The code is bracketed with short runs at 0.85 V, then swept three times.
 - A hold fitted on the old pump (0.13 mS towards 1.39 V) lifted node A by about 110 mV during hold. The fit on the present pump gives 0.83 V, and the lift is gone.
-- Not mended: at the aligned close after the band search, the model's vctrl dips to 0.21, 0.31 and 0.18 V (tt, ss_m40, ff in run ci1) and node A stays below the 0.45 V comparator for 0.33, 0.23 and 0.47 us in all, before the loop settles within the lock time. The plan expected the aligned close to keep node A inside the window. The first divider edge lags the reference by about 1.3 ns where the bleed needs about 1.8 ns, and the bleed switches on at the release, but no run has yet split the dip between these causes. Lock before the first lock only restarts its count, so the lock output is not affected.
+- At the aligned close after the band search, and at the preset start, the model's vctrl dipped to 0.14 V at tt (preset start 0.32 V) for about 0.15 us. Short preset runs at tt with the revised filter split the causes. Every divider period after the release shortened the lag by 0.2 ns for five cycles (seven after a search), because the modulator's three-cycle carry pipeline and its ratio register give nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and after a search the mode synchroniser adds two more. Reference edges moved 0.6 ns early from the third on, which makes up the first edge's shortfall against the bleed's 1.9 ns offset, raised the dip to 0.56 V; 1.7 ns early, which also makes up the modulator's start, held vctrl between 0.90 and 1.04 V; the bleed switched on from the start instead of at the release still dipped to 0.33 V. The modulator's enable is now preset while the divider is held in reset, so every close starts it from the divider's first edge, and the periods after the first take round(0.88 + 4 frac / 2^20) extra LO cycles. The preset run at tt then kept vctrl above 0.81 V, and the lock from reset above 0.74, 0.66 and 0.64 V after the close (tt, ss_m40, ff).
+- The logic bench's lock_1452 case expected the code nearest 1452 MHz at the hold level (38), but code 39 lies 0.5 MHz above the keep threshold, so the search ends on either by the rounding of its count, and with the start cycles it ended on 39. The logic bench now expects the code that the keep rule gives with each count rounded down or up, as the model bench's bandwidth rows do.
+- With the filter's zero at 1.2 us the settling run's LO error over 8 us windows fell below 1 kHz at 8.1 us at tt and 7.6 us at ff (1500-cycle runs with R1 at 14 k), but at ss_m40 it fell to 815 Hz at 8.75 us and then wandered between 0.9 and 1.44 kHz to the run's end at 11.5 us, so that run did not settle. A pump alone at ss_m40 held its bleed and up currents within 0.01 % over 20 us after the release of hold, so the wander is not a bias drift in the pump; the behavioural loop's lock from reset at ss_m40 stayed within 400 Hz over the same windows. The settling run stays 1900 cycles long.
+- Not mended: the oscillator's reading at a code and vctrl depends on how vctrl got there, because the varactor gates take their bias through 18.6 kohm and the 93 kohm, 2 pF low-pass and settle over tens of nanoseconds. At tt, code 25 at 0.85 V read 1471.40 MHz when held from the operating point, 1470.34 MHz at the end of a sweep from 0.4 V at 4 ns a level, and 1469.88 MHz from 0.1 V. Extending the sweeps to 0.1 V moved the preset code at tt from 25 to 24 and the worst fit error from -0.37 to -0.53 MHz (the old cubic on the same points gives -0.54), and the fit reads about 1.3 MHz below the band sweeps. A static law would need each level from its own operating point, or dwells of several tens of nanoseconds.
+- OpenVAF rejects array parameters, so lo.va holds the preset code's table as scalar parameters, with one macro a segment, up to 16 points.
+- eprvcd writes edge times to 1 ps, which over a third of a microsecond reads up to 3 kHz off, so the digital oscillator's test allows 5 kHz at points tens of kHz to MHz apart.
+- The fit first took the code predicted from the bank's end codes, swept it and its neighbours, and swept one more code when the sweeps' own centre points put the nearest code at the edge. A sweep reads 0.85 V about 1.5 MHz lower than a run held there from its operating point, so at tt in run ci9 the sweeps moved the preset from 25 to 24 and a fourth sweep of 589 s ran after the first three. The preset is now the nearest of the three sweeps, compared only with one another.
+- The vco bench at 7.5 ns a run (4.5 ns of record) read kvco_spread 2.95, 9.13 and 2.47 % at tt, ss_m40 and ff in run ci9, against 2.9, 7.3 and 2.5 % at 9.5 ns in ci6, while the band and overlap figures stayed within 2 MHz and 0.2 %. The runs are 9.5 ns again.
+- In run ci9 signoff, given sixteen cores, started the vco, ripple and model benches and the pump's mismatch samples first and the loop benches about 25 minutes in, after the samples and the mmd bench. With eight cores shared by every bench, the settling run then advanced about 0.2 us of simulated time a minute. The settling run and the transistor pair now run at niceness -5.
+- 288 cycles of the settling deck took 888 s of CPU with ngspice's default solver and 783 s with KLU, side by side, with vctrl within 2.9 mV; a 20 ns oscillator characterisation run took 55 s and 48 s. The model and characterisation decks use KLU.
 - The settling run on the transistor detector and pump costs about 5 ms a time point, and the oscillator at the LO rate keeps the step near 40 ps, so 1550 cycles took about 35 minutes of CPU (run ci1). With the pump removed the same deck takes a twentieth of that. The model bench timed out at its first 30-minute limit at ff on a loaded machine, and under the whole CI load it took about 50 minutes.
 - ngspice sets trtol to 1 whenever an XSPICE device is in the circuit ("Reducing trtol to 1 for xspice 'A' devices"), seven times tighter than SPICE's default, and .options trtol does not change that; the variable xtrtol does. At trtol 7 the first 58 cycles of the settling run at tt kept vctrl within 8 mV of trtol 1 in 0.45 of the CPU, and the loop bench's pair at tt gave the same figures as run ci1 (locked 1, correction -14.13 mV, drift 14.26 mV, agreement 15.83 %) at 520 and 544 s of CPU a run against 796 and 782 s, so the pair runs at trtol 7 now. Over a whole settling run, though, trtol 7 made the LO wander by 1.3 to 3 kHz over 4 us windows, and by up to 2.2 kHz over 8 us windows, where trtol 1 settled smoothly (2000-cycle scratch runs at every corner), so it was not taken there. With the digital oscillator below, trtol 2 settled at the same times as trtol 1 over 8 us windows (11.71 us at tt, 10.88 us at ff) in 0.74 of the CPU, and trtol 3 left tt 1.25 kHz off from 14.8 us on, so the settling run runs at trtol 2.
 - The settling run now drives the divider from XSPICE's controlled digital oscillator, fitted as lo.va is and tabulated every 5 mV at the preset code, because lo.va's analog output needs two time points each half LO cycle, each of which solves every transistor of the detector and pump. Alone, on a vctrl of 0.85 V plus a 1 MHz, 100 mV sine, its edges stayed within 1.4 ps of lo.va's over 3 us. With 1 ns steps at trtol 7 the detector lost a reference edge two cycles in (its dynamic nodes) and the loop slipped cycles; at trtol 1 or 2 the same steps tracked lo.va's run within 6 mV over 58 cycles, and the digital oscillator took 0.6 of lo.va's time at trtol 1.
@@ -109,6 +118,8 @@ Each entry is something that did not work on the way, with its cause and the fix
 - CI time, third attempt: a tolerance scan of the settling run, 100 reference cycles of the tt deck of run ci4 on the digital oscillator at trtol 2, each variant alone on one core of this machine, against the default (13,455 points, 80 s). The 2 ns step drives vctrl down to 0.26 V for about 40 cycles, and that excursion is where looser tolerances fail: reltol 3e-3 and 5e-3 and chgtol 3e-14, 5e-14 and 1e-13 all slipped cycles and sent vctrl to about 1.6 V within 20 cycles of the step. reltol 2e-3 (9,708 points, 61 s) and chgtol 2e-14 (10,433 points, 58 s) kept vctrl within 2.5 mV and the divider's edges within 4 ps of the default, a quarter off the CPU one step short of a slip, so neither was taken. bypass=1 (63 s) moved the edges by 21 ps and vctrl by 8 mV, gear took 116 s, and abstol 1e-10 gave nothing. The run's length is set by the loop: from 4.7 us on, the LO error over 8 us windows decays with a time constant of about 1.9 us (55.8 kHz at 4.7 us to 10.2 kHz at 7.9 us at tt, run ci4), the tail of R1 C1, so a 2 ns phase error needs about 12 us to read within 1 kHz, and the hold and half a window follow. The landed run of the change before took 4026 s. With the specification's benches at about 230 minutes of CPU (29 minutes on 8 cores) and the faults unable to end before one settling run (about 25 minutes), 45 minutes needs the settling run and the loop pair each cut by more than half; tolerance gives a quarter at most and the present filter fixes the run's length, so ci_time stays pending until the filter's zero is revisited with the jitter budget.
 - Keeping the divider in every oscillator sweep tripled the CPU time. It is measured once, in a 44 ns run released at 3 ns.
 - The fit ran its eleven characterisation runs one after another, about 3 minutes before the settling run could start. The bank's four end codes, the three sweeps and the pump now run side by side. Each launch rewrote the folder's .spiceinit, and in run ci3 the pump's run at tt read it half written: it ran without numdgt, ngbehavior=hsa and num_threads=1, printed 8 digits and read the off currents 1 % apart, which moved lock_time at tt from 92.83 to 92.71 us. The file is now written under another name and renamed; run ci4 read it whole in every run of every corner.
+- The ripple bench's band search first ran as one transient that paused at each count. At ss_m40 a code measured just after a bit switched off read 4.7 MHz low and took about 200 ns to recover, and the search chose code 10 with node A at 0.56 V where a longer run reads code 11. Each count is now a short run of its own from the operating point, read over 14 tank periods from 15 ns. Such a run still reads 2 to 3 MHz above the settled oscillator (tt, code 32: 2890.4 MHz at 15 to 20 ns, 2888.3 MHz at 197 ns), so a decision as thin as ff's (code 42 kept 0.29 MHz above the threshold) is uncertain at that level.
+- In a .control block, let vectors vanish when the next tran makes a new plot, delete all on a paused run removes the save list, and reset drops saves. The ripple deck keeps its search state in the const plot and issues save again after each reset. An alter of a bit source that named a parameter the deck no longer had gave "no assignment found" sixty times, and signoff voided the run.
 - The ripple bench first fitted the LO phase from time zero and read I and Q 6 dB apart (-47.7 and -53.6 dBc) with -59 MHz/V of pushing, because vreg dips by 12 mV when the oscillator starts. The fit now leaves out the first 150 ns; a fit from 100 ns reads within 0.1 dB of one from 200 ns.
 - Straight-line zero crossings read a synthetic -120 MHz/V of pushing as -122.7, because the interpolation error follows the phase. Each crossing is now placed on a local cubic, which reads -120.1.
 - Pushing taken from the rail run read -160 MHz/V, because the rail also reaches the tank past the regulator (the bit buffers, the converter and the LO buffers). With only the regulator's supply rippled the LO read -58.5 dBc, with everything else rippled and the regulator quiet -67.6 dBc, and -55.8 dBc with both. The pushing now comes from a second run with the ripple on the bandgap source, where only vreg moves.
