@@ -241,15 +241,21 @@ proc ripple::rejection {times from to} {
     return [expr {20 * log10($outer / $inner)}]
 }
 
-# Time points and CPU seconds of each analysis in a run log: the band search, the
-# sideband run and the pushing run
-proc ripple::effort {path} {
+# Whole text of a run log
+proc ripple::readLog {path} {
     if {![file readable $path]} {
         error "ripple: cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Time points and CPU seconds of each analysis in a run log: the band search, the
+# sideband run and the pushing run
+proc ripple::effort {path} {
+    set text [ripple::readLog $path]
     set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]
     set seconds [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
     if {[llength $points] != 6 || [llength $seconds] != 6} {
@@ -323,12 +329,7 @@ proc ripple::search {steps nint frac} {
 
 # The band search's steps and the code the deck ran at, from a run log
 proc ripple::searchLog {path} {
-    if {![file readable $path]} {
-        error "ripple: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ripple::readLog $path]
     set steps {}
     foreach {-> step code count kept} [regexp -all -inline -line \
             {^search step (\S+) code (\S+) f_mhz \S+ count (\S+) keep (\S+)$} $text] {
