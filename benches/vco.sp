@@ -64,7 +64,7 @@ set wr_vecnames
 save tp tn vdd#branch
 
 * Each run starts from its own operating point. The first 3 ns are not kept,
-* and about 20 cycles follow at 50 time steps a cycle of the fastest code.
+* and about 14 cycles follow at 50 time steps a cycle of the fastest code.
 * The mid-window gain at code 32 comes from the range that holds it.
 foreach tune 0.5 1.2 0.75 0.95
   alter vtune dc = $tune
@@ -102,7 +102,7 @@ foreach tune 0.5 1.2 0.75 0.95
     let level = high * (binary - 2 * floor(binary / 2))
     alter vb0 dc = $&level
 
-    tran 6p 9.5n 3n 6p
+    tran 6p 7.5n 3n 6p
     let tank = v(tp) - v(tn)
     let current = -i(vdd)
     wrdata vco_{$&code}_{$&millivolts}.txt tank current

@@ -41,13 +41,13 @@ test characterise-parallel {ends, then the nearest code and both neighbours swep
     set result [model::characteriseVco scratch header netlist 1.8 1472e6]
     list [dict get $result preset] [swept [dict get $result table]] [dict get $result delay] \
         [lrange $::started 0 3] [lsort [lrange $::started 4 end]]
-} -result {30 {29 30 31} 1.3e-9 {{0 1 0} {7 1 0} {56 1 0} {63 1 0}} {{29 11 0} {30 1 1} {30 11 0} {31 11 0}}}
+} -result {30 {29 30 31} 1.3e-9 {{0 1 0} {7 1 0} {56 1 0} {63 1 0}} {{29 7 0} {30 1 1} {30 7 0} {31 7 0}}}
 
 test characterise-narrow {neighbours 0 sweeps the nearest code alone and takes its neighbours at 0.85 V} -body {
     set ::started {}
     set result [model::characteriseVco scratch header netlist 1.8 1472e6 {} 0]
     list [dict get $result preset] [swept [dict get $result table]] [lsort [lrange $::started 4 end]]
-} -result {30 30 {{29 1 0} {30 1 1} {30 11 0} {31 1 0}}}
+} -result {30 30 {{29 1 0} {30 1 1} {30 7 0} {31 1 0}}}
 
 # The ends predict code 30 where a bend in the bank law puts the target nearest code 29:
 # the preset is the nearest of the swept codes, and no further code is swept.
@@ -62,7 +62,7 @@ test characterise-bend {a prediction one code off keeps the sweeps and takes the
     rename bankFrequency {}
     rename bankStraight bankFrequency
     list [dict get $result preset] [swept [dict get $result table]] [lsort [lrange $::started 4 end]]
-} -result {29 {29 30 31} {{29 11 0} {30 1 1} {30 11 0} {31 11 0}}}
+} -result {29 {29 30 31} {{29 7 0} {30 1 1} {30 7 0} {31 7 0}}}
 
 test characterise-unbracketed {a target beyond the bank fails} -body {
     model::characteriseVco scratch header netlist 1.8 1800e6

@@ -100,7 +100,7 @@ proc model::collectVco {run} {
 
 namespace eval model {
     # vctrl levels of the characterisation sweeps
-    variable sweepLevels {0.1 0.25 0.4 0.55 0.7 0.85 1.0 1.15 1.3 1.45 1.6}
+    variable sweepLevels {0.1 0.35 0.6 0.85 1.1 1.35 1.6}
 }
 
 # oscillator table near target: the bank's end codes at the centre vctrl, then full sweeps at the code
