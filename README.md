@@ -44,7 +44,7 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its model bandwidths, settling runs, loop benches, ripple figures and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 change the fit's choice of preset (no further sweep round), the priority of the two longest runs, and the vco bench's run length back to 9.5 ns; they were checked by make test and short runs, not by a whole run.
+The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its model bandwidths, settling runs, loop benches, ripple figures and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 change the fit's choice of preset (no further sweep round), its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and the priority of the two longest runs; they were checked by make test and short runs, not by a whole run.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -110,11 +110,11 @@ The logic bench closes skilo_ctrl around a behavioural loop whose oscillator tab
 
 ### CI time
 
-Run ci9 had taken more than 70 minutes when this was written, against 45: set-up, build and tests took 4 minutes, and the specification then waited on its model benches. In a CI run every bench at every corner shares the 8 cores, so the run is bound by the CPU of all benches together, and signoff starts the loop benches only after the pump's 90 mismatch samples and the mmd bench. Under that load each oscillator sweep of the fit took about 630 s of CPU, the model's band sweeps about 150 s a code, the vco bench about 1780 s a corner, and the settling run crawled at about a fifth of a microsecond a minute. The pump fault no longer reruns the model bench, so the faults need a few minutes where they took 27.5 in the landed tree. ci_time stays in signoff/pending with this figure.
+Run ci9 had taken more than 70 minutes when this was written, against 45: set-up, build and tests took 4 minutes, and the specification then waited on its model benches. In a CI run every bench at every corner shares the 8 cores, so the run is bound by the CPU of all benches together, and signoff starts the loop benches only after the pump's 90 mismatch samples and the mmd bench. Under that load each eleven-level oscillator sweep of the fit took about 630 s of CPU, the model's band sweeps about 150 s a code, the vco bench about 1780 s a corner, and the settling run crawled at about a fifth of a microsecond a minute. The pump fault no longer reruns the model bench, so the faults need a few minutes where they took 27.5 in the landed tree. ci_time stays in signoff/pending with this figure.
 
 | Run in ci9 | CPU (s) | Points |
 |---|---|---|
-| oscillator sweep of the fit, 11 levels, 84 ns | 589 to 645 | 12,425 |
+| oscillator sweep of the fit, 11 levels, 84 ns (7 levels, 68 ns, since) | 589 to 645 | 12,425 |
 | end code or neighbour at 0.85 V, 24 ns | 195 to 200 | 3,543 |
 | divider delay run, 44 ns | 160 in run m0 | 6,490 |
 | lock from reset, 13,000 cycles | 373 (tt), 622 (ss_m40), 589 (ff) | 525,562 to 622,052 |

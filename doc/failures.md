@@ -105,7 +105,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - OpenVAF rejects array parameters, so lo.va holds the preset code's table as scalar parameters, with one macro a segment, up to 16 points.
 - eprvcd writes edge times to 1 ps, which over a third of a microsecond reads up to 3 kHz off, so the digital oscillator's test allows 5 kHz at points tens of kHz to MHz apart.
 - The fit first took the code predicted from the bank's end codes, swept it and its neighbours, and swept one more code when the sweeps' own centre points put the nearest code at the edge. A sweep reads 0.85 V about 1.5 MHz lower than a run held there from its operating point, so at tt in run ci9 the sweeps moved the preset from 25 to 24 and a fourth sweep of 589 s ran after the first three. The preset is now the nearest of the three sweeps, compared only with one another.
-- The vco bench at 7.5 ns a run (4.5 ns of record) read kvco_spread 2.95, 9.13 and 2.47 % at tt, ss_m40 and ff in run ci9, against 2.9, 7.3 and 2.5 % at 9.5 ns in ci6, while the band and overlap figures stayed within 2 MHz and 0.2 %. The runs are 9.5 ns again.
+- The vco bench at 7.5 ns a run (4.5 ns of record) read kvco_spread 2.95, 9.13 and 2.47 % at tt, ss_m40 and ff in run ci9, against 2.9, 7.3 and 2.5 % at 9.5 ns in ci6, while the band and overlap figures stayed within 2 MHz and 0.2 %. kvco_flatness is a stretch row, and the runs stay at 7.5 ns to keep a CI run's CPU down.
 - In run ci9 signoff, given sixteen cores, started the vco, ripple and model benches and the pump's mismatch samples first and the loop benches about 25 minutes in, after the samples and the mmd bench. With eight cores shared by every bench, the settling run then advanced about 0.2 us of simulated time a minute. The settling run and the transistor pair now run at niceness -5.
 - 288 cycles of the settling deck took 888 s of CPU with ngspice's default solver and 783 s with KLU, side by side, with vctrl within 2.9 mV; a 20 ns oscillator characterisation run took 55 s and 48 s. The model and characterisation decks use KLU.
 - The settling run on the transistor detector and pump costs about 5 ms a time point, and the oscillator at the LO rate keeps the step near 40 ps, so 1550 cycles took about 35 minutes of CPU (run ci1). With the pump removed the same deck takes a twentieth of that. The model bench timed out at its first 30-minute limit at ff on a loaded machine, and under the whole CI load it took about 50 minutes.
