@@ -629,34 +629,8 @@ module skilo_ctrl #(
     end
   end
 
-  // Start cycles
-  // From a start the modulator gives nint for its first four periods (three of
-  // carry pipeline and the ratio register), 4 frac / 2^20 LO cycles short of the
-  // mean ratio, and the divider's first edge comes about 1.3 ns after the
-  // reference, 0.88 LO cycles short of the bleed's 1.9 ns offset. The periods
-  // after the first therefore take one LO cycle more, round(0.88 + 4 frac / 2^20)
-  // times, which starts the divider at the offset the loop holds. The extra
-  // cycles fall where the pipeline still gives zero, so the ratio stays in range.
-  localparam logic [22:0] START_BIAS = 23'd1447035;   // (0.88 + 0.5) 2^20
-
-  // Only the whole LO cycles of the sum are used.
-  /* verilator lint_off UNUSEDSIGNAL */
-  wire [22:0] start_sum    = {1'b0, frac_sync, 2'b00} + START_BIAS;
-  /* verilator lint_on UNUSEDSIGNAL */
-  wire [1:0]  start_cycles = start_sum[22] ? 2'd3 : start_sum[21:20];
-  logic [1:0] start_count;
-
-  always_ff @(posedge fdiv or negedge divider_reset_n) begin
-    if (!divider_reset_n)
-      start_count <= '0;
-    else if (start_count != 2'd3)
-      start_count <= start_count + 2'd1;
-  end
-
-  wire start_extra = mash_on && start_count < start_cycles;
-
   // Divider ratio
-  wire [5:0] ratio = {1'b0, nint_sync} + (mash_on ? 6'(y) : 6'd0) + 6'(start_extra);
+  wire [5:0] ratio = {1'b0, nint_sync} + (mash_on ? 6'(y) : 6'd0);
 
   always_ff @(posedge fdiv or negedge rst_n) begin
     if (!rst_n) begin

@@ -30,7 +30,7 @@ skilo_ctrl is synthesisable SystemVerilog. It holds a 3-wire register port, the 
 
 A frame is 16 bits, MSB first, sampled on sclk rising edges while sen is high: a read flag, 7 address bits and 8 data bits. The port is sampled on ref, so sclk must stay below about 20 MHz.
 
-After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. The loop then closes from an aligned start: the clear is released on one reference edge, and hold, the divider reset and the modulator on the next. The modulator's enable is preset while the divider is held in reset, so it runs from the divider's first edge, and the periods after the first take round(0.88 + 4 frac / 2^20) extra LO cycles: the modulator's carry pipeline and ratio register give nint for its first four periods, and the divider's first edge comes about 0.6 ns short of the bleed's 1.9 ns offset, so without them the divider would start about 2 ns ahead of where the loop holds it. Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
+After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. The loop then closes from an aligned start: the clear is released on one reference edge, and hold, the divider reset and the modulator on the next. The modulator's enable is preset while the divider is held in reset, so after a search, as at the preset start, it runs from the divider's first edge. Its carry pipeline and ratio register still give nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and the divider's first edge comes about 0.6 ns short of the bleed's 1.9 ns offset, so vctrl dips at the close (to about 0.3 V at tt in the model) before the loop takes the phase. Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
 
 The preset input (tied low in the application) starts a simulation in lock. With preset high at reset release the controller skips the start-up wait and the search, keeps its registers, releases the detector's clear on the first reference edge and hold and the divider reset on the second.
 
@@ -44,7 +44,7 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its model bandwidths, settling runs, loop benches, ripple figures and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 change the fit's choice of preset (no further sweep round), its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and the priority of the two longest runs; they were checked by make test and short runs, not by a whole run.
+The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its model bandwidths, settling runs, loop benches, ripple figures and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 take the extra start cycles out of the controller again, after ci9's transistor pair failed its lock rows with them, change the fit's choice of preset (no further sweep round) and its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and raise the priority of the two longest runs; they were checked by make test, make logic and short runs, not by a whole run.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -55,15 +55,17 @@ The figures below come from run ci9, the whole `.ci/run` on a clean clone of com
 | bandwidth_low (MHz) | at least 1.0 | 1.35 | 1.13 | 1.40 | model, linear loop over the searched codes, runs m0 with R1 recomputed at 15 kOhm |
 | bandwidth_high (MHz) | at most 2.0 | 1.52 | 1.53 | 1.64 | the same |
 | peaking, stretch (dB) | at most 1.5 | 1.19 | 1.11 | 1.38 | the same |
-| lock_time, lock from reset (us) | at most 100 | 88.54 | 90.29 | 86.13 | model bench, ci9, model |
-| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.696 | 0.662 | 0.534 | model bench, ci9, model |
+| lock_time, lock from reset (us) | at most 100 | 88.54 | 90.29 | 86.13 | model bench, ci9, model, with the extra start cycles since taken out |
+| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.696 | 0.662 | 0.534 | the same |
+| lock_tt, lock_corners, model_agreement (%) | 1, 1, at most 20 | 0, 23.5 | 0, 16.6 | 0, 29.3 | loop bench, ci9, transistors, with the extra start cycles (vctrl drift 39, 46 and 49 mV against 25) |
 | pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, ci9, transistors (the 3-sigma figure is in the run's report) |
 | pump_gain, Icp R1 / vref | 4.23 to 5.73 | 4.98 | 5.12 | 4.94 | pump bench, ci9, transistors |
 | divider_ratios, wrong periods over 12 to 19 | 0 | 0 | 0 | 0 | mmd bench, ci9, transistors |
 | logic_bench, failed checks / cases / unknowns after reset | 0 / at least 5 / 0 | 0 / 18 / 0 | | | logic bench, ci9, RTL in Verilator and Icarus |
 | ripple code and node A (V) | | 24, 0.759 | 11, 0.702 | 42, 0.899 | ripple bench's band search, ci9, transistors |
 | supply_spur (dBc) | at most -40 | -56.35 | -54.54 | -56.60 | ripple bench, scratch runs of the same deck (ripple/tt, ss_m40, ff), transistors, extracted bank |
-| model_settled, model_agreement, lock_tt, lock_corners, power | | | | | not yet printed by ci9 |
+| power (mW) | at most 50 | 25.5 | | | loop bench, ci9, transistors |
+| model_settled | 1 | | | | not yet printed by ci9 |
 | jitter, ref_spur, frac_spur, flow rows | | not built | | | see signoff/pending |
 
 ### Loop bandwidth
@@ -98,7 +100,7 @@ The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset
 | ss_m40 | 90.29 | 12 | 0.966 | 0.662 | 1.6, 2.7, 77.5, 8.5 | 94.5 us, band 12, settling 12.7 us |
 | ff | 86.13 | 41 | 0.758 | 0.534 | 1.6, 2.7, 77.5, 4.3 | 91.5 us, band 42, settling 9.8 us |
 
-The figures are from run ci9. The margin is 9.7 to 13.9 us, short of the 15 us aimed at. Settling after the close is the frequency acquisition from the 0.85 V hold, 4.3 to 8.5 us with the R1 C1 tail at 1.2 us; the search's seven windows take 77.5 us. In ci6 the close took vctrl to about 0.2 V on a model held constant below 0.5 V.
+The figures are from run ci9, with the extra start cycles that were taken out after it; without them the preset start dipped to 0.32 V at tt in a scratch model run. The margin is 9.7 to 13.9 us, short of the 15 us aimed at. Settling after the close is the frequency acquisition from the 0.85 V hold, 4.3 to 8.5 us with the R1 C1 tail at 1.2 us; the search's seven windows take 77.5 us. In ci6 the close took vctrl to about 0.2 V on a model held constant below 0.5 V.
 
 The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU. The reference steps 2 ns late two cycles after the preset start, which takes vctrl down to about 0.27 V. Scratch runs of 1500 cycles with the revised filter (R1 at 14 kOhm) read the LO within 1 kHz over 8 us windows from 8.1 us at tt and 7.6 us at ff, where ci6 read 11.75 and 10.54 us, but at ss_m40 the error wandered between 0.9 and 1.44 kHz to the run's end, so the run stays 1900 cycles long. ci9's settling runs had not ended when this was written.
 
