@@ -44,7 +44,7 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its model bandwidths, settling runs, loop benches, ripple figures and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 take the extra start cycles out of the controller again, after ci9's transistor pair failed its lock rows with them, change the fit's choice of preset (no further sweep round) and its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and raise the priority of the two longest runs; they were checked by make test, make logic and short runs, not by a whole run.
+The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its settling runs, ripple figures, faults and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 take the extra start cycles out of the controller again, after ci9's transistor pair failed its lock rows with them, change the fit's choice of preset (no further sweep round) and its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and raise the priority of the two longest runs; they were checked by make test, make logic and short runs, not by a whole run.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -52,8 +52,8 @@ The figures below come from run ci9, the whole `.ci/run` on a clean clone of com
 | range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.8 | 3257.7 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
 | code_overlap (%) | at least 25 | 55.9 | 55.7 | 55.9 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
 | kvco_flatness, stretch (%) | at most 10 | 2.95 | 9.13 | 2.47 | vco bench, ci9 (7.5 ns runs); 2.9, 7.3 and 2.5 at 9.5 ns in ci6 |
-| bandwidth_low (MHz) | at least 1.0 | 1.35 | 1.13 | 1.40 | model, linear loop over the searched codes, runs m0 with R1 recomputed at 15 kOhm |
-| bandwidth_high (MHz) | at most 2.0 | 1.52 | 1.53 | 1.64 | the same |
+| bandwidth_low (MHz) | at least 1.0 | 1.347 | 1.132 | 1.396 | model bench, ci9, model fitted on the extracted bank, over the searched codes |
+| bandwidth_high (MHz) | at most 2.0 | 1.523 | 1.532 | 1.635 | the same |
 | peaking, stretch (dB) | at most 1.5 | 1.19 | 1.11 | 1.38 | the same |
 | lock_time, lock from reset (us) | at most 100 | 88.54 | 90.29 | 86.13 | model bench, ci9, model, with the extra start cycles since taken out |
 | lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.696 | 0.662 | 0.534 | the same |
@@ -72,7 +72,7 @@ The figures below come from run ci9, the whole `.ci/run` on a clean clone of com
 
 The filter's zero sits at 1.2 us (R1 15 kOhm, C1 80 pF, C2 3 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF), which saves 70 pF of MIM. It is as high as the 1.5 dB peaking row allows, because C1 at 70 pF takes the peaking at ff past 1.5 dB, and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
 
-The figures in the table were chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank with R1 at 14 kOhm), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. With R1 at 14 kOhm the least was 1.056 MHz there, inside the window but short of 10 % of margin. `make crossings-model` judged the same rows with the final model code at the six crossings (doc/crossings.md), from 1.077 MHz at ff_passives_high to 1.775 MHz at sf_lv.
+R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank with R1 at 14 kOhm), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm; run ci9 then printed the same figures to the third decimal: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. With R1 at 14 kOhm the least was 1.056 MHz there, inside the window but short of 10 % of margin. `make crossings-model` judged the same rows with the final model code at the six crossings (doc/crossings.md), from 1.077 MHz at ff_passives_high to 1.775 MHz at sf_lv.
 
 ### Supply sideband
 
@@ -88,7 +88,7 @@ These are scratch runs of the committed deck, one corner at a time on a loaded m
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step and is down to three quarters of its peak by the twentieth, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4. Run ci9's loop figures had not been printed when this was written.
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step and is down to three quarters of its peak by the twentieth, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4. In run ci9, with the extra start cycles that were taken out after it, every divider period of the ten lock cycles held the ratio the modulator asked at every corner and the step run's vctrl ended 19.9, 19.3 and 21.4 mV below the base run (tt, ss_m40, ff), the right sign, but the base run's four-cycle mean of vctrl drifted 39.1, 46.0 and 49.2 mV from its start against the 25 mV bound (the model's 7.5, 6.2 and 9.6 mV), so locked read 0, and the agreement read 23.5, 16.6 and 29.3 %. Power was 25.5 mW at tt. Each transistor run took about 2,350 s of CPU and 41,100 points under the full CI load. The pair has not run since the extra cycles were taken out.
 
 ### Lock from reset and settling
 
