@@ -44,7 +44,7 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its settling runs, ripple figures, faults and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 take the extra start cycles out of the controller again, after ci9's transistor pair failed its lock rows with them, change the fit's choice of preset (no further sweep round) and its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and raise the priority of the two longest runs; they were checked by make test, make logic and short runs, not by a whole run.
+The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its ripple figures, faults and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 take the extra start cycles out of the controller again, after ci9's transistor pair failed its lock rows with them, change the fit's choice of preset (no further sweep round) and its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and raise the priority of the two longest runs; they were checked by make test, make logic and short runs, not by a whole run.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The figures below come from run ci9, the whole `.ci/run` on a clean clone of com
 | ripple code and node A (V) | | 24, 0.759 | 11, 0.702 | 42, 0.899 | ripple bench's band search, ci9, transistors |
 | supply_spur (dBc) | at most -40 | -56.35 | -54.54 | -56.60 | ripple bench, scratch runs of the same deck (ripple/tt, ss_m40, ff), transistors, extracted bank |
 | power (mW) | at most 50 | 25.5 | | | loop bench, ci9, transistors |
-| model_settled | 1 | | | | not yet printed by ci9 |
+| model_settled | 1 | 1 | 1 | 1 | model bench, ci9, model oscillator and dividers with the transistor detector, pump and filter (settled at 8.71, 9.21 and 7.67 us, held 7.1, 6.6 and 8.1 us) |
 | jitter, ref_spur, frac_spur, flow rows | | not built | | | see signoff/pending |
 
 ### Loop bandwidth
@@ -102,7 +102,7 @@ The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset
 
 The figures are from run ci9, with the extra start cycles that were taken out after it; without them the preset start dipped to 0.32 V at tt in a scratch model run. The margin is 9.7 to 13.9 us, short of the 15 us aimed at. Settling after the close is the frequency acquisition from the 0.85 V hold, 4.3 to 8.5 us with the R1 C1 tail at 1.2 us; the search's seven windows take 77.5 us. In ci6 the close took vctrl to about 0.2 V on a model held constant below 0.5 V.
 
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU. The reference steps 2 ns late two cycles after the preset start, which takes vctrl down to about 0.27 V. Scratch runs of 1500 cycles with the revised filter (R1 at 14 kOhm) read the LO within 1 kHz over 8 us windows from 8.1 us at tt and 7.6 us at ff, where ci6 read 11.75 and 10.54 us, but at ss_m40 the error wandered between 0.9 and 1.44 kHz to the run's end, so the run stays 1900 cycles long. ci9's settling runs had not ended when this was written.
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU. The reference steps 2 ns late two cycles after the preset start, which takes vctrl down to about 0.27 V. Scratch runs of 1500 cycles with the revised filter (R1 at 14 kOhm) read the LO within 1 kHz over 8 us windows from 8.1 us at tt and 7.6 us at ff, where ci6 read 11.75 and 10.54 us, but at ss_m40 the error wandered between 0.9 and 1.44 kHz to the run's end, so the run stays 1900 cycles long. In ci9 the 1900-cycle runs settled at 8.71, 9.21 and 7.67 us (tt, ss_m40, ff) and held 7.1, 6.6 and 8.1 us to the end, ending 369 Hz low, 55 Hz high and 728 Hz low, with vctrl down to 0.267, 0.283 and 0.323 V after the step; ci6 read 11.75, 11.79 and 10.54 us. Each took 4,509 to 5,209 s of CPU under the full CI load, about three times what the same run takes alone.
 
 ### Controller and crossings
 

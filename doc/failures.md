@@ -100,7 +100,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - A hold fitted on the old pump (0.13 mS towards 1.39 V) lifted node A by about 110 mV during hold. The fit on the present pump gives 0.83 V, and the lift is gone.
 - At the aligned close after the band search, and at the preset start, the model's vctrl dipped to 0.14 V at tt (preset start 0.32 V) for about 0.15 us. Short preset runs at tt with the revised filter split the causes. Every divider period after the release shortened the lag by 0.2 ns for five cycles (seven after a search), because the modulator's three-cycle carry pipeline and its ratio register give nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and after a search the mode synchroniser adds two more. Reference edges moved 0.6 ns early from the third on, which makes up the first edge's shortfall against the bleed's 1.9 ns offset, raised the dip to 0.56 V; 1.7 ns early, which also makes up the modulator's start, held vctrl between 0.90 and 1.04 V; the bleed switched on from the start instead of at the release still dipped to 0.33 V. The modulator's enable is now preset while the divider is held in reset, so every close starts it from the divider's first edge as the preset start does. Extra LO cycles in the periods after the first, round(0.88 + 4 frac / 2^20) of them, then kept the model's preset run at tt above 0.81 V and the lock from reset above 0.74, 0.66 and 0.64 V after the close (scratch runs; 0.696, 0.662 and 0.534 V in run ci9), but in ci9 the transistor pair with them drifted 39, 46 and 49 mV over its lock cycles against 25 mV (6 to 10 mV in the model) and its agreement read 23.5, 16.6 and 29.3 %, so lock_tt and lock_corners failed. The transistor divider probably takes the extra cycles one period from where the model's divider does; no run has shown it yet. The extra cycles are out again, so the close dips as the preset start does (0.32 V at tt in the model), inside the 0.1 to 1.6 V over which the oscillator is now characterised.
 - The logic bench's lock_1452 case expected the code nearest 1452 MHz at the hold level (38), but code 39 lies 0.5 MHz above the keep threshold, so the search ends on either by the rounding of its count, and with the start cycles it ended on 39. The logic bench now expects the code that the keep rule gives with each count rounded down or up, as the model bench's bandwidth rows do.
-- With the filter's zero at 1.2 us the settling run's LO error over 8 us windows fell below 1 kHz at 8.1 us at tt and 7.6 us at ff (1500-cycle runs with R1 at 14 k), but at ss_m40 it fell to 815 Hz at 8.75 us and then wandered between 0.9 and 1.44 kHz to the run's end at 11.5 us, so that run did not settle. A pump alone at ss_m40 held its bleed and up currents within 0.01 % over 20 us after the release of hold, so the wander is not a bias drift in the pump; the behavioural loop's lock from reset at ss_m40 stayed within 400 Hz over the same windows. The settling run stays 1900 cycles long.
+- With the filter's zero at 1.2 us the settling run's LO error over 8 us windows fell below 1 kHz at 8.1 us at tt and 7.6 us at ff (1500-cycle runs with R1 at 14 k), but at ss_m40 it fell to 815 Hz at 8.75 us and then wandered between 0.9 and 1.44 kHz to the run's end at 11.5 us, so that run did not settle. A pump alone at ss_m40 held its bleed and up currents within 0.01 % over 20 us after the release of hold, so the wander is not a bias drift in the pump; the behavioural loop's lock from reset at ss_m40 stayed within 400 Hz over the same windows. The settling run stays 1900 cycles long, and in run ci9 (R1 at 15 k) it settled at 9.21 us at ss_m40 and held 6.6 us.
 - Not mended: the oscillator's reading at a code and vctrl depends on how vctrl got there, because the varactor gates take their bias through 18.6 kohm and the 93 kohm, 2 pF low-pass and settle over tens of nanoseconds. At tt, code 25 at 0.85 V read 1471.40 MHz when held from the operating point, 1470.34 MHz at the end of a sweep from 0.4 V at 4 ns a level, and 1469.88 MHz from 0.1 V. Extending the sweeps to 0.1 V moved the preset code at tt from 25 to 24 and the worst fit error from -0.37 to -0.53 MHz (the old cubic on the same points gives -0.54), and the fit reads about 1.3 MHz below the band sweeps. A static law would need each level from its own operating point, or dwells of several tens of nanoseconds.
 - OpenVAF rejects array parameters, so lo.va holds the preset code's table as scalar parameters, with one macro a segment, up to 16 points.
 - eprvcd writes edge times to 1 ps, which over a third of a microsecond reads up to 3 kHz off, so the digital oscillator's test allows 5 kHz at points tens of kHz to MHz apart.
