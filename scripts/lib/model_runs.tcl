@@ -256,7 +256,7 @@ proc model::vctrlRange {name analog} {
     }
     set vctrl [dict get $analog vctrl]
     foreach v $vctrl {
-        if {![string is double -strict $v] || [string match -nocase *n* $v] || [string match -nocase *i* $v]} {
+        if {![wave::isNumber $v]} {
             error "model: the $name run's vctrl holds '$v'"
         }
     }

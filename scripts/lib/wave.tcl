@@ -2,6 +2,11 @@
 
 namespace eval wave {}
 
+# a finite number: Tcl's string is double also takes NaN and Inf
+proc wave::isNumber {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *n* $value] && ![string match -nocase *i* $value]}
+}
+
 # wrdata written with wr_singlescale and wr_vecnames: one header line, then rows
 proc wave::read {path} {
     if {![file readable $path]} {
@@ -34,7 +39,7 @@ proc wave::read {path} {
             error "wave: $path line $row has [llength $values] values, not $count"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value] || [string match -nocase *n* $value] || [string match -nocase *i* $value]} {
+            if {![wave::isNumber $value]} {
                 error "wave: $path line $row has a non-number '$value'"
             }
             dict lappend columns $name $value
