@@ -11,7 +11,9 @@ Rdd supply vdd 0.2
 
 * Bandgap through its output resistance
 Vref reference 0 sin({vref} {bandgap_ripple} 10meg 0 0 90)
-Rref reference vref 10k
+* Vpush raises the bandgap by 10 mV for the pushing run; 0 V otherwise.
+Vpush nudged reference 0
+Rref nudged vref 10k
 
 * Enable and bank code from 1.8 V logic
 * The segments turn on from t0 up, as the controller's decoder drives them.
@@ -97,7 +99,7 @@ set wr_vecnames
 alterparam rail_ripple = 0
 reset
 option klu
-save tp tn vctrl
+save tp tn vctrl vreg
 let nint = 15
 let frac = 349525
 let target = nint * 1048576 + frac
@@ -196,13 +198,15 @@ while pass lt 2
   meas tran edge_first when v(tp)=v(tn) rise=1 from=15n
   meas tran edge_last when v(tp)=v(tn) rise=15 from=15n
   meas tran vctrl_mean avg v(vctrl) from=15n to=22n
+  meas tran vreg_mean avg v(vreg) from=15n to=22n
   let period = (edge_last - edge_first) / 14
   set period = "$&period"
   set vctrl = "$&vctrl_mean"
+  set vreg = "$&vreg_mean"
   destroy all
   let fosc = 1 / $period
   let fmhz = fosc / 1e6
-  echo "search tune $&tune f_mhz $&fmhz vctrl $vctrl"
+  echo "search tune $&tune f_mhz $&fmhz vctrl $vctrl vreg $vreg"
   if pass eq 0
     if abs(fosc - fprevious) lt 1e6
       echo "ripple: no gain at code $&code, $&fosc Hz at node A $&tune V against $&fprevious Hz at $&previous V"
@@ -219,22 +223,41 @@ while pass lt 2
   end
   let pass = pass + 1
 end
-rusage tranpoints time
 echo "ripple_code = $&code"
 echo "ripple_vctrl_v = $&tune"
 echo "f_osc_mhz = $&fmhz"
 
+* Pushing
+* The bandgap rises by 10 mV at the same code and node A, so that only vreg
+* moves the oscillator; the post script takes the pushing at vreg from this
+* run and the last tuning run. It is the pushing at low frequencies, where
+* the varactor gates' bias low-pass passes vreg whole.
+alter vpush dc = 0.01
+tran 6p 22n 0 6p
+meas tran edge_first when v(tp)=v(tn) rise=1 from=15n
+meas tran edge_last when v(tp)=v(tn) rise=15 from=15n
+meas tran vreg_mean avg v(vreg) from=15n to=22n
+let period = (edge_last - edge_first) / 14
+set period = "$&period"
+set vreg = "$&vreg_mean"
+destroy all
+let fpushed = 1e-6 / $period
+echo "pushing f_mhz $&fpushed vreg $vreg"
+alter vpush dc = 0
+rusage tranpoints time
+
 * Sideband
-* The first 150 ns are left out while the regulator takes up the oscillator's load.
-* A fit from 100 ns reads within 0.1 dB of one from 200 ns, one from 80 ns 1 dB off.
-* The sideband is fitted over the two ripple periods that follow, a resolution of 5 MHz.
+* The first 100 ns are left out while the regulator takes up the oscillator's
+* load: a fit from 100 ns reads within 0.1 dB of one from 200 ns, one from 80 ns
+* 1 dB off. The sideband is fitted over the two ripple periods that follow, a
+* resolution of 5 MHz.
 alterparam code = $&code
 alterparam tune = $&tune
 alterparam rail_ripple = 10m
 reset
 option klu
 save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg
-tran 6p 350n 145n 6p
+tran 6p 300n 95n 6p
 rusage tranpoints time
 let tank = v(tp) - v(tn)
 let lo_i = v(lo_ip) - v(lo_in)
@@ -242,19 +265,5 @@ let lo_q = v(lo_qp) - v(lo_qn)
 let rail = v(vdd)
 let regulated = v(vreg)
 wrdata ripple.txt tank lo_i lo_q rail regulated
-
-* Pushing
-* The ripple moves from the rail to the bandgap, so that only vreg moves the
-* oscillator. The record is cut as above.
-alterparam rail_ripple = 0
-alterparam bandgap_ripple = 1m
-reset
-option klu
-save tp tn vreg
-tran 6p 350n 145n 6p
-rusage tranpoints time
-let tank = v(tp) - v(tn)
-let regulated = v(vreg)
-wrdata pushing.txt tank regulated
 .endc
 .end

@@ -61,6 +61,7 @@ def read(path):
             "kvco": number(entry["kvco"], f"kvco of code {entry['code']}"),
             "icp": number(entry.get("icp", icp), f"icp of code {entry['code']}"),
             "cload": number(entry.get("cload", 0.0), f"cload of code {entry['code']}", strict=False),
+            "cnode": number(entry.get("cnode", 0.0), f"cnode of code {entry['code']}", strict=False),
         })
     return values, n, loops
 
@@ -147,7 +148,8 @@ def main(arguments):
         parts, n, loops = read(arguments[1])
         results = []
         for loop in loops:
-            loaded = dict(parts, c3=parts["c3"] + loop["cload"])
+            # the varactors load vctrl beside C3, and the pump's output node A beside C2
+            loaded = dict(parts, c3=parts["c3"] + loop["cload"], c2=parts["c2"] + loop["cnode"])
             result = figures(loaded, loop["icp"], loop["kvco"], n)
             result.update(loop)
             results.append(result)

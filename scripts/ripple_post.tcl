@@ -207,24 +207,30 @@ proc ripple::sideband {times values} {
     return [expr {20 * log10($index / 2)}]
 }
 
-# Oscillator pushing in Hz/V at the ripple frequency, signed by the in-phase part
-proc ripple::pushing {times tank supply} {
-    variable modulation
-    lassign [ripple::phase $times $tank] frequency phase
-    lassign $phase phaseRe phaseIm
-
-    # Frequency deviation F = j fm Phi
-    set fr [expr {-$modulation * $phaseIm}]
-    set fi [expr {$modulation * $phaseRe}]
-    lassign [ripple::tone $times $supply $modulation [ripple::weights $times]] vr vi
-    set magnitude [expr {hypot($vr, $vi)}]
-    if {$magnitude == 0} {
-        error "ripple: no ripple on the supply"
+# Oscillator pushing in Hz/V at vreg, from the run log: the last tuning run and the run with
+# the bandgap 10 mV higher, each with its oscillator frequency and mean vreg
+proc ripple::pushing {path} {
+    set text [ripple::readLog $path]
+    set tunes [regexp -all -inline -line {^search tune \S+ f_mhz (\S+) vctrl \S+ vreg (\S+)$} $text]
+    set pushed [regexp -all -inline -line {^pushing f_mhz (\S+) vreg (\S+)$} $text]
+    if {[llength $tunes] == 0} {
+        error "ripple: $path has no tuning run with its vreg"
     }
-    set real [expr {($fr * $vr + $fi * $vi) / ($magnitude * $magnitude)}]
-    set imaginary [expr {($fi * $vr - $fr * $vi) / ($magnitude * $magnitude)}]
-    set size [expr {hypot($real, $imaginary)}]
-    return [expr {$real < 0 ? -$size : $size}]
+    if {[llength $pushed] != 3} {
+        error "ripple: $path has [expr {[llength $pushed] / 3}] pushing runs, not one"
+    }
+    lassign [lrange $tunes end-1 end] f0 v0
+    lassign [lrange $pushed 1 2] f1 v1
+    foreach value [list $f0 $v0 $f1 $v1] {
+        if {![wave::isNumber $value]} {
+            error "ripple: $path has an unreadable frequency or vreg '$value' in its pushing runs"
+        }
+    }
+    if {abs($v1 - $v0) < 1e-3} {
+        error [format "ripple: vreg moved %.2f mV in the pushing run, too little to read a pushing" \
+            [expr {1e3 * ($v1 - $v0)}]]
+    }
+    return [expr {1e6 * ($f1 - $f0) / ($v1 - $v0)}]
 }
 
 # Rejection in dB of the ripple from one node to another
@@ -252,14 +258,14 @@ proc ripple::readLog {path} {
     return $text
 }
 
-# Time points and CPU seconds of each analysis in a run log: the band search, the
-# sideband run and the pushing run
+# Time points and CPU seconds of the two parts of a run log: the short runs (band
+# search, tuning and pushing) and the sideband run
 proc ripple::effort {path} {
     set text [ripple::readLog $path]
     set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]
     set seconds [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
-    if {[llength $points] != 6 || [llength $seconds] != 6} {
-        error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not 3 of each"
+    if {[llength $points] != 4 || [llength $seconds] != 4} {
+        error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not 2 of each"
     }
     set result {}
     foreach {-> count} $points {-> time} $seconds {
@@ -380,8 +386,7 @@ proc ripple::figures {folder} {
         set spurQ [ripple::sideband $time $lo_q]
         set rejection [ripple::rejection $time $rail $regulated]
     }
-    set second [ripple::record [file join $folder pushing.txt] {time tank regulated}]
-    set pushing [dict with second {ripple::pushing $time $tank $regulated}]
+    set pushing [ripple::pushing $log]
     set analyses [ripple::effort $log]
     lassign [lindex $analyses 0] searchPoints searchSeconds
     set points 0

@@ -227,22 +227,46 @@ test linear-search-word {a frac of 2^20 is no word} -body {
 
 # walk over the bank, on a synthetic bank of 4 MHz codes and 10 MHz/V at the LO
 
-rename model::runVco model::runVcoSaved
-proc model::runVco {workDir header netlist vdd code levels args} {
+rename model::startVco model::startVcoSaved
+rename model::collectVco model::collectVcoSaved
+proc model::startVco {workDir header netlist vdd code levels args} {
     lappend ::visited $code
+    dict create code $code levels $levels
+}
+proc model::collectVco {handle} {
+    set code [dict get $handle code]
     set table {}
-    foreach v $levels {
+    foreach v [dict get $handle levels] {
         lappend table $code $v [expr {1600e6 - 4e6 * $code + 10e6 * ($v - 0.85)}]
     }
     dict create table $table figures [dict create vco_$code {points 1 cpu_s 1}]
 }
 
-test linear-band {codes 27 to 37 overlap the channels, and the walk stops one code beyond} -body {
+test linear-band {codes 27 to 37 overlap the channels, and each walk stops within one code past the one beyond} -body {
     set ::visited {}
     set band [model::bandGains [temporaryDirectory] header netlist 1.8 {preset 32} 1472e6]
     list [dict keys [dict get $band codes]] [lsort -integer $::visited] \
         [format %.4f [dict get $band codes 30 vctrl]] [format %.1f [expr {[dict get $band codes 30 gain] / 1e6}]]
-} -result {{32 31 30 29 28 27 33 34 35 36 37} {26 27 28 29 30 31 32 33 34 35 36 37 38} 0.5000 10.0}
+} -result {{32 31 30 29 28 27 33 34 35 36 37} {25 26 27 28 29 30 31 32 33 34 35 36 37 38} 0.5000 10.0}
+
+test linear-band-edge {a preset at code 62 walks up to 63 and stops there} -setup {
+    rename model::collectVco model::collectVcoPlain
+    proc model::collectVco {handle} {
+        set code [dict get $handle code]
+        set table {}
+        foreach v [dict get $handle levels] {
+            lappend table $code $v [expr {1600e6 - 4e6 * ($code - 30) + 10e6 * ($v - 0.85)}]
+        }
+        dict create table $table figures [dict create vco_$code {points 1 cpu_s 1}]
+    }
+} -body {
+    set ::visited {}
+    set band [model::bandGains [temporaryDirectory] header netlist 1.8 {preset 62} 1472e6]
+    list [lsort -integer [dict keys [dict get $band codes]]] [lsort -integer $::visited]
+} -cleanup {
+    rename model::collectVco {}
+    rename model::collectVcoPlain model::collectVco
+} -result {{57 58 59 60 61 62 63} {55 56 57 58 59 60 61 62 63}}
 
 rename model::filterValues model::filterValuesSaved
 proc model::filterValues {workDir header netlist loads} {
@@ -254,7 +278,7 @@ proc model::filterValues {workDir header netlist loads} {
 }
 
 test linear-loop-figures {a bank of equal gains gives one bandwidth at every code and channel} -body {
-    set fit {preset 32 sources {vco pump divider} pump {iup 400e-6 sup 0.0}}
+    set fit {preset 32 sources {vco pump divider} pump {iup 400e-6 sup 0.0 cap {0.3 0.0 1.5 0.0}}}
     set result [model::loopFigures [temporaryDirectory] header netlist 1.8 $fit]
     set single [linear::run [planInput single 400e-6 {20e6}]]
     set served [dict get $result served]
@@ -268,7 +292,7 @@ test linear-loop-figures {a bank of equal gains gives one bandwidth at every cod
 # 1474 MHz: code 31 at 0.65 V, and code 32 at 1.05 V where the window's count rounds up. The
 # extremes are 1469 MHz on code 32 (0.55 V) and 1463 MHz on code 35 (1.15 V), both neighbours.
 test linear-loop-neighbour {a channel judged at the search's code and its neighbour} -body {
-    set fit {preset 32 sources {vco pump divider} pump {iup 400e-6 sup 0.0}}
+    set fit {preset 32 sources {vco pump divider} pump {iup 400e-6 sup 0.0 cap {0.3 0.0 1.5 0.0}}}
     set served [dict get [model::loopFigures [temporaryDirectory] header netlist 1.8 $fit] served]
     list [dict get $served channels 1474 code] [dict get $served channels 1474 vctrl] \
         [dict get $served channels 1474 neighbour code] [dict get $served channels 1474 neighbour vctrl] \
@@ -281,8 +305,10 @@ test linear-loop-first-cut {a fit without a measured pump is refused} -body {
 
 rename model::filterValues {}
 rename model::filterValuesSaved model::filterValues
-rename model::runVco {}
-rename model::runVcoSaved model::runVco
+rename model::startVco {}
+rename model::startVcoSaved model::startVco
+rename model::collectVco {}
+rename model::collectVcoSaved model::collectVco
 
 # bad inputs
 
@@ -311,4 +337,26 @@ test linear-write-filter {a filter without R3 is refused when the input is writt
 } -returnCodes error -match glob -result {*no r3*}
 
 file delete {*}[glob -nocomplain -directory [temporaryDirectory] linear_*.json] [file join [temporaryDirectory] linear.json]
+test linear-node-load {2 pF of pump capacitance on node A reads as 2 pF more C2, and moves the bandwidth} -body {
+    set path [file join [temporaryDirectory] linear_node.json]
+    linear::write $path 400e-6 30.6667 $plan [list [dict create code 30 kvco 30e6 cnode 2e-12]]
+    set loaded [linear::run $path]
+    set wider [dict merge $plan [dict create c2 [expr {[dict get $plan c2] + 2e-12}]]]
+    set path [file join [temporaryDirectory] linear_c2.json]
+    linear::write $path 400e-6 30.6667 $wider [list [dict create code 30 kvco 30e6]]
+    set direct [linear::run $path]
+    set bare [linear::run [planInput bare 400e-6 {30e6}]]
+    list [expr {[dict get $loaded bw_min_mhz] == [dict get $direct bw_min_mhz]}] \
+        [expr {[dict get $loaded peaking_db] == [dict get $direct peaking_db]}] \
+        [expr {[dict get $loaded bw_min_mhz] != [dict get $bare bw_min_mhz]}]
+} -cleanup {
+    foreach name {linear_node.json linear_c2.json linear_bare.json} {
+        file delete [file join [temporaryDirectory] $name]
+    }
+} -result {1 1 1}
+
+test linear-node-load-missing {a pump fit without its capacitance fails} -body {
+    model::nodeLoad {iup 400e-6} 0.85
+} -returnCodes error -result {model: the pump's fit has no output capacitance}
+
 cleanupTests

@@ -832,4 +832,27 @@ test model-cpu-seconds {a busy child's time is counted once it has been waited f
     expr {[model::cpuSeconds] - $before > 0.05}
 } -result 1
 
+test model-pump-capacitance {the capacitance lines come back in rising voltage whatever their order} -body {
+    set log "pump_cap 1.0 2e-12\npump_cap 0.3 8e-12\nnoise\npump_cap 0.6 4e-12\npump_cap 1.3 5e-12\npump_cap 0.8 1.5e-12\n"
+    model::pumpCapacitance $log
+} -result {0.3 8e-12 0.6 4e-12 0.8 1.5e-12 1.0 2e-12 1.3 5e-12}
+
+test model-pump-capacitance-bad {too few, repeated, garbled or negative capacitance lines fail} -body {
+    set good "pump_cap 0.3 8e-12\npump_cap 0.6 4e-12\npump_cap 0.8 1.5e-12\npump_cap 1.0 2e-12\n"
+    set result {}
+    foreach log [list $good "${good}pump_cap 0.6 3e-12\n" "${good}pump_cap 1.2 3x-12\n" "${good}pump_cap 1.2 -1e-12\n"] {
+        lappend result [catch {model::pumpCapacitance $log} message] $message
+    }
+    set result
+} -result {1 {model: the pump's capacitance has 4 points, not 5 or more} 1 {model: the pump's capacitance at 0.6 V is given twice} 1 {model: the pump's capacitance line '1.2 3x-12' is not two numbers} 1 {model: the pump's output capacitance at 1.2 V reads -1e-12 F}}
+
+test model-pump-cap-at {the capacitance between points is interpolated and held beyond the ends} -body {
+    set cap {0.5 6e-12 1.0 2e-12 1.5 4e-12}
+    lmap v {0.2 0.75 1.0 1.25 1.9} {format %.2f [expr {1e12 * [model::pumpCapAt $cap $v]}]}
+} -result {6.00 4.00 2.00 3.00 4.00}
+
+test model-pump-cap-pwl {the capacitance pwl holds the table and its end values out to -1 and 3 V} -body {
+    model::pumpCapPwl {0.5 2e-12 1.0 4e-12} node_a
+} -result {pwl(v(node_a), -1, 2e-12, 0.5, 2e-12, 1, 4e-12, 3, 4e-12)}
+
 cleanupTests

@@ -33,35 +33,38 @@ proc index {dbc} {
     return [expr {2 * pow(10, $dbc / 20.0)}]
 }
 
-# A bench folder: the LO ports' sidebands as given, the oscillator at the given frequency
-# pushed by its supply at the given MHz/V, 10 mV on the rail and 2 mV on vreg
+# A bench folder: the LO ports' sidebands as given, the oscillator at the given frequency,
+# 10 mV on the rail and 2 mV on vreg, and a run log whose pushing run reads the given MHz/V
+# (12.5 mV more on vreg than the last tuning run)
 proc bench {folder iDbc qDbc pushing {log {}} {frequency 2944e6}} {
     global pi cases
     file mkdir $folder
     set times [samples 250e-9]
     set channel [open [file join $folder ripple.txt] w]
-    set second [open [file join $folder pushing.txt] w]
     puts $channel "time tank lo_i lo_q rail regulated"
-    puts $second "time tank regulated"
     set iIndex [index $iDbc]
     set qIndex [index $qDbc]
-    set swing [expr {$pushing * 1e6 * 2e-3 / 10e6}]
     foreach time $times {
         set angle [expr {2 * $pi * 10e6 * $time}]
-        set tank [expr {sin(2 * $pi * $frequency * $time + $swing * sin($angle + 0.4))}]
+        set tank [expr {sin(2 * $pi * $frequency * $time)}]
         set loI [expr {sin($pi * $frequency * $time + $iIndex * cos($angle + 0.7))}]
         set loQ [expr {sin($pi * $frequency * $time - $pi / 2 + $qIndex * cos($angle - 0.2))}]
         set rail [expr {1.8 + 10e-3 * cos($angle)}]
         set regulated [expr {1.5 + 2e-3 * cos($angle + 0.4)}]
         puts $channel "$time $tank $loI $loQ $rail $regulated"
-        puts $second "$time $tank $regulated"
     }
     close $channel
-    close $second
     if {$log eq ""} {
         set log [file join $cases ripple_run.log]
     }
-    file copy $log [file join $folder run.log]
+    set source [open $log]
+    set text [read $source]
+    close $source
+    regsub -line {^pushing f_mhz \S+ vreg \S+$} $text \
+        [format "pushing f_mhz %.6f vreg 1.51250" [expr {2944 + $pushing * 0.0125}]] text
+    set target [open [file join $folder run.log] w]
+    puts -nonewline $target $text
+    close $target
 }
 
 # The post script's figures, or an error with its message
@@ -129,7 +132,7 @@ test ripple-3.1 {rejection of 10 mV to 2 mV is 14.0 dB, and negative the other w
         [format %.2f [ripple::rejection $times $regulated $rail]]
 } -result {13.98 -13.98}
 
-test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V read with their signs} -setup {
+test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V at vreg read with their signs from the run log} -setup {
     set folder [makeDirectory ripple_push]
 } -body {
     bench $folder/down -40 -40 -120
@@ -139,6 +142,41 @@ test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V read with their signs} -
 } -cleanup {
     removeDirectory ripple_push
 } -result {-120 60}
+
+test ripple-4.2 {a run log without the pushing run fails} -setup {
+    set folder [makeDirectory ripple_nopush]
+} -body {
+    bench $folder -40 -40 -100
+    set channel [open [file join $folder run.log]]
+    set text [read $channel]
+    close $channel
+    regsub -line {^pushing .*$} $text {} text
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    post $folder
+} -cleanup {
+    removeDirectory ripple_nopush
+} -returnCodes error -match glob -result {*0 pushing runs, not one*}
+
+test ripple-4.3 {a pushing run whose vreg did not move fails, and so does a garbled one} -setup {
+    set folder [makeDirectory ripple_still]
+} -body {
+    foreach {name line} {still {pushing f_mhz 2943 vreg 1.50010} garbled {pushing f_mhz 2943 vreg 1.5x}} {
+        bench $folder/$name -40 -40 -100
+        set channel [open [file join $folder $name run.log]]
+        set text [read $channel]
+        close $channel
+        regsub -line {^pushing .*$} $text $line text
+        set channel [open [file join $folder $name run.log] w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend result [expr {[catch {post $folder/$name} message] ? $message : "passed"}]
+    }
+    list [string match {*moved 0.10 mV*} [lindex $result 0]] [string match {*unreadable*1.5x*} [lindex $result 1]]
+} -cleanup {
+    removeDirectory ripple_still
+} -result {1 1}
 
 test ripple-5.1 {the larger sideband is taken, I at -40 and Q at -50 dBc, then swapped} -setup {
     set folder [makeDirectory ripple_worst]
@@ -154,7 +192,7 @@ test ripple-5.1 {the larger sideband is taken, I at -40 and Q at -50 dBc, then s
     removeDirectory ripple_worst
 } -result {-40.0 -50.0 -40.0 -50.0 13.98 2}
 
-test ripple-5.2 {points and CPU seconds are the sums over all three analyses, and the search's alone} -setup {
+test ripple-5.2 {points and CPU seconds are the sums over both parts, and the short runs' alone} -setup {
     set folder [makeDirectory ripple_effort]
 } -body {
     bench $folder -40 -40 -100
@@ -163,7 +201,7 @@ test ripple-5.2 {points and CPU seconds are the sums over all three analyses, an
         [dict get $figures search_points] [dict get $figures search_cpu_s]
 } -cleanup {
     removeDirectory ripple_effort
-} -result {190020 374.5 40000 62}
+} -result {140010 262.25 40000 62}
 
 test ripple-6.1 {a garbled record fails} -setup {
     set folder [makeDirectory ripple_garbled]
@@ -201,7 +239,7 @@ test ripple-6.4 {a run log missing an analysis time fails} -setup {
     post $folder
 } -cleanup {
     removeDirectory ripple_nocpu
-} -returnCodes error -match glob -result {*2 analysis times, not 3*}
+} -returnCodes error -match glob -result {*1 analysis times, not 2*}
 
 test ripple-7.1 {an oscillator at 2906 or 2982 MHz passes} -setup {
     set folder [makeDirectory ripple_band]

@@ -25,7 +25,7 @@ proc linear::write {path icp n filter codes} {
     set entries {}
     foreach entry $codes {
         set fields {}
-        foreach key {code kvco vctrl icp cload} {
+        foreach key {code kvco vctrl icp cload cnode} {
             if {[dict exists $entry $key]} {
                 lappend fields "\"$key\": [linear::number [dict get $entry $key] $key]"
             }

@@ -13,7 +13,8 @@ namespace eval model {
     variable firstCut {
         vco {r0 0.461509 r1 0 r2 0 rs 0 gcode 0 ccentre 0 scentre 0 vcentre 0.85 vmin 0.1 vmax 1.6
              knots {0.1 1.6} values {-15e6 15e6} slopes {20e6 20e6} k10 20e6 k11 0}
-        pump {iup 400e-6 sup 0 hup 0.1 idn 400e-6 sdn 0 hdn 0.1 ibleed 70e-6 sbleed 0 hbleed 0.1 ghold 1e-3 vhold 0.85}
+        pump {iup 400e-6 sup 0 hup 0.1 idn 400e-6 sdn 0 hdn 0.1 ibleed 70e-6 sbleed 0 hbleed 0.1 ghold 1e-3 vhold 0.85
+              cap {0.3 1.5e-12 1.5 1.5e-12}}
         divider 300e-12
     }
 

@@ -208,7 +208,7 @@ proc model::startPump {workDir header netlist vdd} {
 
 # wait for the pump's run and fit it; returns the fit dict
 proc model::collectPump {handle vdd} {
-    model::finish $handle
+    set log [model::finish $handle]
     set workDir [dict get $handle workDir]
     set columns [wave::read [file join $workDir pump.txt]]
     set table [dict create v {}]
@@ -224,7 +224,34 @@ proc model::collectPump {handle vdd} {
         dict lappend table ioff $off
         dict lappend table ihold $hold
     }
-    return [model::fitPump $table $vdd]
+    return [dict merge [model::fitPump $table $vdd] [dict create cap [model::pumpCapacitance $log]]]
+}
+
+# the pump's output capacitance over its output voltage from the characterisation log's
+# 'pump_cap V F' lines; returns {v c ...} in rising v, and fails on fewer than 5 points, a repeated or
+# garbled one, or a capacitance that is not positive
+proc model::pumpCapacitance {log} {
+    set points {}
+    foreach {-> v c} [regexp -all -inline -line {^pump_cap (\S+) (\S+)$} $log] {
+        if {![wave::isNumber $v] || ![wave::isNumber $c]} {
+            error "model: the pump's capacitance line '$v $c' is not two numbers"
+        }
+        if {$c <= 0} {
+            error "model: the pump's output capacitance at $v V reads $c F"
+        }
+        if {[dict exists $points $v]} {
+            error "model: the pump's capacitance at $v V is given twice"
+        }
+        dict set points $v $c
+    }
+    if {[dict size $points] < 5} {
+        error "model: the pump's capacitance has [dict size $points] points, not 5 or more"
+    }
+    set result {}
+    foreach v [lsort -real [dict keys $points]] {
+        lappend result $v [dict get $points $v]
+    }
+    return $result
 }
 
 # every block at the corner in workDir; a block missing from netlist, or a divider that gives no edge, keeps its

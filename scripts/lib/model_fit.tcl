@@ -494,3 +494,31 @@ proc model::fitPump {columns vdd} {
                 ghold [dict get $result ghold] vhold [dict get $result vhold]]
 }
 
+# the pump's output capacitance at v from its table {v c ...} in rising v, linear between the points and
+# held at the end values beyond them
+proc model::pumpCapAt {cap v} {
+    set previous {}
+    foreach {x c} $cap {
+        if {$v <= $x} {
+            if {$previous eq ""} {
+                return $c
+            }
+            lassign $previous x0 c0
+            return [expr {$c0 + ($c - $c0) * ($v - $x0) / ($x - $x0)}]
+        }
+        set previous [list $x $c]
+    }
+    return [lindex $cap end]
+}
+
+# the pump's output capacitance as a pwl of the node's voltage, for a behavioural capacitor
+# c = {pwl(...)}, held at the end values to -1 V and 3 V. (A source i = ddt(q(v)) with the integrated
+# table stopped the loop's transient on a time step too small.)
+proc model::pumpCapPwl {cap node} {
+    set pairs [list -1.0 [lindex $cap 1]]
+    foreach {x c} $cap {
+        lappend pairs $x $c
+    }
+    lappend pairs 3.0 [lindex $cap end]
+    return "pwl(v($node), [join [lmap value $pairs {format %.6g $value}] {, }])"
+}

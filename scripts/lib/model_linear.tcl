@@ -85,25 +85,27 @@ vbits bits_high 0 {vdd}
     }
 
     # The load is taken at the oscillator's operating point, not over its swing, at 1 MHz where the
-    # loop's phase is decided.
-    append deck "\n.control\n"
-    foreach frequency {1e3 1e5 1e6} {
-        set tag [dict get {1e3 low 1e5 mid 1e6 high} $frequency]
-        append deck "ac lin 1 $frequency $frequency\n"
-        append deck "let y = -i(vforward) - i(vforward_short)\nlet g = real(y)\nlet b = imag(y)\nlet short = real(i(vforward_short))\n"
-        append deck "echo \"${tag}_g = \$&g\"\necho \"${tag}_b = \$&b\"\necho \"${tag}_short = \$&short\"\n"
-        append deck "let back = imag(-i(vbackward))\necho \"${tag}_back = \$&back\"\n"
-        if {$tag eq "high"} {
-            foreach k $probes {
-                append deck "let load = imag(-i(vsweep_$k) / v(vctrl_$k))\necho \"load_$k = \$&load\"\n"
-            }
-        }
+    # loop's phase is decided. One sweep of a point a decade from 1 kHz to 1 MHz takes the operating
+    # point once, where an analysis at each frequency took it three times.
+    append deck "\n.control\nac dec 1 1e3 1e6\n"
+    append deck "let y = -i(vforward) - i(vforward_short)\nlet short = real(i(vforward_short))\nlet back = imag(-i(vbackward))\n"
+    foreach {tag index} {low 0 mid 2 high 3} {
+        append deck "let f = real(frequency\[$index\])\necho \"${tag}_frequency = \$&f\"\n"
+        append deck "let g = real(y\[$index\])\nlet b = imag(y\[$index\])\nlet s = short\[$index\]\nlet a = back\[$index\]\n"
+        append deck "echo \"${tag}_g = \$&g\"\necho \"${tag}_b = \$&b\"\necho \"${tag}_short = \$&s\"\necho \"${tag}_back = \$&a\"\n"
+    }
+    foreach k $probes {
+        append deck "let load = imag(-i(vsweep_$k)\[3\] / v(vctrl_$k)\[3\])\necho \"load_$k = \$&load\"\n"
     }
     append deck "rusage time\n.endc\n.end\n"
     set log [model::ngspice $workDir filter $deck]
 
     set values {}
-    foreach tag {low mid high} {
+    foreach {tag frequency} {low 1e3 mid 1e5 high 1e6} {
+        if {![regexp -line "^${tag}_frequency = (\\S+)\$" $log -> value] || ![string is double -strict $value]
+                || abs($value / $frequency - 1) > 1e-6} {
+            error "model: the filter run's $tag point is not at $frequency Hz"
+        }
         foreach name {g b short back} {
             if {![regexp -line "^${tag}_$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
                 error "model: the filter run gave no ${tag}_$name"
@@ -174,43 +176,82 @@ proc model::codeGain {points target} {
     return [dict create low [expr {min($fBottom, $fTop)}] high [expr {max($fBottom, $fTop)}] vctrl $vctrl gain $gain]
 }
 
+# the pump's output capacitance on node A at vctrl, from the pump's fit
+proc model::nodeLoad {pump vctrl} {
+    if {![dict exists $pump cap]} {
+        error "model: the pump's fit has no output capacitance"
+    }
+    return [model::pumpCapAt [dict get $pump cap] $vctrl]
+}
+
 # every code whose LO range over the vctrl window overlaps the channels, walking out from the preset
-# code until a code lies wholly beyond the channels. Returns dict
-# codes (code -> dict low high vctrl gain points) centres (every measured code -> LO Hz at the hold
-# point) runs (run name -> points cpu_s)
-proc model::bandGains {workDir header netlist vdd fit target {limit 24}} {
+# code in both directions until a code lies wholly beyond the channels on each side. Each round sweeps
+# the next two codes of each direction still open side by side, so a direction measures at most one
+# code past the one that ends it. Returns dict codes (code -> dict low high vctrl gain points, the
+# lower codes from the preset down first) centres (every measured code -> LO Hz at the hold point)
+# runs (run name -> points cpu_s)
+proc model::bandGains {workDir header netlist vdd fit target {limit 24} {share 2}} {
     variable windowLevels
     variable channelLow
     variable channelHigh
+    set preset [dict get $fit preset]
     set points {}
     set runs {}
-    set codes {}
-    set measured 0
-    set preset [dict get $fit preset]
-
-    # A higher code is a lower frequency; a code beyond the channels on the other side is skipped over.
-    # Each level settles 2.5 ns because the 1 k sweep resistor and the oscillator's own load on vctrl
-    # (near 0.8 pF) make a 0.8 ns lag, which after 1 ns would still bias the slope by some 7 %.
-    foreach {direction beyond} {-1 above 1 below} {
-        for {set code [expr {$direction < 0 ? $preset : $preset + 1}]} {$code >= 0 && $code <= 63} {incr code $direction} {
-            if {![dict exists $points $code]} {
-                if {[incr measured] > $limit} {
-                    error "model: more than $limit codes reach the channels"
+    # A lower code is a higher frequency, so walking down ends above the channels and walking up below.
+    set next [dict create -1 $preset 1 [expr {$preset + 1}]]
+    set open {-1 1}
+    while {[llength $open] > 0} {
+        set batch {}
+        foreach direction $open {
+            for {set i 0} {$i < $share} {incr i} {
+                set code [expr {[dict get $next $direction] + $direction * $i}]
+                if {$code >= 0 && $code <= 63 && ![dict exists $points $code]} {
+                    lappend batch $code
                 }
-                set run [model::runVco $workDir $header $netlist $vdd $code $windowLevels 0 5e-9 2.5e-9 20e-9]
-                set own {}
-                foreach {c v f} [dict get $run table] {
-                    lappend own $v $f
-                }
-                dict set points $code $own
-                set runs [dict merge $runs [dict get $run figures]]
             }
+        }
+        if {[dict size $points] + [llength $batch] > $limit} {
+            error "model: more than $limit codes reach the channels"
+        }
+        # Each level settles 2.5 ns because the 1 k sweep resistor and the oscillator's own load on
+        # vctrl (near 0.8 pF) make a 0.8 ns lag, which after 1 ns would still bias the slope by some 7 %.
+        set handles [lmap code $batch {model::startVco $workDir $header $netlist $vdd $code $windowLevels 0 5e-9 2.5e-9 20e-9}]
+        foreach code $batch handle $handles {
+            set run [model::collectVco $handle]
+            set own {}
+            foreach {c v f} [dict get $run table] {
+                lappend own $v $f
+            }
+            dict set points $code $own
+            set runs [dict merge $runs [dict get $run figures]]
+        }
+        set still {}
+        foreach direction $open {
+            set code [dict get $next $direction]
+            set ended 0
+            while {[dict exists $points $code]} {
+                set gain [model::codeGain [dict get $points $code] $target]
+                if {($direction < 0 && [dict get $gain low] > $channelHigh)
+                        || ($direction > 0 && [dict get $gain high] < $channelLow)} {
+                    set ended 1
+                    break
+                }
+                incr code $direction
+            }
+            dict set next $direction $code
+            if {!$ended && $code >= 0 && $code <= 63} {
+                lappend still $direction
+            }
+        }
+        set open $still
+    }
+
+    set codes {}
+    foreach direction {-1 1} {
+        for {set code [expr {$direction < 0 ? $preset : $preset + 1}]} {[dict exists $points $code]} {incr code $direction} {
             set gain [dict merge [model::codeGain [dict get $points $code] $target] [dict create points [dict get $points $code]]]
             if {[dict get $gain high] >= $channelLow && [dict get $gain low] <= $channelHigh} {
                 dict set codes $code $gain
-            } elseif {($beyond eq "above" && [dict get $gain low] > $channelHigh)
-                      || ($beyond eq "below" && [dict get $gain high] < $channelLow)} {
-                break
             }
         }
     }
@@ -317,7 +358,7 @@ proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}}
         set vctrl [dict get $gain vctrl]
         set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
         lappend entries [dict create code $code vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
-                             icp $icp cload [dict get $filter load $code]]
+                             icp $icp cload [dict get $filter load $code] cnode [model::nodeLoad $pump $vctrl]]
     }
     set n [expr {2 * ($nint + $frac / double(1 << 20))}]
     set input [file join $workDir linear.json]
@@ -342,7 +383,7 @@ proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}}
             set vctrl [dict get $gain vctrl]
             set icp [expr {[dict get $pump iup] * (1 + [dict get $pump sup] * ($vctrl - $centre))}]
             lappend served [dict create code [llength $choices] vctrl $vctrl kvco [expr {2 * [dict get $gain gain]}] \
-                                icp $icp cload [dict get $filter load $code]]
+                                icp $icp cload [dict get $filter load $code] cnode [model::nodeLoad $pump $vctrl]]
             lappend choices [list $mhz $code $vctrl]
         }
     }

@@ -115,7 +115,7 @@ proc model::digitalOscillator {vco code delay} {
 # (detector cells, model::cellsDetector).
 proc model::loopDeck {workDir fit settings} {
     variable delays
-    set settings [dict merge {detector model oscillator va preset 1 tmax 1e-9 vcd {ref fdiv ck up dn rstb}} $settings]
+    set settings [dict merge {detector model oscillator va preset 1 tmax 1e-9 vcd {ref fdiv ck up dn rstb} bypass 0} $settings]
     dict with settings {}
     set vco [dict get $fit vco]
     set pump [dict get $fit pump]
@@ -169,6 +169,7 @@ proc model::loopDeck {workDir fit settings} {
             foreach key {iup sup hup idn sdn hdn ibleed sbleed hbleed ghold vhold} {
                 dict set common [string toupper $key] [format %.6e [dict get $pump $key]]
             }
+            dict set common CPUMP [model::pumpCapPwl [dict get $pump cap] node_a]
             set text [model::fill detector_model.sp $common]
         }
         cells {
@@ -184,6 +185,7 @@ proc model::loopDeck {workDir fit settings} {
         REF_FILE $name.ref RESET_FILE $name.reset SERIAL_FILE $name.serial \
         PRESET [expr {$preset ? {pin_high} : {pin_low}}] COSIM $cosim TLOGIC [dict get $delays logic] \
         TPUMP [dict get $delays pump] DETECTOR $text VCD $vcd \
+        OPTIONS [expr {$bypass ? {.options klu bypass=1} : {.options klu}}] \
         VSTART [format %.6f $vstart] TSTEP $tstep TSTOP [format %.6e $tstop] TMAX [format %.4e $tmax]]
     return [model::fill loop.sp $fields]
 }
@@ -191,7 +193,8 @@ proc model::loopDeck {workDir fit settings} {
 # one model run in workDir. settings: name header netlist osdi cosim vdd fnom vstart phase0
 # cycles offset step stepCycle tstep, and optionally detector oscillator preset vcd serial (a level list
 # for model::serialFile) xtrtol (ngspice's trtol where XSPICE devices would set it to 1) niceness (of the
-# ngspice process); returns dict analog (wave columns) edges (vcd signals) figures
+# ngspice process) bypass (1 skips a device's evaluation while its terminal voltages hold still);
+# returns dict analog (wave columns) edges (vcd signals) figures
 proc model::run {workDir fit settings} {
     return [model::collect [model::start $workDir $fit $settings]]
 }

@@ -21,7 +21,9 @@ proc model::cellPorts {netlist cell} {
 # transistor of the detector and pump. Over the first 58 cycles at tt the 50 ns means of vctrl agreed
 # with lo.va's within 6 mV, and the run took 0.6 of the time. It runs at trtol 2 where the XSPICE devices
 # would set 1: over 2000 cycles that settled at the same times as trtol 1 at tt and ff in 0.74 of the CPU,
-# while trtol 3 left tt 1.25 kHz off and trtol 7 made the LO wander by 1.3 to 3 kHz.
+# while trtol 3 left tt 1.25 kHz off and trtol 7 made the LO wander by 1.3 to 3 kHz. It runs with device
+# bypass, which skips a transistor's evaluation while its terminal voltages hold still: most of the
+# detector and pump sits still between the edges.
 proc model::settleSettings {shared cycles step} {
     variable reference
     set netlist [dict get $shared netlist]
@@ -38,15 +40,16 @@ proc model::settleSettings {shared cycles step} {
     }
     return [dict merge $shared [dict create name settle cycles $cycles offset 0.0 step $step stepCycle 2 \
                                     tstep [expr {0.25 / $reference}] detector cells oscillator digital \
-                                    xtrtol 2 niceness -5 vcd {ref fdiv ck rstb hold clrb}]]
+                                    xtrtol 2 niceness -5 bypass 1 vcd {ref fdiv ck rstb hold clrb}]]
 }
 
-# start the settling run in workDir; returns a handle for model::settleCollect. 1900 cycles (19.8 us)
-# leave room for ss_m40, whose LO error over 8 us windows wandered near 1 kHz until 11.5 us with the
-# revised filter, the 2 us hold and half a window. The run is the longest chain of a CI run and shares
-# the machine with every other bench, so it runs at niceness -5 where it may (as root); elsewhere nice
-# leaves it at the usual priority.
-proc model::settleStart {workDir fit shared {cycles 1900} {step 2e-9}} {
+# start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
+# settling time of the slowest corner, the 2 us hold and half an 8 us window. With the zero at 1.2 us
+# ss_m40 settled at 9.21 us in run ci9; the zero at 1.5 us slows the tail by about a quarter, so about
+# 10.5 us and 16.5 us of run, and 1750 cycles (18.2 us) leave 1.7 us beyond that. The run is the
+# longest chain of a CI run and shares the machine with every other bench, so it runs at niceness -5
+# where it may (as root); elsewhere nice leaves it at the usual priority.
+proc model::settleStart {workDir fit shared {cycles 1750} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
                 [dict create fnom [dict get $shared fnom]]]

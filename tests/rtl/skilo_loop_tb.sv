@@ -13,7 +13,8 @@ module skilo_loop_tb;
   localparam int  STEPS         = 8;
   localparam real STEP          = REF_PERIOD / STEPS;
   localparam real R1            = 15e3;
-  localparam real C1            = 80e-12;
+  localparam real C1            = 100e-12;
+  // C2 is 1 pF; the pump's output adds about 2 pF near the middle of the window
   localparam real C2            = 3e-12;
   localparam real R3            = 5e3;
   localparam real C3            = 1.2e-12;
