@@ -44,12 +44,13 @@ proc model::settleSettings {shared cycles step} {
 }
 
 # start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
-# settling time of the slowest corner, the 2 us hold and half an 8 us window. With the zero at 1.2 us
-# ss_m40 settled at 9.21 us in run ci9; the zero at 1.5 us slows the tail by about a quarter, so about
-# 10.5 us and 16.5 us of run, and 1750 cycles (18.2 us) leave 1.7 us beyond that. The run is the
-# longest chain of a CI run and shares the machine with every other bench, so it runs at niceness -5
-# where it may (as root); elsewhere nice leaves it at the usual priority.
-proc model::settleStart {workDir fit shared {cycles 1750} {step 2e-9}} {
+# settling time of the slowest corner, the 2 us hold and half an 8 us window. With C1 at 100 pF (zero at
+# 1.5 us) and the pump's capacitance on node A, ss_m40's LO error over 8 us windows fell through 1 kHz at
+# 10.8 us, undershot to -1.15 kHz at 13.5 us and was back within 1 kHz from 13.8 us (run s3, 1750 cycles,
+# which ended 0.4 us into its hold). That needs 19.8 us of run; 2000 cycles (20.8 us) leave 1 us beyond
+# it. The run is the longest chain of a CI run and shares the machine with every other bench, so it runs
+# at niceness -5 where it may (as root); elsewhere nice leaves it at the usual priority.
+proc model::settleStart {workDir fit shared {cycles 2000} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
                 [dict create fnom [dict get $shared fnom]]]
