@@ -188,7 +188,7 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F1
      - CI took 69 minutes on a clean clone and 98 on a busier host, against 45. The faults took 27.5 minutes because the pump fault re-ran the whole model bench at every corner, and the specification waited on a 1,900-cycle settling run set by a 1.9 us R1 C1 tail.
      - high
-     - The pump fault fails pump_gain, a row of the pump bench (the pump current at code 1 times the filter's simulated R1 over vref, within 15 % of its typical value). The filter's zero moved up, the fit's sweeps run side by side, the loop bench sweeps the preset code alone, the model and characterisation decks use KLU, and the transistor pair measures 20 cycles.
+     - The pump fault fails pump_gain, a row of the pump bench (the pump current at code 1 times the filter's simulated R1 over vref, within 15 % of its typical value). The filter's zero moved up, the fit's sweeps run side by side, the loop bench sweeps the preset code alone, the model and characterisation decks use KLU, and the transistor pair measures 20 cycles. The ripple bench takes its pushing from one 22 ns run and its sideband from a 300 ns run, the settling run uses device bypass, the band sweeps run side by side, and the filter values take one operating point. CI still takes more than 45 minutes (``ci_time`` in signoff/pending).
      - CI duration on a clean clone; the CPU table in the README; pump bench at every corner
    * - F2
      - The bleed is a fixed 70 uA sink, so the detector offset is 3.8 ns at pump code 0 and 0.55 ns at code 7, where the modulator's span brings down pulses back.
@@ -213,6 +213,6 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F6
      - At every aligned close vctrl fell to about 0.2 V, and the oscillator model held its 0.5 to 1.2 V fit constant beyond the window, so the lock time came from a model used outside its fit. The 1.9 us R1 C1 tail made settling after the close about 11 us.
      - high
-     - Short model runs split the dip (doc/failures.md): the modulator's start held the divider at nint for its first periods, which cost 1.36 ns, and the first edge's 0.6 ns shortfall came on top; the bleed's switching played no part. The close now presets the modulator's enable while the divider is in reset, as the preset start does; extra LO cycles in the first periods held vctrl above 0.53 V in the model but made the transistor pair drift past its lock bound, so they were taken out, and the dip (about 0.3 V) stays inside the characterised span. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.2 us (R1 15 kOhm, C1 80 pF, C2 3 pF).
+     - Short model runs split the dip (doc/failures.md): the modulator's start held the divider at nint for its first periods, which cost 1.36 ns, and the first edge's 0.6 ns shortfall came on top; the bleed's switching played no part. The close now presets the modulator's enable while the divider is in reset, as the preset start does; extra LO cycles in the first periods held vctrl above 0.53 V in the model but made the transistor pair drift past its lock bound, so they were taken out, and the dip (about 0.3 V) stays inside the characterised span. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop now carry; doc/failures.md).
      - model bench: lock_time and lock_vctrl_min_v, model_settled with its least vctrl, at every corner; tests/model.test, runs that leave the span fail
 

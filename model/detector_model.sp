@@ -23,8 +23,8 @@ bup 0 node_a i='v(vup) * @IUP@ * (1 + @SUP@ * (v(node_a) - 0.85)) * (1 - exp(-ma
 bdn node_a 0 i='v(vdn) * @IDN@ * (1 + @SDN@ * (v(node_a) - 0.85)) * (1 - exp(-max(v(node_a), 0) / @HDN@)) * (1 + 4 * v(vicp2) + 2 * v(vicp1) + v(vicp0)) / 2'
 bbleed node_a 0 i='(1 - v(vhold)) * @IBLEED@ * (1 + @SBLEED@ * (v(node_a) - 0.85)) * (1 - exp(-max(v(node_a), 0) / @HBLEED@))'
 bhold 0 node_a i='v(vhold) * @GHOLD@ * (@VHOLD@ - v(node_a))'
-* the pump's output capacitance against voltage, as characterised
-cpump node_a 0 c={@CPUMP@}
+* the pump's output capacitance, as characterised, at the run's starting vctrl
+cpump node_a 0 @CPUMP@
 
 * window comparators
 alow [node_a] [above_low] low_comparator

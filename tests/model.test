@@ -850,9 +850,4 @@ test model-pump-cap-at {the capacitance between points is interpolated and held 
     set cap {0.5 6e-12 1.0 2e-12 1.5 4e-12}
     lmap v {0.2 0.75 1.0 1.25 1.9} {format %.2f [expr {1e12 * [model::pumpCapAt $cap $v]}]}
 } -result {6.00 4.00 2.00 3.00 4.00}
-
-test model-pump-cap-pwl {the capacitance pwl holds the table and its end values out to -1 and 3 V} -body {
-    model::pumpCapPwl {0.5 2e-12 1.0 4e-12} node_a
-} -result {pwl(v(node_a), -1, 2e-12, 0.5, 2e-12, 1, 4e-12, 3, 4e-12)}
-
 cleanupTests

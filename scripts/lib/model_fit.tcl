@@ -510,15 +510,3 @@ proc model::pumpCapAt {cap v} {
     }
     return [lindex $cap end]
 }
-
-# the pump's output capacitance as a pwl of the node's voltage, for a behavioural capacitor
-# c = {pwl(...)}, held at the end values to -1 V and 3 V. (A source i = ddt(q(v)) with the integrated
-# table stopped the loop's transient on a time step too small.)
-proc model::pumpCapPwl {cap node} {
-    set pairs [list -1.0 [lindex $cap 1]]
-    foreach {x c} $cap {
-        lappend pairs $x $c
-    }
-    lappend pairs 3.0 [lindex $cap end]
-    return "pwl(v($node), [join [lmap value $pairs {format %.6g $value}] {, }])"
-}

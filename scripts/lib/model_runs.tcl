@@ -169,7 +169,10 @@ proc model::loopDeck {workDir fit settings} {
             foreach key {iup sup hup idn sdn hdn ibleed sbleed hbleed ghold vhold} {
                 dict set common [string toupper $key] [format %.6e [dict get $pump $key]]
             }
-            dict set common CPUMP [model::pumpCapPwl [dict get $pump cap] node_a]
+            # A capacitor that followed node A's voltage (c = {pwl(v(node_a), ...)}) stopped the lock
+            # from reset at tt on a time step too small, so the model holds the capacitance at its value
+            # at the run's starting vctrl; the linear loop takes it at each code's locked vctrl.
+            dict set common CPUMP [format %.6e [model::pumpCapAt [dict get $pump cap] $vstart]]
             set text [model::fill detector_model.sp $common]
         }
         cells {

@@ -70,13 +70,13 @@ The figures below come from run ci9, the whole `.ci/run` on a clean clone of com
 
 ### Loop bandwidth
 
-The filter's zero sits at 1.2 us (R1 15 kOhm, C1 80 pF, C2 3 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF), which saves 70 pF of MIM. It is as high as the 1.5 dB peaking row allows, because C1 at 70 pF takes the peaking at ff past 1.5 dB, and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
+The filter's zero sits at 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF). The pump's output carries 1.5 to 4 pF of its own over the locked vctrl (its wide cascodes, enabled or not, leave saturation towards the window's ends), which sits on node A beside C2. The pump's characterisation reads that capacitance at 13 voltages from 0.3 to 1.5 V at each corner; the model puts it on node A at its value at the run's starting vctrl, and the linear loop adds it to C2 at each code's locked vctrl, so C2 itself is one 1 pF unit. C1 is as small as the 1.5 dB peaking row allows at ff (linear loop on the ff channels of run s2: 1.68, 1.50 and 1.36 dB with C1 at 80, 90 and 100 pF), and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
 
-R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank with R1 at 14 kOhm), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm; run ci9 then printed the same figures to the third decimal: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. With R1 at 14 kOhm the least was 1.056 MHz there, inside the window but short of 10 % of margin. `make crossings-model` judged the same rows with the final model code at the six crossings (doc/crossings.md), from 1.077 MHz at ff_passives_high to 1.775 MHz at sf_lv.
+R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. `make crossings-model` judges the same rows at the six crossings (doc/crossings.md).
 
 ### Supply sideband
 
-The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It first runs the band search at its corner: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps and runs the sideband and pushing runs there. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of a 350 ns run, and a second run with the ripple on the bandgap source gives the pushing at vreg. The post script replays the search from the log and fails when the oscillator lies outside 2904 to 2984 MHz.
+The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It first runs the band search at its corner: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps, and one more 22 ns run there with the bandgap 10 mV higher gives the pushing at vreg at low frequencies, where only vreg moves the oscillator. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of a 300 ns run. The post script replays the search from the log and fails when the oscillator lies outside 2904 to 2984 MHz.
 
 | Corner | Code | Node A (V) | Oscillator in the sideband run (MHz) | spur_dbc | Pushing at vreg (MHz/V) | Rejection at 10 MHz (dB) |
 |---|---|---|---|---|---|---|

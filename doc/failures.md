@@ -16,6 +16,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Scratch decks that still included an old cell netlist silently kept an outdated pump ("redefinition ignored"). Scratch decks now include only the current cells.
 - A detector whose latches come out of the operating point with dn set never recovers in a bench with a fixed skew. With the divider 500 ps behind, dn stayed high for 9.9 ns of every cycle and the pump gain read -3710 uA. The detector now has a clear input (clrb) that holds both latches reset, and the pfd bench clears it before the first edge.
 - The NOR that merges the clear into the reset chain lengthened the reset pulse from 256 to 279 ps at tt. Its reset-side nfet is 0.84 um wide now, which gives 254 ps.
+- The pump's output carries about 1.5 pF near 0.9 V and 3 to 4 pF at 0.6 and 1.2 V at tt with its switches open (6.6 pF at 0.5 V, 10 pF at 0.3 V; 1 MHz admittance), because the 32 wide cascode quarters on each side, enabled or not, hang on it and leave saturation towards the window's ends. It sits on node A beside C2, and neither the model nor the linear loop had it. In run s1 (commit 8c92e34, C2 3 pF) a 100 ps late reference moved node A by -7.8 mV within 2 ns on transistors against -12.8 mV in the model at tt, and the loop bench read 20.28 % of agreement at tt and 26.23 % at ss_m40, as the CI run of that commit did. The pump's characterisation now reads the capacitance at 13 voltages from 0.3 to 1.5 V, the model puts it on node A, and the linear loop adds it to C2 at each code's locked vctrl. A model capacitor that followed node A's voltage (c = {pwl(v(node_a), ...)}) ran the loop bench and the lock from reset at ss_m40 but stopped the lock from reset at tt at 19.9 us on a time step too small (the CI run of commit 1623998), and a source i = ddt(q(v)) had stopped sooner, so the model holds the capacitance at its value at the run's starting vctrl. On that model C2 at 3 pF gave 1.10 to 1.47 MHz with 1.67 dB of peaking at ss_m40 and 2.05 dB at ff (model benches of runs s2, bandwidth part), so C2 is now one 1 pF unit; the linear loop on run s2's ff channels then gave 1.68, 1.50 and 1.36 dB of peaking with C1 at 80, 90 and 100 pF, so C1 is 100 pF and the zero sits at 1.5 us. The pump itself is not changed: its capacitance is now in the loop's design.
 
 ## Divider
 
@@ -70,6 +71,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The model's reference offset applied from cycle 1, which is the edge that releases the divider in the preset start, so it moved the release as well and did nothing to the phase. The loop bench places its own edges from cycle 2 on.
 - Tolerance at tt, 3 warm-up and 25 measured cycles: reltol 1e-3 gave locked 1, a 14.3 mV drift and 15.8 % agreement at 713 s of CPU a run; reltol 1e-4 gave locked 1, 13.2 mV and 15.9 % at 1063 to 1125 s. The pair runs at 1e-3. A 10 ps maximum step cut the points by a third but rejected 845 of 5820 steps, so the step stays at 6 ps.
 - Not mended: in model and transistors alike vctrl rises 85 to 125 mV above the fitted value over the first 3 to 5 cycles and then decays slowly, and the lags of cycles 2 to 4 run 0.2 to 0.6 ns above the settled mean. The lock cycles sit on the plateau, so the running mean stays within 25 mV, but the pair is not at its settled vctrl. We suspect the modulator's start from empty accumulators; no run has shown it yet.
+- With C1 at 100 pF, C2 at 1 pF and the pump's capacitance in the model, the loop bench's agreement read 15.79, 19.81 and 10.78 % at tt, ss_m40 and ff (run s3), but the base runs' four-cycle means of vctrl moved 42.9, 66.8 and 27.7 mV over the ten lock cycles, against 25 mV, so locked read 0 at every corner (divider errors 0, corrections -20.6, -19.4 and -24.4 mV). The model's base run at ff shows the cause: after the preset start the modulator gives nint for five periods, so the divider walks 0.24 ns a period, the first three up pulses run about 0.54 ns longer than the settled pattern (3.19, 2.95 and 2.71 ns against 2.65, 2.40 and 2.16) and vctrl climbs 100 to 180 mV in three cycles before it falls back over some twenty; the transistors climb further than the model. Starting node A at the settled sawtooth's low point (95 mV below C1 at ff) left the model's climb as it was (its drift 18.4 mV before, 23.9 after), and a longer warm-up still left 31 to 53 mV at tt and ff within the 23-cycle runs, where the slow part follows R1 C1. Not mended: lock_tt and lock_corners are in signoff/pending. A start whose reference edges follow the modulator's walk over its first periods, or a modulator that starts in its settled state, is the next thing to try.
 
 ## Logic
 
@@ -130,3 +132,8 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Magic's MIM generator clamps a side at 30 um unless told otherwise, so the 32 um gate-bias capacitor was drawn short. The layout script passes a 40 um limit.
 - Magic's extraction adds a coupling between the two plates of every MIM (about 84 aF/um2 and edges) on top of the kit's device, 9.5 fF on a lone 10 x 10 um capacitor beside its 200 fF. It lowers the extracted carry figure (about 0.416 LSB at tt without it, 0.365 with it, on the untrimmed bank) and adds to the tank's fixed capacitance. The sign-off netlist keeps it.
 - On the extracted bank code 0 carries about 100 fF more than on the schematic, the steps are about 5 % smaller and a segment's Q at code 0 falls from 34 to 28 at tt. The oscillator moved down by 90 to 105 MHz and its gain by 7 to 8 %, so the loop locks about eight codes lower (25 at tt instead of 33), and vctrl starts near 0.95 V, where hold pulls node A towards 0.85 V: node A now moves -26 mV at the release in the loop bench at tt, against -8 mV on the schematic bank.
+- Device bypass (bypass=1, which skips a transistor's evaluation while its terminal voltages hold still) on the settling run at tt, 1650 cycles of run ci9's deck, the two runs side by side: settled at 8.25 us against 8.71 us without it, final error -447 against -307 Hz, the last window's mean vctrl equal within 0.01 mV, and 1460 against 2429 s of CPU (the second ended under a heavier load). The tolerance scan of the third attempt had seen the edges move 21 ps and vctrl 8 mV over 100 cycles; over the whole run the settling figures moved by less than 0.5 us. The settling run now uses bypass. The oscillator decks gain little from it (a 24 ns centre run: 127 against 119 s, 0.16 MHz lower), so they do not.
+- With C1 at 100 pF and the pump's capacitance on node A the settling run at ss_m40 (model bench, run s3, 1750 cycles) fell through 1 kHz at 10.8 us, undershot to -1.15 kHz at 13.5 us and was within 1 kHz again from 13.8 us, so it held only 0.4 us and read settled 0. The run is now 2000 cycles long (20.8 us).
+- The filter-value run took three operating points of fourteen oscillators, one for each ac analysis (232 s of CPU at ss_m40 in ci9). One sweep of a point a decade from 1 kHz to 1 MHz takes one, 35 s, and gives the same values to every printed digit.
+- In run ci9 the model bench's band sweeps ran one code after another, 36 minutes at ss_m40 beside the settling run. They now run two codes of each direction side by side, which sweeps at most one code more a direction.
+- The ripple bench's pushing run repeated the 350 ns sideband run with the ripple on the bandgap source, about 40 % of the bench, and in the CI run of commit 8c92e34 the bench at tt had not finished after its 60 minutes. The pushing now comes from one 22 ns run with the bandgap 10 mV higher at the same code and node A, against the last tuning run: -150.5 MHz/V at tt (run s1), the figure at low frequencies, where the old run read -118.6 MHz/V at 10 MHz, at which the varactor gates' bias low-pass takes part. The sideband run's fit now starts at 100 ns, in a 300 ns run. The bench took 764 s of CPU at tt (362 s for the short runs, 402 s for the sideband run) and read -56.57 dBc.
