@@ -44,28 +44,33 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci9, the whole `.ci/run` on a clean clone of commit 6153872 on 2026-12-21 (started 12:51 UTC, a copy of the shared folder beside it), where it had printed them when this was written; its ripple figures, faults and verdict had not come yet, and the table says where a figure comes from instead. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet. Commits after 6153872 take the extra start cycles out of the controller again, after ci9's transistor pair failed its lock rows with them, change the fit's choice of preset (no further sweep round) and its sweeps from eleven to seven levels over the same 0.1 to 1.6 V, and raise the priority of the two longest runs; they were checked by make test, make logic and short runs, not by a whole run.
+The figures below come from run ci13, the whole `.ci/run` on a clean clone of commit 550ee97 on 2026-12-21 (started 19:16 UTC, a copy of the shared folder beside it, nothing else running on the machine). The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 2904 | 2687.6 | 2566.5 | 2810.2 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
-| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.8 | 3257.7 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
-| code_overlap (%) | at least 25 | 55.9 | 55.7 | 55.9 | vco bench, ci9 (7.5 ns runs), transistors, extracted bank |
-| kvco_flatness, stretch (%) | at most 10 | 2.95 | 9.13 | 2.47 | vco bench, ci9 (7.5 ns runs); 2.9, 7.3 and 2.5 at 9.5 ns in ci6 |
-| bandwidth_low (MHz) | at least 1.0 | 1.347 | 1.132 | 1.396 | model bench, ci9, model fitted on the extracted bank, over the searched codes |
-| bandwidth_high (MHz) | at most 2.0 | 1.523 | 1.532 | 1.635 | the same |
-| peaking, stretch (dB) | at most 1.5 | 1.19 | 1.11 | 1.38 | the same |
-| lock_time, lock from reset (us) | at most 100 | 88.54 | 90.29 | 86.13 | model bench, ci9, model, with the extra start cycles since taken out |
-| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.696 | 0.662 | 0.534 | the same |
-| lock_tt, lock_corners, model_agreement (%) | 1, 1, at most 20 | 0, 23.5 | 0, 16.6 | 0, 29.3 | loop bench, ci9, transistors, with the extra start cycles (vctrl drift 39, 46 and 49 mV against 25) |
-| pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, ci9, transistors (the 3-sigma figure is in the run's report) |
-| pump_gain, Icp R1 / vref | 4.23 to 5.73 | 4.98 | 5.12 | 4.94 | pump bench, ci9, transistors |
-| divider_ratios, wrong periods over 12 to 19 | 0 | 0 | 0 | 0 | mmd bench, ci9, transistors |
-| logic_bench, failed checks / cases / unknowns after reset | 0 / at least 5 / 0 | 0 / 18 / 0 | | | logic bench, ci9, RTL in Verilator and Icarus |
-| ripple code and node A (V) | | 24, 0.759 | 11, 0.702 | 42, 0.899 | ripple bench's band search, ci9, transistors |
-| supply_spur (dBc) | at most -40 | -56.35 | -54.54 | -56.60 | ripple bench, scratch runs of the same deck (ripple/tt, ss_m40, ff), transistors, extracted bank |
-| power (mW) | at most 50 | 25.5 | | | loop bench, ci9, transistors |
-| model_settled | 1 | 1 | 1 | 1 | model bench, ci9, model oscillator and dividers with the transistor detector, pump and filter (settled at 8.71, 9.21 and 7.67 us, held 7.1, 6.6 and 8.1 us) |
+| range_low, lowest frequency (MHz) | at most 2904 | 2687.6 | 2566.5 | 2810.2 | vco bench, transistors, extracted bank |
+| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.8 | 3257.7 | the same |
+| code_overlap (%) | at least 25 | 55.9 | 55.7 | 55.9 | the same |
+| kvco_flatness, stretch (%) | at most 10 | 2.95 | 9.13 | 2.47 | the same (7.5 ns runs) |
+| bandwidth_low (MHz) | at least 1.0 | 1.323 | 1.129 | 1.367 | model bench, model fitted on the extracted bank, over the searched codes, pump capacitance on node A |
+| bandwidth_high (MHz) | at most 2.0 | 1.523 | 1.550 | 1.632 | the same |
+| peaking, stretch (dB) | at most 1.5 | 1.16 | 0.91 | 1.36 | the same |
+| phase margin (deg) |  | 55.8 | 57.5 | 54.9 | the same |
+| lock_time, lock from reset (us) | at most 100 | 89.63 | 90.00 | 89.00 | model bench, model |
+| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.347 | 0.127 | 0.310 | the same |
+| model_settled | 1 | 1 | 1 | 0 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
+| settled at (us) |  | 10.75 | 13.79 | not settled | the same, 2000 cycles |
+| lock_tt, lock_corners: locked | 1 | 0 | 0 | 0 | loop bench, transistors (pending: start transient) |
+| base run drift over the lock cycles (mV) | at most 25 | 30.1 | 58.5 | 28.3 | the same |
+| correction after the step (mV) | negative | -19.4 | -19.1 | -23.5 | the same |
+| divider errors over the lock cycles | 0 | 0 | 0 | 0 | the same |
+| model_agreement (%) | at most 20 | 23.30 | 20.69 | 19.82 | loop bench, model against transistors |
+| power (mW) | at most 50 (tt) | 25.4 | 18.3 | 35.2 | loop bench, transistors |
+| pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, transistors (the 3-sigma figure is in the run's report) |
+| pump_gain, Icp R1 / vref | 4.23 to 5.73 | 4.98 | 5.12 | 4.94 | pump bench, transistors |
+| divider_ratios, wrong periods | 0 | timed out | 0 | 0 | mmd bench, transistors (tt ran out of its 30 minutes under the load; 0 in ci9) |
+| supply_spur (dBc) | at most -40 | timed out | timed out | timed out | ripple bench, transistors, extracted bank (-56.57 at tt alone, run s1) |
+| logic_bench, failed checks / cases / unknowns after reset | 0 / at least 5 / 0 | 0 / 18 / 0 | | | logic bench, RTL in Verilator and Icarus |
 | jitter, ref_spur, frac_spur, flow rows | | not built | | | see signoff/pending |
 
 ### Loop bandwidth
@@ -78,50 +83,57 @@ R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted 
 
 The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It first runs the band search at its corner: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps, and one more 22 ns run there with the bandgap 10 mV higher gives the pushing at vreg at low frequencies, where only vreg moves the oscillator. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of a 300 ns run. The post script replays the search from the log and fails when the oscillator lies outside 2904 to 2984 MHz.
 
-| Corner | Code | Node A (V) | Oscillator in the sideband run (MHz) | spur_dbc | Pushing at vreg (MHz/V) | Rejection at 10 MHz (dB) |
-|---|---|---|---|---|---|---|
-| tt | 24 | 0.759 | 2941.7 | -56.35 | -118.6 | 27.7 |
-| ss_m40 | 11 | 0.702 | 2941.1 | -54.54 | -137.2 | 26.4 |
-| ff | 42 | 0.899 | 2941.9 | -56.60 | -110.3 | 27.3 |
+| Corner | Code | Node A (V) | Oscillator in the sideband run (MHz) | spur_dbc | Pushing at vreg, low frequencies (MHz/V) | Rejection at 10 MHz (dB) | Elapsed, short runs and sideband run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 24 | 0.758 | timed out | timed out | timed out | timed out | more than 1800, timed out |
+| ss_m40 | 11 | 0.701 | timed out | timed out | timed out | timed out | more than 1800, timed out |
+| ff | 42 | 0.898 | timed out | timed out | timed out | timed out | more than 1800, timed out |
 
-These are scratch runs of the committed deck, one corner at a time on a loaded machine, where the search took 214 to 287 s of CPU and the whole bench 855 to 1221 s. Run ci9 chose the same codes and node A voltages. The model's lock from reset ended on codes 24, 12 and 41 in ci9 and 25, 12 and 42 in runs m0: a code near the keep threshold can go either way, the bench reads each code from its operating point about 2 to 3 MHz above the settled oscillator, and at ff code 42 was kept 0.29 MHz above the threshold.
+In run ci13 the ripple bench chose these codes and node A voltages at every corner, but ran out of its 60 minutes under the CI load before its sideband run ended (its limit is now 120 minutes). Alone at tt (run s1, the same deck) it read -56.57 dBc with the oscillator at 2941.9 MHz, -150.5 MHz/V of pushing at vreg and 27.9 dB of rejection at 10 MHz, in 362 s for the short runs and 402 s for the sideband run. Run ci9's old bench read -56.35, -54.54 and -56.60 dBc at the same codes.
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step and is down to three quarters of its peak by the twentieth, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4. In run ci9, with the extra start cycles that were taken out after it, every divider period of the ten lock cycles held the ratio the modulator asked at every corner and the step run's vctrl ended 19.9, 19.3 and 21.4 mV below the base run (tt, ss_m40, ff), the right sign, but the base run's four-cycle mean of vctrl drifted 39.1, 46.0 and 49.2 mV from its start against the 25 mV bound (the model's 7.5, 6.2 and 9.6 mV), so locked read 0, and the agreement read 23.5, 16.6 and 29.3 %. Power was 25.5 mW at tt. Each transistor run took about 2,350 s of CPU and 41,100 points under the full CI load. The pair has not run since the extra cycles were taken out.
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
+
+With the pump's output capacitance on node A as a capacitor that followed the node's voltage, the model's step response agreed with the transistors' within 15.79, 19.81 and 10.78 % (run s3), where the model without it read 20.28 % at tt and 26.23 % at ss_m40 (run s1); that capacitor stopped the lock from reset at tt, and with the capacitance held at its value at the starting vctrl run ci13 read the figures of the table above, over 20 % at tt and ss_m40 (model_agreement is in signoff/pending). Every divider period of the ten lock cycles held the ratio the modulator asked and the step run's vctrl ended below the base run, the right sign, at every corner; but the base run's four-cycle mean of vctrl moved further than the 25 mV bound, so locked reads 0 and lock_tt and lock_corners are in signoff/pending. The cause is the start: after the preset start the modulator gives nint for five periods, the first three up pulses run about 0.54 ns longer than the settled pattern, and vctrl climbs 100 to 180 mV before it falls back (doc/failures.md).
 
 ### Lock from reset and settling
 
-The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V), and prints the least vctrl after the aligned close.
+The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V), and prints the least vctrl after the aligned close. Elapsed times are ngspice's analysis times, which grow with the machine's load.
 
-| Corner | lock_time_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) | ci6, first filter and close |
+| Corner | lock_time_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) | Points, elapsed (s) |
 |---|---|---|---|---|---|---|
-| tt | 88.54 | 24 | 0.769 | 0.696 | 1.6, 2.7, 77.5, 6.8 | 93.2 us, band 25, settling 11.4 us |
-| ss_m40 | 90.29 | 12 | 0.966 | 0.662 | 1.6, 2.7, 77.5, 8.5 | 94.5 us, band 12, settling 12.7 us |
-| ff | 86.13 | 41 | 0.758 | 0.534 | 1.6, 2.7, 77.5, 4.3 | 91.5 us, band 42, settling 9.8 us |
+| tt | 89.63 | 24 | 0.792 | 0.347 | 1.6, 2.7, 77.5, 7.8 | 551329, 638 |
+| ss_m40 | 90.00 | 11 | 0.707 | 0.127 | 1.6, 2.7, 77.5, 8.2 | 605930, 692 |
+| ff | 89.00 | 41 | 0.755 | 0.310 | 1.6, 2.7, 77.5, 7.2 | 522261, 642 |
 
-The figures are from run ci9, with the extra start cycles that were taken out after it; without them the preset start dipped to 0.32 V at tt in a scratch model run. The margin is 9.7 to 13.9 us, short of the 15 us aimed at. Settling after the close is the frequency acquisition from the 0.85 V hold, 4.3 to 8.5 us with the R1 C1 tail at 1.2 us; the search's seven windows take 77.5 us. In ci6 the close took vctrl to about 0.2 V on a model held constant below 0.5 V.
+Run ci6, with the first filter and close, read 93.2, 94.5 and 91.5 us. The margin is about 10 us, short of the 15 us aimed at; the search's seven windows take 77.5 us and settling after the close is the frequency acquisition from the 0.85 V hold.
 
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU. The reference steps 2 ns late two cycles after the preset start, which takes vctrl down to about 0.27 V. Scratch runs of 1500 cycles with the revised filter (R1 at 14 kOhm) read the LO within 1 kHz over 8 us windows from 8.1 us at tt and 7.6 us at ff, where ci6 read 11.75 and 10.54 us, but at ss_m40 the error wandered between 0.9 and 1.44 kHz to the run's end, so the run stays 1900 cycles long. In ci9 the 1900-cycle runs settled at 8.71, 9.21 and 7.67 us (tt, ss_m40, ff) and held 7.1, 6.6 and 8.1 us to the end, ending 369 Hz low, 55 Hz high and 728 Hz low, with vctrl down to 0.267, 0.283 and 0.323 V after the step; ci6 read 11.75, 11.79 and 10.54 us. Each took 4,509 to 5,209 s of CPU under the full CI load, about three times what the same run takes alone.
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU and device bypass. The reference steps 2 ns late two cycles after the preset start. It is 2000 cycles long, because with C1 at 100 pF and the pump's capacitance on node A ss_m40 fell through 1 kHz at 10.8 us, undershot to -1.15 kHz and came back within 1 kHz at 13.8 us (run s3). Run ci6 settled at 11.75, 11.79 and 10.54 us and ci9, with C1 at 80 pF, at 8.71, 9.21 and 7.67 us.
+
+| Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points | Elapsed (s) |
+|---|---|---|---|---|---|---|
+| tt | 10.75 | 6.08 | 586 | 0.211 | 270824 | 3305 |
+| ss_m40 | 13.79 | 3.04 | 124 | 0.202 | 284614 | 3382 |
+| ff | not settled | 0.00 | -1087 | 0.221 | 264977 | 3267 |
 
 ### Controller and crossings
 
 The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. A reset test in Icarus counts unknown outputs.
 
-`make crossings` runs every block bench at six crossings of supply, temperature and passives, and `make crossings-model` the model's bandwidth rows there. The figures and the thin margins are in doc/crossings.md.
+`make crossings` runs every block bench at six crossings of supply, temperature and passives, and `make crossings-model` the model's bandwidth rows there. The figures and the thin margins are in doc/crossings.md; its bandwidth figures are from the filter before this one (C1 80 pF, C2 3 pF, no pump capacitance in the model) and have not been run again.
 
 ### CI time
 
-Run ci9 had taken more than 70 minutes when this was written, against 45: set-up, build and tests took 4 minutes, and the specification then waited on its model benches. In a CI run every bench at every corner shares the 8 cores, so the run is bound by the CPU of all benches together, and signoff starts the loop benches only after the pump's 90 mismatch samples and the mmd bench. Under that load each eleven-level oscillator sweep of the fit took about 630 s of CPU, the model's band sweeps about 150 s a code, the vco bench about 1780 s a corner, and the settling run crawled at about a fifth of a microsecond a minute. The pump fault no longer reruns the model bench, so the faults need a few minutes where they took 27.5 in the landed tree. ci_time stays in signoff/pending with this figure.
+Run ci13 took 76.5 minutes against 45 and failed: set-up, build and tests 3.5 minutes, then signoff/bank.toml (145 s) beside signoff/skilo.toml (4383 s, of which the specification 4156 s and the faults 226 s). Every bench at every corner shares the 8 cores, and signoff, given sixteen, keeps 30 to 45 ngspice processes runnable at once; under that load each run advances at about a quarter of its speed alone, so the run is bound by the benches' work together. The longest chain is the model bench: its fit (13 minutes under the load) and then the 2000-cycle settling run (60 minutes under the load, at niceness -5). The ripple bench now takes its pushing from one 22 ns run and its sideband from a 300 ns run, but under the load it still ran out of its 60 minutes at every corner (its short runs took about 31 minutes, and its sideband run had not ended), and the mmd bench at tt ran out of its 30 minutes, where ss_m40 and ff took 29.5; their limits are now 120 and 60 minutes. Alone at tt the ripple bench took 764 s (run s1). The mmd fault failed because divider_ratios had no value at tt without it. The faults take a few minutes, since the pump fault no longer reruns the model bench. ci_time stays in signoff/pending.
 
-| Run in ci9 | CPU (s) | Points |
-|---|---|---|
-| oscillator sweep of the fit, 11 levels, 84 ns (7 levels, 68 ns, since) | 589 to 645 | 12,425 |
-| end code or neighbour at 0.85 V, 24 ns | 195 to 200 | 3,543 |
-| divider delay run, 44 ns | 160 in run m0 | 6,490 |
-| lock from reset, 13,000 cycles | 373 (tt), 622 (ss_m40), 589 (ff) | 525,562 to 622,052 |
-| vco bench, 130 runs in four ranges | 1705 to 1783 | |
-| transistor probe of the loop bench | 213 to 221 | |
+Elapsed times are ngspice's analysis times, which grow with the load; CPU is the children's CPU from their resource usage as each bench prints it (bench_cpu_s).
+
+| Corner | Base run points, elapsed (s) | Stepped run points, elapsed (s) | Node A at the release (mV) | Loop bench CPU (s) | Model bench CPU (s) | vco bench CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 40821, 1714 | 40819, 1718 | -66.9 | not printed | 4408 | 1610 |
+| ss_m40 | 40885, 1701 | 40879, 1726 | -5.5 | not printed | 4277 | 1518 |
+| ff | 40789, 1685 | 40787, 1701 | -63.7 | not printed | 4652 | 1605 |
 
 ## Plots
 

@@ -243,7 +243,9 @@ After the filter's zero moved up (R1 15 kOhm, C1 80 pF, C2 3 pF) and the bandwid
 | ss_m40_passives_low | 1.528 | 1.763 | 1.40 | 56.7 | 0.701 to 1.018 | 49 | 2191 |
 | ff_passives_high | 1.077 | 1.358 | 1.09 | 57.9 | 0.631 to 1.092 | 6 | 1831 |
 
-The bandwidth lies inside its window at every crossing. The least is 1.077 MHz at ff_passives_high, where it was 0.953 MHz with the first filter, and the greatest 1.775 MHz at sf_lv. The ripple bench was not run again at the crossings after it came to search its own code.
+These figures are from the filter before the present one. Since then the pump's output capacitance (1.5 to 4 pF over the locked vctrl) is on node A in the model and the linear loop, C2 is 1 pF and C1 100 pF; `make crossings-model` has not been run on that model yet (a run started beside a CI run was ended to free the machine's memory). At the sign-off corners the change moved the least bandwidth at ss_m40 from 1.132 to 1.129 MHz.
+
+The bandwidth lay inside its window at every crossing. The least was 1.077 MHz at ff_passives_high, where it was 0.953 MHz with the first filter, and the greatest 1.775 MHz at sf_lv. The ripple bench was not run again at the crossings after it came to search its own code.
 
 ## Failures
 

@@ -137,3 +137,5 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The filter-value run took three operating points of fourteen oscillators, one for each ac analysis (232 s of CPU at ss_m40 in ci9). One sweep of a point a decade from 1 kHz to 1 MHz takes one, 35 s, and gives the same values to every printed digit.
 - In run ci9 the model bench's band sweeps ran one code after another, 36 minutes at ss_m40 beside the settling run. They now run two codes of each direction side by side, which sweeps at most one code more a direction.
 - The ripple bench's pushing run repeated the 350 ns sideband run with the ripple on the bandgap source, about 40 % of the bench, and in the CI run of commit 8c92e34 the bench at tt had not finished after its 60 minutes. The pushing now comes from one 22 ns run with the bandgap 10 mV higher at the same code and node A, against the last tuning run: -150.5 MHz/V at tt (run s1), the figure at low frequencies, where the old run read -118.6 MHz/V at 10 MHz, at which the varactor gates' bias low-pass takes part. The sideband run's fit now starts at 100 ns, in a 300 ns run. The bench took 764 s of CPU at tt (362 s for the short runs, 402 s for the sideband run) and read -56.57 dBc.
+- ngspice's "Total analysis time" is the analysis's elapsed time, not its CPU: a pump characterisation on the loaded machine printed 251 s against 118 s of user and 8 s of system time (/usr/bin/time). The "cpu_s" of a run's log and the analysis times in the README's tables are therefore elapsed times, which grow with the load; bench_cpu_s counts the children's CPU from their resource usage.
+- Run ci12 (commit 550ee97) lost its three settling runs to the kernel's out-of-memory killer (exit 137 at 19:04 UTC): 72 crossings-model runs that had been stopped with SIGSTOP to keep them out of the CI's way still held 10.4 GB, and the CI's own 63 ngspice processes another 11.6 GB of the 24 GB. A stopped run keeps its memory; runs beside CI are ended, not stopped.
