@@ -258,8 +258,9 @@ proc ripple::readLog {path} {
     return $text
 }
 
-# Time points and CPU seconds of the two parts of a run log: the short runs (band
-# search, tuning and pushing) and the sideband run
+# Time points and analysis seconds of the two parts of a run log: the short runs (band
+# search, tuning and pushing) and the sideband run. ngspice's analysis time is elapsed
+# time, which grows with the machine's load, not CPU time.
 proc ripple::effort {path} {
     set text [ripple::readLog $path]
     set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]

@@ -172,7 +172,7 @@ proc model::loopDeck {workDir fit settings} {
             # A capacitor that followed node A's voltage (c = {pwl(v(node_a), ...)}) stopped the lock
             # from reset at tt on a time step too small, so the model holds the capacitance at its value
             # at the run's starting vctrl; the linear loop takes it at each code's locked vctrl.
-            dict set common CPUMP [format %.6e [model::pumpCapAt [dict get $pump cap] $vstart]]
+            dict set common CPUMP [format %.6e [model::nodeLoad $pump $vstart]]
             set text [model::fill detector_model.sp $common]
         }
         cells {
