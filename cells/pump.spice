@@ -148,10 +148,16 @@ xmdn3a dd3 aidn an3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 mult=16 m=16 ad=
 xmdn3c out vbnc bn3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 mult=16 m=16 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ L = 1 for output resistance at ff
 xmdn3d vdd vbnc dd3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 mult=16 m=16 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ dummy cascode keeps the sink drain charged
 
-* Bleed, 70 uA
-xmbleede ebl holdb vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ off while hold is high
+* Bleed, 70 uA, steered as the slices are: it flows all the time, into out while hold
+* is low and into a dummy cascode while hold is high. Switched at its source it took
+* about 100 ns to come back to 70 uA after hold fell, because the source step coupled
+* through its 1 pF gate into vbn.
+xmbleede ebl vdd vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ closed enable, same drop as in the slices
 xmbleeds abl vbn ebl vss sky130_fd_pr__nfet_01v8 w=44.8 l=4 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ 1.4 quarters: 70 uA
-xmbleedc out vbnc abl vss sky130_fd_pr__nfet_01v8 w=44.8 l=1 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ 1.4 quarter cascodes
+xmbleedw bbl holdb abl vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ 1.4 slice switches: into out while hold is low
+xmbleeda dbl hold abl vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ aid: steers the bleed while hold is high
+xmbleedc out vbnc bbl vss sky130_fd_pr__nfet_01v8 w=44.8 l=1 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ 1.4 quarter cascodes
+xmbleedd vdd vbnc dbl vss sky130_fd_pr__nfet_01v8 w=44.8 l=1 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ dummy cascode keeps the bleed's source drain charged
 
 * Hold buffer and switch
 xmhold1 dhold r850 thold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ lvt: 0.85 V input at ss_m40

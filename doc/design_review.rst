@@ -213,6 +213,6 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F6
      - At every aligned close vctrl fell to about 0.2 V, and the oscillator model held its 0.5 to 1.2 V fit constant beyond the window, so the lock time came from a model used outside its fit. The 1.9 us R1 C1 tail made settling after the close about 11 us.
      - high
-     - Short model runs split the dip (doc/failures.md): the modulator's start held the divider at nint for its first periods, which cost 1.36 ns, and the first edge's 0.6 ns shortfall came on top; the bleed's switching played no part. The close now presets the modulator's enable while the divider is in reset, as the preset start does; extra LO cycles in the first periods held vctrl above 0.53 V in the model but made the transistor pair drift past its lock bound, so they were taken out, and the dip (about 0.3 V) stays inside the characterised span. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop now carry; doc/failures.md).
-     - model bench: lock_time and lock_vctrl_min_v, model_settled with its least vctrl, at every corner; tests/model.test, runs that leave the span fail
+     - Short model runs split the dip (doc/failures.md): the modulator's start held the divider at nint for its first periods, which cost 1.36 ns, and the first edge's 0.6 ns shortfall came on top; the bleed's switching played no part. The close now presets the modulator's enable while the divider is in reset, as the preset start does; extra LO cycles in the first periods held vctrl above 0.53 V in the model but made the transistor pair drift past its lock bound, so they were taken out, and the dip (about 0.3 V) stays inside the characterised span. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop now carry; doc/failures.md). In the model the bleed's switching played no part, but in the pump cell it did: switched at its source, the bleed took about 150 ns to come back to 70 uA after hold fell, and the transistor pair rode 40 mV above the model after the preset start. The bleed is now steered by hold between node A and a dummy cascode, as the slices are, and is back within 2 ns. The pair's reference edges follow the modulator's pipeline start over its first edges (loopdeck::walk), so both causes of the pair's start transient are gone (run w2: drift 14.2, 15.5 and 18.1 mV against 25).
+     - model bench: lock_time and lock_vctrl_min_v, model_settled with its least vctrl, at every corner; tests/model.test, runs that leave the span fail; loop bench: lock_tt, lock_corners and model_agreement at every corner; tests/loopdeck.test, the walk's delays, sign, mean and end
 

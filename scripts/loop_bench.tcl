@@ -16,10 +16,11 @@ set lagCycles 256
 set lagAverage 64
 set trim 0.5e-9
 
+set walk {}
 proc referenceEdges {advance stepSize} {
-    global period edgeCount releaseCycle warmup
+    global period edgeCount releaseCycle warmup walk
     return [loopdeck::referenceEdges $period $edgeCount [expr {$period / 2}] $advance \
-                [expr {$releaseCycle + 1}] $stepSize $warmup]
+                [expr {$releaseCycle + 1}] $stepSize $warmup $walk]
 }
 
 # One model run from the preset with the given reference edges: model::start's steps,
@@ -68,6 +69,14 @@ set ratios [model::counts [dict get $run ck] [lrange $released 0 [expr {$lagCycl
 set settledFrom [expr {$lagCycles - $lagAverage}]
 set settledLag [meanLag $ref $fdiv $settledFrom [expr {$lagCycles - 2}]]
 set settledOffset [expr {$settledLag - [loopdeck::wander $ratios [dict get $shared fnom] $period $settledFrom [expr {$lagCycles - 2}]]}]
+# The modulator's pipeline start: the first edges after the release follow the divider's
+# wander down to its mean (loopdeck::walk), so the detector sees the settled mean lag from
+# the first cycle instead of the three or four long up pulses that lifted vctrl by 100 to
+# 180 mV before it settled back (run ci13). The edges are the same in every run, model and
+# transistors, base and stepped.
+set walk [loopdeck::walk $ratios [dict get $shared fnom] $period [expr {$releaseCycle + 1}] $settledFrom [expr {$lagCycles - 2}]]
+report walk_edges [expr {[llength $walk] / 2}]
+puts "walk: [join [lmap {k delay} $walk {format {edge %d %.4f ns} $k [expr {1e9 * $delay}]}] {, }]"
 set modelRelease [lindex [loopdeck::lags [lrange $ref $releaseCycle $releaseCycle] $fdiv] 0]
 report model_settled_lag_ns [format %.4f [expr {1e9 * $settledLag}]]
 report model_settled_offset_ns [format %.4f [expr {1e9 * $settledOffset}]]

@@ -16,6 +16,18 @@ test loopdeck-edges-negative-step {an early step moves edges the other way} -bod
     lmap t [loopdeck::referenceEdges 10.0 2 0.0 0.0 0 -0.5 1] {format %.2f $t}
 } -result {0.00 9.50}
 
+test loopdeck-edges-shifts {a shifted cycle moves alone, on top of the advance and the step} -body {
+    lmap t [loopdeck::referenceEdges 10.0 5 5.0 1.2 2 0.1 3 {2 0.4 4 -0.3}] {format %.2f $t}
+} -result {5.00 15.00 24.20 33.90 43.60}
+
+test loopdeck-edges-shift-outside {a shift of a cycle past the last edge fails} -body {
+    loopdeck::referenceEdges 10.0 3 0.0 0.0 0 0.0 0 {3 0.4}
+} -returnCodes error -match glob -result {*not a cycle*}
+
+test loopdeck-edges-shift-garbled {a shift that is not a number fails} -body {
+    loopdeck::referenceEdges 10.0 3 0.0 0.0 0 0.0 0 {1 x}
+} -returnCodes error -match glob -result {*not a cycle*}
+
 test loopdeck-pwl {the clock rises at each edge and falls half a period later} -body {
     set points [loopdeck::edgesPwl {5.0 14.0} 10.0 1.0 1.8]
     lmap {time value} $points {format "%.1f %.1f" $time $value}
@@ -120,6 +132,44 @@ test loopdeck-wander-short {too few ratios fail} -body {
 test loopdeck-wander-garbled {a ratio that is not an integer fails} -body {
     loopdeck::wander {15 x 15 15} 1.5 10.0 2 5
 } -returnCodes error -match glob -result {*not a positive integer*}
+
+# walk: a clock of 1.5 (2/3 a cycle), a reference period of 10, so a ratio of 15 is the average;
+# settled edges 6 to 9 hold no wander
+test loopdeck-walk-early {a start of short periods delays the edges up to its return} -body {
+    # wander at edges 1 to 9: 0, -2/3, -2/3, 0, 0, 0, 0, 0, 0
+    lmap {k d} [loopdeck::walk {14 15 16 15 15 15 15 15} 1.5 10.0 2 6 9] {format "%d %.4f" $k $d}
+} -result {{2 -0.6667} {3 -0.6667}}
+
+test loopdeck-walk-late {a start of long periods gives delays of the other sign} -body {
+    # wander 0, 2/3, 4/3, 2/3, 0, ...: the walk ends at edge 5
+    lmap {k d} [loopdeck::walk {16 16 14 14 15 15 15 15} 1.5 10.0 2 6 9] {format "%d %.4f" $k $d}
+} -result {{2 0.6667} {3 1.3333} {4 0.6667}}
+
+test loopdeck-walk-mean {the delays are taken from the settled mean, not from zero} -body {
+    # wander 0, 4/3, 2/3, 0, 2/3, then 2/3, 0, 2/3, 0 at the settled edges (mean 1/3): edge 4 crosses
+    lmap {k d} [loopdeck::walk {17 14 14 16 15 14 16 14} 1.5 10.0 2 6 9] {format "%d %.4f" $k $d}
+} -result {{2 1.0000} {3 0.3333}}
+
+test loopdeck-walk-cross {the walk ends where the wander crosses its mean} -body {
+    # wander 0, -2/3, +2/3, 0, ...: edge 3 lies beyond the mean on the other side
+    lmap {k d} [loopdeck::walk {14 17 14 15 15 15 15 15} 1.5 10.0 2 6 9] {format "%d %.4f" $k $d}
+} -result {{2 -0.6667}}
+
+test loopdeck-walk-none {a start at the mean walks no edge} -body {
+    loopdeck::walk {15 15 15 15 15 15 15 15} 1.5 10.0 2 6 9
+} -result {}
+
+test loopdeck-walk-short {too few ratios fail} -body {
+    loopdeck::walk {14 15 16} 1.5 10.0 2 6 9
+} -returnCodes error -match glob -result {*fewer than*}
+
+test loopdeck-walk-garbled {a ratio that is not an integer fails} -body {
+    loopdeck::walk {14 15 x 15 15 15 15 15} 1.5 10.0 2 6 9
+} -returnCodes error -match glob -result {*not a positive integer*}
+
+test loopdeck-walk-range {a settled range that starts before the walk fails} -body {
+    loopdeck::walk {14 15 16 15 15 15 15 15} 1.5 10.0 6 2 9
+} -returnCodes error -match glob -result {*settled range*}
 
 test loopdeck-symbol-pins {pins come in the symbol's order, boxes of other layers left out} -body {
     loopdeck::symbolPins [file join $cases loopdeck_ctrl.sym]

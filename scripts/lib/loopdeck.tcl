@@ -5,13 +5,22 @@ source [file join [file dirname [info script]] compare.tcl]
 namespace eval loopdeck {}
 
 # Rising reference edges: cycle k at start + k period. Edges from cycle advanceCycle
-# on come advance earlier, and from stepCycle on step later.
-proc loopdeck::referenceEdges {period cycles start {advance 0.0} {advanceCycle 0} {step 0.0} {stepCycle 0}} {
+# on come advance earlier, and from stepCycle on step later. shifts is a list of
+# cycle and delay pairs, each added to that cycle's edge.
+proc loopdeck::referenceEdges {period cycles start {advance 0.0} {advanceCycle 0} {step 0.0} {stepCycle 0} {shifts {}}} {
+    set delay [dict create]
+    foreach {cycle shift} $shifts {
+        if {![string is integer -strict $cycle] || $cycle < 0 || $cycle >= $cycles || ![string is double -strict $shift]} {
+            error "loopdeck: '$cycle $shift' is not a cycle of the $cycles edges and a delay"
+        }
+        dict set delay $cycle $shift
+    }
     set edges {}
     for {set k 0} {$k < $cycles} {incr k} {
         set t [expr {$start + $k * $period}]
         if {$k >= $advanceCycle} { set t [expr {$t - $advance}] }
         if {$k >= $stepCycle} { set t [expr {$t + $step}] }
+        if {[dict exists $delay $k]} { set t [expr {$t + [dict get $delay $k]}] }
         lappend edges $t
     }
     return $edges
@@ -148,6 +157,49 @@ proc loopdeck::wander {ratios frequency period first last} {
         }
     }
     return [expr {$sum / ($last - $first + 1)}]
+}
+
+# The modulator's start, as delays of the reference edges. Its pipeline gives the integer
+# ratio for the first periods after the divider's release, so the divider's first edges
+# wander to one side of where they run once it has started: wander at edge k is the sum
+# of the first k - 1 periods less k - 1 reference periods, against its mean over edges
+# settledFrom to settledTo. From edge first on, each edge is delayed by the wander less
+# that mean, so that it lags by the mean, until the wander comes within a tenth of a
+# clock period of the mean or crosses it. Returns cycle and delay pairs for
+# loopdeck::referenceEdges (edge k is cycle k).
+proc loopdeck::walk {ratios frequency period first settledFrom settledTo} {
+    if {![string is integer -strict $first] || ![string is integer -strict $settledFrom] || ![string is integer -strict $settledTo] \
+            || $first < 1 || $settledFrom <= $first || $settledTo < $settledFrom} {
+        error "loopdeck: edges $first and $settledFrom to $settledTo do not give a start before a settled range"
+    }
+    if {[llength $ratios] < $settledTo - 1} {
+        error "loopdeck: [llength $ratios] divider periods, fewer than the [expr {$settledTo - 1}] before edge $settledTo"
+    }
+    set wander 0.0
+    set wanders {}
+    for {set k 1} {$k <= $settledTo} {incr k} {
+        lappend wanders $wander
+        if {$k < $settledTo} {
+            set ratio [lindex $ratios [expr {$k - 1}]]
+            if {![string is integer -strict $ratio] || $ratio < 1} {
+                error "loopdeck: divider ratio '$ratio' is not a positive integer"
+            }
+            set wander [expr {$wander + $ratio / double($frequency) - $period}]
+        }
+    }
+    set settled [lrange $wanders [expr {$settledFrom - 1}] [expr {$settledTo - 1}]]
+    set mean [expr {[tcl::mathop::+ {*}$settled] / [llength $settled]}]
+    set near [expr {0.1 / $frequency}]
+    set side [expr {[lindex $wanders [expr {$first - 1}]] >= $mean ? 1 : -1}]
+    set shifts {}
+    for {set k $first} {$k < $settledFrom} {incr k} {
+        set offset [expr {[lindex $wanders [expr {$k - 1}]] - $mean}]
+        if {abs($offset) <= $near || $offset * $side < 0} {
+            break
+        }
+        lappend shifts $k $offset
+    }
+    return $shifts
 }
 
 # Pin names of an xschem symbol, in its order

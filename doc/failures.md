@@ -139,3 +139,5 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The ripple bench's pushing run repeated the 350 ns sideband run with the ripple on the bandgap source, about 40 % of the bench, and in the CI run of commit 8c92e34 the bench at tt had not finished after its 60 minutes. The pushing now comes from one 22 ns run with the bandgap 10 mV higher at the same code and node A, against the last tuning run: -150.5 MHz/V at tt (run s1), the figure at low frequencies, where the old run read -118.6 MHz/V at 10 MHz, at which the varactor gates' bias low-pass takes part. The sideband run's fit now starts at 100 ns, in a 300 ns run. The bench took 764 s of CPU at tt (362 s for the short runs, 402 s for the sideband run) and read -56.57 dBc.
 - ngspice's "Total analysis time" is the analysis's elapsed time, not its CPU: a pump characterisation on the loaded machine printed 251 s against 118 s of user and 8 s of system time (/usr/bin/time). The "cpu_s" of a run's log and the analysis times in the README's tables are therefore elapsed times, which grow with the load; bench_cpu_s counts the children's CPU from their resource usage.
 - Run ci12 (commit 550ee97) lost its three settling runs to the kernel's out-of-memory killer (exit 137 at 19:04 UTC): 72 crossings-model runs that had been stopped with SIGSTOP to keep them out of the CI's way still held 10.4 GB, and the CI's own 63 ngspice processes another 11.6 GB of the 24 GB. A stopped run keeps its memory; runs beside CI are ended, not stopped.
+- The transistor pair still drifted after the preset start with C1 at 100 pF (run ci13: 30.1, 58.5 and 28.3 mV against 25). Two causes, split with the pair's own waveforms at tt. First, the modulator's pipeline: its output is delayed three periods, so the divider runs at the integer ratio for its first periods and its edges 2 to 4 lag the periodic reference by 0.68, 0.45 and 0.23 ns more than their settled mean, three long up pulses that lifted vctrl by 100 to 180 mV. The reference edges of the pair now follow the divider's wander over those edges, from the modulator's own ratios in the model's long run (loopdeck::walk): with that alone the model's base run drifted 3.2, 2.4 and 4.2 mV at tt, ss_m40 and ff against 18.2 mV at tt before, and the transistors 39.6 and 63.5 mV at tt and ss_m40 (run w1), with agreement 11.0 and 8.3 % against 23.3 and 20.7.
+- Second, the bleed: switched off at its source while hold was high, it came back after hold fell at 59 uA within 5 ns, 66 uA at 40 ns and 70 uA only after about 150 ns (the pump alone, node A held at 0.99 V, tt), because the step at its source coupled through the source device's 1 pF gate into vbn, which every down slice shares. For the first ten or more cycles after the release the loop then saw about 10 uA less bleed than the model, and node A rode 40 mV above the model's. The bleed now flows all the time and is steered into out or into a dummy cascode by hold, as the slices are: after hold falls it reaches 68.5 uA within 2 ns and 69.6 uA within 5 ns (steady 69.94 against 70.09 uA before). With both mends the pair at tt, ss_m40 and ff (run w2) drifted 14.2, 15.5 and 18.1 mV, locked 1 at every corner with no divider errors and corrections of -26.0, -25.1 and -27.3 mV, and the model agreed within 9.46, 3.12 and 12.88 %.
