@@ -121,7 +121,7 @@ The settling run (model_settled) keeps the model's dividers and takes the detect
 
 The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. A reset test in Icarus counts unknown outputs.
 
-`make crossings` runs every block bench at six crossings of supply, temperature and passives, and `make crossings-model` the model's bandwidth rows there. The figures and the thin margins are in doc/crossings.md; its bandwidth figures are from the filter before this one (C1 80 pF, C2 3 pF, no pump capacitance in the model) and have not been run again.
+`make crossings` runs every block bench at six crossings of supply, temperature and passives, and `make crossings-model` the model's bandwidth rows there. The figures and the thin margins are in doc/crossings.md; on the present filter the least bandwidth there was 1.051 MHz (ff_passives_high) and the greatest 1.785 MHz (sf_lv), model fitted on the extracted bank (`make -j6 crossings-model` on commit a540830).
 
 ### CI time
 

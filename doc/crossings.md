@@ -243,13 +243,22 @@ After the filter's zero moved up (R1 15 kOhm, C1 80 pF, C2 3 pF) and the bandwid
 | ss_m40_passives_low | 1.528 | 1.763 | 1.40 | 56.7 | 0.701 to 1.018 | 49 | 2191 |
 | ff_passives_high | 1.077 | 1.358 | 1.09 | 57.9 | 0.631 to 1.092 | 6 | 1831 |
 
-These figures are from the filter before the present one. Since then the pump's output capacitance (1.5 to 4 pF over the locked vctrl) is on node A in the model and the linear loop, C2 is 1 pF and C1 100 pF; `make crossings-model` has not been run on that model yet (a run started beside a CI run was ended to free the machine's memory). At the sign-off corners the change moved the least bandwidth at ss_m40 from 1.132 to 1.129 MHz.
+These figures are from the filter before the present one. With the present filter (R1 15 kOhm, C1 100 pF, C2 1 pF) and the pump's output capacitance on node A in the model and the linear loop, `make -j6 crossings-model` ran again at all six crossings on the extracted bank (2026-12-21 from 23:20 UTC, the tree of commit a540830, one ngspice thread a run, six crossings side by side with the output folder in a scratch area). Every figure comes from the model fitted to transistor runs of the blocks at that crossing, with the bank extracted. Each run exits with status 1, because the rows it leaves out (lock_time and model_settled) and the rows not built yet (jitter, ref_spur, frac_spur) print no value; the bandwidth rows were judged in every run.
 
-The bandwidth lay inside its window at every crossing. The least was 1.077 MHz at ff_passives_high, where it was 0.953 MHz with the first filter, and the greatest 1.775 MHz at sf_lv. The ripple bench was not run again at the crossings after it came to search its own code.
+| Crossing | bw_min_mhz (at least 1.0) | bw_max_mhz (at most 2.0) | peaking_db (stretch, 1.5) | Phase margin (deg) | Locked vctrl (V) | Preset code | CPU (s) |
+|---|---:|---:|---:|---:|---|---:|---:|
+| ss_hot_lv | 1.359 | 1.592 | 1.31 | 53.3 | 0.711 to 1.053 | 25 | 1646 |
+| ff_hot_lv | 1.129 | 1.496 | 1.31 | 54.6 | 0.646 to 1.071 | 21 | 1667 |
+| sf_lv | 1.401 | 1.785 | 1.25 | 53.5 | 0.665 to 1.051 | 26 | 1655 |
+| fs_lv | 1.301 | 1.521 | 1.19 | 55.5 | 0.647 to 1.054 | 22 | 1650 |
+| ss_m40_passives_low | 1.520 | 1.761 | 1.18 | 57.9 | 0.701 to 1.018 | 49 | 1839 |
+| ff_passives_high | 1.051 | 1.365 | 1.11 | 55.5 | 0.631 to 1.092 | 6 | 1543 |
+
+The bandwidth lay inside its window at every crossing, with both filters. With the present one the least was 1.051 MHz at ff_passives_high (5 % above bandwidth_low) and the greatest 1.785 MHz at sf_lv; the peaking stayed under 1.5 dB at every crossing. At the sign-off corners the same rows keep more than 10 % of margin (1.129 MHz at ss_m40, 1.632 MHz at ff; README). The ripple bench was not run again at the crossings after it came to search its own code.
 
 ## Failures
 
-No block bench failed and no row was missed at any crossing, so no cell was changed. The thinnest margins are range_low at ss_m40_passives_low (5.1 MHz), range_high at ff_passives_high (3.9 % before extraction) and, in the model, bandwidth_low at ff_passives_high (1.3 %).
+No block bench failed and no row was missed at any crossing, so no cell was changed. The thinnest margins are range_low at ss_m40_passives_low (5.1 MHz), range_high at ff_passives_high (3.9 % before extraction) and, in the model, bandwidth_low at ff_passives_high (1.3 % in the first set, 5 % with the present filter).
 
 The model bench timed out at ff_passives_high and at ff alike, in its settling run, so the time-out belongs to the bench and not to the crossing.
 
