@@ -188,7 +188,7 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F1
      - CI took 69 minutes on a clean clone and 98 on a busier host, against 45. The faults took 27.5 minutes because the pump fault re-ran the whole model bench at every corner, and the specification waited on a 1,900-cycle settling run set by a 1.9 us R1 C1 tail.
      - high
-     - The pump fault fails pump_gain, a row of the pump bench (the pump current at code 1 times the filter's simulated R1 over vref, within 15 % of its typical value). The filter's zero moved up, the fit's sweeps run side by side, the loop bench sweeps the preset code alone, the model and characterisation decks use KLU, and the transistor pair measures 20 cycles. The ripple bench takes its pushing from one 22 ns run and its sideband from a 300 ns run, the settling run uses device bypass, the band sweeps run side by side, and the filter values take one operating point. CI still takes more than 45 minutes (``ci_time`` in signoff/pending).
+     - The pump fault fails pump_gain, a row of the pump bench (the pump current at code 1 times the filter's simulated R1 over vref, within 15 % of its typical value). The filter's zero moved up, the fit's sweeps run side by side, the loop bench sweeps the preset code alone, the model and characterisation decks use KLU, and the transistor pair measures 20 cycles. The ripple bench takes its pushing from one 22 ns run and its sideband from a 300 ns run, the settling run uses device bypass, the band sweeps run side by side, and the filter values take one operating point. signoff starts benches in the order of the specification's rows, so CI gives it twenty-four places, and the loop benches no longer wait behind the pump's 93 runs. CI still takes more than 45 minutes (68.8 in run ci15; ``ci_time`` in signoff/pending).
      - CI duration on a clean clone; the CPU table in the README; pump bench at every corner
    * - F2
      - The bleed is a fixed 70 uA sink, so the detector offset is 3.8 ns at pump code 0 and 0.55 ns at code 7, where the modulator's span brings down pulses back.

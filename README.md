@@ -44,7 +44,7 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci13, the whole `.ci/run` on a clean clone of commit 550ee97 on 2026-12-21 (started 19:16 UTC, a copy of the shared folder beside it, nothing else running on the machine). The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
+The figures below come from run ci15, the whole `.ci/run` on a clean clone of commit 61b74e5 on 2026-12-21 (started 23:47 UTC, a copy of the shared folder beside it, nothing else running on the machine); it ended SIGNOFF OPEN with only jitter, ref_spur and the flow rows open. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -52,24 +52,24 @@ The figures below come from run ci13, the whole `.ci/run` on a clean clone of co
 | range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.8 | 3257.7 | the same |
 | code_overlap (%) | at least 25 | 55.9 | 55.7 | 55.9 | the same |
 | kvco_flatness, stretch (%) | at most 10 | 2.95 | 9.13 | 2.47 | the same (7.5 ns runs) |
-| bandwidth_low (MHz) | at least 1.0 | 1.323 | 1.129 | 1.367 | model bench, model fitted on the extracted bank, over the searched codes, pump capacitance on node A |
+| bandwidth_low (MHz) | at least 1.0 | 1.323 | 1.129 | 1.365 | model bench, model fitted on the extracted bank, over the searched codes, pump capacitance on node A |
 | bandwidth_high (MHz) | at most 2.0 | 1.523 | 1.550 | 1.632 | the same |
-| peaking, stretch (dB) | at most 1.5 | 1.16 | 0.91 | 1.36 | the same |
-| phase margin (deg) |  | 55.8 | 57.5 | 54.9 | the same |
-| lock_time, lock from reset (us) | at most 100 | 89.63 | 90.00 | 89.00 | model bench, model |
-| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.347 | 0.127 | 0.310 | the same |
-| model_settled | 1 | 1 | 1 | 0 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
-| settled at (us) |  | 10.75 | 13.79 | not settled | the same, 2000 cycles |
-| lock_tt, lock_corners: locked | 1 | 0 | 0 | 0 | loop bench, transistors (pending: start transient) |
-| base run drift over the lock cycles (mV) | at most 25 | 30.1 | 58.5 | 28.3 | the same |
-| correction after the step (mV) | negative | -19.4 | -19.1 | -23.5 | the same |
+| peaking, stretch (dB) | at most 1.5 | 1.16 | 0.91 | 1.37 | the same |
+| phase margin (deg) |  | 55.8 | 57.5 | 54.7 | the same |
+| lock_time, lock from reset (us) | at most 100 | 90.67 | 90.54 | 89.71 | model bench, model |
+| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.180 | 0.176 | 0.226 | the same |
+| model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
+| settled at (us) |  | 10.13 | 12.75 | 10.04 | the same, 2000 cycles |
+| lock_tt, lock_corners: locked | 1 | 1 | 1 | 1 | loop bench, transistors |
+| base run drift over the lock cycles (mV) | at most 25 | 14.2 | 15.5 | 18.1 | the same |
+| correction after the step (mV) | negative | -26.0 | -25.1 | -27.3 | the same |
 | divider errors over the lock cycles | 0 | 0 | 0 | 0 | the same |
-| model_agreement (%) | at most 20 | 23.30 | 20.69 | 19.82 | loop bench, model against transistors |
-| power (mW) | at most 50 (tt) | 25.4 | 18.3 | 35.2 | loop bench, transistors |
-| pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, transistors (the 3-sigma figure is in the run's report) |
+| model_agreement (%) | at most 20 | 9.46 | 3.12 | 12.88 | loop bench, model against transistors |
+| power (mW) | at most 50 (tt) | 25.5 | 18.3 | 35.2 | loop bench, transistors |
+| pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, transistors (3 sigma of 30 samples: 1.74 % at ff, the worst corner) |
 | pump_gain, Icp R1 / vref | 4.23 to 5.73 | 4.98 | 5.12 | 4.94 | pump bench, transistors |
-| divider_ratios, wrong periods | 0 | timed out | 0 | 0 | mmd bench, transistors (tt ran out of its 30 minutes under the load; 0 in ci9) |
-| supply_spur (dBc) | at most -40 | timed out | timed out | timed out | ripple bench, transistors, extracted bank (-56.57 at tt alone, run s1) |
+| divider_ratios, wrong periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
+| supply_spur (dBc) | at most -40 | -56.65 | -54.83 | -56.91 | ripple bench, transistors, extracted bank |
 | logic_bench, failed checks / cases / unknowns after reset | 0 / at least 5 / 0 | 0 / 18 / 0 | | | logic bench, RTL in Verilator and Icarus |
 | jitter, ref_spur, frac_spur, flow rows | | not built | | | see signoff/pending |
 
@@ -85,17 +85,17 @@ The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, con
 
 | Corner | Code | Node A (V) | Oscillator in the sideband run (MHz) | spur_dbc | Pushing at vreg, low frequencies (MHz/V) | Rejection at 10 MHz (dB) | Elapsed, short runs and sideband run (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 24 | 0.758 | timed out | timed out | timed out | timed out | more than 1800, timed out |
-| ss_m40 | 11 | 0.701 | timed out | timed out | timed out | timed out | more than 1800, timed out |
-| ff | 42 | 0.898 | timed out | timed out | timed out | timed out | more than 1800, timed out |
+| tt | 24 | 0.758 | 2941.9 | -56.65 | -151.2 | 27.9 | 1811, 3615 |
+| ss_m40 | 11 | 0.701 | 2941.3 | -54.83 | -171.4 | 26.6 | 1684, 3581 |
+| ff | 42 | 0.898 | 2942.0 | -56.91 | -140.9 | 27.6 | 1787, 3601 |
 
-In run ci13 the ripple bench chose these codes and node A voltages at every corner, but ran out of its 60 minutes under the CI load before its sideband run ended (its limit is now 120 minutes). Alone at tt (run s1, the same deck) it read -56.57 dBc with the oscillator at 2941.9 MHz, -150.5 MHz/V of pushing at vreg and 27.9 dB of rejection at 10 MHz, in 362 s for the short runs and 402 s for the sideband run. Run ci9's old bench read -56.35, -54.54 and -56.60 dBc at the same codes.
+The figures are from run ci15. The sideband holds at every corner with at least 14.8 dB to spare; the elapsed times grew with the CI load (alone at tt, run s1, the same deck took 362 and 402 s). Run ci9's old bench, which held the oscillator out of band, read -56.35, -54.54 and -56.60 dBc.
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. Over the divider's first edges after the release they follow its wander: the modulator's carry pipeline gives nint for its first periods, so edges 2 to 4 would lag by 0.68, 0.45 and 0.23 ns more than the settled mean, and those edges are delayed by that much, from the modulator's own ratios in the model's long run (loopdeck::walk), the same in the model and transistor runs, base and stepped. The pump's bleed flows all the time and hold steers it between node A and a dummy cascode, as the slices are, so it is at its 70 uA within 2 ns of the release; switched at its source it took about 150 ns, and the transistor pair rode 40 mV above the model after the preset start (doc/failures.md). The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
 
-With the pump's output capacitance on node A as a capacitor that followed the node's voltage, the model's step response agreed with the transistors' within 15.79, 19.81 and 10.78 % (run s3), where the model without it read 20.28 % at tt and 26.23 % at ss_m40 (run s1); that capacitor stopped the lock from reset at tt, and with the capacitance held at its value at the starting vctrl run ci13 read the figures of the table above, over 20 % at tt and ss_m40 (model_agreement is in signoff/pending). Every divider period of the ten lock cycles held the ratio the modulator asked and the step run's vctrl ended below the base run, the right sign, at every corner; but the base run's four-cycle mean of vctrl moved further than the 25 mV bound, so locked reads 0 and lock_tt and lock_corners are in signoff/pending. The cause is the start: after the preset start the modulator gives nint for five periods, the first three up pulses run about 0.54 ns longer than the settled pattern, and vctrl climbs 100 to 180 mV before it falls back (doc/failures.md).
+In run ci15 every divider period of the ten lock cycles held the ratio the modulator asked, the step run's vctrl ended below the base run's (the right sign) at every corner, the base run's four-cycle mean of vctrl moved 14.2, 15.5 and 18.1 mV against the 25 mV bound, and the model's step response agreed with the transistors' within 9.46, 3.12 and 12.88 % of their peak (tt, ss_m40, ff). Run ci13, before the two mends, read drifts of 30.1, 58.5 and 28.3 mV and agreements of 23.30, 20.69 and 19.82 %.
 
 ### Lock from reset and settling
 
@@ -103,19 +103,19 @@ The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset
 
 | Corner | lock_time_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) | Points, elapsed (s) |
 |---|---|---|---|---|---|---|
-| tt | 89.63 | 24 | 0.792 | 0.347 | 1.6, 2.7, 77.5, 7.8 | 551329, 638 |
-| ss_m40 | 90.00 | 11 | 0.707 | 0.127 | 1.6, 2.7, 77.5, 8.2 | 605930, 692 |
-| ff | 89.00 | 41 | 0.755 | 0.310 | 1.6, 2.7, 77.5, 7.2 | 522261, 642 |
+| tt | 90.67 | 24 | 0.792 | 0.180 | 1.6, 2.7, 77.5, 8.9 | 550688, 461 |
+| ss_m40 | 90.54 | 11 | 0.707 | 0.176 | 1.6, 2.7, 77.5, 8.7 | 616443, 523 |
+| ff | 89.71 | 41 | 0.755 | 0.226 | 1.6, 2.7, 77.5, 7.9 | 524045, 481 |
 
-Run ci6, with the first filter and close, read 93.2, 94.5 and 91.5 us. The margin is about 10 us, short of the 15 us aimed at; the search's seven windows take 77.5 us and settling after the close is the frequency acquisition from the 0.85 V hold.
+These are from run ci15. Run ci13 read 89.63, 90.00 and 89.00 us, and run ci6, with the first filter and close, 93.2, 94.5 and 91.5 us. The margin is about 10 us, short of the 15 us aimed at; the search's seven windows take 77.5 us and settling after the close is the frequency acquisition from the 0.85 V hold.
 
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU and device bypass. The reference steps 2 ns late two cycles after the preset start. It is 2000 cycles long, because with C1 at 100 pF and the pump's capacitance on node A ss_m40 fell through 1 kHz at 10.8 us, undershot to -1.15 kHz and came back within 1 kHz at 13.8 us (run s3). Run ci6 settled at 11.75, 11.79 and 10.54 us and ci9, with C1 at 80 pF, at 8.71, 9.21 and 7.67 us.
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU and device bypass. The reference steps 2 ns late two cycles after the preset start. It is 2000 cycles long, because with C1 at 100 pF and the pump's capacitance on node A ss_m40 fell through 1 kHz at 10.8 us, undershot to -1.15 kHz and came back within 1 kHz at 13.8 us (run s3). In run ci13 ff then drifted to -1.16 kHz from 16.3 us; with the bleed steered every corner settled and held (run ci15, below), so the bleed's slow return after hold fell is taken as the cause of that drift. Run ci13 settled at 10.75 and 13.79 us at tt and ss_m40, ci6 at 11.75, 11.79 and 10.54 us and ci9, with C1 at 80 pF, at 8.71, 9.21 and 7.67 us.
 
 | Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points | Elapsed (s) |
 |---|---|---|---|---|---|---|
-| tt | 10.75 | 6.08 | 586 | 0.211 | 270824 | 3305 |
-| ss_m40 | 13.79 | 3.04 | 124 | 0.202 | 284614 | 3382 |
-| ff | not settled | 0.00 | -1087 | 0.221 | 264977 | 3267 |
+| tt | 10.13 | 6.71 | -160 | 0.213 | 270324 | 2707 |
+| ss_m40 | 12.75 | 4.08 | 925 | 0.203 | 284956 | 2827 |
+| ff | 10.04 | 6.79 | -227 | 0.225 | 264685 | 2729 |
 
 ### Controller and crossings
 
@@ -125,19 +125,19 @@ The logic bench closes skilo_ctrl around a behavioural loop whose oscillator tab
 
 ### CI time
 
-Run ci13 took 76.5 minutes against 45 and failed: set-up, build and tests 3.5 minutes, then signoff/bank.toml (145 s) beside signoff/skilo.toml (4383 s, of which the specification 4156 s and the faults 226 s). Every bench at every corner shares the 8 cores, and signoff, given sixteen, keeps 30 to 45 ngspice processes runnable at once; under that load each run advances at about a quarter of its speed alone, so the run is bound by the benches' work together. The longest chain is the model bench: its fit (13 minutes under the load) and then the 2000-cycle settling run (60 minutes under the load, at niceness -5). The ripple bench now takes its pushing from one 22 ns run and its sideband from a 300 ns run, but under the load it still ran out of its 60 minutes at every corner (its short runs took about 31 minutes, and its sideband run had not ended), and the mmd bench at tt ran out of its 30 minutes, where ss_m40 and ff took 29.5; their limits are now 120 and 60 minutes. Alone at tt the ripple bench took 764 s (run s1). The mmd fault failed because divider_ratios had no value at tt without it. The faults take a few minutes, since the pump fault no longer reruns the model bench. ci_time stays in signoff/pending.
+Run ci15 took 68.8 minutes against 45 (23:47:04 to 00:55:55 UTC): set-up, build and tests about 3 minutes, then signoff/bank.toml (148 s) beside signoff/skilo.toml (3986 s, of which the specification 3809 s and the faults 177 s). ci_time stays in signoff/pending. signoff starts a configuration's benches in the order of the specification's rows, which puts the pump's 93 runs (30 mismatch samples at each corner and the nominal runs) before the mmd and loop benches; CI now gives it twenty-four places, and the loop benches began about 14 minutes in, where they began 42 minutes into run ci13. The longest chain is now the model bench: its fit, its band sweeps beside the lock from reset, and the 2000-cycle settling run, which ran 45 to 47 minutes under the load at niceness -5 (1650 cycles took 1460 s of CPU at tt with a light load; doc/failures.md). The model and vco benches took 11,451 and 4,232 s of CPU over the three corners; the loop, ripple, pump and mmd benches print elapsed times only.
 
-Elapsed times are ngspice's analysis times, which grow with the load; CPU is the children's CPU from their resource usage as each bench prints it (bench_cpu_s).
+Elapsed times are ngspice's analysis times, which grow with the load; CPU is the children's CPU from their resource usage as each bench prints it (bench_cpu_s); the loop bench does not print it yet.
 
-| Corner | Base run points, elapsed (s) | Stepped run points, elapsed (s) | Node A at the release (mV) | Loop bench CPU (s) | Model bench CPU (s) | vco bench CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 40821, 1714 | 40819, 1718 | -66.9 | not printed | 4408 | 1610 |
-| ss_m40 | 40885, 1701 | 40879, 1726 | -5.5 | not printed | 4277 | 1518 |
-| ff | 40789, 1685 | 40787, 1701 | -63.7 | not printed | 4652 | 1605 |
+| Corner | Base run points, elapsed (s) | Stepped run points, elapsed (s) | Node A at the release (mV) | Settling run points, elapsed (s) | Lock from reset points, elapsed (s) | Fit runs, summed elapsed (s) | Model bench CPU (s) | vco bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40868, 1721 | 40863, 1754 | -66.9 | 270324, 2707 | 550688, 461 | 8, 3235 | 3765 | 1439 |
+| ss_m40 | 40915, 1771 | 40910, 1763 | -5.4 | 284956, 2827 | 616443, 523 | 8, 3244 | 3733 | 1370 |
+| ff | 40860, 1692 | 40859, 1706 | -63.7 | 264685, 2729 | 524045, 481 | 8, 3322 | 3953 | 1423 |
 
 ## Plots
 
-The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from run ci6, with the first filter and the first close, the bank extracted and the other blocks as schematics, except the layout, which `klayout -zz -r scripts/bank_plot.py` draws from build/gds/bank.gds. They have not been redrawn from a run of the revised loop yet.
+The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/skilo/spec doc/plots` from run ci15 (commit 61b74e5), the bank extracted and the other blocks as schematics, except the layout, which `klayout -zz -r scripts/bank_plot.py` draws from build/gds/bank.gds. The step plot's time axis counts from the nominal step edge; the run's advance and the walk put the real edge about 1.3 ns earlier at tt.
 
 | Plot | What it shows |
 |---|---|
