@@ -150,7 +150,7 @@ xmdn3d vdd vbnc dd3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 mult=16 m=16 ad=4.
 
 * Bleed, 70 uA, steered as the slices are: it flows all the time, into out while hold
 * is low and into a dummy cascode while hold is high. Switched at its source it took
-* about 100 ns to come back to 70 uA after hold fell, because the source step coupled
+* about 150 ns to come back to 70 uA after hold fell, because the source step coupled
 * through its 1 pF gate into vbn.
 xmbleede ebl vdd vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ closed enable, same drop as in the slices
 xmbleeds abl vbn ebl vss sky130_fd_pr__nfet_01v8 w=44.8 l=4 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ 1.4 quarters: 70 uA

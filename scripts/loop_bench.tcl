@@ -442,3 +442,6 @@ report power_mw [format %.3f [expr {1e3 * $vdd * $current}]]
 set agreement [compare::agreement [dict get $modelDifference times] [dict get $modelDifference values] $modelStepTime \
                    $differenceTimes $differenceValues $stepTime $period $cycles $lead $width]
 report agreement_pct [format %.2f $agreement]
+
+# CPU of the bench and every run it waited for
+report bench_cpu_s [format %.1f [model::cpuSeconds]]

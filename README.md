@@ -125,9 +125,9 @@ The logic bench closes skilo_ctrl around a behavioural loop whose oscillator tab
 
 ### CI time
 
-Run ci15 took 68.8 minutes against 45 (23:47:04 to 00:55:55 UTC): set-up, build and tests about 3 minutes, then signoff/bank.toml (148 s) beside signoff/skilo.toml (3986 s, of which the specification 3809 s and the faults 177 s). ci_time stays in signoff/pending. signoff starts a configuration's benches in the order of the specification's rows, which puts the pump's 93 runs (30 mismatch samples at each corner and the nominal runs) before the mmd and loop benches; CI now gives it twenty-four places, and the loop benches began about 14 minutes in, where they began 42 minutes into run ci13. The longest chain is now the model bench: its fit, its band sweeps beside the lock from reset, and the 2000-cycle settling run, which ran 45 to 47 minutes under the load at niceness -5 (1650 cycles took 1460 s of CPU at tt with a light load; doc/failures.md). The model and vco benches took 11,451 and 4,232 s of CPU over the three corners; the loop, ripple, pump and mmd benches print elapsed times only.
+Run ci15 took 68.8 minutes against 45 (23:47:04 to 00:55:55 UTC): set-up, build and tests about 3 minutes, then signoff/bank.toml (148 s) beside signoff/skilo.toml (3986 s, of which the specification 3809 s and the faults 177 s). ci_time stays in signoff/pending. signoff starts a configuration's benches in the order of the specification's rows, which puts the pump's 93 runs (30 mismatch samples at each corner and the nominal runs) before the mmd and loop benches; CI now gives it twenty-four places, and the loop benches began about 14 minutes in, where they began 42 minutes into run ci13. The longest chain is now the model bench: its fit, its band sweeps beside the lock from reset, and the 2000-cycle settling run, which ran 45 to 47 minutes under the load at niceness -5 (1650 cycles took 1460 s of CPU at tt with a light load; doc/failures.md). The model and vco benches took 11,451 and 4,232 s of CPU over the three corners; the ripple, pump and mmd benches print elapsed times only.
 
-Elapsed times are ngspice's analysis times, which grow with the load; CPU is the children's CPU from their resource usage as each bench prints it (bench_cpu_s); the loop bench does not print it yet.
+Elapsed times are ngspice's analysis times, which grow with the load; CPU is the children's CPU from their resource usage as each bench prints it (bench_cpu_s). The loop bench prints it too since run ci15; alone at tt (run w3, the same tree with that line added) it took 2302 s of CPU, its base and stepped runs 895 and 908 s elapsed side by side, with the same figures as ci15.
 
 | Corner | Base run points, elapsed (s) | Stepped run points, elapsed (s) | Node A at the release (mV) | Settling run points, elapsed (s) | Lock from reset points, elapsed (s) | Fit runs, summed elapsed (s) | Model bench CPU (s) | vco bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
