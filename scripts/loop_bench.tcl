@@ -1,8 +1,9 @@
 # Loop bench: the transistor pair at one corner and its comparison with the model, sourced by loop.tcl
 
 # Reference edges: cycle 0 arms the detector, cycle 1 releases hold and the divider,
-# edges from cycle 2 on come early by the advance, and from the warm-up on the stepped
-# run's come late by the step. A sample of vctrl is its mean over width, ending lead before
+# edges from cycle 2 on come early by the advance, the first of them also late by the
+# modulator's start (walk, below), and from the warm-up on the stepped run's come late by
+# the step. A sample of vctrl is its mean over width, ending lead before
 # an edge, where no pump current flows; the width spans several cycles of the oscillator's
 # own ripple on vctrl.
 set releaseCycle 1
