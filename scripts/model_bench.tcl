@@ -25,7 +25,7 @@ if {$parts ni {all bandwidth}} {
 # runs beside the lock from reset and then beside the linear figures, two ngspice processes at a
 # time. Its reference steps 2 ns late two cycles after the preset start.
 if {$parts eq "all"} {
-    set settle [model::settleStart [file join $work settle] $fit $shared 2000 2e-9]
+    set settle [model::settleStart [file join $work settle] $fit $shared 1900 2e-9]
 }
 
 # lock from reset

@@ -45,12 +45,12 @@ proc model::settleSettings {shared cycles step} {
 
 # start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
 # settling time of the slowest corner, the 2 us hold and half an 8 us window. With C1 at 100 pF (zero at
-# 1.5 us) and the pump's capacitance on node A, ss_m40's LO error over 8 us windows fell through 1 kHz at
-# 10.8 us, undershot to -1.15 kHz at 13.5 us and was back within 1 kHz from 13.8 us (run s3, 1750 cycles,
-# which ended 0.4 us into its hold). That needs 19.8 us of run; 2000 cycles (20.8 us) leave 1 us beyond
-# it. The run is the longest chain of a CI run and shares the machine with every other bench, so it runs
+# 1.5 us), the pump's capacitance on node A and the bleed steered by hold, ss_m40's LO error over 8 us
+# windows stayed within 1 kHz from 12.75 us, and tt and ff from 10.13 and 10.04 us (run ci15, 2000
+# cycles). That needs 18.75 us of run; 1900 cycles (19.8 us) leave 1 us beyond it, and the ci15 runs
+# cut at 1900 cycles give the same settling times with 3.04 to 5.75 us held. The run is the longest chain of a CI run and shares the machine with every other bench, so it runs
 # at niceness -5 where it may (as root); elsewhere nice leaves it at the usual priority.
-proc model::settleStart {workDir fit shared {cycles 2000} {step 2e-9}} {
+proc model::settleStart {workDir fit shared {cycles 1900} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
                 [dict create fnom [dict get $shared fnom]]]
