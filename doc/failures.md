@@ -142,4 +142,4 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The transistor pair still drifted after the preset start with C1 at 100 pF (run ci13: 30.1, 58.5 and 28.3 mV against 25). Two causes, split with the pair's own waveforms at tt. First, the modulator's pipeline: its output is delayed three periods, so the divider runs at the integer ratio for its first periods and its edges 2 to 4 lag the periodic reference by 0.68, 0.45 and 0.23 ns more than their settled mean, three long up pulses that lifted vctrl by 100 to 180 mV. The reference edges of the pair now follow the divider's wander over those edges, from the modulator's own ratios in the model's long run (loopdeck::walk): with that alone the model's base run drifted 3.2, 2.4 and 4.2 mV at tt, ss_m40 and ff against 18.2 mV at tt before, and the transistors 39.6 and 63.5 mV at tt and ss_m40 (run w1), with agreement 11.0 and 8.3 % against 23.3 and 20.7.
 - Second, the bleed: switched off at its source while hold was high, it came back after hold fell at 59 uA within 5 ns, 66 uA at 40 ns and 70 uA only after about 150 ns (the pump alone, node A held at 0.99 V, tt), because the step at its source coupled through the source device's 1 pF gate into vbn, which every down slice shares. For the first ten or more cycles after the release the loop then saw about 10 uA less bleed than the model, and node A rode 40 mV above the model's. The bleed now flows all the time and is steered into out or into a dummy cascode by hold, as the slices are: after hold falls it reaches 68.5 uA within 2 ns and 69.6 uA within 5 ns (steady 69.94 against 70.09 uA before). With both mends the pair at tt, ss_m40 and ff (run w2) drifted 14.2, 15.5 and 18.1 mV, locked 1 at every corner with no divider errors and corrections of -26.0, -25.1 and -27.3 mV, and the model agreed within 9.46, 3.12 and 12.88 %.
 - CI time, sixth attempt: signoff starts a configuration's benches in the order of the specification's rows, not of the [[bench]] entries (a scratch configuration of three command benches that print their start times, run with two cores in two row orders, started them in row order both times). In the specification the pump's mismatch row comes before divider_ratios and the loop rows, so with sixteen places the pump's 93 runs (30 samples at each of three corners, and the nominal runs) took the places that the vco, model and ripple benches left, and the loop benches began 42 minutes into run ci13; their transistor pairs were then the run's tail. CI now gives signoff twenty-four places. In run ci15 (commit 61b74e5) the loop benches began about 14 minutes in and CI took 68.8 minutes against 76.5 in run ci13; the model bench's settling run, 45 to 47 minutes under the load after a fit of about 15, is now the run's tail.
-- With the bleed steered, ss_m40's settling run stayed within 1 kHz from 12.75 us (run ci15, 2000 cycles), where 13.8 us had set the run's 2000 cycles. The settling figures of ci15's three runs, computed again from their first 1900 cycles (19.8 us), gave the same settling times with 5.67, 3.04 and 5.75 us held (the 2000-cycle figures came out to the digit), and from 1850 cycles 5.13, 2.50 and 5.21 us. The run is now 1900 cycles: the settling time, the 2 us hold and half a window are 18.75 us at ss_m40, and 1 us is left beyond it.
+- With the bleed steered, ss_m40's settling run stayed within 1 kHz from 12.75 us (run ci15, 2000 cycles), where 13.8 us had set the run's 2000 cycles. The settling figures of ci15's three runs, computed again from their first 1900 cycles (19.8 us), gave the same settling times with 5.67, 3.04 and 5.75 us held (the 2000-cycle figures came out to the digit), and from 1850 cycles 5.13, 2.50 and 5.21 us. The run is now 1900 cycles: the settling time, the 2 us hold and half a window are 18.75 us at ss_m40, and 1 us is left beyond it. Model benches of 1900 cycles (run w4, the three corners side by side) gave exactly the figures of the cut runs, the settling runs taking 1417, 1534 and 1411 s elapsed.
