@@ -132,22 +132,17 @@ proc loopdeck::levels {times values instants vdd} {
     return $result
 }
 
-# Mean phase wander of the divider over reference edges first to last: edge k lags the
-# divider's first edge (at edge 1) by the sum of the first k - 1 divider periods, ratios
-# of clock cycles at frequency, less k - 1 reference periods
-proc loopdeck::wander {ratios frequency period first last} {
-    if {![string is integer -strict $first] || ![string is integer -strict $last] || $first < 1 || $last < $first} {
-        error "loopdeck: edges $first to $last are not a range from edge 1 on"
-    }
+# Phase wander of the divider at reference edges 1 to last: edge k lags the divider's
+# first edge (at edge 1) by the sum of the first k - 1 divider periods, ratios of clock
+# cycles at frequency, less k - 1 reference periods. Returns the wander at each edge.
+proc loopdeck::wanders {ratios frequency period last} {
     if {[llength $ratios] < $last - 1} {
         error "loopdeck: [llength $ratios] divider periods, fewer than the [expr {$last - 1}] before edge $last"
     }
-    set sum 0.0
     set wander 0.0
+    set result {}
     for {set k 1} {$k <= $last} {incr k} {
-        if {$k >= $first} {
-            set sum [expr {$sum + $wander}]
-        }
+        lappend result $wander
         if {$k < $last} {
             set ratio [lindex $ratios [expr {$k - 1}]]
             if {![string is integer -strict $ratio] || $ratio < 1} {
@@ -156,7 +151,16 @@ proc loopdeck::wander {ratios frequency period first last} {
             set wander [expr {$wander + $ratio / double($frequency) - $period}]
         }
     }
-    return [expr {$sum / ($last - $first + 1)}]
+    return $result
+}
+
+# Mean phase wander of the divider over reference edges first to last (loopdeck::wanders)
+proc loopdeck::wander {ratios frequency period first last} {
+    if {![string is integer -strict $first] || ![string is integer -strict $last] || $first < 1 || $last < $first} {
+        error "loopdeck: edges $first to $last are not a range from edge 1 on"
+    }
+    set window [lrange [loopdeck::wanders $ratios $frequency $period $last] [expr {$first - 1}] end]
+    return [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
 }
 
 # The modulator's start, as delays of the reference edges. Its pipeline gives the integer
@@ -172,21 +176,7 @@ proc loopdeck::walk {ratios frequency period first settledFrom settledTo} {
             || $first < 1 || $settledFrom <= $first || $settledTo < $settledFrom} {
         error "loopdeck: edges $first and $settledFrom to $settledTo do not give a start before a settled range"
     }
-    if {[llength $ratios] < $settledTo - 1} {
-        error "loopdeck: [llength $ratios] divider periods, fewer than the [expr {$settledTo - 1}] before edge $settledTo"
-    }
-    set wander 0.0
-    set wanders {}
-    for {set k 1} {$k <= $settledTo} {incr k} {
-        lappend wanders $wander
-        if {$k < $settledTo} {
-            set ratio [lindex $ratios [expr {$k - 1}]]
-            if {![string is integer -strict $ratio] || $ratio < 1} {
-                error "loopdeck: divider ratio '$ratio' is not a positive integer"
-            }
-            set wander [expr {$wander + $ratio / double($frequency) - $period}]
-        }
-    }
+    set wanders [loopdeck::wanders $ratios $frequency $period $settledTo]
     set settled [lrange $wanders [expr {$settledFrom - 1}] [expr {$settledTo - 1}]]
     set mean [expr {[tcl::mathop::+ {*}$settled] / [llength $settled]}]
     set near [expr {0.1 / $frequency}]

@@ -48,8 +48,9 @@ proc model::settleSettings {shared cycles step} {
 # 1.5 us), the pump's capacitance on node A and the bleed steered by hold, ss_m40's LO error over 8 us
 # windows stayed within 1 kHz from 12.75 us, and tt and ff from 10.13 and 10.04 us (run ci15, 2000
 # cycles). That needs 18.75 us of run; 1900 cycles (19.8 us) leave 1 us beyond it, and the ci15 runs
-# cut at 1900 cycles give the same settling times with 3.04 to 5.75 us held. The run is the longest chain of a CI run and shares the machine with every other bench, so it runs
-# at niceness -5 where it may (as root); elsewhere nice leaves it at the usual priority.
+# cut at 1900 cycles give the same settling times with 3.04 to 5.75 us held. The run is the longest
+# chain of a CI run and shares the machine with every other bench, so it runs at niceness -5 where it
+# may (as root); elsewhere nice leaves it at the usual priority.
 proc model::settleStart {workDir fit shared {cycles 1900} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
