@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 include $(wildcard mk/*.mk)
 
-.PHONY: build loop model bench test netlist osdi budget bank-gds datasheet signoff
+.PHONY: build loop model bench test netlist osdi budget bank-gds datasheet signoff flow
 
 build: cosim osdi netlist bank-gds
 
@@ -49,5 +49,6 @@ build/gds/bank.gds: scripts/bank_layout.tcl cells/bank.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	test -s $@
 
-budget datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# the fit, the bandwidth rows and the jitter budget at one corner, without the settling run and the lock
+budget:
+	SKILO_MODEL_RUN=budget signoff sim $(CONFIG) model --corner $(CORNER) --out build/budget/$(CORNER)

@@ -63,6 +63,6 @@ set wr_singlescale
 set wr_vecnames
 option klu
 run
-wrdata mmd.txt v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)
+wrdata mmd.txt v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0) v(xmmd.pre)
 .endc
 .end

@@ -62,6 +62,37 @@ meas dc isupply_off find isupply at=0.85
 let supply_ua = isupply_off * 1e6
 echo "supply_ua = $&supply_ua"
 
+* Up and bleed currents at codes 0, 1, 3 and 7, out at 0.85 V, hold low
+alter vforce dc = 0.85
+foreach code 0 1 3 7
+  let level0 = 1.8 * ($code - 2 * floor($code / 2))
+  let level1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
+  let level2 = 1.8 * floor($code / 4)
+  alter vselicp0 dc = $&level0
+  alter vselicp1 dc = $&level1
+  alter vselicp2 dc = $&level2
+  alter vselup dc = 1.8
+  op
+  let current = vforce#branch
+  set up_$code = "$&current"
+  alter vselup dc = 0
+  op
+  let current = vforce#branch
+  set off_$code = "$&current"
+end
+alter vselicp0 dc = 1.8
+alter vselicp1 dc = 0
+alter vselicp2 dc = 0
+let iout_up_code0 = $up_0
+let iout_off_code0 = $off_0
+let iout_up_code1 = $up_1
+let iout_off_code1 = $off_1
+let iout_up_code3 = $up_3
+let iout_off_code3 = $off_3
+let iout_up_code7 = $up_7
+let iout_off_code7 = $off_7
+wrdata pump_codes.txt iout_up_code0 iout_off_code0 iout_up_code1 iout_off_code1 iout_up_code3 iout_off_code3 iout_up_code7 iout_off_code7
+
 * R1 at 0.85 V, n1 held 10 mV below the filter input, and the bandgap beside it
 alter vforce dc = 0.85
 alter vprobe dc = 0.01

@@ -64,7 +64,13 @@ set wr_vecnames
 save tp tn vdd#branch
 
 * Each run starts from its own operating point. The first 3 ns are not kept,
-* and about 14 cycles follow at 50 time steps a cycle of the fastest code.
+* and steps are 50 a cycle of the fastest code. A run stops once its swing has
+* settled: the peaks of its last two 1.5 ns windows agree within 0.5 % and the
+* peak 2.5 to 3 ns before the end within 4 %, so the post script finds at least
+* 2 ns of settled swing to read. Up to 7.5 ns is always run, then 1.5 ns at a
+* time, up to 30 ns. ngspice may log the first pause of a run as "Too many
+* iterations without convergence". The run goes on unchanged: paused at 7.5 ns,
+* code 63 at tt read the same frequencies as runs straight through.
 * The mid-window gain at code 32 comes from the range that holds it.
 foreach tune 0.5 1.2 0.75 0.95
   alter vtune dc = $tune
@@ -102,7 +108,28 @@ foreach tune 0.5 1.2 0.75 0.95
     let level = high * (binary - 2 * floor(binary / 2))
     alter vb0 dc = $&level
 
-    tran 6p 7.5n 3n 6p
+    let halt = 7.5e-9
+    stop when time > $&halt
+    tran 6p 30n 3n 6p
+    let settled = 0
+    while halt lt 30e-9 and settled eq 0
+      let now = time[length(time) - 1]
+      let swing = abs(v(tp) - v(tn))
+      let newest = vecmax(swing * (time ge (now - 1.5e-9)))
+      let previous = vecmax(swing * (time ge (now - 3e-9)) * (time lt (now - 1.5e-9)))
+      let oldest = vecmax(swing * (time ge (now - 3e-9)) * (time lt (now - 2.5e-9)))
+      if abs(newest - previous) le 0.005 * newest and abs(oldest - newest) le 0.04 * newest
+        let settled = 1
+      else
+        let halt = halt + 1.5e-9
+        delete all
+        if halt lt 30e-9
+          stop when time > $&halt
+        end
+        resume
+      end
+    end
+    delete all
     let tank = v(tp) - v(tn)
     let current = -i(vdd)
     wrdata vco_{$&code}_{$&millivolts}.txt tank current

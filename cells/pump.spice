@@ -148,16 +148,64 @@ xmdn3a dd3 aidn an3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 mult=16 m=16 ad=
 xmdn3c out vbnc bn3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 mult=16 m=16 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ L = 1 for output resistance at ff
 xmdn3d vdd vbnc dd3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 mult=16 m=16 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ dummy cascode keeps the sink drain charged
 
-* Bleed, 70 uA, steered as the slices are: it flows all the time, into out while hold
-* is low and into a dummy cascode while hold is high. Switched at its source it took
-* about 150 ns to come back to 70 uA after hold fell, because the source step coupled
-* through its 1 pF gate into vbn.
-xmbleede ebl vdd vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ closed enable, same drop as in the slices
-xmbleeds abl vbn ebl vss sky130_fd_pr__nfet_01v8 w=44.8 l=4 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ 1.4 quarters: 70 uA
-xmbleedw bbl holdb abl vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ 1.4 slice switches: into out while hold is low
-xmbleeda dbl hold abl vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ aid: steers the bleed while hold is high
-xmbleedc out vbnc bbl vss sky130_fd_pr__nfet_01v8 w=44.8 l=1 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ 1.4 quarter cascodes
-xmbleedd vdd vbnc dbl vss sky130_fd_pr__nfet_01v8 w=44.8 l=1 nf=4 ad=6.496 as=9.744 pd=45.96 ps=68.94   $ dummy cascode keeps the bleed's source drain charged
+* Bleed, 35 uA beside each 200 uA slice and enabled with it, so the detector offset is
+* the same at every code. Each slice flows all the time, into out while hold is low and
+* into a dummy cascode while hold is high. Switched at its source it took about 150 ns
+* to come back after hold fell, because the source step coupled through its gate into vbn.
+
+* Bleed steering of the coded slices
+* A slice whose bit is clear stays on its dummy cascode. Left on out, the idle sources'
+* gates would add 4.4 pF to node A at 0.3 V and 2.3 pF at 0.5 V (code 1, tt).
+xmbsw1na bsw1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbsw1nb bsw1 enb1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbsw1pa mbsw1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   $ two in series: an inverter's pull-up
+xmbsw1pb bsw1 enb1 mbsw1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmbaid1n baid1 bsw1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbaid1p baid1 bsw1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmbsw2na bsw2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbsw2nb bsw2 enb2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbsw2pa mbsw2 hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   $ two in series: an inverter's pull-up
+xmbsw2pb bsw2 enb2 mbsw2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmbaid2n baid2 bsw2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbaid2p baid2 bsw2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmbsw3na bsw3 hold vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbsw3nb bsw3 enb3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbsw3pa mbsw3 hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   $ two in series: an inverter's pull-up
+xmbsw3pb bsw3 enb3 mbsw3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmbaid3n baid3 bsw3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmbaid3p baid3 bsw3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* Bleed slice 0, 35 uA always on
+xmbleed0e ebl0 vdd vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98   $ closed enable, same drop as in the slices
+xmbleed0s abl0 vbn ebl0 vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ 0.7 quarter: 35 uA
+xmbleed0w bbl0 holdb abl0 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ 0.7 quarter switch: into out while hold is low
+xmbleed0a dbl0 hold abl0 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ aid: steers the bleed while hold is high
+xmbleed0c out vbnc bbl0 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ 0.7 quarter cascode
+xmbleed0d vdd vbnc dbl0 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ dummy cascode keeps the bleed's source drain charged
+
+* Bleed slice 1, 35 uA on icp0
+xmbleed1e ebl1 en1 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98   $ 0.7 of a slice enable: same drop as in the slices
+xmbleed1s abl1 vbn ebl1 vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ 0.7 quarter: 35 uA
+xmbleed1w bbl1 bsw1 abl1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ 0.7 quarter switch: into out while hold is low and the bit is set
+xmbleed1a dbl1 baid1 abl1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ aid: steers the bleed while hold is high or the bit is clear
+xmbleed1c out vbnc bbl1 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ 0.7 quarter cascode
+xmbleed1d vdd vbnc dbl1 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ dummy cascode keeps the bleed's source drain charged
+
+* Bleed slice 2, 70 uA on icp1
+xmbleed2e ebl2 en2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=1 mult=2 m=2 ad=3.248 as=3.248 pd=22.98 ps=22.98   $ 0.7 of a slice enable: same drop as in the slices
+xmbleed2s abl2 vbn ebl2 vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 nf=2 mult=2 m=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ two 0.7 quarters: 70 uA
+xmbleed2w bbl2 bsw2 abl2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 mult=2 m=2 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ 0.7 quarter switches: into out while hold is low and the bit is set
+xmbleed2a dbl2 baid2 abl2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 mult=2 m=2 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ aid: steers the bleed while hold is high or the bit is clear
+xmbleed2c out vbnc bbl2 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 mult=2 m=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ two 0.7 quarter cascodes
+xmbleed2d vdd vbnc dbl2 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 mult=2 m=2 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ dummy cascode keeps the bleed's source drain charged
+
+* Bleed slice 3, 140 uA on icp2
+xmbleed3e ebl3 en3 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=1 mult=4 m=4 ad=3.248 as=3.248 pd=22.98 ps=22.98   $ 0.7 of a slice enable: same drop as in the slices
+xmbleed3s abl3 vbn ebl3 vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 nf=2 mult=4 m=4 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ four 0.7 quarters: 140 uA
+xmbleed3w bbl3 bsw3 abl3 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 mult=4 m=4 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ 0.7 quarter switches: into out while hold is low and the bit is set
+xmbleed3a dbl3 baid3 abl3 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 mult=4 m=4 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ aid: steers the bleed while hold is high or the bit is clear
+xmbleed3c out vbnc bbl3 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 mult=4 m=4 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ four 0.7 quarter cascodes
+xmbleed3d vdd vbnc dbl3 vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 nf=2 mult=4 m=4 ad=3.248 as=6.496 pd=22.98 ps=45.96   $ dummy cascode keeps the bleed's source drain charged
 
 * Hold buffer and switch
 xmhold1 dhold r850 thold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ lvt: 0.85 V input at ss_m40

@@ -58,6 +58,8 @@ if {![file executable $binary]} {
 # Cases
 set failures 0
 set checks 0
+set decisions 0
+set reads 0
 foreach name $cases {
     set log [file join $work $name.log]
     if {[catch {exec $binary +case=$name +table=$rowsFile +verilator+quiet > $log 2>@1} message]} {
@@ -71,6 +73,12 @@ foreach name $cases {
     }
     incr failures [dict get $result failures]
     incr checks [dict get $result checks]
+    foreach {figure total} {decide_captures decisions readback_captures reads} {
+        if {![dict exists $result figures $figure]} {
+            fail "case $name gives no $figure"
+        }
+        incr $total [expr {int([dict get $result figures $figure])}]
+    }
     foreach line [dict get $result failed] {
         puts "$name: $line"
     }
@@ -99,6 +107,12 @@ foreach preset {0 1} {
     incr unknowns $count
 }
 
+# The monitor's own count stays a plain line, since no row judges it
+if {$decisions == 0} {
+    puts "multicycle monitor: no DECIDE cycle in any case"
+    incr failures
+}
+puts "multicycle monitor: $decisions DECIDE captures and $reads reads of nint or frac checked"
 puts "checks = $checks"
 puts "cases = [llength $cases]"
 puts "failures = $failures"

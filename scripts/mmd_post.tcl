@@ -113,3 +113,49 @@ if {$narrowest eq ""} {
     exit 1
 }
 puts "fdiv_high_min_ck = [format %.2f $narrowest]"
+
+# Counter load point: the counters take m and a on the pre rise that raises the
+# next fdiv, the last pre rise before it. load_ns counts from an fdiv rise to
+# the next load, load_lead_ns from that load to the fdiv rise it makes.
+if {[catch {
+    if {![dict exists $data v(xmmd.pre)]} {
+        error "mmd.txt has no column v(xmmd.pre)"
+    }
+    set preRises [wave::crossings $times [dict get $data v(xmmd.pre)] $threshold rise]
+} message]} {
+    puts stderr "mmd_post: $message"
+    exit 1
+}
+set loadLeast {}
+set leadMost {}
+foreach previous [lrange $fdivRises 0 end-1] next [lrange $fdivRises 1 end] {
+    if {$previous <= $release} {
+        continue
+    }
+    set load {}
+    foreach edge $preRises {
+        if {$edge > $previous && $edge < $next} {
+            set load $edge
+        }
+    }
+    if {$load eq "" || $next - $load >= 2 * $clockPeriod} {
+        puts stderr "mmd_post: no pre rise within two ck periods before the fdiv rise at [format %.3f [expr {$next * 1e9}]] ns"
+        exit 1
+    }
+    set loadTime [expr {$load - $previous}]
+    set lead [expr {$next - $load}]
+    if {$loadLeast eq "" || $loadTime < $loadLeast} {
+        set loadLeast $loadTime
+        set loadPeriod [expr {$next - $previous}]
+    }
+    if {$leadMost eq "" || $lead > $leadMost} {
+        set leadMost $lead
+    }
+}
+if {$loadLeast eq ""} {
+    puts stderr "mmd_post: no whole fdiv period after rstb"
+    exit 1
+}
+puts "load_ns = [format %.3f [expr {$loadLeast * 1e9}]]"
+puts "load_period_ns = [format %.3f [expr {$loadPeriod * 1e9}]]"
+puts "load_lead_ns = [format %.3f [expr {$leadMost * 1e9}]]"

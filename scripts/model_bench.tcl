@@ -13,12 +13,13 @@ report vco_fit_error_code [dict get $error code]
 
 # SKILO_MODEL_RUN=bandwidth, as make crossings-model sets it, leaves out the settling run and the
 # lock from reset, which are judged at the sign-off corners, and keeps the fit and the bandwidth rows.
+# SKILO_MODEL_RUN=budget, as make budget sets it, keeps the fit, the bandwidth rows and the budget.
 set parts all
 if {[info exists env(SKILO_MODEL_RUN)] && $env(SKILO_MODEL_RUN) ne ""} {
     set parts $env(SKILO_MODEL_RUN)
 }
-if {$parts ni {all bandwidth}} {
-    error "loop: SKILO_MODEL_RUN must be all or bandwidth, not '$parts'"
+if {$parts ni {all bandwidth budget}} {
+    error "loop: SKILO_MODEL_RUN must be all, bandwidth or budget, not '$parts'"
 }
 
 # The settling run on the transistor detector and pump is the longest, so it starts first and
@@ -26,6 +27,17 @@ if {$parts ni {all bandwidth}} {
 # time. Its reference steps 2 ns late two cycles after the preset start.
 if {$parts eq "all"} {
     set settle [model::settleStart [file join $work settle] $fit $shared 1900 2e-9]
+}
+
+# Reference spur at pump code icp (the bandwidth rows' code), 0 and 7, each from the preset code's
+# vctrl. Its short runs go beside the settling run. A failed code prints no figure.
+set spurs {}
+if {$parts eq "all"} {
+    foreach code [lsort -unique [list $icp 0 7]] {
+        if {[catch {dict set spurs $code [model::refSpurStart [file join $work spur] $header $netlist $vdd $code $vstart]} message]} {
+            puts "ref_spur: code $code did not start: $message"
+        }
+    }
 }
 
 # lock from reset
@@ -74,6 +86,44 @@ dict for {code entry} [dict get $linear codes] {
 set error [model::fitError [dict get $fit vco] $swept]
 report vco_band_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
 report vco_band_error_code [dict get $error code]
+
+# Jitter budget at the reset channel's code and vctrl. Its runs go beside the settling run and
+# end well before it, so they add nothing to the bench's length. make budget also draws its plot.
+if {$parts in {all budget}} {
+    set budget [model::budgetCollect [model::budgetStart [file join $work budget] $header $netlist $vdd \
+                                          $fit $linear $nint $frac] [expr {$parts eq "budget"}]]
+    dict for {name value} [dict get $budget figures] {
+        report $name $value
+    }
+}
+
+# reference spur with the oscillator's gain (Hz/V at the oscillator) at the code that the search
+# gives the reset channel
+if {[dict size $spurs]} {
+    set served [dict get $linear served channels [expr {round([model::target $nint $frac] / 1e6)}]]
+    set kvco [expr {1e6 * [dict get $served kvco_mhz_v]}]
+    report ref_spur_kvco_mhz_v [dict get $served kvco_mhz_v]
+    puts "ref_spur: the reset channel is served by code [dict get $served code] at [dict get $served vctrl] V; the runs start at [format %.4f $vstart] V"
+    dict for {code handle} $spurs {
+        if {[catch {dict set spurs $code [model::refSpurLock $handle]} message]} {
+            puts "ref_spur: code $code found no lock offset: $message"
+            dict unset spurs $code
+        }
+    }
+    dict for {code handle} $spurs {
+        set suffix [expr {$code == $icp ? "" : "_code$code"}]
+        if {[catch {dict get [model::refSpurCollect $handle $kvco] figures} figures]} {
+            puts "ref_spur: code $code failed: $figures"
+            continue
+        }
+        foreach {key name} {spur_dbc ref_spur_dbc spur_osc_dbc ref_spur_osc_dbc spur2_dbc ref_spur2_dbc
+                            ripple_mv ref_spur_ripple_mv ripple2_mv ref_spur_ripple2_mv offset_ns ref_spur_offset_ns
+                            drift_mv_per_cycle ref_spur_drift_mv_per_cycle offset_error_ps ref_spur_offset_error_ps
+                            vctrl_v ref_spur_vctrl_v points ref_spur_points cpu_s ref_spur_cpu_s} {
+            report $name$suffix [dict get $figures $key]
+        }
+    }
+}
 
 # settling from the preset with the phase error
 if {$parts eq "all"} {

@@ -18,9 +18,10 @@ proc measure {folder code millivolts} {
         }
     }
     set times [dict get $data time]
-    if {[catch {vco::frequency $times [dict get $data tank]} frequency]} {
-        error "$name: $frequency"
+    if {[catch {vco::settledFrequency $times [dict get $data tank]} reading]} {
+        error "$name: $reading"
     }
+    lassign $reading frequency settle
 
     # Trapezoidal mean, since the time steps are not all equal
     set charge 0.0
@@ -29,15 +30,19 @@ proc measure {folder code millivolts} {
         set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
     }
     set current [expr {$charge / ([lindex $times end] - [lindex $times 0])}]
-    return [list [expr {$frequency / 1e6}] [expr {$current * 1e3}]]
+    return [list [expr {$frequency / 1e6}] [expr {$current * 1e3}] [expr {$settle * 1e9}] [expr {[lindex $times end] * 1e9}]]
 }
 
 if {[catch {
     set table {}
+    set settleMost 0.0
+    set runMost 0.0
     for {set code 0} {$code < $vco::codes} {incr code} {
         set range {}
         foreach millivolts {500 1200} {
-            lassign [measure $folder $code $millivolts] megahertz milliamps
+            lassign [measure $folder $code $millivolts] megahertz milliamps settle length
+            set settleMost [expr {max($settleMost, $settle)}]
+            set runMost [expr {max($runMost, $length)}]
             lappend range $megahertz
             set current($code,$millivolts) $milliamps
         }
@@ -56,7 +61,9 @@ if {[catch {
         kvco_max_mhz_per_v [tcl::mathfunc::max {*}$gains] \
         kvco_mid_mhz_per_v [expr {($above - $below) / 0.2}] \
         code_step_mhz [vco::code_step $table] \
-        supply_ma [expr {($current(32,500) + $current(32,1200)) / 2.0}]]
+        supply_ma [expr {($current(32,500) + $current(32,1200)) / 2.0}] \
+        settle_max_ns $settleMost \
+        run_max_ns $runMost]
 } message]} {
     puts stderr "vco_post: $message"
     exit 1

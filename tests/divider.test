@@ -134,7 +134,9 @@ test divider-ratio {4m + a from levels, MSB first} -body {
 # The word seen before fdiv edge k sets period k. Period number wrong, if any, runs one
 # ck period long. rstb rises at release; with swapped set, rstb first falls at 0.2 ns and
 # fdiv starts high and falls 0.1 ns after the release, so only the rising edges give the answer.
-proc benchRecord {path ratios {wrong -1} {release 0.5e-9} {swapped 0}} {
+# The prescaler output pre rises lead before each fdiv edge and once more four ck periods
+# earlier; with an empty lead the record has no pre column.
+proc benchRecord {path ratios {wrong -1} {release 0.5e-9} {swapped 0} {lead 0.2e-9}} {
     set period [expr {1.0 / 1492e6}]
     set ramp 20e-12
     set first [expr {1e-9 + 0.3 * $period}]
@@ -149,7 +151,11 @@ proc benchRecord {path ratios {wrong -1} {release 0.5e-9} {swapped 0}} {
     }
     set stop [expr {[lindex $fdivEdges end] + 5 * $period}]
     set channel [open $path w]
-    puts $channel "time v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)"
+    set header "time v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)"
+    if {$lead ne ""} {
+        append header " v(xmmd.pre)"
+    }
+    puts $channel $header
     set step [expr {$period / 10}]
     for {set time 0.0} {$time < $stop} {set time [expr {$time + $step}]} {
         set phase [expr {fmod($time, $period) / $period}]
@@ -165,6 +171,16 @@ proc benchRecord {path ratios {wrong -1} {release 0.5e-9} {swapped 0}} {
                 set word [lindex $ratios [expr {$k + 1}]]
             }
             incr k
+        }
+        set pre 0.0
+        if {$lead ne ""} {
+            foreach edge $fdivEdges {
+                foreach rise [list [expr {$edge - $lead}] [expr {$edge - $lead - 4 * $period}]] {
+                    if {$time >= $rise && $time < $rise + 2 * $period} {
+                        set pre [expr {min(1.8, 1.8 * ($time - $rise) / $ramp)}]
+                    }
+                }
+            }
         }
         set rstb [expr {$time > $release ? 1.8 : 0.0}]
         if {$swapped} {
@@ -183,6 +199,9 @@ proc benchRecord {path ratios {wrong -1} {release 0.5e-9} {swapped 0}} {
         }
         foreach shift {1 0} {
             lappend bits [expr {(($a >> $shift) & 1) ? 1.8 : 0.0}]
+        }
+        if {$lead ne ""} {
+            lappend bits $pre
         }
         puts $channel [join [list [format %.6e $time] $ck $fdiv $rstb {*}$bits]]
     }
@@ -274,5 +293,36 @@ test divider-post-garbled {a garbled record fails} -body {
     file copy -force [file join $cases divider_garbled.txt] [file join $folder mmd.txt]
     lindex [runPost $folder] 0
 } -result 1
+
+# Counter load point: ratio 12 is the shortest period, 12 / 1492 MHz = 8.043 ns
+test divider-post-load {the load comes lead before the fdiv rise that ends the period} -body {
+    set folder [makeDirectory post_load]
+    benchRecord [file join $folder mmd.txt] $sequence
+    lassign [runPost $folder] code output
+    list $code [expr {abs([figure $output load_lead_ns] - 0.2) < 0.02}] \
+        [expr {abs([figure $output load_ns] - 7.843) < 0.02}] \
+        [expr {abs([figure $output load_period_ns] - 8.043) < 0.02}]
+} -result {0 1 1 1}
+
+test divider-post-load-longer {a lead twice as long is read twice as long} -body {
+    set folder [makeDirectory post_load_longer]
+    benchRecord [file join $folder mmd.txt] $sequence -1 0.5e-9 0 0.4e-9
+    lassign [runPost $folder] code output
+    list $code [expr {abs([figure $output load_lead_ns] - 0.4) < 0.02}] \
+        [expr {abs([figure $output load_ns] - 7.643) < 0.02}]
+} -result {0 1 1}
+
+test divider-post-load-far {a prescaler edge more than two ck periods before fdiv fails} -body {
+    set folder [makeDirectory post_load_far]
+    benchRecord [file join $folder mmd.txt] $sequence -1 0.5e-9 0 1.5e-9
+    lindex [runPost $folder] 0
+} -result 1
+
+test divider-post-load-missing {a record without pre fails} -body {
+    set folder [makeDirectory post_load_missing]
+    benchRecord [file join $folder mmd.txt] $sequence -1 0.5e-9 0 {}
+    lassign [runPost $folder] code output
+    list $code [string match "*no column v(xmmd.pre)*" $output]
+} -result {1 1}
 
 cleanupTests

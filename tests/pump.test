@@ -112,6 +112,41 @@ test pump-single-absent {an absent probe column fails} -body {
     pump::single {r1_drop 0.01} vref_source
 } -returnCodes error -match glob -result {*no column vref_source}
 
+# Detector offset from the bleed and the up current
+
+test pump-offset-known {70 uA of bleed against 400 uA up is 1.8229 ns at 96 MHz} -body {
+    lassign [pump::offset 330e-6 -70e-6 [expr {1.0 / 96e6}]] offset bleed up
+    list [near 1.822917e-9 $offset 1e-15] [near 70e-6 $bleed 1e-12] [near 400e-6 $up 1e-12]
+} -result {1 1 1}
+
+test pump-offset-double-bleed {twice the bleed over the same up current doubles the offset} -body {
+    set single [lindex [pump::offset 330e-6 -70e-6 1e-8] 0]
+    set double [lindex [pump::offset 260e-6 -140e-6 1e-8] 0]
+    near 2.0 [expr {$double / $single}] 1e-12
+} -result 1
+
+test pump-offset-double-up {twice the up current over the same bleed halves the offset} -body {
+    set single [lindex [pump::offset 330e-6 -70e-6 1e-8] 0]
+    set double [lindex [pump::offset 730e-6 -70e-6 1e-8] 0]
+    near 0.5 [expr {$double / $single}] 1e-12
+} -result 1
+
+test pump-offset-swapped {up and off currents given the wrong way round fail} -body {
+    pump::offset -70e-6 330e-6 1e-8
+} -returnCodes error -match glob -result {*bleed * is not positive}
+
+test pump-offset-no-up {an up state no higher than the off state fails} -body {
+    pump::offset -80e-6 -70e-6 1e-8
+} -returnCodes error -match glob -result {*switched up current * is not positive}
+
+test pump-offset-garbled {a nan current fails} -body {
+    pump::offset nan -70e-6 1e-8
+} -returnCodes error -match glob -result {*up-state current 'nan' is not a number}
+
+test pump-offset-no-period {a zero period fails} -body {
+    pump::offset 330e-6 -70e-6 0
+} -returnCodes error -match glob -result {*reference period 0 is not positive}
+
 # Post script on written files
 
 test pump-post-known {known currents give -4 % at 1.2 V, 400 uA and 70 uA} -body {
@@ -159,5 +194,36 @@ test pump-post-garbled {a garbled file fails} -body {
 test pump-post-column {a file without the down currents fails} -body {
     runPost [file join $cases pump_nocolumn]
 } -match glob -result {1 *no column iout_dn*}
+
+test pump-post-offsets {known currents at four codes give four known offsets} -body {
+    lassign [runPost [file join $cases pump_good]] code output
+    list $code [regexp -all -inline {offset_ns_code\d = \S+} $output]
+} -result {0 {{offset_ns_code0 = 2.0833} {offset_ns_code1 = 1.8229} {offset_ns_code3 = 1.5625} {offset_ns_code7 = 1.9531}}}
+
+test pump-post-bleeds {the bleed at each code is printed in uA} -body {
+    lassign [runPost [file join $cases pump_good]] code output
+    list $code [regexp -all -inline {bleed_ua_code\d = \S+} $output]
+} -result {0 {{bleed_ua_code0 = 40.00} {bleed_ua_code1 = 70.00} {bleed_ua_code3 = 120.00} {bleed_ua_code7 = 300.00}}}
+
+test pump-post-offsets-double {twice the up current at every code halves every offset} -body {
+    lassign [runPost [file join $cases pump_double]] code output
+    list $code [regexp -all -inline {offset_ns_code\d = \S+} $output]
+} -result {0 {{offset_ns_code0 = 1.0417} {offset_ns_code1 = 0.9115} {offset_ns_code3 = 0.7813} {offset_ns_code7 = 0.9766}}}
+
+test pump-post-codes-missing {currents without the code file fail} -body {
+    runPost [file join $cases pump_codes_missing]
+} -match glob -result {1 *cannot read*pump_codes.txt*}
+
+test pump-post-codes-column {a code file without code 3's off current fails} -body {
+    runPost [file join $cases pump_codes_nocolumn]
+} -match glob -result {1 *no column iout_off_code3*}
+
+test pump-post-codes-swapped {code 7's up and off columns swapped fail} -body {
+    runPost [file join $cases pump_codes_swapped]
+} -match glob -result {1 *bleed * is not positive*}
+
+test pump-post-codes-garbled {a nan up current at code 1 fails} -body {
+    runPost [file join $cases pump_codes_garbled]
+} -match glob -result {1 *non-number 'nan'*}
 
 cleanupTests

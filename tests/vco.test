@@ -99,6 +99,45 @@ test vco-frequency-nan {a NaN in the signal fails} -body {
     vco::frequency {0 1 2 3 4 5 6} {-1 1 nan -1 1 -1 1}
 } -returnCodes error -match glob -result {*NaN*}
 
+# A ring whose swing grows from 0.1 to 1 over the first rise seconds at 2.9 GHz and runs at
+# 3 GHz from 0.8 of rise on, 50 samples a cycle up to length seconds
+proc growing {rise length} {
+    set times {}
+    set values {}
+    set step [expr {1.0 / 3e9 / 50}]
+    set phase 0.0
+    for {set k 0} {$k * $step <= $length} {incr k} {
+        set time [expr {$k * $step}]
+        set frequency [expr {$time < 0.8 * $rise ? 2.9e9 : 3e9}]
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * $step}]
+        set swing [expr {$time < $rise ? 0.1 + 0.9 * $time / $rise : 1.0}]
+        lappend times $time
+        lappend values [expr {$swing * sin($phase)}]
+    }
+    return [list $times $values]
+}
+
+test vco-settled-frequency {the frequency is read once the swing has settled} -body {
+    lassign [growing 3e-9 8e-9] times values
+    lassign [vco::settledFrequency $times $values] frequency settle
+    list [format %.1f [expr {$frequency / 1e6}]] [expr {$settle > 2.8e-9 && $settle < 3.0e-9}] \
+        [expr {[vco::frequency $times $values] < 2995e6}]
+} -result {3000.0 1 1}
+
+test vco-settled-growing {a swing still growing at the end of the run fails} -body {
+    lassign [growing 8e-9 7.5e-9] times values
+    vco::settledFrequency $times $values
+} -returnCodes error -match glob -result {*not settled*}
+
+test vco-settled-short {a swing settled for less than 2 ns fails} -body {
+    lassign [growing 1e-9 8e-9] times values
+    set dipped {}
+    foreach time $times value $values {
+        lappend dipped [expr {$time > 6.4e-9 && $time < 6.6e-9 ? 0.93 * $value : $value}]
+    }
+    vco::settledFrequency $times $dipped
+} -returnCodes error -match glob -result {*of settled swing*}
+
 # Overlap of two codes
 
 test vco-overlap-known {20 MHz shared by two 30 MHz spans is two thirds} -body {
@@ -222,6 +261,23 @@ test vco-post-nan {a run with a NaN in it fails} -setup {
     list $code [string match {*vco_63_500*} $output]
 } -cleanup {
     removeDirectory vco_nan
+} -result {1 1}
+
+test vco-post-unsettled {a run whose swing has not settled fails} -setup {
+    set folder [makeDirectory vco_unsettled]
+    write_runs $folder $flat
+    lassign [growing 8e-9 7.5e-9] times values
+    set channel [open [file join $folder vco_63_500.txt] w]
+    puts $channel "time tank current"
+    foreach time $times value $values {
+        puts $channel "$time $value 0.004"
+    }
+    close $channel
+} -body {
+    lassign [run_post $folder] code output
+    list $code [string match {*vco_63_500*not settled*} $output]
+} -cleanup {
+    removeDirectory vco_unsettled
 } -result {1 1}
 
 test vco-post-no-folder {no run folder fails} -body {

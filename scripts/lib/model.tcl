@@ -27,7 +27,9 @@ namespace eval model {
     variable channelHigh 1492e6
 }
 
-foreach part {fit edges ngspice characterise runs linear lock settle} {
+foreach part {fit edges ngspice characterise runs linear lock settle oscnoise} {
     source [file join [file dirname [info script]] model_$part.tcl]
 }
 unset part
+source [file join [file dirname [info script]] model_budget.tcl]
+source [file join [file dirname [info script]] model_spur.tcl]

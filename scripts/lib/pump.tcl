@@ -107,3 +107,20 @@ proc pump::gain {icp resistance vref} {
     pump::positive "vref" $vref
     return [expr {double($icp) * $resistance / $vref}]
 }
+
+# Detector offset in lock: the switched up current must carry the bleed's charge of a
+# whole reference period. upState and offState are the currents into out at one code,
+# up alone on and both off. Returns {offset bleed up} in seconds and amperes.
+proc pump::offset {upState offState period} {
+    foreach {name value} [list "up-state current" $upState "off-state current" $offState] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "pump: $name '$value' is not a number"
+        }
+    }
+    pump::positive "reference period" $period
+    set bleed [expr {-double($offState)}]
+    set up [expr {double($upState) - $offState}]
+    pump::positive "bleed" $bleed
+    pump::positive "switched up current" $up
+    return [list [expr {$bleed * $period / $up}] $bleed $up]
+}

@@ -1,5 +1,7 @@
 # Oscillator band measurements: frequency, code overlap and gain spread
 
+source [file join [file dirname [info script]] startup.tcl]
+
 namespace eval vco {
     variable codes 64
     variable lowTune 0.5
@@ -20,6 +22,23 @@ proc vco::frequency {times values} {
     set first [lindex $edges 0]
     set last [lindex $edges end]
     return [expr {([llength $edges] - 1) / ($last - $first)}]
+}
+
+# Frequency of a run from its rising zero crossings after the swing has settled within
+# the start-up band, with at least minimum seconds of settled swing to read, as a pair
+# frequency settle-time
+proc vco::settledFrequency {times values {minimum 2e-9}} {
+    set settled [startup::settle [startup::peaks $times $values]]
+    set start [dict get $settled settle]
+    set span [expr {[lindex $times end] - $start}]
+    if {$span < $minimum} {
+        error [format "vco: only %.2f ns of settled swing, fewer than %.2f" [expr {$span * 1e9}] [expr {$minimum * 1e9}]]
+    }
+    set first 0
+    while {[lindex $times $first] < $start} {
+        incr first
+    }
+    return [list [frequency [lrange $times $first end] [lrange $values $first end]] $start]
 }
 
 # Overlap of two code ranges, each given as {f at the low tune, f at the high tune}.

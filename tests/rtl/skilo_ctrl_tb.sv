@@ -2,7 +2,8 @@
 
 // Self-checking testbench of skilo_ctrl in Icarus: reset and preset start, the serial
 // port, the thermometer decoder and the modulator's average ratio. fdiv runs free here,
-// so every start after the preset one uses manual_band to skip the search.
+// so the band search runs once only, to exercise the two-cycle monitor, and every other
+// start after the preset one uses manual_band to skip it.
 module skilo_ctrl_tb;
 
   parameter int NINT    = 15;
@@ -79,6 +80,13 @@ module skilo_ctrl_tb;
   // Serial frames
   `include "serial_frame.svh"
 
+  // Two-cycle paths
+  task automatic path_failure(input string message);
+    check(1'b0, message);
+  endtask
+
+  `include "multicycle_monitor.svh"
+
   // Noise transfer identity
   // A MASH 1-1-1 must give 2^20 y[n] = x[n-3] - (1 - 1/z)^3 s3[n-1], where x is the
   // input word with its dither bit and s3 the third residue (the core adds one
@@ -145,7 +153,7 @@ module skilo_ctrl_tb;
   initial begin
     logic [7:0] data;
     int codes[8];
-    int steady;
+    int steady, decided;
     codes = '{0, 1, 7, 8, 9, 35, 56, 63};
 
     // Reset state
@@ -237,6 +245,21 @@ module skilo_ctrl_tb;
     check(data == 8'(FRAC2 >> 8), $sformatf("frac middle reads %02h after the commit", data));
     mash_window(NINT2, CTRL[2] ? FRAC2 : 0, "written word");
 
+    // Band search
+    // The free-running divider ignores the bank, so only the search's course is checked:
+    // seven decisions, each seen by the two-cycle monitor.
+    write_register(0, CTRL | 1);
+    decided = decide_captures;
+    write_register(4, FRAC2 & 255);
+    steady = 0;
+    while (dut.search_done !== 1'b1 && steady < 9000) begin
+      @(posedge ref_clk);
+      steady++;
+    end
+    check(dut.search_done === 1'b1 && decide_captures - decided == 7,
+          $sformatf("search: done %b after %0d ref cycles, %0d DECIDE cycles", dut.search_done, steady,
+                    decide_captures - decided));
+
     // Modulator off
     write_register(0, CTRL & ~4 | 17);
     steady = 1;
@@ -253,6 +276,11 @@ module skilo_ctrl_tb;
     check(en === 1'b0 && rstb === 1'b0 && hold === 1'b1, "ctrl.en low did not return the reset state");
 
     check(identity_errors == 0, $sformatf("noise transfer identity broken on %0d edges", identity_errors));
+    check(readback_captures > 0, "no read of nint or frac reached the monitor");
+    $display("multicycle monitor: %0d DECIDE captures and %0d reads of nint or frac checked", decide_captures,
+             readback_captures);
+    $display("youngest sources in ref edges: measured %0d and the word %0d at a decision, the word %0d at a read",
+             decide_measured_age, decide_word_age, readback_age);
     $display("checks = %0d", checks);
     $display("errors = %0d", errors);
     $finish;

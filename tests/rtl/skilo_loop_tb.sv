@@ -304,6 +304,13 @@ module skilo_loop_tb;
     $display("figure %s %s = %0.6g", case_name, name, value);
   endtask
 
+  // Two-cycle paths
+  task automatic path_failure(input string message);
+    check(1'b0, "multicycle_path", message);
+  endtask
+
+  `include "multicycle_monitor.svh"
+
   // Monitors on every ref edge after the reset's release
   int  unknown_samples = 0;
   int  early_clear_cycles = 0;
@@ -717,6 +724,16 @@ module skilo_loop_tb;
           $sformatf("clrb high with hold for more than one cycle %0d times", clear_violations));
     check(false_lock_cycles == 0, "no_false_lock",
           $sformatf("lock high on %0d cycles with the detector off by more than the MASH span", false_lock_cycles));
+    check(decide_captures == 7 * searches, "decide_count",
+          $sformatf("%0d DECIDE cycles seen in %0d searches of seven decisions", decide_captures, searches));
+    figure("decide_captures", real'(decide_captures));
+    figure("readback_captures", real'(readback_captures));
+    if (decide_captures > 0) begin
+      figure("decide_measured_age", real'(decide_measured_age));
+      figure("decide_word_age", real'(decide_word_age));
+    end
+    if (readback_captures > 0)
+      figure("readback_age", real'(readback_age));
     $display("case %s checks = %0d failures = %0d", case_name, checks, failures);
     $finish;
   end

@@ -1,0 +1,439 @@
+#!/usr/bin/env python3
+"""Jitter budget of the locked loop at I/Q, by source, from the fitted loop and simulated noise."""
+
+# Input, one JSON object (SI units):
+#   reference_hz   reference frequency
+#   n              oscillator frequency over the reference (2 x the divider's mean ratio)
+#   icp            pump current of the loop gain (A), kvco  oscillator gain at the lock (Hz/V)
+#   filter         {r1, c1, c2, r3, c3}; cload (F beside C3), cnode (F beside C2), as linear.py takes them
+#   pump           {iup, idn, ibleed (A), reset_overlap_s,
+#                   noise: {frequency, up, down, bleed}}: A^2/Hz into node A from each state's own
+#                   devices, up and down while switched on, the bleed always
+#   filter_noise   {frequency, vctrl}: V^2/Hz at vctrl with the pump's output open
+#   regulator      {pushing_hz_per_v (oscillator against vreg), noise: {frequency, vreg} (V^2/Hz)}
+#   oscillator     {frequency, sphi}: free-running S_phi at the oscillator, rad^2/Hz, one-sided
+#   modulator      {nint, frac, dither (0 or 1), seed, cycles}
+#   divider_jitter_s, detector_jitter_s   white rms edge jitter a reference cycle
+#   reference      optional {frequency, dbc}: the crystal oscillator's L(f); the default is below
+#   spur_offsets_hz  optional: fractional spur offsets for frac_spur_dbc, each taken above nint and
+#                  below nint + 1
+# Every table must span the integration band, 10 kHz to 10 MHz.
+
+import argparse
+import json
+import math
+import os
+import sys
+
+import numpy as np
+from scipy.integrate import trapezoid
+from scipy.optimize import brentq
+from scipy.signal import welch
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linear  # noqa: E402
+
+LOW = 1e4
+HIGH = 1e7
+POINTS_PER_DECADE = 100
+
+# Assumed 96 MHz crystal oscillator, not measured: -140 dBc/Hz at 10 kHz, falling 20 dB a decade
+# to a -155 dBc/Hz floor.
+REFERENCE_AT_10KHZ_DBC = -140.0
+REFERENCE_FLOOR_DBC = -155.0
+
+TERMS = ("pump_up", "pump_down", "bleed", "filter", "oscillator", "regulator", "mash",
+         "divider", "detector", "reference")
+SPOTS = ((1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz"), (3e6, "3mhz"), (1e7, "10mhz"))
+
+
+class InputError(Exception):
+    pass
+
+
+number = linear.number
+
+
+def require(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise InputError(f"{where} has no {key}")
+    return data[key]
+
+
+def table(data, where, columns):
+    """Columns of a noise table as arrays over its frequencies, checked, covering LOW to HIGH."""
+    if not isinstance(data, dict):
+        raise InputError(f"{where} is not a table")
+    result = {}
+    for name in ("frequency",) + tuple(columns):
+        values = require(data, name, where)
+        if not isinstance(values, list) or len(values) < 2:
+            raise InputError(f"{where} {name} is not a list of two or more values")
+        result[name] = np.array([number(v, f"{where} {name}", strict=False) for v in values])
+    frequency = result["frequency"]
+    for name in columns:
+        if len(result[name]) != len(frequency):
+            raise InputError(f"{where} {name} has {len(result[name])} values for {len(frequency)} frequencies")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise InputError(f"{where} frequencies do not rise from above zero")
+    if frequency[0] > LOW * (1 + 1e-9) or frequency[-1] < HIGH * (1 - 1e-9):
+        raise InputError(f"{where} spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {LOW:g} to {HIGH:g}")
+    return result
+
+
+def on_grid(frequency, values, grid):
+    """Log-log interpolation of a density onto the grid; zero stays zero."""
+    floor = 1e-300
+    logs = np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(values, floor)))
+    result = np.exp(logs)
+    result[result <= floor * 10] = 0.0
+    return result
+
+
+def grid():
+    decades = math.log10(HIGH / LOW)
+    return np.logspace(math.log10(LOW), math.log10(HIGH), int(round(decades * POINTS_PER_DECADE)) + 1)
+
+
+def jitter_seconds(frequency, ssb, carrier):
+    """rms time jitter of a carrier from its single-sideband L(f) (1/Hz): sqrt(2 int L df) / (2 pi f).
+
+    The trapezoid runs over ln f on L f, which is exact enough on a log grid for any power law."""
+    area = trapezoid(ssb * frequency, np.log(frequency))
+    return math.sqrt(2.0 * area) / (2.0 * math.pi * carrier)
+
+
+def loop_responses(data, frequency):
+    """Closed-loop low-pass H = G / (1 + G) and high-pass E = 1 / (1 + G) of the fitted loop."""
+    parts = require(data, "filter", "the input")
+    values = {key: number(require(parts, key, "filter"), key, strict=key in ("r1", "c1")) for key in
+              ("r1", "c1", "c2", "r3", "c3")}
+    values["c3"] += number(data.get("cload", 0.0), "cload", strict=False)
+    values["c2"] += number(data.get("cnode", 0.0), "cnode", strict=False)
+    numerator, denominator = linear.polynomials(values, number(data["icp"], "icp"),
+                                                number(data["kvco"], "kvco"), number(data["n"], "n"))
+    s = 2j * math.pi * frequency
+    g = numerator(s) / denominator(s)
+    return np.abs(g / (1.0 + g)) ** 2, np.abs(1.0 / (1.0 + g)) ** 2
+
+
+def mash_ratios(nint, frac, cycles, dither=1, seed=1):
+    """Divider ratios of skilo_ctrl's MASH 1-1-1, one a reference cycle, as the RTL registers them, and
+    the word each cycle added to the first stage (frac plus the dither bit).
+
+    Each stage adds the previous stage's registered residue; the output sums registered carries,
+    y = c1[n-3] + c2[n-2] - c2[n-3] + c3[n-1] - 2 c3[n-2] + c3[n-3]; the dither is the top bit of
+    a 23-bit LFSR (taps 23 and 18) into the first stage's carry-in."""
+    mask = (1 << 20) - 1
+    lfsr = seed & ((1 << 23) - 1) or 1
+    acc1 = acc2 = acc3 = 0
+    d1 = d2 = d3 = 0
+    ratios = np.empty(cycles, dtype=np.int64)
+    words = np.empty(cycles, dtype=np.int64)
+    for k in range(cycles):
+        y = ((d1 >> 2) & 1) + ((d2 >> 1) & 1) - ((d2 >> 2) & 1) + (d3 & 1) - 2 * ((d3 >> 1) & 1) + ((d3 >> 2) & 1)
+        ratios[k] = nint + y
+        bit = (lfsr >> 22) & 1 if dither else 0
+        words[k] = frac + bit
+        sum1 = acc1 + frac + bit
+        sum2 = acc2 + acc1
+        sum3 = acc3 + acc2
+        acc1, acc2, acc3 = sum1 & mask, sum2 & mask, sum3 & mask
+        d1 = ((d1 << 1) | (sum1 >> 20)) & 7
+        d2 = ((d2 << 1) | (sum2 >> 20)) & 7
+        d3 = ((d3 << 1) | (sum3 >> 20)) & 7
+        lfsr = ((lfsr << 1) & ((1 << 23) - 1)) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)
+    return ratios, words
+
+
+def divider_error(ratios, words, nint, reference, n):
+    """Divider edge time error (s) each reference cycle: the running sum of the ratio less the word it
+    stands for, in I/Q periods. The sample mean would leave a ramp of up to the modulator's span over
+    the record, which reads as a low-frequency noise that is not there."""
+    period_iq = 2.0 / (n * reference)
+    error = (np.cumsum(ratios - nint) - np.cumsum(words) / float(1 << 20)) * period_iq
+    return error - error.mean()
+
+
+def pump_charge(lag, iup, idn):
+    """Net pump charge of a detector pulse of lag seconds: up for a positive lag, down for a negative one."""
+    return np.where(lag > 0, iup * lag, idn * lag)
+
+
+def modulator(data, reference, n, icp):
+    """Detector input phase (rad at the reference) a cycle from the modulator's sequence through the
+    pump's separate currents, and its folded part. The lock offset balances the bleed's charge."""
+    word = require(data, "modulator", "the input")
+    nint = require(word, "nint", "modulator")
+    frac = require(word, "frac", "modulator")
+    cycles = require(word, "cycles", "modulator")
+    for name, value, top in (("nint", nint, 31), ("frac", frac, (1 << 20) - 1), ("cycles", cycles, 1 << 22)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0 or value > top:
+            raise InputError(f"modulator {name} is {value!r}, not a whole number from 0 to {top}")
+    if cycles < 1 << 15:
+        raise InputError(f"modulator cycles {cycles} is below 32768")
+    pump = require(data, "pump", "the input")
+    iup = number(require(pump, "iup", "pump"), "iup")
+    idn = number(require(pump, "idn", "pump"), "idn")
+    ibleed = number(require(pump, "ibleed", "pump"), "ibleed", strict=False)
+    period = 1.0 / reference
+
+    ratios, words = mash_ratios(nint, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
+    phase, offset, lag, error, charge = charge_phase(ratios, words, nint, reference, n, iup, idn, ibleed, icp)
+
+    # fold: what the charge holds beyond its best straight line in the error
+    slope, intercept = np.polyfit(error, charge, 1)
+    residual = charge - (intercept + slope * error)
+    fold = 2 * math.pi * residual / (icp * period)
+    return {"phase": phase, "fold": fold, "offset": offset, "down_share": float(np.mean(lag < 0)),
+            "up_width": float(np.mean(np.maximum(lag, 0.0))), "down_width": float(np.mean(np.maximum(-lag, 0.0))),
+            "span": (float(error.min()), float(error.max())), "ratios": ratios}
+
+
+def charge_phase(ratios, words, nint, reference, n, iup, idn, ibleed, icp):
+    """Detector input phase (rad at the reference) a cycle through the pump's separate currents, with
+    the offset at which the pump's mean charge returns the bleed's; returns the phase, the offset,
+    the lag and the divider's error (s) and the charge (C) a cycle."""
+    period = 1.0 / reference
+    error = divider_error(ratios, words, nint, reference, n)
+
+    def balance(offset):
+        return pump_charge(offset + error, iup, idn).mean() - ibleed * period
+    span = 4 * period
+    offset = brentq(balance, -span, span, xtol=1e-18)
+    lag = offset + error
+    charge = pump_charge(lag, iup, idn)
+    return 2 * math.pi * (charge - charge.mean()) / (icp * period), offset, lag, error, charge
+
+
+def fractional_spur(data, reference, icp):
+    """Worst fractional spur at I/Q in dBc over near-integer words: each offset above nint and below
+    nint + 1, from the modulator's sequence through the pump's currents and the closed loop, read by
+    a Hann-windowed DFT at the tone. Beside it the same DFT's median 5 to 25 bins either side, the
+    floor that the modulator's noise puts in one bin: a tone near that floor is noise, not a spur.
+    Returns (dBc, nint, frac, Hz, floor dBc) or None without spur_offsets_hz."""
+    offsets = data.get("spur_offsets_hz")
+    if offsets is None:
+        return None
+    if not isinstance(offsets, list) or not offsets:
+        raise InputError("spur_offsets_hz is not a list of offsets")
+    word = data["modulator"]
+    pump = data["pump"]
+    iup, idn = number(pump["iup"], "iup"), number(pump["idn"], "idn")
+    ibleed = number(pump["ibleed"], "ibleed", strict=False)
+    nint = word["nint"]
+    cycles = word["cycles"]
+    window = np.hanning(cycles)
+    steps = np.arange(cycles)
+    bin_width = reference / cycles
+    worst = None
+    for offset in offsets:
+        offset = number(offset, "spur offset")
+        step = int(round(offset / reference * (1 << 20)))
+        if not 0 < step < 1 << 19:
+            raise InputError(f"spur offset {offset:g} Hz gives no near-integer word")
+        tone = step / float(1 << 20) * reference
+        for base, frac in ((nint, step), (nint, (1 << 20) - step)):
+            ratios, words = mash_ratios(base, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
+            n = 2 * (base + frac / float(1 << 20))
+            phase = charge_phase(ratios, words, base, reference, n, iup, idn, ibleed, icp)[0]
+
+            def level(f):
+                amplitude = 2 * abs(np.sum(window * phase * np.exp(-2j * math.pi * f / reference * steps))) / window.sum()
+                low_pass = loop_responses(dict(data, n=n), np.array([f]))[0][0]
+                # peak phase at I/Q; a small phase tone of peak b gives sidebands of b / 2
+                return 20 * math.log10(max(amplitude * n / 2 * math.sqrt(low_pass) / 2, 1e-30))
+            here = level(tone)
+            if worst is None or here > worst[0]:
+                around = [level(tone + sign * k * bin_width) for sign in (-1, 1) for k in range(5, 26, 4)]
+                worst = (here, base, frac, tone, float(np.median(around)))
+    return worst
+
+
+def sequence_psd(values, reference, frequency):
+    """One-sided density (rad^2/Hz) of a sequence sampled at the reference, on the grid."""
+    segment = min(len(values), 1 << 15)
+    bins, density = welch(values, fs=reference, window="hann", nperseg=segment, detrend="constant")
+    keep = bins > 0
+    if bins[keep][0] > frequency[0]:
+        # below the first bin the density is held at its value there
+        frequency = np.maximum(frequency, bins[keep][0])
+    return on_grid(bins[keep], density[keep], frequency)
+
+
+def reference_ssb(data, frequency):
+    profile = data.get("reference")
+    if profile is None:
+        return 10 ** (REFERENCE_AT_10KHZ_DBC / 10) * (1e4 / frequency) ** 2 + 10 ** (REFERENCE_FLOOR_DBC / 10)
+    columns = table(profile, "reference", ("dbc",))
+    return on_grid(columns["frequency"], 10 ** (columns["dbc"] / 10), frequency)
+
+
+def evaluate(data):
+    """Phase noise at the oscillator (rad^2/Hz, one-sided) by term on the grid, and the figures."""
+    if not isinstance(data, dict):
+        raise InputError("the input is not an object")
+    for key in ("reference_hz", "n", "icp", "kvco", "filter", "pump", "filter_noise", "regulator",
+                "oscillator", "modulator", "divider_jitter_s", "detector_jitter_s"):
+        require(data, key, "the input")
+    reference = number(data["reference_hz"], "reference_hz")
+    n = number(data["n"], "n")
+    icp = number(data["icp"], "icp")
+    kvco = number(data["kvco"], "kvco")
+    frequency = grid()
+    low_pass, high_pass = loop_responses(data, frequency)
+    gain = n * n * low_pass  # detector input phase to oscillator phase
+    terms = {}
+
+    # pump and bleed: current at node A to detector phase, i 2 pi / Icp, each state for its share d of a
+    # cycle. Gating a noise by a pulse train of duty d passes d of a white density (every harmonic of
+    # the reference folds some down) but only d^2 of a density confined below half the reference,
+    # such as flicker and the bias lines' noise. The least density of the table is taken as white and
+    # the rest as confined.
+    pump = data["pump"]
+    noise = table(require(pump, "noise", "pump"), "pump noise", ("up", "down", "bleed"))
+    overlap = number(require(pump, "reset_overlap_s", "pump"), "reset_overlap_s", strict=False)
+    mash = modulator(data, reference, n, icp)
+    period = 1.0 / reference
+    duty = {"up": (mash["up_width"] + overlap) / period, "down": (mash["down_width"] + overlap) / period,
+            "bleed": 1.0}
+    to_phase = (2 * math.pi / icp) ** 2
+    for name, column in (("pump_up", "up"), ("pump_down", "down"), ("bleed", "bleed")):
+        white = float(noise[column].min())
+        current = on_grid(noise["frequency"], noise[column], frequency)
+        share = duty[column]
+        terms[name] = (share * white + share ** 2 * (current - white)) * to_phase * gain
+
+    # filter resistors: vctrl noise through Kvco / s, the loop's high-pass
+    columns = table(data["filter_noise"], "filter_noise", ("vctrl",))
+    terms["filter"] = kvco ** 2 * on_grid(columns["frequency"], columns["vctrl"], frequency) / frequency ** 2 * high_pass
+
+    # oscillator, free running, high-passed
+    columns = table(data["oscillator"], "oscillator", ("sphi",))
+    terms["oscillator"] = on_grid(columns["frequency"], columns["sphi"], frequency) * high_pass
+
+    # regulator noise through the pushing. The pushing is the one measured at low frequencies, where
+    # the varactor gates' bias follows vreg; above that low-pass only the core's share acts, so the
+    # term reads high there.
+    regulator = data["regulator"]
+    pushing = number(require(regulator, "pushing_hz_per_v", "regulator"), "pushing_hz_per_v", low=-math.inf)
+    columns = table(require(regulator, "noise", "regulator"), "regulator noise", ("vreg",))
+    terms["regulator"] = pushing ** 2 * on_grid(columns["frequency"], columns["vreg"], frequency) / frequency ** 2 * high_pass
+
+    # modulator through the pump's up and down currents
+    terms["mash"] = sequence_psd(mash["phase"], reference, frequency) * gain
+    fold = sequence_psd(mash["fold"], reference, frequency) * gain
+
+    # divider and detector: white edge jitter, t to phase 2 pi f_ref t, spread over half the reference
+    for name in ("divider", "detector"):
+        sigma = number(data[f"{name}_jitter_s"], f"{name}_jitter_s", strict=False)
+        terms[name] = (2 * math.pi * reference) ** 2 * 2 * sigma ** 2 / reference * gain * np.ones_like(frequency)
+
+    # reference: twice L gives S_phi
+    terms["reference"] = 2 * reference_ssb(data, frequency) * gain
+
+    carrier = n * reference
+    figures = {name: jitter_seconds(frequency, terms[name] / 2, carrier) for name in TERMS}
+    total = sum(terms[name] for name in TERMS)
+    figures["total"] = jitter_seconds(frequency, total / 2, carrier)
+    figures["mash_fold"] = jitter_seconds(frequency, fold / 2, carrier)
+    details = {"offset_ns": mash["offset"] * 1e9, "down_share": mash["down_share"],
+               "span_ns": (mash["span"][0] * 1e9, mash["span"][1] * 1e9),
+               "duty_up": duty["up"], "duty_down": duty["down"],
+               "bandwidth_hz": closed_bandwidth(data), "frac_spur": fractional_spur(data, reference, icp)}
+    return frequency, terms, total, figures, details
+
+
+def closed_bandwidth(data):
+    values = dict(data["filter"])
+    values["c3"] = values["c3"] + data.get("cload", 0.0)
+    values["c2"] = values["c2"] + data.get("cnode", 0.0)
+    return linear.figures(values, data["icp"], data["kvco"], data["n"])["bw_mhz"] * 1e6
+
+
+def at_iq(density):
+    """L(f) at I/Q in dBc/Hz from S_phi at the oscillator: the divide-by-two takes 6 dB, L is half S_phi."""
+    return 10 * np.log10(np.maximum(density / 4 / 2, 1e-300))
+
+
+def spot(frequency, density, offset):
+    return float(np.interp(math.log(offset), np.log(frequency), at_iq(density)))
+
+
+def write_table(path, frequency, terms, total):
+    with open(path, "w") as handle:
+        handle.write("offset_hz total " + " ".join(TERMS) + "\n")
+        for index, f in enumerate(frequency):
+            row = [at_iq(total[index:index + 1])[0]] + [at_iq(terms[name][index:index + 1])[0] for name in TERMS]
+            handle.write(f"{f:.6e} " + " ".join(f"{value:.3f}" for value in row) + "\n")
+
+
+def write_plot(path, frequency, terms, total, figures):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(8, 5))
+    for name in TERMS:
+        axes.semilogx(frequency, at_iq(terms[name]), label=f"{name} {figures[name] * 1e12:.3f} ps")
+    axes.semilogx(frequency, at_iq(total), "k", linewidth=2, label=f"total {figures['total'] * 1e12:.3f} ps")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at I/Q (dBc/Hz)")
+    axes.set_ylim(-190, -80)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="jitter budget at I/Q")
+    parser.add_argument("input")
+    parser.add_argument("--table")
+    parser.add_argument("--plot")
+    options = parser.parse_args(arguments[1:])
+    try:
+        try:
+            with open(options.input) as handle:
+                data = json.load(handle)
+        except (OSError, ValueError) as problem:
+            raise InputError(f"cannot read {options.input}: {problem}")
+        frequency, terms, total, figures, details = evaluate(data)
+    except (InputError, linear.InputError) as problem:
+        print(f"budget: {problem}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in figures.values()):
+        print("budget: a term is not finite", file=sys.stderr)
+        return 1
+
+    print(f"jitter_ps = {figures['total'] * 1e12:.4f}")
+    for name in TERMS:
+        print(f"jitter_ps_{name} = {figures[name] * 1e12:.4f}")
+    print(f"mash_fold_ps = {figures['mash_fold'] * 1e12:.4f}")
+    print(f"mash_offset_ns = {details['offset_ns']:.4f}")
+    print(f"mash_down_share = {details['down_share']:.4f}")
+    print(f"mash_span_low_ns = {details['span_ns'][0]:.4f}")
+    print(f"mash_span_high_ns = {details['span_ns'][1]:.4f}")
+    print(f"pump_duty_up = {details['duty_up']:.4f}")
+    print(f"pump_duty_down = {details['duty_down']:.4f}")
+    print(f"budget_bw_mhz = {details['bandwidth_hz'] / 1e6:.4f}")
+    for offset, label in SPOTS:
+        print(f"pn_iq_dbc_{label} = {spot(frequency, total, offset):.2f}")
+    if details["frac_spur"] is not None:
+        level, base, frac, tone, floor = details["frac_spur"]
+        print(f"frac_spur_dbc = {level:.2f}")
+        print(f"frac_spur_floor_dbc = {floor:.2f}")
+        print(f"frac_spur_nint = {base}")
+        print(f"frac_spur_frac = {frac}")
+        print(f"frac_spur_hz = {tone:.1f}")
+    # in-band: the mean power density from 10 to 100 kHz
+    inside = frequency <= 1e5
+    print(f"pn_iq_inband_dbc = {at_iq(np.array([total[inside].mean()]))[0]:.2f}")
+    if options.table:
+        write_table(options.table, frequency, terms, total)
+    if options.plot:
+        write_plot(options.plot, frequency, terms, total, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

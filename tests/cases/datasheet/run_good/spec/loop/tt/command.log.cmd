@@ -1,0 +1,1 @@
+tclsh scripts/loop.tcl loop

@@ -1,0 +1,3 @@
+* The cells of this bench
+.subckt pump vdd vss
+.ends

@@ -1,0 +1,1 @@
+tclsh scripts/vco_bench.tcl

@@ -1,0 +1,1 @@
+ngspice -b run.sp

@@ -17,6 +17,8 @@ Each entry is something that did not work on the way, with its cause and the fix
 - A detector whose latches come out of the operating point with dn set never recovers in a bench with a fixed skew. With the divider 500 ps behind, dn stayed high for 9.9 ns of every cycle and the pump gain read -3710 uA. The detector now has a clear input (clrb) that holds both latches reset, and the pfd bench clears it before the first edge.
 - The NOR that merges the clear into the reset chain lengthened the reset pulse from 256 to 279 ps at tt. Its reset-side nfet is 0.84 um wide now, which gives 254 ps.
 - The pump's output carries about 1.5 pF near 0.9 V and 3 to 4 pF at 0.6 and 1.2 V at tt with its switches open (6.6 pF at 0.5 V, 10 pF at 0.3 V; 1 MHz admittance), because the 32 wide cascode quarters on each side, enabled or not, hang on it and leave saturation towards the window's ends. It sits on node A beside C2, and neither the model nor the linear loop had it. In run s1 (commit 8c92e34, C2 3 pF) a 100 ps late reference moved node A by -7.8 mV within 2 ns on transistors against -12.8 mV in the model at tt, and the loop bench read 20.28 % of agreement at tt and 26.23 % at ss_m40, as the CI run of that commit did. The pump's characterisation now reads the capacitance at 13 voltages from 0.3 to 1.5 V, the model puts it on node A, and the linear loop adds it to C2 at each code's locked vctrl. A model capacitor that followed node A's voltage (c = {pwl(v(node_a), ...)}) ran the loop bench and the lock from reset at ss_m40 but stopped the lock from reset at tt at 19.9 us on a time step too small (the CI run of commit 1623998), and a source i = ddt(q(v)) had stopped sooner, so the model holds the capacitance at its value at the run's starting vctrl. On that model C2 at 3 pF gave 1.10 to 1.47 MHz with 1.67 dB of peaking at ss_m40 and 2.05 dB at ff (model benches of runs s2, bandwidth part), so C2 is now one 1 pF unit; the linear loop on run s2's ff channels then gave 1.68, 1.50 and 1.36 dB of peaking with C1 at 80, 90 and 100 pF, so C1 is 100 pF and the zero sits at 1.5 us. The pump itself is not changed: its capacitance is now in the loop's design.
+- The bleed was one fixed 70 uA sink while the pump runs 200 uA to 1.6 mA, so the lock offset (the bleed's charge over the pump current) was 3.8 ns at code 0 and 0.55 ns at code 7. From code 2 up it fell inside the modulator's span of about 1.36 ns either way, which brought down pulses back and folded the shaped noise through the pump's mismatch (design review of the landed loop, F2). The bleed is now one 35 uA slice beside each 200 uA slice, enabled at its source by the same code bit and steered by hold as before. A slice whose bit is clear is parked on its dummy cascode, because its idle source gate would otherwise add 4.4 pF to node A at 0.3 V. The pump bench gives 1.81 to 1.84 ns at codes 0, 1, 3 and 7 at tt, ss_m40 and ff (nominal devices) and over 30 mismatch samples at tt. At code 1 the bleed stays at 69.93 uA at tt and is back within 1 % 2 ns after hold falls. At code 7 the release kicks vbnc by 23 mV at ff, so the bleed takes 8.5 ns to come within 1 % (a pump-alone run with node A held at 0.99 V).
+- With the bleed following the code, the charge the up pulse returns each cycle grows with the code, and so does the reference-rate ripple on vctrl: 11, 22 and 87 mV peak at codes 0, 1 and 7 at tt (detector, pump and filter on transistors at the lock offset, Kvco of the reset channel's code). At code 7 the spur at the LO reads -42.4 dBc at tt, -45.5 at ss_m40 and -40.4 at ff against -45, where code 1, the code of the bandwidth rows, reads about -54. This is open: the loop's filter is sized for code 1, at which the bandwidth rows hold, and code 7 would need a filter of its own.
 
 ## Divider
 
@@ -54,6 +56,8 @@ Each entry is something that did not work on the way, with its cause and the fix
 - In ngspice, destroy all removes vectors made with let after an analysis. The bank bench reads each result by its plot name.
 - Tcl's string is double accepts NaN, so a failed measurement could pass as a number. The wave reader and the oscillator measurement refuse NaN.
 - The supply pushing was about -160 MHz/V at code 32, tt, on the first cut (about -110 from the core and -50 from the varactor gate bias), against the 60 MHz/V that the plan first budgeted. The varactor gates of the core and the bank now take their bias from vreg through a 93 kohm, 2 pF low-pass (0.84 MHz). In the ripple bench at tt, on the schematic bank, shorting that resistor gave -142 MHz/V at 10 MHz and -54.5 dBc, and the low-pass gave -118 MHz/V and -55.7 dBc. The gates' share at 10 MHz was about 24 MHz/V, half the first estimate, and the rest is the core's. At DC both read about -150 MHz/V. The regulator already rejects 26 to 28 dB at 10 MHz at the sign-off corners (ripple bench), twice the 13 dB that the supply sideband needs at 120 MHz/V, so the regulator was not changed.
+- The vco bench kicked the tank with 1 mA and read the frequency from 3 ns on, so it never showed whether the core could start from noise, and at ss_m40 it read the frequency while the swing was still growing. A start-up run now kicks the tank with about 0.4 mV at codes 0 and 63 at vctrl 0.5 V and reports the loop gain as 1 + 2 Q sigma / omega0, from the envelope's growth and the tank's loaded Q from its admittance at the operating point with the core's negative conductance added back. With the 20-unit core the gain at code 63 was 2.20 at tt, 1.42 at ss_m40 (Q 7.06, envelope tenfold in 4.8 ns) and 2.54 at ff, against 2 (design review of the landed loop, F3). The core devices are now 36 units with the fixed capacitor 20.1 um a side to give back the devices' extra capacitance: 3.40, 2.39 and 3.65 with every range row held (vco bench on a scratch copy of the cells), at about 2.35 mA more core current at tt and 10 to 17 % less oscillator gain. R1 went from 15 to 15.75 kOhm to put the bandwidth back in the middle of its window.
+- The frequency is now read only once the swing is within 5 % of its final value. At ss_m40 the old reading had put the gain spread at 9.1 % and the mid-window gain at 45.8 MHz/V; read after settling they are 4.3 % and 34.9 MHz/V, and 103 of the 130 runs there run longer than 7.5 ns.
 
 ## Linear loop
 
@@ -87,6 +91,9 @@ Each entry is something that did not work on the way, with its cause and the fix
 - A testbench that starts rst_n at 0 gives no negative edge, so the fdiv-domain flops stayed unknown and the first search count read 0. The testbenches take rst_n from x to 0, and Verilator builds with --x-initial-edge.
 - Icarus's $isunknown on a 19-bit concatenation returned 1 for known values. The reset test uses an XOR reduction compared with x.
 - A failed search first parked with the divider running, so a new search after a ctrl write showed on no port. It parks with the divider in reset now.
+- In the flattened flow, ABC turned the wide adders into ripple chains of maj3 or fa_2 cells, 0.7 to 1 ns a bit at the slow corner, and fdiv missed by 5.8 ns. The flow keeps the arithmetic operators wrapped (SYNTH_WRAPPED_OPERATORS, SWAP_ARITH_OPERATORS, OPENROAD_HIERARCHICAL) with no adder map.
+- The band search's product of measured and nint, with its comparisons, runs into the sequencer's next state in about 14 ns at the slow corner against the 10.4 ns reference period. The result is read only in DECIDE, one cycle after measured loads and never in the cycle after a write of nint or frac, so the constraints give these paths two cycles, and the logic bench's monitor fails any DECIDE or read of nint or frac whose source changed on the edge before (147 DECIDE captures and 9 reads checked, none failed; a scratch copy that enters DECIDE on the edge that loads measured gave 133 failures). The first exception, from every nint and frac flop, also covered each flop's own reload through its enable mux, which must settle in one cycle after a write, so those paths are held to one cycle again.
+- rst_n's removal check failed by 0.63 ns against the port clock. Once the clock tree is built, the reference-domain input delays count from a register's clock pin, which assumes rst_n and preset come from logic on the chip's own reference tree.
 
 ## Behavioural model
 
@@ -143,3 +150,5 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Second, the bleed: switched off at its source while hold was high, it came back after hold fell at 59 uA within 5 ns, 66 uA at 40 ns and 70 uA only after about 150 ns (the pump alone, node A held at 0.99 V, tt), because the step at its source coupled through the source device's 1 pF gate into vbn, which every down slice shares. For the first ten or more cycles after the release the loop then saw about 10 uA less bleed than the model, and node A rode 40 mV above the model's. The bleed now flows all the time and is steered into out or into a dummy cascode by hold, as the slices are: after hold falls it reaches 68.5 uA within 2 ns and 69.6 uA within 5 ns (steady 69.94 against 70.09 uA before). With both mends the pair at tt, ss_m40 and ff (run w2) drifted 14.2, 15.5 and 18.1 mV, locked 1 at every corner with no divider errors and corrections of -26.0, -25.1 and -27.3 mV, and the model agreed within 9.46, 3.12 and 12.88 %.
 - CI time, sixth attempt: signoff starts a configuration's benches in the order of the specification's rows, not of the [[bench]] entries (a scratch configuration of three command benches that print their start times, run with two cores in two row orders, started them in row order both times). In the specification the pump's mismatch row comes before divider_ratios and the loop rows, so with sixteen places the pump's 93 runs (30 samples at each of three corners, and the nominal runs) took the places that the vco, model and ripple benches left, and the loop benches began 42 minutes into run ci13; their transistor pairs were then the run's tail. CI now gives signoff twenty-four places. In run ci15 (commit 61b74e5) the loop benches began about 14 minutes in and CI took 68.8 minutes against 76.5 in run ci13; the model bench's settling run, 45 to 47 minutes under the load after a fit of about 15, is now the run's tail.
 - With the bleed steered, ss_m40's settling run stayed within 1 kHz from 12.75 us (run ci15, 2000 cycles), where 13.8 us had set the run's 2000 cycles. The settling figures of ci15's three runs, computed again from their first 1900 cycles (19.8 us), gave the same settling times with 5.67, 3.04 and 5.75 us held (the 2000-cycle figures came out to the digit), and from 1850 cycles 5.13, 2.50 and 5.21 us. The run is now 1900 cycles: the settling time, the 2 us hold and half a window are 18.75 us at ss_m40, and 1 us is left beyond it. Model benches of 1900 cycles (run w4, the three corners side by side) gave exactly the figures of the cut runs, the settling runs taking 1417, 1534 and 1411 s elapsed.
+- The first budget took the divider's phase error against the sample mean of the ratio, which left a ramp as large as the modulator's span over the record and read as -83 dBc/Hz at 10 kHz at I/Q. The error is now taken against the word the modulator was given each cycle (frac plus the dither bit).
+- The budget's first run at tt spent 58 minutes of Tcl CPU inside an early version of the oscillator-noise analysis, reading one raw file every five minutes, and was stopped. The analysis now reads each file once; the same work took under 10 minutes on a fresh run.
