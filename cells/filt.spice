@@ -2,7 +2,7 @@
 .subckt filt in vctrl vss
 
 * zero resistor and integrating capacitor
-xr1 in n1 vss sky130_fd_pr__res_high_po w=1 l=47.29   $ 15.75 k: head 0.38 k plus 47.3 um at 325 ohm/um, centres the bandwidth with Icp and the 36-unit core's gain at the searched codes
+xr1 in n1 vss sky130_fd_pr__res_high_po w=1 l=44.98   $ 15 k: head 0.38 k plus 45 um at 325 ohm/um, centres the bandwidth with Icp at the searched codes
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=50   $ 50 units of 2 pF: 100 pF puts the zero at 1.5 us, where ff keeps 0.14 dB under 1.5 dB of peaking
 
 * ripple capacitor

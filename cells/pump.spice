@@ -10,8 +10,8 @@ xmpbias pbt pbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=
 * Reference current vref / 24 k
 xmota1 dota xref tota vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ feedback input on the diode side
 xmota2 gref vref tota vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xmota1
-xmota3 dota dota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror load
-xmota4 gref dota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror load
+xmota3 dota dota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt mirror load: a regular pfet needs 1.3 V at sf, 1.71 V and -40 C and leaves the input pair in triode
+xmota4 gref dota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xmota3
 xmotat tota nbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA tail keeps the loop slow against the xref pole
 xcota gref vdd sky130_fd_pr__cap_mim_m3_1 w=63.10 l=63.10   $ 8 pF: dominant pole of the reference loop
 xmref xref gref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ lvt: 50 uA with 0.5 V across it at 1.71 V

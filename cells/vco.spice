@@ -2,15 +2,15 @@
 .subckt vco vreg vss vctrl tp tn
 
 * Cross-coupled nfet pair
-XMN1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, 36 units: loop gain 2.4 at code 63, ss and -40 C
-XMN2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, 36 units: loop gain 2.4 at code 63, ss and -40 C
+XMN1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt: start-up gain at ss and -40 C
+XMN2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt: start-up gain at ss and -40 C
 
 * Cross-coupled pfet pair
-XMP1 tp tn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt at its least length, 36 units to balance the nfets
-XMP2 tn tp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt at its least length, 36 units to balance the nfets
+XMP1 tp tn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt at its least length, balances the nfets
+XMP2 tn tp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt at its least length, balances the nfets
 
 * Fixed tank capacitance
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ sets the top of the band, less the wider core's 11.5 fF a unit
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22 $ sets the top of the band
 
 * Varactor coupling
 XCP tp gp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 2x the varactor at inversion

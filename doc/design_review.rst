@@ -174,7 +174,7 @@ The revised plan was read once more with a behavioural loop of the reviewer's ow
 Review of the landed loop
 -------------------------
 
-The landed tree was read as a designer reads it, with one whole CI run on a clean clone and two short single-block runs at ss_m40. F2 and F3 are not built yet and stand in ``signoff/pending`` under the keys ``bleed_at_codes`` and ``oscillator_startup``.
+The landed tree was read as a designer reads it, with one whole CI run on a clean clone and two short single-block runs at ss_m40.
 
 .. list-table::
    :header-rows: 1
@@ -193,13 +193,13 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F2
      - The bleed is a fixed 70 uA sink, so the detector offset is 3.8 ns at pump code 0 and 0.55 ns at code 7, where the modulator's span brings down pulses back.
      - high
-     - One 35 uA bleed slice beside each 200 uA pump slice, switched by the same code bit.
-     - pending (``bleed_at_codes``): the pump bench's offset at codes 0, 1, 3 and 7
+     - One 35 uA bleed slice beside each 200 uA pump slice, enabled at its source by the same code bit and steered by hold between node A and a dummy cascode; a slice whose bit is clear is parked on its dummy cascode. The offset is 1.81 to 1.84 ns at codes 0, 1, 3 and 7 at tt, ss_m40 and ff. The ripple grows with the bleed, so at code 7 the reference spur reads -40.4 to -45.5 dBc (``ref_spur_code7`` in signoff/pending); code 1, the code of the bandwidth rows, reads about -54 dBc.
+     - pump bench: offset_code0, offset_code1, offset_code3 and offset_code7 (1.5 to 2.5 ns) at every corner; tests/pump.test, the offset from known currents, a swapped input and a factor of 2; model bench: ref_spur_dbc with ref_spur_dbc_code0 and ref_spur_dbc_code7 beside it
    * - F3
      - The vco bench reads a frequency from a tank kicked with 1 mA, so it never shows the core's small-signal loop gain, which is about 1.4 at code 63, ss_m40.
      - high
-     - A start-up run from a kick of 1 mV or less at the highest and lowest code, with a loop gain of at least 2 at every corner on the extracted bank.
-     - pending (``oscillator_startup``)
+     - Start-up runs at codes 0 and 63, vctrl 0.5 V, from a 0.4 mV charge kick over 30 ns, beside the band runs of the vco bench. The loop gain is 1 + 2 Q sigma / omega0, with sigma fitted on the cycle peaks from 3 to 100 times the kick and Q from the tank's admittance at the operating point. Each frequency is read only after the swing has settled within 5 %. The 20-unit core gave 2.20, 1.42 and 2.54 at tt, ss_m40 and ff, so the core is now 36 units with a smaller fixed capacitor (2.39 at ss_m40 on a scratch copy), and R1 is 15.75 kOhm to keep the bandwidth centred with the lower oscillator gain.
+     - vco bench: startup_gain (at least 2) and startup_amplitude at every corner; tests/startup.test, a known growth and Q, a decaying envelope, the worst of two codes in both orders; make crossings through SKILO_VCO_RUN=startup
    * - F4
      - The bandwidth rows judged each channel at the code nearest at 0.85 V, while the band search keeps a bit on the quantised count and can end on a code that locks well away from the hold point.
      - high

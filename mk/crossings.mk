@@ -79,8 +79,9 @@ $(CROSSINGS_MODEL_RUNS): $(CROSSINGS_DIR)/model_%.log: $(CROSSINGS_CONFIG)
 	@echo "SKILO_MODEL_RUN=bandwidth signoff sim $(CROSSINGS_CONFIG) model --corner $*"
 	@$(call crossings-run,env SKILO_MODEL_RUN=bandwidth,$(CROSSINGS_CONFIG) model --corner $*)
 
-# The whole model bench and the loop bench at the process skews, about an hour
-# of CPU each, two ngspice processes a run. make -j4 keeps them within 8 cores.
+# The whole model bench and the loop bench at the process skews, 40 to 60
+# minutes of CPU each, two ngspice processes a run. make -j4 keeps them within
+# 8 cores.
 crossings-loop: $(CROSSINGS_LOOP_RUNS)
 	@$(call crossings-failures,$(CROSSINGS_LOOP_RUNS)); \
 	grep -h -E '^((model|loop) [a-z0-9_]+: |row )' $(CROSSINGS_LOOP_RUNS); exit $$failed

@@ -121,7 +121,40 @@ The settling run (model_settled) keeps the model's dividers and takes the detect
 
 The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. A reset test in Icarus counts unknown outputs.
 
-`make crossings` runs every block bench at six crossings of supply, temperature and passives, and `make crossings-model` the model's bandwidth rows there. The figures and the thin margins are in doc/crossings.md; on the present filter the least bandwidth there was 1.051 MHz (ff_passives_high) and the greatest 1.785 MHz (sf_lv), model fitted on the extracted bank (`make -j6 crossings-model` on commit a540830).
+`make crossings` runs the short block benches (pfd, buf, ldo, bank, mmd, pump and the oscillator's start-up run) at the 40 corners of the box of process, supply, temperature and passives that the specification allows, `make crossings-model` the model's bandwidth rows at the first six crossings, and `make -j4 crossings-loop` the whole model and loop benches at the four process skews at 1.71 V (not run yet). The figures and the thin margins are in doc/crossings.md; on the present filter the least bandwidth there was 1.051 MHz (ff_passives_high) and the greatest 1.785 MHz (sf_lv), model fitted on the extracted bank (`make -j6 crossings-model` on commit a540830).
+
+### Detector offset and reference spur
+
+The pump's bleed is made of one 35 uA slice beside each 200 uA slice, enabled by the same code bit, so the detector's lock offset (the bleed's current times the 96 MHz period over the up current) is about 1.82 ns at every code. The pump bench prints it at codes 0, 1, 3 and 7 (offset_ns_codeN, with bleed_ua_codeN beside it), and rows of our own hold it within 1.5 to 2.5 ns at every corner on the nominal run. Hold steers each enabled slice between node A and a dummy cascode, and a slice whose bit is clear stays on its dummy cascode. At code 1 the bleed is back within 1 % 2 ns after the release, as before; at code 7 it takes 4.2 ns at tt and 8.5 ns at ff, because the release kicks the cascode bias.
+
+The model bench measures the reference spur on the transistor detector, pump and filter at pump codes 1, 0 and 7, with ref and fdiv at 96 MHz through kit buffers and the filter started at the preset code's vctrl. The lock offset is found, not assumed: two 26-cycle runs either side of the bleed's charge over the up current give C1's drift, a third run at the interpolated zero gives the figure, and it must drift less than 25 ps's worth with its ripple agreeing within 0.2 dB over the two halves of its window. The lock offset comes out 0.08 to 0.11 ns beyond the bleed's charge over the pump current at every code. The 96 MHz component of vctrl over 16 whole cycles, with the linear drift taken out, sets the FM sideband through the oscillator's gain at the code that serves the reset channel, and the row reads it at the I/Q outputs, 6 dB below the oscillator's (ref_spur_osc_dbc). In runs of the detector, pump and filter alone on the netlists of an earlier CI run (spur/*, 20-unit core), code 1 read -53.9, -56.5 and -51.7 dBc at tt, ss_m40 and ff. With the bleed following the code the ripple grows with it (11, 22 and 87 mV peak at codes 0, 1 and 7 at tt), so code 7 reads -42.4 dBc at tt and -40.4 at ff, outside -45 (signoff/pending, ref_spur_code7). Each code costs about 3 minutes of CPU beside the settling run.
+
+### Oscillator start-up
+
+The vco bench runs two start-up runs beside its band runs, at codes 0 and 63 with vctrl at 0.5 V. A pair of opposite 0.1 V steps through 1 kOhm and 8 fF kicks the tank by about 0.4 mV, and the envelope's growth rate sigma is fitted on the cycle peaks from 3 to 100 times the kick. The tank's loaded Q comes from an ac run of its admittance at the operating point, with the core's negative conductance added back, and the small-signal loop gain is 1 + 2 Q sigma / omega0 (an ac cross-check, the core's conductance over the tank's loss, agrees within 1.5 %). startup_gain is the lesser of the two codes and must be at least 2 at every corner. The band runs read each frequency only once the swing is within 5 % of its final value. With the 20-unit core the gain at code 63 was 2.20, 1.42 and 2.54 at tt, ss_m40 and ff (vco bench, extracted bank, runs startup/*), so the core is now 36 units, with the fixed tank capacitor 20.1 um a side. On a scratch copy of the cells that gave 3.40, 2.39 and 3.65 with the range rows held and 2.35 mA more core current at tt (runs startup/resize/band_m36). The oscillator gain fell 10 to 17 %, so R1 went from 15 to 15.75 kOhm, which put the bandwidth at 1.158 to 1.398, 1.149 to 1.394 and 1.201 to 1.449 MHz with peaking of 1.20, 0.97 and 1.42 dB (model bench, bandwidth part, runs resize2/*).
+
+### Jitter budget
+
+The jitter budget (scripts/budget.py, numpy and scipy) adds up the phase noise at I/Q from each source through the loop fitted at the corner, and integrates it from 10 kHz to 10 MHz as jitter = sqrt(2 integral of L df) / (2 pi f_IQ), with L at I/Q 6 dB below the oscillator's. It is an estimate from simulated sensitivities and device noise. The model bench runs it at the code and vctrl where the band search locks the reset channel, beside the settling run, and prints jitter_ps with every term beside it. `make budget CORNER=tt` runs the fit, the bandwidth rows and the budget alone and draws build/budget/tt's budget.png.
+
+| Source | Taken from | Path to I/Q |
+|---|---|---|
+| Pump up and down | .noise of the pump at code 1 at the lock's vctrl, each state less the bleed-only state | white part times duty, the rest times duty squared (up: offset plus reset overlap, down: overlap), 2 pi / Icp, N squared, closed-loop low-pass |
+| Bleed | the same deck with both switches open | always on, as the pump |
+| Filter resistors | .noise of vctrl with the pump's output open | Kvco / f, 1 / (1 + G) |
+| Oscillator | free-running phase noise from the impulse sensitivity function and device noise (below) | 1 / (1 + G) |
+| Regulator | .noise of vreg loaded by the core's current at lock, times the pushing from two runs at vref +-5 mV | Kpush / f, 1 / (1 + G) |
+| Modulator | skilo_ctrl's MASH 1-1-1 with dither, 2^17 cycles, through the pump's separate up and down currents | closed-loop low-pass |
+| Divider, detector | 300 fs rms a reference edge each, an assumed floor (signoff/pending, budget_divider_term) | closed-loop low-pass |
+| Reference | an assumed 96 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, falling 20 dB a decade to a -155 dBc/Hz floor | N squared, closed-loop low-pass |
+
+The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node 36 times with 1 % of its peak charge, once every 10 cycles at phases stepped over the cycle, and reads the impulse sensitivity function from the phase each kick leaves. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt on the 20-unit core (code 24, 2.955 GHz, run oscnoise/tt4) it gave -125.0 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 458 s of CPU. The modulator model carries separate up and down currents, so a pump mismatch without the bleed's offset shows as a folded term and as fractional spurs; frac_spur_dbc is its worst spur over near-integer words. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
+
+On the 20-unit core at tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0.79, modulator 0.57, pump up 0.37, bleed 0.37, pump down 0.08, oscillator 0.07, reference 0.06, divider and detector 0.06 each and filter 0.04 ps, with no fold, and frac_spur_dbc -85.9 dBc at its noise floor.
+
+### Logic through the OpenROAD flow
+
+`make flow` runs skilo_ctrl through the stock OpenROAD flow on sky130hd by one script, scripts/flow.tcl, which works in build/flow with its configuration in flow/config.mk and its constraints in flow/skilo_ctrl.sdc. The flow repairs against the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the script times the final layout with its extracted parasitics in OpenSTA with one corner loaded at a time. It prints violations (detailed-routing markers and antenna violations), setup_slack_ns at the slow corner, hold_slack_ns at the fast corner, area_um2 and cells. ref is constrained at 96 MHz and fdiv at 7.9 ns, because the modulator's clock is 8.04 ns long at ratio 12 and 1492 MHz, with a 5 % derate. The outputs m and a get 1.10 ns from the divider's load point (the mmd bench's load_lead_ns, 0.25 ns at ss_m40, and the kit buffers between), and the control outputs one buf_2's delay. The synchronisers between ref and fdiv are declared as such, and the band search's product and comparisons have two reference cycles, which the logic bench's monitor checks at every DECIDE. On two threads it took 682 s elapsed and 1142 s of CPU (flow_rerun, on the present SDC): 0 violations, setup slack 1.203 ns, hold slack 0.192 ns, 3070 cells in 27,292 um2 on a 252.9 um square die.
 
 ### CI time
 
@@ -156,9 +189,9 @@ make loop CORNER=tt     # netlist the xschem top and run the closed loop on tran
 make test               # the project's own tests of its measurements and logic
 ```
 
-`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf or ripple), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` every block bench at the crossings. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make budget` and `make datasheet` are not built yet.
+`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf or ripple), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs.
 
 ## Sign-off
 

@@ -18,6 +18,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The NOR that merges the clear into the reset chain lengthened the reset pulse from 256 to 279 ps at tt. Its reset-side nfet is 0.84 um wide now, which gives 254 ps.
 - The pump's output carries about 1.5 pF near 0.9 V and 3 to 4 pF at 0.6 and 1.2 V at tt with its switches open (6.6 pF at 0.5 V, 10 pF at 0.3 V; 1 MHz admittance), because the 32 wide cascode quarters on each side, enabled or not, hang on it and leave saturation towards the window's ends. It sits on node A beside C2, and neither the model nor the linear loop had it. In run s1 (commit 8c92e34, C2 3 pF) a 100 ps late reference moved node A by -7.8 mV within 2 ns on transistors against -12.8 mV in the model at tt, and the loop bench read 20.28 % of agreement at tt and 26.23 % at ss_m40, as the CI run of that commit did. The pump's characterisation now reads the capacitance at 13 voltages from 0.3 to 1.5 V, the model puts it on node A, and the linear loop adds it to C2 at each code's locked vctrl. A model capacitor that followed node A's voltage (c = {pwl(v(node_a), ...)}) ran the loop bench and the lock from reset at ss_m40 but stopped the lock from reset at tt at 19.9 us on a time step too small (the CI run of commit 1623998), and a source i = ddt(q(v)) had stopped sooner, so the model holds the capacitance at its value at the run's starting vctrl. On that model C2 at 3 pF gave 1.10 to 1.47 MHz with 1.67 dB of peaking at ss_m40 and 2.05 dB at ff (model benches of runs s2, bandwidth part), so C2 is now one 1 pF unit; the linear loop on run s2's ff channels then gave 1.68, 1.50 and 1.36 dB of peaking with C1 at 80, 90 and 100 pF, so C1 is 100 pF and the zero sits at 1.5 us. The pump itself is not changed: its capacitance is now in the loop's design.
 - The bleed was one fixed 70 uA sink while the pump runs 200 uA to 1.6 mA, so the lock offset (the bleed's charge over the pump current) was 3.8 ns at code 0 and 0.55 ns at code 7. From code 2 up it fell inside the modulator's span of about 1.36 ns either way, which brought down pulses back and folded the shaped noise through the pump's mismatch (design review of the landed loop, F2). The bleed is now one 35 uA slice beside each 200 uA slice, enabled at its source by the same code bit and steered by hold as before. A slice whose bit is clear is parked on its dummy cascode, because its idle source gate would otherwise add 4.4 pF to node A at 0.3 V. The pump bench gives 1.81 to 1.84 ns at codes 0, 1, 3 and 7 at tt, ss_m40 and ff (nominal devices) and over 30 mismatch samples at tt. At code 1 the bleed stays at 69.93 uA at tt and is back within 1 % 2 ns after hold falls. At code 7 the release kicks vbnc by 23 mV at ff, so the bleed takes 8.5 ns to come within 1 % (a pump-alone run with node A held at 0.99 V).
+- At sf, 1.71 V and -40 C the pump's reference amplifier had no gain: its regular-threshold pfet mirror load (4/1 at 10 uA) needed 1.30 V between source and gate, which left its drains at 0.40 V and the nfet input pair in triode with 1.212 V on its gate. xref rose to 1.46 V, xmref left saturation and every copy carried about twice its current, so pump_gain read 8.11 and 9.73 at sf_lv_m40_plow and sf_lv_m40_phigh (pump bench at the corners of the box). At ss_m40 the same amplifier already ran 3 % high. The mirror load is now low-threshold: pump_gain reads 5.20 and 5.22 at those two crossings, and the up current at code 1 moved from 398.59 to 395.55 uA at tt, 377.91 to 366.62 uA at ss_m40 and 439.60 to 436.04 uA at ff (runs pumpamp/*, nominal devices).
 - With the bleed following the code, the charge the up pulse returns each cycle grows with the code, and so does the reference-rate ripple on vctrl: 11, 22 and 87 mV peak at codes 0, 1 and 7 at tt (detector, pump and filter on transistors at the lock offset, Kvco of the reset channel's code). At code 7 the spur at the LO reads -42.4 dBc at tt, -45.5 at ss_m40 and -40.4 at ff against -45, where code 1, the code of the bandwidth rows, reads about -54. This is open: the loop's filter is sized for code 1, at which the bandwidth rows hold, and code 7 would need a filter of its own.
 
 ## Divider
