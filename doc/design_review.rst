@@ -198,8 +198,8 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F3
      - The vco bench reads a frequency from a tank kicked with 1 mA, so it never shows the core's small-signal loop gain, which is about 1.4 at code 63, ss_m40.
      - high
-     - Start-up runs at codes 0 and 63, vctrl 0.5 V, from a 0.4 mV charge kick over 30 ns, beside the band runs of the vco bench. The loop gain is 1 + 2 Q sigma / omega0, with sigma fitted on the cycle peaks from 3 to 100 times the kick and Q from the tank's admittance at the operating point. Each frequency is read only after the swing has settled within 5 %. The 20-unit core gave 2.20, 1.42 and 2.54 at tt, ss_m40 and ff, so the core is now 36 units with a smaller fixed capacitor (2.39 at ss_m40 on a scratch copy), and R1 is 15.75 kOhm to keep the bandwidth centred with the lower oscillator gain.
-     - vco bench: startup_gain (at least 2) and startup_amplitude at every corner; tests/startup.test, a known growth and Q, a decaying envelope, the worst of two codes in both orders; make crossings through SKILO_VCO_RUN=startup
+     - Start-up runs at codes 0 and 63, vctrl 0.5 V, from a 0.4 mV charge kick over 30 ns, beside the band runs of the vco bench. The loop gain is 1 + 2 Q sigma / omega0, with sigma fitted on the cycle peaks from 3 to 100 times the kick and Q from the tank's admittance at the operating point. Each frequency is read only after the swing has settled within 5 %. The 20-unit core gives 2.20, 1.42 and 2.54 at tt, ss_m40 and ff. A 36-unit core with a smaller fixed capacitor gave 3.40, 2.39 and 3.65, but its lower oscillator gain slowed the model's settling run past its length at tt, so it went back, and startup_gain stands in signoff/pending at 1.42 with that attempt (doc/failures.md).
+     - vco bench: startup_gain (at least 2, pending at ss_m40) and startup_amplitude at every corner; tests/startup.test, a known growth and Q, a decaying envelope, the worst of two codes in both orders; make crossings through SKILO_VCO_RUN=startup
    * - F4
      - The bandwidth rows judged each channel at the code nearest at 0.85 V, while the band search keeps a bit on the quantised count and can end on a code that locks well away from the hold point.
      - high

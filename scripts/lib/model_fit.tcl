@@ -40,6 +40,33 @@ proc model::solve {rows rhs} {
     return $result
 }
 
+# least-squares coefficients of rows * x = values
+proc model::leastSquares {rows values} {
+    set count [llength [lindex $rows 0]]
+    if {[llength $rows] < $count} {
+        error "model: [llength $rows] points for $count unknowns"
+    }
+    set normal {}
+    set rhs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set line {}
+        for {set j 0} {$j < $count} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend normal $line
+        set sum 0.0
+        foreach row $rows value $values {
+            set sum [expr {$sum + [lindex $row $i] * $value}]
+        }
+        lappend rhs $sum
+    }
+    return [model::solve $normal $rhs]
+}
+
 # least-squares coefficients of sum c_k (x - centre)^k, k = 0..degree
 proc model::polyfit {xs ys degree {centre 0.0}} {
     if {[llength $xs] != [llength $ys]} {
@@ -342,25 +369,7 @@ proc model::bankLaw {codes inverse preset} {
         set row [list $x [expr {$x * $x}] [expr {($preset + $x) / 8 - $preset / 8}]]
         lappend rows [lrange $row 0 [expr {$terms - 1}]]
     }
-    set normal {}
-    set rhs {}
-    for {set i 0} {$i < $terms} {incr i} {
-        set line {}
-        for {set j 0} {$j < $terms} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lappend line $sum
-        }
-        lappend normal $line
-        set sum 0.0
-        foreach row $rows y $inverse {
-            set sum [expr {$sum + [lindex $row $i] * $y}]
-        }
-        lappend rhs $sum
-    }
-    return [lrange [concat [model::solve $normal $rhs] 0.0 0.0] 0 2]
+    return [lrange [concat [model::leastSquares $rows $inverse] 0.0 0.0] 0 2]
 }
 
 # worst error of the fit against a table {code vctrl hz ...} over the points inside the fitted vctrl

@@ -77,33 +77,6 @@ proc model::coilHalf {netlist} {
     return [expr {([lindex $values 0] + [lindex $values 1]) / 2.0}]
 }
 
-# least-squares coefficients of rows * x = values
-proc model::leastSquares {rows values} {
-    set count [llength [lindex $rows 0]]
-    if {[llength $rows] < $count} {
-        error "model: [llength $rows] points for $count unknowns"
-    }
-    set normal {}
-    set rhs {}
-    for {set i 0} {$i < $count} {incr i} {
-        set line {}
-        for {set j 0} {$j < $count} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lappend line $sum
-        }
-        lappend normal $line
-        set sum 0.0
-        foreach row $rows value $values {
-            set sum [expr {$sum + [lindex $row $i] * $value}]
-        }
-        lappend rhs $sum
-    }
-    return [model::solve $normal $rhs]
-}
-
 # Phase step of one kick at centre from the crossings (dicts time rise) of the windows before and
 # after it. The crossings' cycle counts are fitted as p0 + p1 x + p2 x^2 + step [after] + offset [fall]
 # with x = (t - centre) / period: the shared p2 takes the slow drift of the frequency as the regulator

@@ -127,11 +127,11 @@ The logic bench closes skilo_ctrl around a behavioural loop whose oscillator tab
 
 The pump's bleed is made of one 35 uA slice beside each 200 uA slice, enabled by the same code bit, so the detector's lock offset (the bleed's current times the 96 MHz period over the up current) is about 1.82 ns at every code. The pump bench prints it at codes 0, 1, 3 and 7 (offset_ns_codeN, with bleed_ua_codeN beside it), and rows of our own hold it within 1.5 to 2.5 ns at every corner on the nominal run. Hold steers each enabled slice between node A and a dummy cascode, and a slice whose bit is clear stays on its dummy cascode. At code 1 the bleed is back within 1 % 2 ns after the release, as before; at code 7 it takes 4.2 ns at tt and 8.5 ns at ff, because the release kicks the cascode bias.
 
-The model bench measures the reference spur on the transistor detector, pump and filter at pump codes 1, 0 and 7, with ref and fdiv at 96 MHz through kit buffers and the filter started at the preset code's vctrl. The lock offset is found, not assumed: two 26-cycle runs either side of the bleed's charge over the up current give C1's drift, a third run at the interpolated zero gives the figure, and it must drift less than 25 ps's worth with its ripple agreeing within 0.2 dB over the two halves of its window. The lock offset comes out 0.08 to 0.11 ns beyond the bleed's charge over the pump current at every code. The 96 MHz component of vctrl over 16 whole cycles, with the linear drift taken out, sets the FM sideband through the oscillator's gain at the code that serves the reset channel, and the row reads it at the I/Q outputs, 6 dB below the oscillator's (ref_spur_osc_dbc). In runs of the detector, pump and filter alone on the netlists of an earlier CI run (spur/*, 20-unit core), code 1 read -53.9, -56.5 and -51.7 dBc at tt, ss_m40 and ff. With the bleed following the code the ripple grows with it (11, 22 and 87 mV peak at codes 0, 1 and 7 at tt), so code 7 reads -42.4 dBc at tt and -40.4 at ff, outside -45 (signoff/pending, ref_spur_code7). Each code costs about 3 minutes of CPU beside the settling run.
+The model bench measures the reference spur on the transistor detector, pump and filter at pump codes 1, 0 and 7, with ref and fdiv at 96 MHz through kit buffers and the filter started at the preset code's vctrl. The lock offset is found, not assumed: two 26-cycle runs either side of the bleed's charge over the up current give C1's drift, a third run at the interpolated zero gives the figure, and it must drift less than 25 ps's worth with its ripple agreeing within 0.2 dB over the two halves of its window. The lock offset comes out 0.08 to 0.11 ns beyond the bleed's charge over the pump current at every code. The 96 MHz component of vctrl over 16 whole cycles, with the linear drift taken out, sets the FM sideband through the oscillator's gain at the code that serves the reset channel, and the row reads it at the I/Q outputs, 6 dB below the oscillator's (ref_spur_osc_dbc). In runs of the detector, pump and filter alone on the netlists of an earlier CI run (spur/*), code 1 read -53.9, -56.5 and -51.7 dBc at tt, ss_m40 and ff. With the bleed following the code the ripple grows with it (11, 22 and 87 mV peak at codes 0, 1 and 7 at tt), so code 7 reads -42.4 dBc at tt and -40.4 at ff, outside -45 (signoff/pending, ref_spur_code7). Each code costs about 3 minutes of CPU beside the settling run.
 
 ### Oscillator start-up
 
-The vco bench runs two start-up runs beside its band runs, at codes 0 and 63 with vctrl at 0.5 V. A pair of opposite 0.1 V steps through 1 kOhm and 8 fF kicks the tank by about 0.4 mV, and the envelope's growth rate sigma is fitted on the cycle peaks from 3 to 100 times the kick. The tank's loaded Q comes from an ac run of its admittance at the operating point, with the core's negative conductance added back, and the small-signal loop gain is 1 + 2 Q sigma / omega0 (an ac cross-check, the core's conductance over the tank's loss, agrees within 1.5 %). startup_gain is the lesser of the two codes and must be at least 2 at every corner. The band runs read each frequency only once the swing is within 5 % of its final value. With the 20-unit core the gain at code 63 was 2.20, 1.42 and 2.54 at tt, ss_m40 and ff (vco bench, extracted bank, runs startup/*), so the core is now 36 units, with the fixed tank capacitor 20.1 um a side. On a scratch copy of the cells that gave 3.40, 2.39 and 3.65 with the range rows held and 2.35 mA more core current at tt (runs startup/resize/band_m36). The oscillator gain fell 10 to 17 %, so R1 went from 15 to 15.75 kOhm, which put the bandwidth at 1.158 to 1.398, 1.149 to 1.394 and 1.201 to 1.449 MHz with peaking of 1.20, 0.97 and 1.42 dB (model bench, bandwidth part, runs resize2/*).
+The vco bench runs two start-up runs beside its band runs, at codes 0 and 63 with vctrl at 0.5 V. A pair of opposite 0.1 V steps through 1 kOhm and 8 fF kicks the tank by about 0.4 mV, and the envelope's growth rate sigma is fitted on the cycle peaks from 3 to 100 times the kick. The tank's loaded Q comes from an ac run of its admittance at the operating point, with the core's negative conductance added back, and the small-signal loop gain is 1 + 2 Q sigma / omega0 (an ac cross-check, the core's conductance over the tank's loss, agrees within 1.5 %). startup_gain is the lesser of the two codes and must be at least 2 at every corner. The band runs read each frequency only once the swing is within 5 % of its final value. The 20-unit core gives 2.20, 1.42 and 2.54 at code 63 at tt, ss_m40 and ff (vco bench, extracted bank, runs startup/*), so the row is not met at ss_m40 and stands in signoff/pending. A 36-unit core with the fixed tank capacitor 20.1 um a side gave 3.40, 2.39 and 3.65 with the range rows held (run ci17, stopped after its vco benches), and with R1 at 15.75 kOhm the bandwidth stayed at 1.149 to 1.449 MHz (runs resize2). Its oscillator gain at the reset channel's code was 23 % lower, though, and the model's settling run at tt then settled at 15.54 us and held only 0.25 us of its 2 us within 1900 cycles (run full/model_tt), so the core went back to 20 units and R1 to 15 kOhm.
 
 ### Jitter budget
 
@@ -148,9 +148,9 @@ The jitter budget (scripts/budget.py, numpy and scipy) adds up the phase noise a
 | Divider, detector | 300 fs rms a reference edge each, an assumed floor (signoff/pending, budget_divider_term) | closed-loop low-pass |
 | Reference | an assumed 96 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, falling 20 dB a decade to a -155 dBc/Hz floor | N squared, closed-loop low-pass |
 
-The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node 36 times with 1 % of its peak charge, once every 10 cycles at phases stepped over the cycle, and reads the impulse sensitivity function from the phase each kick leaves. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt on the 20-unit core (code 24, 2.955 GHz, run oscnoise/tt4) it gave -125.0 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 458 s of CPU. The modulator model carries separate up and down currents, so a pump mismatch without the bleed's offset shows as a folded term and as fractional spurs; frac_spur_dbc is its worst spur over near-integer words. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
+The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node 36 times with 1 % of its peak charge, once every 10 cycles at phases stepped over the cycle, and reads the impulse sensitivity function from the phase each kick leaves. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt (code 24, 2.955 GHz, run oscnoise/tt4) it gave -125.0 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 458 s of CPU. The modulator model carries separate up and down currents, so a pump mismatch without the bleed's offset shows as a folded term and as fractional spurs; frac_spur_dbc is its worst spur over near-integer words. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
 
-On the 20-unit core at tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0.79, modulator 0.57, pump up 0.37, bleed 0.37, pump down 0.08, oscillator 0.07, reference 0.06, divider and detector 0.06 each and filter 0.04 ps, with no fold, and frac_spur_dbc -85.9 dBc at its noise floor.
+At tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0.79, modulator 0.57, pump up 0.37, bleed 0.37, pump down 0.08, oscillator 0.07, reference 0.06, divider and detector 0.06 each and filter 0.04 ps, with no fold, and frac_spur_dbc -85.9 dBc at its noise floor. On the 36-unit core that was tried (run full/model_tt) the regulator term grew to 1.32 ps with -231 MHz/V of pushing, and the total to 1.49 ps.
 
 ### Logic through the OpenROAD flow
 

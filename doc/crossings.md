@@ -333,7 +333,7 @@ The rows judged at the crossings are pump_gain (icp_r1_over_vref, 4.23 to 5.73),
 
 ### Oscillator start-up, extracted bank (vco, SKILO_VCO_RUN=startup)
 
-40 of the 40 crossings ran.
+40 of the 40 crossings ran, on a 36-unit core with the fixed capacitor 20.1 um a side. That core was taken back to 20 units afterwards, because it slowed the model's settling run (doc/failures.md), so these figures are not the present core's; the 20-unit core's runs at ten crossings are in the section on the earlier core below.
 
 | Crossing | startup_gain | startup_gain_code0 | startup_gain_code63 | startup_q_code63 | startup_f0_mhz_code63 | startup_amplitude_v | startup_settle_ns_code63 | Rows | Exit | Elapsed (s) | CPU (s) |
 |---|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---:|
@@ -559,7 +559,7 @@ The pump_gain row fails at sf_lv_m40_plow (8.11) and at sf_lv_m40_phigh (9.73), 
 
 An operating point of the pump deck at sf_lv_m40_plow and sf_lv_m40_phigh (run crossings/diag) gives the cause. The reference amplifier's pfet_01v8 mirror load (4/1 at 10 uA) needs 1.30 V between source and gate at sf and -40 °C, which leaves its drains at 0.40 V. The input pair's tail sits at 0.40 V as well, 9 mV below the drain of the feedback device, so with vref at 1.212 V on the other gate the pair runs in triode and the amplifier has no gain left. xref settles at 1.46 V (1.52 V with high passives) instead of at vref, gref falls to 0.43 V, and xmref keeps only 0.25 V across it against a saturation voltage of 0.44 V. The copies into the nfet master have 0.87 V across them and stay saturated, so they carry 101 uA (90 uA) where the slices are scaled to 50 uA. At ss_lv_m40_plow the same amplifier already holds xref 50 mV high (1.262 V), and the row still passes there (5.26). The mend belongs in the pump cell, with an amplifier whose input range reaches 1.212 V at 1.71 V and -40 °C with slow pfets. No cell was changed here, so the case stays listed.
 
-The amplifier's mirror load is now a low-threshold pfet. On the mended pump (runs pumpamp/*, nominal devices) pump_gain reads 5.20 at sf_lv_m40_plow, 5.22 at sf_lv_m40_phigh and 5.20 at ss_lv_m40_plow, and the offset rows hold at 1.83 ns. The pump bench's 40 crossings were run again on the mended cell (crossings/pumpamp).
+The amplifier's mirror load is now a low-threshold pfet. On the mended pump (runs pumpamp/*, nominal devices) pump_gain reads 5.20 at sf_lv_m40_plow, 5.22 at sf_lv_m40_phigh and 5.20 at ss_lv_m40_plow, and the offset rows hold at 1.83 ns. The pump bench's other crossings have not been run again on the mended cell.
 
 ### Divider clock at 85 °C, 1.71 V and low res
 
@@ -567,7 +567,7 @@ The mmd bench stops working at ss_lv_85_plow. Its post script finds no fdiv edge
 
 ### Start-up runs on the earlier core
 
-The first ten start-up runs (every ss_lv and ff_lv crossing, and sf_lv_85) simulated the core before it grew from 20 to 36 units a side, and four of them missed startup_gain (1.42 at ss_lv_m40_phigh, 1.67 at ss_lv_85_phigh, 1.71 at ss_lv_m40_plow and 1.89 at sf_lv_85_phigh, against at least 2). Those ten were run again on the present core, and the table gives the new runs. The old ones are kept in run crossings/box_superseded. On the present core startup_gain holds at every crossing, least 2.18 at ss_hv_m40_phigh, where code 63 settles to 1.32 V in 6.3 ns.
+The first ten start-up runs (every ss_lv and ff_lv crossing, and sf_lv_85) simulated the core before it grew from 20 to 36 units a side, and four of them missed startup_gain (1.42 at ss_lv_m40_phigh, 1.67 at ss_lv_85_phigh, 1.71 at ss_lv_m40_plow and 1.89 at sf_lv_85_phigh, against at least 2). Those ten were run again on the 36-unit core, and the table gives the new runs; the old ones are kept in run crossings/box_superseded. On the 36-unit core startup_gain held at every crossing, least 2.18 at ss_hv_m40_phigh, where code 63 settles to 1.32 V in 6.3 ns. The core is 20 units again, so the ten runs above are the present core's, and its other thirty crossings have not run.
 
 ### Detector runs on the earlier pump
 

@@ -57,7 +57,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - In ngspice, destroy all removes vectors made with let after an analysis. The bank bench reads each result by its plot name.
 - Tcl's string is double accepts NaN, so a failed measurement could pass as a number. The wave reader and the oscillator measurement refuse NaN.
 - The supply pushing was about -160 MHz/V at code 32, tt, on the first cut (about -110 from the core and -50 from the varactor gate bias), against the 60 MHz/V that the plan first budgeted. The varactor gates of the core and the bank now take their bias from vreg through a 93 kohm, 2 pF low-pass (0.84 MHz). In the ripple bench at tt, on the schematic bank, shorting that resistor gave -142 MHz/V at 10 MHz and -54.5 dBc, and the low-pass gave -118 MHz/V and -55.7 dBc. The gates' share at 10 MHz was about 24 MHz/V, half the first estimate, and the rest is the core's. At DC both read about -150 MHz/V. The regulator already rejects 26 to 28 dB at 10 MHz at the sign-off corners (ripple bench), twice the 13 dB that the supply sideband needs at 120 MHz/V, so the regulator was not changed.
-- The vco bench kicked the tank with 1 mA and read the frequency from 3 ns on, so it never showed whether the core could start from noise, and at ss_m40 it read the frequency while the swing was still growing. A start-up run now kicks the tank with about 0.4 mV at codes 0 and 63 at vctrl 0.5 V and reports the loop gain as 1 + 2 Q sigma / omega0, from the envelope's growth and the tank's loaded Q from its admittance at the operating point with the core's negative conductance added back. With the 20-unit core the gain at code 63 was 2.20 at tt, 1.42 at ss_m40 (Q 7.06, envelope tenfold in 4.8 ns) and 2.54 at ff, against 2 (design review of the landed loop, F3). The core devices are now 36 units with the fixed capacitor 20.1 um a side to give back the devices' extra capacitance: 3.40, 2.39 and 3.65 with every range row held (vco bench on a scratch copy of the cells), at about 2.35 mA more core current at tt and 10 to 17 % less oscillator gain. R1 went from 15 to 15.75 kOhm to put the bandwidth back in the middle of its window.
+- The vco bench kicked the tank with 1 mA and read the frequency from 3 ns on, so it never showed whether the core could start from noise, and at ss_m40 it read the frequency while the swing was still growing. A start-up run now kicks the tank with about 0.4 mV at codes 0 and 63 at vctrl 0.5 V and reports the loop gain as 1 + 2 Q sigma / omega0, from the envelope's growth and the tank's loaded Q from its admittance at the operating point with the core's negative conductance added back. With the 20-unit core the gain at code 63 was 2.20 at tt, 1.42 at ss_m40 (Q 7.06, envelope tenfold in 4.8 ns) and 2.54 at ff, against 2 (design review of the landed loop, F3). A core of 36 units with the fixed capacitor 20.1 um a side to give back the devices' extra capacitance gave 3.40, 2.39 and 3.65 with every range row held (vco bench, run ci17, stopped after its vco benches), at about 2.35 mA more core current at tt, and with R1 at 15.75 kOhm the bandwidth stayed centred (1.149 to 1.449 MHz over the corners, model bench bandwidth part, runs resize2). But the oscillator gain at the reset channel's code fell from 33.6 to 25.9 MHz/V at tt, and the model's settling run there settled at 15.54 us and held only 0.25 of its 2 us in 1900 cycles (run full/model_tt), where the 20-unit core settled at 10.13 us, so model_settled would have failed. The core went back to 20 units and R1 to 15 kOhm, and startup_gain stays in signoff/pending at 1.42 with that attempt. A wider core that keeps the gain (more base varactor beside it) is the next attempt.
 - The frequency is now read only once the swing is within 5 % of its final value. At ss_m40 the old reading had put the gain spread at 9.1 % and the mid-window gain at 45.8 MHz/V; read after settling they are 4.3 % and 34.9 MHz/V, and 103 of the 130 runs there run longer than 7.5 ns.
 
 ## Linear loop
