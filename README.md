@@ -158,7 +158,7 @@ At tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0
 
 ### CI time
 
-Run ci18, a clean clone of commit 2d17de9 with the flow, the jitter budget, the reference spur and the start-up runs added, started at 07:12 UTC and had not ended after 66 minutes, its model and loop benches still running; the figures of the table below are still those of run ci15. In run ci18 the pump bench gave pump_gain 4.94, 4.96 and 4.90 and offsets of 1.81 to 1.83 ns at every code, the mmd bench 0 ratio errors with load leads of 0.19, 0.25 and 0.16 ns, the vco bench startup_gain 2.20 at tt and 2.54 at ff, and the model bench lock times of 90.46, 92.46 and 90.17 us (tt, ss_m40, ff); at 83 minutes it had also printed bandwidths of 1.306 to 1.512 MHz at tt and 1.095 to 1.505 MHz at ss_m40, with peaking of 1.21 and 0.93 dB.
+Run ci18, a clean clone of commit 2d17de9 with the flow, the jitter budget, the reference spur and the start-up runs added, started at 07:12 UTC and took 101 minutes. It ended SIGNOFF FAIL because the vco bench at ss_m40 and the flow outlasted their 60-minute limits under the load (their limits are now 60 times patience); 21 of 28 rows ran and were met or pending as listed, and the faults passed 3 of 3; the figures of the table below are still those of run ci15. In run ci18 the pump bench gave pump_gain 4.94, 4.96 and 4.90 and offsets of 1.81 to 1.83 ns at every code, the mmd bench 0 ratio errors with load leads of 0.19, 0.25 and 0.16 ns, the vco bench startup_gain 2.20 at tt and 2.54 at ff, and the model bench lock times of 90.46, 92.46 and 90.17 us (tt, ss_m40, ff); at 83 minutes it had also printed bandwidths of 1.306 to 1.512 MHz at tt and 1.095 to 1.505 MHz at ss_m40, with peaking of 1.21 and 0.93 dB.
 
 Run ci15 took 68.8 minutes against 45 (23:47:04 to 00:55:55 UTC): set-up, build and tests about 3 minutes, then signoff/bank.toml (148 s) beside signoff/skilo.toml (3986 s, of which the specification 3809 s and the faults 177 s). ci_time stays in signoff/pending. signoff starts a configuration's benches in the order of the specification's rows, which puts the pump's 93 runs (30 mismatch samples at each corner and the nominal runs) before the mmd and loop benches; CI now gives it twenty-four places, and the loop benches began about 14 minutes in, where they began 42 minutes into run ci13. The longest chain is now the model bench: its fit, its band sweeps beside the lock from reset, and the 2000-cycle settling run, which ran 45 to 47 minutes under the load at niceness -5 (1650 cycles took 1460 s of CPU at tt with a light load; doc/failures.md). The model and vco benches took 11,451 and 4,232 s of CPU over the three corners; the ripple, pump and mmd benches print elapsed times only.
 
