@@ -2,7 +2,7 @@
 CORNER ?= tt
 BLOCK ?= vco
 CONFIG := signoff/skilo.toml
-BLOCKS := vco bank pump pfd mmd ldo buf ripple
+BLOCKS := vco bank pump pfd mmd ldo buf ripple bandwidth
 
 export TMPDIR := /tmp
 

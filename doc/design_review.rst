@@ -213,6 +213,51 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F6
      - At every aligned close vctrl fell to about 0.2 V, and the oscillator model held its 0.5 to 1.2 V fit constant beyond the window, so the lock time came from a model used outside its fit. The 1.9 us R1 C1 tail made settling after the close about 11 us.
      - high
-     - Short model runs split the dip (doc/failures.md): the modulator's start held the divider at nint for its first periods, which cost 1.36 ns, and the first edge's 0.6 ns shortfall came on top; the bleed's switching played no part. The close now presets the modulator's enable while the divider is in reset, as the preset start does; extra LO cycles in the first periods held vctrl above 0.53 V in the model but made the transistor pair drift past its lock bound, so they were taken out, and the dip (about 0.3 V) stays inside the characterised span. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop now carry; doc/failures.md). In the model the bleed's switching played no part, but in the pump cell it did: switched at its source, the bleed took about 150 ns to come back to 70 uA after hold fell, and the transistor pair rode 40 mV above the model after the preset start. The bleed is now steered by hold between node A and a dummy cascode, as the slices are, and is back within 2 ns. The pair's reference edges follow the modulator's pipeline start over its first edges (loopdeck::walk), so both causes of the pair's start transient are gone (run w2: drift 14.2, 15.5 and 18.1 mV against 25).
-     - model bench: lock_time and lock_vctrl_min_v, model_settled with its least vctrl, at every corner; tests/model.test, runs that leave the span fail; loop bench: lock_tt, lock_corners and model_agreement at every corner; tests/loopdeck.test, the walk's delays, sign, mean and end
+     - Short model runs split the dip (doc/failures.md): the modulator's carry pipeline gave nint for its first four periods after a release, and the divider's first edge came about 0.6 ns short of the bleed's offset. Before every close skilo_ctrl now runs the divider for eight reference cycles with the modulator on and the detector cleared, so its delays hold its own carries, and the preset start leaves reset with the modulator four steps on; the ratio taken on the divider's first edge after a release is one LO cycle longer. The least vctrl after the close, over the locks from reset at 1452, 1472 and 1492 MHz, went from 0.085 to 0.48 V to 0.52 to 0.78 V at tt, ss_m40 and ff (runs lock3/before_* and after/lock_*), inside the pump's 0.45 V comparator, where vctrl leaving the characterised 0.1 to 1.6 V had failed 1492 MHz at tt and ss_m40. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop carry). The bleed is steered by hold between node A and a dummy cascode, as the slices are, so it is back within 2 ns of the release, and the transistor pair's reference edges follow the divider's wander over its first edges (loopdeck::walk).
+     - model bench: lock_time and lock_vctrl_min_v (a row of our own, at least 0.45 V) over the three channels, model_settled with its least vctrl, at every corner; logic bench: the first four ratios after every close and after the preset start; tests/model.test, runs that leave the span fail and the worst over the channels; loop bench: lock_tt, lock_corners and model_agreement at every corner; tests/loopdeck.test, the walk's delays, sign, mean and end
 
+
+Review of the built loop
+------------------------
+
+The tree with the flow, the jitter budget, the reference spur, the bleed slices and the start-up runs was read by one reviewer, with one short ac run of the pump and filter at tt and one numpy run of the budget's own modulator and loop functions. One whole CI run of the same tree was made on a clean clone on a quiet machine, and it met all 22 binding rows at tt, ss_m40 and ff. At that time F6's close was still open: the characterised range had been widened instead, and vctrl still fell to 0.14 to 0.32 V after every close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F7
+     - The ripple bench holds node A from an ideal source through 93 kOhm and leaves the pump out. Much of the pump's 1.5 to 4 pF on node A sits on the rail (the up cascodes' drains in their n-well, their gates on a bias that follows vdd), and an ac run of the pump at code 1 with the real filter passes 0.170 V/V from vdd to vctrl at 10 MHz (tt). That is about -56 dBc at I/Q on its own, as large as the regulator's path, and about -41 dBc at the box corner where the regulator rejects only 14.4 dB.
+     - high
+     - The ripple bench is to hold the detector, the pump at the bandwidth code in lock and the filter on the rippled rail beside the regulator, oscillator and divider, with node A set only at DC. If the sideband keeps less than 10 dB of margin anywhere, the pump's coupling to the rail is mended.
+     - Pending (``supply_path_pump`` in signoff/pending): not built yet.
+   * - F8
+     - The budget takes the pump's charge as Icp times the pulse width. With the bleed every pulse is an up pulse, so the fold and every fractional spur are zero by construction, and frac_spur_dbc could only read the modulator's own floor. Its words also put the LO outside the band. A charge that falls by only 0.2 % over the modulator's span gives a line of about -46 dBc at 1472 MHz in the same model.
+     - medium
+     - The charge against the detector's lag is to come from a transistor run of the detector, pump and filter with node A moving as in lock, and the budget is to take that law for the fold, the jitter and the fractional spur, over in-band words.
+     - Pending (``charge_law`` in signoff/pending): not built yet.
+   * - F9
+     - The band search's trial codes lie below the code it ends on, so the divider runs up to about 3010 MHz during a search, where the mmd bench never drives it. A divide-by-two that stops there counts nothing, and the search then runs to code 0 and fails.
+     - high
+     - The mmd bench is to clock the divider at the highest frequency the search visits at its corner, with the core's least swing there, and the divider is to be mended where it stops.
+     - Pending (``divider_search_range`` and ``crossings_divider`` in signoff/pending): not built yet.
+   * - F10
+     - The lock output rises on the fourth good 1024-cycle window after the close, about 125 us after the write of ctrl, while lock_time (about 90 us) is judged on the model's LO phase, which the chip cannot see.
+     - medium
+     - The model bench prints the time at which the lock output rises for each channel (lock_flag_us_1452, _1472 and _1492, and the worst as lock_flag_us) beside the lock times, and the README and datasheet give both. The confirmation stays at four good windows after the close.
+     - model bench: lock_flag_us at every corner; logic bench: the lock cases
+   * - F11
+     - The project's CI times (68.8 and 101 minutes) were taken with its own sweeps running on the same machine. The same tree took 34.3 minutes alone.
+     - medium
+     - CI is timed on a clean clone with nothing else running, and the README's CI section gives its time, its total CPU and each bench's CPU from that run.
+     - CI's own time on a clean clone; the README's CI section
+   * - F12
+     - With the pump fault moved to pump_gain, no circuit fault moved a row of the model.
+     - medium
+     - The bandwidth figures also come from a short bench of their own (the pump's characterisation, the oscillator's runs at the searched codes, the filter's values and the linear loop), whose rows bandwidth_bench_low and bandwidth_bench_high hold the same limits as bandwidth_low and bandwidth_high. The pump fault fails bandwidth_bench_high there. The specification's rows stay on the model bench, which prints the same figures from the same code.
+     - the pump fault's row in signoff/skilo.toml; bandwidth bench at every corner

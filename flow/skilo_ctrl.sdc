@@ -58,9 +58,10 @@ set_output_delay -clock fdiv -min 0.0 [get_ports {m[*] a[*]}]
 # bit through two-flop synchronisers; the word and mode are static while it runs.
 set_false_path -from [get_clocks ref_clk] -to [get_cells {frac_meta* nint_meta* mode_meta* gate_sync[0]*}]
 
-# modulate_sync takes the modulate bit through two flops too, and rstb clears it
-# while fdiv is stopped: the divider's first edge comes 1.3 ns after rstb rises.
-set_false_path -from [get_clocks ref_clk] -to [get_cells modulate_sync*]
+# modulate_sync takes the modulate bit through two flops too, and rstb presets it
+# and first_edge while fdiv is stopped: the divider's first edge comes 1.3 ns
+# after rstb rises.
+set_false_path -from [get_clocks ref_clk] -to [get_cells {modulate_sync* first_edge*}]
 
 # rst_n releases the divider side while rstb still holds fdiv stopped.
 set_false_path -from [get_ports rst_n] -to [get_clocks fdiv]

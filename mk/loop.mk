@@ -6,3 +6,11 @@ LOOP_LONG_OUT ?= build/loop-long/$(CORNER)
 
 loop-long:
 	SKILO_LOOP_RUN=long signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_LONG_OUT)
+
+# The fit and the lock from reset at 1452, 1472 and 1492 MHz alone, side by side
+LOCK_OUT ?= build/lock/$(CORNER)
+
+.PHONY: lock
+
+lock:
+	SKILO_MODEL_RUN=lock signoff sim $(CONFIG) model --corner $(CORNER) --out $(LOCK_OUT)

@@ -4,7 +4,9 @@
 // the lock detector, the third-order MASH modulator and the bank's thermometer decoder.
 // Everything but the modulator and the divider-edge counter runs on ref. The sequencer
 // enables the regulator, waits, searches the bank with the divider frozen at nint, and
-// then closes the loop from an aligned start and watches it in 1024-cycle windows.
+// then closes the loop from an aligned start and watches it in 1024-cycle windows. The
+// modulator fills its pipeline before every close, and the first ratio after a release
+// is one LO cycle longer, so the divider starts at the detector's lock offset.
 // The registers' reset values are parameters, which lets a simulation start from any
 // channel and band without a serial write.
 module skilo_ctrl #(
@@ -59,6 +61,7 @@ module skilo_ctrl #(
   localparam int SETTLE_CYCLES  = 32;
   localparam int WINDOW_CYCLES  = 1024;
   localparam int ACK_CYCLES     = 32;
+  localparam int FILL_CYCLES    = 8;
 
   // A zero seed would stall the LFSR, so it is replaced by one.
   localparam logic [22:0] LFSR_SEED = (DITHER_SEED == 23'd0) ? 23'd1 : DITHER_SEED;
@@ -319,6 +322,7 @@ module skilo_ctrl #(
     MEASURE,
     DECIDE,
     PARKED,
+    FILL,
     ALIGN_RESET,
     ALIGN_CLEAR,
     TRACK
@@ -352,7 +356,7 @@ module skilo_ctrl #(
       STARTUP: begin
         if (timer == 8'(STARTUP_CYCLES - 1)) begin
           if (manual)
-            state_next = ALIGN_RESET;
+            state_next = FILL;
           else
             search_start = 1'b1;
         end
@@ -376,16 +380,23 @@ module skilo_ctrl #(
         else if (out_of_pull)
           state_next = PARKED;
         else
-          state_next = ALIGN_RESET;
+          state_next = FILL;
       end
 
       PARKED: begin
         if (ctrl_write && write_data[CTRL_EN]) begin
           if (write_data[CTRL_MANUAL_BAND])
-            state_next = ALIGN_RESET;
+            state_next = FILL;
           else
             search_start = 1'b1;
         end
+      end
+
+      // The divider runs with the modulator on and the detector cleared, so the
+      // modulator's carry pipeline holds its own carries when the loop closes.
+      FILL: begin
+        if (timer == 8'(FILL_CYCLES - 1))
+          state_next = ALIGN_RESET;
       end
 
       ALIGN_RESET: state_next = ALIGN_CLEAR;
@@ -406,7 +417,7 @@ module skilo_ctrl #(
     if (retune && state != IDLE && state != STARTUP) begin
       if (manual) begin
         search_start = 1'b0;
-        state_next   = ALIGN_RESET;
+        state_next   = FILL;
       end else begin
         search_start = 1'b1;
       end
@@ -423,7 +434,7 @@ module skilo_ctrl #(
       state_next    = IDLE;
     end
 
-    if (state_next != state && (state_next == IDLE || state_next == SETTLE || state_next == ALIGN_RESET))
+    if (state_next != state && (state_next == IDLE || state_next == SETTLE || state_next == FILL))
       measure_abort = 1'b1;
   end
 
@@ -489,10 +500,11 @@ module skilo_ctrl #(
 
       // Outputs of the next state
       rstb     <= state_next == SETTLE || state_next == MEASURE || state_next == DECIDE
-                  || state_next == TRACK;
+                  || state_next == FILL || state_next == TRACK;
       hold     <= state_next != TRACK;
       clrb     <= state_next == ALIGN_CLEAR || state_next == TRACK;
-      modulate <= state_next == TRACK;
+      modulate <= state_next == FILL || state_next == ALIGN_RESET || state_next == ALIGN_CLEAR
+                  || state_next == TRACK;
     end
   end
 
@@ -587,14 +599,41 @@ module skilo_ctrl #(
   // registered carries only, so no path holds more than one 20-bit adder. The
   // carries are delayed to match:
   // y[n] = c1[n-3] + c2[n-2] - c2[n-3] + c3[n-1] - 2 c3[n-2] + c3[n-3].
+  // The state is {lfsr, c3_delay, c2_delay, c1_delay, acc3, acc2, acc1}, 92 bits.
+  // The oldest carry of each delay leaves the line, so three input bits go unread.
+  // verilator lint_off UNUSEDSIGNAL
+  function automatic logic [91:0] mash_step(input logic [91:0] now, input logic [19:0] word,
+                                            input logic dithered);
+    logic [20:0] sum1, sum2, sum3;
+    sum1 = {1'b0, now[19:0]} + {1'b0, word} + 21'(dithered & now[91]);
+    sum2 = {1'b0, now[39:20]} + {1'b0, now[19:0]};
+    sum3 = {1'b0, now[59:40]} + {1'b0, now[39:20]};
+    return {now[90:69], now[91] ^ now[86],
+            now[67:66], sum3[20], now[64:63], sum2[20], now[61:60], sum1[20],
+            sum3[19:0], sum2[19:0], sum1[19:0]};
+  endfunction
+  // verilator lint_on UNUSEDSIGNAL
+
+  // The preset start has no fill, so the modulator comes out of reset as if it had
+  // already run PRIME_STEPS cycles on the reset word, which fills the carry delays.
+  // m and a reset to nint, which is also its output on the last of those steps, and
+  // the divider takes that ratio first.
+  localparam int PRIME_STEPS = 4;
+
+  function automatic logic [91:0] mash_primed();
+    logic [91:0] primed;
+    primed = {LFSR_SEED, 69'd0};
+    for (int i = 0; i < PRIME_STEPS; i++)
+      primed = mash_step(primed, FRAC_RESET, CTRL_RESET[CTRL_DITHER_EN]);
+    return primed;
+  endfunction
+
+  localparam logic [91:0] MASH_PRIMED = mash_primed();
+  localparam logic [91:0] MASH_CLEAR  = {LFSR_SEED, 69'd0};
+
   logic [19:0] acc1, acc2, acc3;
   logic [2:0]  c1_delay, c2_delay, c3_delay;
   logic [22:0] lfsr;
-
-  wire        dither = dither_on & lfsr[22];
-  wire [20:0] sum1   = {1'b0, acc1} + {1'b0, frac_sync} + 21'(dither);
-  wire [20:0] sum2   = {1'b0, acc2} + {1'b0, acc1};
-  wire [20:0] sum3   = {1'b0, acc3} + {1'b0, acc2};
 
   wire signed [3:0] y = $signed({3'b000, c1_delay[2]})
                        + $signed({3'b000, c2_delay[1]}) - $signed({3'b000, c2_delay[2]})
@@ -602,35 +641,30 @@ module skilo_ctrl #(
                        + $signed({3'b000, c3_delay[2]});
 
   always_ff @(posedge fdiv or negedge rst_n) begin
-    if (!rst_n) begin
-      acc1     <= '0;
-      acc2     <= '0;
-      acc3     <= '0;
-      c1_delay <= '0;
-      c2_delay <= '0;
-      c3_delay <= '0;
-      lfsr     <= LFSR_SEED;
-    end else if (!mash_on) begin
-      acc1     <= '0;
-      acc2     <= '0;
-      acc3     <= '0;
-      c1_delay <= '0;
-      c2_delay <= '0;
-      c3_delay <= '0;
-      lfsr     <= LFSR_SEED;
-    end else begin
-      acc1     <= sum1[19:0];
-      acc2     <= sum2[19:0];
-      acc3     <= sum3[19:0];
-      c1_delay <= {c1_delay[1:0], sum1[20]};
-      c2_delay <= {c2_delay[1:0], sum2[20]};
-      c3_delay <= {c3_delay[1:0], sum3[20]};
-      lfsr     <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-    end
+    if (!rst_n)
+      {lfsr, c3_delay, c2_delay, c1_delay, acc3, acc2, acc1} <= MASH_PRIMED;
+    else if (!mash_on)
+      {lfsr, c3_delay, c2_delay, c1_delay, acc3, acc2, acc1} <= MASH_CLEAR;
+    else
+      {lfsr, c3_delay, c2_delay, c1_delay, acc3, acc2, acc1}
+        <= mash_step({lfsr, c3_delay, c2_delay, c1_delay, acc3, acc2, acc1}, frac_sync, dither_on);
+  end
+
+  // First period after a release
+  // The divider's first edge comes about 1.3 ns after the ref edge that releases
+  // it, about 0.6 ns short of the lag that the bleed holds in lock, so the ratio
+  // taken on that edge gets one more LO cycle.
+  logic first_edge;
+
+  always_ff @(posedge fdiv or negedge divider_reset_n) begin
+    if (!divider_reset_n)
+      first_edge <= 1'b1;
+    else
+      first_edge <= 1'b0;
   end
 
   // Divider ratio
-  wire [5:0] ratio = {1'b0, nint_sync} + (mash_on ? 6'(y) : 6'd0);
+  wire [5:0] ratio = {1'b0, nint_sync} + (mash_on ? 6'(y) : 6'd0) + 6'(first_edge);
 
   always_ff @(posedge fdiv or negedge rst_n) begin
     if (!rst_n) begin

@@ -117,20 +117,21 @@ def loop_responses(data, frequency):
     return np.abs(g / (1.0 + g)) ** 2, np.abs(1.0 / (1.0 + g)) ** 2
 
 
-def mash_ratios(nint, frac, cycles, dither=1, seed=1):
+def mash_ratios(nint, frac, cycles, dither=1, seed=1, prime=4):
     """Divider ratios of skilo_ctrl's MASH 1-1-1, one a reference cycle, as the RTL registers them, and
     the word each cycle added to the first stage (frac plus the dither bit).
 
     Each stage adds the previous stage's registered residue; the output sums registered carries,
     y = c1[n-3] + c2[n-2] - c2[n-3] + c3[n-1] - 2 c3[n-2] + c3[n-3]; the dither is the top bit of
-    a 23-bit LFSR (taps 23 and 18) into the first stage's carry-in."""
+    a 23-bit LFSR (taps 23 and 18) into the first stage's carry-in. The modulator first runs prime
+    steps unrecorded, as the RTL's fill and reset state do, so its carry delays are full."""
     mask = (1 << 20) - 1
     lfsr = seed & ((1 << 23) - 1) or 1
     acc1 = acc2 = acc3 = 0
     d1 = d2 = d3 = 0
-    ratios = np.empty(cycles, dtype=np.int64)
-    words = np.empty(cycles, dtype=np.int64)
-    for k in range(cycles):
+    ratios = np.empty(cycles + prime, dtype=np.int64)
+    words = np.empty(cycles + prime, dtype=np.int64)
+    for k in range(cycles + prime):
         y = ((d1 >> 2) & 1) + ((d2 >> 1) & 1) - ((d2 >> 2) & 1) + (d3 & 1) - 2 * ((d3 >> 1) & 1) + ((d3 >> 2) & 1)
         ratios[k] = nint + y
         bit = (lfsr >> 22) & 1 if dither else 0
@@ -143,7 +144,7 @@ def mash_ratios(nint, frac, cycles, dither=1, seed=1):
         d2 = ((d2 << 1) | (sum2 >> 20)) & 7
         d3 = ((d3 << 1) | (sum3 >> 20)) & 7
         lfsr = ((lfsr << 1) & ((1 << 23) - 1)) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)
-    return ratios, words
+    return ratios[prime:], words[prime:]
 
 
 def divider_error(ratios, words, nint, reference, n):

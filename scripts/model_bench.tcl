@@ -14,78 +14,112 @@ report vco_fit_error_code [dict get $error code]
 # SKILO_MODEL_RUN=bandwidth, as make crossings-model sets it, leaves out the settling run and the
 # lock from reset, which are judged at the sign-off corners, and keeps the fit and the bandwidth rows.
 # SKILO_MODEL_RUN=budget, as make budget sets it, keeps the fit, the bandwidth rows and the budget.
+# SKILO_MODEL_RUN=lock, as make lock sets it, keeps the fit and the lock from reset alone.
 set parts all
 if {[info exists env(SKILO_MODEL_RUN)] && $env(SKILO_MODEL_RUN) ne ""} {
     set parts $env(SKILO_MODEL_RUN)
 }
-if {$parts ni {all bandwidth budget}} {
-    error "loop: SKILO_MODEL_RUN must be all, bandwidth or budget, not '$parts'"
+if {$parts ni {all bandwidth budget lock}} {
+    error "loop: SKILO_MODEL_RUN must be all, bandwidth, budget or lock, not '$parts'"
+}
+set failures {}
+
+# The settling run on the transistor detector and pump is the longest, so it starts first. The three
+# locks from reset and then the linear figures and the budget go beside it. Its reference steps 2 ns
+# late two cycles after the preset start.
+if {$parts eq "all"} {
+    set settle [model::settleStart [file join $work settle] $fit $shared 1750 2e-9]
 }
 
-# The settling run on the transistor detector and pump is the longest, so it starts first and
-# runs beside the lock from reset and then beside the linear figures, two ngspice processes at a
-# time. Its reference steps 2 ns late two cycles after the preset start.
-if {$parts eq "all"} {
-    set settle [model::settleStart [file join $work settle] $fit $shared 1900 2e-9]
+# lock from reset at the band's ends and the reset channel, side by side
+set lockChannels [model::lockChannels $nint $frac]
+set locks {}
+if {$parts in {all lock}} {
+    foreach mhz $lockChannels {
+        dict set locks $mhz [model::lockChannelStart [file join $work lock $mhz] $fit $shared $mhz $icp]
+    }
 }
 
 # Reference spur at pump code icp (the bandwidth rows' code), 0 and 7, each from the preset code's
-# vctrl. Its short runs go beside the settling run. A failed code prints no figure.
+# vctrl. One code at a time goes beside the locks from reset: its pair of runs, then its run at the
+# lock offset beside the next code's pair, so the bench runs at most seven ngspice processes. A failed
+# code prints no figure.
 set spurs {}
 if {$parts eq "all"} {
     foreach code [lsort -unique [list $icp 0 7]] {
         if {[catch {dict set spurs $code [model::refSpurStart [file join $work spur] $header $netlist $vdd $code $vstart]} message]} {
             puts "ref_spur: code $code did not start: $message"
+            continue
+        }
+        if {[catch {dict set spurs $code [model::refSpurLock [dict get $spurs $code]]} message]} {
+            puts "ref_spur: code $code found no lock offset: $message"
+            dict unset spurs $code
         }
     }
 }
 
-# lock from reset
-if {$parts eq "all"} {
-    set figures [dict get [model::lockCollect [model::lockStart [file join $work lock] $fit $shared $nint $frac $icp]] figures]
-    report lock_settled [dict get $figures settled]
+# Each channel's figures, then the worst over the channels. A channel whose run failed, or that
+# lacks a figure, leaves that worst unprinted and fails the bench once its other parts are in.
+set lockFigures {}
+dict for {mhz lock} $locks {
+    if {[catch {dict get [model::lockCollect $lock] figures} figures]} {
+        puts "lock_$mhz: $figures"
+        lappend failures "the lock from reset at $mhz MHz failed: $figures"
+        continue
+    }
+    dict set lockFigures $mhz $figures
+    report lock_settled_$mhz [dict get $figures settled]
     foreach {key name format} {lock_time_us lock_time_us %.2f band lock_band %d vctrl lock_vctrl_v %.4f
                                write_us lock_write_us %.3f startup_us lock_startup_us %.3f
                                search_us lock_search_us %.3f settling_us lock_settling_us %.3f
                                flag_us lock_flag_us %.3f vctrl_min_after_close lock_vctrl_min_v %.4f
                                points lock_points %d cpu_s lock_cpu_s %.1f} {
         if {[dict exists $figures $key]} {
-            report $name [format $format [dict get $figures $key]]
+            report ${name}_$mhz [format $format [dict get $figures $key]]
         }
     }
-    puts "lock_codes: [dict get $figures codes]"
+    puts "lock_codes_$mhz: [dict get $figures codes]"
 }
-
-# Every 1 MHz channel is judged at the code that the band search ends on and at the
-# neighbour that a window's count rounded up gives, each at the vctrl where it locks.
-# Each in-range code at the vctrl where it reaches the reset channel, or at the window
-# end nearest it, is printed under window_ names for reference.
-set linear [model::loopFigures [file join $work linear] $header $netlist $vdd $fit $nint $frac]
-foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
-    report $key [dict get $linear served $key]
-    report window_$key [dict get $linear $key]
-}
-report bw_vctrl_min_v [dict get $linear served vctrl_min_v]
-report bw_vctrl_max_v [dict get $linear served vctrl_max_v]
-dict for {mhz entry} [dict get $linear served channels] {
-    set line "channel $mhz: code [dict get $entry code] at [dict get $entry vctrl] V, [dict get $entry bw_mhz] MHz"
-    if {[dict exists $entry neighbour]} {
-        set other [dict get $entry neighbour]
-        append line ", code [dict get $other code] at [dict get $other vctrl] V, [dict get $other bw_mhz] MHz"
-    }
-    puts $line
-}
-
-# the fit against the in-range codes' own sweeps, which it was not made from
-set swept {}
-dict for {code entry} [dict get $linear codes] {
-    foreach {v f} [dict get $entry points] {
-        lappend swept $code $v $f
+if {[dict size $locks]} {
+    foreach {key name pick format} {lock_time_us lock_time_us max %.2f flag_us lock_flag_us max %.3f
+                                    vctrl_min_after_close lock_vctrl_min_v min %.4f} {
+        if {[catch {model::lockWorst $lockChannels $lockFigures $key $pick} worst]} {
+            puts "$name: none, $worst"
+            lappend failures "no $name over the channels"
+            continue
+        }
+        report $name [format $format [dict get $worst value]]
+        puts "$name: at [dict get $worst mhz] MHz"
     }
 }
-set error [model::fitError [dict get $fit vco] $swept]
-report vco_band_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
-report vco_band_error_code [dict get $error code]
+
+if {$parts ne "lock"} {
+    # Every 1 MHz channel is judged at the code that the band search ends on and at the
+    # neighbour that a window's count rounded up gives, each at the vctrl where it locks.
+    # Each in-range code at the vctrl where it reaches the reset channel, or at the window
+    # end nearest it, is printed under window_ names for reference.
+    set linear [model::loopFigures [file join $work linear] $header $netlist $vdd $fit $nint $frac]
+    foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
+        report $key [dict get $linear served $key]
+        report window_$key [dict get $linear $key]
+    }
+    report bw_vctrl_min_v [dict get $linear served vctrl_min_v]
+    report bw_vctrl_max_v [dict get $linear served vctrl_max_v]
+    foreach line [model::channelLines [dict get $linear served]] {
+        puts $line
+    }
+
+    # the fit against the in-range codes' own sweeps, which it was not made from
+    set swept {}
+    dict for {code entry} [dict get $linear codes] {
+        foreach {v f} [dict get $entry points] {
+            lappend swept $code $v $f
+        }
+    }
+    set error [model::fitError [dict get $fit vco] $swept]
+    report vco_band_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
+    report vco_band_error_code [dict get $error code]
+}
 
 # Jitter budget at the reset channel's code and vctrl. Its runs go beside the settling run and
 # end well before it, so they add nothing to the bench's length. make budget also draws its plot.
@@ -104,12 +138,6 @@ if {[dict size $spurs]} {
     set kvco [expr {1e6 * [dict get $served kvco_mhz_v]}]
     report ref_spur_kvco_mhz_v [dict get $served kvco_mhz_v]
     puts "ref_spur: the reset channel is served by code [dict get $served code] at [dict get $served vctrl] V; the runs start at [format %.4f $vstart] V"
-    dict for {code handle} $spurs {
-        if {[catch {dict set spurs $code [model::refSpurLock $handle]} message]} {
-            puts "ref_spur: code $code found no lock offset: $message"
-            dict unset spurs $code
-        }
-    }
     dict for {code handle} $spurs {
         set suffix [expr {$code == $icp ? "" : "_code$code"}]
         if {[catch {dict get [model::refSpurCollect $handle $kvco] figures} figures]} {
@@ -137,3 +165,7 @@ if {$parts eq "all"} {
 }
 
 report bench_cpu_s [format %.1f [model::cpuSeconds]]
+
+if {[llength $failures]} {
+    error "loop: [join $failures {; }]"
+}

@@ -21,7 +21,7 @@ test budget-mash-rtl {budget.py's MASH gives the RTL's ratios, dither included, 
     exec iverilog -g2012 -o $image [file join $here rtl skilo_mash_tb.sv] [file join $here .. rtl skilo_ctrl.sv] 2>@1
     set rtl [lmap {-> ratio} [regexp -all -inline -line {^ratio (\d+)$} [exec vvp -n $image]] {set ratio}]
     set script "import sys; sys.path.insert(0, sys.argv\[1\]); import budget\n"
-    append script "ratios, words = budget.mash_ratios(15, 349525, 4096)\nprint(' '.join(str(r) for r in ratios))"
+    append script "ratios, words = budget.mash_ratios(15, 349525, 4097)\nprint(' '.join(str(r) for r in ratios\[1:\]))"
     set own [exec python3 -c $script [file join $here .. scripts]]
     file delete -force $work
     set values [lsort -integer -unique $rtl]

@@ -68,6 +68,52 @@ test characterise-unbracketed {a target beyond the bank fails} -body {
     model::characteriseVco scratch header netlist 1.8 1800e6
 } -returnCodes error -match glob -result {*does not bracket 1800.000 MHz*}
 
+test characterise-ends-pairs {the ends two at a time, each pair collected before the next starts} -setup {
+    rename model::collectVco model::collectVcoPlain
+    proc model::collectVco {run} {
+        lappend ::started [list collect [dict get $run code]]
+        model::collectVcoPlain $run
+    }
+} -body {
+    set ::started {}
+    set ends [model::bankEnds scratch header netlist 1.8 2]
+    list $::started [format %.3f [expr {[dict get $ends centres 56] / 1e6}]] [dict size [dict get $ends runs]]
+} -cleanup {
+    rename model::collectVco {}
+    rename model::collectVcoPlain model::collectVco
+} -result {{{0 1 0} {7 1 0} {collect 0} {collect 7} {56 1 0} {63 1 0} {collect 56} {collect 63}} 1329.776 4}
+
+# the ends of the synthetic bank, whose line of 1 / f^2 is exact
+proc ends {{order {0 7 56 63}}} {
+    set centres {}
+    foreach code $order {
+        dict set centres $code [bankFrequency $code 0.85]
+    }
+    return $centres
+}
+
+test characterise-nearest {the code of the target, and a target between codes rounds to the nearer} -body {
+    list [model::nearestCode [ends] 1472e6] [model::nearestCode [ends] [bankFrequency 30.4 0.85]] \
+        [model::nearestCode [ends] [bankFrequency 30.6 0.85]] [model::nearestCode [ends] [bankFrequency 3 0.85]]
+} -result {30 30 31 3}
+
+test characterise-nearest-order {the ends given in the other order} -body {
+    list [model::nearestCode [ends {63 56 7 0}] [bankFrequency 30.6 0.85]] [model::nearestCode [ends {56 0 63 7}] 1472e6]
+} -result {31 30}
+
+test characterise-nearest-unbracketed {a target above code 0 or below code 63 fails} -body {
+    list [catch {model::nearestCode [ends] [bankFrequency -1 0.85]} message] $message \
+        [catch {model::nearestCode [ends] [bankFrequency 64 0.85]} message] $message
+} -match glob -result {1 {*does not bracket*} 1 {*does not bracket*}}
+
+test characterise-nearest-garbled {a frequency that is not a number fails} -body {
+    model::nearestCode {0 1700e6 7 fast 56 1300e6 63 1280e6} 1472e6
+} -returnCodes error -match glob -result {*code '7' at 'fast'*}
+
+test characterise-nearest-empty {no ends fail} -body {
+    model::nearestCode {} 1472e6
+} -returnCodes error -match glob -result {*does not bracket*}
+
 rename model::startVco {}
 rename model::collectVco {}
 rename model::startVcoSaved model::startVco

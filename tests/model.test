@@ -527,6 +527,65 @@ test model-lock-figures-missing {a lock run without hold in its edges fails} -bo
     model::lockFigures $run 0.4e-6
 } -returnCodes error -match glob -result {*no hold*}
 
+# lock from reset over the channels
+test model-lock-channels {the band's ends and the reset channel, in MHz} -body {
+    model::lockChannels 15 349525
+} -result {1452 1472 1492}
+
+test model-lock-settings-channel {each channel's run judges the LO against its own word} -body {
+    set fit [dict create vco $linear pump {vhold 0.85}]
+    lmap mhz {1452 1492} {
+        set settings [model::lockSettings {fnom 1.472e9} $fit {*}[model::channelWord [expr {$mhz * 1e6}]] 100 0.25e-6]
+        format %.0f [expr {[dict get $settings fnom] - $mhz * 1e6}]
+    }
+} -result {0 31}
+
+# lock figures at three channels, the values rising with the channel or falling
+proc lockChannelFigures {key values} {
+    set figures {}
+    foreach mhz {1452 1472 1492} value $values {
+        dict set figures $mhz [dict create $key $value settled 1]
+    }
+    return $figures
+}
+
+test model-lock-worst-max {the greatest lock time and its channel, either way round} -body {
+    lmap values {{88.1 90.7 92.4} {92.4 90.7 88.1} {90.7 92.4 88.1}} {
+        model::lockWorst {1452 1472 1492} [lockChannelFigures lock_time_us $values] lock_time_us max
+    }
+} -result {{value 92.4 mhz 1492} {value 92.4 mhz 1452} {value 92.4 mhz 1472}}
+
+test model-lock-worst-min {the least vctrl after the close and its channel, either way round} -body {
+    lmap values {{0.176 0.214 0.305} {0.305 0.214 0.176}} {
+        model::lockWorst {1452 1472 1492} [lockChannelFigures vctrl_min_after_close $values] vctrl_min_after_close min
+    }
+} -result {{value 0.176 mhz 1452} {value 0.176 mhz 1492}}
+
+test model-lock-worst-missing-channel {a channel without figures fails, not skipped} -body {
+    set figures [lockChannelFigures lock_time_us {88.1 90.7 92.4}]
+    dict unset figures 1452
+    model::lockWorst {1452 1472 1492} $figures lock_time_us max
+} -returnCodes error -match glob -result {*1452 MHz gave no figures*}
+
+test model-lock-worst-missing-figure {a channel that did not lock gives no lock time, and the worst fails} -body {
+    set figures [lockChannelFigures lock_time_us {88.1 90.7 92.4}]
+    dict unset figures 1472 lock_time_us
+    model::lockWorst {1452 1472 1492} $figures lock_time_us max
+} -returnCodes error -match glob -result {*1472 MHz gave no lock_time_us*}
+
+test model-lock-worst-garbled {a figure that is not a number fails, whether it would be the worst or not} -body {
+    lmap value {fast nan 1e999 {}} {
+        catch {model::lockWorst {1452 1472 1492} [lockChannelFigures flag_us [list 88.1 $value 92.4]] flag_us max} message
+        string match "*1472 MHz gave flag_us*" $message
+    }
+} -result {1 1 1 1}
+
+test model-lock-worst-pick {a pick other than max or min, or no channel, fails} -body {
+    set figures [lockChannelFigures lock_time_us {88.1 90.7 92.4}]
+    list [catch {model::lockWorst {1452 1472 1492} $figures lock_time_us worst}] \
+        [catch {model::lockWorst {} $figures lock_time_us max}]
+} -result {1 1}
+
 # lo.va compiled, on the known law at code 40, inside the span and beyond both ends
 test model-lo-va {the compiled oscillator runs the law that the fit gives} -body {
     set folder [file join $scratch model_lo_va]
@@ -792,8 +851,8 @@ test model-settle-settings {the settling run steps the reference a cycle after t
     set settings [model::settleSettings [dict create netlist [file join $cases model_cells.spice] vdd 1.8 fnom 1.472e9] 1550 2e-9]
     list [dict get $settings detector] [dict get $settings step] [dict get $settings stepCycle] \
          [dict get $settings offset] [dict get $settings cycles] [dict get $settings vdd] \
-         [dict get $settings oscillator] [dict get $settings xtrtol]
-} -result {cells 2e-9 2 0.0 1550 1.8 digital 2}
+         [dict get $settings oscillator] [dict get $settings xtrtol] [dict get $settings bypass]
+} -result {cells 2e-9 2 0.0 1550 1.8 digital 1 0}
 
 test model-launch {two runs side by side, each log read back once it has finished} -body {
     set folder [file join $scratch model_launch]

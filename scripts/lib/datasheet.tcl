@@ -19,6 +19,7 @@ namespace eval datasheet {
         model.ref_spur_dbc {transistors: detector, pump and filter with the oscillator's measured gain} bank
         model.settled      {model oscillator and dividers with the transistor detector, pump and filter} bank
         model.jitter_ps    {model, an estimate from simulated sensitivities and device noise}       bank
+        bandwidth          {linear loop fitted to transistor runs on the extracted bank}             bank
         loop               {transistors, extracted bank}                                            bank
         loop.agreement_pct {model against transistors, extracted bank}                              bank
         logic              {RTL in Verilator and Icarus}                                            {}

@@ -98,6 +98,54 @@ proc model::collectVco {run} {
     return $result
 }
 
+# the bank's end codes and the codes beside them (or codes), each held at the centre vctrl, share
+# runs at a time; returns dict centres (code -> LO Hz) runs (run name -> points cpu_s)
+proc model::bankEnds {workDir header netlist vdd {share 4} {codes {0 7 56 63}}} {
+    variable centre
+    set centres {}
+    set runs {}
+    for {set first 0} {$first < [llength $codes]} {incr first $share} {
+        set started {}
+        foreach code [lrange $codes $first [expr {$first + $share - 1}]] {
+            lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
+        }
+        foreach handle $started {
+            set run [model::collectVco $handle]
+            dict set centres [lindex [dict get $run table] 0] [lindex [dict get $run table] 2]
+            set runs [dict merge $runs [dict get $run figures]]
+        }
+    }
+    return [dict create centres $centres runs $runs]
+}
+
+# code nearest target at the centre vctrl from centres (code -> LO Hz), by the line of 1 / f^2
+# against the code through the closest pair that brackets it. A higher code is a lower frequency.
+proc model::nearestCode {centres target} {
+    variable centre
+    if {![string is double -strict $target] || !($target > 0)} {
+        error "model: the nearest code needs a target frequency, not '$target'"
+    }
+    dict for {code f} $centres {
+        if {![string is entier -strict $code] || $code < 0 || $code > 63 || ![string is double -strict $f] || !($f > 0)} {
+            error "model: the bank's ends hold code '$code' at '$f'"
+        }
+    }
+    set below 0
+    set above 63
+    dict for {code f} $centres {
+        if {$f >= $target && $code >= $below} { set below $code }
+        if {$f < $target && $code <= $above} { set above $code }
+    }
+    if {![dict exists $centres $below] || ![dict exists $centres $above]
+            || [dict get $centres $below] < $target || [dict get $centres $above] >= $target} {
+        error "model: the bank does not bracket [format %.3f [expr {$target / 1e6}]] MHz at $centre V"
+    }
+    set fBelow [dict get $centres $below]
+    set fAbove [dict get $centres $above]
+    set share [expr {(1.0 / ($target * $target) - 1.0 / ($fBelow * $fBelow)) / (1.0 / ($fAbove * $fAbove) - 1.0 / ($fBelow * $fBelow))}]
+    return [expr {min(max(round($below + $share * ($above - $below)), 0), 63)}]
+}
+
 namespace eval model {
     # vctrl levels of the characterisation sweeps
     variable sweepLevels {0.1 0.35 0.6 0.85 1.1 1.35 1.6}
@@ -114,8 +162,6 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
     if {![llength $levels]} {
         set levels $sweepLevels
     }
-    set runs {}
-    set centres {}
 
     # The bank's ends and the codes beside them give the bank law over every code
     # the search may visit. A higher code is a lower frequency, and 1 / f^2 is
@@ -126,28 +172,10 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
     # reads 0.85 V about 1.5 MHz lower than a run held there from its operating
     # point, because the varactor gates' bias settles over tens of nanoseconds, so
     # the sweeps are compared with one another and not with the end codes' runs.
-    set started {}
-    foreach code {0 7 56 63} {
-        lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
-    }
-    foreach handle $started {
-        set run [model::collectVco $handle]
-        dict set centres [lindex [dict get $run table] 0] [lindex [dict get $run table] 2]
-        set runs [dict merge $runs [dict get $run figures]]
-    }
-    set below 0
-    set above 63
-    dict for {code f} $centres {
-        if {$f >= $target && $code >= $below} { set below $code }
-        if {$f < $target && $code <= $above} { set above $code }
-    }
-    set fBelow [dict get $centres $below]
-    set fAbove [dict get $centres $above]
-    if {$fBelow < $target || $fAbove >= $target} {
-        error "model: the bank does not bracket [format %.3f [expr {$target / 1e6}]] MHz at $centre V"
-    }
-    set share [expr {(1.0 / ($target * $target) - 1.0 / ($fBelow * $fBelow)) / (1.0 / ($fAbove * $fAbove) - 1.0 / ($fBelow * $fBelow))}]
-    set nearest [expr {min(max(round($below + $share * ($above - $below)), 0), 63)}]
+    set ends [model::bankEnds $workDir $header $netlist $vdd]
+    set centres [dict get $ends centres]
+    set runs [dict get $ends runs]
+    set nearest [model::nearestCode $centres $target]
 
     set divider [model::startVco $workDir $header $netlist $vdd $nearest [list $centre] 1 4e-9 1e-9 40e-9]
     set full {}

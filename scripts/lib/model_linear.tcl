@@ -334,8 +334,9 @@ proc model::searchCodes {centres nint frac} {
 # peaking_db phase_margin_deg unstable_codes codes (code -> dict vctrl kvco_mhz_v icp_ua cload_pf bw_mhz
 # peaking_db phase_margin_deg stable points) served (the same figures over the codes that the search
 # gives each channel, with vctrl_min_v vctrl_max_v and channels: LO MHz -> dict code vctrl kvco_mhz_v
-# bw_mhz ... and neighbour, where counts rounded up end on another code) filter runs
-proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}} {
+# bw_mhz ... and neighbour, where counts rounded up end on another code) filter runs. share is
+# model::bandGains' runs a direction at once.
+proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525} {share 2}} {
     variable centre
     foreach source {vco pump} {
         if {$source ni [dict get $fit sources]} {
@@ -344,7 +345,7 @@ proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}}
     }
     file mkdir $workDir
     set target [model::target $nint $frac]
-    set band [model::bandGains $workDir $header $netlist $vdd $fit $target]
+    set band [model::bandGains $workDir $header $netlist $vdd $fit $target 24 $share]
     set loads {}
     dict for {code gain} [dict get $band codes] {
         lappend loads $code [dict get $gain vctrl]
@@ -421,5 +422,53 @@ proc model::loopFigures {workDir header netlist vdd fit {nint 15} {frac 349525}}
     }
     dict set result filter [dict remove $filter load figures]
     dict set result runs [dict merge [dict get $band runs] [dict create filter [dict get $filter figures]]]
+    return $result
+}
+
+# one line a channel of loopFigures' served figures: the code, locked vctrl and bandwidth, and the
+# neighbour's where counts rounded up end on another code
+proc model::channelLines {served} {
+    set lines {}
+    dict for {mhz entry} [dict get $served channels] {
+        set line "channel $mhz: code [dict get $entry code] at [dict get $entry vctrl] V, [dict get $entry bw_mhz] MHz"
+        if {[dict exists $entry neighbour]} {
+            set other [dict get $entry neighbour]
+            append line ", code [dict get $other code] at [dict get $other vctrl] V, [dict get $other bw_mhz] MHz"
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# loopFigures from the runs it needs alone: the pump's characterisation beside the bank's ends held
+# at the centre vctrl, two at a time, then the walk over the band from the code that the ends predict,
+# one code a direction at once. The walk measures every code that reaches the channels from any start
+# inside or beside them, so the figures are those of the fitted preset's walk. Returns loopFigures'
+# dict with start (the walk's first code) and the ends' runs added to runs.
+proc model::bandwidthFigures {workDir header netlist vdd {nint 15} {frac 349525}} {
+    foreach cell {pump ldo vco bank coil div2 buf c2c filt} {
+        if {![model::hasCell $netlist $cell]} {
+            error "model: the netlist has no $cell for the bandwidth figures"
+        }
+    }
+    set fitDir [file join $workDir fit]
+    set target [model::target $nint $frac]
+    set pumpRun [model::startPump $fitDir $header $netlist $vdd]
+
+    # The nearest code comes from the closest pair of ends that brackets the target, so codes 0 and
+    # 63 run only when 7 and 56 do not bracket it.
+    set ends [model::bankEnds $fitDir $header $netlist $vdd 2 {7 56}]
+    if {[catch {model::nearestCode [dict get $ends centres] $target} start]} {
+        set outer [model::bankEnds $fitDir $header $netlist $vdd 2 {0 63}]
+        set ends [dict create centres [dict merge [dict get $ends centres] [dict get $outer centres]] \
+                      runs [dict merge [dict get $ends runs] [dict get $outer runs]]]
+        set start [model::nearestCode [dict get $ends centres] $target]
+    }
+    set pump [model::collectPump $pumpRun $vdd]
+
+    set fit [dict create preset $start pump $pump sources {vco pump}]
+    set result [model::loopFigures [file join $workDir linear] $header $netlist $vdd $fit $nint $frac 1]
+    dict set result start $start
+    dict set result runs [dict merge [dict get $ends runs] [dict get $result runs]]
     return $result
 }

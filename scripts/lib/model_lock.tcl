@@ -181,8 +181,8 @@ proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
 
 # settings of the lock run from the shared settings of model::prepare and the pump fit: registers at
 # reset (band 32), preset low, the ctrl write at start, cycles reference cycles. The loop starts at
-# the hold voltage, as after a long reset.
-proc model::lockSettings {shared fit cycles start} {
+# the hold voltage, as after a long reset, and the LO error is judged against the channel of nint and frac.
+proc model::lockSettings {shared fit nint frac cycles start} {
     variable reference
     variable sclkPeriod
     variable ctrlWrite
@@ -192,6 +192,7 @@ proc model::lockSettings {shared fit cycles start} {
     set serial [model::serialLevels $start $sclkPeriod [list [model::writeFrame 0 $ctrlWrite]]]
     return [dict merge $shared [dict create name lock cycles $cycles offset 0.0 step 0.0 stepCycle -1 \
                                     tstep [expr {0.25 / $reference}] preset 0 serial $serial vstart $vstart \
+                                    fnom [model::target $nint $frac] \
                                     vcd {ref fdiv rstb en hold clrb lock t6 t5 t4 t3 t2 t1 t0 b2 b1 b0}]]
 }
 
@@ -199,7 +200,7 @@ proc model::lockSettings {shared fit cycles start} {
 # returns a handle for model::lockCollect
 proc model::lockStart {workDir fit shared nint frac icp {cycles 13000} {start 0.25e-6}} {
     file mkdir $workDir
-    set settings [model::lockSettings $shared $fit $cycles $start]
+    set settings [model::lockSettings $shared $fit $nint $frac $cycles $start]
     dict set settings cosim [model::cosim $workDir 32 $nint $frac $icp]
     return [dict create handle [model::start $workDir $fit $settings] start $start]
 }
@@ -209,4 +210,50 @@ proc model::lockCollect {lock} {
     set run [model::collect [dict get $lock handle]]
     set figures [dict merge [model::lockFigures $run [dict get $lock start]] [dict get $run figures]]
     return [dict create run $run figures $figures]
+}
+
+# LO channels of the lock from reset in MHz: the band's ends and the reset channel
+proc model::lockChannels {nint frac} {
+    variable channelLow
+    variable channelHigh
+    return [lsort -integer -unique [list [expr {round($channelLow / 1e6)}] [expr {round([model::target $nint $frac] / 1e6)}] \
+                                        [expr {round($channelHigh / 1e6)}]]]
+}
+
+# start the lock from reset at an LO channel of mhz MHz in workDir, with the word of model::channelWord
+proc model::lockChannelStart {workDir fit shared mhz icp} {
+    if {![string is entier -strict $mhz] || $mhz <= 0} {
+        error "model: a lock channel is a whole number of MHz, not '$mhz'"
+    }
+    lassign [model::channelWord [expr {$mhz * 1e6}]] nint frac
+    return [model::lockStart $workDir $fit $shared $nint $frac $icp]
+}
+
+# the greatest (pick max) or least (pick min) of one lock figure over the channels, from figures (MHz ->
+# figures of model::lockFigures); returns dict value mhz (the channel that gives it). A channel without
+# figures, or without that figure as a number, fails: no channel is left out of the worst.
+proc model::lockWorst {channels figures key pick} {
+    if {$pick ni {max min}} {
+        error "model: the worst over the lock channels is the max or the min, not '$pick'"
+    }
+    if {![llength $channels]} {
+        error "model: no lock channel to take the $key over"
+    }
+    set worst {}
+    foreach mhz $channels {
+        if {![dict exists $figures $mhz]} {
+            error "model: the lock from reset at $mhz MHz gave no figures"
+        }
+        if {![dict exists $figures $mhz $key]} {
+            error "model: the lock from reset at $mhz MHz gave no $key"
+        }
+        set value [dict get $figures $mhz $key]
+        if {![wave::isNumber $value] || abs($value) == Inf} {
+            error "model: the lock from reset at $mhz MHz gave $key '$value'"
+        }
+        if {$worst eq {} || ($pick eq "max" ? $value > [dict get $worst value] : $value < [dict get $worst value])} {
+            set worst [dict create value $value mhz $mhz]
+        }
+    }
+    return $worst
 }

@@ -19,11 +19,12 @@ proc model::cellPorts {netlist cell} {
 # The oscillator is XSPICE's controlled digital oscillator at the preset code, fitted as lo.va is:
 # lo.va's analog output needs two time points each half LO cycle, each of which solves every
 # transistor of the detector and pump. Over the first 58 cycles at tt the 50 ns means of vctrl agreed
-# with lo.va's within 6 mV, and the run took 0.6 of the time. It runs at trtol 2 where the XSPICE devices
-# would set 1: over 2000 cycles that settled at the same times as trtol 1 at tt and ff in 0.74 of the CPU,
-# while trtol 3 left tt 1.25 kHz off and trtol 7 made the LO wander by 1.3 to 3 kHz. It runs with device
-# bypass, which skips a transistor's evaluation while its terminal voltages hold still: most of the
-# detector and pump sits still between the edges.
+# with lo.va's within 6 mV, and the run took 0.6 of the time. It runs at trtol 1, as the XSPICE devices
+# would set it, without device bypass. With trtol 2 and bypass (which skips a transistor's evaluation
+# while its terminal voltages hold still) the LO error over 8 us windows wandered to -1.26 kHz at tt and
+# -1.42 kHz at ss_m40 after it had settled; at ss_m40 trtol 1 with bypass still reached -1.19 kHz and
+# trtol 2 without it -0.89 kHz, while trtol 1 without bypass stayed within 0.42 kHz, for 1.9 times the
+# CPU of trtol 2 with bypass (runs exp/*).
 proc model::settleSettings {shared cycles step} {
     variable reference
     set netlist [dict get $shared netlist]
@@ -40,18 +41,17 @@ proc model::settleSettings {shared cycles step} {
     }
     return [dict merge $shared [dict create name settle cycles $cycles offset 0.0 step $step stepCycle 2 \
                                     tstep [expr {0.25 / $reference}] detector cells oscillator digital \
-                                    xtrtol 2 niceness -5 bypass 1 vcd {ref fdiv ck rstb hold clrb}]]
+                                    xtrtol 1 niceness -5 bypass 0 vcd {ref fdiv ck rstb hold clrb}]]
 }
 
 # start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
-# settling time of the slowest corner, the 2 us hold and half an 8 us window. With C1 at 100 pF (zero at
-# 1.5 us), the pump's capacitance on node A and the bleed steered by hold, ss_m40's LO error over 8 us
-# windows stayed within 1 kHz from 12.75 us, and tt and ff from 10.13 and 10.04 us (run ci15, 2000
-# cycles). That needs 18.75 us of run; 1900 cycles (19.8 us) leave 1 us beyond it, and the ci15 runs
-# cut at 1900 cycles give the same settling times with 3.04 to 5.75 us held. The run is the longest
+# settling time of the slowest corner, the 2 us hold and half an 8 us window. With the modulator started
+# filled and trtol 1 without bypass, ss_m40's LO error over 8 us windows stayed within 1 kHz from
+# 10.71 us, and with trtol 1 or without bypass tt and ff from 9.75 to 9.96 and 9.04 us (runs exp/*, 1900
+# cycles). That needs 16.71 us of run; 1750 cycles (18.2 us) leave 1.5 us beyond it. The run is the longest
 # chain of a CI run and shares the machine with every other bench, so it runs at niceness -5 where it
 # may (as root); elsewhere nice leaves it at the usual priority.
-proc model::settleStart {workDir fit shared {cycles 1900} {step 2e-9}} {
+proc model::settleStart {workDir fit shared {cycles 1750} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
                 [dict create fnom [dict get $shared fnom]]]

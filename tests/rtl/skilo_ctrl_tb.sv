@@ -102,8 +102,8 @@ module skilo_ctrl_tb;
     if (!dut.mash_on || !rst_n) begin
       history_count <= 0;
     end else begin
-      word_history[0] = longint'(dut.frac_sync) + longint'(dut.dither);
-      residue_history[0] = longint'(dut.sum3[19:0]);
+      word_history[0] = longint'(dut.frac_sync) + longint'(dut.dither_on & dut.lfsr[22]);
+      residue_history[0] = (longint'(dut.acc3) + longint'(dut.acc2)) % 1048576;
       if (history_count >= 4 &&
           1048576 * longint'(dut.y) != word_history[3] - (residue_history[1]
             - 3 * residue_history[2] + 3 * residue_history[3] - residue_history[4]))
@@ -128,7 +128,7 @@ module skilo_ctrl_tb;
     repeat (16) @(posedge fdiv);
     repeat (CYCLES) begin
       @(posedge fdiv);
-      dither_ones += dut.dither;
+      dither_ones += dut.dither_on & dut.lfsr[22];
       #1;
       ratio = 4 * m + a;
       sum += ratio;

@@ -153,6 +153,7 @@ module skilo_loop_tb;
   bit     dn = 1'b0;
   bit     divider_on = 1'b0;
   bit     start_pending = 1'b0;
+  bit     first_rise = 1'b0;
   bit     loop_ready = 1'b0;
   longint point = 0;
 
@@ -212,7 +213,91 @@ module skilo_loop_tb;
     else dn = 1'b1;
   endtask
 
+  // Reference modulator
+  // A plain transcription of the MASH 1-1-1 and its carry delays, stepped on every
+  // divider edge on which the controller's modulator runs and cleared on the others.
+  // The controller leaves reset four steps on from a clear state at its reset word.
+  localparam int PRIME_STEPS = 4;
+
+  int unsigned model_acc1, model_acc2, model_acc3;
+  bit [2:0]    model_c1, model_c2, model_c3;
+  bit [22:0]   model_lfsr;
+  int          model_steps;
+
+  task automatic model_clear();
+    model_acc1 = 0;
+    model_acc2 = 0;
+    model_acc3 = 0;
+    model_c1 = '0;
+    model_c2 = '0;
+    model_c3 = '0;
+    model_lfsr = 23'd1;
+    model_steps = 0;
+  endtask
+
+  task automatic model_step(input int unsigned word, input bit dithered);
+    int unsigned sum1, sum2, sum3;
+    sum1 = model_acc1 + word + (dithered ? int'(model_lfsr[22]) : 0);
+    sum2 = model_acc2 + model_acc1;
+    sum3 = model_acc3 + model_acc2;
+    model_acc1 = sum1 & 32'hfffff;
+    model_acc2 = sum2 & 32'hfffff;
+    model_acc3 = sum3 & 32'hfffff;
+    model_c1 = {model_c1[1:0], sum1[20]};
+    model_c2 = {model_c2[1:0], sum2[20]};
+    model_c3 = {model_c3[1:0], sum3[20]};
+    model_lfsr = {model_lfsr[21:0], model_lfsr[22] ^ model_lfsr[17]};
+    model_steps++;
+  endtask
+
+  function automatic int model_y();
+    model_y = int'(model_c1[2]) + int'(model_c2[1]) - int'(model_c2[2])
+              + int'(model_c3[0]) - 2 * int'(model_c3[1]) + int'(model_c3[2]);
+  endfunction
+
+  task automatic model_reset();
+    model_clear();
+    repeat (PRIME_STEPS) model_step(349525, 1'b1);
+  endtask
+
+  // The first four ratios after every close, against the reference's, and the
+  // reference's steps before the close (three or more fill the carry delays)
+  int  closes = 0;
+  int  close_ratio_failures = 0;
+  int  close_ratios_left = 0;
+  int  expected_ratio = 0;
+  bit  ratio_pending = 1'b0;
+
+  task automatic ratio_expected();
+    bit on;
+    on = dut.mash_on;
+    expected_ratio = int'(dut.nint_sync) + (on ? model_y() : 0) + (first_rise ? 1 : 0);
+    if (first_rise && !hold) begin
+      closes++;
+      close_ratios_left = 4;
+      figure($sformatf("close%0d_steps", closes), real'(model_steps));
+      if (model_steps < 3)
+        close_ratio_failures++;
+    end
+    if (on)
+      model_step(dut.frac_sync, dut.dither_on);
+    else
+      model_clear();
+    ratio_pending = close_ratios_left > 0;
+  endtask
+
+  task automatic ratio_taken(input int ratio);
+    if (!ratio_pending) return;
+    ratio_pending = 1'b0;
+    figure($sformatf("close%0d_ratio%0d", closes, 4 - close_ratios_left), real'(ratio));
+    figure($sformatf("close%0d_expected%0d", closes, 4 - close_ratios_left), real'(expected_ratio));
+    close_ratios_left--;
+    if (ratio != expected_ratio)
+      close_ratio_failures++;
+  endtask
+
   task automatic divider_rise(input real now);
+    ratio_expected();
     fdiv = 1'b1;
     fall_time = now + FDIV_HIGH;
     phase_error = now - last_ref;
@@ -271,8 +356,10 @@ module skilo_loop_tb;
           advance(event_time > mark ? event_time : mark);
           fdiv = 1'b0;
           phase_left += real'(4 * int'(m) + int'(a));
+          ratio_taken(4 * int'(m) + int'(a));
         end else begin
           advance(event_time > mark ? event_time : mark);
+          first_rise = start_pending;
           if (start_pending) begin
             start_pending = 1'b0;
             divider_on = 1'b1;
@@ -345,9 +432,11 @@ module skilo_loop_tb;
       end else begin
         early_clear_cycles = 0;
       end
-      if (hold && rstb && !was_searching)
+      // The fill before a close also holds vctrl with the divider running, but
+      // with the modulator on, which no search has.
+      if (hold && rstb && !dut.modulate && !was_searching)
         searches++;
-      was_searching = hold && rstb;
+      was_searching = hold && rstb && !dut.modulate;
       if (lock && !was_locked)
         lock_rises++;
       if (!lock && was_locked)
@@ -482,6 +571,9 @@ module skilo_loop_tb;
     check(searches == 1, {label, "_searches"}, $sformatf("%0d searches", searches));
     check(first_lag > 0.5 && first_lag < 2.0, {label, "_aligned_start"},
           $sformatf("first divider edge %0.2f ns after the ref edge that released hold", first_lag));
+    check(closes == 1 && close_ratios_left == 0 && close_ratio_failures == 0, {label, "_first_ratios"},
+          $sformatf("%0d closes, %0d of the first ratios wrong or after an unfilled modulator",
+                    closes, close_ratio_failures));
     if (lock === 1'b1)
       check_locked(label, word_mhz(channel_nint(lo_mhz), channel_frac(lo_mhz)), code, near_hold);
   endtask
@@ -553,6 +645,7 @@ module skilo_loop_tb;
     loop_ready = 1'b1;
     #1.0;
     rst_n = 1'b0;
+    model_reset();
     #46.0;
     rst_n = 1'b1;
     #200.0;
@@ -655,6 +748,10 @@ module skilo_loop_tb;
       check(en === 1'b1 && hold === 1'b0 && rstb === 1'b1, "started", "preset did not start the loop");
       check(first_lag > 0.5 && first_lag < 2.0, "aligned_start",
             $sformatf("first divider edge %0.2f ns after the ref edge that released hold", first_lag));
+      cycles(8);
+      check(closes == 1 && close_ratios_left == 0 && close_ratio_failures == 0, "first_ratios",
+            $sformatf("%0d closes, %0d of the first ratios wrong or after an unfilled modulator",
+                      closes, close_ratio_failures));
       wait_lock(8000, waited);
       figure("preset_lock_time_us", real'(waited) * REF_PERIOD * 1e-3);
       check(lock === 1'b1 && searches == 0 && bank_code(t, b) == 32, "lock",

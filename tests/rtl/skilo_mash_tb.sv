@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// Divider ratio (4 m + a) on every fdiv edge once the modulator runs, from a preset start,
-// for the comparison with the budget's own modulator.
+// Divider ratio (4 m + a) on every fdiv edge from a preset start, for the comparison with
+// the budget's own modulator. fdiv starts 1.3 ns after rstb rises, as the divider does,
+// and the first edge's ratio, one LO cycle long for the detector's offset, is left out.
 module skilo_mash_tb;
 
   parameter int NINT  = 15;
@@ -10,7 +11,7 @@ module skilo_mash_tb;
 
   logic ref_clk = 1'b0;
   logic fdiv    = 1'b0;
-  logic rst_n   = 1'b0;
+  logic rst_n   = 1'b1;
   logic sclk    = 1'b0;
   logic sen     = 1'b0;
   logic sdi     = 1'b0;
@@ -33,13 +34,20 @@ module skilo_mash_tb;
   always #(5.208) ref_clk = ~ref_clk;
 
   initial begin
-    #3.0;
-    forever #(5.175) fdiv = ~fdiv;
+    wait (rstb);
+    #1.3;
+    forever begin
+      fdiv = 1'b1;
+      #(5.175) fdiv = 1'b0;
+      #(5.175);
+    end
   end
 
+  // A falling rst_n resets the divider side, whose clock is stopped
   initial begin
-    #50 rst_n = 1'b1;
-    wait (dut.mash_on);
+    #1 rst_n = 1'b0;
+    #49 rst_n = 1'b1;
+    @(posedge fdiv);
     repeat (EDGES) begin
       @(posedge fdiv);
       #1;

@@ -30,9 +30,9 @@ skilo_ctrl is synthesisable SystemVerilog. It holds a 3-wire register port, the 
 
 A frame is 16 bits, MSB first, sampled on sclk rising edges while sen is high: a read flag, 7 address bits and 8 data bits. The port is sampled on ref, so sclk must stay below about 20 MHz.
 
-After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. The loop then closes from an aligned start: the clear is released on one reference edge, and hold, the divider reset and the modulator on the next. The modulator's enable is preset while the divider is held in reset, so after a search, as at the preset start, it runs from the divider's first edge. Its carry pipeline and ratio register still give nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and the divider's first edge comes about 0.6 ns short of the bleed's 1.9 ns offset, so vctrl dips at the close (to about 0.3 V at tt in the model) before the loop takes the phase. Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
+After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. Before the loop closes, the divider runs for eight reference cycles with the modulator on, the detector cleared and vctrl still held, so that the modulator's carry delays hold its own carries. The divider is then held in reset for a cycle, and the loop closes from an aligned start: the clear is released on one reference edge, and hold and the divider reset on the next. The divider's first edge comes about 1.3 ns after that edge, about 0.6 ns short of the bleed's 1.9 ns offset, so the ratio that the modulator gives on that edge is one LO cycle longer. The divider loads each ratio one period after it is given, so its edges from the third on lag by the offset and only the second comes about 0.9 ns early. Without the fill the modulator gave nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and the two shortfalls together took vctrl to 0.09 V after the close at 1492 MHz (doc/failures.md). Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
 
-The preset input (tied low in the application) starts a simulation in lock. With preset high at reset release the controller skips the start-up wait and the search, keeps its registers, releases the detector's clear on the first reference edge and hold and the divider reset on the second.
+The preset input (tied low in the application) starts a simulation in lock. With preset high at reset release the controller skips the start-up wait and the search, keeps its registers, releases the detector's clear on the first reference edge and hold and the divider reset on the second. There is no fill in this start, so the modulator leaves reset in the state that four steps on its reset word give, and the ratio it gives on the divider's first edge is one LO cycle longer, as after a search.
 
 ## Bank layout
 
@@ -77,6 +77,8 @@ The figures below come from run ci15, the whole `.ci/run` on a clean clone of co
 
 The filter's zero sits at 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF). The pump's output carries 1.5 to 4 pF of its own over the locked vctrl (its wide cascodes, enabled or not, leave saturation towards the window's ends), which sits on node A beside C2. The pump's characterisation reads that capacitance at 13 voltages from 0.3 to 1.5 V at each corner; the model puts it on node A at its value at the run's starting vctrl, and the linear loop adds it to C2 at each code's locked vctrl, so C2 itself is one 1 pF unit. C1 is as small as the 1.5 dB peaking row allows at ff (linear loop on the ff channels of run s2: 1.68, 1.50 and 1.36 dB with C1 at 80, 90 and 100 pF), and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
 
+The bandwidth bench (scripts/bandwidth_bench.tcl) gives the same figures without the model's fit: the pump's characterisation with its output capacitance, the oscillator runs at the codes that reach the channels (started at the code that the bank's end codes predict for the reset channel), the filter's values and the linear loop, all at the corner. It reproduces the model bench's figures (1.306 to 1.512 MHz and 1.21 dB at tt, 1.095 to 1.505 MHz and 0.93 dB at ss_m40, as run ci18's model benches printed them) in 333 to 409 s of CPU a corner (runs bw/tt, bw/ss_m40 and bw/ff), most of it in 14 to 18 oscillator runs of about 17 s each, somewhat over the 300 s aimed at. Its rows bandwidth_bench_low and bandwidth_bench_high hold the specification's limits, so the planted pump fault, a reference resistor half its drawn length that doubles every pump current, moves a row of the model without rerunning the settling run: it reads 2.225 MHz at ff and 2.112 MHz at tt against 2.0 (runs bw/faulted_ff and bw/faulted_tt).
+
 R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. `make crossings-model` judges the same rows at the six crossings (doc/crossings.md).
 
 ### Supply sideband
@@ -93,7 +95,7 @@ The figures are from run ci15. The sideband holds at every corner with at least 
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. Over the divider's first edges after the release they follow its wander: the modulator's carry pipeline gives nint for its first periods, so edges 2 to 4 would lag by 0.68, 0.45 and 0.23 ns more than the settled mean, and those edges are delayed by that much, from the modulator's own ratios in the model's long run (loopdeck::walk), the same in the model and transistor runs, base and stepped. The pump's bleed flows all the time and hold steers it between node A and a dummy cascode, as the slices are, so it is at its 70 uA within 2 ns of the release; switched at its source it took about 150 ns, and the transistor pair rode 40 mV above the model after the preset start (doc/failures.md). The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. Over the divider's first edges after the release they follow its wander, from the modulator's own ratios in the model's long run (loopdeck::walk), the same in the model and transistor runs, base and stepped. With the modulator started in its filled state, the wander leaves one edge to move: the divider loads the longer first ratio one period after the modulator gives it, so its second edge comes early, and that reference edge moves 0.90 ns earlier at every corner (runs after/loop_*). The pump's bleed flows all the time and hold steers it between node A and a dummy cascode, as the slices are, so it is at its 70 uA within 2 ns of the release; switched at its source it took about 150 ns, and the transistor pair rode 40 mV above the model after the preset start (doc/failures.md). The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
 
 In run ci15 every divider period of the ten lock cycles held the ratio the modulator asked, the step run's vctrl ended below the base run's (the right sign) at every corner, the base run's four-cycle mean of vctrl moved 14.2, 15.5 and 18.1 mV against the 25 mV bound, and the model's step response agreed with the transistors' within 9.46, 3.12 and 12.88 % of their peak (tt, ss_m40, ff). Run ci13, before the two mends, read drifts of 30.1, 58.5 and 28.3 mV and agreements of 23.30, 20.69 and 19.82 %.
 
@@ -119,7 +121,7 @@ The settling run (model_settled) keeps the model's dividers and takes the detect
 
 ### Controller and crossings
 
-The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. A reset test in Icarus counts unknown outputs.
+The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. After every close and after the preset start, the first four ratios the controller gives must be those of the bench's own transcription of the modulator, stepped on every divider edge on which the controller's modulator runs, with one LO cycle more on the first, and the modulator must have run three or more steps before the release. A reset test in Icarus counts unknown outputs.
 
 `make crossings` runs the short block benches (pfd, buf, ldo, bank, mmd, pump and the oscillator's start-up run) at the 40 corners of the box of process, supply, temperature and passives that the specification allows, `make crossings-model` the model's bandwidth rows at the first six crossings, and `make -j4 crossings-loop` the whole model and loop benches at the four process skews at 1.71 V (not run yet). The figures and the thin margins are in doc/crossings.md; on the present filter the least bandwidth there was 1.051 MHz (ff_passives_high) and the greatest 1.785 MHz (sf_lv), model fitted on the extracted bank (`make -j6 crossings-model` on commit a540830).
 
@@ -191,7 +193,7 @@ make loop CORNER=tt     # netlist the xschem top and run the closed loop on tran
 make test               # the project's own tests of its measurements and logic
 ```
 
-`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf or ripple), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
+`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf, ripple or bandwidth), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make lock CORNER=ff` runs the fit and the three locks from reset alone. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs.
 

@@ -109,6 +109,22 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Stepping the code search one code at a time took six full sweeps. The code is bracketed with short runs at 0.85 V, then swept three times.
 - A hold fitted on the old pump (0.13 mS towards 1.39 V) lifted node A by about 110 mV during hold. The fit on the present pump gives 0.83 V, and the lift is gone.
 - At the aligned close after the band search, and at the preset start, the model's vctrl dipped to 0.14 V at tt (preset start 0.32 V) for about 0.15 us. Short preset runs at tt with the revised filter split the causes. Every divider period after the release shortened the lag by 0.2 ns for five cycles (seven after a search), because the modulator's three-cycle carry pipeline and its ratio register give nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and after a search the mode synchroniser adds two more. Reference edges moved 0.6 ns early from the third on, which makes up the first edge's shortfall against the bleed's 1.9 ns offset, raised the dip to 0.56 V; 1.7 ns early, which also makes up the modulator's start, held vctrl between 0.90 and 1.04 V; the bleed switched on from the start instead of at the release still dipped to 0.33 V. The modulator's enable is now preset while the divider is held in reset, so every close starts it from the divider's first edge as the preset start does. Extra LO cycles in the periods after the first, round(0.88 + 4 frac / 2^20) of them, then kept the model's preset run at tt above 0.81 V and the lock from reset above 0.74, 0.66 and 0.64 V after the close (scratch runs; 0.696, 0.662 and 0.534 V in run ci9), but in ci9 the transistor pair with them drifted 39, 46 and 49 mV over its lock cycles against 25 mV (6 to 10 mV in the model) and its agreement read 23.5, 16.6 and 29.3 %, so lock_tt and lock_corners failed. The transistor divider probably takes the extra cycles one period from where the model's divider does; no run has shown it yet. The extra cycles are out again, so the close dips as the preset start does (0.32 V at tt in the model), inside the 0.1 to 1.6 V over which the oscillator is now characterised.
+- The lock from reset at three channels showed the close at its worst. On the logic of commit 49f76a1 (model benches with only the fit and the locks, runs lock3/before_*), vctrl fell after the close to 0.093 V at tt and 0.085 V at ss_m40 at 1492 MHz, below the 0.1 V over which the oscillator is characterised, so those runs failed; at 1472 MHz it fell to 0.250, 0.316 and 0.142 V at tt, ss_m40 and ff. The two causes are those found before. The modulator's carry pipeline and ratio register gave nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio (about 2.2 LO cycles, 1.5 ns of divider phase, at 1492 MHz), and the divider's first edge came about 0.6 ns short of the bleed's 1.9 ns offset. Both are now mended in skilo_ctrl. Before every close the sequencer runs the divider for eight reference cycles with the modulator on, the detector cleared and vctrl held (FILL), then resets it and releases it on a reference edge as before, so the modulator's delays hold its own carries when the loop closes. The preset start has no fill, so the modulator leaves reset in the state that four steps on the reset word give. The ratio that the modulator gives on the divider's first edge after a release is one LO cycle longer. The divider loads each ratio one period after it is given, so its edges from the third on lag by the bleed's offset and the second comes about 0.9 ns early, a single short up pulse. The earlier attempt with extra LO cycles in several periods (run ci9) added round(0.88 + 4 frac / 2^20) cycles on top of an empty pipeline, and the transistor pair, whose reference edges did not yet follow the divider's walk, drifted past its bound; here the pipeline is full and one cycle is added. The logic bench checks the first four ratios after every close and after the preset start against its own transcription of the modulator, and that the modulator had run three or more steps before the release; the logic of 49f76a1 fails that check in every case with a close. With the mend (runs after/lock_*, same benches) the least vctrl after the close and the lock times are:
+
+  | Corner | Channel (MHz) | Least vctrl before (V) | after (V) | lock_time_us before | after | Band |
+  |---|---|---|---|---|---|---|
+  | tt | 1452 | 0.478 | 0.760 | 90.58 | 89.75 | 30 |
+  | tt | 1472 | 0.250 | 0.705 | 90.46 | 88.13 | 24 |
+  | tt | 1492 | 0.093 (failed) | 0.780 | 91.63 | 86.25 | 19 |
+  | ss_m40 | 1452 | 0.319 | 0.689 | 90.00 | 91.79 | 16 |
+  | ss_m40 | 1472 | 0.316 | 0.642 | 92.46 | 92.38 | 11 |
+  | ss_m40 | 1492 | 0.085 (failed) | 0.602 | 92.42 | 89.50 | 7 |
+  | ff | 1452 | 0.354 | 0.739 | 89.29 | 87.21 | 48 |
+  | ff | 1472 | 0.142 | 0.669 | 90.17 | 88.42 | 41 |
+  | ff | 1492 | 0.120 | 0.516 | 90.33 | 88.38 | 35 |
+
+  The figures of the failed runs were read back from their own waveforms without the range check. The lock times fall by up to 5.4 us where the dip was deepest, but at ss_m40 the settling from the 0.85 V hold to 0.71 V after the close still takes 10.5 us at 1472 MHz, so the worst lock time stays near 92 us, short of the 85 us aimed at. The lock output still rises at 124.8 us at every channel and corner.
+- With the mended close the settling run (trtol 2 with device bypass, 1900 cycles) did not settle at tt and ss_m40 (runs after/model_*): the LO error over 8 us windows fell within 1 kHz by 9 us and then wandered to -1.02 kHz at 15 us at tt and -1.42 kHz at ss_m40, while ff settled at 8.9 us. The same deck at tt carried on to 26 us wandered to -1.26 kHz between 15 and 18 us and came back. The same deck at trtol 1 settled at 9.75 us and stayed within 0.6 kHz, and at trtol 2 without bypass it settled at 9.96 us within 0.55 kHz, each for about 1.4 times the CPU (runs exp/trtol1, exp/nobypass and exp/long). The wander is the solver's, not the loop's, so the settling run now runs at trtol 1 with bypass. The old close happened to keep its excursions inside 1 kHz (-0.82 kHz at 12.5 us at tt in run lock3/all_tt).
 - The logic bench's lock_1452 case expected the code nearest 1452 MHz at the hold level (38), but code 39 lies 0.5 MHz above the keep threshold, so the search ends on either by the rounding of its count, and with the start cycles it ended on 39. The logic bench now expects the code that the keep rule gives with each count rounded down or up, as the model bench's bandwidth rows do.
 - With the filter's zero at 1.2 us the settling run's LO error over 8 us windows fell below 1 kHz at 8.1 us at tt and 7.6 us at ff (1500-cycle runs with R1 at 14 k), but at ss_m40 it fell to 815 Hz at 8.75 us and then wandered between 0.9 and 1.44 kHz to the run's end at 11.5 us, so that run did not settle. A pump alone at ss_m40 held its bleed and up currents within 0.01 % over 20 us after the release of hold, so the wander is not a bias drift in the pump; the behavioural loop's lock from reset at ss_m40 stayed within 400 Hz over the same windows. The settling run stays 1900 cycles long, and in run ci9 (R1 at 15 k) it settled at 9.21 us at ss_m40 and held 6.6 us.
 - Not mended: the oscillator's reading at a code and vctrl depends on how vctrl got there, because the varactor gates take their bias through 18.6 kohm and the 93 kohm, 2 pF low-pass and settle over tens of nanoseconds. At tt, code 25 at 0.85 V read 1471.40 MHz when held from the operating point, 1470.34 MHz at the end of a sweep from 0.4 V at 4 ns a level, and 1469.88 MHz from 0.1 V. Extending the sweeps to 0.1 V moved the preset code at tt from 25 to 24 and the worst fit error from -0.37 to -0.53 MHz (the old cubic on the same points gives -0.54), and the fit reads about 1.3 MHz below the band sweeps. A static law would need each level from its own operating point, or dwells of several tens of nanoseconds.
