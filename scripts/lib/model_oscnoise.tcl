@@ -489,7 +489,9 @@ proc model::oscillatorNoiseStart {workDir header netlist vdd code vctrl} {
     # noise at phase points of the settling run's last cycle
     set points {}
     set lines {}
-    set plot 0
+    # Each analysis keeps every device's noise in its plots, about 120 MB with the extracted bank, so
+    # they are written and destroyed one at a time: 48 kept plots reached 5.9 GB at ss_m40 and were
+    # killed for memory while other benches ran. After destroy all, the next .noise is noise1 again.
     for {set j 0} {$j < $noisePoints} {incr j} {
         set time [expr {$first + $j * $period / $noisePoints}]
         set held {}
@@ -500,9 +502,8 @@ proc model::oscillatorNoiseStart {workDir header netlist vdd code vctrl} {
         append lines [format "alter vholdp dc = %.6f\nalter vholdn dc = %.6f\nalter vholdreg dc = %.6f\n" \
                           [dict get $held tp] [dict get $held tn] [dict get $held vreg]]
         foreach output {p n d} {
-            incr plot
             append lines [format "noise v(read%s) vnoisein dec 4 %.6e %.6e 1\n" $output [expr {$f0 * 1e-7}] $f0]
-            append lines "setplot noise[expr {2 * $plot - 1}]\nwrite noise_$output$j.raw\n"
+            append lines "setplot noise1\nwrite noise_$output$j.raw\ndestroy all\n"
         }
     }
     append lines "rusage time\n"

@@ -101,23 +101,11 @@ In run ci15 every divider period of the ten lock cycles held the ratio the modul
 
 ### Lock from reset and settling
 
-The model bench writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V), and prints the least vctrl after the aligned close. Elapsed times are ngspice's analysis times, which grow with the machine's load.
+The model bench runs the lock from reset at 1452, 1472 and 1492 MHz side by side, each from a logic library whose registers reset to that channel's word. Each run writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search, the fill and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V). The bench prints each channel's figures, the worst lock time and lock-output time over the three (lock_time_us, lock_flag_us) and the least vctrl after the aligned close (lock_vctrl_min_v), which a row of our own holds at 0.45 V or more, the low comparator of the pump's window. lock_time_us is judged on the model's LO phase, which the chip cannot see; the lock output rises on the fourth good 1024-cycle window after the close.
 
-| Corner | lock_time_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) | Points, elapsed (s) |
-|---|---|---|---|---|---|---|
-| tt | 90.67 | 24 | 0.792 | 0.180 | 1.6, 2.7, 77.5, 8.9 | 550688, 461 |
-| ss_m40 | 90.54 | 11 | 0.707 | 0.176 | 1.6, 2.7, 77.5, 8.7 | 616443, 523 |
-| ff | 89.71 | 41 | 0.755 | 0.226 | 1.6, 2.7, 77.5, 7.9 | 524045, 481 |
+LOCK_TABLE
 
-These are from run ci15. Run ci13 read 89.63, 90.00 and 89.00 us, and run ci6, with the first filter and close, 93.2, 94.5 and 91.5 us. The margin is about 10 us, short of the 15 us aimed at; the search's seven windows take 77.5 us and settling after the close is the frequency acquisition from the 0.85 V hold.
-
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 2 with KLU and device bypass. The reference steps 2 ns late two cycles after the preset start. It was 2000 cycles long in run ci15, because with C1 at 100 pF and the pump's capacitance on node A ss_m40 had fallen through 1 kHz at 10.8 us, undershot to -1.15 kHz and come back within 1 kHz at 13.8 us (run s3). With the bleed steered ss_m40 settles at 12.75 us, which with the 2 us hold and half an 8 us window needs 18.75 us, so the run is now 1900 cycles (19.8 us): ci15's runs cut at 1900 cycles (the same figures computed from their first 19.8 us) give the same settling times, held 5.67, 3.04 and 5.75 us. Model benches of 1900 cycles at the three corners side by side (run w4, commit f52a5ca) gave exactly those figures, with the settling runs at 1417, 1534 and 1411 s elapsed (tt, ss_m40, ff). In run ci13 ff then drifted to -1.16 kHz from 16.3 us; with the bleed steered every corner settled and held (run ci15, below), so the bleed's slow return after hold fell is taken as the cause of that drift. Run ci13 settled at 10.75 and 13.79 us at tt and ss_m40, ci6 at 11.75, 11.79 and 10.54 us and ci9, with C1 at 80 pF, at 8.71, 9.21 and 7.67 us.
-
-| Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points | Elapsed (s) |
-|---|---|---|---|---|---|---|
-| tt | 10.13 | 6.71 | -160 | 0.213 | 270324 | 2707 |
-| ss_m40 | 12.75 | 4.08 | 925 | 0.203 | 284956 | 2827 |
-| ff | 10.04 | 6.79 | -227 | 0.225 | 264685 | 2729 |
+SETTLE_TEXT
 
 ### Controller and crossings
 
