@@ -44,40 +44,48 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci15, the whole `.ci/run` on a clean clone of commit 61b74e5 on 2026-12-21 (started 23:47 UTC, a copy of the shared folder beside it, nothing else running on the machine); it ended SIGNOFF OPEN with only jitter, ref_spur and the flow rows open. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter and phase noise are not estimated yet.
+The figures below come from run ci20b, the whole `.ci/run` on a clean clone of commit 56fd682 on 2026-12-22 (started 18:23 UTC, a copy of the shared folder beside it, nothing else running on the machine). It ended SIGNOFF OPEN with 30 of 31 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 2904 | 2687.6 | 2566.5 | 2810.2 | vco bench, transistors, extracted bank |
-| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3062.8 | 3257.7 | the same |
-| code_overlap (%) | at least 25 | 55.9 | 55.7 | 55.9 | the same |
-| kvco_flatness, stretch (%) | at most 10 | 2.95 | 9.13 | 2.47 | the same (7.5 ns runs) |
-| bandwidth_low (MHz) | at least 1.0 | 1.323 | 1.129 | 1.365 | model bench, model fitted on the extracted bank, over the searched codes, pump capacitance on node A |
-| bandwidth_high (MHz) | at most 2.0 | 1.523 | 1.550 | 1.632 | the same |
-| peaking, stretch (dB) | at most 1.5 | 1.16 | 0.91 | 1.37 | the same |
-| phase margin (deg) |  | 55.8 | 57.5 | 54.7 | the same |
-| lock_time, lock from reset (us) | at most 100 | 90.67 | 90.54 | 89.71 | model bench, model |
-| lock_vctrl_min_v after the close (V) | inside 0.1 to 1.6 | 0.180 | 0.176 | 0.226 | the same |
+| range_low, lowest frequency (MHz) | at most 2904 | 2687.1 | 2574.6 | 2810.1 | vco bench, transistors, extracted bank |
+| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3060.6 | 3257.7 | the same |
+| code_overlap (%) | at least 25 | 55.9 | 55.3 | 55.9 | the same |
+| kvco_flatness, stretch (%) | at most 10 | 3.08 | 4.31 | 2.46 | the same |
+| startup_gain, our own | at least 2 | 2.20 | 1.42 | 2.54 | vco bench, start-up runs, extracted bank |
+| bandwidth_low (MHz) | at least 1.0 | 1.306 | 1.095 | 1.348 | model bench, linear loop fitted on the extracted bank over the searched codes |
+| bandwidth_high (MHz) | at most 2.0 | 1.512 | 1.505 | 1.620 | the same |
+| peaking, stretch (dB) | at most 1.5 | 1.21 | 0.93 | 1.43 | the same |
+| phase margin (deg) |  | 55.0 | 57.6 | 53.9 | the same |
+| bandwidth_bench_low to bandwidth_bench_high, our own (MHz) | 1.0 to 2.0 | 1.306 to 1.512 | 1.095 to 1.505 | 1.348 to 1.620 | bandwidth bench, the same linear loop from its own runs |
+| jitter, I/Q, 10 kHz to 10 MHz (ps) | at most 2.0 | 1.11 | 1.21 | 1.21 | model bench, an estimate from simulated sensitivities and device noise |
+| ref_spur, pump code 1 (dBc) | at most -45 | -54.8 | -57.6 | -51.0 | model bench, detector, pump and filter on transistors |
+| frac_spur, stretch (dBc) | at most -45 | -86.0 | -84.5 | -82.5 | model bench, model |
+| lock_time, worst of 1452, 1472, 1492 MHz (us) | at most 100 | 89.75 | 92.38 | 88.42 | model bench, model |
+| lock output rises, worst channel (us) |  | 124.8 | 124.8 | 124.8 | the same |
+| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.705 | 0.602 | 0.516 | the same |
 | model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
-| settled at (us) |  | 10.13 | 12.75 | 10.04 | the same, 2000 cycles |
+| settled at (us) |  | 9.83 | 10.71 | 9.13 | the same |
 | lock_tt, lock_corners: locked | 1 | 1 | 1 | 1 | loop bench, transistors |
-| base run drift over the lock cycles (mV) | at most 25 | 14.2 | 15.5 | 18.1 | the same |
-| correction after the step (mV) | negative | -26.0 | -25.1 | -27.3 | the same |
-| divider errors over the lock cycles | 0 | 0 | 0 | 0 | the same |
-| model_agreement (%) | at most 20 | 9.46 | 3.12 | 12.88 | loop bench, model against transistors |
-| power (mW) | at most 50 (tt) | 25.5 | 18.3 | 35.2 | loop bench, transistors |
-| pump_mismatch, nominal device (%) | within +-5 | 0.32 | -0.27 | 1.01 | pump bench, transistors (3 sigma of 30 samples: 1.74 % at ff, the worst corner) |
-| pump_gain, Icp R1 / vref | 4.23 to 5.73 | 4.98 | 5.12 | 4.94 | pump bench, transistors |
+| base run drift over the lock cycles (mV) | at most 25 | 14.7 | 18.1 | 15.3 | the same |
+| correction after the step (mV) | negative | -25.6 | -25.0 | -26.7 | the same |
+| model_agreement (%) | at most 20 | 6.44 | 3.42 | 12.99 | loop bench, model against transistors |
+| power (mW) | at most 50 (tt) | 25.5 |  |  | loop bench, transistors |
+| pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.17 and 1.72 | -1.57 and 1.64 | 0.37 and 1.77 | pump bench, transistors |
+| pump_gain, Icp R1 / vref, our own | 4.23 to 5.73 | 4.94 | 4.96 | 4.90 | pump bench, transistors |
+| offset at codes 0, 1, 3, 7, our own (ns) | 1.5 to 2.5 | 1.83 | 1.83 | 1.82 | pump bench, transistors (code 7 shown; the others within 0.02 ns) |
 | divider_ratios, wrong periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
 | supply_spur (dBc) | at most -40 | -56.65 | -54.83 | -56.91 | ripple bench, transistors, extracted bank |
-| logic_bench, failed checks / cases / unknowns after reset | 0 / at least 5 / 0 | 0 / 18 / 0 | | | logic bench, RTL in Verilator and Icarus |
-| jitter, ref_spur, frac_spur, flow rows | | not built | | | see signoff/pending |
+| logic_bench failures | 0 | 0 |  |  | logic bench, RTL in Verilator and Icarus |
+| flow_setup, slow corner (ns) | at least 0 | 1.113 |  |  | flow bench, stock OpenROAD flow |
+| flow_hold, fast corner (ns) | at least 0 | 0.190 |  |  | the same |
+| flow_routed, violations | 0 | 0 |  |  | the same |
 
 ### Loop bandwidth
 
 The filter's zero sits at 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF). The pump's output carries 1.5 to 4 pF of its own over the locked vctrl (its wide cascodes, enabled or not, leave saturation towards the window's ends), which sits on node A beside C2. The pump's characterisation reads that capacitance at 13 voltages from 0.3 to 1.5 V at each corner; the model puts it on node A at its value at the run's starting vctrl, and the linear loop adds it to C2 at each code's locked vctrl, so C2 itself is one 1 pF unit. C1 is as small as the 1.5 dB peaking row allows at ff (linear loop on the ff channels of run s2: 1.68, 1.50 and 1.36 dB with C1 at 80, 90 and 100 pF), and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
 
-The bandwidth bench (scripts/bandwidth_bench.tcl) gives the same figures without the model's fit: the pump's characterisation with its output capacitance, the oscillator runs at the codes that reach the channels (started at the code that the bank's end codes predict for the reset channel), the filter's values and the linear loop, all at the corner. It reproduces the model bench's figures (1.306 to 1.512 MHz and 1.21 dB at tt, 1.095 to 1.505 MHz and 0.93 dB at ss_m40, as run ci18's model benches printed them) in 333 to 409 s of CPU a corner (runs bw/tt, bw/ss_m40 and bw/ff), most of it in 14 to 18 oscillator runs of about 17 s each, somewhat over the 300 s aimed at. Its rows bandwidth_bench_low and bandwidth_bench_high hold the specification's limits, so the planted pump fault, a reference resistor half its drawn length that doubles every pump current, moves a row of the model without rerunning the settling run: it reads 2.225 MHz at ff and 2.112 MHz at tt against 2.0 (runs bw/faulted_ff and bw/faulted_tt).
+The bandwidth bench (scripts/bandwidth_bench.tcl) gives the same figures without the model's fit: the pump's characterisation with its output capacitance, the oscillator runs at the codes that reach the channels (started at the code that the bank's end codes predict for the reset channel), the filter's values and the linear loop, all at the corner. In run ci20b its figures equal the model bench's at every corner. It took 333 to 409 s of CPU a corner alone (runs bw/tt, bw/ss_m40 and bw/ff) and 506 to 624 s in CI, most of it in 14 to 18 oscillator runs of about 17 s each, over the 300 s aimed at. Its rows bandwidth_bench_low and bandwidth_bench_high hold the specification's limits, so the planted pump fault, a reference resistor half its drawn length that doubles every pump current, moves a row of the model without rerunning the settling run: it reads 2.225 MHz at ff and 2.112 MHz at tt against 2.0 (runs bw/faulted_ff and bw/faulted_tt).
 
 R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. `make crossings-model` judges the same rows at the six crossings (doc/crossings.md).
 
@@ -103,9 +111,27 @@ In run ci15 every divider period of the ten lock cycles held the ratio the modul
 
 The model bench runs the lock from reset at 1452, 1472 and 1492 MHz side by side, each from a logic library whose registers reset to that channel's word. Each run writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search, the fill and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V). The bench prints each channel's figures, the worst lock time and lock-output time over the three (lock_time_us, lock_flag_us) and the least vctrl after the aligned close (lock_vctrl_min_v), which a row of our own holds at 0.45 V or more, the low comparator of the pump's window. lock_time_us is judged on the model's LO phase, which the chip cannot see; the lock output rises on the fourth good 1024-cycle window after the close.
 
-LOCK_TABLE
+| Corner | Channel (MHz) | lock_time_us | lock_flag_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 1452 | 89.75 | 124.828 | 30 | 0.8867 | 0.7597 | 1.6, 2.7, 77.6, 7.9 |
+| tt | 1472 | 88.13 | 124.828 | 24 | 0.7925 | 0.7051 | 1.6, 2.7, 77.6, 6.3 |
+| tt | 1492 | 86.25 | 124.828 | 19 | 0.8564 | 0.7799 | 1.6, 2.7, 77.6, 4.4 |
+| ss_m40 | 1452 | 91.79 | 124.828 | 16 | 0.7524 | 0.6887 | 1.6, 2.7, 77.6, 9.9 |
+| ss_m40 | 1472 | 92.38 | 124.818 | 11 | 0.7065 | 0.6420 | 1.6, 2.7, 77.6, 10.5 |
+| ss_m40 | 1492 | 89.50 | 124.828 | 7 | 0.8731 | 0.6024 | 1.6, 2.7, 77.6, 7.6 |
+| ff | 1452 | 87.21 | 124.828 | 48 | 0.8241 | 0.7387 | 1.6, 2.7, 77.6, 5.3 |
+| ff | 1472 | 88.42 | 124.828 | 41 | 0.7554 | 0.6694 | 1.6, 2.7, 77.6, 6.5 |
+| ff | 1492 | 88.38 | 124.828 | 35 | 0.8087 | 0.5156 | 1.6, 2.7, 77.6, 6.5 |
 
-SETTLE_TEXT
+The figures are from run ci20b.
+
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 1 with KLU and without device bypass. The reference steps 2 ns late two cycles after the preset start. At trtol 2 with bypass, as the run was before, the LO error over 8 us windows fell within 1 kHz by about 9 us and then wandered to -1.26 kHz at tt and -1.42 kHz at ss_m40 (runs after/model_* and exp/long), so model_settled read 0 at those corners; trtol 1 without bypass stayed within 0.42 kHz at ss_m40 and settled at 10.71 us (run exp/ss_A, doc/failures.md). With the 2 us hold and half an 8 us window that needs 16.7 us, so the run is 1750 cycles (18.2 us). Run ci15, with the old close, trtol 2 and bypass, settled at 10.13, 12.75 and 10.04 us.
+
+| Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points |
+|---|---|---|---|---|---|
+| tt | 9.83 | 4.38 | -535 | 0.294 | 329546 |
+| ss_m40 | 10.71 | 3.50 | -285 | 0.310 | 352699 |
+| ff | 9.13 | 5.08 | -671 | 0.285 | 321089 |
 
 ### Controller and crossings
 
@@ -148,17 +174,18 @@ At tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0
 
 ### CI time
 
-Run ci18, a clean clone of commit 2d17de9 with the flow, the jitter budget, the reference spur and the start-up runs added, started at 07:12 UTC and took 101 minutes. It ended SIGNOFF FAIL because the vco bench at ss_m40 and the flow outlasted their 60-minute limits under the load (their limits are now 60 times patience); 21 of 28 rows ran and were met or pending as listed, and the faults passed 3 of 3; the figures of the table below are still those of run ci15. In run ci18 the pump bench gave pump_gain 4.94, 4.96 and 4.90 and offsets of 1.81 to 1.83 ns at every code, the mmd bench 0 ratio errors with load leads of 0.19, 0.25 and 0.16 ns, the vco bench startup_gain 2.20 at tt and 2.54 at ff, and the model bench lock times of 90.46, 92.46 and 90.17 us (tt, ss_m40, ff); at 83 minutes it had also printed bandwidths of 1.306 to 1.512 MHz at tt and 1.095 to 1.505 MHz at ss_m40, with peaking of 1.21 and 0.93 dB.
+CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci20b (commit 56fd682) took 49.3 minutes from start to end and 20,772 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes; ci_time stands in signoff/pending. signoff/skilo.toml took 2817 s (the specification 2524 s, the faults 292 s) and 20,553 s of CPU, beside signoff/bank.toml. The run is bound by its CPU: 20,553 s over 8 cores is 43 minutes. The same tree before the mended close (commit 49f76a1) took 34.3 minutes and 14,160 s. The settling run at trtol 1 without bypass, the bandwidth bench and its rerun under the pump fault, and two more locks from reset a corner make up most of the difference. Run ci20a of commit cc1636d took 52.6 minutes and lost the ss_m40 model bench to the memory killer, because the oscillator-noise deck then kept all 48 of its noise analyses (5.9 GB).
 
-Run ci15 took 68.8 minutes against 45 (23:47:04 to 00:55:55 UTC): set-up, build and tests about 3 minutes, then signoff/bank.toml (148 s) beside signoff/skilo.toml (3986 s, of which the specification 3809 s and the faults 177 s). ci_time stays in signoff/pending. signoff starts a configuration's benches in the order of the specification's rows, which puts the pump's 93 runs (30 mismatch samples at each corner and the nominal runs) before the mmd and loop benches; CI now gives it twenty-four places, and the loop benches began about 14 minutes in, where they began 42 minutes into run ci13. The longest chain is now the model bench: its fit, its band sweeps beside the lock from reset, and the 2000-cycle settling run, which ran 45 to 47 minutes under the load at niceness -5 (1650 cycles took 1460 s of CPU at tt with a light load; doc/failures.md). The model and vco benches took 11,451 and 4,232 s of CPU over the three corners; the ripple, pump and mmd benches print elapsed times only.
+The command benches print their children's CPU (bench_cpu_s). Each ran beside about thirty other ngspice processes, which makes a run take about 1.3 times its CPU alone.
 
-Elapsed times are ngspice's analysis times, which grow with the load; CPU is the children's CPU from their resource usage as each bench prints it (bench_cpu_s). The loop bench prints it too since run ci15; alone at tt (run w3, the same tree with that line added) it took 2302 s of CPU, its base and stepped runs 895 and 908 s elapsed side by side, with the same figures as ci15.
+| Bench | tt (s) | ss_m40 (s) | ff (s) | Longest part |
+|---|---|---|---|---|
+| model | 2707 | 2742 | 2807 | the settling run, 321,089 to 352,699 points |
+| loop | 1329 | 1359 | 1338 | two 23-cycle transistor runs side by side |
+| vco | 649 | 821 | 649 | 130 band runs in four processes, two start-up runs |
+| bandwidth | 565 | 506 | 624 | 14 to 18 oscillator runs at the codes that reach the channels |
 
-| Corner | Base run points, elapsed (s) | Stepped run points, elapsed (s) | Node A at the release (mV) | Settling run points, elapsed (s) | Lock from reset points, elapsed (s) | Fit runs, summed elapsed (s) | Model bench CPU (s) | vco bench CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 40868, 1721 | 40863, 1754 | -66.9 | 270324, 2707 | 550688, 461 | 8, 3235 | 3765 | 1439 |
-| ss_m40 | 40915, 1771 | 40910, 1763 | -5.4 | 284956, 2827 | 616443, 523 | 8, 3244 | 3733 | 1370 |
-| ff | 40860, 1692 | 40859, 1706 | -63.7 | 264685, 2729 | 524045, 481 | 8, 3322 | 3953 | 1423 |
+The other benches (pump with its 93 runs, mmd, ripple, ldo, buf, bank, pfd), the logic bench, the flow and the faults took the remaining 10,000 s or so together; signoff does not report them one by one.
 
 ## Plots
 
