@@ -14,3 +14,12 @@ LOCK_OUT ?= build/lock/$(CORNER)
 
 lock:
 	SKILO_MODEL_RUN=lock signoff sim $(CONFIG) model --corner $(CORNER) --out $(LOCK_OUT)
+
+# The fit, the bandwidth rows and the reference spur at pump codes 0, 1 and 7 (a sign-off run takes
+# code 1, the bandwidth rows' code, alone)
+SPUR_OUT ?= build/spur/$(CORNER)
+
+.PHONY: spur
+
+spur:
+	SKILO_MODEL_RUN=spur signoff sim $(CONFIG) model --corner $(CORNER) --out $(SPUR_OUT)

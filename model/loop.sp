@@ -31,6 +31,9 @@ abank [t6 t5 t4 t3 t2 t1 t0 b2 b1 b0] [vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb2 vb1 vb0] 
 
 .ic v(node_a)=@VSTART@ v(vctrl)=@VSTART@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
+* Only the written columns are kept: every node of the transistor detector and pump kept over a
+* settling run held 3 GB.
+.save @SAVES@
 
 * KLU, and device bypass where the run asks for it (the settling run)
 @OPTIONS@

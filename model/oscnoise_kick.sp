@@ -42,6 +42,8 @@ ikick 0 tp pwl(@KICKS@)
 .ic v(tp)=0.85 v(tn)=0.65
 .tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .options klu method=trap
+* only the written nodes are kept: every node of the oscillator over the kicks held some 3 GB
+.save v(tp) v(tn) v(vreg)
 
 .control
 set wr_singlescale

@@ -12,6 +12,8 @@ astimulus [ref fdiv clrb hold icp2 icp1 icp0] stimulus
 .ic v(node_a)=@VSTART@ v(vctrl)=@VSTART@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .options klu
+* only the written columns are kept
+.save v(vctrl) v(node_a) v(@C1NODE@)
 
 .control
 set wr_singlescale

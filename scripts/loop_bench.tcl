@@ -304,7 +304,7 @@ puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset num
 close $channel
 
 # The pair starts late in a CI run, behind the other benches, so it runs at niceness -5 where it
-# may (as root), as the model's settling run does.
+# may (as root), each run in a simulation slot.
 proc transistorRuns {runs} {
     global deckDir root log
     set command {}
@@ -312,7 +312,7 @@ proc transistorRuns {runs} {
         set channel [open [file join $deckDir $name.sp] w]
         puts -nonewline $channel [transistorDeck $name $edges $stop]
         close $channel
-        append command "nice -n -5 ngspice -b $name.sp > $name.log 2>&1 & pid_$name=\$!; "
+        append command "[join [model::slotPrefix -5]] nice -n -5 ngspice -b $name.sp > $name.log 2>&1 & pid_$name=\$!; "
     }
     foreach {name edges stop} $runs {
         append command "wait \$pid_$name || failed=1; "

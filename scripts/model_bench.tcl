@@ -15,12 +15,14 @@ report vco_fit_error_code [dict get $error code]
 # lock from reset, which are judged at the sign-off corners, and keeps the fit and the bandwidth rows.
 # SKILO_MODEL_RUN=budget, as make budget sets it, keeps the fit, the bandwidth rows and the budget.
 # SKILO_MODEL_RUN=lock, as make lock sets it, keeps the fit and the lock from reset alone.
+# SKILO_MODEL_RUN=spur, as make spur sets it, keeps the fit, the bandwidth rows and the reference
+# spur at pump codes 0, 1 and 7; a sign-off run takes the spur at the bandwidth rows' code alone.
 set parts all
 if {[info exists env(SKILO_MODEL_RUN)] && $env(SKILO_MODEL_RUN) ne ""} {
     set parts $env(SKILO_MODEL_RUN)
 }
-if {$parts ni {all bandwidth budget lock}} {
-    error "loop: SKILO_MODEL_RUN must be all, bandwidth, budget or lock, not '$parts'"
+if {$parts ni {all bandwidth budget lock spur}} {
+    error "loop: SKILO_MODEL_RUN must be all, bandwidth, budget, lock or spur, not '$parts'"
 }
 set failures {}
 
@@ -40,13 +42,15 @@ if {$parts in {all lock}} {
     }
 }
 
-# Reference spur at pump code icp (the bandwidth rows' code), 0 and 7, each from the preset code's
-# vctrl. One code at a time goes beside the locks from reset: its pair of runs, then its run at the
-# lock offset beside the next code's pair, so the bench runs at most seven ngspice processes. A failed
-# code prints no figure.
+# Reference spur at pump code icp (the bandwidth rows' code), from the preset code's vctrl, beside
+# the locks from reset. make spur adds codes 0 and 7, one code at a time: its pair of runs, then its
+# run at the lock offset beside the next code's pair. Those two took some 1,200 s of a corner's CPU
+# under a sign-off run's load and bear on no row (run ci20b), so a sign-off run leaves them out. A
+# failed code prints no figure.
 set spurs {}
-if {$parts eq "all"} {
-    foreach code [lsort -unique [list $icp 0 7]] {
+set spurCodes [expr {$parts eq "spur" ? [lsort -unique [list $icp 0 7]] : $parts eq "all" ? [list $icp] : {}}]
+if {[llength $spurCodes]} {
+    foreach code $spurCodes {
         if {[catch {dict set spurs $code [model::refSpurStart [file join $work spur] $header $netlist $vdd $code $vstart]} message]} {
             puts "ref_spur: code $code did not start: $message"
             continue

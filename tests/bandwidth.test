@@ -20,6 +20,8 @@ proc running {step} {
     set ::most [expr {max($::most, $::running)}]
     if {$::pumpDone} {
         set ::mostWalk [expr {max($::mostWalk, $::running)}]
+    } else {
+        set ::mostFit [expr {max($::mostFit, $::running)}]
     }
 }
 proc model::startVco {workDir header netlist vdd code levels args} {
@@ -61,13 +63,15 @@ proc reset {} {
     set ::running 0
     set ::most 0
     set ::mostWalk 0
+    set ::mostFit 0
     set ::pumpDone 0
     set ::visited {}
     set ::offset 0.0
 }
 
 # Codes 7 and 56 (1572 and 1376 MHz) predict code 30 on the line of 1 / f^2, two codes from the
-# preset 32 that a fit would give; the walk still measures codes 27 to 37 and one beyond each.
+# preset 32 that a fit would give; the walk still measures codes 27 to 37, and with three codes a
+# direction at once it runs up to two beyond the code that ends each direction.
 test bandwidth-figures-start {the figures from the ends' start equal those from the preset} -body {
     reset
     set short [model::bandwidthFigures [scratch] header [file join $cases bandwidth_cells.spice] 1.8]
@@ -78,13 +82,13 @@ test bandwidth-figures-start {the figures from the ends' start equal those from 
         [lsort -integer [dict keys [dict get $short codes]]] \
         [expr {[dict get $short bw_max_mhz] == [dict get $fitted bw_max_mhz]}] \
         [expr {[dict get $short served bw_min_mhz] > 0}] [dict exists $short runs vco_56] [dict exists $short runs vco_63]
-} -result {30 {26 27 28 29 30 31 32 33 34 35 36 37 38} 1 {27 28 29 30 31 32 33 34 35 36 37} 1 1 1 0}
+} -result {30 {25 26 27 28 29 30 31 32 33 34 35 36 37 38 39} 1 {27 28 29 30 31 32 33 34 35 36 37} 1 1 1 0}
 
-test bandwidth-figures-processes {three runs at most with the pump, two in the walk} -body {
+test bandwidth-figures-processes {three runs at most with the pump, six in the walk} -body {
     reset
     model::bandwidthFigures [scratch] header [file join $cases bandwidth_cells.spice] 1.8
-    list $::most $::mostWalk $::running [lrange $::visited 0 1]
-} -result {3 2 0 {7 56}}
+    list $::mostFit $::mostWalk $::most $::running [lrange $::visited 0 1]
+} -result {3 6 6 0 {7 56}}
 
 test bandwidth-figures-pump {the pump's measured current reaches the loop: twice the current, a wider loop} -body {
     reset

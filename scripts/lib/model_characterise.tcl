@@ -176,6 +176,7 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
     set centres [dict get $ends centres]
     set runs [dict get $ends runs]
     set nearest [model::nearestCode $centres $target]
+    model::cosimStartAhead [list [expr {$nearest - 1}] $nearest [expr {$nearest + 1}]]
 
     set divider [model::startVco $workDir $header $netlist $vdd $nearest [list $centre] 1 4e-9 1e-9 40e-9]
     set full {}

@@ -41,61 +41,36 @@ proc model::solveFilter {low high} {
 }
 
 # filter values of the filt cell at the corner, and the oscillator's load on vctrl at each entry of
-# loads {code vctrl ...}; returns dict r1 c1 c2 r3 c3 load (code -> F) figures (cpu_s)
-proc model::filterValues {workDir header netlist loads} {
+# loads {code vctrl ...}, share runs at once; returns dict r1 c1 c2 r3 c3 load (code -> F) figures (cpu_s)
+proc model::filterValues {workDir header netlist loads {share 4}} {
     foreach cell {filt ldo vco bank coil} {
         if {![model::hasCell $netlist $cell]} {
             error "model: the netlist has no $cell for the filter values"
         }
     }
-    set deck "skilo filter values and vctrl load at the corner\n.include $header\n.include $netlist\n"
+
+    # The load is taken at the oscillator's operating point, not over its swing, at 1 MHz where the
+    # loop's phase is decided. One sweep of a point a decade from 1 kHz to 1 MHz takes the operating
+    # point once, where an analysis at each frequency took it three times.
+    set sweep "ac dec 1 1e3 1e6"
+
+    # filter driven at in with vctrl shorted, and at vctrl with in shorted; the input
+    # current less the short's is the admittance of R1 C1 and C2 alone
+    set deck "skilo filter values at the corner\n.include $header\n.include $netlist\n"
     append deck "
-* filter driven at in with vctrl shorted, and at vctrl with in shorted; the input
-* current less the short's is the admittance of R1 C1 and C2 alone
 vforward forward 0 dc 0 ac 1
 xforward forward forward_out 0 filt
 vforward_short forward_out 0 dc 0
 vbackward backward 0 dc 0 ac 1
 xbackward backward_in backward 0 filt
 vbackward_short backward_in 0 dc 0
-
-* oscillators at their locked vctrl, each with its own regulator
-vsupply vdd 0 {vdd}
-vbandgap bandgap 0 {vref}
-vbits bits_high 0 {vdd}
 "
-    set probes {}
-    foreach {code vctrl} $loads {
-        set k c$code
-        append deck "\n* code $code at [format %.4f $vctrl] V\n"
-        append deck "xrbandgap_$k bandgap vref_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
-        append deck "xren_$k vdd en_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
-        append deck "xldo_$k vdd 0 vref_$k en_$k vreg_$k nbias_$k ldo\n"
-        append deck "xvco_$k vreg_$k 0 vctrl_$k tp_$k tn_$k vco\n"
-        set pins {}
-        dict for {bit value} [model::codeBits $code] {
-            lappend pins ${bit}_$k
-            append deck "xr${bit}_$k [expr {$value ? {bits_high} : 0}] ${bit}_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
-        }
-        append deck "xbank_$k tp_$k tn_$k vctrl_$k vreg_$k 0 [join $pins] bank\n"
-        append deck "xcoil_$k tp_$k tn_$k ct_$k coil\n"
-        append deck "vsweep_$k sweep_$k 0 dc [format %.6f $vctrl] ac 1\n"
-        append deck "xrsweep_$k sweep_$k vctrl_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
-        lappend probes $k
-    }
-
-    # The load is taken at the oscillator's operating point, not over its swing, at 1 MHz where the
-    # loop's phase is decided. One sweep of a point a decade from 1 kHz to 1 MHz takes the operating
-    # point once, where an analysis at each frequency took it three times.
-    append deck "\n.control\nac dec 1 1e3 1e6\n"
+    append deck "\n.control\n$sweep\n"
     append deck "let y = -i(vforward) - i(vforward_short)\nlet short = real(i(vforward_short))\nlet back = imag(-i(vbackward))\n"
     foreach {tag index} {low 0 mid 2 high 3} {
         append deck "let f = real(frequency\[$index\])\necho \"${tag}_frequency = \$&f\"\n"
         append deck "let g = real(y\[$index\])\nlet b = imag(y\[$index\])\nlet s = short\[$index\]\nlet a = back\[$index\]\n"
         append deck "echo \"${tag}_g = \$&g\"\necho \"${tag}_b = \$&b\"\necho \"${tag}_short = \$&s\"\necho \"${tag}_back = \$&a\"\n"
-    }
-    foreach k $probes {
-        append deck "let load = imag(-i(vsweep_$k)\[3\] / v(vctrl_$k)\[3\])\necho \"load_$k = \$&load\"\n"
     }
     append deck "rusage time\n.endc\n.end\n"
     set log [model::ngspice $workDir filter $deck]
@@ -118,15 +93,50 @@ vbits bits_high 0 {vdd}
     set result [model::solveFilter [list 1e3 $low_g $low_b] [list 1e5 $mid_g $mid_b]]
     dict set result r3 $r3
     dict set result c3 [expr {$high_back / (2 * acos(-1) * 1e6)}]
+    set cpu [dict get [model::runFigures $log] cpu_s]
+
+    # Each code's oscillator at its locked vctrl, with its own regulator, runs alone, share at once:
+    # fourteen of them in one deck took 3.7 GB and twice the time of fourteen decks of one.
     set load {}
-    foreach {code vctrl} $loads {
-        if {![regexp -line "^load_c$code = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-            error "model: the filter run gave no load at code $code"
+    set pending $loads
+    while {[llength $pending]} {
+        set batch [lrange $pending 0 [expr {2 * $share - 1}]]
+        set pending [lrange $pending [expr {2 * $share}] end]
+        set handles {}
+        foreach {code vctrl} $batch {
+            set k c$code
+            set deck "skilo oscillator load on vctrl at code $code and [format %.4f $vctrl] V\n"
+            append deck ".include $header\n.include $netlist\n"
+            append deck "vsupply vdd 0 {vdd}\nvbandgap bandgap 0 {vref}\nvbits bits_high 0 {vdd}\n"
+            append deck "xrbandgap_$k bandgap vref_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+            append deck "xren_$k vdd en_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+            append deck "xldo_$k vdd 0 vref_$k en_$k vreg_$k nbias_$k ldo\n"
+            append deck "xvco_$k vreg_$k 0 vctrl_$k tp_$k tn_$k vco\n"
+            set pins {}
+            dict for {bit value} [model::codeBits $code] {
+                lappend pins ${bit}_$k
+                append deck "xr${bit}_$k [expr {$value ? {bits_high} : 0}] ${bit}_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+            }
+            append deck "xbank_$k tp_$k tn_$k vctrl_$k vreg_$k 0 [join $pins] bank\n"
+            append deck "xcoil_$k tp_$k tn_$k ct_$k coil\n"
+            append deck "vsweep_$k sweep_$k 0 dc [format %.6f $vctrl] ac 1\n"
+            append deck "xrsweep_$k sweep_$k vctrl_$k 0 sky130_fd_pr__res_high_po w=1 l=2.15\n"
+            append deck "\n.control\n$sweep\n"
+            append deck "let load = imag(-i(vsweep_$k)\[3\] / v(vctrl_$k)\[3\])\necho \"load_$k = \$&load\"\n"
+            append deck "rusage time\n.endc\n.end\n"
+            lappend handles $code [model::launch $workDir load_$k $deck]
         }
-        dict set load $code [expr {$value / (2 * acos(-1) * 1e6)}]
+        foreach {code handle} $handles {
+            set log [model::finish $handle]
+            if {![regexp -line "^load_c$code = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+                error "model: the load run gave no load at code $code"
+            }
+            dict set load $code [expr {$value / (2 * acos(-1) * 1e6)}]
+            set cpu [expr {$cpu + [dict get [model::runFigures $log] cpu_s]}]
+        }
     }
     dict set result load $load
-    dict set result figures [model::runFigures $log]
+    dict set result figures [dict create cpu_s $cpu]
     return $result
 }
 
@@ -442,7 +452,8 @@ proc model::channelLines {served} {
 
 # loopFigures from the runs it needs alone: the pump's characterisation beside the bank's ends held
 # at the centre vctrl, two at a time, then the walk over the band from the code that the ends predict,
-# one code a direction at once. The walk measures every code that reaches the channels from any start
+# three codes a direction at once. One a direction made eight rounds of the walk, which under a planted
+# fault (the bench alone at three corners) were most of the bench's 290 s (run ci20b). The walk measures every code that reaches the channels from any start
 # inside or beside them, so the figures are those of the fitted preset's walk. Returns loopFigures'
 # dict with start (the walk's first code) and the ends' runs added to runs.
 proc model::bandwidthFigures {workDir header netlist vdd {nint 15} {frac 349525}} {
@@ -467,7 +478,7 @@ proc model::bandwidthFigures {workDir header netlist vdd {nint 15} {frac 349525}
     set pump [model::collectPump $pumpRun $vdd]
 
     set fit [dict create preset $start pump $pump sources {vco pump}]
-    set result [model::loopFigures [file join $workDir linear] $header $netlist $vdd $fit $nint $frac 1]
+    set result [model::loopFigures [file join $workDir linear] $header $netlist $vdd $fit $nint $frac 3]
     dict set result start $start
     dict set result runs [dict merge [dict get $ends runs] [dict get $result runs]]
     return $result

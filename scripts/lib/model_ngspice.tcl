@@ -22,11 +22,41 @@ proc model::ngspice {workDir name text} {
     return [model::finish [model::launch $workDir $name $text]]
 }
 
-# start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for model::finish.
+# start deck text as NAME.sp in workDir, one thread, in the background at niceness (model::niceness when
+# empty) and in a simulation slot (model::slotPrefix); returns a handle for model::finish.
 # init holds further lines for the run's .spiceinit, which the runs of one folder share. The file is
 # written whole under another name and then renamed, because a run started just before may be reading
 # it: a run that read it half written ran without these settings.
-proc model::launch {workDir name text {init {}} {niceness 0}} {
+namespace eval model {
+    # niceness of a run that asks for none
+    variable niceness 0
+
+    # Simulation slots shared by the benches of a run (scripts/slot.sh): SKILO_SLOTS of them, 0 for
+    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below, on a sign-off run's longest chain,
+    # takes none.
+    variable slots [expr {[info exists ::env(SKILO_SLOTS)] && $::env(SKILO_SLOTS) ne "" ? $::env(SKILO_SLOTS) : 8}]
+    variable slotsDir [expr {[info exists ::env(SKILO_SLOTS_DIR)] && $::env(SKILO_SLOTS_DIR) ne ""
+                             ? $::env(SKILO_SLOTS_DIR) : [file join $root build slots]}]
+    if {![string is integer -strict $slots] || $slots < 0} {
+        error "model: SKILO_SLOTS must be a count, not '$slots'"
+    }
+}
+
+# the words that put a command in a slot, or none
+proc model::slotPrefix {niceness} {
+    variable slots
+    variable slotsDir
+    variable root
+    if {$slots == 0 || $niceness <= -10} {
+        return {}
+    }
+    return [list sh [file join $root scripts slot.sh] [file normalize $slotsDir] $slots]
+}
+
+proc model::launch {workDir name text {init {}} {niceness {}}} {
+    if {$niceness eq ""} {
+        set niceness $model::niceness
+    }
     file mkdir $workDir
     set spiceinit [file join $workDir .spiceinit]
     set partial [file join $workDir .spiceinit.$name]
@@ -41,8 +71,9 @@ proc model::launch {workDir name text {init {}} {niceness 0}} {
     puts -nonewline $channel $text
     close $channel
     file delete [file join $workDir $name.rc]
-    set script {cd "$1" && nice -n "$3" ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.rc"}
-    set pid [exec sh -c $script sh [file normalize $workDir] $name $niceness &]
+    set script {dir=$1; name=$2; shift 2; cd "$dir" && "$@" ngspice -b "$name.sp" > "$name.log" 2>&1; echo $? > "$name.rc"}
+    set prefix [concat [model::slotPrefix $niceness] nice -n $niceness]
+    set pid [exec sh -c $script sh [file normalize $workDir] $name {*}$prefix &]
     return [dict create workDir $workDir name $name pid $pid]
 }
 
@@ -63,8 +94,12 @@ proc model::finish {handle} {
     set channel [open [file join $workDir $name.log]]
     set log [read $channel]
     close $channel
-    if {$code ne "0" || [regexp -line {^(Error|ERROR)|simulation\(s\) aborted|[Tt]imestep too small|singular matrix} $log]} {
-        error "model: ngspice failed on $name, see [file join $workDir $name.log]"
+    # The message names the exit code (137 is a kill, as by the memory killer) and the log's first
+    # error line, because a sign-off report shows the message and not the run's folder.
+    set pattern {^(?:(?:Error|ERROR).*|.*(?:simulation\(s\) aborted|[Tt]imestep too small|singular matrix).*)$}
+    if {$code ne "0" || [regexp -line $pattern $log]} {
+        set line [expr {[regexp -line $pattern $log first] ? [string range [string trim $first] 0 199] : "no error line"}]
+        error "model: ngspice failed on $name (exit $code; $line), see [file join $workDir $name.log]"
     }
     return $log
 }
@@ -110,6 +145,75 @@ proc model::cosim {workDir band nint frac icp} {
         error "model: the logic library did not build: $message"
     }
     return [file join $folder skilo_ctrl_cosim.so]
+}
+
+# Logic libraries built ahead: the fit names the candidate preset codes once the bank's ends have run,
+# and each candidate's library builds beside the fit's sweeps, so that the settling run, which needs the
+# library of the code the sweeps choose, waits for no build (the build took 66 s under a sign-off run's
+# load, run ci20b). ahead holds the registers (dict nint frac icp) and the folder, or nothing.
+namespace eval model {
+    variable ahead {}
+    variable builds {}
+}
+
+# ask for libraries to be built ahead in folder for the registers nint, frac and icp
+proc model::buildAhead {folder nint frac icp} {
+    variable ahead
+    variable builds
+    set ahead [dict create folder [file normalize $folder] nint $nint frac $frac icp $icp]
+    set builds {}
+}
+
+# start the build ahead of each band code in codes that has none yet; does nothing without buildAhead
+proc model::cosimStartAhead {codes} {
+    variable ahead
+    variable builds
+    variable root
+    if {![dict size $ahead]} {
+        return
+    }
+    dict with ahead {}
+    foreach band $codes {
+        if {$band < 0 || $band > 63 || [dict exists $builds $band]} {
+            continue
+        }
+        set out [file join $folder band$band]
+        file mkdir $out
+        file delete [file join $out build.rc]
+        set script {bash "$1" "$2" "BAND_RESET=$3" "NINT_RESET=$4" "FRAC_RESET=$5" "ICP_RESET=$6" > "$2/build.log" 2>&1; echo $? > "$2/build.rc"}
+        set pid [exec sh -c $script sh [file join $root scripts build_cosim.sh] $out $band $nint $frac $icp &]
+        dict set builds $band [dict create folder $out pid $pid]
+    }
+}
+
+# the library for band code band and the registers nint, frac and icp: the build ahead of that code when
+# one was started for the same registers, else a build now. Every build ahead is waited for.
+proc model::cosimFor {workDir band nint frac icp} {
+    variable ahead
+    variable builds
+    set found {}
+    dict for {code build} $builds {
+        set done [file join [dict get $build folder] build.rc]
+        while {![file exists $done] || [file size $done] == 0} {
+            after 200
+        }
+        model::reap [dict get $build pid]
+        set channel [open $done]
+        set status [string trim [read $channel]]
+        close $channel
+        if {$code == $band && [dict get $ahead nint] == $nint && [dict get $ahead frac] == $frac
+                && [dict get $ahead icp] == $icp} {
+            if {$status ne "0"} {
+                error "model: the logic library did not build: see [file join [dict get $build folder] build.log]"
+            }
+            set found [file join [dict get $build folder] skilo_ctrl_cosim.so]
+        }
+    }
+    set builds {}
+    if {$found ne ""} {
+        return $found
+    }
+    return [model::cosim $workDir $band $nint $frac $icp]
 }
 
 # wait until a background child has exited, then let Tcl reap it

@@ -184,7 +184,8 @@ proc model::loopDeck {workDir fit settings} {
     }
 
     set fields [dict create RUN $name HEADER $header NETLIST $netlist MMD ${name}_mmd.sp \
-        OSCILLATOR $oscillatorText COLUMNS $columns PRE_OSDI $preOsdi \
+        OSCILLATOR $oscillatorText COLUMNS $columns SAVES [join [lmap column $columns {string cat v( $column )}]] \
+        PRE_OSDI $preOsdi \
         REF_FILE $name.ref RESET_FILE $name.reset SERIAL_FILE $name.serial \
         PRESET [expr {$preset ? {pin_high} : {pin_low}}] COSIM $cosim TLOGIC [dict get $delays logic] \
         TPUMP [dict get $delays pump] DETECTOR $text VCD $vcd \
@@ -217,7 +218,7 @@ proc model::start {workDir fit settings} {
     dict set settings tstop [expr {$begin + $cycles * $period}]
     set init [expr {[info exists xtrtol] ? [list "set xtrtol=$xtrtol"] : {}}]
     return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings] $init \
-                [expr {[info exists niceness] ? $niceness : 0}]]
+                [expr {[info exists niceness] ? $niceness : {}}]]
 }
 
 # wait for a run of model::start; returns as model::run, with the least and greatest vctrl in its figures
@@ -425,7 +426,7 @@ proc model::prepare {workDir header netlist vdd fit nint frac icp} {
     file mkdir $workDir
     return [dict create header $header netlist $netlist vdd $vdd \
                 osdi [model::compile $workDir] \
-                cosim [model::cosim $workDir [dict get $fit preset] $nint $frac $icp] \
+                cosim [model::cosimFor $workDir [dict get $fit preset] $nint $frac $icp] \
                 fnom [model::target $nint $frac] vstart [dict get $fit vstart] phase0 0.0]
 }
 

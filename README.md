@@ -208,7 +208,7 @@ make loop CORNER=tt     # netlist the xschem top and run the closed loop on tran
 make test               # the project's own tests of its measurements and logic
 ```
 
-`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf, ripple or bandwidth), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make lock CORNER=ff` runs the fit and the three locks from reset alone. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
+`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf, ripple or bandwidth), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make lock CORNER=ff` runs the fit and the three locks from reset alone. `make spur CORNER=ff` runs the fit, the bandwidth rows and the reference spur at pump codes 0, 1 and 7; a sign-off run takes code 1 alone. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs.
 
