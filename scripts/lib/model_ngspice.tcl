@@ -33,7 +33,7 @@ namespace eval model {
 
     # Simulation slots shared by the benches of a run (scripts/slot.sh): SKILO_SLOTS of them, 0 for
     # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below, on a sign-off run's longest chain,
-    # takes none.
+    # takes none, and one below 0, on the model's and the loop bench's chains, goes first.
     variable slots [expr {[info exists ::env(SKILO_SLOTS)] && $::env(SKILO_SLOTS) ne "" ? $::env(SKILO_SLOTS) : 8}]
     variable slotsDir [expr {[info exists ::env(SKILO_SLOTS_DIR)] && $::env(SKILO_SLOTS_DIR) ne ""
                              ? $::env(SKILO_SLOTS_DIR) : [file join $root build slots]}]
@@ -50,7 +50,8 @@ proc model::slotPrefix {niceness} {
     if {$slots == 0 || $niceness <= -10} {
         return {}
     }
-    return [list sh [file join $root scripts slot.sh] [file normalize $slotsDir] $slots]
+    return [list sh [file join $root scripts slot.sh] [file normalize $slotsDir] $slots \
+                [expr {$niceness < 0 ? "first" : "later"}]]
 }
 
 proc model::launch {workDir name text {init {}} {niceness {}}} {

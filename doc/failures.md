@@ -169,3 +169,5 @@ Each entry is something that did not work on the way, with its cause and the fix
 - With the bleed steered, ss_m40's settling run stayed within 1 kHz from 12.75 us (run ci15, 2000 cycles), where 13.8 us had set the run's 2000 cycles. The settling figures of ci15's three runs, computed again from their first 1900 cycles (19.8 us), gave the same settling times with 5.67, 3.04 and 5.75 us held (the 2000-cycle figures came out to the digit), and from 1850 cycles 5.13, 2.50 and 5.21 us. The run is now 1900 cycles: the settling time, the 2 us hold and half a window are 18.75 us at ss_m40, and 1 us is left beyond it. Model benches of 1900 cycles (run w4, the three corners side by side) gave exactly the figures of the cut runs, the settling runs taking 1417, 1534 and 1411 s elapsed.
 - The first budget took the divider's phase error against the sample mean of the ratio, which left a ramp as large as the modulator's span over the record and read as -83 dBc/Hz at 10 kHz at I/Q. The error is now taken against the word the modulator was given each cycle (frac plus the dither bit).
 - The budget's first run at tt spent 58 minutes of Tcl CPU inside an early version of the oscillator-noise analysis, reading one raw file every five minutes, and was stopped. The analysis now reads each file once; the same work took under 10 minutes on a fresh run.
+- The landing run of commit 390951b failed: the model bench at tt stopped with "ngspice failed on NAME", a message that named neither the run nor its cause, so which run failed is not known. Its signoff/skilo.toml took 2641 s. Three runs then held far more memory than a bench's share of the machine's 24 GB: the oscillators' load on vctrl, fourteen oscillators with their regulators in one ac run, took 3.7 GB (and the bandwidth bench ran the same deck beside the model bench), the settling run kept every node of the detector and pump, 3.2 GB by its end, and the oscillator-kick run of the budget kept every node of the oscillator. Each run now keeps only the nodes it writes (the settling run at tt held 0.29 GB, run exp/save/full, with the same 329,546 points), each oscillator's load is its own run (0.29 GB and about 1.2 s, against 35 s for the fourteen together, with the same loads to every printed digit), and a failed run's message names it, its exit code (137 for a kill) and the first error line of its log. The largest process of run ci21a held 0.77 GB.
+- CI time, ninth attempt. 24 copies of one oscillator characterisation run side by side each took 23.9 s of user time, against 18.6 s for eight copies and 18.1 s alone (runs exp/conc), and a sign-off run had 30 to 45 runnable ngspice processes at a time (run ci13). The settling run at niceness -5 beside about five runnable processes a core took 2,006 s in run ci20b, against 1,066 s alone (run exp/save/full). The command benches' runs now wait for one of eight simulation slots (scripts/slot.sh); the settling run and the model's fit take none and run at niceness -20 and -10, the fit's logic libraries for the three candidate preset codes build beside its sweeps, the reference spur at pump codes 0 and 7, which bears on no row, moved to `make spur`, and the bandwidth bench walks three codes a direction at once. Run ci21a (clean clone of commit 9c9fbaa, quiet machine) took 43.8 minutes and 18,815 s of CPU, against 49.3 minutes and 20,772 s for ci20b, with every figure the same as ci20b's. The settling runs ended 20 to 22 minutes after the start of signoff/skilo.toml, and the run then waited on the loop bench's transistor pair, which started 27 minutes in because its earlier runs had queued for slots behind the vco and bandwidth benches; the model and loop benches' runs now go first to a slot.
