@@ -174,18 +174,20 @@ At tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0
 
 ### CI time
 
-CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci20b (commit 56fd682) took 49.3 minutes from start to end and 20,772 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes; ci_time stands in signoff/pending. signoff/skilo.toml took 2817 s (the specification 2524 s, the faults 292 s) and 20,553 s of CPU, beside signoff/bank.toml. The run is bound by its CPU: 20,553 s over 8 cores is 43 minutes. The same tree before the mended close (commit 49f76a1) took 34.3 minutes and 14,160 s. The settling run at trtol 1 without bypass, the bandwidth bench and its rerun under the pump fault, and two more locks from reset a corner make up most of the difference. Run ci20a of commit cc1636d took 52.6 minutes and lost the ss_m40 model bench to the memory killer, because the oscillator-noise deck then kept all 48 of its noise analyses (5.9 GB).
+CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci21a (commit 9c9fbaa) took 43.8 minutes from start to end and 18,815 s of CPU (user and system, /usr/bin/time over `.ci/run`), within the 45 minutes; the aim is 30. signoff/skilo.toml took 2453 s (the specification 2249 s, the faults 203 s) and 18,563 s of CPU, beside signoff/bank.toml. Every figure was the same as in run ci20b of the tree before, which took 49.3 minutes and 20,772 s.
 
-The command benches print their children's CPU (bench_cpu_s). Each ran beside about thirty other ngspice processes, which makes a run take about 1.3 times its CPU alone.
+The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20; it ended 20 to 22 minutes into the sign-off run of ci21a. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot, which ci21a did not have yet. The largest process of ci21a held 0.77 GB.
+
+The command benches print their children's CPU (bench_cpu_s), in run ci21a:
 
 | Bench | tt (s) | ss_m40 (s) | ff (s) | Longest part |
 |---|---|---|---|---|
-| model | 2707 | 2742 | 2807 | the settling run, 321,089 to 352,699 points |
-| loop | 1329 | 1359 | 1338 | two 23-cycle transistor runs side by side |
-| vco | 649 | 821 | 649 | 130 band runs in four processes, two start-up runs |
-| bandwidth | 565 | 506 | 624 | 14 to 18 oscillator runs at the codes that reach the channels |
+| model | 2390 | 2462 | 2432 | the settling run, 1,198 to 1,311 s elapsed |
+| loop | 1130 | 1146 | 1158 | two 23-cycle transistor runs side by side |
+| vco | 634 | 817 | 638 | 130 band runs in four processes, two start-up runs |
+| bandwidth | 472 | 448 | 541 | 15 to 18 oscillator runs at the codes that reach the channels |
 
-The other benches (pump with its 93 runs, mmd, ripple, ldo, buf, bank, pfd), the logic bench, the flow and the faults took the remaining 10,000 s or so together; signoff does not report them one by one.
+The other benches (pump with its 93 runs, mmd, ripple, ldo, buf, bank, pfd), the logic bench, the flow and the faults took the remaining 4,300 s or so together; signoff does not report them one by one.
 
 ## Plots
 
