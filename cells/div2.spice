@@ -3,13 +3,16 @@
 
 * Clock coupling and bias
 * The tank sits near 0.75 V, which would leave the tails in triode at ss_m40.
-* The clock gates are therefore AC-coupled and biased at 0.8 x vreg instead.
+* The clock gates are therefore AC-coupled and biased at 0.65 x vreg instead.
+* At 0.8 x vreg the clock pairs sat in triode under the data pairs' sources while
+* the latches were balanced, and a small kick there died away at ff and at 85 C,
+* 1.71 V and low res, so the divide-by-two could stay idle from power-up.
 xcp ckp gp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF: 6x the clock gate load, passes 85 % of the swing
 xcn ckn gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matches xcp
 xrgp gp cm vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm: high-pass near 16 MHz
 xrgn gn cm vss sky130_fd_pr__res_high_po w=0.35 l=20 $ matches xrgp
-xrtop vreg cm vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 12 kohm: with xrbot sets cm at 0.8 x vreg
-xrbot cm vss vss sky130_fd_pr__res_high_po w=0.35 l=46 $ 47 kohm: 25 uA through the divider
+xrtop vreg cm vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm: with xrbot sets cm at 0.65 x vreg
+xrbot cm vss vss sky130_fd_pr__res_high_po w=0.35 l=37 $ 38 kohm: 25 uA through the divider
 xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF: holds cm against the clock kickback
 
 * Master latch, transparent while gp is high

@@ -235,7 +235,7 @@ The tree with the flow, the jitter budget, the reference spur, the bleed slices 
      - The ripple bench holds node A from an ideal source through 93 kOhm and leaves the pump out. Much of the pump's 1.5 to 4 pF on node A sits on the rail (the up cascodes' drains in their n-well, their gates on a bias that follows vdd), and an ac run of the pump at code 1 with the real filter passes 0.170 V/V from vdd to vctrl at 10 MHz (tt). That is about -56 dBc at I/Q on its own, as large as the regulator's path, and about -41 dBc at the box corner where the regulator rejects only 14.4 dB.
      - high
      - The ripple bench is to hold the detector, the pump at the bandwidth code in lock and the filter on the rippled rail beside the regulator, oscillator and divider, with node A set only at DC. If the sideband keeps less than 10 dB of margin anywhere, the pump's coupling to the rail is mended.
-     - Pending (``supply_path_pump`` in signoff/pending): not built yet.
+     - Pending (``supply_path_pump`` in signoff/pending): a ripple bench with the detector, the pump and the filter in lock on the rippled rail ran at tt, ss_m40, ff, sf_lv_85_plow and ss_lv_85_plow (runs f7/final_*, -48.6 dBc at worst, at sf_lv_85_plow), but at about 760 s of CPU a corner it is not in the tree until the pump's path is read without a second oscillator run.
    * - F8
      - The budget takes the pump's charge as Icp times the pulse width. With the bleed every pulse is an up pulse, so the fold and every fractional spur are zero by construction, and frac_spur_dbc could only read the modulator's own floor. Its words also put the LO outside the band. A charge that falls by only 0.2 % over the modulator's span gives a line of about -46 dBc at 1472 MHz in the same model.
      - medium
@@ -244,8 +244,8 @@ The tree with the flow, the jitter budget, the reference spur, the bleed slices 
    * - F9
      - The band search's trial codes lie below the code it ends on, so the divider runs up to about 3010 MHz during a search, where the mmd bench never drives it. A divide-by-two that stops there counts nothing, and the search then runs to code 0 and fails.
      - high
-     - The mmd bench is to clock the divider at the highest frequency the search visits at its corner, with the core's least swing there, and the divider is to be mended where it stops.
-     - Pending (``divider_search_range`` and ``crossings_divider`` in signoff/pending): not built yet.
+     - The mmd bench also runs every ratio 12 to 19 once with the divide-by-two driven at the highest frequency the search visits at its corner (3009.6, 3011.5 and 3007.9 MHz at tt, ss_m40 and ff) by the tank's least settled swing there. The divide-by-two had two stable states at 85 C, 1.71 V and low res, and a balanced start left it idle: its clock gates are now biased at 0.65 of vreg, not 0.8, where a 1 fC kick starts it at every corner tried (doc/failures.md).
+     - mmd bench: divider_search_top (search_top_errors, a row of our own, 0 at every corner; 0 at 3009.6, 3011.3 and 3007.9 MHz in runs f9/final_mmd_*) beside divider_ratios; ``make crossings``: the mmd bench counts every ratio at all 40 crossings (run f9/crossings, doc/crossings.md); tests/divider.test, a missed ratio, a dead clock and a garbled record
    * - F10
      - The lock output rises on the fourth good 1024-cycle window after the close, about 125 us after the write of ctrl, while lock_time (about 90 us) is judged on the model's LO phase, which the chip cannot see.
      - medium

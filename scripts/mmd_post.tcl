@@ -2,8 +2,9 @@
 source [file join [file dirname [info script]] lib wave.tcl]
 source [file join [file dirname [info script]] lib divider.tcl]
 
-# Each ratio must be judged over at least this many periods
+# Each ratio must be judged over at least this many periods, and once at the search top
 set wanted 3
+set wantedTop 1
 set ratios {12 13 14 15 16 17 18 19}
 
 if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
@@ -33,19 +34,7 @@ if {[catch {
 }
 
 # The word seen just before fdiv edge k was loaded at that edge and sets period k
-set asked {}
-foreach edge [lrange $fdivRises 0 end-1] {
-    set at [expr {$edge - 100e-12}]
-    set mBits {}
-    foreach name {v(m3) v(m2) v(m1) v(m0)} {
-        lappend mBits [divider::sample $times [dict get $data $name] $at]
-    }
-    set aBits {}
-    foreach name {v(a1) v(a0)} {
-        lappend aBits [divider::sample $times [dict get $data $name] $at]
-    }
-    lappend asked [divider::ratio $mBits $aBits $threshold]
-}
+set asked [divider::asked $data [lrange $fdivRises 0 end-1] $threshold]
 
 # Wrong periods, then ratios judged too few times
 if {[llength $asked] > 0} {
@@ -53,12 +42,7 @@ if {[llength $asked] > 0} {
 } else {
     set errors 0
 }
-foreach ratio $ratios {
-    set seen [llength [lsearch -all -exact $asked $ratio]]
-    if {$seen < $wanted} {
-        incr errors [expr {$wanted - $seen}]
-    }
-}
+incr errors [divider::shortfall $asked $ratios $wanted]
 puts "ratio_errors = $errors"
 puts "periods = [llength $asked]"
 
@@ -159,3 +143,49 @@ if {$loadLeast eq ""} {
 puts "load_ns = [format %.3f [expr {$loadLeast * 1e9}]]"
 puts "load_period_ns = [format %.3f [expr {$loadPeriod * 1e9}]]"
 puts "load_lead_ns = [format %.3f [expr {$leadMost * 1e9}]]"
+
+# Search top: each ratio once from the reset's release, at the band search's highest
+# frequency. A divide-by-two that gives no clock there leaves every asked period wrong.
+set columns {time v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)}
+if {[catch {
+    set top [wave::read [file join $env(SIGNOFF_DIR) mmd_top.txt]]
+    foreach name $columns {
+        if {![dict exists $top $name]} {
+            error "mmd_top.txt has no column $name"
+        }
+    }
+    set topTimes [dict get $top time]
+    set topRelease [lindex [wave::crossings $topTimes [dict get $top v(rstb)] $threshold rise] 0]
+    if {$topRelease eq ""} {
+        error "rstb never rises in mmd_top.txt"
+    }
+    set topCkAll [wave::crossings $topTimes [dict get $top v(ck)] $threshold rise]
+    set topCk {}
+    foreach edge $topCkAll {
+        if {$edge > $topRelease} {
+            lappend topCk $edge
+        }
+    }
+    set topFdiv {}
+    foreach edge [wave::crossings $topTimes [dict get $top v(fdiv)] $threshold rise] {
+        if {$edge > $topRelease} {
+            lappend topFdiv $edge
+        }
+    }
+    set topAsked [divider::asked $top [lrange $topFdiv 0 end-1] $threshold]
+    if {[llength $topAsked] == 0} {
+        set topErrors 0
+    } elseif {[llength $topCkAll] < 2} {
+        set topErrors [llength $topAsked]
+    } else {
+        set topErrors [divider::errors $topCkAll $topFdiv $topAsked]
+    }
+    incr topErrors [divider::shortfall $topAsked $ratios $wantedTop]
+} message]} {
+    puts stderr "mmd_post: $message"
+    exit 1
+}
+if {[llength $topCk] >= 2} {
+    puts "search_top_mhz = [format %.1f [expr {2 * [divider::rate $topCk] / 1e6}]]"
+}
+puts "search_top_errors = $topErrors"

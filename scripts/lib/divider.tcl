@@ -115,3 +115,50 @@ proc divider::ratio {mBits aBits threshold} {
     }
     return [expr {4 * $m + $a}]
 }
+
+# Ratio asked for each period of a bench record: the word on m3..m0 and a1, a0 just
+# before each divider edge, which the counters load at that edge
+proc divider::asked {data edges threshold} {
+    set times [dict get $data time]
+    set result {}
+    foreach edge $edges {
+        set at [expr {$edge - 100e-12}]
+        set mBits {}
+        foreach name {v(m3) v(m2) v(m1) v(m0)} {
+            lappend mBits [divider::sample $times [dict get $data $name] $at]
+        }
+        set aBits {}
+        foreach name {v(a1) v(a0)} {
+            lappend aBits [divider::sample $times [dict get $data $name] $at]
+        }
+        lappend result [divider::ratio $mBits $aBits $threshold]
+    }
+    return $result
+}
+
+# Judgements missing where a ratio was asked fewer than wanted times
+proc divider::shortfall {asked ratios wanted} {
+    if {![string is integer -strict $wanted] || $wanted < 1} {
+        error "divider: wanted count '$wanted' is not a positive integer"
+    }
+    if {[llength $ratios] == 0} {
+        error "divider: no ratios to judge"
+    }
+    set missing 0
+    foreach ratio $ratios {
+        set seen [llength [lsearch -all -exact $asked $ratio]]
+        if {$seen < $wanted} {
+            incr missing [expr {$wanted - $seen}]
+        }
+    }
+    return $missing
+}
+
+# Mean rate of a run of edges, in edges per second
+proc divider::rate {edges} {
+    divider::ascending rate $edges
+    if {[llength $edges] < 2} {
+        error "divider: one edge gives no rate"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}

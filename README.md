@@ -75,6 +75,7 @@ The figures below come from run ci20b, the whole `.ci/run` on a clean clone of c
 | pump_gain, Icp R1 / vref, our own | 4.23 to 5.73 | 4.94 | 4.96 | 4.90 | pump bench, transistors |
 | offset at codes 0, 1, 3, 7, our own (ns) | 1.5 to 2.5 | 1.83 | 1.83 | 1.82 | pump bench, transistors (code 7 shown; the others within 0.02 ns) |
 | divider_ratios, wrong periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
+| divider_search_top, our own, wrong periods at the search's highest frequency | 0 | 0 | 0 | 0 | mmd bench, transistors, at 3009.6, 3011.3 and 3007.9 MHz on the tank's least swing (runs f9/final_mmd_*) |
 | supply_spur (dBc) | at most -40 | -56.65 | -54.83 | -56.91 | ripple bench, transistors, extracted bank |
 | logic_bench failures | 0 | 0 |  |  | logic bench, RTL in Verilator and Icarus |
 | flow_setup, slow corner (ns) | at least 0 | 1.113 |  |  | flow bench, stock OpenROAD flow |
@@ -137,7 +138,7 @@ The settling run (model_settled) keeps the model's dividers and takes the detect
 
 The logic bench closes skilo_ctrl around a behavioural loop whose oscillator table is a vco bench run at tt (tests/cases/logic_vco_tt.txt), with the revised filter. Its 18 cases cover lock from reset at 1452, 1472 and 1492 MHz, channels either side of a code boundary, both ends of the bank inside and outside reach, a retune, vctrl forced to each rail, a calibration that cannot succeed, the preset start, manual band, an unused address and a frac word written in part. A locked channel must sit on a code that the keep rule gives with the count rounded either way. After every close and after the preset start, the first four ratios the controller gives must be those of the bench's own transcription of the modulator, stepped on every divider edge on which the controller's modulator runs, with one LO cycle more on the first, and the modulator must have run three or more steps before the release. A reset test in Icarus counts unknown outputs.
 
-`make crossings` runs the short block benches (pfd, buf, ldo, bank, mmd, pump and the oscillator's start-up run) at the 40 corners of the box of process, supply, temperature and passives that the specification allows, `make crossings-model` the model's bandwidth rows at the first six crossings, and `make -j4 crossings-loop` the whole model and loop benches at the four process skews at 1.71 V (not run yet). The figures and the thin margins are in doc/crossings.md; on the present filter the least bandwidth there was 1.051 MHz (ff_passives_high) and the greatest 1.785 MHz (sf_lv), model fitted on the extracted bank (`make -j6 crossings-model` on commit a540830).
+`make crossings` runs the short block benches (pfd, buf, ldo, bank, mmd, pump and the oscillator's start-up run) at the 40 corners of the box of process, supply, temperature and passives that the specification allows, `make crossings-model` the model's bandwidth rows at the first six crossings, and `make -j4 crossings-loop` the whole model and loop benches at the four process skews at 1.71 V (not run yet). The figures and the thin margins are in doc/crossings.md; on the present filter the least bandwidth there was 1.051 MHz (ff_passives_high) and the greatest 1.785 MHz (sf_lv), model fitted on the extracted bank (`make -j6 crossings-model` on commit a540830). The mmd bench also runs every ratio once at the highest oscillator frequency the band search visits at its corner, driven by the tank's least settled swing there. On the divide-by-two with its clock gates at 0.65 of vreg it counts every ratio at all 40 crossings, where at 0.8 of vreg a balanced start had left it idle at 85 C, 1.71 V and low res (run f9/crossings).
 
 ### Detector offset and reference spur
 

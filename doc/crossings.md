@@ -482,6 +482,16 @@ The rows judged at the crossings are pump_gain (icp_r1_over_vref, 4.23 to 5.73),
 | ss_lv_85_plow | 0.5 | 0.4048 | 508.5 | 50.85 | 3.929 | 6.787 | 0.2025 | 1.54e+04 | none judged | 0 | 117 | 117 |
 | ss_lv_85_phigh | 0.5 | 0.2448 | 500.4 | 50.64 | 2.719 | 4.559 | 0.2016 | 1.386e+04 | none judged | 0 | 140 | 140 |
 
+On the mended divide-by-two, with its clock gates at 0.65 of vreg, the buf bench ran again at the three crossings where the mmd bench had no divider clock (run f9/crossings, 2026-12-22 at 23:32 UTC).
+
+| Crossing | div2_ratio | iq_phase_error_deg | lo_swing_mv | ck_duty_pct | div2_ma | buf_ma | c2c_ma | div2_fmax_mhz | Rows | Exit | Elapsed (s) | CPU (s) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---:|
+| ss_lv_85_plow | 0.5 | 0.3453 | 522.48 | 50.455 | 3.4668 | 7.0022 | 0.20259 | 14632 | none judged | 0 | 88 | 88 |
+| fs_lv_85_plow | 0.5 | 0.29768 | 547.26 | 50.65 | 3.4727 | 6.9772 | 0.21824 | 15402 | none judged | 0 | 73 | 74 |
+| ff_lv_85_plow | 0.5 | 0.092612 | 591.38 | 50.947 | 3.8832 | 6.9317 | 0.23759 | 15402 | none judged | 0 | 74 | 75 |
+
+At ss_lv_85_plow the mended cell draws 3.47 mA against 3.93 mA before, because the lower clock bias leaves its tails less headroom (0.13 V against 0.24 V at the balanced operating point), and the LO swing reads 522 mV against 509 mV.
+
 ### Divider (mmd)
 
 15 of the 40 crossings ran.
@@ -503,6 +513,59 @@ The rows judged at the crossings are pump_gain (icp_r1_over_vref, 4.23 to 5.73),
 | fs_lv_m40_plow | 0 | 24 | 1 | 0.564 | 3.96 | 7.82 | 0.216 | all met | 0 | 259 | 255 |
 | fs_lv_85_plow | void | void | void | void | void | void | void | divider_ratios not measured | 1 | 197 | 196 |
 | fs_lv_85_phigh | 0 | 24 | 1 | 0.926 | 3.96 | 7.815 | 0.228 | all met | 0 | 227 | 226 |
+
+### Divider (mmd) on the mended divide-by-two
+
+40 of the 40 crossings ran, with the clock gates of the divide-by-two at 0.65 of vreg (see the failure below). The runs were made by the crossings target's rules, three at a time, with the output folder in the scratch area (run f9/crossings) on 2026-12-22 between 22:56 and 23:31 UTC, on commit d30bf30 with the uncommitted edits that each log lists.
+
+The bench now also runs each ratio 12 to 19 once at the band search's highest oscillator frequency, with the tank's least settled swing on the divide-by-two. search_top_mhz is that frequency as read from the divider clock, and search_top_drive_v the drive's peak between tp and tn, 1 to 2 % under the swing because of the stand-in's 150 ohm. The deck tells the corners apart by their temperature and supply, so the crossings at 85 °C and 1.89 V take ff's figures (3007.9 MHz, 1.224 V), those at -40 °C and 1.71 V take ss_m40's, and every other crossing takes the highest frequency and the least swing of the three (3011.5 MHz, 1.042 V).
+
+| Crossing | ratio_errors | periods | reset_to_fdiv_ck | first_edge_ns | fdiv_high_min_ck | load_ns | load_lead_ns | search_top_mhz | search_top_drive_v | search_top_errors | Rows | Exit | Elapsed (s) | CPU (s) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---:|
+| tt_lv_m40_plow | 0 | 24 | 1 | 0.509 | 3.97 | 7.83 | 0.206 | 3011.4 | 1.0313 | 0 | all met | 0 | 131 | 131 |
+| tt_lv_m40_phigh | 0 | 24 | 1 | 0.87 | 3.97 | 7.836 | 0.206 | 3011.4 | 1.0339 | 0 | all met | 0 | 130 | 130 |
+| tt_lv_85_plow | 0 | 24 | 1 | 0.851 | 3.97 | 7.83 | 0.212 | 3011.5 | 1.0242 | 0 | all met | 0 | 130 | 130 |
+| tt_lv_85_phigh | 0 | 24 | 1 | 0.871 | 3.97 | 7.83 | 0.212 | 3011.5 | 1.0283 | 0 | all met | 0 | 122 | 122 |
+| tt_hv_m40_plow | 0 | 24 | 1 | 0.739 | 3.98 | 7.871 | 0.172 | 3011.5 | 1.0305 | 0 | all met | 0 | 129 | 129 |
+| tt_hv_m40_phigh | 0 | 24 | 1 | 0.764 | 3.98 | 7.871 | 0.171 | 3011.4 | 1.0335 | 0 | all met | 0 | 135 | 136 |
+| tt_hv_85_plow | 0 | 24 | 1 | 0.78 | 3.97 | 7.859 | 0.183 | 3007.9 | 1.2036 | 0 | all met | 0 | 130 | 131 |
+| tt_hv_85_phigh | 0 | 24 | 1 | 0.799 | 3.97 | 7.859 | 0.183 | 3007.9 | 1.2078 | 0 | all met | 0 | 116 | 116 |
+| ss_lv_m40_plow | 0 | 24 | 1 | 0.677 | 3.96 | 7.787 | 0.251 | 3011.2 | 1.0296 | 0 | all met | 0 | 124 | 125 |
+| ss_lv_m40_phigh | 0 | 24 | 1 | 0.716 | 3.97 | 7.789 | 0.251 | 3011.3 | 1.033 | 0 | all met | 0 | 117 | 118 |
+| ss_lv_85_plow | 0 | 24 | 1 | 0.639 | 3.96 | 7.778 | 0.259 | 3011.5 | 1.0241 | 0 | all met | 0 | 122 | 122 |
+| ss_lv_85_phigh | 0 | 24 | 1 | 0.66 | 3.96 | 7.778 | 0.259 | 3011.5 | 1.0273 | 0 | all met | 0 | 120 | 121 |
+| ss_hv_m40_plow | 0 | 24 | 1 | 0.831 | 3.97 | 7.837 | 0.205 | 3011.4 | 1.0287 | 0 | all met | 0 | 115 | 116 |
+| ss_hv_m40_phigh | 0 | 24 | 1 | 0.862 | 3.97 | 7.837 | 0.205 | 3011.4 | 1.0326 | 0 | all met | 0 | 127 | 128 |
+| ss_hv_85_plow | 0 | 24 | 1 | 0.87 | 3.98 | 7.822 | 0.22 | 3007.9 | 1.2036 | 0 | all met | 0 | 118 | 119 |
+| ss_hv_85_phigh | 0 | 24 | 1 | 0.889 | 3.97 | 7.822 | 0.22 | 3007.9 | 1.2068 | 0 | all met | 0 | 123 | 124 |
+| ff_lv_m40_plow | 0 | 24 | 1 | 0.743 | 3.98 | 7.87 | 0.173 | 3011.5 | 1.0327 | 0 | all met | 0 | 124 | 125 |
+| ff_lv_m40_phigh | 0 | 24 | 1 | 0.769 | 3.98 | 7.87 | 0.173 | 3011.4 | 1.0347 | 0 | all met | 0 | 124 | 124 |
+| ff_lv_85_plow | 0 | 24 | 1 | 0.763 | 3.98 | 7.864 | 0.178 | 3011.5 | 1.0249 | 0 | all met | 0 | 119 | 119 |
+| ff_lv_85_phigh | 0 | 24 | 1 | 0.782 | 3.98 | 7.865 | 0.178 | 3011.5 | 1.0291 | 0 | all met | 0 | 122 | 122 |
+| ff_hv_m40_plow | 0 | 24 | 1 | 0.672 | 3.99 | 7.897 | 0.146 | 3011.5 | 1.0321 | 0 | all met | 0 | 124 | 124 |
+| ff_hv_m40_phigh | 0 | 24 | 1 | 0.694 | 3.99 | 7.897 | 0.146 | 3011.5 | 1.0344 | 0 | all met | 0 | 134 | 135 |
+| ff_hv_85_plow | 0 | 24 | 1 | 0.708 | 3.97 | 7.887 | 0.155 | 3007.9 | 1.2042 | 0 | all met | 0 | 134 | 134 |
+| ff_hv_85_phigh | 0 | 24 | 1 | 0.726 | 3.98 | 7.887 | 0.155 | 3007.9 | 1.2086 | 0 | all met | 0 | 132 | 133 |
+| sf_lv_m40_plow | 0 | 24 | 2 | 1.12 | 3.98 | 7.84 | 0.202 | 3011.4 | 1.0323 | 0 | all met | 0 | 133 | 134 |
+| sf_lv_m40_phigh | 0 | 24 | 1 | 0.491 | 3.97 | 7.836 | 0.202 | 3011.4 | 1.0346 | 0 | all met | 0 | 129 | 130 |
+| sf_lv_85_plow | 0 | 24 | 1 | 0.803 | 3.97 | 7.841 | 0.201 | 3011.5 | 1.0244 | 0 | all met | 0 | 122 | 123 |
+| sf_lv_85_phigh | 0 | 24 | 1 | 0.824 | 3.97 | 7.842 | 0.201 | 3011.5 | 1.0286 | 0 | all met | 0 | 115 | 115 |
+| sf_hv_m40_plow | 0 | 24 | 1 | 0.7 | 3.98 | 7.875 | 0.167 | 3011.5 | 1.0318 | 0 | all met | 0 | 124 | 124 |
+| sf_hv_m40_phigh | 0 | 24 | 1 | 0.725 | 3.98 | 7.875 | 0.167 | 3011.4 | 1.0342 | 0 | all met | 0 | 130 | 130 |
+| sf_hv_85_plow | 0 | 24 | 1 | 0.742 | 3.98 | 7.869 | 0.173 | 3007.9 | 1.2038 | 0 | all met | 0 | 124 | 125 |
+| sf_hv_85_phigh | 0 | 24 | 1 | 0.761 | 3.98 | 7.869 | 0.173 | 3007.9 | 1.2082 | 0 | all met | 0 | 125 | 125 |
+| fs_lv_m40_plow | 0 | 24 | 1 | 0.89 | 3.97 | 7.826 | 0.216 | 3011.4 | 1.03 | 0 | all met | 0 | 124 | 124 |
+| fs_lv_m40_phigh | 0 | 24 | 1 | 0.922 | 3.97 | 7.826 | 0.216 | 3011.4 | 1.0332 | 0 | all met | 0 | 117 | 118 |
+| fs_lv_85_plow | 0 | 24 | 1 | 0.906 | 3.97 | 7.815 | 0.229 | 3011.5 | 1.0244 | 0 | all met | 0 | 120 | 121 |
+| fs_lv_85_phigh | 0 | 24 | 1 | 0.925 | 3.97 | 7.815 | 0.228 | 3011.5 | 1.0278 | 0 | all met | 0 | 114 | 114 |
+| fs_hv_m40_plow | 0 | 24 | 1 | 0.78 | 3.97 | 7.863 | 0.179 | 3011.4 | 1.0291 | 0 | all met | 0 | 122 | 122 |
+| fs_hv_m40_phigh | 0 | 24 | 1 | 0.804 | 3.97 | 7.864 | 0.179 | 3011.4 | 1.0327 | 0 | all met | 0 | 123 | 124 |
+| fs_hv_85_plow | 0 | 24 | 1 | 0.822 | 3.97 | 7.848 | 0.195 | 3007.9 | 1.2039 | 0 | all met | 0 | 141 | 142 |
+| fs_hv_85_phigh | 0 | 24 | 1 | 0.841 | 3.97 | 7.848 | 0.195 | 3007.9 | 1.2072 | 0 | all met | 0 | 140 | 141 |
+
+Every ratio counts at every crossing, at 2984 MHz and at the search's top, and the three crossings that had no divider clock before now count as the others do.
+
+The table's swings need not be a crossing's own. The start-up runs of the present core (runs f9/crossings/startup_*) give a least swing of 1.10 V at ss_lv_85_plow, above the 1.042 V it was driven with, but 0.90 V at ss_hv_85_phigh (code 63), which took ff's 1.224 V. A copy of the deck with 0.90 V at 3011.5 MHz (runs f9/mmdlow_*, 0.886 V at the divide-by-two) counted every ratio at ss_hv_85_phigh and at ss_lv_85_phigh, with search_top_errors 0.
 
 ### Bank, extracted (bank)
 
@@ -565,6 +628,8 @@ The amplifier's mirror load is now a low-threshold pfet. On the mended pump (run
 
 The mmd bench stops working at ss_lv_85_plow. Its post script finds no fdiv edge (`mmd_post: fdiv never rises`), so signoff voids the run, divider_ratios has no value and the run exits with status 1. ss_lv_85_phigh, with the same transistors, supply and temperature, counts every ratio. A 30 ns copy of the deck with the inner nodes saved (run crossings/diag) shows that the divide-by-two never toggles there. Its outputs ip and in stay between 1.23 and 1.27 V, 40 mV of swing against 1.03 to 1.51 V at ss_lv_85_phigh, so the converter's cross-coupled stage settles with ck high from 8 ns on and the divider gets no clock. The bench drives the divide-by-two with its oscillator stand-in, 0.45 V a side through 150 ohm (0.88 V peak differential at tp and tn). In the buf bench at the same crossing, driven with 1 V peak differential through 50 ohm, it still divides (div2_ratio 0.500). The start-up run gives the tank 1.38 V (code 63) to 1.49 V (code 0) of settled swing at this crossing, more than the stand-in, so the loop itself may well divide here. That has not been run. fs_lv_85_plow fails in the same way (`fdiv never rises`), and ff_lv_85_plow nearly so, with fast transistors. Its post script stops with `divider: the clock record does not span the divider edges`, and the saved record shows ck between 0.73 and 1.73 V for the first 20 ns and then never below 1.43 V, with no fdiv edge until 240 ns. No copy of those two decks was run with the inner nodes saved, so the idle divide-by-two is inferred there from the same pattern and not shown. sf_lv_85_plow counts every ratio. The three failures are at 85 °C, 1.71 V and low res, so the divide-by-two at the hot end with low load resistors has lost its sensitivity at 2984 MHz for a 0.88 V drive, which it keeps at the other crossings run so far. No cell or bench was changed.
 
+The divide-by-two had lost its start rather than its sensitivity. With the clock gates at 0.8 of vreg and both latches balanced, as the bench's operating point leaves them, the clock pairs sat in triode under the data pairs' sources, and that balanced state held. A 1 fC kick between ip and in died away on 0.88 and 1.02 V of drive at 2984 and 3011.5 MHz, while a 100 fC kick started a division that held (Design failures). The buf bench starts its latches off balance, which is why it divided at ss_lv_85_plow. The clock gates now sit at 0.65 of vreg, and the mmd bench counts every ratio at all three crossings and at the other 37 (above).
+
 ### Start-up runs on the earlier core
 
 The first ten start-up runs (every ss_lv and ff_lv crossing, and sf_lv_85) simulated the core before it grew from 20 to 36 units a side, and four of them missed startup_gain (1.42 at ss_lv_m40_phigh, 1.67 at ss_lv_85_phigh, 1.71 at ss_lv_m40_plow and 1.89 at sf_lv_85_phigh, against at least 2). Those ten were run again on the 36-unit core, and the table gives the new runs; the old ones are kept in run crossings/box_superseded. On the 36-unit core startup_gain held at every crossing, least 2.18 at ss_hv_m40_phigh, where code 63 settles to 1.32 V in 6.3 ns. The core is 20 units again, so the ten runs above are the present core's, and its other thirty crossings have not run.
@@ -580,5 +645,7 @@ The regulator held vreg at every crossing, but the sf crossings with low passive
 ## Not run at the corners of the box
 
 Of the 280 runs of `make crossings`, 218 were made. pfd, ldo, bank, pump and the start-up run ran at all 40 crossings. buf ran at 3 and mmd at 15, because the machine was shared with other jobs and the runs were held to two benches at a time. The rest of buf would take about 4,771 s of CPU (129 s a run) and the rest of mmd about 4,962 s (198 s a run), so the whole target takes about 25,191 s (7.0 hours) of CPU (pfd 169, buf 129, ldo 43, bank 6, mmd 198, pump 25 and start-up 59 s a run, the start-up run on two ngspice processes). mmd should run first, because it has already failed at three crossings.
+
+mmd has since run at all 40 crossings on the mended divide-by-two and buf at three of them (above). The start-up runs, which hold the divide-by-two on the tank, have not run again at the crossings.
 
 `make crossings-loop` (eight runs) was not run. The full vco bench, the ripple bench, the pump's 30 mismatch samples and the model bench have not run at the corners of the box. The ripple bench should run at least at sf_lv_85_plow and ss_lv_85_plow (see above), and the vco bench again at ss_lv_m40_plow and ff_hv_85_phigh (the same corners as ss_m40_passives_low and ff_passives_high), where the band came closest to its ends at the first six crossings, because the core has grown since.

@@ -46,6 +46,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - A cross-coupled pair on the second-stage outputs latched the converter at ss_m40 and stopped ck. The pair sits on the full-swing third-stage outputs at half strength.
 - The mmd's clock input is about 30 fF of TSPC gates, not 5 fF, so the bench uses the real mmd. With rstb high from time zero fdiv never toggled at tt or ss_m40, so the bench releases reset at 5 ns.
 - With the mmd and a twin regulator in the deck, the divider's frequency sweep took 10 minutes a corner. The converter and mmd are unpowered during the sweep, which uses 25 % steps and two halvings.
+- The mmd bench got no divider clock at ss_lv_85_plow, fs_lv_85_plow and ff_lv_85_plow (85 °C, 1.71 V, low res), because the divide-by-two had two stable states there. With the clock gates at 0.8 of vreg and both latches balanced, as at the operating point (ss_lv_85_plow: outputs at 1.249 V, the data pairs' sources at 0.44 V, the clock pairs' sources at 0.24 V), the clock pairs sat in triode with 0.20 V across them and the tails had 0.24 V. A 1 fC kick between ip and in then died away on 0.88 and 1.02 V of drive at 2984 and 3011.5 MHz, while a 100 fC kick started a division that held. The mmd bench starts from its symmetric operating point and stayed idle, and the buf bench, which starts its latches off balance, divided. At ff a 1 fC kick also died away on 1.02 V of drive. The clock gates now sit at 0.65 of vreg (xrtop 21 k, xrbot 38 k, the same 25 uA). The clock pairs saturate, and a 1 fC kick starts the division at tt, ss_m40, ff and the three crossings on 0.88 and 1.02 V at both frequencies, and on 0.69 V at fs_lv_85_plow and ff_lv_85_plow (runs f9/sense*, the divide-by-two with the buffers and the converter). At 0.7 of vreg ff_lv_85_plow still stayed idle on 0.69 V, and at 0.75 ss_lv_85_plow needed 1.02 V. The buf bench's top input frequency at ss_m40 fell from 13,092 to 12,322 MHz, and the tank's resonance in the start-up runs rose by 0.4 to 1.8 MHz.
 
 ## Oscillator and bank
 
@@ -171,3 +172,4 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The budget's first run at tt spent 58 minutes of Tcl CPU inside an early version of the oscillator-noise analysis, reading one raw file every five minutes, and was stopped. The analysis now reads each file once; the same work took under 10 minutes on a fresh run.
 - The landing run of commit 390951b failed: the model bench at tt stopped with "ngspice failed on NAME", a message that named neither the run nor its cause, so which run failed is not known. Its signoff/skilo.toml took 2641 s. Three runs then held far more memory than a bench's share of the machine's 24 GB: the oscillators' load on vctrl, fourteen oscillators with their regulators in one ac run, took 3.7 GB (and the bandwidth bench ran the same deck beside the model bench), the settling run kept every node of the detector and pump, 3.2 GB by its end, and the oscillator-kick run of the budget kept every node of the oscillator. Each run now keeps only the nodes it writes (the settling run at tt held 0.29 GB, run exp/save/full, with the same 329,546 points), each oscillator's load is its own run (0.29 GB and about 1.2 s, against 35 s for the fourteen together, with the same loads to every printed digit), and a failed run's message names it, its exit code (137 for a kill) and the first error line of its log. The largest process of run ci21a held 0.77 GB.
 - CI time, ninth attempt. 24 copies of one oscillator characterisation run side by side each took 23.9 s of user time, against 18.6 s for eight copies and 18.1 s alone (runs exp/conc), and a sign-off run had 30 to 45 runnable ngspice processes at a time (run ci13). The settling run at niceness -5 beside about five runnable processes a core took 2,006 s in run ci20b, against 1,066 s alone (run exp/save/full). The command benches' runs now wait for one of eight simulation slots (scripts/slot.sh); the settling run and the model's fit take none and run at niceness -20 and -10, the fit's logic libraries for the three candidate preset codes build beside its sweeps, the reference spur at pump codes 0 and 7, which bears on no row, moved to `make spur`, and the bandwidth bench walks three codes a direction at once. Run ci21a (clean clone of commit 9c9fbaa, quiet machine) took 43.8 minutes and 18,815 s of CPU, against 49.3 minutes and 20,772 s for ci20b, with every figure the same as ci20b's. The settling runs ended 20 to 22 minutes after the start of signoff/skilo.toml, and the run then waited on the loop bench's transistor pair, which started 27 minutes in because its earlier runs had queued for slots behind the vco and bandwidth benches; the model and loop benches' runs now go first to a slot.
+- The first test of the search-top figure read 3009.2 MHz from a record written at 3011.5 MHz. The record's edges lie on its sample grid, a tenth of a ck period, and rounding moves single edges by a step. The test allows 5 MHz now, which still catches a factor of two.
