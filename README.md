@@ -44,39 +44,39 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci20b, the whole `.ci/run` on a clean clone of commit 56fd682 on 2026-12-22 (started 18:23 UTC, a copy of the shared folder beside it, nothing else running on the machine). It ended SIGNOFF OPEN with 30 of 31 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from run ci21b, the whole `.ci/run` on a clean clone of commit 353bfc6 on 2026-12-22 (started 23:53 UTC, a copy of the shared folder beside it, nothing else running on the machine), except the rows marked with other runs. It ended SIGNOFF OPEN with 31 of 32 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 2904 | 2687.1 | 2574.6 | 2810.1 | vco bench, transistors, extracted bank |
-| range_high, highest frequency (MHz) | at least 2984 | 3153.8 | 3060.6 | 3257.7 | the same |
-| code_overlap (%) | at least 25 | 55.9 | 55.3 | 55.9 | the same |
-| kvco_flatness, stretch (%) | at most 10 | 3.08 | 4.31 | 2.46 | the same |
+| range_low, lowest frequency (MHz) | at most 2904 | 2687.7 | 2575.2 | 2810.8 | vco bench, transistors, extracted bank |
+| range_high, highest frequency (MHz) | at least 2984 | 3154.8 | 3061.6 | 3258.8 | the same |
+| code_overlap (%) | at least 25 | 55.9 | 55.3 | 56.0 | the same |
+| kvco_flatness, stretch (%) | at most 10 | 3.09 | 4.32 | 2.47 | the same |
 | startup_gain, our own | at least 2 | 2.20 | 1.42 | 2.54 | vco bench, start-up runs, extracted bank |
-| bandwidth_low (MHz) | at least 1.0 | 1.306 | 1.095 | 1.348 | model bench, linear loop fitted on the extracted bank over the searched codes |
-| bandwidth_high (MHz) | at most 2.0 | 1.512 | 1.505 | 1.620 | the same |
-| peaking, stretch (dB) | at most 1.5 | 1.21 | 0.93 | 1.43 | the same |
-| phase margin (deg) |  | 55.0 | 57.6 | 53.9 | the same |
-| bandwidth_bench_low to bandwidth_bench_high, our own (MHz) | 1.0 to 2.0 | 1.306 to 1.512 | 1.095 to 1.505 | 1.348 to 1.620 | bandwidth bench, the same linear loop from its own runs |
-| jitter, I/Q, 10 kHz to 10 MHz (ps) | at most 2.0 | 1.11 | 1.21 | 1.21 | model bench, an estimate from simulated sensitivities and device noise |
-| ref_spur, pump code 1 (dBc) | at most -45 | -54.8 | -57.6 | -51.0 | model bench, detector, pump and filter on transistors |
-| frac_spur, stretch (dBc) | at most -45 | -86.0 | -84.5 | -82.5 | model bench, model |
-| lock_time, worst of 1452, 1472, 1492 MHz (us) | at most 100 | 89.75 | 92.38 | 88.42 | model bench, model |
+| bandwidth_low (MHz) | at least 1.0 | 1.304 | 1.108 | 1.387 | model bench, linear loop fitted on the extracted bank over the searched codes |
+| bandwidth_high (MHz) | at most 2.0 | 1.554 | 1.484 | 1.623 | the same |
+| peaking, stretch (dB) | at most 1.5 | 1.17 | 0.92 | 1.36 | the same |
+| phase margin (deg) |  | 55.7 | 57.2 | 55.0 | the same |
+| bandwidth_bench_low to bandwidth_bench_high, our own (MHz) | 1.0 to 2.0 | 1.304 to 1.554 | 1.108 to 1.484 | 1.387 to 1.623 | bandwidth bench, the same linear loop from its own runs |
+| jitter, I/Q, 10 kHz to 10 MHz (ps) | at most 2.0 | 1.20 | 1.21 | 1.18 | model bench, an estimate from simulated sensitivities and device noise |
+| ref_spur, pump code 1 (dBc) | at most -45 | -54.4 | -57.5 | -50.6 | model bench, detector, pump and filter on transistors |
+| frac_spur, stretch (dBc) | at most -45 | -83.4 | -84.5 | -83.2 | model bench, model |
+| lock_time, worst of 1452, 1472, 1492 MHz (us) | at most 100 | 89.83 | 92.38 | 88.71 | model bench, model |
 | lock output rises, worst channel (us) |  | 124.8 | 124.8 | 124.8 | the same |
-| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.705 | 0.602 | 0.516 | the same |
+| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.487 | 0.525 | 0.470 | the same |
 | model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
-| settled at (us) |  | 9.83 | 10.71 | 9.13 | the same |
+| settled at (us) |  | 9.92 | 10.88 | 8.54 | the same |
 | lock_tt, lock_corners: locked | 1 | 1 | 1 | 1 | loop bench, transistors |
-| base run drift over the lock cycles (mV) | at most 25 | 14.7 | 18.1 | 15.3 | the same |
-| correction after the step (mV) | negative | -25.6 | -25.0 | -26.7 | the same |
-| model_agreement (%) | at most 20 | 6.44 | 3.42 | 12.99 | loop bench, model against transistors |
-| power (mW) | at most 50 (tt) | 25.5 |  |  | loop bench, transistors |
+| base run drift over the lock cycles (mV) | at most 25 | 15.2 | 15.0 | 14.6 | the same |
+| correction after the step (mV) | negative | -25.6 | -25.2 | -26.6 | the same |
+| model_agreement (%) | at most 20 | 9.00 | 4.53 | 12.76 | loop bench, model against transistors |
+| power (mW) | at most 50 (tt) | 25.5 | ? | ? | loop bench, transistors |
 | pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.17 and 1.72 | -1.57 and 1.64 | 0.37 and 1.77 | pump bench, transistors |
 | pump_gain, Icp R1 / vref, our own | 4.23 to 5.73 | 4.94 | 4.96 | 4.90 | pump bench, transistors |
 | offset at codes 0, 1, 3, 7, our own (ns) | 1.5 to 2.5 | 1.83 | 1.83 | 1.82 | pump bench, transistors (code 7 shown; the others within 0.02 ns) |
 | divider_ratios, wrong periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
-| divider_search_top, our own, wrong periods at the search's highest frequency | 0 | 0 | 0 | 0 | mmd bench, transistors, at 3009.6, 3011.3 and 3007.9 MHz on the tank's least swing (runs f9/final_mmd_*) |
-| supply_spur (dBc) | at most -40 | -56.65 | -54.83 | -56.91 | ripple bench, transistors, extracted bank |
+| divider_search_top, our own, wrong periods at the search's highest frequency | 0 | 0 | 0 | 0 | mmd bench, transistors, at 3009.6, 3011.3 and 3007.9 MHz on the tank's least swing |
+| supply_spur (dBc) | at most -40 | -56.76 | -55.02 | -56.94 | ripple bench, transistors, extracted bank |
 | logic_bench failures | 0 | 0 |  |  | logic bench, RTL in Verilator and Icarus |
 | flow_setup, slow corner (ns) | at least 0 | 1.113 |  |  | flow bench, stock OpenROAD flow |
 | flow_hold, fast corner (ns) | at least 0 | 0.190 |  |  | the same |
@@ -114,25 +114,25 @@ The model bench runs the lock from reset at 1452, 1472 and 1492 MHz side by side
 
 | Corner | Channel (MHz) | lock_time_us | lock_flag_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 1452 | 89.75 | 124.828 | 30 | 0.8867 | 0.7597 | 1.6, 2.7, 77.6, 7.9 |
-| tt | 1472 | 88.13 | 124.828 | 24 | 0.7925 | 0.7051 | 1.6, 2.7, 77.6, 6.3 |
-| tt | 1492 | 86.25 | 124.828 | 19 | 0.8564 | 0.7799 | 1.6, 2.7, 77.6, 4.4 |
-| ss_m40 | 1452 | 91.79 | 124.828 | 16 | 0.7524 | 0.6887 | 1.6, 2.7, 77.6, 9.9 |
-| ss_m40 | 1472 | 92.38 | 124.818 | 11 | 0.7065 | 0.6420 | 1.6, 2.7, 77.6, 10.5 |
-| ss_m40 | 1492 | 89.50 | 124.828 | 7 | 0.8731 | 0.6024 | 1.6, 2.7, 77.6, 7.6 |
-| ff | 1452 | 87.21 | 124.828 | 48 | 0.8241 | 0.7387 | 1.6, 2.7, 77.6, 5.3 |
-| ff | 1472 | 88.42 | 124.828 | 41 | 0.7554 | 0.6694 | 1.6, 2.7, 77.6, 6.5 |
-| ff | 1492 | 88.38 | 124.828 | 35 | 0.8087 | 0.5156 | 1.6, 2.7, 77.6, 6.5 |
+| tt | 1452 | 88.75 | 124.828 | 30 | 0.8569 | 0.7622 | 1.6, 2.7, 77.6, 6.9 |
+| tt | 1472 | 89.83 | 124.828 | 24 | 0.7610 | 0.6844 | 1.6, 2.7, 77.6, 8.0 |
+| tt | 1492 | 89.42 | 124.828 | 19 | 0.8255 | 0.4875 | 1.6, 2.7, 77.6, 7.5 |
+| ss_m40 | 1452 | 92.38 | 124.839 | 16 | 0.7183 | 0.6523 | 1.6, 2.7, 77.6, 10.5 |
+| ss_m40 | 1472 | 91.46 | 124.839 | 12 | 0.9387 | 0.6023 | 1.6, 2.7, 77.6, 9.6 |
+| ss_m40 | 1492 | 86.50 | 124.839 | 7 | 0.8392 | 0.5253 | 1.6, 2.7, 77.6, 4.6 |
+| ff | 1452 | 88.00 | 124.818 | 48 | 0.8164 | 0.7311 | 1.6, 2.7, 77.6, 6.1 |
+| ff | 1472 | 88.00 | 124.818 | 41 | 0.7550 | 0.6256 | 1.6, 2.7, 77.6, 6.1 |
+| ff | 1492 | 88.71 | 124.818 | 35 | 0.8110 | 0.4699 | 1.6, 2.7, 77.6, 6.8 |
 
-The figures are from run ci20b.
+The figures are from run ci21b.
 
 The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 1 with KLU and without device bypass. The reference steps 2 ns late two cycles after the preset start. At trtol 2 with bypass, as the run was before, the LO error over 8 us windows fell within 1 kHz by about 9 us and then wandered to -1.26 kHz at tt and -1.42 kHz at ss_m40 (runs after/model_* and exp/long), so model_settled read 0 at those corners; trtol 1 without bypass stayed within 0.42 kHz at ss_m40 and settled at 10.71 us (run exp/ss_A, doc/failures.md). With the 2 us hold and half an 8 us window that needs 16.7 us, so the run is 1750 cycles (18.2 us). Run ci15, with the old close, trtol 2 and bypass, settled at 10.13, 12.75 and 10.04 us.
 
 | Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points |
 |---|---|---|---|---|---|
-| tt | 9.83 | 4.38 | -535 | 0.294 | 329546 |
-| ss_m40 | 10.71 | 3.50 | -285 | 0.310 | 352699 |
-| ff | 9.13 | 5.08 | -671 | 0.285 | 321089 |
+| tt | 9.92 | 4.29 | -577 | 0.282 | 327908 |
+| ss_m40 | 10.88 | 3.33 | -602 | 0.295 | 352656 |
+| ff | 8.54 | 5.67 | -654 | 0.351 | 320316 |
 
 ### Controller and crossings
 
@@ -175,20 +175,30 @@ At tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0
 
 ### CI time
 
-CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci21a (commit 9c9fbaa) took 43.8 minutes from start to end and 18,815 s of CPU (user and system, /usr/bin/time over `.ci/run`), within the 45 minutes; the aim is 30. signoff/skilo.toml took 2453 s (the specification 2249 s, the faults 203 s) and 18,563 s of CPU, beside signoff/bank.toml. Every figure was the same as in run ci20b of the tree before, which took 49.3 minutes and 20,772 s.
+CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci21b (commit 353bfc6) took 45.6 minutes from start to end and 20,302 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes; ci_time stands in signoff/pending. signoff/skilo.toml took 2563 s (the specification 2332 s, the faults 232 s) and 20,057 s of CPU, beside signoff/bank.toml. Run ci21a of commit 9c9fbaa, before the divider's run at the search's top frequency and before the model and loop benches' runs went first to a slot, took 43.8 minutes and 18,815 s with every figure as in run ci20b of the tree before, which took 49.3 minutes and 20,772 s.
 
-The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20; it ended 20 to 22 minutes into the sign-off run of ci21a. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot, which ci21a did not have yet. The largest process of ci21a held 0.77 GB.
+The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20; it ended 20 to 23 minutes into the sign-off runs of ci21a and ci21b. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot. The largest process of ci21b held 0.79 GB.
 
-The command benches print their children's CPU (bench_cpu_s), in run ci21a:
+The command benches print their children's CPU (bench_cpu_s), in run ci21b:
 
 | Bench | tt (s) | ss_m40 (s) | ff (s) | Longest part |
 |---|---|---|---|---|
-| model | 2390 | 2462 | 2432 | the settling run, 1,198 to 1,311 s elapsed |
-| loop | 1130 | 1146 | 1158 | two 23-cycle transistor runs side by side |
-| vco | 634 | 817 | 638 | 130 band runs in four processes, two start-up runs |
-| bandwidth | 472 | 448 | 541 | 15 to 18 oscillator runs at the codes that reach the channels |
+| model | 2551 | 2578 | 2622 | the settling run |
+| loop | 1293 | 1249 | 1245 | two 23-cycle transistor runs side by side |
+| vco | 633 | 905 | 645 | 130 band runs in four processes, two start-up runs |
+| bandwidth | 471 | 395 | 452 | 15 to 18 oscillator runs at the codes that reach the channels |
 
-The other benches (pump with its 93 runs, mmd, ripple, ldo, buf, bank, pfd), the logic bench, the flow and the faults took the remaining 4,300 s or so together; signoff does not report them one by one.
+The other benches (pump with its 93 runs, mmd, ripple, ldo, buf, bank, pfd), the logic bench, the flow and the faults took the remaining 5,000 s or so together; signoff does not report them one by one. The long runs of run ci21b, with ngspice's elapsed analysis time under the CI load:
+
+| Run | tt | ss_m40 | ff |
+|---|---|---|---|
+| settling run (model) | 327908 points, 1311 s | 352656 points, 1364 s | 320316 points, 1270 s |
+| lock from reset at 1452 MHz (model) | 743813 points, 138 s | 646982 points, 135 s | 557939 points, 119 s |
+| lock from reset at 1472 MHz (model) | 592732 points, 133 s | 710028 points, 150 s | 608442 points, 142 s |
+| lock from reset at 1492 MHz (model) | 567302 points, 126 s | 616934 points, 104 s | 528037 points, 135 s |
+| transistor pair, base run (loop) | 41162 points, 439 s | 41203 points, 437 s | 41147 points, 430 s |
+| transistor pair, stepped run (loop) | 41161 points, 496 s | 41198 points, 422 s | 41146 points, 423 s |
+| the fit's longest run (model) | 93 s | 91 s | 85 s |
 
 ## Plots
 

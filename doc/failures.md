@@ -173,3 +173,5 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The landing run of commit 390951b failed: the model bench at tt stopped with "ngspice failed on NAME", a message that named neither the run nor its cause, so which run failed is not known. Its signoff/skilo.toml took 2641 s. Three runs then held far more memory than a bench's share of the machine's 24 GB: the oscillators' load on vctrl, fourteen oscillators with their regulators in one ac run, took 3.7 GB (and the bandwidth bench ran the same deck beside the model bench), the settling run kept every node of the detector and pump, 3.2 GB by its end, and the oscillator-kick run of the budget kept every node of the oscillator. Each run now keeps only the nodes it writes (the settling run at tt held 0.29 GB, run exp/save/full, with the same 329,546 points), each oscillator's load is its own run (0.29 GB and about 1.2 s, against 35 s for the fourteen together, with the same loads to every printed digit), and a failed run's message names it, its exit code (137 for a kill) and the first error line of its log. The largest process of run ci21a held 0.77 GB.
 - CI time, ninth attempt. 24 copies of one oscillator characterisation run side by side each took 23.9 s of user time, against 18.6 s for eight copies and 18.1 s alone (runs exp/conc), and a sign-off run had 30 to 45 runnable ngspice processes at a time (run ci13). The settling run at niceness -5 beside about five runnable processes a core took 2,006 s in run ci20b, against 1,066 s alone (run exp/save/full). The command benches' runs now wait for one of eight simulation slots (scripts/slot.sh); the settling run and the model's fit take none and run at niceness -20 and -10, the fit's logic libraries for the three candidate preset codes build beside its sweeps, the reference spur at pump codes 0 and 7, which bears on no row, moved to `make spur`, and the bandwidth bench walks three codes a direction at once. Run ci21a (clean clone of commit 9c9fbaa, quiet machine) took 43.8 minutes and 18,815 s of CPU, against 49.3 minutes and 20,772 s for ci20b, with every figure the same as ci20b's. The settling runs ended 20 to 22 minutes after the start of signoff/skilo.toml, and the run then waited on the loop bench's transistor pair, which started 27 minutes in because its earlier runs had queued for slots behind the vco and bandwidth benches; the model and loop benches' runs now go first to a slot.
 - The first test of the search-top figure read 3009.2 MHz from a record written at 3011.5 MHz. The record's edges lie on its sample grid, a tenth of a ck period, and rounding moves single edges by a step. The test allows 5 MHz now, which still catches a factor of two.
+- CI time, tenth attempt: run ci21b (clean clone of commit 353bfc6, quiet machine), with the mmd bench's run at the search's top frequency and the model and loop benches' runs first to a slot, took 45.6 minutes and 20,302 s of CPU against 43.8 minutes and 18,815 s for ci21a. The model and loop benches' CPU rose by 5 to 14 %, and the specification stage ended on late runs of the vco benches, which had waited behind the first class; the first class did not shorten the run.
+- With the divide-by-two's clock gates at 0.65 of vreg, the divider's first edge after release moved (first_edge_ns 0.479 to 0.805 at tt in the mmd bench), and the least vctrl after the close at 1492 MHz fell from 0.780 to 0.488 V at tt and from 0.516 to 0.470 V at ff (runs ci21a and ci21b), inside lock_vctrl_min's 0.45 V but with little to spare. The other locks and every binding row moved little (README, run ci21b).
