@@ -299,38 +299,26 @@ wrdata $name.txt [join $columns]
 # correction, drift and agreement figures as trtol 1 in about two thirds of the time.
 set deckDir [file join $work transistor]
 file mkdir $deckDir
-set channel [open [file join $deckDir .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset norefvalue\nset xtrtol=7"
-close $channel
 
 # The pair starts late in a CI run, behind the other benches, so it runs at niceness -5 where it
 # may (as root), each run in a simulation slot.
 proc transistorRuns {runs} {
-    global deckDir root log
-    set command {}
+    global deckDir log
+    set handles {}
     foreach {name edges stop} $runs {
-        set channel [open [file join $deckDir $name.sp] w]
-        puts -nonewline $channel [transistorDeck $name $edges $stop]
-        close $channel
-        append command "[join [model::slotPrefix -5]] nice -n -5 ngspice -b $name.sp > $name.log 2>&1 & pid_$name=\$!; "
+        lappend handles $name [model::launch $deckDir $name [transistorDeck $name $edges $stop] \
+                                   {{set norefvalue} {set xtrtol=7}} -5]
     }
-    foreach {name edges stop} $runs {
-        append command "wait \$pid_$name || failed=1; "
-    }
-    append command {exit ${failed:-0}}
-    cd $deckDir
-    set failed [catch {exec sh -c $command} message]
-    cd $root
-    foreach {name edges stop} $runs {
-        set channel [open [file join $deckDir $name.log]]
-        set log($name) [read $channel]
-        close $channel
-        if {[regexp -line {^(Error|ERROR)|simulation\(s\) aborted|[Tt]imestep too small|singular matrix} $log($name)]} {
-            set failed 1
+    set failures {}
+    foreach {name handle} $handles {
+        if {[catch {model::finish $handle} message]} {
+            lappend failures $message
+        } else {
+            set log($name) $message
         }
     }
-    if {$failed} {
-        error "loop: a transistor run failed, see the logs in $deckDir"
+    if {[llength $failures]} {
+        error "loop: [join $failures {; }]"
     }
     foreach {name edges stop} $runs {
         set figures [model::runFigures $log($name)]

@@ -19,18 +19,48 @@ if {[file exists $missFile]} {
     close $channel
 }
 
+# Each file runs in its own tclsh with its own temporary folder, as many at once as the machine has
+# cores; the logs are then read in the files' order.
+set files {}
+foreach testFile [lsort [glob -directory $here *.test]] {
+    foreach pattern [configure -file] {
+        if {[string match $pattern [file tail $testFile]]} {
+            lappend files $testFile
+            break
+        }
+    }
+}
+set width [expr {[catch {exec nproc} cores] ? 1 : max(1, $cores)}]
+set script {"$1" "$2" -tmpdir "$3" > "$4" 2>&1; echo $? > "$4.rc"}
+set started {}
+foreach testFile $files {
+    while {[llength $started] >= $width} {
+        after 100
+        set started [lmap log $started {expr {[file exists $log.rc] && [file size $log.rc] > 0 ? [continue] : $log}}]
+    }
+    set name [file rootname [file tail $testFile]]
+    set folder [file join [configure -tmpdir] $name]
+    file mkdir $folder
+    set log [file join [configure -tmpdir] $name.log]
+    file delete $log.rc
+    exec sh -c $script sh [info nameofexecutable] $testFile $folder $log &
+    lappend started $log
+}
+
 set failures 0
 set passes 0
 set listed 0
 set total 0
-foreach testFile [lsort [glob -directory $here *.test]] {
-    set wanted 0
-    foreach pattern [configure -file] {
-        if {[string match $pattern [file tail $testFile]]} { set wanted 1 }
-    }
-    if {!$wanted} { continue }
+foreach testFile $files {
     set log [file join [configure -tmpdir] [file rootname [file tail $testFile]].log]
-    set code [catch {exec [info nameofexecutable] $testFile >& $log} message]
+    while {![file exists $log.rc] || [file size $log.rc] == 0} {
+        after 100
+    }
+    set channel [open $log.rc]
+    set status [string trim [read $channel]]
+    close $channel
+    set code [expr {$status ne "0"}]
+    set message "exit $status"
     set channel [open $log]
     set text [read $channel]
     close $channel

@@ -81,17 +81,7 @@ proc model::launch {workDir name text {init {}} {niceness {}}} {
 # wait for a run of model::launch; returns its log and fails on an ngspice error
 proc model::finish {handle} {
     dict with handle {}
-    set done [file join $workDir $name.rc]
-    while {![file exists $done] || [file size $done] == 0} {
-        after 500
-    }
-    set channel [open $done]
-    set code [string trim [read $channel]]
-    close $channel
-
-    # The shell exits just after writing its code. Tcl reaps a background child on its next
-    # exec, and only a reaped child's CPU time counts in model::cpuSeconds.
-    model::reap $pid
+    set code [model::exitCode [file join $workDir $name.rc] $pid 500]
     set channel [open [file join $workDir $name.log]]
     set log [read $channel]
     close $channel
@@ -137,15 +127,31 @@ proc model::compile {workDir} {
     return $osdi
 }
 
-# build the logic's d_cosim library for the preset registers in workDir; returns the path
-proc model::cosim {workDir band nint frac icp} {
+# start a build of the logic's d_cosim library for the registers in folder, which gets its build.log and
+# build.rc; returns the shell's pid
+proc model::cosimStart {folder band nint frac icp} {
     variable root
-    set folder [file join [file normalize $workDir] cosim]
-    set script [file join $root scripts build_cosim.sh]
-    if {[catch {exec bash $script $folder BAND_RESET=$band NINT_RESET=$nint FRAC_RESET=$frac ICP_RESET=$icp 2>@1} message]} {
-        error "model: the logic library did not build: $message"
+    file mkdir $folder
+    file delete [file join $folder build.rc]
+    set script {bash "$1" "$2" "BAND_RESET=$3" "NINT_RESET=$4" "FRAC_RESET=$5" "ICP_RESET=$6" > "$2/build.log" 2>&1; echo $? > "$2/build.rc"}
+    return [exec sh -c $script sh [file join $root scripts build_cosim.sh] $folder $band $nint $frac $icp &]
+}
+
+# wait for a build of model::cosimStart in folder; returns the library's path
+proc model::cosimWait {folder pid} {
+    if {[model::exitCode [file join $folder build.rc] $pid] ne "0"} {
+        set channel [open [file join $folder build.log]]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        error "model: the logic library did not build: [join [lrange $lines end-4 end] \n]\nsee [file join $folder build.log]"
     }
     return [file join $folder skilo_ctrl_cosim.so]
+}
+
+# build the logic's d_cosim library for the preset registers in workDir; returns the path
+proc model::cosim {workDir band nint frac icp} {
+    set folder [file join [file normalize $workDir] cosim]
+    return [model::cosimWait $folder [model::cosimStart $folder $band $nint $frac $icp]]
 }
 
 # Logic libraries built ahead: the fit names the candidate preset codes once the bank's ends have run,
@@ -169,7 +175,6 @@ proc model::buildAhead {folder nint frac icp} {
 proc model::cosimStartAhead {codes} {
     variable ahead
     variable builds
-    variable root
     if {![dict size $ahead]} {
         return
     }
@@ -179,11 +184,7 @@ proc model::cosimStartAhead {codes} {
             continue
         }
         set out [file join $folder band$band]
-        file mkdir $out
-        file delete [file join $out build.rc]
-        set script {bash "$1" "$2" "BAND_RESET=$3" "NINT_RESET=$4" "FRAC_RESET=$5" "ICP_RESET=$6" > "$2/build.log" 2>&1; echo $? > "$2/build.rc"}
-        set pid [exec sh -c $script sh [file join $root scripts build_cosim.sh] $out $band $nint $frac $icp &]
-        dict set builds $band [dict create folder $out pid $pid]
+        dict set builds $band [dict create folder $out pid [model::cosimStart $out $band $nint $frac $icp]]
     }
 }
 
@@ -193,28 +194,40 @@ proc model::cosimFor {workDir band nint frac icp} {
     variable ahead
     variable builds
     set found {}
+    set failure {}
     dict for {code build} $builds {
-        set done [file join [dict get $build folder] build.rc]
-        while {![file exists $done] || [file size $done] == 0} {
-            after 200
-        }
-        model::reap [dict get $build pid]
-        set channel [open $done]
-        set status [string trim [read $channel]]
-        close $channel
-        if {$code == $band && [dict get $ahead nint] == $nint && [dict get $ahead frac] == $frac
-                && [dict get $ahead icp] == $icp} {
-            if {$status ne "0"} {
-                error "model: the logic library did not build: see [file join [dict get $build folder] build.log]"
+        set wanted [expr {$code == $band && [dict get $ahead nint] == $nint && [dict get $ahead frac] == $frac
+                          && [dict get $ahead icp] == $icp}]
+        if {[catch {model::cosimWait [dict get $build folder] [dict get $build pid]} library]} {
+            if {$wanted} {
+                set failure $library
             }
-            set found [file join [dict get $build folder] skilo_ctrl_cosim.so]
+        } elseif {$wanted} {
+            set found $library
         }
     }
     set builds {}
+    if {$failure ne ""} {
+        error $failure
+    }
     if {$found ne ""} {
         return $found
     }
     return [model::cosim $workDir $band $nint $frac $icp]
+}
+
+# wait for a background run's exit code in the file done, then reap the shell pid; returns the code.
+# The shell exits just after writing its code. Tcl reaps a background child on its next exec, and only
+# a reaped child's CPU time counts in model::cpuSeconds.
+proc model::exitCode {done pid {poll 200}} {
+    while {![file exists $done] || [file size $done] == 0} {
+        after $poll
+    }
+    model::reap $pid
+    set channel [open $done]
+    set code [string trim [read $channel]]
+    close $channel
+    return $code
 }
 
 # wait until a background child has exited, then let Tcl reap it
