@@ -1,16 +1,13 @@
-ripple bench: a 10 mV, 10 MHz sine on the 1.8 V rail and its sideband at the LO ports, at the band and tuning that lock the middle channel
+ripple bench, band search: the code and tuning that lock the middle channel on a quiet rail, with the pushing and the oscillator's gain there
 
-* Rail with its ripple
+* Rail
 * 0.2 ohm stands for the pads, bond wires and rail metal between the board's decoupled
-* 1.8 V and the IP, as in the vco bench. The ripple is specified on the rail, so the
-* source is kept stiff. The sine starts at its peak so that the varactor bias
-* low-pass starts close to its steady state.
-.param rail_ripple=10m bandgap_ripple=0
-Vdd supply 0 sin({vdd} {rail_ripple} 10meg 0 0 90)
+* 1.8 V and the IP, as in the vco bench.
+Vdd supply 0 {vdd}
 Rdd supply vdd 0.2
 
 * Bandgap through its output resistance
-Vref reference 0 sin({vref} {bandgap_ripple} 10meg 0 0 90)
+Vref reference 0 {vref}
 * Vpush raises the bandgap by 10 mV for the pushing run; 0 V otherwise.
 Vpush nudged reference 0
 Rref nudged vref 10k
@@ -72,9 +69,7 @@ Cwck ck 0 4f
 Cwvctrl vctrl 0 8f
 Cwnode node_a 0 5f
 
-* Tuning voltage
-* The pump is a current source, so node_a is set through 93 kohm, far above the
-* filter's own impedance at 10 MHz.
+* Tuning voltage through 93 kohm
 Vhold hold 0 {tune}
 XRhold hold node_a 0 sky130_fd_pr__res_high_po w=0.35 l=100
 Xfilt node_a vctrl 0 filt
@@ -88,17 +83,21 @@ option klu
 set wr_singlescale
 set wr_vecnames
 
+* Fresh circuit
+* The circuit is loaded again before the first run, and the solver chosen again: the runs
+* then take 10 to 20 % less CPU than on the circuit as first read (20.2 s against 23.0 s
+* for the band search's first two counts at tt).
+reset
+option klu
+
 * Band search
 * Each count is a run of its own from the operating point, read over 14 periods of
 * the tank from 15 ns, once the amplitude has settled. One run carried on from code
 * to code is no cheaper and reads wrong: at ss_m40 a code just after a bit switched
 * off read 4.7 MHz low and took some 200 ns to recover. The frequency is quantised
 * as the divider-edge counter counts 1024 cycles of 96 MHz at nint 15, and the
-* controller's keep rule for frac 349525 is applied to the count. The rail is quiet
-* and node A sits at 0.85 V, as the hold switch holds it.
-alterparam rail_ripple = 0
-reset
-option klu
+* controller's keep rule for frac 349525 is applied to the count. Node A sits at
+* 0.85 V.
 save tp tn vctrl vreg
 let nint = 15
 let frac = 349525
@@ -107,7 +106,7 @@ let centre = 2 * 96e6 * target / 1048576
 let code = 32
 let bit = 32
 let step = 0
-let measured = -1
+let counted = vector(64) * 0 - 1
 while step le 6
 
   * Bank code from the controller's decoder
@@ -134,18 +133,18 @@ while step le 6
   alter vb0 dc = $&level
 
   * Count, once a code
-  * The final count repeats the last one when the last bit was kept, and the
-  * same run would give the same count.
-  if code ne measured
+  * The last step's code has been counted before, unless the search cleared every
+  * bit, and the same run would give the same count.
+  if counted[code] lt 0
     tran 6p 22n 0 6p
     meas tran edge_first when v(tp)=v(tn) rise=1 from=15n
     meas tran edge_last when v(tp)=v(tn) rise=15 from=15n
     let period = (edge_last - edge_first) / 14
     set period = "$&period"
     destroy all
-    let fosc = 1 / $period
-    let measured = code
+    let counted[code] = 1 / $period
   end
+  let fosc = counted[code]
   let count = floor(1024 * fosc / (2 * nint * 96e6))
   let keep = count * nint * 1024 ge target - 1536 * nint
   let fmhz = fosc / 1e6
@@ -200,7 +199,9 @@ while pass lt 2
   meas tran vctrl_mean avg v(vctrl) from=15n to=22n
   meas tran vreg_mean avg v(vreg) from=15n to=22n
   let period = (edge_last - edge_first) / 14
+  let detune = 1 / period - centre
   set period = "$&period"
+  set detune = "$&detune"
   set vctrl = "$&vctrl_mean"
   set vreg = "$&vreg_mean"
   destroy all
@@ -244,26 +245,27 @@ destroy all
 let fpushed = 1e-6 / $period
 echo "pushing f_mhz $&fpushed vreg $vreg"
 alter vpush dc = 0
-rusage tranpoints time
 
-* Sideband
-* The first 100 ns are left out while the regulator takes up the oscillator's
-* load: a fit from 100 ns reads within 0.1 dB of one from 200 ns, one from 80 ns
-* 1 dB off. The sideband is fitted over the two ripple periods that follow, a
-* resolution of 5 MHz.
-alterparam code = $&code
-alterparam tune = $&tune
-alterparam rail_ripple = 10m
-reset
-option klu
-save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg
-tran 6p 300n 95n 6p
+* Oscillator gain
+* Node A rises by 10 mV at the same code, so that the post script takes the gain at the
+* lock's tuning from this run and the last tuning run, over the change in vctrl's mean.
+* Like the pushing, it is a static gain. The shift is taken from each run's distance to
+* the channel's centre, because echo keeps six digits, 10 kHz of the oscillator.
+let raised = tune + 0.01
+alter vhold dc = $&raised
+tran 6p 22n 0 6p
+meas tran edge_first when v(tp)=v(tn) rise=1 from=15n
+meas tran edge_last when v(tp)=v(tn) rise=15 from=15n
+meas tran vctrl_mean avg v(vctrl) from=15n to=22n
+let period = (edge_last - edge_first) / 14
+let detune_raised = 1 / period - centre
+set period = "$&period"
+set detune_raised = "$&detune_raised"
+set vctrl = "$&vctrl_mean"
+destroy all
+let fraised = 1e-6 / $period
+let shift_khz = ($detune_raised - $detune) / 1e3
+echo "gain f_mhz $&fraised vctrl $vctrl shift_khz $&shift_khz"
 rusage tranpoints time
-let tank = v(tp) - v(tn)
-let lo_i = v(lo_ip) - v(lo_in)
-let lo_q = v(lo_qp) - v(lo_qn)
-let rail = v(vdd)
-let regulated = v(vreg)
-wrdata ripple.txt tank lo_i lo_q rail regulated
 .endc
 .end

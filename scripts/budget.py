@@ -6,20 +6,23 @@
 #   n              oscillator frequency over the reference (2 x the divider's mean ratio)
 #   icp            pump current of the loop gain (A), kvco  oscillator gain at the lock (Hz/V)
 #   filter         {r1, c1, c2, r3, c3}; cload (F beside C3), cnode (F beside C2), as linear.py takes them
-#   pump           {iup, idn, ibleed (A), reset_overlap_s,
+#   pump           {iup, idn, ibleed (A), reset_overlap_s, charge_law,
 #                   noise: {frequency, up, down, bleed}}: A^2/Hz into node A from each state's own
-#                   devices, up and down while switched on, the bleed always
+#                   devices, up and down while switched on, the bleed always. charge_law is
+#                   {lag: [s], charge: [C]}, the net charge a reference cycle into node A, bleed
+#                   included, against fdiv's lag behind ref, or "straight" for iup or idn times the lag
 #   filter_noise   {frequency, vctrl}: V^2/Hz at vctrl with the pump's output open
 #   regulator      {pushing_hz_per_v (oscillator against vreg), noise: {frequency, vreg} (V^2/Hz)}
 #   oscillator     {frequency, sphi}: free-running S_phi at the oscillator, rad^2/Hz, one-sided
 #   modulator      {nint, frac, dither (0 or 1), seed, cycles}
 #   divider_jitter_s, detector_jitter_s   white rms edge jitter a reference cycle
 #   reference      optional {frequency, dbc}: the crystal oscillator's L(f); the default is below
-#   spur_offsets_hz  optional: fractional spur offsets for frac_spur_dbc, each taken above nint and
-#                  below nint + 1
+#   spur_offsets_hz  optional: offsets at the LO from each simple fraction of SPUR_FRACTIONS at which
+#                  frac_spur_dbc judges a word, beside the modulator's own word
 # Every table must span the integration band, 10 kHz to 10 MHz.
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -41,6 +44,12 @@ POINTS_PER_DECADE = 100
 # to a -155 dBc/Hz floor.
 REFERENCE_AT_10KHZ_DBC = -140.0
 REFERENCE_FLOOR_DBC = -155.0
+
+# fractional spur: the words near these fractions of the ratio's fraction, the band their LO must lie
+# in, and the harmonics of the word whose fractional parts give the tones that a bent law can raise
+SPUR_FRACTIONS = ((1, 8), (1, 4), (1, 3), (3, 8), (1, 2))
+BAND_HZ = (1452e6, 1492e6)
+SPUR_HARMONICS = 16
 
 TERMS = ("pump_up", "pump_down", "bleed", "filter", "oscillator", "regulator", "mash",
          "divider", "detector", "reference")
@@ -117,34 +126,43 @@ def loop_responses(data, frequency):
     return np.abs(g / (1.0 + g)) ** 2, np.abs(1.0 / (1.0 + g)) ** 2
 
 
+@functools.lru_cache(maxsize=4)
+def dither_bits(seed, count):
+    """The top bit of skilo_ctrl's 23-bit LFSR (taps 23 and 18) at each of count steps."""
+    lfsr = seed & ((1 << 23) - 1) or 1
+    bits = np.empty(count, dtype=np.int64)
+    for k in range(count):
+        bits[k] = (lfsr >> 22) & 1
+        lfsr = ((lfsr << 1) & ((1 << 23) - 1)) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)
+    bits.flags.writeable = False
+    return bits
+
+
 def mash_ratios(nint, frac, cycles, dither=1, seed=1, prime=4):
     """Divider ratios of skilo_ctrl's MASH 1-1-1, one a reference cycle, as the RTL registers them, and
     the word each cycle added to the first stage (frac plus the dither bit).
 
     Each stage adds the previous stage's registered residue; the output sums registered carries,
     y = c1[n-3] + c2[n-2] - c2[n-3] + c3[n-1] - 2 c3[n-2] + c3[n-3]; the dither is the top bit of
-    a 23-bit LFSR (taps 23 and 18) into the first stage's carry-in. The modulator first runs prime
-    steps unrecorded, as the RTL's fill and reset state do, so its carry delays are full."""
-    mask = (1 << 20) - 1
-    lfsr = seed & ((1 << 23) - 1) or 1
-    acc1 = acc2 = acc3 = 0
-    d1 = d2 = d3 = 0
-    ratios = np.empty(cycles + prime, dtype=np.int64)
-    words = np.empty(cycles + prime, dtype=np.int64)
-    for k in range(cycles + prime):
-        y = ((d1 >> 2) & 1) + ((d2 >> 1) & 1) - ((d2 >> 2) & 1) + (d3 & 1) - 2 * ((d3 >> 1) & 1) + ((d3 >> 2) & 1)
-        ratios[k] = nint + y
-        bit = (lfsr >> 22) & 1 if dither else 0
-        words[k] = frac + bit
-        sum1 = acc1 + frac + bit
-        sum2 = acc2 + acc1
-        sum3 = acc3 + acc2
-        acc1, acc2, acc3 = sum1 & mask, sum2 & mask, sum3 & mask
-        d1 = ((d1 << 1) | (sum1 >> 20)) & 7
-        d2 = ((d2 << 1) | (sum2 >> 20)) & 7
-        d3 = ((d3 << 1) | (sum3 >> 20)) & 7
-        lfsr = ((lfsr << 1) & ((1 << 23) - 1)) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1)
-    return ratios[prime:], words[prime:]
+    a 23-bit LFSR into the first stage's carry-in. The modulator first runs prime steps unrecorded,
+    as the RTL's fill and reset state do, so its carry delays are full.
+
+    Each accumulator is the running sum of what it adds, kept whole: its register is the sum's low
+    20 bits and its carry a step is the step's change in the bits above."""
+    count = cycles + prime
+    words = frac + (dither_bits(seed, count) if dither else np.zeros(count, dtype=np.int64))
+    carries = []
+    added = words
+    for stage in range(3):
+        total = np.concatenate(([0], np.cumsum(added)))
+        carries.append(np.diff(total >> 20))
+        added = total[:-1] & ((1 << 20) - 1)
+
+    def late(carry, steps):
+        return np.concatenate((np.zeros(steps, dtype=np.int64), carry[:-steps]))
+    c1, c2, c3 = carries
+    y = late(c1, 3) + late(c2, 2) - late(c2, 3) + late(c3, 1) - 2 * late(c3, 2) + late(c3, 3)
+    return (nint + y)[prime:], words[prime:]
 
 
 def divider_error(ratios, words, nint, reference, n):
@@ -161,9 +179,55 @@ def pump_charge(lag, iup, idn):
     return np.where(lag > 0, iup * lag, idn * lag)
 
 
+class ChargeLaw:
+    """Net charge a reference cycle into node A against the detector's lag, bleed included.
+
+    A measured law is interpolated between its lags and fails outside them. Only an input that names
+    the straight law gets iup or idn times the lag less the bleed's charge: taken silently, that line
+    hid the fold and every fractional spur once the bleed made every pulse an up pulse."""
+
+    def __init__(self, pump, reference):
+        law = require(pump, "charge_law", "pump")
+        self.iup = number(require(pump, "iup", "pump"), "iup")
+        self.idn = number(require(pump, "idn", "pump"), "idn")
+        self.ibleed = number(require(pump, "ibleed", "pump"), "ibleed", strict=False)
+        self.period = 1.0 / reference
+        if law == "straight":
+            self.lags = None
+            self.span = (-4 * self.period, 4 * self.period)
+            return
+        if not isinstance(law, dict):
+            raise InputError("pump charge_law is neither a table nor \"straight\"")
+        columns = {}
+        for name in ("lag", "charge"):
+            values = require(law, name, "charge_law")
+            if not isinstance(values, list) or len(values) < 5:
+                raise InputError(f"charge_law {name} is not a list of five or more values")
+            columns[name] = np.array([number(v, f"charge_law {name}", low=-math.inf) for v in values])
+        self.lags, self.charges = columns["lag"], columns["charge"]
+        if len(self.lags) != len(self.charges):
+            raise InputError(f"charge_law has {len(self.charges)} charges for {len(self.lags)} lags")
+        if np.any(np.diff(self.lags) <= 0):
+            raise InputError("charge_law lags do not rise")
+        if np.any(np.diff(self.charges) <= 0):
+            raise InputError("charge_law charge does not rise with the lag")
+        if self.lags[-1] - self.lags[0] > self.period / 2:
+            raise InputError("charge_law spans more than half a reference period")
+        self.span = (float(self.lags[0]), float(self.lags[-1]))
+
+    def __call__(self, lag):
+        if self.lags is None:
+            return pump_charge(lag, self.iup, self.idn) - self.ibleed * self.period
+        low, high = self.span
+        if lag.min() < low - 1e-18 or lag.max() > high + 1e-18:
+            raise InputError(f"a lag of {lag.min() * 1e9:.3f} to {lag.max() * 1e9:.3f} ns lies outside the charge law's "
+                             f"{low * 1e9:.3f} to {high * 1e9:.3f} ns")
+        return np.interp(lag, self.lags, self.charges)
+
+
 def modulator(data, reference, n, icp):
     """Detector input phase (rad at the reference) a cycle from the modulator's sequence through the
-    pump's separate currents, and its folded part. The lock offset balances the bleed's charge."""
+    pump's charge law, and its folded part. The lock offset returns the bleed's charge."""
     word = require(data, "modulator", "the input")
     nint = require(word, "nint", "modulator")
     frac = require(word, "frac", "modulator")
@@ -173,14 +237,11 @@ def modulator(data, reference, n, icp):
             raise InputError(f"modulator {name} is {value!r}, not a whole number from 0 to {top}")
     if cycles < 1 << 15:
         raise InputError(f"modulator cycles {cycles} is below 32768")
-    pump = require(data, "pump", "the input")
-    iup = number(require(pump, "iup", "pump"), "iup")
-    idn = number(require(pump, "idn", "pump"), "idn")
-    ibleed = number(require(pump, "ibleed", "pump"), "ibleed", strict=False)
+    law = ChargeLaw(require(data, "pump", "the input"), reference)
     period = 1.0 / reference
 
     ratios, words = mash_ratios(nint, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
-    phase, offset, lag, error, charge = charge_phase(ratios, words, nint, reference, n, iup, idn, ibleed, icp)
+    phase, offset, lag, error, charge = charge_phase(ratios, words, nint, reference, n, law, icp)
 
     # fold: what the charge holds beyond its best straight line in the error
     slope, intercept = np.polyfit(error, charge, 1)
@@ -191,64 +252,94 @@ def modulator(data, reference, n, icp):
             "span": (float(error.min()), float(error.max())), "ratios": ratios}
 
 
-def charge_phase(ratios, words, nint, reference, n, iup, idn, ibleed, icp):
-    """Detector input phase (rad at the reference) a cycle through the pump's separate currents, with
-    the offset at which the pump's mean charge returns the bleed's; returns the phase, the offset,
-    the lag and the divider's error (s) and the charge (C) a cycle."""
+def charge_phase(ratios, words, nint, reference, n, law, icp):
+    """Detector input phase (rad at the reference) a cycle through the charge law, with the offset at
+    which the law's mean charge is nothing; returns the phase, the offset, the lag and the divider's
+    error (s) and the charge (C) a cycle."""
     period = 1.0 / reference
     error = divider_error(ratios, words, nint, reference, n)
 
     def balance(offset):
-        return pump_charge(offset + error, iup, idn).mean() - ibleed * period
-    span = 4 * period
-    offset = brentq(balance, -span, span, xtol=1e-18)
+        return law(offset + error).mean()
+    low, high = law.span[0] - error.min(), law.span[1] - error.max()
+    if low >= high:
+        raise InputError(f"the charge law's {(law.span[1] - law.span[0]) * 1e9:.3f} ns are narrower than the "
+                         f"modulator's {(error.max() - error.min()) * 1e9:.3f} ns")
+    if not balance(low) < 0 < balance(high):
+        raise InputError("the charge law's mean charge does not cross nothing over the lags it holds")
+    offset = brentq(balance, low, high, xtol=1e-18)
     lag = offset + error
-    charge = pump_charge(lag, iup, idn)
+    charge = law(lag)
     return 2 * math.pi * (charge - charge.mean()) / (icp * period), offset, lag, error, charge
 
 
+def spur_words(nint, frac, reference, offsets):
+    """The modulator's word and the words offsets (Hz at the LO) above each simple fraction, each
+    (nint, frac), every one with its LO inside the band."""
+    words = [(nint, frac)]
+    for top, bottom in SPUR_FRACTIONS:
+        for offset in offsets:
+            words.append((nint, int(round((top / bottom + offset / reference) * (1 << 20)))))
+    for base, word in words:
+        lo = reference * (base + word / float(1 << 20))
+        if not 0 < word < 1 << 20 or not BAND_HZ[0] <= lo <= BAND_HZ[1]:
+            raise InputError(f"the spur word {base} + {word} / 2^20 puts the LO at {lo / 1e6:.3f} MHz, "
+                             f"outside {BAND_HZ[0] / 1e6:g} to {BAND_HZ[1] / 1e6:g} MHz")
+    return words
+
+
+def spur_tones(frac, reference, cycles):
+    """Offsets (Hz) of the tones a word's modulator can put out: the fractional part of each of its
+    first harmonics, from the integration band's low end to half the reference, one a bin."""
+    tones = []
+    bin_width = reference / cycles
+    for k in range(1, SPUR_HARMONICS + 1):
+        part = (k * frac) % (1 << 20) / float(1 << 20)
+        tone = min(part, 1 - part) * reference
+        if LOW <= tone <= reference / 2 and all(abs(tone - other) > bin_width for other in tones):
+            tones.append(tone)
+    return tones
+
+
 def fractional_spur(data, reference, icp):
-    """Worst fractional spur at I/Q in dBc over near-integer words: each offset above nint and below
-    nint + 1, from the modulator's sequence through the pump's currents and the closed loop, read by
-    a Hann-windowed DFT at the tone. Beside it the same DFT's median 5 to 25 bins either side, the
-    floor that the modulator's noise puts in one bin: a tone near that floor is noise, not a spur.
+    """Worst fractional spur at I/Q in dBc over the in-band words of spur_words, each at the tones of
+    spur_tones, from the modulator's sequence through the charge law and the closed loop, read by a
+    Hann-windowed DFT at the tone. Beside it the same DFT's median 5 to 25 bins either side, the floor
+    that the modulator's noise puts in one bin: a tone near that floor is noise, not a spur.
     Returns (dBc, nint, frac, Hz, floor dBc) or None without spur_offsets_hz."""
     offsets = data.get("spur_offsets_hz")
     if offsets is None:
         return None
     if not isinstance(offsets, list) or not offsets:
         raise InputError("spur_offsets_hz is not a list of offsets")
+    offsets = [number(offset, "spur offset") for offset in offsets]
     word = data["modulator"]
-    pump = data["pump"]
-    iup, idn = number(pump["iup"], "iup"), number(pump["idn"], "idn")
-    ibleed = number(pump["ibleed"], "ibleed", strict=False)
-    nint = word["nint"]
+    law = ChargeLaw(data["pump"], reference)
     cycles = word["cycles"]
     window = np.hanning(cycles)
     steps = np.arange(cycles)
     bin_width = reference / cycles
-    worst = None
-    for offset in offsets:
-        offset = number(offset, "spur offset")
-        step = int(round(offset / reference * (1 << 20)))
-        if not 0 < step < 1 << 19:
-            raise InputError(f"spur offset {offset:g} Hz gives no near-integer word")
-        tone = step / float(1 << 20) * reference
-        for base, frac in ((nint, step), (nint, (1 << 20) - step)):
-            ratios, words = mash_ratios(base, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
-            n = 2 * (base + frac / float(1 << 20))
-            phase = charge_phase(ratios, words, base, reference, n, iup, idn, ibleed, icp)[0]
 
-            def level(f):
-                amplitude = 2 * abs(np.sum(window * phase * np.exp(-2j * math.pi * f / reference * steps))) / window.sum()
-                low_pass = loop_responses(dict(data, n=n), np.array([f]))[0][0]
-                # peak phase at I/Q; a small phase tone of peak b gives sidebands of b / 2
-                return 20 * math.log10(max(amplitude * n / 2 * math.sqrt(low_pass) / 2, 1e-30))
-            here = level(tone)
+    def level(phase, n, f):
+        amplitude = 2 * abs(np.sum(phase * np.exp(-2j * math.pi * f / reference * steps))) / window.sum()
+        low_pass = loop_responses(dict(data, n=n), np.array([f]))[0][0]
+        # peak phase at I/Q; a small phase tone of peak b gives sidebands of b / 2
+        return 20 * math.log10(max(amplitude * n / 2 * math.sqrt(low_pass) / 2, 1e-30))
+
+    worst = None
+    for base, frac in spur_words(word["nint"], word["frac"], reference, offsets):
+        ratios, words = mash_ratios(base, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
+        n = 2 * (base + frac / float(1 << 20))
+        phase = window * charge_phase(ratios, words, base, reference, n, law, icp)[0]
+        for tone in spur_tones(frac, reference, cycles):
+            here = level(phase, n, tone)
             if worst is None or here > worst[0]:
-                around = [level(tone + sign * k * bin_width) for sign in (-1, 1) for k in range(5, 26, 4)]
-                worst = (here, base, frac, tone, float(np.median(around)))
-    return worst
+                worst = (here, base, frac, tone, phase, n)
+    if worst is None:
+        raise InputError("no spur word has a tone inside the integration band")
+    here, base, frac, tone, phase, n = worst
+    around = [level(phase, n, tone + sign * k * bin_width) for sign in (-1, 1) for k in range(5, 26, 4)]
+    return here, base, frac, tone, float(np.median(around))
 
 
 def sequence_psd(values, reference, frequency):
@@ -345,6 +436,10 @@ def evaluate(data):
     return frequency, terms, total, figures, details
 
 
+def reference_lo(data, base, frac):
+    return data["reference_hz"] * (base + frac / float(1 << 20))
+
+
 def closed_bandwidth(data):
     values = dict(data["filter"])
     values["c3"] = values["c3"] + data.get("cload", 0.0)
@@ -426,6 +521,7 @@ def main(arguments):
         print(f"frac_spur_nint = {base}")
         print(f"frac_spur_frac = {frac}")
         print(f"frac_spur_hz = {tone:.1f}")
+        print(f"frac_spur_lo_mhz = {reference_lo(data, base, frac) / 1e6:.4f}")
     # in-band: the mean power density from 10 to 100 kHz
     inside = frequency <= 1e5
     print(f"pn_iq_inband_dbc = {at_iq(np.array([total[inside].mean()]))[0]:.2f}")

@@ -125,11 +125,12 @@ if {$parts ne "lock"} {
     report vco_band_error_code [dict get $error code]
 }
 
-# Jitter budget at the reset channel's code and vctrl. Its runs go beside the settling run and
-# end well before it, so they add nothing to the bench's length. make budget also draws its plot.
+# Jitter budget at the reset channel's code and vctrl, with the pump's charge law at pump code icp.
+# Its runs go beside the settling run and end well before it, so they add nothing to the bench's
+# length. make budget also draws its plot.
 if {$parts in {all budget}} {
     set budget [model::budgetCollect [model::budgetStart [file join $work budget] $header $netlist $vdd \
-                                          $fit $linear $nint $frac] [expr {$parts eq "budget"}]]
+                                          $fit $linear $nint $frac $icp] [expr {$parts eq "budget"}]]
     dict for {name value} [dict get $budget figures] {
         report $name $value
     }

@@ -1,4 +1,4 @@
-# Supply sideband, pushing and regulator rejection from the ripple bench's record
+# Supply sideband, pushing, oscillator gain and regulator rejection from the ripple bench's logs and record
 
 source [file join [file dirname [info script]] lib wave.tcl]
 
@@ -9,6 +9,11 @@ namespace eval ripple {
     variable bandHigh 2984e6
     variable nint 15
     variable frac 349525
+    # The divide-by-two halves the oscillator's phase modulation at the LO ports
+    variable division 2
+    # Net charge a reference cycle, fC, above which a sideband run is not in lock: 10 fC
+    # puts node A about 15 mV off its tuned voltage through R1
+    variable chargeLimit 10.0
 }
 
 # Least-squares solution of rows * x = values, rows given as lists of basis values
@@ -203,38 +208,101 @@ proc ripple::phase {times values} {
 # Only the phase counts, because the mixer's switches do not see the LO's amplitude.
 proc ripple::sideband {times values} {
     lassign [ripple::phase $times $values] frequency amplitude
+    return [ripple::level $amplitude]
+}
+
+# Level in dBc of the first sidebands of a phase modulation {re im} in radians
+proc ripple::level {amplitude} {
     set index [expr {hypot([lindex $amplitude 0], [lindex $amplitude 1])}]
+    if {$index == 0} {
+        error "ripple: a phase modulation of zero has no level"
+    }
     return [expr {20 * log10($index / 2)}]
 }
 
-# Oscillator pushing in Hz/V at vreg, from the run log: the last tuning run and the run with
-# the bandgap 10 mV higher, each with its oscillator frequency and mean vreg
-proc ripple::pushing {path} {
-    set text [ripple::readLog $path]
-    set tunes [regexp -all -inline -line {^search tune \S+ f_mhz (\S+) vctrl \S+ vreg (\S+)$} $text]
-    set pushed [regexp -all -inline -line {^pushing f_mhz (\S+) vreg (\S+)$} $text]
-    if {[llength $tunes] == 0} {
-        error "ripple: $path has no tuning run with its vreg"
-    }
-    if {[llength $pushed] != 3} {
-        error "ripple: $path has [expr {[llength $pushed] / 3}] pushing runs, not one"
-    }
-    lassign [lrange $tunes end-1 end] f0 v0
-    lassign [lrange $pushed 1 2] f1 v1
-    foreach value [list $f0 $v0 $f1 $v1] {
+# Level in dBc at the LO ports of the sideband that a ripple of amplitude volts at a node
+# makes through the oscillator's static gain in Hz/V from that node
+proc ripple::share {gain amplitude} {
+    variable modulation
+    variable division
+    foreach value [list $gain $amplitude] {
         if {![wave::isNumber $value]} {
-            error "ripple: $path has an unreadable frequency or vreg '$value' in its pushing runs"
+            error "ripple: a gain or ripple of '$value'"
         }
     }
-    if {abs($v1 - $v0) < 1e-3} {
-        error [format "ripple: vreg moved %.2f mV in the pushing run, too little to read a pushing" \
-            [expr {1e3 * ($v1 - $v0)}]]
-    }
-    return [expr {1e6 * ($f1 - $f0) / ($v1 - $v0)}]
+    return [ripple::level [list [expr {abs($gain) * $amplitude / $modulation / $division}] 0.0]]
 }
 
-# Rejection in dB of the ripple from one node to another
-proc ripple::rejection {times from to} {
+# The last tuning run of the search log: dict fmhz, vctrl and vreg (its frequency in MHz and
+# the two nodes' means)
+proc ripple::tuned {path} {
+    set text [ripple::readLog $path]
+    set tunes [regexp -all -inline -line {^search tune \S+ f_mhz (\S+) vctrl (\S+) vreg (\S+)$} $text]
+    if {[llength $tunes] == 0} {
+        error "ripple: $path has no tuning run with its vctrl and vreg"
+    }
+    return [dict create fmhz [lindex $tunes end-2] vctrl [lindex $tunes end-1] vreg [lindex $tunes end]]
+}
+
+# The one line of a run in the search log, with its fields in order after the run's name
+proc ripple::nudged {path run pattern} {
+    set text [ripple::readLog $path]
+    set expression "^$run $pattern\$"
+    set lines [regexp -all -inline -line $expression $text]
+    set fields [expr {[lindex [regexp -about $expression] 0] + 1}]
+    if {[llength $lines] != $fields} {
+        error "ripple: $path has [expr {[llength $lines] / $fields}] $run runs, not one"
+    }
+    return [lrange $lines 1 end]
+}
+
+# Static gain in Hz/V of a run in the search log: its frequency shift in Hz from the last
+# tuning run and the node's means in both, each of which must be a number
+proc ripple::slope {path run node shift before after} {
+    foreach value [list $shift $before $after] {
+        if {![wave::isNumber $value]} {
+            error "ripple: $path has an unreadable frequency or $node '$value' in its $run run"
+        }
+    }
+    if {abs($after - $before) < 1e-3} {
+        error [format "ripple: %s moved %.2f mV in the %s run, too little to read a gain" \
+            $node [expr {1e3 * ($after - $before)}] $run]
+    }
+    return [expr {$shift / ($after - $before)}]
+}
+
+# Oscillator pushing in Hz/V at vreg, from the search log's last tuning run and the run with
+# the bandgap 10 mV higher
+proc ripple::pushing {path} {
+    set tuned [ripple::tuned $path]
+    lassign [ripple::nudged $path pushing {f_mhz (\S+) vreg (\S+)}] frequency vreg
+    set shift $frequency
+    if {[wave::isNumber $frequency] && [wave::isNumber [dict get $tuned fmhz]]} {
+        set shift [expr {1e6 * ($frequency - [dict get $tuned fmhz])}]
+    }
+    return [ripple::slope $path pushing vreg $shift [dict get $tuned vreg] $vreg]
+}
+
+# Oscillator gain in Hz/V at vctrl, from the search log's last tuning run and the run with
+# node A 10 mV higher, which gives its shift from the tuning run in kHz
+proc ripple::gain {path} {
+    set tuned [ripple::tuned $path]
+    lassign [ripple::nudged $path gain {f_mhz \S+ vctrl (\S+) shift_khz (\S+)}] vctrl shift
+    if {[wave::isNumber $shift]} {
+        set shift [expr {1e3 * $shift}]
+    }
+    return [ripple::slope $path gain vctrl $shift [dict get $tuned vctrl] $vctrl]
+}
+
+# Amplitude in volts of the ripple at a node
+proc ripple::amplitude {times values} {
+    variable modulation
+    lassign [ripple::tone $times $values $modulation [ripple::weights $times]] re im
+    return [expr {hypot($re, $im)}]
+}
+
+# Ratio of the ripple at one node to that at another
+proc ripple::transfer {times from to} {
     variable modulation
     set weights [ripple::weights $times]
     lassign [ripple::tone $times $from $modulation $weights] fromRe fromIm
@@ -244,7 +312,12 @@ proc ripple::rejection {times from to} {
     if {$outer == 0 || $inner == 0} {
         error "ripple: no ripple to compare"
     }
-    return [expr {20 * log10($outer / $inner)}]
+    return [expr {$inner / $outer}]
+}
+
+# Rejection in dB of the ripple from one node to another
+proc ripple::rejection {times from to} {
+    return [expr {-20 * log10([ripple::transfer $times $from $to])}]
 }
 
 # Whole text of a run log
@@ -258,18 +331,20 @@ proc ripple::readLog {path} {
     return $text
 }
 
-# Time points and analysis seconds of the two parts of a run log: the short runs (band
-# search, tuning and pushing) and the sideband run. ngspice's analysis time is elapsed
-# time, which grows with the machine's load, not CPU time.
-proc ripple::effort {path} {
-    set text [ripple::readLog $path]
-    set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]
-    set seconds [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
-    if {[llength $points] != 4 || [llength $seconds] != 4} {
-        error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not 2 of each"
-    }
+# Time points and analysis seconds of the bench's three decks: the short runs of the search
+# (band search, tuning, pushing and gain), the lock runs and the sideband run. ngspice's
+# analysis time is elapsed time, which grows with the machine's load, not CPU time.
+proc ripple::effort {args} {
     set result {}
-    foreach {-> count} $points {-> time} $seconds {
+    foreach path $args {
+        set text [ripple::readLog $path]
+        set points [regexp -all -inline -line {^Transient timepoints = (\S+)$} $text]
+        set seconds [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
+        if {[llength $points] != 2 || [llength $seconds] != 2} {
+            error "ripple: $path gives [expr {[llength $points] / 2}] point counts and [expr {[llength $seconds] / 2}] analysis times, not one of each"
+        }
+        lassign $points -> count
+        lassign $seconds -> time
         if {![string is integer -strict $count] || ![string is double -strict $time]} {
             error "ripple: $path has an unreadable count '$count' or time '$time'"
         }
@@ -334,7 +409,7 @@ proc ripple::search {steps nint frac} {
     return $code
 }
 
-# The band search's steps and the code the deck ran at, from a run log
+# The band search's steps, the code it ended on and node A's tuning there, from the search log
 proc ripple::searchLog {path} {
     set text [ripple::readLog $path]
     set steps {}
@@ -349,7 +424,96 @@ proc ripple::searchLog {path} {
     if {[llength $codes] != 2} {
         error "ripple: $path prints ripple_code [expr {[llength $codes] / 2}] times, not once"
     }
-    return [list $steps [lindex $codes 1]]
+    set tunes [regexp -all -inline -line {^ripple_vctrl_v = (\S+)$} $text]
+    if {[llength $tunes] != 2 || ![wave::isNumber [lindex $tunes 1]]} {
+        error "ripple: $path gives no single readable ripple_vctrl_v"
+    }
+    return [list $steps [lindex $codes 1] [lindex $tunes 1]]
+}
+
+# The lock log's readings: dict tune (node A's tuning the deck ran at), readings (two
+# {offset_ns charge_fc} pairs) and offset (the lock offset the deck took, ns)
+proc ripple::lockLog {path} {
+    set text [ripple::readLog $path]
+    set tunes [regexp -all -inline -line {^lock tune (\S+)$} $text]
+    if {[llength $tunes] != 2 || ![wave::isNumber [lindex $tunes 1]]} {
+        error "ripple: $path gives no single readable tuning"
+    }
+    set readings {}
+    foreach {-> offset charge} [regexp -all -inline -line {^lock offset_ns (\S+) charge_fc (\S+)$} $text] {
+        foreach value [list $offset $charge] {
+            if {![wave::isNumber $value]} {
+                error "ripple: $path has an unreadable lock run '$offset $charge'"
+            }
+        }
+        lappend readings [list $offset $charge]
+    }
+    if {[llength $readings] != 2} {
+        error "ripple: $path has [llength $readings] lock runs, not 2"
+    }
+    set offsets [regexp -all -inline -line {^lock_offset_ns = (\S+)$} $text]
+    if {[llength $offsets] != 2 || ![wave::isNumber [lindex $offsets 1]]} {
+        error "ripple: $path gives no single readable lock_offset_ns"
+    }
+    return [dict create tune [lindex $tunes 1] readings $readings offset [lindex $offsets 1]]
+}
+
+# The sideband log's readings: dict code, tune and offset (the bank code, node A's tuning and
+# the lock offset in s the deck ran at) and charge (fC a reference cycle at node A)
+proc ripple::sidebandLog {path} {
+    set text [ripple::readLog $path]
+    set runs [regexp -all -inline -line {^sideband code (\S+) tune (\S+) lock_offset (\S+)$} $text]
+    if {[llength $runs] != 4 || ![string is entier -strict [lindex $runs 1]]
+            || ![wave::isNumber [lindex $runs 2]] || ![wave::isNumber [lindex $runs 3]]} {
+        error "ripple: $path gives no single readable bank code, tuning and lock offset"
+    }
+    set charges [regexp -all -inline -line {^sideband charge_fc (\S+)$} $text]
+    if {[llength $charges] != 2 || ![wave::isNumber [lindex $charges 1]]} {
+        error "ripple: $path gives no single readable net charge for the sideband run"
+    }
+    return [dict create code [lindex $runs 1] tune [lindex $runs 2] offset [lindex $runs 3] \
+        charge [lindex $charges 1]]
+}
+
+# Lock offset in ns where the line through two {offset_ns charge_fc} readings crosses zero
+proc ripple::lockOffset {readings} {
+    lassign $readings low high
+    lassign $low offsetLow chargeLow
+    lassign $high offsetHigh chargeHigh
+    if {$offsetHigh <= $offsetLow} {
+        error "ripple: the lock runs are at $offsetLow and $offsetHigh ns, not in rising order"
+    }
+    if {$chargeHigh <= $chargeLow} {
+        error "ripple: the net charge at node A does not rise with the divider's lag ($chargeLow fC at $offsetLow ns, $chargeHigh fC at $offsetHigh ns)"
+    }
+    return [expr {$offsetLow - $chargeLow * ($offsetHigh - $offsetLow) / ($chargeHigh - $chargeLow)}]
+}
+
+# Checks the lock deck's offset against its own readings, the sideband deck's code, tuning
+# and offset against the band search's and the lock deck's, and the sideband run's net
+# charge against the limit; returns the lock offset in ns and the net charge in fC a cycle
+proc ripple::lock {code tune lock sideband} {
+    variable chargeLimit
+    set offset [ripple::lockOffset [dict get $lock readings]]
+    if {abs($offset - [dict get $lock offset]) > 1e-3} {
+        error [format "ripple: the deck took a lock offset of %s ns where its lock runs give %.4f ns" \
+            [dict get $lock offset] $offset]
+    }
+    if {abs([dict get $lock tune] - $tune) > 1e-6} {
+        error "ripple: the lock deck held node A at [dict get $lock tune] V, the band search found $tune V"
+    }
+    if {[dict get $sideband code] != $code || abs([dict get $sideband tune] - $tune) > 1e-6
+            || abs(1e9 * [dict get $sideband offset] - [dict get $lock offset]) > 1e-4} {
+        error [format "ripple: the sideband deck ran at code %s, node A at %s V and a lock offset of %.5f ns, where the band search found code %s at %s V and the lock deck %s ns" \
+            [dict get $sideband code] [dict get $sideband tune] [expr {1e9 * [dict get $sideband offset]}] \
+            $code $tune [dict get $lock offset]]
+    }
+    set charge [dict get $sideband charge]
+    if {abs($charge) > $chargeLimit} {
+        error [format "ripple: node A takes %.2f fC a reference cycle in the sideband run, more than %.0f fC: the loop is not in lock" \
+            $charge $chargeLimit]
+    }
+    return [list [dict get $lock offset] $charge]
 }
 
 # The columns of a record, cut to its last whole ripple periods
@@ -363,33 +527,87 @@ proc ripple::record {path columns} {
     return $result
 }
 
-# Every figure from the bench's folder
-proc ripple::figures {folder} {
+# Oscillator frequency of a record's tank, which must lie in the band
+proc ripple::carrier {time tank} {
     variable bandLow
     variable bandHigh
+    lassign [ripple::phase $time $tank] frequency
+    if {$frequency < $bandLow || $frequency > $bandHigh} {
+        error [format "ripple: the oscillator runs at %.1f MHz in the sideband run, outside %.0f to %.0f MHz" \
+            [expr {$frequency / 1e6}] [expr {$bandLow / 1e6}] [expr {$bandHigh / 1e6}]]
+    }
+    return $frequency
+}
+
+# A deck of the bench with the corner's models and cells included and each parameter of
+# settings (a dict of name and value) on its own .param line in place of the deck's default
+proc ripple::deck {text header netlist {settings {}}} {
+    set lines [split $text \n]
+    dict for {name value} $settings {
+        set index [lsearch -all -glob $lines ".param $name=*"]
+        if {[llength $index] != 1} {
+            error "ripple: the deck has [llength $index] default lines for $name, not one"
+        }
+        lset lines $index ".param $name=$value"
+    }
+    return [join [linsert $lines 1 ".include $header" ".include $netlist"] \n]
+}
+
+# The lock deck's settings, node A's tuning from the band search
+proc ripple::lockSettings {tune} {
+    if {![wave::isNumber $tune] || $tune < 0.3 || $tune > 1.4} {
+        error "ripple: node A's tuning must lie from 0.3 to 1.4 V, not '$tune'"
+    }
+    return [dict create tune $tune]
+}
+
+# The sideband deck's settings: the band search's code and tuning and the lock offset in ns
+proc ripple::sidebandSettings {code tune offset} {
+    if {![string is entier -strict $code] || $code < 0 || $code > 63} {
+        error "ripple: a bank code runs from 0 to 63, not '$code'"
+    }
+    if {![wave::isNumber $offset] || $offset < 1.5 || $offset > 2.5} {
+        error "ripple: the lock offset must lie from 1.5 to 2.5 ns, not '$offset'"
+    }
+    return [dict merge [dict create code $code] [ripple::lockSettings $tune] [dict create lock_offset ${offset}n]]
+}
+
+# Every figure from the bench's folder
+# The paths' figures are each path's share, estimated from the ripple at its node in the one
+# sideband run and the oscillator's static gain from that node: vctrl for the pump's path,
+# vreg for the regulator's. They leave out the phase between the paths, which partly cancel,
+# so spur_dbc is the sideband run's own reading.
+proc ripple::figures {folder} {
     variable nint
     variable frac
-    set log [file join $folder run.log]
-    lassign [ripple::searchLog $log] steps code
+    set searchPath [file join $folder search.log]
+    set lockPath [file join $folder lock.log]
+    set sidebandPath [file join $folder sideband.log]
+    lassign [ripple::searchLog $searchPath] steps code tune
     set found [ripple::search $steps $nint $frac]
     if {$code != $found} {
-        error "ripple: the deck ran at code $code, the band search found $found"
+        error "ripple: the search deck ends at code $code, its band search found $found"
     }
+    lassign [ripple::lock $code $tune [ripple::lockLog $lockPath] [ripple::sidebandLog $sidebandPath]] offset charge
 
-    set main [ripple::record [file join $folder ripple.txt] {time tank lo_i lo_q rail regulated}]
-    dict with main {
-        lassign [ripple::phase $time $tank] frequency
-        if {$frequency < $bandLow || $frequency > $bandHigh} {
-            error [format "ripple: the oscillator runs at %.1f MHz in the sideband run, outside %.0f to %.0f MHz" \
-                [expr {$frequency / 1e6}] [expr {$bandLow / 1e6}] [expr {$bandHigh / 1e6}]]
-        }
-        set spurI [ripple::sideband $time $lo_i]
-        set spurQ [ripple::sideband $time $lo_q]
+    set record [ripple::record [file join $folder ripple.txt] {time tank lo_i lo_q rail regulated control}]
+    dict with record {
+        set frequency [ripple::carrier $time $tank]
+        lassign [ripple::phase $time $lo_i] -> wholeI
+        lassign [ripple::phase $time $lo_q] -> wholeQ
         set rejection [ripple::rejection $time $rail $regulated]
+        set controlGain [ripple::transfer $time $rail $control]
+        set controlRipple [ripple::amplitude $time $control]
+        set regulatedRipple [ripple::amplitude $time $regulated]
     }
-    set pushing [ripple::pushing $log]
-    set analyses [ripple::effort $log]
+    set spurI [ripple::level $wholeI]
+    set spurQ [ripple::level $wholeQ]
+    set gain [ripple::gain $searchPath]
+    set pushing [ripple::pushing $searchPath]
+
+    set analyses [ripple::effort $searchPath $lockPath $sidebandPath]
     lassign [lindex $analyses 0] searchPoints searchSeconds
+    lassign [lindex $analyses 1] lockPoints lockSeconds
     set points 0
     set seconds 0.0
     foreach analysis $analyses {
@@ -401,12 +619,22 @@ proc ripple::figures {folder} {
         spur_dbc [expr {max($spurI, $spurQ)}] \
         spur_i_dbc $spurI \
         spur_q_dbc $spurQ \
+        spur_dbc_pump_path [ripple::share $gain $controlRipple] \
+        spur_dbc_regulator_path [ripple::share $pushing $regulatedRipple] \
+        vctrl_v_per_v $controlGain \
+        gain_mhz_per_v [expr {$gain / 1e6}] \
         pushing_mhz_per_v [expr {$pushing / 1e6}] \
         psrr_10mhz_db $rejection \
+        ripple_code $code \
+        ripple_vctrl_v $tune \
+        lock_offset_ns $offset \
+        lock_charge_fc $charge \
         oscillator_mhz [expr {$frequency / 1e6}] \
-        window_periods [dict get $main periods] \
+        window_periods [dict get $record periods] \
         search_points $searchPoints \
         search_cpu_s $searchSeconds \
+        lock_points $lockPoints \
+        lock_cpu_s $lockSeconds \
         ripple_points $points \
         ripple_cpu_s $seconds]
 }

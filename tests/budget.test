@@ -110,6 +110,19 @@ test budget-lock-no-channel {a word whose channel the linear figures lack fails}
 
 # input written for budget.py and read back through it
 
+# a straight law of the lock's up current over +-1.6 ns about the lock offset
+proc straightLaw {lock} {
+    set period [expr {1.0 / 96e6}]
+    set offset [expr {[dict get $lock ibleed] * $period / [dict get $lock iup]}]
+    set lags {}
+    set charges {}
+    for {set k -8} {$k <= 8} {incr k} {
+        lappend lags [expr {$offset + 0.2e-9 * $k}]
+        lappend charges [expr {[dict get $lock iup] * 0.2e-9 * $k}]
+    }
+    return [dict create lag $lags charge $charges]
+}
+
 test budget-input-runs {an input written from tables runs budget.py and gives every term} -body {
     set lock [dict merge [model::budgetLock $fit $linear 15 349525] {nint 15 frac 349525}]
     set f {}
@@ -124,11 +137,36 @@ test budget-input-runs {an input written from tables runs budget.py and gives ev
     }
     set path [file join [temporaryDirectory] budget_input.json]
     model::budgetInput $path $lock $pump [list $f [lrepeat 101 3e-16]] [dict create table [list $f [lrepeat 101 1e-15]]] \
-        -150e6 $oscillator 260e-12 32768
+        -150e6 $oscillator 260e-12 32768 [straightLaw $lock]
     set figures [model::runBudget $path]
     list [expr {[dict get $figures jitter_ps] > 0.3 && [dict get $figures jitter_ps] < 3}] \
-        [expr {[dict get $figures mash_fold_ps] < 0.01}] [expr {[dict get $figures mash_offset_ns] > 1.5}]
-} -result {1 1 1}
+        [expr {[dict get $figures mash_fold_ps] < 0.01}] [format %.3f [dict get $figures mash_offset_ns]] \
+        [expr {[dict get $figures frac_spur_lo_mhz] >= 1452 && [dict get $figures frac_spur_lo_mhz] <= 1492}]
+} -result {1 1 1.787 1}
+
+test budget-input-law {the law goes into budget.py's input as written, and a law without charges fails} -body {
+    set lock [dict merge [model::budgetLock $fit $linear 15 349525] {nint 15 frac 349525}]
+    set f {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend f [expr {1e3 * 10 ** ($k / 20.0)}]
+    }
+    set pump [dict create frequency $f up [lrepeat 101 4e-23] down [lrepeat 101 4e-23] bleed [lrepeat 101 1e-23]]
+    set path [file join [temporaryDirectory] budget_law.json]
+    model::budgetInput $path $lock $pump [list $f [lrepeat 101 3e-16]] [dict create table [list $f [lrepeat 101 1e-15]]] \
+        -150e6 {} 260e-12 32768 [straightLaw $lock]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp {"charge_law": \{"lag": \[([^]]*)\], "charge": \[([^]]*)\]\}} $text -> lags charges
+    set straight [model::budgetInput $path $lock $pump [list $f [lrepeat 101 3e-16]] \
+                      [dict create table [list $f [lrepeat 101 1e-15]]] -150e6 {} 260e-12 32768 straight]
+    set channel [open $path]
+    set named [regexp {"charge_law": "straight"} [read $channel]]
+    close $channel
+    list [llength [split $lags ,]] [format %.4f [expr {1e12 * [lindex [split $charges ,] 0]}]] $named \
+        [catch {model::budgetInput $path $lock $pump [list $f [lrepeat 101 3e-16]] \
+                    [dict create table [list $f [lrepeat 101 1e-15]]] -150e6 {} 260e-12 32768 {lag {1 2 3}}} message] $message
+} -result {17 -0.6528 1 1 {model: the budget's charge law has no charge list}}
 
 test budget-input-no-oscillator {without the oscillator's table budget.py fails} -body {
     set lock [dict merge [model::budgetLock $fit $linear 15 349525] {nint 15 frac 349525}]
@@ -139,11 +177,145 @@ test budget-input-no-oscillator {without the oscillator's table budget.py fails}
     set pump [dict create frequency $f up [lrepeat 101 4e-23] down [lrepeat 101 4e-23] bleed [lrepeat 101 1e-23]]
     set path [file join [temporaryDirectory] budget_noosc.json]
     model::budgetInput $path $lock $pump [list $f [lrepeat 101 3e-16]] [dict create table [list $f [lrepeat 101 1e-15]]] \
-        -150e6 {} 260e-12 32768
+        -150e6 {} 260e-12 32768 [straightLaw $lock]
     model::runBudget $path
 } -returnCodes error -match glob -result {*has no oscillator*}
 
-foreach name {good.txt garbled.txt short.txt budget_input.json budget_noosc.json} {
+# the charge law's bend: a law of slope s less c x^2 on 17 even lags of spacing h departs from its
+# best line most at its ends, by -40 c h^2
+
+proc bentLaw {c {tilt 0.0}} {
+    set lags {}
+    set charges {}
+    for {set k -8} {$k <= 8} {incr k} {
+        set x [expr {0.2e-9 * $k}]
+        lappend lags [expr {1.9e-9 + $x}]
+        lappend charges [expr {400e-6 * $x - $c * $x * $x + $tilt * $x * $x * $x}]
+    }
+    return [list $lags $charges]
+}
+
+test budget-bend-known {40 c h^2 over the reference, signed, and twice for twice the bend} -body {
+    set c [expr {7.4e-15 / 40 / (0.2e-9) ** 2}]
+    set readings {}
+    foreach scale {1 2 -1} {
+        lassign [bentLaw [expr {$scale * $c}]] lags charges
+        lappend readings [format %.3f [model::chargeBend $lags $charges 0.74e-12]]
+    }
+    set readings
+} -result {-1.000 -2.000 1.000}
+
+test budget-bend-straight {a straight law has no bend} -body {
+    lassign [bentLaw 0.0] lags charges
+    expr {abs([model::chargeBend $lags $charges 0.74e-12]) < 1e-9}
+} -result 1
+
+# A cubic t c x^3 with t h = 0.2 leaves 168 t c h^3 at the ends after the line, so one end departs
+# by -(40 + 33.6) c h^2, 1.84 times the bare bend, and the other by -6.4 c h^2.
+test budget-bend-ends {the larger end wins whichever end it is} -body {
+    set c [expr {7.4e-15 / 40 / (0.2e-9) ** 2}]
+    set readings {}
+    foreach tilt {1e9 -1e9} {
+        lassign [bentLaw $c [expr {$tilt * $c}]] lags charges
+        lappend readings [format %.3f [model::chargeBend $lags $charges 0.74e-12]]
+    }
+    set readings
+} -result {-1.840 -1.840}
+
+test budget-bend-garbled {too few lags, a non-number or no reference fail} -body {
+    lassign [bentLaw 1e3] lags charges
+    list [catch {model::chargeBend [lrange $lags 0 1] [lrange $charges 0 1] 0.74e-12} a] \
+        [catch {model::chargeBend $lags [lreplace $charges 3 3 nan] 0.74e-12} b] \
+        [catch {model::chargeBend $lags $charges 0} c] [catch {model::chargeBend $lags [lrange $charges 1 end] 0.74e-12} d]
+} -result {1 1 1 1}
+
+# the charge law's run: lags out and back, and the charge a cycle from its integrated charge
+
+test budget-law-sequence {17 lags, each measured twice about the run's middle, each below lock after its mirror} -body {
+    set sequence [model::lawSequence 1.9e-9 0.2e-9 8 4]
+    set lags [dict get $sequence lags]
+    set sums {}
+    set right 0
+    set mirrored 0
+    dict for {lag indices} [dict get $sequence measured] {
+        lassign $indices first second
+        lappend sums [expr {$first + $second}]
+        if {abs([lindex $lags $first] - $lag) < 1e-18 && abs([lindex $lags $second] - $lag) < 1e-18} {
+            incr right
+        }
+        if {$lag < 1.8e-9} {
+            foreach index $indices {
+                if {abs([lindex $lags $index-1] + $lag - 3.8e-9) < 1e-18} {
+                    incr mirrored
+                }
+            }
+        }
+    }
+    list [llength $lags] [dict size [dict get $sequence measured]] [lsort -unique $sums] $right $mirrored \
+        [format %.1f [expr {1e9 * [tcl::mathfunc::min {*}$lags]}]] [format %.1f [expr {1e9 * [tcl::mathfunc::max {*}$lags]}]] \
+        [lmap lag [lrange $lags 0 7] {format %.1f [expr {1e9 * $lag}]}]
+} -result {38 17 {40 41 42} 17 16 0.3 3.5 {1.9 1.9 1.9 1.9 1.9 2.1 1.7 2.3}}
+
+# a run's integrated charge: the bleed drains ibleed throughout and each cycle's pulse adds its
+# charge over 1 ns starting 1 ns after ref's edge; node A and C1 stand still
+proc lawWave {sequence ibleed slope {cycles {}}} {
+    set period [expr {1.0 / 96e6}]
+    set begin [expr {$period / 2}]
+    set lags [dict get $sequence lags]
+    if {$cycles eq ""} {
+        set cycles [llength $lags]
+    }
+    set times {}
+    set charges {}
+    set sum 0.0
+    for {set k 0} {$k < $cycles} {incr k} {
+        set edge [expr {$begin + $k * $period}]
+        set pulse [expr {$slope * [lindex $lags $k]}]
+        foreach share {0.0 0.04 0.1 0.2 0.3 0.6 0.8 0.9} {
+            lappend times [expr {$edge - $begin + $share * $period}]
+        }
+    }
+    lappend times [expr {$cycles * $period + $begin}]
+    foreach t $times {
+        set q [expr {-$ibleed * $t}]
+        for {set k 0} {$k < $cycles} {incr k} {
+            set start [expr {$begin + $k * $period + 1e-9}]
+            if {$t > $start} {
+                set q [expr {$q + $slope * [lindex $lags $k] * min(1.0, ($t - $start) / 1e-9)}]
+            }
+        }
+        lappend charges $q
+    }
+    return [dict create time $times charge $charges node_a [lrepeat [llength $times] 0.7] c1 [lrepeat [llength $times] 0.75]]
+}
+
+test budget-law-charges {the charge a cycle is the pulse's less the bleed's, at each lag, and the bleed reads back} -body {
+    set sequence [model::lawSequence 1.9e-9 0.2e-9 3 2]
+    set law [model::lawCharges [lawWave $sequence 70e-6 400e-6] [expr {0.5 / 96e6}] $sequence]
+    set bleed [expr {70e-6 / 96e6}]
+    list [lmap lag [dict get $law lag] {format %.1f [expr {1e9 * $lag}]}] \
+        [lmap lag [dict get $law lag] q [dict get $law charge] {expr {round(1e18 * ($q - (400e-6 * $lag - $bleed)))}}] \
+        [format %.3f [expr {1e6 * [dict get $law bleed]}]] [format %.3f [dict get $law spread]]
+} -result {{1.3 1.5 1.7 1.9 2.1 2.3 2.5} {0 0 0 0 0 0 0} 70.000 0.000}
+
+test budget-law-short {a run that ends before its last cycle fails} -body {
+    set sequence [model::lawSequence 1.9e-9 0.2e-9 3 2]
+    model::lawCharges [lawWave $sequence 70e-6 400e-6 10] [expr {0.5 / 96e6}] $sequence
+} -returnCodes error -match glob -result {*before its last cycle}
+
+test budget-law-missing {a run that recorded no charge fails} -body {
+    set sequence [model::lawSequence 1.9e-9 0.2e-9 3 2]
+    model::lawCharges [dict remove [lawWave $sequence 70e-6 400e-6] charge] [expr {0.5 / 96e6}] $sequence
+} -returnCodes error -match glob -result {*recorded no charge}
+
+test budget-law-window {a run whose C1 leaves the lock window fails} -body {
+    set sequence [model::lawSequence 1.9e-9 0.2e-9 3 2]
+    set wave [lawWave $sequence 70e-6 400e-6]
+    dict set wave c1 [lrepeat [llength [dict get $wave time]] 1.4]
+    model::lawCharges $wave [expr {0.5 / 96e6}] $sequence
+} -returnCodes error -match glob -result {*outside the lock window*}
+
+foreach name {good.txt garbled.txt short.txt budget_input.json budget_noosc.json budget_law.json} {
     file delete [file join [temporaryDirectory] $name]
 }
 cleanupTests

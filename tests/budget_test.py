@@ -20,9 +20,26 @@ import budget  # noqa: E402
 cases = os.path.join(here, "cases")
 
 
-def plan():
+def plan(law="straight"):
+    """The plan's input, with the pump's charge law named: straight, or None for none."""
     with open(os.path.join(cases, "budget_plan.json")) as handle:
-        return json.load(handle)
+        data = json.load(handle)
+    if law is not None:
+        data["pump"]["charge_law"] = law
+    return data
+
+
+PERIOD = 1 / 96e6
+LOCK = 70e-6 * PERIOD / 400e-6
+BLEED_CHARGE = 70e-6 * PERIOD
+
+
+def bent_law(bend, half_span=1.6e-9, points=17, slope=400e-6):
+    """A law about the plan's lock offset whose charge falls short of its slope by bend times the
+    bleed's charge a cycle at +-1.4 ns, growing with the square of the lag's distance from lock."""
+    x = np.linspace(-half_span, half_span, points)
+    charge = slope * x - bend * BLEED_CHARGE * (x / 1.4e-9) ** 2
+    return {"lag": list(LOCK + x), "charge": list(charge)}
 
 
 def run(data):
@@ -136,33 +153,177 @@ class Fold(unittest.TestCase):
 
 
 class FractionalSpur(unittest.TestCase):
-    """The fold also makes fractional spurs near an integer word; with the bleed the tone sinks into
-    the modulator's own floor."""
+    """The fold also makes fractional spurs at in-band words; with the bleed and a straight law only
+    the modulator's own tones are left."""
 
     def spur(self, idn, ibleed):
         data = plan()
         data["pump"]["idn"] = idn
         data["pump"]["ibleed"] = ibleed
-        data["spur_offsets_hz"] = [2e5]
+        data["spur_offsets_hz"] = [1e5]
         code, figures = run(data)
         self.assertEqual(code, 0)
         return figures
 
     def test_spur_without_bleed(self):
         figures = self.spur(380e-6, 0.0)
-        self.assertGreater(figures["frac_spur_dbc"], -55)
-        self.assertGreater(figures["frac_spur_dbc"], figures["frac_spur_floor_dbc"] + 15)
+        self.assertGreater(figures["frac_spur_dbc"], -62)
+        self.assertGreater(figures["frac_spur_dbc"], figures["frac_spur_floor_dbc"] + 10)
+        # a half plus 100 kHz: its second harmonic's tone at 200 kHz
+        self.assertEqual(figures["frac_spur_frac"], round((0.5 + 1e5 / 96e6) * 2 ** 20))
         self.assertAlmostEqual(figures["frac_spur_hz"], 2e5, delta=100)
+        self.assertAlmostEqual(figures["frac_spur_lo_mhz"], 1488.1, delta=0.01)
 
     def test_spur_with_bleed(self):
-        figures = self.spur(380e-6, 70e-6)
-        self.assertLess(figures["frac_spur_dbc"], figures["frac_spur_floor_dbc"] + 6)
-        self.assertLess(figures["frac_spur_dbc"], -70)
+        bled = self.spur(380e-6, 70e-6)
+        folded = self.spur(380e-6, 0.0)
+        self.assertLess(bled["frac_spur_dbc"], -75)
+        self.assertLess(bled["frac_spur_dbc"], folded["frac_spur_dbc"] - 15)
 
     def test_spur_offset_garbled(self):
         data = plan()
         data["spur_offsets_hz"] = [60e6]
         self.assertEqual(run(data)[0], 1)
+
+
+class ChargeLaw(unittest.TestCase):
+    """The pump's charge law from transistors: a bent law folds the modulator's noise and raises
+    fractional spurs, a straight one does neither."""
+
+    def test_straight_table_matches_named_line(self):
+        data = plan(bent_law(0.0))
+        data["spur_offsets_hz"] = [1e5]
+        code, table = run(data)
+        self.assertEqual(code, 0)
+        named = plan()
+        named["spur_offsets_hz"] = [1e5]
+        code, line = run(named)
+        self.assertEqual(code, 0)
+        self.assertLess(table["mash_fold_ps"], 0.001)
+        self.assertAlmostEqual(table["jitter_ps"], line["jitter_ps"], delta=1e-3)
+        self.assertAlmostEqual(table["frac_spur_dbc"], line["frac_spur_dbc"], delta=0.05)
+
+    def expected_fold(self, data, bend):
+        """The fold's jitter written out: the bend's square of the divider's error less its best
+        line, as phase through the closed loop."""
+        word = data["modulator"]
+        reference, n, icp = data["reference_hz"], data["n"], data["icp"]
+        ratios, words = budget.mash_ratios(word["nint"], word["frac"], word["cycles"])
+        error = budget.divider_error(ratios, words, word["nint"], reference, n)
+        square = error ** 2
+        residual = square - np.polyval(np.polyfit(error, square, 1), error)
+        fold = -bend * BLEED_CHARGE / 1.4e-9 ** 2 * residual * 2 * math.pi / (icp * PERIOD)
+        frequency = budget.grid()
+        gain = n * n * budget.loop_responses(data, frequency)[0]
+        return budget.jitter_seconds(frequency, budget.sequence_psd(fold, reference, frequency) * gain / 2,
+                                     n * reference)
+
+    def test_fold_of_known_bend(self):
+        for bend in (0.005, -0.01):
+            data = plan(bent_law(bend))
+            code, figures = run(data)
+            self.assertEqual(code, 0)
+            expected = self.expected_fold(data, bend) * 1e12
+            self.assertGreater(expected, 0.05)
+            self.assertAlmostEqual(figures["mash_fold_ps"] / expected, 1.0, delta=0.03, msg=bend)
+
+    def test_fold_grows_with_bend(self):
+        folds = []
+        for bend in (0.005, 0.01):
+            code, figures = run(plan(bent_law(bend)))
+            self.assertEqual(code, 0)
+            folds.append(figures["mash_fold_ps"])
+        self.assertAlmostEqual(folds[1] / folds[0], 2.0, delta=0.05)
+
+    def spur(self, bend):
+        data = plan(bent_law(bend))
+        data["spur_offsets_hz"] = [1e5]
+        code, figures = run(data)
+        self.assertEqual(code, 0)
+        return figures
+
+    def test_spur_of_known_bend(self):
+        # 2 % puts the eighth's word 100 kHz up at -65.3 dBc, 800 kHz out, 14 dB over the
+        # straight law's worst and 7 dB over its own folded floor
+        straight = self.spur(0.0)
+        bent = self.spur(0.02)
+        doubled = self.spur(0.04)
+        self.assertGreater(bent["frac_spur_dbc"], straight["frac_spur_dbc"] + 10)
+        self.assertGreater(bent["frac_spur_dbc"], bent["frac_spur_floor_dbc"] + 4)
+        self.assertAlmostEqual(bent["frac_spur_dbc"], -65.3, delta=1.0)
+        self.assertEqual(bent["frac_spur_frac"], round((1 / 8 + 1e5 / 96e6) * 2 ** 20))
+        self.assertAlmostEqual(bent["frac_spur_hz"], 8e5, delta=800)
+        # the same word and tone, 6 dB up for twice the bend
+        self.assertEqual(bent["frac_spur_frac"], doubled["frac_spur_frac"])
+        self.assertAlmostEqual(bent["frac_spur_hz"], doubled["frac_spur_hz"], delta=1.0)
+        self.assertAlmostEqual(doubled["frac_spur_dbc"] - bent["frac_spur_dbc"], 20 * math.log10(2), delta=0.3)
+        self.assertTrue(1452 <= bent["frac_spur_lo_mhz"] <= 1492)
+
+    def test_straight_law_spur_is_the_modulators(self):
+        figures = self.spur(0.0)
+        self.assertLess(figures["frac_spur_dbc"], -70)
+
+    def test_bent_law_lock_offset(self):
+        # a law shifted 100 ps later locks 100 ps later
+        data = plan(bent_law(0.01))
+        code, first = run(data)
+        data["pump"]["charge_law"]["lag"] = [lag + 1e-10 for lag in data["pump"]["charge_law"]["lag"]]
+        code, second = run(data)
+        self.assertAlmostEqual(second["mash_offset_ns"] - first["mash_offset_ns"], 0.1, delta=1e-3)
+
+    def test_missing_law(self):
+        self.assertEqual(run(plan(None))[0], 1)
+
+    def test_garbled_laws(self):
+        with open(os.path.join(cases, "charge_law_garbled.json")) as handle:
+            garbled = json.load(handle)
+        for name, law in garbled.items():
+            self.assertEqual(run(plan(law))[0], 1, name)
+
+    def test_short_law(self):
+        law = bent_law(0.0, points=4)
+        self.assertEqual(run(plan(law))[0], 1)
+
+    def test_narrow_law(self):
+        # +-1 ns does not hold the modulator's +-1.35 ns
+        self.assertEqual(run(plan(bent_law(0.0, half_span=1e-9)))[0], 1)
+
+    def test_law_beside_lock(self):
+        # a law whose span lies wholly past the lock offset cannot balance the bleed
+        law = bent_law(0.0)
+        law["lag"] = [lag + 2e-9 for lag in law["lag"]]
+        law["charge"] = [charge + 0.8e-12 for charge in law["charge"]]
+        self.assertEqual(run(plan(law))[0], 1)
+
+
+class SpurWords(unittest.TestCase):
+    offsets = [1e4, 1e5, 5e5, 2e6]
+
+    def test_words_in_band(self):
+        words = budget.spur_words(15, 349525, 96e6, self.offsets)
+        self.assertEqual(len(words), 1 + 5 * 4)
+        self.assertEqual(words[0], (15, 349525))
+        for base, frac in words:
+            lo = 96e6 * (base + frac / 2 ** 20)
+            self.assertTrue(1452e6 <= lo <= 1492e6, lo)
+        fractions = sorted({round(frac / 2 ** 20 * 8 * 3) for base, frac in words[1:]})
+        self.assertEqual(fractions, [3, 6, 8, 9, 12])
+        lowest = min(frac for base, frac in words[1:])
+        self.assertAlmostEqual(96e6 * (lowest / 2 ** 20 - 1 / 8), 1e4, delta=50)
+
+    def test_word_outside_band(self):
+        with self.assertRaises(budget.InputError):
+            budget.spur_words(15, 349525, 96e6, [5e6])
+        with self.assertRaises(budget.InputError):
+            budget.spur_words(14, 349525, 96e6, self.offsets)
+
+    def test_tones_near_a_fraction(self):
+        # 10 kHz above an eighth: the eighth harmonic's tone lies at 80 kHz
+        frac = int(round((1 / 8 + 1e4 / 96e6) * 2 ** 20))
+        offset = 96e6 * (frac / 2 ** 20 - 1 / 8)
+        tones = budget.spur_tones(frac, 96e6, 1 << 17)
+        self.assertTrue(any(abs(tone - 8 * offset) < 1 for tone in tones), tones)
+        self.assertTrue(all(1e4 <= tone <= 48e6 for tone in tones))
 
 
 class KnownLoop(unittest.TestCase):

@@ -34,37 +34,80 @@ proc index {dbc} {
 }
 
 # A bench folder: the LO ports' sidebands as given, the oscillator at the given frequency,
-# 10 mV on the rail and 2 mV on vreg, and a run log whose pushing run reads the given MHz/V
-# (12.5 mV more on vreg than the last tuning run)
+# 10 mV on the rail, 2 mV on vreg and 1 mV on vctrl, a search log from the given one's short
+# runs whose pushing run reads the given MHz/V (12.5 mV more on vreg than the last tuning run)
+# and whose gain run reads 40 MHz/V (400 kHz for 10 mV more on vctrl), a lock log at the
+# search's tuning whose lock runs give 1.93 ns in 5000 points and 20.5 s, and a sideband log
+# at the search's code and tuning and that lock offset
 proc bench {folder iDbc qDbc pushing {log {}} {frequency 2944e6}} {
-    global pi cases
+    global cases
     file mkdir $folder
-    set times [samples 250e-9]
-    set channel [open [file join $folder ripple.txt] w]
-    puts $channel "time tank lo_i lo_q rail regulated"
-    set iIndex [index $iDbc]
-    set qIndex [index $qDbc]
-    foreach time $times {
-        set angle [expr {2 * $pi * 10e6 * $time}]
-        set tank [expr {sin(2 * $pi * $frequency * $time)}]
-        set loI [expr {sin($pi * $frequency * $time + $iIndex * cos($angle + 0.7))}]
-        set loQ [expr {sin($pi * $frequency * $time - $pi / 2 + $qIndex * cos($angle - 0.2))}]
-        set rail [expr {1.8 + 10e-3 * cos($angle)}]
-        set regulated [expr {1.5 + 2e-3 * cos($angle + 0.4)}]
-        puts $channel "$time $tank $loI $loQ $rail $regulated"
-    }
-    close $channel
+    record $folder $iDbc $qDbc 1e-3 $frequency
     if {$log eq ""} {
         set log [file join $cases ripple_run.log]
     }
     set source [open $log]
     set text [read $source]
     close $source
+    regexp {^.*?Total analysis time \(seconds\) = \S+\n} $text text
     regsub -line {^pushing f_mhz \S+ vreg \S+$} $text \
-        [format "pushing f_mhz %.6f vreg 1.51250" [expr {2944 + $pushing * 0.0125}]] text
-    set target [open [file join $folder run.log] w]
+        [format "pushing f_mhz %.6f vreg 1.51250\ngain f_mhz 2944.4 vctrl 0.772882 shift_khz 400" [expr {2944 + $pushing * 0.0125}]] text
+    set target [open [file join $folder search.log] w]
     puts -nonewline $target $text
     close $target
+    set target [open [file join $folder lock.log] w]
+    puts $target [join {
+        {lock tune 0.759175}
+        {lock offset_ns 1.85 charge_fc -32}
+        {lock offset_ns 2.05 charge_fc 48}
+        {lock_offset_ns = 1.93}
+        {Transient timepoints = 5000}
+        {Total analysis time (seconds) = 20.5}
+    } \n]
+    close $target
+    set target [open [file join $folder sideband.log] w]
+    puts $target [join {
+        {sideband code 24 tune 0.759175 lock_offset 1.93e-09}
+        {sideband charge_fc 0.8}
+        {Transient timepoints = 50000}
+        {Total analysis time (seconds) = 260.25}
+    } \n]
+    close $target
+}
+
+# The sideband run's record: the LO ports' sidebands as given, 10 mV on the rail, 2 mV on
+# vreg and control volts on vctrl, each at its own phase
+proc record {folder iDbc qDbc control {frequency 2944e6}} {
+    global pi
+    set channel [open [file join $folder ripple.txt] w]
+    puts $channel "time tank lo_i lo_q rail regulated control"
+    set iIndex [index $iDbc]
+    set qIndex [index $qDbc]
+    foreach time [samples 250e-9] {
+        set angle [expr {2 * $pi * 10e6 * $time}]
+        set tank [expr {sin(2 * $pi * $frequency * $time)}]
+        set loI [expr {sin($pi * $frequency * $time + $iIndex * cos($angle + 0.7))}]
+        set loQ [expr {sin($pi * $frequency * $time - $pi / 2 + $qIndex * cos($angle - 0.2))}]
+        set rail [expr {1.8 + 10e-3 * cos($angle)}]
+        set regulated [expr {1.5 + 2e-3 * cos($angle + 0.4)}]
+        set tuning [expr {0.76 + $control * cos($angle + 1.1)}]
+        puts $channel "$time $tank $loI $loQ $rail $regulated $tuning"
+    }
+    close $channel
+}
+
+# One line of a bench folder's log (search, lock or sideband) replaced, or removed with an empty replacement
+proc rewrite {folder log pattern replacement} {
+    set path [file join $folder $log.log]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "no line matches $pattern"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # The post script's figures, or an error with its message
@@ -132,7 +175,7 @@ test ripple-3.1 {rejection of 10 mV to 2 mV is 14.0 dB, and negative the other w
         [format %.2f [ripple::rejection $times $regulated $rail]]
 } -result {13.98 -13.98}
 
-test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V at vreg read with their signs from the run log} -setup {
+test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V at vreg read with their signs from the search log} -setup {
     set folder [makeDirectory ripple_push]
 } -body {
     bench $folder/down -40 -40 -120
@@ -143,17 +186,11 @@ test ripple-4.1 {pushing of -120 MHz/V and of +60 MHz/V at vreg read with their 
     removeDirectory ripple_push
 } -result {-120 60}
 
-test ripple-4.2 {a run log without the pushing run fails} -setup {
+test ripple-4.2 {a search log without the pushing run fails} -setup {
     set folder [makeDirectory ripple_nopush]
 } -body {
     bench $folder -40 -40 -100
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    regsub -line {^pushing .*$} $text {} text
-    set channel [open [file join $folder run.log] w]
-    puts -nonewline $channel $text
-    close $channel
+    rewrite $folder search {^pushing .*$} {}
     post $folder
 } -cleanup {
     removeDirectory ripple_nopush
@@ -164,19 +201,49 @@ test ripple-4.3 {a pushing run whose vreg did not move fails, and so does a garb
 } -body {
     foreach {name line} {still {pushing f_mhz 2943 vreg 1.50010} garbled {pushing f_mhz 2943 vreg 1.5x}} {
         bench $folder/$name -40 -40 -100
-        set channel [open [file join $folder $name run.log]]
-        set text [read $channel]
-        close $channel
-        regsub -line {^pushing .*$} $text $line text
-        set channel [open [file join $folder $name run.log] w]
-        puts -nonewline $channel $text
-        close $channel
+        rewrite $folder/$name search {^pushing .*$} $line
         lappend result [expr {[catch {post $folder/$name} message] ? $message : "passed"}]
     }
-    list [string match {*moved 0.10 mV*} [lindex $result 0]] [string match {*unreadable*1.5x*} [lindex $result 1]]
+    list [string match {*vreg moved 0.10 mV*} [lindex $result 0]] [string match {*unreadable*1.5x*} [lindex $result 1]]
 } -cleanup {
     removeDirectory ripple_still
 } -result {1 1}
+
+test ripple-4.4 {an oscillator gain of +40 MHz/V and of -25 MHz/V at vctrl read with their signs} -setup {
+    set folder [makeDirectory ripple_gain]
+} -body {
+    bench $folder/up -40 -40 -100
+    bench $folder/down -40 -40 -100
+    rewrite $folder/down search {^gain .*$} {gain f_mhz 2943.75 vctrl 0.772882 shift_khz -250}
+    list [format %.2f [dict get [post $folder/up] gain_mhz_per_v]] \
+        [format %.2f [dict get [post $folder/down] gain_mhz_per_v]]
+} -cleanup {
+    removeDirectory ripple_gain
+} -result {40.00 -25.00}
+
+test ripple-4.5 {a missing gain run, one without its shift, garbled ones and one whose vctrl did not move fail} -setup {
+    set folder [makeDirectory ripple_nogain]
+} -body {
+    set result {}
+    foreach {name line} {
+        missing {}
+        noshift {gain f_mhz 2944.4 vctrl 0.772882}
+        vctrl {gain f_mhz 2944.4 vctrl 0.77x shift_khz 400}
+        shift {gain f_mhz 2944.4 vctrl 0.772882 shift_khz 4x0}
+        still {gain f_mhz 2944.4 vctrl 0.763182 shift_khz 400}
+    } {
+        bench $folder/$name -40 -40 -100
+        rewrite $folder/$name search {^gain .*$} $line
+        lappend result [expr {[catch {post $folder/$name} message] ? $message : "passed"}]
+    }
+    list [string match {*0 gain runs, not one*} [lindex $result 0]] \
+        [string match {*0 gain runs, not one*} [lindex $result 1]] \
+        [string match {*unreadable frequency or vctrl '0.77x' in its gain run*} [lindex $result 2]] \
+        [string match {*unreadable frequency or vctrl '4x0' in its gain run*} [lindex $result 3]] \
+        [string match {*vctrl moved 0.30 mV in the gain run*} [lindex $result 4]]
+} -cleanup {
+    removeDirectory ripple_nogain
+} -result {1 1 1 1 1}
 
 test ripple-5.1 {the larger sideband is taken, I at -40 and Q at -50 dBc, then swapped} -setup {
     set folder [makeDirectory ripple_worst]
@@ -192,21 +259,32 @@ test ripple-5.1 {the larger sideband is taken, I at -40 and Q at -50 dBc, then s
     removeDirectory ripple_worst
 } -result {-40.0 -50.0 -40.0 -50.0 13.98 2}
 
-test ripple-5.2 {points and CPU seconds are the sums over both parts, and the short runs' alone} -setup {
+test ripple-5.2 {points and CPU seconds are the sums over the three decks, and the search's and lock runs' alone} -setup {
     set folder [makeDirectory ripple_effort]
 } -body {
     bench $folder -40 -40 -100
     set figures [post $folder]
     list [dict get $figures ripple_points] [dict get $figures ripple_cpu_s] \
-        [dict get $figures search_points] [dict get $figures search_cpu_s]
+        [dict get $figures search_points] [dict get $figures search_cpu_s] \
+        [dict get $figures lock_points] [dict get $figures lock_cpu_s]
 } -cleanup {
     removeDirectory ripple_effort
-} -result {140010 262.25 40000 62}
+} -result {95000 342.75 40000 62 5000 20.5}
+
+test ripple-5.3 {the code, tuning and lock offset are printed as the logs give them} -setup {
+    set folder [makeDirectory ripple_found]
+} -body {
+    bench $folder -40 -40 -100
+    set figures [post $folder]
+    list [dict get $figures ripple_code] [dict get $figures ripple_vctrl_v] [format %.4f [dict get $figures lock_offset_ns]]
+} -cleanup {
+    removeDirectory ripple_found
+} -result {24 0.759175 1.9300}
 
 test ripple-6.1 {a garbled record fails} -setup {
     set folder [makeDirectory ripple_garbled]
-    file copy [file join $cases ripple_garbled.txt] [file join $folder ripple.txt]
-    file copy [file join $cases ripple_run.log] [file join $folder run.log]
+    bench $folder -40 -40 -100
+    file copy -force [file join $cases ripple_garbled.txt] [file join $folder ripple.txt]
 } -body {
     post $folder
 } -cleanup {
@@ -215,31 +293,52 @@ test ripple-6.1 {a garbled record fails} -setup {
 
 test ripple-6.2 {a missing record fails} -setup {
     set folder [makeDirectory ripple_missing]
-    file copy [file join $cases ripple_run.log] [file join $folder run.log]
+    bench $folder -40 -40 -100
+    file delete [file join $folder ripple.txt]
 } -body {
     post $folder
 } -cleanup {
     removeDirectory ripple_missing
-} -returnCodes error -match glob -result {*cannot read*}
+} -returnCodes error -match glob -result {*cannot read*ripple.txt*}
 
 test ripple-6.3 {a record without the rail column fails} -setup {
     set folder [makeDirectory ripple_column]
-    file copy [file join $cases ripple_nocolumn.txt] [file join $folder ripple.txt]
-    file copy [file join $cases ripple_run.log] [file join $folder run.log]
+    bench $folder -40 -40 -100
+    file copy -force [file join $cases ripple_nocolumn.txt] [file join $folder ripple.txt]
 } -body {
     post $folder
 } -cleanup {
     removeDirectory ripple_column
 } -returnCodes error -match glob -result {*no column rail*}
 
-test ripple-6.4 {a run log missing an analysis time fails} -setup {
+test ripple-6.4 {a search, lock or sideband log missing its analysis time fails} -setup {
     set folder [makeDirectory ripple_nocpu]
 } -body {
-    bench $folder -40 -40 -100 [file join $cases ripple_short.log]
-    post $folder
+    set result {}
+    foreach log {search lock sideband} {
+        bench $folder/$log -40 -40 -100
+        rewrite $folder/$log $log {^Total analysis time .*$} {}
+        lappend result [catch {post $folder/$log} message] \
+            [string match "*$log.log gives 1 point counts and 0 analysis times, not one of each*" $message]
+    }
+    set result
 } -cleanup {
     removeDirectory ripple_nocpu
-} -returnCodes error -match glob -result {*1 analysis times, not 2*}
+} -result {1 1 1 1 1 1}
+
+test ripple-6.5 {a missing search, lock or sideband log fails} -setup {
+    set folder [makeDirectory ripple_nolog]
+} -body {
+    set result {}
+    foreach log {search lock sideband} {
+        bench $folder/$log -40 -40 -100
+        file delete [file join $folder $log $log.log]
+        lappend result [catch {post $folder/$log} message] [string match "*cannot read*$log.log*" $message]
+    }
+    set result
+} -cleanup {
+    removeDirectory ripple_nolog
+} -result {1 1 1 1 1 1}
 
 test ripple-7.1 {an oscillator at 2906 or 2982 MHz passes} -setup {
     set folder [makeDirectory ripple_band]
@@ -270,23 +369,61 @@ test ripple-7.3 {an oscillator at 2990 MHz fails} -setup {
     removeDirectory ripple_above
 } -returnCodes error -match glob -result {*2990.0 MHz in the sideband run, outside 2904 to 2984*}
 
-test ripple-7.4 {a run log without ripple_code fails} -setup {
+test ripple-7.4 {a search log without ripple_code fails, and so does one without ripple_vctrl_v} -setup {
     set folder [makeDirectory ripple_nocode]
 } -body {
-    bench $folder -50 -50 -100 [file join $cases ripple_nocode.log]
-    post $folder
+    bench $folder/code -50 -50 -100 [file join $cases ripple_nocode.log]
+    bench $folder/tune -50 -50 -100
+    rewrite $folder/tune search {^ripple_vctrl_v = .*$} {}
+    list [catch {post $folder/code} first] [string match {*prints ripple_code 0 times, not once*} $first] \
+        [catch {post $folder/tune} second] [string match {*no single readable ripple_vctrl_v*} $second]
 } -cleanup {
     removeDirectory ripple_nocode
-} -returnCodes error -match glob -result {*prints ripple_code 0 times, not once*}
+} -result {1 1 1 1}
 
-test ripple-7.5 {a run at another code than the search found fails} -setup {
+test ripple-7.5 {a search deck that ends at another code than its search found fails} -setup {
     set folder [makeDirectory ripple_othercode]
 } -body {
     bench $folder -50 -50 -100 [file join $cases ripple_othercode.log]
     post $folder
 } -cleanup {
     removeDirectory ripple_othercode
-} -returnCodes error -match glob -result {*ran at code 25, the band search found 24*}
+} -returnCodes error -match glob -result {*search deck ends at code 25, its band search found 24*}
+
+test ripple-7.6 {a lock deck at another tuning than the search's fails, and so does one that gives none} -setup {
+    set folder [makeDirectory ripple_locktune]
+} -body {
+    bench $folder/tune -50 -50 -100
+    rewrite $folder/tune lock {^lock tune .*$} {lock tune 0.85}
+    bench $folder/none -50 -50 -100
+    rewrite $folder/none lock {^lock tune .*$} {}
+    list [catch {post $folder/tune} first] [string match {*lock deck held node A at 0.85 V, the band search found 0.759175 V*} $first] \
+        [catch {post $folder/none} second] [string match {*lock.log gives no single readable tuning*} $second]
+} -cleanup {
+    removeDirectory ripple_locktune
+} -result {1 1 1 1}
+
+test ripple-7.7 {a sideband deck at another code, tuning or lock offset fails, and so does one that gives none} -setup {
+    set folder [makeDirectory ripple_sidecode]
+} -body {
+    set result {}
+    foreach {name line} {
+        code {sideband code 25 tune 0.759175 lock_offset 1.93e-09}
+        tune {sideband code 24 tune 0.76 lock_offset 1.93e-09}
+        offset {sideband code 24 tune 0.759175 lock_offset 1.95e-09}
+        none {}
+    } {
+        bench $folder/$name -50 -50 -100
+        rewrite $folder/$name sideband {^sideband code .*$} $line
+        lappend result [expr {[catch {post $folder/$name} message] ? $message : "passed"}]
+    }
+    list [string match {*sideband deck ran at code 25, node A at 0.759175 V and a lock offset of 1.93000 ns, where the band search found code 24 at 0.759175 V and the lock deck 1.93 ns*} [lindex $result 0]] \
+        [string match {*sideband deck ran at code 24, node A at 0.76 V*} [lindex $result 1]] \
+        [string match {*sideband deck ran at code 24, node A at 0.759175 V and a lock offset of 1.95000 ns*} [lindex $result 2]] \
+        [string match {*sideband.log gives no single readable bank code, tuning and lock offset*} [lindex $result 3]]
+} -cleanup {
+    removeDirectory ripple_sidecode
+} -result {1 1 1 1}
 
 test ripple-8.1 {the middle channel keeps a bit from 1046 edges, not from 1045} -body {
     list [ripple::keep 1046 15 349525] [ripple::keep 1045 15 349525]
@@ -322,5 +459,145 @@ test ripple-9.4 {a final count outside the pull-in fails} -body {
 test ripple-9.5 {a search of six steps fails} -body {
     ripple::search [lrange $tt 0 5] 15 349525
 } -returnCodes error -match glob -result {*6 steps, not 7*}
+
+test ripple-10.1 {1 mV through 40 MHz/V and 2 mV through -100 MHz/V read -60.0 and -46.0 dBc at the LO, with either sign} -body {
+    list [format %.2f [ripple::share 40e6 1e-3]] [format %.2f [ripple::share -40e6 1e-3]] \
+        [format %.2f [ripple::share -100e6 2e-3]] [format %.2f [ripple::share 100e6 2e-3]]
+} -result {-60.00 -60.00 -46.02 -46.02}
+
+test ripple-10.2 {a garbled gain or ripple fails, and so does none} -body {
+    list [catch {ripple::share 40e6 nan} first] [string match {*'nan'*} $first] \
+        [catch {ripple::share 0.0 1e-3} second] [string match {*modulation of zero*} $second]
+} -result {1 1 1 1}
+
+test ripple-10.3 {the paths' shares from the record's vctrl and vreg and the logs' gains: 1 mV at 40 MHz/V, 2 mV at -100 MHz/V} -setup {
+    set folder [makeDirectory ripple_paths]
+} -body {
+    bench $folder -50 -50 -100
+    set figures [post $folder]
+    list [format %.2f [dict get $figures spur_dbc_pump_path]] [format %.2f [dict get $figures spur_dbc_regulator_path]] \
+        [format %.3f [dict get $figures vctrl_v_per_v]] [format %.1f [dict get $figures spur_dbc]]
+} -cleanup {
+    removeDirectory ripple_paths
+} -result {-60.00 -46.02 0.100 -50.0}
+
+test ripple-10.4 {twice the vctrl ripple, twice the gain and twice the pushing each read 6 dB higher} -setup {
+    set folder [makeDirectory ripple_double]
+} -body {
+    bench $folder/ripple -50 -50 -100
+    record $folder/ripple -50 -50 2e-3
+    bench $folder/gain -50 -50 -100
+    rewrite $folder/gain search {^gain .*$} {gain f_mhz 2944.8 vctrl 0.772882 shift_khz 800}
+    bench $folder/pushing -50 -50 -200
+    set ripple [post $folder/ripple]
+    set gain [post $folder/gain]
+    set pushing [post $folder/pushing]
+    list [format %.2f [dict get $ripple spur_dbc_pump_path]] [format %.3f [dict get $ripple vctrl_v_per_v]] \
+        [format %.2f [dict get $gain spur_dbc_pump_path]] [format %.2f [dict get $pushing spur_dbc_regulator_path]]
+} -cleanup {
+    removeDirectory ripple_double
+} -result {-53.98 0.200 -53.98 -40.00}
+
+test ripple-10.5 {a record without vctrl fails} -setup {
+    set folder [makeDirectory ripple_nocontrol]
+} -body {
+    bench $folder -50 -50 -100
+    set path [file join $folder ripple.txt]
+    set channel [open $path]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set lines [lreplace $lines 0 0 "time tank lo_i lo_q rail regulated tuning"]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    post $folder
+} -cleanup {
+    removeDirectory ripple_nocontrol
+} -returnCodes error -match glob -result {*no column control*}
+
+test ripple-10.6 {a deck takes its settings on their own lines and the corner's includes} -body {
+    set text "title\n* Bank\n.param code=32\n.param tune=0.85\n.param lock_offset=1.95n\n.end"
+    split [ripple::deck $text header.spice cells.spice [ripple::sidebandSettings 11 0.672175 1.92081]] \n
+} -result {title {.include header.spice} {.include cells.spice} {* Bank} {.param code=11} {.param tune=0.672175} {.param lock_offset=1.92081n} .end}
+
+test ripple-10.7 {a deck without settings takes the includes alone} -body {
+    split [ripple::deck "title\n.param code=32 tune=0.85\n.end" header.spice cells.spice] \n
+} -result {title {.include header.spice} {.include cells.spice} {.param code=32 tune=0.85} .end}
+
+test ripple-10.8 {a code off the bank, a tuning off node A's range, a garbled tuning and an offset off the window fail} -body {
+    list [catch {ripple::sidebandSettings 64 0.7 1.92} first] [string match {*0 to 63, not '64'*} $first] \
+        [catch {ripple::lockSettings 1.5} second] [string match {*0.3 to 1.4 V, not '1.5'*} $second] \
+        [catch {ripple::lockSettings 0.7x} third] [string match {*not '0.7x'*} $third] \
+        [catch {ripple::sidebandSettings 11 0.7 2.6} fourth] [string match {*1.5 to 2.5 ns, not '2.6'*} $fourth]
+} -result {1 1 1 1 1 1 1 1}
+
+test ripple-10.9 {a deck without a setting's default line, or with two, fails} -body {
+    list [catch {ripple::deck "title\n.param code=32 tune=0.85\n.end" h c {tune 0.7}} first] \
+        [string match {*0 default lines for tune, not one*} $first] \
+        [catch {ripple::deck "title\n.param tune=0.85\n.param tune=0.8\n.end" h c {tune 0.7}} second] \
+        [string match {*2 default lines for tune, not one*} $second]
+} -result {1 1 1 1}
+
+test ripple-11.1 {the lock lies where the net charge crosses zero, and moves with a reading} -body {
+    list [format %.4f [ripple::lockOffset {{1.85 -32} {2.05 48}}]] \
+        [format %.4f [ripple::lockOffset {{1.85 -16} {2.05 64}}]] \
+        [format %.4f [ripple::lockOffset {{1.85 8} {2.05 88}}]]
+} -result {1.9300 1.8900 1.8300}
+
+test ripple-11.2 {readings that do not rise with the lag, or lag in the wrong order, fail} -body {
+    list [catch {ripple::lockOffset {{1.85 48} {2.05 -32}}} first] [string match {*does not rise*} $first] \
+        [catch {ripple::lockOffset {{2.05 48} {1.85 -32}}} second] [string match {*not in rising order*} $second]
+} -result {1 1 1 1}
+
+test ripple-11.3 {the sideband run's net charge is printed with its sign} -setup {
+    set folder [makeDirectory ripple_charge]
+} -body {
+    bench $folder/negative -50 -50 -100
+    rewrite $folder/negative sideband {^sideband charge_fc .*$} {sideband charge_fc -0.9}
+    bench $folder/positive -50 -50 -100
+    rewrite $folder/positive sideband {^sideband charge_fc .*$} {sideband charge_fc 1.4}
+    list [dict get [post $folder/negative] lock_charge_fc] [dict get [post $folder/positive] lock_charge_fc]
+} -cleanup {
+    removeDirectory ripple_charge
+} -result {-0.9 1.4}
+
+test ripple-11.4 {a net charge of 12.5 fC a cycle fails with either sign} -setup {
+    set folder [makeDirectory ripple_unlocked]
+} -body {
+    bench $folder/positive -50 -50 -100
+    rewrite $folder/positive sideband {^sideband charge_fc .*$} {sideband charge_fc 12.5}
+    bench $folder/negative -50 -50 -100
+    rewrite $folder/negative sideband {^sideband charge_fc .*$} {sideband charge_fc -12.5}
+    list [catch {post $folder/positive} first] [string match {*12.50 fC a reference cycle in the sideband run*} $first] \
+        [catch {post $folder/negative} second] [string match {*-12.50 fC a reference cycle in the sideband run*} $second]
+} -cleanup {
+    removeDirectory ripple_unlocked
+} -result {1 1 1 1}
+
+test ripple-11.5 {a deck whose lock offset is not its readings' fails} -setup {
+    set folder [makeDirectory ripple_offset]
+} -body {
+    bench $folder -50 -50 -100
+    rewrite $folder lock {^lock_offset_ns = .*$} {lock_offset_ns = 1.99}
+    post $folder
+} -cleanup {
+    removeDirectory ripple_offset
+} -returnCodes error -match glob -result {*took a lock offset of 1.99 ns where its lock runs give 1.9300 ns*}
+
+test ripple-11.6 {a missing lock run, a garbled one and a missing sideband charge fail} -setup {
+    set folder [makeDirectory ripple_nolock]
+} -body {
+    bench $folder/missing -50 -50 -100
+    rewrite $folder/missing lock {^lock offset_ns 2.05 .*$} {}
+    bench $folder/garbled -50 -50 -100
+    rewrite $folder/garbled lock {^lock offset_ns 2.05 .*$} {lock offset_ns 2.05 charge_fc 4x8}
+    bench $folder/charge -50 -50 -100
+    rewrite $folder/charge sideband {^sideband charge_fc .*$} {}
+    list [catch {post $folder/missing} first] [string match {*1 lock runs, not 2*} $first] \
+        [catch {post $folder/garbled} second] [string match {*unreadable lock run '2.05 4x8'*} $second] \
+        [catch {post $folder/charge} third] [string match {*no single readable net charge for the sideband run*} $third]
+} -cleanup {
+    removeDirectory ripple_nolock
+} -result {1 1 1 1 1 1}
 
 cleanupTests

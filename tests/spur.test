@@ -233,6 +233,28 @@ test spur-stimulus-1 {fdiv lags ref by the offset, the clear ends before the fir
         [lrange [lindex $lines end] 4 7] [llength $lines]
 } -result {1.900 1 {0s 1s 1s 0s} 18}
 
+test spur-stimulus-4 {fdiv lags ref by each cycle's own offset} -body {
+    set path [file join $scratch stimulus_lags.txt]
+    model::edgeStimulus $path [expr {$period / 2}] {1.9e-9 2.3e-9 0.4e-9} 1
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set refRises {}
+    set fdivRises {}
+    set previous {0s 0s}
+    foreach line $lines {
+        lassign $line t ref fdiv
+        if {$ref eq "1s" && [lindex $previous 0] eq "0s"} { lappend refRises $t }
+        if {$fdiv eq "1s" && [lindex $previous 1] eq "0s"} { lappend fdivRises $t }
+        set previous [list $ref $fdiv]
+    }
+    lmap r $refRises f $fdivRises {format %.3f [expr {1e9 * ($f - $r)}]}
+} -result {1.900 2.300 0.400}
+
+test spur-stimulus-5 {a lag beyond half a period fails} -body {
+    model::edgeStimulus [file join $scratch stimulus_bad.txt] [expr {$period / 2}] {1.9e-9 6e-9} 1
+} -returnCodes error -match glob -result {*outside the first half period}
+
 test spur-stimulus-2 {a code outside 0 to 7 fails} -body {
     model::pumpBits 8
 } -returnCodes error -match glob -result {*0 to 7*}

@@ -11,8 +11,8 @@ namespace eval model {
     # the modulator's record: 2^17 reference cycles, 1.4 ms
     variable budgetCycles 131072
 
-    # near-integer words for the fractional spur: their spurs' offsets at the LO
-    variable spurOffsets {50e3 100e3 200e3 500e3 1e6 2e6 3e6}
+    # the fractional spur's words: offsets at the LO above each simple fraction of the ratio's fraction
+    variable spurOffsets {10e3 100e3 500e3 2e6}
 
     # vreg moves a few millivolts either way through the bandgap for the pushing
     variable pushNudge 0.005
@@ -51,9 +51,10 @@ proc model::budgetLock {fit linear nint frac} {
 }
 
 # start the budget's runs in workDir at the channel of nint and frac: the pump in each state and the
-# filter (.noise), the pushing (two short oscillator runs) and the oscillator's own noise, three
-# ngspice processes. Returns a handle for model::budgetCollect.
-proc model::budgetStart {workDir header netlist vdd fit linear {nint 15} {frac 349525}} {
+# filter (.noise), the pushing (two short oscillator runs), the oscillator's own noise and the pump's
+# charge law at pumpCode on transistors, four ngspice processes. Returns a handle for
+# model::budgetCollect.
+proc model::budgetStart {workDir header netlist vdd fit linear {nint 15} {frac 349525} {pumpCode 1}} {
     variable pushNudge
     foreach cell {pump filt ldo vco bank coil div2 buf c2c} {
         if {![model::hasCell $netlist $cell]} {
@@ -76,6 +77,11 @@ proc model::budgetStart {workDir header netlist vdd fit linear {nint 15} {frac 3
         BITS $bits NUDGE $pushNudge]]
     set supply [model::launch $workDir budget_supply $deck]
 
+    # the charge law at the channel's vctrl, node A loaded by C2 and the pump's own output
+    set law [model::chargeLawStart [file join $workDir law] $header $netlist $vdd $pumpCode $vctrl \
+                 [dict get $lock iup] [dict get $lock ibleed] \
+                 [expr {[dict get $lock filter c2] + [dict get $lock cnode]}]]
+
     # The oscillator's free-running noise comes from model_oscnoise.tcl. Without it the budget has
     # no oscillator term, and model::budgetCollect fails once the other runs are in.
     set oscillator {}
@@ -84,7 +90,7 @@ proc model::budgetStart {workDir header netlist vdd fit linear {nint 15} {frac 3
                             [dict get $lock code] [dict get $lock vctrl]]
     }
     return [dict create workDir $workDir header $header netlist $netlist lock $lock nint $nint frac $frac \
-                noise $noise supply $supply oscillator $oscillator]
+                noise $noise supply $supply oscillator $oscillator law $law]
 }
 
 # a noise spectrum that ngspice's wrdata wrote (frequency, V/sqrt(Hz)); returns {frequencies densities}
@@ -175,8 +181,8 @@ proc model::jsonList {values} {
     return "\[[join [lmap value $values {format %.6e $value}] {, }]\]"
 }
 
-# write budget.py's input at path from the collected parts
-proc model::budgetInput {path lock pump filterNoise regulator pushing oscillator overlap cycles} {
+# write budget.py's input at path from the collected parts; law is dict lag charge (s, C) or straight
+proc model::budgetInput {path lock pump filterNoise regulator pushing oscillator overlap cycles law} {
     variable edgeJitter
     variable reference
     variable spurOffsets
@@ -191,8 +197,19 @@ proc model::budgetInput {path lock pump filterNoise regulator pushing oscillator
     foreach name {up down bleed} {
         append columns ", \"$name\": [model::jsonList [dict get $pump $name]]"
     }
+    if {$law eq "straight"} {
+        set charge {"straight"}
+    } else {
+        foreach key {lag charge} {
+            if {![dict exists $law $key] || [llength [dict get $law $key]] < 2} {
+                error "model: the budget's charge law has no $key list"
+            }
+        }
+        set charge "{\"lag\": [model::jsonList [dict get $law lag]], \"charge\": [model::jsonList [dict get $law charge]]}"
+    }
     lappend lines "\"pump\": {\"iup\": [format %.6e [dict get $lock iup]], \"idn\": [format %.6e [dict get $lock idn]],\
- \"ibleed\": [format %.6e [dict get $lock ibleed]], \"reset_overlap_s\": [format %.6e $overlap],\n  \"noise\": {$columns}}"
+ \"ibleed\": [format %.6e [dict get $lock ibleed]], \"reset_overlap_s\": [format %.6e $overlap],\n  \"charge_law\": $charge,\
+\n  \"noise\": {$columns}}"
     lassign $filterNoise f v
     lappend lines "\"filter_noise\": {\"frequency\": [model::jsonList $f], \"vctrl\": [model::jsonList $v]}"
     lassign [dict get $regulator table] f v
@@ -240,7 +257,8 @@ proc model::runBudget {input {table {}} {plot {}}} {
     }
     foreach name {jitter_ps jitter_ps_pump_up jitter_ps_pump_down jitter_ps_bleed jitter_ps_filter
                   jitter_ps_oscillator jitter_ps_regulator jitter_ps_mash jitter_ps_divider
-                  jitter_ps_detector jitter_ps_reference mash_fold_ps pn_iq_dbc_1mhz frac_spur_dbc} {
+                  jitter_ps_detector jitter_ps_reference mash_fold_ps pn_iq_dbc_1mhz frac_spur_dbc
+                  frac_spur_floor_dbc frac_spur_lo_mhz} {
         if {![dict exists $figures $name]} {
             error "model: budget.py gave no $name for $input"
         }
@@ -281,6 +299,8 @@ proc model::budgetCollect {handle {plot 0}} {
     set regulator [model::regulatorNoise $workDir $header $netlist [dict get $push core] [dict get $push vreg]]
     set cpu [expr {$cpu + [dict get $regulator figures cpu_s]}]
 
+    set charge [model::chargeLawCollect $law]
+
     set table {}
     if {$oscillator ne ""} {
         set result [model::oscillatorNoiseCollect $oscillator]
@@ -294,7 +314,7 @@ proc model::budgetCollect {handle {plot 0}} {
     set overlap [expr {[dict get $delays detector] + [dict get $delays reset]}]
     set input [file join $workDir budget.json]
     model::budgetInput $input [dict merge $lock [dict create nint $nint frac $frac]] $pump $filterNoise \
-        $regulator [dict get $push pushing] $table $overlap $budgetCycles
+        $regulator [dict get $push pushing] $table $overlap $budgetCycles $charge
     if {$oscillator eq ""} {
         error "model: the budget has no oscillator term: model::oscillatorNoiseStart (model_oscnoise.tcl) is missing; the other terms' input is $input"
     }
@@ -305,6 +325,9 @@ proc model::budgetCollect {handle {plot 0}} {
     dict set figures budget_kvco_mhz_v [format %.3f [expr {1e-6 * [dict get $lock kvco]}]]
     dict set figures budget_pushing_mhz_v [format %.2f [expr {1e-6 * [dict get $push pushing]}]]
     dict set figures budget_core_ma [format %.3f [expr {1e3 * [dict get $push core]}]]
-    dict set figures budget_cpu_s [format %.1f $cpu]
+    dict for {name value} [dict get $charge figures] {
+        dict set figures $name $value
+    }
+    dict set figures budget_cpu_s [format %.1f [expr {$cpu + [dict get $charge figures law_cpu_s]}]]
     return [dict create figures $figures lock $lock]
 }

@@ -42,13 +42,23 @@ proc model::spurPumpCurrents {workDir header netlist vdd code vctrl} {
 # later, both at half duty, over cycles reference cycles. The detector is cleared at the operating
 # point and armed half way to the first reference edge; hold stays low, as in lock.
 proc model::spurStimulus {path begin offset cycles code} {
+    model::edgeStimulus $path $begin [lrepeat $cycles $offset] $code
+}
+
+# the same with fdiv lagging ref by its own offset in each cycle, one offset a cycle
+proc model::edgeStimulus {path begin offsets code} {
     variable reference
     set period [expr {1.0 / $reference}]
     set events [list [expr {$begin / 2}] clrb 1]
-    for {set k 0} {$k < $cycles} {incr k} {
+    set k 0
+    foreach offset $offsets {
+        if {![wave::isNumber $offset] || $offset <= 0 || $offset >= $period / 2} {
+            error "model: an fdiv lag of '$offset' s lies outside the first half period"
+        }
         set t [expr {$begin + $k * $period}]
         lappend events $t ref 1 [expr {$t + $period / 2}] ref 0 \
             [expr {$t + $offset}] fdiv 1 [expr {$t + $offset + $period / 2}] fdiv 0
+        incr k
     }
     set state [dict create ref 0 fdiv 0 clrb 0 hold 0]
     lassign [model::pumpBits $code] icp2 icp1 icp0
@@ -449,4 +459,293 @@ proc model::refSpurCollect {handle kvco {limit 25e-12} {periodic 0.2} {correctio
         ripple_between_mv [format %.4f [expr {1e3 * [dict get $found ripple]}]] \
         points $points cpu_s [format %.1f $seconds]]
     return [dict create figures $result runs [concat $measured [list $offset $figures]] currents $currents]
+}
+
+# Charge law of the transistor detector, pump and filter: the charge a reference cycle that the pump
+# puts into node A, bleed included, against fdiv's lag behind ref over the modulator's span about the
+# lock offset.
+namespace eval model {
+    # lags either side of the lock offset and their spacing: 17 lags over +-1.6 ns, which hold the
+    # modulator's +-1.37 ns at every in-band word with some room for the offset's estimate
+    variable lawSteps 8
+    variable lawSpacing 0.2e-9
+
+    # cycles at the lock offset before the lags, while the pump's bias settles from the operating point
+    variable lawWarmup 4
+
+    # Node A's clamp closes this share of a period after a reference edge and opens this share
+    # before the next: 5.7 ns after the edge, when the longest pulse, about 4 ns, has settled.
+    variable lawClampClose 0.55
+    variable lawClampOpen 0.15
+
+    # A bend of 0.2 % is about 1.5 fC a cycle, which the default tolerance does not resolve.
+    variable lawReltol 1e-4
+}
+
+# the run's lag a cycle and the cycles measured at each lag: dict lags (one a cycle) measured (lag ->
+# cycle indices). After the warm-up at the lock offset come the lock offset and then pairs of lags
+# above and below it by the same step, the steps growing out to the last and then shrinking back, so
+# each lag is measured twice at times about even on the run's middle and a slow drift of the pump's
+# bias adds the same to every lag. A lag below lock always follows its mirror above, as the
+# modulator's alternating error mostly makes it, because the shortest pulses carry a little of the
+# cycle before.
+proc model::lawSequence {centre spacing steps warmup} {
+    if {$steps < 2 || $warmup < 1} {
+        error "model: the charge law needs 2 or more steps and a warm-up cycle"
+    }
+    set order {}
+    for {set step 1} {$step <= $steps} {incr step} {
+        lappend order $step
+    }
+    set lags [lrepeat $warmup $centre]
+    set measured [dict create $centre [llength $lags]]
+    lappend lags $centre
+    foreach step [concat $order [lreverse $order]] {
+        foreach lag [list [expr {$centre + $step * $spacing}] [expr {$centre - $step * $spacing}]] {
+            dict lappend measured $lag [llength $lags]
+            lappend lags $lag
+        }
+    }
+    dict lappend measured $centre [llength $lags]
+    lappend lags $centre
+    return [dict create lags $lags measured $measured]
+}
+
+# Start the charge law's run at pump code with the filter at vctrl, about the lock offset of the
+# pump's currents iup and ibleed (A). Node A's clamp level is its level just before a locked pulse:
+# the bleed's charge a cycle over capacitance (F, C2 and the pump's output) sets node A's sawtooth,
+# whose foot lies half of it below vctrl, and the bleed pulls node A down once the clamp opens.
+# Returns a handle for model::chargeLawCollect.
+proc model::chargeLawStart {workDir header netlist vdd code vctrl iup ibleed capacitance} {
+    variable reference
+    variable delays
+    variable spurC1Node
+    variable spurWindow
+    variable lawSteps
+    variable lawSpacing
+    variable lawWarmup
+    variable lawClampClose
+    variable lawClampOpen
+    variable lawReltol
+    file mkdir $workDir
+    if {![wave::isNumber $vctrl] || $vctrl < [lindex $spurWindow 0] || $vctrl > [lindex $spurWindow 1]} {
+        error "model: the charge law starts at a vctrl inside $spurWindow V, not '$vctrl'"
+    }
+    foreach {name value} [list iup $iup ibleed $ibleed capacitance $capacitance] {
+        if {![wave::isNumber $value] || $value <= 0} {
+            error "model: the charge law needs a positive $name, not '$value'"
+        }
+    }
+    set period [expr {1.0 / $reference}]
+    set centre [expr {$ibleed * $period / $iup}]
+    set clamp [expr {$vctrl - $ibleed * $period * (0.5 - $lawClampOpen) / $capacitance}]
+    set sequence [model::lawSequence $centre $lawSpacing $lawSteps $lawWarmup]
+    set lags [dict get $sequence lags]
+    set begin [expr {$period / 2}]
+    set name charge_law_code$code
+    model::edgeStimulus [file join $workDir $name.stimulus] $begin $lags $code
+
+    # the pump drives node A through the sense source
+    set detector [model::fill detector_cells.sp [dict create TBRIDGE [dict get $delays bridge] VDD $vdd \
+                                                     VHALF [expr {$vdd / 2.0}]]]
+    if {[regsub -all -line {^(xpump .* hold_b) node_a (vlo_a vhi_a pump)$} $detector {\1 pump_out \2} detector] != 1} {
+        error "model: the detector cells hold no single pump driving node_a"
+    }
+    set tstep [expr {$period / 200}]
+    set deck [model::fill charge_law.sp [dict create RUN $name HEADER $header NETLIST $netlist \
+        STIMULUS_FILE $name.stimulus DETECTOR $detector C1NODE $spurC1Node \
+        VSTART [format %.6f $vctrl] VCLAMP [format %.6f $clamp] PERIOD [format %.6e $period] \
+        CLAMP_DELAY [format %.6e [expr {$begin + $lawClampClose * $period}]] \
+        CLAMP_WIDTH [format %.6e [expr {(1 - $lawClampClose - $lawClampOpen) * $period}]] \
+        TSTEP [format %.6e $tstep] TMAX [format %.6e $tstep] RELTOL $lawReltol \
+        TSTOP [format %.6e [expr {$begin + [llength $lags] * $period}]]]]
+    return [dict create run [model::launch $workDir $name $deck] begin $begin sequence $sequence \
+                code $code vctrl $vctrl centre $centre clamp $clamp]
+}
+
+# value of a sampled waveform at t, linearly between the samples either side
+proc model::sampleAt {times values t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times $low] || $t > [lindex $times $high]} {
+        error "model: $t s lies outside the waveform's [lindex $times $low] to [lindex $times $high] s"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($t - $t0) / ($t1 - $t0) * ([lindex $values $high] - $v0)}]
+}
+
+# Charges a cycle from the run's integrated charge. Cycle k runs from a fifth of a period before
+# ref's k-th edge to as much before the next, both ends inside the clamp, where node A stands at
+# the clamp level and only the bleed flows; the bleed's current is read over the clamp before each
+# measured edge. Returns dict lag charge (C, the mean over a lag's cycles; lists, the lags rising)
+# spread (C, the widest spread of one lag's cycles) bleed (A) node_a (least and greatest V over the
+# measured cycles) c1 (V at the first and last measured cycle's start)
+proc model::lawCharges {analog begin sequence} {
+    variable reference
+    variable spurWindow
+    variable lawClampOpen
+    set period [expr {1.0 / $reference}]
+    foreach column {time charge node_a c1} {
+        if {![dict exists $analog $column] || [llength [dict get $analog $column]] < 2} {
+            error "model: the charge law's run recorded no $column"
+        }
+    }
+    set times [dict get $analog time]
+    set charge [dict get $analog charge]
+    set lead [expr {$lawClampOpen + 0.05}]
+    set cycles [llength [dict get $sequence lags]]
+    if {[lindex $times end] < $begin + ($cycles - $lead) * $period * (1 - 1e-6)} {
+        error [format "model: the charge law's run ends at %.3f ns, before its last cycle" [expr {1e9 * [lindex $times end]}]]
+    }
+
+    set lags {}
+    set charges {}
+    set spread 0.0
+    set bleed {}
+    set first Inf
+    set last -Inf
+    foreach lag [lsort -real [dict keys [dict get $sequence measured]]] {
+        set values {}
+        foreach k [dict get $sequence measured $lag] {
+            if {$k < 1} {
+                error "model: the charge law measures from the second cycle, after the first clamp"
+            }
+            set edge [expr {$begin + $k * $period}]
+            set start [model::sampleAt $times $charge [expr {$edge - $lead * $period}]]
+            set held [model::sampleAt $times $charge [expr {$edge - ($lead + 0.2) * $period}]]
+            set end [model::sampleAt $times $charge [expr {$edge + (1 - $lead) * $period}]]
+            lappend values [expr {$end - $start}]
+            lappend bleed [expr {-($start - $held) / (0.2 * $period)}]
+            set first [expr {min($first, $k)}]
+            set last [expr {max($last, $k)}]
+        }
+        lappend lags $lag
+        lappend charges [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        set sorted [lsort -real $values]
+        set spread [expr {max($spread, [lindex $sorted end] - [lindex $sorted 0])}]
+    }
+
+    # node A over the measured cycles, and C1 inside the lock window
+    set from [expr {$begin + ($first - $lead) * $period}]
+    set to [expr {$begin + ($last + 1 - $lead) * $period}]
+    set least Inf
+    set greatest -Inf
+    lassign $spurWindow low high
+    foreach t $times v [dict get $analog node_a] c [dict get $analog c1] {
+        if {$t >= $from && $t <= $to} {
+            set least [expr {min($least, $v)}]
+            set greatest [expr {max($greatest, $v)}]
+            if {$c < $low || $c > $high} {
+                error [format "model: the charge law's run took C1 to %.3f V, outside the lock window %s V" $c $spurWindow]
+            }
+        }
+    }
+    set c1 [dict get $analog c1]
+    return [dict create lag $lags charge $charges spread $spread \
+                bleed [expr {[tcl::mathop::+ {*}$bleed] / [llength $bleed]}] node_a [list $least $greatest] \
+                c1 [list [model::sampleAt $times $c1 $from] [model::sampleAt $times $c1 $to]]]
+}
+
+# the largest departure of a law from its least-squares line, signed (a law that bends below its line
+# at the ends reads negative), over reference: the charge a cycle at the lock offset
+proc model::chargeBend {lags charges reference} {
+    set count [llength $lags]
+    if {$count < 3 || [llength $charges] != $count} {
+        error "model: a charge law needs three or more lags and a charge for each, not $count and [llength $charges]"
+    }
+    foreach value [concat $lags $charges] {
+        if {![wave::isNumber $value]} {
+            error "model: a charge law holds '$value'"
+        }
+    }
+    if {![wave::isNumber $reference] || $reference <= 0} {
+        error "model: the charge law's bend needs a positive charge a cycle, not '$reference'"
+    }
+    set meanX [expr {[tcl::mathop::+ {*}$lags] / double($count)}]
+    set meanY [expr {[tcl::mathop::+ {*}$charges] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $lags y $charges {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx <= 0} {
+        error "model: a charge law needs more than one lag"
+    }
+    set slope [expr {$sxy / $sxx}]
+    set worst 0.0
+    foreach x $lags y $charges {
+        set residual [expr {$y - $meanY - $slope * ($x - $meanX)}]
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+    }
+    return [expr {100.0 * $worst / $reference}]
+}
+
+# Wait for the charge law's run; returns dict lag charge (lists, C a cycle) figures. The bend's
+# reference, the charge a cycle at the lock offset, is the bleed's, which the up pulse returns there.
+proc model::chargeLawCollect {handle} {
+    variable reference
+    set period [expr {1.0 / $reference}]
+    set run [dict get $handle run]
+    set log [model::finish $run]
+    set usage [model::runFigures $log]
+    foreach key {points cpu_s} {
+        if {![dict exists $usage $key]} {
+            error "model: the charge law's log gives no $key"
+        }
+    }
+    set analog [wave::read [file join [dict get $run workDir] [dict get $run name].txt]]
+    set law [model::lawCharges $analog [dict get $handle begin] [dict get $handle sequence]]
+    set lags [dict get $law lag]
+    set charges [dict get $law charge]
+    foreach a [lrange $charges 0 end-1] b [lrange $charges 1 end] {
+        if {!($b > $a)} {
+            error "model: the charge law does not rise with the lag: [join [lmap q $charges {format %.4g $q}]] C"
+        }
+    }
+    set bleed [dict get $law bleed]
+    if {!($bleed > 0)} {
+        error "model: the charge law's run read a bleed of $bleed A"
+    }
+    set bend [model::chargeBend $lags $charges [expr {$bleed * $period}]]
+
+    # the lag at which the law's charge crosses zero, which must lie inside its lags
+    set offset {}
+    foreach x0 [lrange $lags 0 end-1] x1 [lrange $lags 1 end] q0 [lrange $charges 0 end-1] q1 [lrange $charges 1 end] {
+        if {$q0 <= 0 && $q1 > 0} {
+            set offset [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
+        }
+    }
+    if {$offset eq ""} {
+        error "model: the charge law does not cross zero over its lags, so its span misses the lock"
+    }
+    set slope [expr {([lindex $charges end] - [lindex $charges 0]) / ([lindex $lags end] - [lindex $lags 0])}]
+    lassign [dict get $law node_a] least greatest
+    lassign [dict get $law c1] c1first c1last
+    set figures [dict create charge_bend_pct [format %.4f $bend] \
+                     law_slope_ua [format %.2f [expr {1e6 * $slope}]] \
+                     law_bleed_ua [format %.3f [expr {1e6 * $bleed}]] \
+                     law_offset_ns [format %.4f [expr {1e9 * $offset}]] \
+                     law_estimate_ns [format %.4f [expr {1e9 * [dict get $handle centre]}]] \
+                     law_repeat_fc [format %.3f [expr {1e15 * [dict get $law spread]}]] \
+                     law_clamp_v [format %.4f [dict get $handle clamp]] \
+                     law_node_a_min_v [format %.4f $least] law_node_a_max_v [format %.4f $greatest] \
+                     law_c1_drift_mv [format %.3f [expr {1e3 * ($c1last - $c1first)}]] \
+                     law_points [dict get $usage points] law_cpu_s [format %.1f [dict get $usage cpu_s]]]
+    return [dict create lag $lags charge $charges figures $figures]
 }
