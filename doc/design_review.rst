@@ -198,7 +198,7 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F3
      - The vco bench reads a frequency from a tank kicked with 1 mA, so it never shows the core's small-signal loop gain, which is about 1.4 at code 63, ss_m40.
      - high
-     - Start-up runs at codes 0 and 63, vctrl 0.5 V, from a 0.4 mV charge kick over 30 ns, beside the band runs of the vco bench. The loop gain is 1 + 2 Q sigma / omega0, with sigma fitted on the cycle peaks from 3 to 100 times the kick and Q from the tank's admittance at the operating point. Each frequency is read only after the swing has settled within 5 %. The 20-unit core gives 2.20, 1.42 and 2.54 at tt, ss_m40 and ff. A 36-unit core with a smaller fixed capacitor gave 3.40, 2.39 and 3.65, but its lower oscillator gain slowed the model's settling run past its length at tt, so it went back, and startup_gain stands in signoff/pending at 1.42 with that attempt (doc/failures.md).
+     - Start-up runs at codes 0 and 63, vctrl 0.5 V, from a 0.4 mV charge kick over 30 ns, beside the band runs of the vco bench. The loop gain is 1 + 2 Q sigma / omega0, with sigma fitted on the cycle peaks from 3 to 100 times the kick and Q from the tank's admittance at the operating point. Each frequency is read only after the swing has settled within 5 %. The 20-unit core gives 2.20, 1.42 and 2.54 at tt, ss_m40 and ff. A 36-unit core with a smaller fixed capacitor gave 3.40, 2.39 and 3.65, but its lower oscillator gain slowed the model's settling run past its length at tt, so it went back. A 34-unit core with the base varactors at 16 units and the fixed capacitor 19.63 um a side kept that gain within 3 % and gave 3.32, 2.32 and 3.58, with every row of the model bench met, but the loop bench's transistor run at ff drifted 26.8 mV over its lock cycles against 25 (runs su/* and v/*), so it was not taken either, and startup_gain stands in signoff/pending at 1.42 with both attempts (doc/failures.md).
      - vco bench: startup_gain (at least 2, pending at ss_m40) and startup_amplitude at every corner; tests/startup.test, a known growth and Q, a decaying envelope, the worst of two codes in both orders; make crossings through SKILO_VCO_RUN=startup
    * - F4
      - The bandwidth rows judged each channel at the code nearest at 0.85 V, while the band search keeps a bit on the quantised count and can end on a code that locks well away from the hold point.
@@ -235,12 +235,12 @@ The tree with the flow, the jitter budget, the reference spur, the bleed slices 
      - The ripple bench holds node A from an ideal source through 93 kOhm and leaves the pump out. Much of the pump's 1.5 to 4 pF on node A sits on the rail (the up cascodes' drains in their n-well, their gates on a bias that follows vdd), and an ac run of the pump at code 1 with the real filter passes 0.170 V/V from vdd to vctrl at 10 MHz (tt). That is about -56 dBc at I/Q on its own, as large as the regulator's path, and about -41 dBc at the box corner where the regulator rejects only 14.4 dB.
      - high
      - The ripple bench is to hold the detector, the pump at the bandwidth code in lock and the filter on the rippled rail beside the regulator, oscillator and divider, with node A set only at DC. If the sideband keeps less than 10 dB of margin anywhere, the pump's coupling to the rail is mended.
-     - Pending (``supply_path_pump`` in signoff/pending): a ripple bench with the detector, the pump and the filter in lock on the rippled rail ran at tt, ss_m40, ff, sf_lv_85_plow and ss_lv_85_plow (runs f7/final_*, -48.6 dBc at worst, at sf_lv_85_plow), but at about 760 s of CPU a corner it is not in the tree until the pump's path is read without a second oscillator run.
+     - ripple bench at every corner: the band search without the detector and pump, the lock offset from two runs of the detector, pump and filter, and one sideband run with the detector, the pump at code 1 and the filter in lock on the rippled rail beside the regulator, oscillator, divider and buffers, node A free; spur_dbc -68.6, -64.3 and -71.3 dBc at tt, ss_m40 and ff and -48.6 and -54.4 dBc at sf_lv_85_plow and ss_lv_85_plow, with each path's share beside it (runs f7b/*_8); tests/ripple.test, the path shares from known ripples and gains, the gain run, the decks' agreement on code, tuning and offset
    * - F8
      - The budget takes the pump's charge as Icp times the pulse width. With the bleed every pulse is an up pulse, so the fold and every fractional spur are zero by construction, and frac_spur_dbc could only read the modulator's own floor. Its words also put the LO outside the band. A charge that falls by only 0.2 % over the modulator's span gives a line of about -46 dBc at 1472 MHz in the same model.
      - medium
      - The charge against the detector's lag is to come from a transistor run of the detector, pump and filter with node A moving as in lock, and the budget is to take that law for the fold, the jitter and the fractional spur, over in-band words.
-     - Pending (``charge_law`` in signoff/pending): not built yet.
+     - model bench: the charge law from one run of the transistor detector, pump and filter at pump code 1 (17 lags over 1.6 ns about the lock offset, each measured twice, node A clamped between pulses), charge_bend_pct 0.84, 0.26 and 1.34 %, frac_spur_dbc -75.5, -74.3 and -74.1 dBc at 1488.0 to 1488.1 MHz (frac_spur_lo_mhz), fold 0.54, 0.27 and 0.76 ps and jitter 1.32, 1.24 and 1.40 ps at tt, ss_m40 and ff (runs f8/*). Node A held within 10 mV changed the bend by less than 0.1 points, so its source is the short up pulses, not the output resistance. In the budget's own loop a law bent 0.2 % gives a 0.20 ps fold and no line above the modulator's own -78 dBc, so the review's -46 dBc was not reproduced. tests/budget.test and tests/budget_test.py, laws bent by known amounts in both signs, a straight law, a missing, garbled, short or narrow law, the in-band words
    * - F9
      - The band search's trial codes lie below the code it ends on, so the divider runs up to about 3010 MHz during a search, where the mmd bench never drives it. A divide-by-two that stops there counts nothing, and the search then runs to code 0 and fails.
      - high

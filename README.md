@@ -92,15 +92,15 @@ R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted 
 
 ### Supply sideband
 
-The ripple bench holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It first runs the band search at its corner: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps, and one more 22 ns run there with the bandgap 10 mV higher gives the pushing at vreg at low frequencies, where only vreg moves the oscillator. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of a 300 ns run. The post script replays the search from the log and fails when the oscillator lies outside 2904 to 2984 MHz.
+The ripple bench (scripts/ripple_bench.tcl) holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It runs three decks. The first (benches/ripple.sp) runs the band search at its corner without the detector and pump: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps, and two 22 ns runs there, one with the bandgap and one with node A 10 mV higher, give the pushing at vreg and the oscillator's gain. The second (benches/ripple_lock.sp) finds the lock offset from two runs of the detector, the pump at code 1 and the filter alone, with node A held at the tuning. The third (benches/ripple_sideband.sp) puts the detector, pump and filter on the rippled rail beside the rest, with ref and the divider's edge at 96 MHz and the lock offset, and opens node A's hold half way down the first cycle's bleed ramp, where node A passes its mean, so that from then on only the pump and the filter set it. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of the 300 ns run. Beside it the bench prints each path's share, the ripple of vctrl times the oscillator's gain and the ripple of vreg times the pushing, both estimates from a static gain. The post script replays the search from the log, fails when the oscillator lies outside 2904 to 2984 MHz, and checks that the three decks ran at the same code, tuning and offset.
 
-| Corner | Code | Node A (V) | Oscillator in the sideband run (MHz) | spur_dbc | Pushing at vreg, low frequencies (MHz/V) | Rejection at 10 MHz (dB) | Elapsed, short runs and sideband run (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 24 | 0.758 | 2941.9 | -56.65 | -151.2 | 27.9 | 1811, 3615 |
-| ss_m40 | 11 | 0.701 | 2941.3 | -54.83 | -171.4 | 26.6 | 1684, 3581 |
-| ff | 42 | 0.898 | 2942.0 | -56.91 | -140.9 | 27.6 | 1787, 3601 |
+| Corner | Code | Node A (V) | spur_dbc | Pump path (dBc) | Regulator path (dBc) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 24 | 0.735 | -68.64 | -58.83 | -56.47 | 373 |
+| ss_m40 | 11 | 0.672 | -64.28 | -58.57 | -54.03 | 382 |
+| ff | 42 | 0.878 | -71.32 | -58.47 | -56.62 | 375 |
 
-The figures are from run ci15. The sideband holds at every corner with at least 14.8 dB to spare; the elapsed times grew with the CI load (alone at tt, run s1, the same deck took 362 and 402 s). Run ci9's old bench, which held the oscillator out of band, read -56.35, -54.54 and -56.60 dBc.
+The figures are from runs f7b/*_8 on the tree of this commit. The two paths work partly against each other, so the whole sideband lies 6 to 15 dB below either share. The first form of this bench read the pump's path from a second 300 ns sideband run with the ripple on the detector and pump alone (-57.98 dBc at tt against -58.83 dBc from vctrl's ripple) and took 764 s of CPU at tt; the bench without the pump took 238 s and read -56.65, -54.83 and -56.91 dBc (run ci15). At sf_lv_85_plow and ss_lv_85_plow, where the regulator rejects only 14.4 and 16.6 dB, the bench reads -48.55 and -54.37 dBc (doc/crossings.md).
 
 ### Closed loop on transistors
 
@@ -148,7 +148,7 @@ The model bench measures the reference spur on the transistor detector, pump and
 
 ### Oscillator start-up
 
-The vco bench runs two start-up runs beside its band runs, at codes 0 and 63 with vctrl at 0.5 V. A pair of opposite 0.1 V steps through 1 kOhm and 8 fF kicks the tank by about 0.4 mV, and the envelope's growth rate sigma is fitted on the cycle peaks from 3 to 100 times the kick. The tank's loaded Q comes from an ac run of its admittance at the operating point, with the core's negative conductance added back, and the small-signal loop gain is 1 + 2 Q sigma / omega0 (an ac cross-check, the core's conductance over the tank's loss, agrees within 1.5 %). startup_gain is the lesser of the two codes and must be at least 2 at every corner. The band runs read each frequency only once the swing is within 5 % of its final value. The 20-unit core gives 2.20, 1.42 and 2.54 at code 63 at tt, ss_m40 and ff (vco bench, extracted bank, runs startup/*), so the row is not met at ss_m40 and stands in signoff/pending. A 36-unit core with the fixed tank capacitor 20.1 um a side gave 3.40, 2.39 and 3.65 with the range rows held (run ci17, stopped after its vco benches), and with R1 at 15.75 kOhm the bandwidth stayed at 1.149 to 1.449 MHz (runs resize2). Its oscillator gain at the reset channel's code was 23 % lower, though, and the model's settling run at tt then settled at 15.54 us and held only 0.25 us of its 2 us within 1900 cycles (run full/model_tt), so the core went back to 20 units and R1 to 15 kOhm.
+The vco bench runs two start-up runs beside its band runs, at codes 0 and 63 with vctrl at 0.5 V. A pair of opposite 0.1 V steps through 1 kOhm and 8 fF kicks the tank by about 0.4 mV, and the envelope's growth rate sigma is fitted on the cycle peaks from 3 to 100 times the kick. The tank's loaded Q comes from an ac run of its admittance at the operating point, with the core's negative conductance added back, and the small-signal loop gain is 1 + 2 Q sigma / omega0 (an ac cross-check, the core's conductance over the tank's loss, agrees within 1.5 %). startup_gain is the lesser of the two codes and must be at least 2 at every corner. The band runs read each frequency only once the swing is within 5 % of its final value. The 20-unit core gives 2.20, 1.42 and 2.54 at code 63 at tt, ss_m40 and ff (vco bench, extracted bank, runs startup/*), so the row is not met at ss_m40 and stands in signoff/pending. A 36-unit core with the fixed tank capacitor 20.1 um a side gave 3.40, 2.39 and 3.65 with the range rows held (run ci17, stopped after its vco benches), and with R1 at 15.75 kOhm the bandwidth stayed at 1.149 to 1.449 MHz (runs resize2). Its oscillator gain at the reset channel's code was 23 % lower, though, and the model's settling run at tt then settled at 15.54 us and held only 0.25 us of its 2 us within 1900 cycles (run full/model_tt), so the core went back to 20 units and R1 to 15 kOhm. A second attempt, 34 units with the base varactors at 16 units and the fixed capacitor 19.63 um a side, kept the gain at the reset channel's code within 3 % and gave 3.32, 2.32 and 3.58 (at least 2.115 at all 46 crossings), and the model bench met every row on it at tt, ss_m40 and ff (runs su/* and v/model_*). The loop bench's transistor run at ff then drifted 26.8 mV over its lock cycles against 25, so lock_corners failed there (run v/loop2_ff) and that core was not taken either (doc/failures.md).
 
 ### Jitter budget
 
@@ -161,13 +161,13 @@ The jitter budget (scripts/budget.py, numpy and scipy) adds up the phase noise a
 | Filter resistors | .noise of vctrl with the pump's output open | Kvco / f, 1 / (1 + G) |
 | Oscillator | free-running phase noise from the impulse sensitivity function and device noise (below) | 1 / (1 + G) |
 | Regulator | .noise of vreg loaded by the core's current at lock, times the pushing from two runs at vref +-5 mV | Kpush / f, 1 / (1 + G) |
-| Modulator | skilo_ctrl's MASH 1-1-1 with dither, 2^17 cycles, through the pump's separate up and down currents | closed-loop low-pass |
+| Modulator | skilo_ctrl's MASH 1-1-1 with dither, 2^17 cycles, through the pump's charge law from a transistor run of the detector, pump and filter | closed-loop low-pass |
 | Divider, detector | 300 fs rms a reference edge each, an assumed floor (signoff/pending, budget_divider_term) | closed-loop low-pass |
 | Reference | an assumed 96 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, falling 20 dB a decade to a -155 dBc/Hz floor | N squared, closed-loop low-pass |
 
-The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node 36 times with 1 % of its peak charge, once every 10 cycles at phases stepped over the cycle, and reads the impulse sensitivity function from the phase each kick leaves. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt (code 24, 2.955 GHz, run oscnoise/tt4) it gave -125.0 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 458 s of CPU. The modulator model carries separate up and down currents, so a pump mismatch without the bleed's offset shows as a folded term and as fractional spurs; frac_spur_dbc is its worst spur over near-integer words. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
+The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node 36 times with 1 % of its peak charge, once every 10 cycles at phases stepped over the cycle, and reads the impulse sensitivity function from the phase each kick leaves. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt (code 24, 2.955 GHz, run oscnoise/tt4) it gave -125.0 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 458 s of CPU. The charge a cycle against fdiv's lag comes from one transistor run of the detector, the pump at code 1 and the filter at the lock's vctrl: 17 lags over 1.6 ns either side of the lock offset, each measured twice, with node A clamped between pulses to its level before a locked pulse, so that the pump's own output capacitance holds the same charge at the start of every cycle (about 60 s of CPU a corner, beside the settling run). The bench prints the law's bend (charge_bend_pct, the largest departure from its best straight line as a share of the charge at the offset), and the budget interpolates the law for the phase, the fold and the fractional spur and fails on a lag outside it. frac_spur_dbc is the worst tone over the reset word and the 20 words 10 kHz, 100 kHz, 500 kHz and 2 MHz above 1/8, 1/4, 1/3, 3/8 and 1/2 of the fraction (1452 to 1488 MHz), with the word's LO (frac_spur_lo_mhz) and the noise floor beside it. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
 
-At tt (runs budget/tt and oscnoise/osc_tt2) the budget gave 1.11 ps: regulator 0.79, modulator 0.57, pump up 0.37, bleed 0.37, pump down 0.08, oscillator 0.07, reference 0.06, divider and detector 0.06 each and filter 0.04 ps, with no fold, and frac_spur_dbc -85.9 dBc at its noise floor. On the 36-unit core that was tried (run full/model_tt) the regulator term grew to 1.32 ps with -231 MHz/V of pushing, and the total to 1.49 ps.
+With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.32, 1.24 and 1.40 ps at tt, ss_m40 and ff, the law bending by 0.84, 0.26 and 1.34 % and folding 0.54, 0.27 and 0.76 ps of the modulator's noise into the band, and frac_spur_dbc read -75.5, -74.3 and -74.1 dBc, at 1488.0 to 1488.1 MHz, 9 to 18 dB above its floor; taken as Icp times the width, the same inputs gave 1.20, 1.21 and 1.18 ps. Held within 10 mV, node A changed the bend by less than 0.1 points, so the bend comes from the shortest up pulses, under about 1 ns, which deliver 2 to 10 fC less than the straight line. Before the law, at tt (runs budget/tt and oscnoise/osc_tt2), the budget gave 1.11 ps: regulator 0.79, modulator 0.57, pump up 0.37, bleed 0.37, pump down 0.08, oscillator 0.07, reference 0.06, divider and detector 0.06 each and filter 0.04 ps, with no fold, and frac_spur_dbc -85.9 dBc at its noise floor on near-integer words outside the band. On the 36-unit core that was tried (run full/model_tt) the regulator term grew to 1.32 ps with -231 MHz/V of pushing, and the total to 1.49 ps.
 
 ### Logic through the OpenROAD flow
 

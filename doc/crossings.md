@@ -642,10 +642,25 @@ The first seven detector runs (ss_lv_85_plow, ss_lv_85_phigh, ss_lv_m40_plow, ss
 
 The regulator held vreg at every crossing, but the sf crossings with low passives have the least headroom. At sf_lv_85_plow the dropout is 132 mV (vreg holds down to 1.624 V) and the rejection at 10 MHz falls to 14.4 dB, against 19 to 24 dB at the five first crossings at 1.71 V, where the ripple bench gave -50.0 to -51.9 dBc. If the pushing stayed as it was there, 7 dB less rejection would leave about 3 dB of the -40 dBc row. That is an estimate and not a run, so the ripple bench should run at sf_lv_85_plow and ss_lv_85_plow (16.6 dB) before the corners count as closed.
 
+### Supply sideband at the two low-rejection crossings
+
+The ripple bench with the detector, the pump at code 1 and the filter in lock on the rippled rail, node A free, ran at sf_lv_85_plow and ss_lv_85_plow (`signoff sim benches/crossings.toml ripple --corner C`, runs f7b/sf_lv_85_plow_8 and f7b/ss_lv_85_plow_8, on commit c9266ac with the ripple bench's three decks uncommitted, 2026-12-23). Both hold supply_spur. The path columns are each path's share, estimated from its node's ripple in the sideband run times a static gain (vctrl times the oscillator's gain from a run with node A 10 mV higher, vreg times the pushing); the two work partly against each other, so the whole sideband lies below the regulator's share.
+
+| Crossing | Code | Node A (V) | spur_dbc (limit -40) | Pump path (dBc) | Regulator path (dBc) | vctrl ripple over vdd (V/V) | Elapsed (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| sf_lv_85_plow | 45 | 0.767 | -48.55 | -57.56 | -44.15 | 0.145 | 369 | 364 |
+| ss_lv_85_plow | 46 | 0.804 | -54.37 | -57.50 | -48.67 | 0.134 | 363 | 359 |
+
+At sf_lv_85_plow the regulator's share lies 13 dB above the pump's, so the margin there is the regulator's, as the estimate above expected; the row keeps 8.5 dB.
+
+### Start-up on a 34-unit core, not taken
+
+The start-up run ran at all 40 crossings and the six named ones on a 34-unit core with the base varactors at 16 units and the fixed capacitor 19.63 um a side (runs su/x/*, 2026-12-23). startup_gain was at least 2.115 everywhere (least at ss_hv_m40_phigh, where the 20-unit core never settled within 30 ns), and the least settled swing 1.247 V (ss_hv_85_phigh). The core was not taken, because the loop bench's transistor run at ff drifted past its bound on it (Design failures), so these runs do not describe the present core.
+
 ## Not run at the corners of the box
 
 Of the 280 runs of `make crossings`, 218 were made. pfd, ldo, bank, pump and the start-up run ran at all 40 crossings. buf ran at 3 and mmd at 15, because the machine was shared with other jobs and the runs were held to two benches at a time. The rest of buf would take about 4,771 s of CPU (129 s a run) and the rest of mmd about 4,962 s (198 s a run), so the whole target takes about 25,191 s (7.0 hours) of CPU (pfd 169, buf 129, ldo 43, bank 6, mmd 198, pump 25 and start-up 59 s a run, the start-up run on two ngspice processes). mmd should run first, because it has already failed at three crossings.
 
 mmd has since run at all 40 crossings on the mended divide-by-two and buf at three of them (above). The start-up runs, which hold the divide-by-two on the tank, have not run again at the crossings.
 
-`make crossings-loop` (eight runs) was not run. The full vco bench, the ripple bench, the pump's 30 mismatch samples and the model bench have not run at the corners of the box. The ripple bench should run at least at sf_lv_85_plow and ss_lv_85_plow (see above), and the vco bench again at ss_lv_m40_plow and ff_hv_85_phigh (the same corners as ss_m40_passives_low and ff_passives_high), where the band came closest to its ends at the first six crossings, because the core has grown since.
+`make crossings-loop` (eight runs) was not run. The full vco bench, the ripple bench beyond the two crossings above, the pump's 30 mismatch samples and the model bench have not run at the corners of the box. The ripple bench has run at sf_lv_85_plow and ss_lv_85_plow (above). The vco bench should run again at ss_lv_m40_plow and ff_hv_85_phigh (the same corners as ss_m40_passives_low and ff_passives_high), where the band came closest to its ends at the first six crossings, because the core has grown since.
