@@ -17,11 +17,6 @@ set work [file normalize $env(SIGNOFF_DIR)]
 # No progress lines in the logs
 set quiet {{set norefvalue}}
 
-# The three runs follow one another and take no simulation slot, as a deck bench's run does. Queued
-# for slots behind the model and loop benches, the band search at tt ended 35 minutes into run ci22
-# and the sideband runs were the specification stage's last.
-set model::slots 0
-
 # The band search's short runs leave out the detector and pump, and the lock runs the
 # oscillator and the blocks it feeds, since either would add to each point's cost. The
 # sideband run takes everything.

@@ -44,7 +44,7 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci21b, the whole `.ci/run` on a clean clone of commit 353bfc6 on 2026-12-22 (started 23:53 UTC, a copy of the shared folder beside it, nothing else running on the machine), except the rows marked with other runs. It ended SIGNOFF OPEN with 31 of 32 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from run ci22, the whole `.ci/run` on a clean clone of commit 9e465fa on 2026-12-23 (started 04:53 UTC, a copy of the shared folder beside it, nothing else running on the machine), except the rows marked with other runs; the tree differs from that commit only in README.md, doc/ and signoff/pending. It ended SIGNOFF OPEN with 31 of 32 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
@@ -58,9 +58,10 @@ The figures below come from run ci21b, the whole `.ci/run` on a clean clone of c
 | peaking, stretch (dB) | at most 1.5 | 1.17 | 0.92 | 1.36 | the same |
 | phase margin (deg) |  | 55.7 | 57.2 | 55.0 | the same |
 | bandwidth_bench_low to bandwidth_bench_high, our own (MHz) | 1.0 to 2.0 | 1.304 to 1.554 | 1.108 to 1.484 | 1.387 to 1.623 | bandwidth bench, the same linear loop from its own runs |
-| jitter, I/Q, 10 kHz to 10 MHz (ps) | at most 2.0 | 1.20 | 1.21 | 1.18 | model bench, an estimate from simulated sensitivities and device noise |
+| jitter, I/Q, 10 kHz to 10 MHz (ps) | at most 2.0 | 1.32 | 1.24 | 1.40 | model bench, an estimate from simulated sensitivities and device noise |
 | ref_spur, pump code 1 (dBc) | at most -45 | -54.4 | -57.5 | -50.6 | model bench, detector, pump and filter on transistors |
-| frac_spur, stretch (dBc) | at most -45 | -83.4 | -84.5 | -83.2 | model bench, model |
+| frac_spur, stretch (dBc) | at most -45 | -75.5 | -74.3 | -74.1 | model bench, model through the pump's charge law, worst of 21 in-band words (1488.0, 1488.1 and 1488.0 MHz) |
+| charge_bend_pct, the charge law's bend (%) |  | 0.84 | 0.26 | 1.34 | model bench, detector, pump and filter on transistors |
 | lock_time, worst of 1452, 1472, 1492 MHz (us) | at most 100 | 89.83 | 92.38 | 88.71 | model bench, model |
 | lock output rises, worst channel (us) |  | 124.8 | 124.8 | 124.8 | the same |
 | lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.487 | 0.525 | 0.470 | the same |
@@ -70,13 +71,13 @@ The figures below come from run ci21b, the whole `.ci/run` on a clean clone of c
 | base run drift over the lock cycles (mV) | at most 25 | 15.2 | 15.0 | 14.6 | the same |
 | correction after the step (mV) | negative | -25.6 | -25.2 | -26.6 | the same |
 | model_agreement (%) | at most 20 | 9.00 | 4.53 | 12.76 | loop bench, model against transistors |
-| power (mW) | at most 50 (tt) | 25.5 | ? | ? | loop bench, transistors |
+| power (mW) | at most 50 (tt) | 25.5 | 18.3 | 34.9 | loop bench, transistors |
 | pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.17 and 1.72 | -1.57 and 1.64 | 0.37 and 1.77 | pump bench, transistors |
 | pump_gain, Icp R1 / vref, our own | 4.23 to 5.73 | 4.94 | 4.96 | 4.90 | pump bench, transistors |
 | offset at codes 0, 1, 3, 7, our own (ns) | 1.5 to 2.5 | 1.83 | 1.83 | 1.82 | pump bench, transistors (code 7 shown; the others within 0.02 ns) |
 | divider_ratios, wrong periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
 | divider_search_top, our own, wrong periods at the search's highest frequency | 0 | 0 | 0 | 0 | mmd bench, transistors, at 3009.6, 3011.3 and 3007.9 MHz on the tank's least swing |
-| supply_spur (dBc) | at most -40 | -56.76 | -55.02 | -56.94 | ripple bench, transistors, extracted bank |
+| supply_spur (dBc) | at most -40 | -68.64 | -64.28 | -71.32 | ripple bench, transistors, extracted bank, with the detector, pump and filter in lock |
 | logic_bench failures | 0 | 0 |  |  | logic bench, RTL in Verilator and Icarus |
 | flow_setup, slow corner (ns) | at least 0 | 1.113 |  |  | flow bench, stock OpenROAD flow |
 | flow_hold, fast corner (ns) | at least 0 | 0.190 |  |  | the same |
@@ -100,7 +101,7 @@ The ripple bench (scripts/ripple_bench.tcl) holds the regulator, oscillator, ban
 | ss_m40 | 11 | 0.672 | -64.28 | -58.57 | -54.03 | 382 |
 | ff | 42 | 0.878 | -71.32 | -58.47 | -56.62 | 375 |
 
-The figures are from runs f7b/*_8 on the tree of this commit. The two paths work partly against each other, so the whole sideband lies 6 to 15 dB below either share. The first form of this bench read the pump's path from a second 300 ns sideband run with the ripple on the detector and pump alone (-57.98 dBc at tt against -58.83 dBc from vctrl's ripple) and took 764 s of CPU at tt; the bench without the pump took 238 s and read -56.65, -54.83 and -56.91 dBc (run ci15). At sf_lv_85_plow and ss_lv_85_plow, where the regulator rejects only 14.4 and 16.6 dB, the bench reads -48.55 and -54.37 dBc (doc/crossings.md).
+The figures are from runs f7b/*_8 on the tree of commit 9e465fa, and run ci22 read the same spur_dbc at every corner (with 416 to 449 s of CPU a corner under the CI load). The two paths work partly against each other, so the whole sideband lies 6 to 15 dB below either share. The first form of this bench read the pump's path from a second 300 ns sideband run with the ripple on the detector and pump alone (-57.98 dBc at tt against -58.83 dBc from vctrl's ripple) and took 764 s of CPU at tt; the bench without the pump took 238 s and read -56.65, -54.83 and -56.91 dBc (run ci15). At sf_lv_85_plow and ss_lv_85_plow, where the regulator rejects only 14.4 and 16.6 dB, the bench reads -48.55 and -54.37 dBc (doc/crossings.md).
 
 ### Closed loop on transistors
 
@@ -124,7 +125,7 @@ The model bench runs the lock from reset at 1452, 1472 and 1492 MHz side by side
 | ff | 1472 | 88.00 | 124.818 | 41 | 0.7550 | 0.6256 | 1.6, 2.7, 77.6, 6.1 |
 | ff | 1492 | 88.71 | 124.818 | 35 | 0.8110 | 0.4699 | 1.6, 2.7, 77.6, 6.8 |
 
-The figures are from run ci21b.
+The figures are from run ci22, the same to every digit as run ci21b's.
 
 The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 1 with KLU and without device bypass. The reference steps 2 ns late two cycles after the preset start. At trtol 2 with bypass, as the run was before, the LO error over 8 us windows fell within 1 kHz by about 9 us and then wandered to -1.26 kHz at tt and -1.42 kHz at ss_m40 (runs after/model_* and exp/long), so model_settled read 0 at those corners; trtol 1 without bypass stayed within 0.42 kHz at ss_m40 and settled at 10.71 us (run exp/ss_A, doc/failures.md). With the 2 us hold and half an 8 us window that needs 16.7 us, so the run is 1750 cycles (18.2 us). Run ci15, with the old close, trtol 2 and bypass, settled at 10.13, 12.75 and 10.04 us.
 
@@ -175,30 +176,31 @@ With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.
 
 ### CI time
 
-CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci21b (commit 353bfc6) took 45.6 minutes from start to end and 20,302 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes; ci_time stands in signoff/pending. signoff/skilo.toml took 2563 s (the specification 2332 s, the faults 232 s) and 20,057 s of CPU, beside signoff/bank.toml. Run ci21a of commit 9c9fbaa, before the divider's run at the search's top frequency and before the model and loop benches' runs went first to a slot, took 43.8 minutes and 18,815 s with every figure as in run ci20b of the tree before, which took 49.3 minutes and 20,772 s.
+CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s.
 
-The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20; it ended 20 to 23 minutes into the sign-off runs of ci21a and ci21b. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot. The largest process of ci21b held 0.79 GB.
+The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot.
 
-The command benches print their children's CPU (bench_cpu_s), in run ci21b:
+The command benches print their children's CPU (bench_cpu_s), in run ci22:
 
 | Bench | tt (s) | ss_m40 (s) | ff (s) | Longest part |
 |---|---|---|---|---|
-| model | 2551 | 2578 | 2622 | the settling run |
-| loop | 1293 | 1249 | 1245 | two 23-cycle transistor runs side by side |
-| vco | 633 | 905 | 645 | 130 band runs in four processes, two start-up runs |
-| bandwidth | 471 | 395 | 452 | 15 to 18 oscillator runs at the codes that reach the channels |
+| model | 2512 | 2506 | 2550 | the settling run |
+| loop | 1466 | 1372 | 1437 | two 23-cycle transistor runs side by side |
+| vco | 568 | 747 | 587 | 130 band runs in four processes, two start-up runs |
+| bandwidth | 534 | 488 | 566 | 15 to 18 oscillator runs at the codes that reach the channels |
+| ripple | 449 | 416 | 443 | the 300 ns sideband run with the detector, pump and filter in lock |
 
-The other benches (pump with its 93 runs, mmd, ripple, ldo, buf, bank, pfd), the logic bench, the flow and the faults took the remaining 5,000 s or so together; signoff does not report them one by one. The long runs of run ci21b, with ngspice's elapsed analysis time under the CI load:
+The pump fault repeats the bandwidth bench at every corner, 551 to 629 s of CPU a corner in run ci22. The other benches (pump with its 93 runs, mmd, ldo, buf, bank, pfd), the logic bench, the flow (609 s) and the other faults took the rest; signoff does not report them one by one. The long runs of run ci22, with ngspice's elapsed analysis time under the CI load:
 
 | Run | tt | ss_m40 | ff |
 |---|---|---|---|
-| settling run (model) | 327908 points, 1311 s | 352656 points, 1364 s | 320316 points, 1270 s |
-| lock from reset at 1452 MHz (model) | 743813 points, 138 s | 646982 points, 135 s | 557939 points, 119 s |
-| lock from reset at 1472 MHz (model) | 592732 points, 133 s | 710028 points, 150 s | 608442 points, 142 s |
-| lock from reset at 1492 MHz (model) | 567302 points, 126 s | 616934 points, 104 s | 528037 points, 135 s |
-| transistor pair, base run (loop) | 41162 points, 439 s | 41203 points, 437 s | 41147 points, 430 s |
-| transistor pair, stepped run (loop) | 41161 points, 496 s | 41198 points, 422 s | 41146 points, 423 s |
-| the fit's longest run (model) | 93 s | 91 s | 85 s |
+| settling run (model) | 327908 points, 1147 s | 352656 points, 1244 s | 320316 points, 1148 s |
+| lock from reset at 1452 MHz (model) | 743813 points, 148 s | 646982 points, 114 s | 557939 points, 116 s |
+| lock from reset at 1472 MHz (model) | 592732 points, 93 s | 710028 points, 97 s | 608442 points, 100 s |
+| lock from reset at 1492 MHz (model) | 567302 points, 134 s | 616934 points, 123 s | 528037 points, 121 s |
+| transistor pair, base run (loop) | 41162 points, 607 s | 41203 points, 552 s | 41147 points, 598 s |
+| transistor pair, stepped run (loop) | 41161 points, 585 s | 41198 points, 539 s | 41146 points, 563 s |
+| the fit's longest run (model) | 88 s | 88 s | 81 s |
 
 ## Plots
 
