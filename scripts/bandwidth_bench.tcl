@@ -3,12 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib model.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "bandwidth_bench: $name is not set; run this through signoff"
-        exit 1
-    }
-}
+model::signoffSettings bandwidth_bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
 set work [file normalize $env(SIGNOFF_DIR)]
 
 proc report {name value} {

@@ -249,7 +249,7 @@ def modulator(data, reference, n, icp):
     fold = 2 * math.pi * residual / (icp * period)
     return {"phase": phase, "fold": fold, "offset": offset, "down_share": float(np.mean(lag < 0)),
             "up_width": float(np.mean(np.maximum(lag, 0.0))), "down_width": float(np.mean(np.maximum(-lag, 0.0))),
-            "span": (float(error.min()), float(error.max())), "ratios": ratios}
+            "span": (float(error.min()), float(error.max())), "ratios": ratios, "words": words}
 
 
 def charge_phase(ratios, words, nint, reference, n, law, icp):
@@ -301,11 +301,12 @@ def spur_tones(frac, reference, cycles):
     return tones
 
 
-def fractional_spur(data, reference, icp):
+def fractional_spur(data, reference, icp, sequences=None):
     """Worst fractional spur at I/Q in dBc over the in-band words of spur_words, each at the tones of
     spur_tones, from the modulator's sequence through the charge law and the closed loop, read by a
     Hann-windowed DFT at the tone. Beside it the same DFT's median 5 to 25 bins either side, the floor
     that the modulator's noise puts in one bin: a tone near that floor is noise, not a spur.
+    sequences maps a word (nint, frac) to its modulator's (ratios, words) where they are already known.
     Returns (dBc, nint, frac, Hz, floor dBc) or None without spur_offsets_hz."""
     offsets = data.get("spur_offsets_hz")
     if offsets is None:
@@ -328,7 +329,10 @@ def fractional_spur(data, reference, icp):
 
     worst = None
     for base, frac in spur_words(word["nint"], word["frac"], reference, offsets):
-        ratios, words = mash_ratios(base, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
+        if sequences and (base, frac) in sequences:
+            ratios, words = sequences[(base, frac)]
+        else:
+            ratios, words = mash_ratios(base, frac, cycles, int(word.get("dither", 1)), int(word.get("seed", 1)))
         n = 2 * (base + frac / float(1 << 20))
         phase = window * charge_phase(ratios, words, base, reference, n, law, icp)[0]
         for tone in spur_tones(frac, reference, cycles):
@@ -429,10 +433,12 @@ def evaluate(data):
     total = sum(terms[name] for name in TERMS)
     figures["total"] = jitter_seconds(frequency, total / 2, carrier)
     figures["mash_fold"] = jitter_seconds(frequency, fold / 2, carrier)
+    # the reset word's sequence serves the spur search too
+    known = {(data["modulator"]["nint"], data["modulator"]["frac"]): (mash["ratios"], mash["words"])}
     details = {"offset_ns": mash["offset"] * 1e9, "down_share": mash["down_share"],
                "span_ns": (mash["span"][0] * 1e9, mash["span"][1] * 1e9),
                "duty_up": duty["up"], "duty_down": duty["down"],
-               "bandwidth_hz": closed_bandwidth(data), "frac_spur": fractional_spur(data, reference, icp)}
+               "bandwidth_hz": closed_bandwidth(data), "frac_spur": fractional_spur(data, reference, icp, known)}
     return frequency, terms, total, figures, details
 
 

@@ -8,23 +8,12 @@ source [file join $here lib model.tcl]
 source [file join $here lib loopdeck.tcl]
 source [file join $here lib divider.tcl]
 
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "loop: $name is not set; run this through signoff"
-    }
-    return $env($name)
-}
-
 set mode [lindex $argv 0]
 if {$mode ni {model loop}} {
     error "loop: the mode must be model or loop, not '$mode'"
 }
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set work [need SIGNOFF_DIR]
-set corner [need SIGNOFF_CORNER]
-set vdd [need SIGNOFF_VDD]
+lassign [model::signoffSettings loop {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}] \
+    header netlist work corner vdd
 
 # channel at reset
 set nint 15

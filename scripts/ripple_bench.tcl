@@ -6,12 +6,7 @@ source [file join $here ripple_post.tcl]
 namespace eval model [list variable root $root]
 source [file join $here lib model_ngspice.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "ripple_bench: $name is not set; run this through signoff"
-        exit 1
-    }
-}
+model::signoffSettings ripple_bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set work [file normalize $env(SIGNOFF_DIR)]
 
 # No progress lines in the logs

@@ -233,10 +233,9 @@ proc ripple::share {gain amplitude} {
     return [ripple::level [list [expr {abs($gain) * $amplitude / $modulation / $division}] 0.0]]
 }
 
-# The last tuning run of the search log: dict fmhz, vctrl and vreg (its frequency in MHz and
-# the two nodes' means)
-proc ripple::tuned {path} {
-    set text [ripple::readLog $path]
+# The last tuning run in the text of the search log at path: dict fmhz, vctrl and vreg (its
+# frequency in MHz and the two nodes' means)
+proc ripple::tuned {path text} {
     set tunes [regexp -all -inline -line {^search tune \S+ f_mhz (\S+) vctrl (\S+) vreg (\S+)$} $text]
     if {[llength $tunes] == 0} {
         error "ripple: $path has no tuning run with its vctrl and vreg"
@@ -244,9 +243,9 @@ proc ripple::tuned {path} {
     return [dict create fmhz [lindex $tunes end-2] vctrl [lindex $tunes end-1] vreg [lindex $tunes end]]
 }
 
-# The one line of a run in the search log, with its fields in order after the run's name
-proc ripple::nudged {path run pattern} {
-    set text [ripple::readLog $path]
+# The one line of a run in the text of the search log at path, with its fields in order after
+# the run's name
+proc ripple::nudged {path text run pattern} {
     set expression "^$run $pattern\$"
     set lines [regexp -all -inline -line $expression $text]
     set fields [expr {[lindex [regexp -about $expression] 0] + 1}]
@@ -274,8 +273,9 @@ proc ripple::slope {path run node shift before after} {
 # Oscillator pushing in Hz/V at vreg, from the search log's last tuning run and the run with
 # the bandgap 10 mV higher
 proc ripple::pushing {path} {
-    set tuned [ripple::tuned $path]
-    lassign [ripple::nudged $path pushing {f_mhz (\S+) vreg (\S+)}] frequency vreg
+    set text [ripple::readLog $path]
+    set tuned [ripple::tuned $path $text]
+    lassign [ripple::nudged $path $text pushing {f_mhz (\S+) vreg (\S+)}] frequency vreg
     set shift $frequency
     if {[wave::isNumber $frequency] && [wave::isNumber [dict get $tuned fmhz]]} {
         set shift [expr {1e6 * ($frequency - [dict get $tuned fmhz])}]
@@ -286,8 +286,9 @@ proc ripple::pushing {path} {
 # Oscillator gain in Hz/V at vctrl, from the search log's last tuning run and the run with
 # node A 10 mV higher, which gives its shift from the tuning run in kHz
 proc ripple::gain {path} {
-    set tuned [ripple::tuned $path]
-    lassign [ripple::nudged $path gain {f_mhz \S+ vctrl (\S+) shift_khz (\S+)}] vctrl shift
+    set text [ripple::readLog $path]
+    set tuned [ripple::tuned $path $text]
+    lassign [ripple::nudged $path $text gain {f_mhz \S+ vctrl (\S+) shift_khz (\S+)}] vctrl shift
     if {[wave::isNumber $shift]} {
         set shift [expr {1e3 * $shift}]
     }

@@ -6,12 +6,7 @@ source [file join $here lib wave.tcl]
 source [file join $here lib vco.tcl]
 source [file join $here lib model.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "vco_bench: $name is not set; run this through signoff"
-        exit 1
-    }
-}
+model::signoffSettings vco_bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set work [file normalize $env(SIGNOFF_DIR)]
 
 # SKILO_VCO_RUN=startup runs the start-up runs alone, for the crossings

@@ -185,6 +185,20 @@ class FractionalSpur(unittest.TestCase):
         data["spur_offsets_hz"] = [60e6]
         self.assertEqual(run(data)[0], 1)
 
+    def test_reset_sequence_reused(self):
+        # the reset word's sequence from the modulator gives the spur search the same worst
+        data = plan()
+        data["pump"]["idn"] = 380e-6
+        data["pump"]["ibleed"] = 0.0
+        data["spur_offsets_hz"] = [1e5]
+        reference = data["reference_hz"]
+        word = (data["modulator"]["nint"], data["modulator"]["frac"])
+        mash = budget.modulator(data, reference, data["n"], data["icp"])
+        alone = budget.fractional_spur(data, reference, data["icp"])
+        reused = budget.fractional_spur(data, reference, data["icp"], {word: (mash["ratios"], mash["words"])})
+        self.assertEqual(alone[1:4], reused[1:4])
+        self.assertAlmostEqual(alone[0], reused[0], places=9)
+
 
 class ChargeLaw(unittest.TestCase):
     """The pump's charge law from transistors: a bent law folds the modulator's noise and raises

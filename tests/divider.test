@@ -116,14 +116,6 @@ test divider-wave-garbled {a garbled waveform file fails} -body {
     wave::read [file join $cases divider_garbled.txt]
 } -returnCodes error -match glob -result {*non-number*}
 
-test divider-sample {interpolated value between points and at the ends} -body {
-    list [divider::sample {0 1 2} {0 1.8 0} 0.5] [divider::sample {0 1 2} {0 1.8 0} 2]
-} -result {0.9 0.0}
-
-test divider-sample-outside {a time outside the waveform fails} -body {
-    divider::sample {0 1 2} {0 1.8 0} 3
-} -returnCodes error -match glob -result {*outside*}
-
 test divider-ratio {4m + a from levels, MSB first} -body {
     list [divider::ratio {0 1.8 0 0} {1.8 1.8} 0.9] [divider::ratio {0 0 1.8 1.8} {0 0} 0.9] \
         [divider::ratio {0 0 1.8 1.8} {0 1.8} 0.9] [divider::ratio {0 0 1.8 1.8} {1.8 0} 0.9]

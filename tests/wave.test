@@ -45,4 +45,16 @@ test wave-periods {successive differences} -body {
     wave::periods {1.0 3.0 7.0}
 } -result {2.0 4.0}
 
+test wave-at {interpolated value between points and at the ends} -body {
+    list [wave::at {0 1 2} {0 1.8 0} 0.5] [wave::at {0 1 2} {0 1.8 0} 2]
+} -result {0.9 0.0}
+
+test wave-at-outside {a time outside the waveform fails} -body {
+    wave::at {0 1 2} {0 1.8 0} 3
+} -returnCodes error -match glob -result {*outside*}
+
+test wave-at-unequal {unequal lengths fail} -body {
+    wave::at {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*3 times and 2 values*}
+
 cleanupTests

@@ -75,34 +75,6 @@ proc divider::errors {clockEdges dividerEdges asked} {
     return $wrong
 }
 
-# Value of a sampled waveform at a time, linearly interpolated
-proc divider::sample {times values at} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "divider: waveform of [llength $times] times and [llength $values] values"
-    }
-    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
-        error "divider: time $at is outside the waveform"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $at} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
-}
-
 # Ratio 4m + a from logic levels, bits MSB first
 proc divider::ratio {mBits aBits threshold} {
     set m 0
@@ -125,11 +97,11 @@ proc divider::asked {data edges threshold} {
         set at [expr {$edge - 100e-12}]
         set mBits {}
         foreach name {v(m3) v(m2) v(m1) v(m0)} {
-            lappend mBits [divider::sample $times [dict get $data $name] $at]
+            lappend mBits [wave::at $times [dict get $data $name] $at]
         }
         set aBits {}
         foreach name {v(a1) v(a0)} {
-            lappend aBits [divider::sample $times [dict get $data $name] $at]
+            lappend aBits [wave::at $times [dict get $data $name] $at]
         }
         lappend result [divider::ratio $mBits $aBits $threshold]
     }

@@ -95,6 +95,30 @@ proc model::finish {handle} {
     return $log
 }
 
+# wait for a run of model::launch that wrote NAME.txt; returns {usage analog}, its log's points and
+# cpu_s and its columns, and fails when the log lacks either figure (what names the run)
+proc model::finishWave {run what} {
+    set usage [model::runFigures [model::finish $run]]
+    foreach key {points cpu_s} {
+        if {![dict exists $usage $key]} {
+            error "model: ${what}'s log gives no $key"
+        }
+    }
+    return [list $usage [wave::read [file join [dict get $run workDir] [dict get $run name].txt]]]
+}
+
+# values of the sign-off tool's settings names for bench, in order; fails on one that is unset or empty
+proc model::signoffSettings {bench names} {
+    set values {}
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$bench: $name is not set; run this through signoff"
+        }
+        lappend values $::env($name)
+    }
+    return $values
+}
+
 # figures of a run's log: dict points cpu_s
 proc model::runFigures {log} {
     set figures {}

@@ -356,14 +356,7 @@ proc model::lockInterpolate {first second {reach 4}} {
 proc model::spurCollectRun {run warmup cycles {lockWindow 1}} {
     variable reference
     variable spurWindow
-    set log [model::finish $run]
-    set usage [model::runFigures $log]
-    foreach key {points cpu_s} {
-        if {![dict exists $usage $key]} {
-            error "model: the [dict get $run name] run's log gives no $key"
-        }
-    }
-    set analog [wave::read [file join [dict get $run workDir] [dict get $run name].txt]]
+    lassign [model::finishWave $run "the [dict get $run name] run"] usage analog
     set window {-Inf Inf}
     if {$lockWindow} {
         set window $spurWindow
@@ -563,30 +556,6 @@ proc model::chargeLawStart {workDir header netlist vdd code vctrl iup ibleed cap
                 code $code vctrl $vctrl centre $centre clamp $clamp]
 }
 
-# value of a sampled waveform at t, linearly between the samples either side
-proc model::sampleAt {times values t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$t < [lindex $times $low] || $t > [lindex $times $high]} {
-        error "model: $t s lies outside the waveform's [lindex $times $low] to [lindex $times $high] s"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    if {$t1 == $t0} {
-        return $v0
-    }
-    return [expr {$v0 + ($t - $t0) / ($t1 - $t0) * ([lindex $values $high] - $v0)}]
-}
-
 # Charges a cycle from the run's integrated charge. Cycle k runs from a fifth of a period before
 # ref's k-th edge to as much before the next, both ends inside the clamp, where node A stands at
 # the clamp level and only the bleed flows; the bleed's current is read over the clamp before each
@@ -624,9 +593,9 @@ proc model::lawCharges {analog begin sequence} {
                 error "model: the charge law measures from the second cycle, after the first clamp"
             }
             set edge [expr {$begin + $k * $period}]
-            set start [model::sampleAt $times $charge [expr {$edge - $lead * $period}]]
-            set held [model::sampleAt $times $charge [expr {$edge - ($lead + 0.2) * $period}]]
-            set end [model::sampleAt $times $charge [expr {$edge + (1 - $lead) * $period}]]
+            set start [wave::at $times $charge [expr {$edge - $lead * $period}]]
+            set held [wave::at $times $charge [expr {$edge - ($lead + 0.2) * $period}]]
+            set end [wave::at $times $charge [expr {$edge + (1 - $lead) * $period}]]
             lappend values [expr {$end - $start}]
             lappend bleed [expr {-($start - $held) / (0.2 * $period)}]
             set first [expr {min($first, $k)}]
@@ -656,7 +625,7 @@ proc model::lawCharges {analog begin sequence} {
     set c1 [dict get $analog c1]
     return [dict create lag $lags charge $charges spread $spread \
                 bleed [expr {[tcl::mathop::+ {*}$bleed] / [llength $bleed]}] node_a [list $least $greatest] \
-                c1 [list [model::sampleAt $times $c1 $from] [model::sampleAt $times $c1 $to]]]
+                c1 [list [wave::at $times $c1 $from] [wave::at $times $c1 $to]]]
 }
 
 # the largest departure of a law from its least-squares line, signed (a law that bends below its line
@@ -701,15 +670,7 @@ proc model::chargeBend {lags charges reference} {
 proc model::chargeLawCollect {handle} {
     variable reference
     set period [expr {1.0 / $reference}]
-    set run [dict get $handle run]
-    set log [model::finish $run]
-    set usage [model::runFigures $log]
-    foreach key {points cpu_s} {
-        if {![dict exists $usage $key]} {
-            error "model: the charge law's log gives no $key"
-        }
-    }
-    set analog [wave::read [file join [dict get $run workDir] [dict get $run name].txt]]
+    lassign [model::finishWave [dict get $handle run] "the charge law"] usage analog
     set law [model::lawCharges $analog [dict get $handle begin] [dict get $handle sequence]]
     set lags [dict get $law lag]
     set charges [dict get $law charge]

@@ -48,6 +48,34 @@ proc wave::read {path} {
     return $columns
 }
 
+# value at time t, interpolated between the points beside it
+proc wave::at {times values t} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "wave: waveform of [llength $times] times and [llength $values] values"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "wave: time $t lies outside the waveform's [lindex $times 0] to [lindex $times end]"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
 # Linearly interpolated crossings of level; edge is rise, fall or both
 proc wave::crossings {times values level edge} {
     if {[llength $times] != [llength $values]} {
