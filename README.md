@@ -178,7 +178,7 @@ With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.
 
 CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s.
 
-The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 16 copies of one oscillator run side by side each took 1.30 times the CPU of eight and 1.37 times that of one alone (runs exp/cont). A run also waits while eight or more other processes are runnable on the machine, because the sign-off tool's own decks, the settling run and the flow take no slot: six unslotted copies and sixteen slotted ones of that run took 56.5 s and 401 s of CPU with that wait, against 69.2 s and 508 s without it (runs exp/cont/g8 and g0). The settling run, which the specification stage waits on, takes no slot and runs at niceness -20. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot.
+The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot.
 
 The command benches print their children's CPU (bench_cpu_s), in run ci22:
 
