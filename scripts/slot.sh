@@ -9,6 +9,11 @@
 # released by the kernel however the command ends. A later run takes a slot only while no first
 # run waits; a first run marks itself in DIR/waiting while it waits, and a mark whose process has
 # gone is cleared by whoever finds it.
+#
+# A later run yields so for SKILO_SLOT_YIELD seconds at most (300 unless set), and then takes a free
+# slot as a first run does. Without that bound, first runs that came one after another kept every
+# later run out of the slots: on a slower machine (run ci25) the oscillator bench's runs waited from
+# the start of the sign-off run and the bandwidth bench ran out of its time.
 set -u
 dir=$1
 count=$2
@@ -17,6 +22,10 @@ shift 3
 case $class in
     first | later) ;;
     *) echo "slot: the class must be first or later, not '$class'" >&2; exit 2 ;;
+esac
+yield=${SKILO_SLOT_YIELD:-300}
+case $yield in
+    '' | *[!0-9]*) echo "slot: SKILO_SLOT_YIELD must be a count of seconds, not '$yield'" >&2; exit 2 ;;
 esac
 mkdir -p "$dir/waiting"
 
@@ -38,8 +47,14 @@ firstWaiting() {
     return 1
 }
 
+# a later run that has yielded for long enough looks for a slot as a first run does
+started=$(date +%s)
+patient() {
+    [ $(($(date +%s) - started)) -lt "$yield" ]
+}
+
 while :; do
-    if [ "$class" = first ] || ! firstWaiting; then
+    if [ "$class" = first ] || ! patient || ! firstWaiting; then
         i=0
         while [ "$i" -lt "$count" ]; do
             exec 9>>"$dir/slot$i"

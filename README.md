@@ -176,9 +176,9 @@ With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.
 
 ### CI time
 
-CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s.
+CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s. Run ci23 (commit 22c0501, the code of ci22) took 45.9 minutes and 20,530 s, and the landing of that commit 45.0 minutes. After the machine restarted, the benches took 2.2 to 3.0 times their CPU of run ci23 (runs ci24 and ci25), and one oscillator characterisation run alone took 31.2 s of user time where one alone took 18.1 s before (runs exp/conc, not the same deck). Run ci24 (commit bee0c86, with a wait on the machine's runnable count that has since been taken out) took 115.3 minutes and 48,150 s and failed, because the bandwidth bench's runs never got a slot before its 60 minutes ran out. Run ci25 (commit 3ca7daf, the slots as in ci23) starved the same way: the oscillator and bandwidth benches' later runs waited behind one first run after another, the bandwidth bench ran out of its time at every corner, and the run was stopped 99 minutes in. A later run now yields to waiting first runs for 300 s at most (doc/failures.md, CI time, fifteenth attempt); no whole CI run has been made on that yet.
 
-The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot.
+The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. A first run (the model and loop benches' runs) takes a free slot before any later one, and a later run yields so for 300 s at most, then takes a free slot as a first run does. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot.
 
 The command benches print their children's CPU (bench_cpu_s), in run ci22:
 

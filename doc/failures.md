@@ -182,3 +182,6 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The ripple bench with the detector, the pump at code 1 and the filter in lock took 764 s of CPU at tt against 238 s without them (run f7/final_tt). The detector and pump sat in every short run of the band search, the lock-offset runs carried the whole oscillator and LO chain, and the pump's path came from a second 300 ns sideband run. The bench now runs three decks from one script: the search without the detector and pump, which ends on the same codes and tunings as before, the lock-offset runs with only the detector, pump and filter, and one sideband run with everything. Each path's share is the ripple at its node in that run times the oscillator's static gain from that node: for vctrl from a 22 ns run with node A 10 mV higher (36.1 MHz/V at tt), for vreg the pushing. At tt the pump's share reads -58.8 dBc against -58.0 dBc from the second run, and the bench takes 373 s of CPU (run f7b/tt_8). The two shares added with their phases read 0.4 to 3.5 dB above the measured sideband, because the static pushing overstates the pushing at 10 MHz.
 - A deck's runs on the circuit as ngspice first reads it took 10 to 20 % more CPU than after a reset, with the same points and iterations (matrix load 15.9 s against 13.9 s). Each ripple deck now resets before its first run.
 - CI time, eleventh attempt: run ci22 (clean clone of commit 9e465fa, quiet machine), with the ripple bench's pump in lock, the charge-law run and make test's files side by side, took 48.3 minutes and 21,126 s of CPU. make test and the builds took 72 s before sign-off against about 174 s in run ci21b. The ripple bench had become a command bench whose runs waited for simulation slots behind the model and loop benches' first class, so its band search at tt ended 35 minutes into the sign-off, its sideband runs started after 36 minutes with three or four processes left on the machine, and the specification stage took 2492 s against 2332 s. The faults took 331 s against 232 s, the pump fault's bandwidth bench taking 551 to 629 s of CPU a corner. CI time, twelfth attempt: with the ripple bench's runs taking no slot, as the deck bench's run had, run ci22b (clean clone of commit 5802496, quiet machine) took 50.6 minutes and 23,269 s of CPU. The ripple bench's band search ended 14 minutes into the sign-off instead of 35, but every bench used more CPU than in ci22 (model 2660 to 2814 s a corner against 2506 to 2550, vco 713 to 919 against 568 to 747, ripple 588 to 594 against 416 to 449), probably because three more runs shared the cores from the start (not traced further), and the specification stage took 2629 s. The ripple bench's runs wait for slots again, as in ci22.
+- CI time, thirteenth attempt: run ci23 (clean clone of commit 22c0501, the code of run ci22, quiet machine) took 45.9 minutes and 20,530 s of CPU, and the landing of that commit took 45.0 minutes (2702 s). Early in a sign-off run up to 45 processes were runnable at once, because the sign-off tool's own decks, the settling run and the model bench's fit take no simulation slot; the loop bench at tt took 890 s of CPU alone against 1312 s in run ci23.
+- CI time, fourteenth attempt: a run took a simulation slot only while fewer processes than cores were runnable (procs_running in /proc/stat; commit 7cc2030). Six unslotted and sixteen slotted copies of one oscillator run took 56.5 s and 401 s of CPU with that wait against 69.2 s and 508 s without it (runs exp/cont), but in a whole sign-off run (run ci24, clean clone of commit bee0c86, quiet machine) the first runs of the model and loop benches waited on the count most of the time, and a later run, which yields to any waiting first run, never started: the bandwidth bench's three runs at each corner waited until the bench's 60 minutes ran out, the loop bench's fit waited 15 to 20 minutes for its slots, and the run took 115.3 minutes and 48,150 s of CPU (SIGNOFF FAIL: bandwidth_bench_low and bandwidth_bench_high gave no value, and the pump fault could catch nothing). The benches took 2.2 to 2.6 times their CPU of run ci23 (model 6409 to 6770 s a corner against 2566 to 2666, loop 2909 to 2959 against about 1310, vco 1641 at ff against 633), and the ripple bench 1138 to 1181 s against 416 to 449 in run ci22. Part of that is the machine, which had restarted before the run: alone on it afterwards, a centre run of the loop bench's fit at tt took 31.2 s of user time, where a characterisation run alone took 18.1 s in runs exp/conc (not the same deck), and the model's lock run at 1472 MHz at tt took 107 s. The wait on the runnable count is out again (commit 3ca7daf).
+- CI time, fifteenth attempt: run ci25 (clean clone of commit 3ca7daf, the slots as in run ci23, quiet machine) was stopped 99 minutes in, after the bandwidth bench had run out of its 60 minutes at every corner without one run started. The model and loop benches' first runs came one after another from the start, and a later run yields to any waiting first run, so the oscillator bench's later runs, asked for 2 minutes in, were still waiting 63 minutes in, and the bandwidth bench's, asked for 22 minutes in, never started. The loop bench took 3533 to 3696 s of CPU a corner and the model bench 7551 and 8014 s at tt and ff (against about 1310 and 2566 to 2666 s in run ci23), on the slower machine and with more runs side by side for longer. A later run now yields for 300 s at most (SKILO_SLOT_YIELD) and then takes a free slot as a first run does (tests/model.test, model-slots-yield); no whole CI run has been made on that yet.
