@@ -54,7 +54,7 @@ patient() {
 }
 
 while :; do
-    if [ "$class" = first ] || ! patient || ! firstWaiting; then
+    if [ "$class" = first ] || ! firstWaiting || ! patient; then
         i=0
         while [ "$i" -lt "$count" ]; do
             exec 9>>"$dir/slot$i"
