@@ -10,10 +10,16 @@
 # run waits; a first run marks itself in DIR/waiting while it waits, and a mark whose process has
 # gone is cleared by whoever finds it.
 #
-# A later run yields so for SKILO_SLOT_YIELD seconds at most (300 unless set), and then takes a free
-# slot as a first run does. Without that bound, first runs that came one after another kept every
+# A later run yields so for SKILO_SLOT_YIELD seconds at most (300 unless set), and then takes any
+# free slot. Without that bound, first runs that came one after another kept every
 # later run out of the slots: on a slower machine (run ci25) the oscillator bench's runs waited from
 # the start of the sign-off run and the bandwidth bench ran out of its time.
+#
+# First runs take the slots in the order they asked: a first run's mark holds the time it asked, and
+# it takes a free slot only while no live mark is older than its own (a mark still being written, with
+# no time in it yet, is passed over). When every waiting run polled for a free slot by chance, one run
+# of the loop bench's transistor pair waited 7.6 minutes while runs that asked after it took slot after
+# slot (run ci27). A later run that has yielded long enough takes a free slot outside that order.
 set -u
 dir=$1
 count=$2
@@ -30,8 +36,9 @@ esac
 mkdir -p "$dir/waiting"
 
 mark=$dir/waiting/$$
+asked=$(date +%s%N)
 if [ "$class" = first ]; then
-    : > "$mark"
+    echo "$asked" > "$mark"
     trap 'rm -f "$mark"' EXIT
     trap 'exit 143' HUP INT TERM
 fi
@@ -47,14 +54,36 @@ firstWaiting() {
     return 1
 }
 
+# whether a live first run asked before this one (by the time of asking, then by process number)
+olderWaiting() {
+    for entry in "$dir"/waiting/*; do
+        [ -e "$entry" ] || continue
+        pid=${entry##*/}
+        [ "$pid" = $$ ] && continue
+        if ! kill -0 "$pid" 2>/dev/null; then
+            rm -f "$entry"
+            continue
+        fi
+        other=
+        read -r other 2>/dev/null < "$entry"
+        case $other in
+            '' | *[!0-9]*) continue ;;
+        esac
+        if [ "$other" -lt "$asked" ] || { [ "$other" -eq "$asked" ] && [ "$pid" -lt $$ ]; }; then
+            return 0
+        fi
+    done
+    return 1
+}
+
 # a later run that has yielded for long enough looks for a slot as a first run does
-started=$(date +%s)
+started=${asked%?????????}
 patient() {
     [ $(($(date +%s) - started)) -lt "$yield" ]
 }
 
 while :; do
-    if [ "$class" = first ] || ! firstWaiting || ! patient; then
+    if { [ "$class" = first ] && ! olderWaiting; } || { [ "$class" = later ] && { ! firstWaiting || ! patient; }; }; then
         i=0
         while [ "$i" -lt "$count" ]; do
             exec 9>>"$dir/slot$i"

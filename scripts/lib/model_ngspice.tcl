@@ -32,8 +32,8 @@ namespace eval model {
     variable niceness 0
 
     # Simulation slots shared by the benches of a run (scripts/slot.sh): SKILO_SLOTS of them, 0 for
-    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below, on a sign-off run's longest chain,
-    # takes none, and one below 0, on the model's and the loop bench's chains, goes first.
+    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below, on a sign-off run's longest chains,
+    # takes none, and one below 0, on the model, loop, bandwidth and ripple benches' chains, goes first.
     variable slots [expr {[info exists ::env(SKILO_SLOTS)] && $::env(SKILO_SLOTS) ne "" ? $::env(SKILO_SLOTS) : 8}]
     variable slotsDir [expr {[info exists ::env(SKILO_SLOTS_DIR)] && $::env(SKILO_SLOTS_DIR) ne ""
                              ? $::env(SKILO_SLOTS_DIR) : [file join $root build slots]}]
