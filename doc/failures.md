@@ -179,6 +179,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Measured once each, outwards from lock, the charge at one lag drifted about 3 fC over the 38-cycle run, and with a turn that put two of the shortest pulses in a row the two passes disagreed by up to 5.3 fC there (ss_m40), because the shortest pulses carry some of the cycle before. Each lag is now measured twice, at times even about the run's middle, and a lag below lock always follows its mirror above. That gave bends of 0.84, 0.26 and 1.34 % at tt, ss_m40 and ff, against 1.00, 0.67 and 1.26 % (runs f8/first/* and f8/*). Held within 10 mV, node A changed the bend by less than 0.1 points (runs f8/stiff_*), so the bend comes from the short up pulses, under about 1 ns, which deliver 2 to 10 fC less than the straight line.
 - The design review's fractional line of about -46 dBc at 1472 MHz from a 0.2 % bend was not reproduced by the budget's own loop: a law bent 0.2 % at 1.4 ns gives a 0.20 ps fold and no line above the modulator's own -78 dBc, and a 2 % bend gives -65.3 dBc. Whether the review's figure was a tone or the top of the folded noise was not traced there either.
 - Oscillator start-up, second attempt. At ss_m40 the 20-unit core's nfets have a threshold of 0.683 V against a 0.730 V common mode, so they run near weak inversion with 0.55 mA a side, and (gmn + gmp) / 2 is 7.68 mS against 12.24 mS at tt, while the tank's loss at code 63 barely moves with the corner (5.35 against 5.51 mS). The regulator is not the limit (29 mV of dropout). More units alone lowered the oscillator's gain at the reset codes by about 13 %, because the larger swing flattens the base varactors' large-signal curve. A 34-unit core with the base varactors at 16 units instead of 14 and the fixed capacitor at 19.63 um a side instead of 22.22 keeps the gain at the reset channel's code within 3 % of the 20-unit core's and gives startup_gain 3.32, 2.32 and 3.58 at tt, ss_m40 and ff, and at least 2.115 at all 40 crossings and the six named ones (least at ss_hv_m40_phigh, where the 20-unit core never settled within 30 ns), with the range, overlap, flatness (5.3 to 7.4 %) and bandwidth rows held (runs su/A_vco_*, su/A_bw_* and su/x/*). The model bench on that core met every row at tt, ss_m40 and ff, with the settling run settled at 9.83 us at tt (runs v/model_*), where the first attempt's 36-unit core with its 23 % lower gain had settled at 15.54 us. The pushing at vreg rose from -160 to -234 MHz/V at tt, which raised the budget's regulator term from 0.74 to 1.13 ps. The loop bench then failed lock_corners at ff: the transistor run's vctrl drifted 28.6 mV over the lock cycles from preset code 37 (vstart 1.04 V, node A pulled 112 mV at the release, run v/loop_ff), against 25. The loop bench keeps the code that the bank's end codes predict, where the model bench takes the nearest of three swept codes (36 at ff). With the loop bench sweeping the three codes too, ff started from code 36 at 0.88 V and still drifted 26.8 mV (run v/loop2_ff), while tt and ss_m40 drifted 18.1 and 7.7 mV (20-unit core in run ci21b: 15.2, 15.0 and 14.6 mV). Over the lock cycles vctrl climbs from the model's vstart towards the transistors' own locked vctrl, about 70 mV higher at tt, which points at the sweep-based fit reading the held oscillator low. That was not mended in time, so the core stays at 20 units and startup_gain stays pending with this second attempt.
+- Oscillator start-up, third attempt. On the 34-unit core of the second attempt, the loop bench's transistor run at ff started node A and C1 at the vctrl where the model's own run holds the preset code's LO on the channel (0.9276 V) instead of the fit's vstart (1.0395 V). The start moved the wrong way: over the lock cycles the LO ran 2.5 to 3.8 MHz below the channel (mean -3484.7 kHz), vctrl drifted 34.96 mV against 25, locked read 0 and the agreement 10.89 % (run su3/loop_ff, 2898 s of CPU). The transistors lock above the fit's vctrl, not below it, so the start is not the cause of the second attempt's drift, and the core stays at 20 units. After three recorded attempts startup_gain stays in signoff/pending at its best figure on the present core, 1.42 at ss_m40.
 - The ripple bench with the detector, the pump at code 1 and the filter in lock took 764 s of CPU at tt against 238 s without them (run f7/final_tt). The detector and pump sat in every short run of the band search, the lock-offset runs carried the whole oscillator and LO chain, and the pump's path came from a second 300 ns sideband run. The bench now runs three decks from one script: the search without the detector and pump, which ends on the same codes and tunings as before, the lock-offset runs with only the detector, pump and filter, and one sideband run with everything. Each path's share is the ripple at its node in that run times the oscillator's static gain from that node: for vctrl from a 22 ns run with node A 10 mV higher (36.1 MHz/V at tt), for vreg the pushing. At tt the pump's share reads -58.8 dBc against -58.0 dBc from the second run, and the bench takes 373 s of CPU (run f7b/tt_8). The two shares added with their phases read 0.4 to 3.5 dB above the measured sideband, because the static pushing overstates the pushing at 10 MHz.
 - A deck's runs on the circuit as ngspice first reads it took 10 to 20 % more CPU than after a reset, with the same points and iterations (matrix load 15.9 s against 13.9 s). Each ripple deck now resets before its first run.
 - CI time, eleventh attempt: run ci22 (clean clone of commit 9e465fa, quiet machine), with the ripple bench's pump in lock, the charge-law run and make test's files side by side, took 48.3 minutes and 21,126 s of CPU. make test and the builds took 72 s before sign-off against about 174 s in run ci21b. The ripple bench had become a command bench whose runs waited for simulation slots behind the model and loop benches' first class, so its band search at tt ended 35 minutes into the sign-off, its sideband runs started after 36 minutes with three or four processes left on the machine, and the specification stage took 2492 s against 2332 s. The faults took 331 s against 232 s, the pump fault's bandwidth bench taking 551 to 629 s of CPU a corner. CI time, twelfth attempt: with the ripple bench's runs taking no slot, as the deck bench's run had, run ci22b (clean clone of commit 5802496, quiet machine) took 50.6 minutes and 23,269 s of CPU. The ripple bench's band search ended 14 minutes into the sign-off instead of 35, but every bench used more CPU than in ci22 (model 2660 to 2814 s a corner against 2506 to 2550, vco 713 to 919 against 568 to 747, ripple 588 to 594 against 416 to 449), probably because three more runs shared the cores from the start (not traced further), and the specification stage took 2629 s. The ripple bench's runs wait for slots again, as in ci22.
