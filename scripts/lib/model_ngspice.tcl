@@ -32,7 +32,7 @@ namespace eval model {
     variable niceness 0
 
     # Simulation slots shared by the benches of a run (scripts/slot.sh): SKILO_SLOTS of them, 0 for
-    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below (the model's settling run) takes none,
+    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below (the model's fit and settling run) takes none,
     # one at -6 to -9 (the loop bench's chain, which ends a sign-off run) is urgent, one at -1 to -5 (the
     # model, bandwidth and ripple benches) goes first and one at 0 or above (the vco bench) later.
     variable slots [expr {[info exists ::env(SKILO_SLOTS)] && $::env(SKILO_SLOTS) ne "" ? $::env(SKILO_SLOTS) : 8}]
