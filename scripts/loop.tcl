@@ -45,21 +45,15 @@ proc report {name value} {
 
 # characterise and fit at this corner. The loop bench runs the model at the preset code alone, so
 # its fit sweeps that code only and takes its neighbours at the centre vctrl.
-# The loop bench starts some 7 minutes into a sign-off run, behind the pump's mismatch samples, and
-# its chain (fit, model runs, transistor pair) ended the specification stage 9 minutes after every
-# other bench when its runs went first to a slot in turn with the rest (run ci28). Its runs go at
-# niceness -7 where they may (as root) and are urgent, ahead of every first run. The model bench's fit
-# comes before its settling run, so its runs go at -10 and take no slot: in a slot it ended 10 minutes
-# into the specification stage and the settling run ended the stage (run ci29). The model bench's
-# other runs go at -5 and first to a slot.
+# The model bench's fit comes before its settling run, the longest chain of a sign-off run, so its
+# runs go at niceness -10 where they may (as root) and take no simulation slot. Every other run of the
+# model and loop benches, which make the next longest chains, goes at -5 and first to a slot.
 if {$mode eq "model"} {
     model::buildAhead [file join $work model cosim_ahead] $nint $frac $icp
 }
-set model::niceness [expr {$mode eq "model" ? -10 : -7}]
+set model::niceness [expr {$mode eq "model" ? -10 : -5}]
 set fit [model::fitCorner [file join $work fit] $header $netlist $vdd $nint $frac [expr {$mode eq "model"}]]
-if {$mode eq "model"} {
-    set model::niceness -5
-}
+set model::niceness -5
 set code [dict get $fit preset]
 set vstart [dict get $fit vstart]
 report preset_code $code

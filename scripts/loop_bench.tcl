@@ -300,16 +300,15 @@ wrdata $name.txt [join $columns]
 set deckDir [file join $work transistor]
 file mkdir $deckDir
 
-# The pair ends the loop bench's chain, the last of a sign-off run, so its runs are urgent to a slot at
-# niceness -7 where they may (as root), as the bench's other runs are (loop.tcl). As first runs one of
-# them waited 7.6 minutes for a slot at ss_m40 (run ci27); outside the slots at -10 the pairs started
-# 32 minutes into the specification stage and ended it 9 minutes after every other bench (run ci28).
+# The pair starts late in a CI run, behind the other benches, and ends it, so it runs at niceness -10
+# where it may (as root) and takes no simulation slot: in a slot, one of its runs at ss_m40 waited
+# 7.6 minutes for one and ended the specification stage (run ci27).
 proc transistorRuns {runs} {
     global deckDir log
     set handles {}
     foreach {name edges stop} $runs {
         lappend handles $name [model::launch $deckDir $name [transistorDeck $name $edges $stop] \
-                                   {{set norefvalue} {set xtrtol=7}} -7]
+                                   {{set norefvalue} {set xtrtol=7}} -10]
     }
     set failures {}
     foreach {name handle} $handles {

@@ -1,6 +1,6 @@
 #!/bin/sh
 # Run a command in one of a fixed number of simulation slots shared by every bench of a run.
-# Usage: slot.sh DIR COUNT CLASS COMMAND [ARG ...]; CLASS is urgent, first or later; exits with the
+# Usage: slot.sh DIR COUNT CLASS COMMAND [ARG ...]; CLASS is first or later; exits with the
 # command's status.
 #
 # A sign-off run starts several dozen simulations at once on eight cores, and 24 copies of one
@@ -15,23 +15,19 @@
 # later run out of the slots: on a slower machine (run ci25) the oscillator bench's runs waited from
 # the start of the sign-off run and the bandwidth bench ran out of its time.
 #
-# Urgent and first runs take the slots in the order they asked, every urgent run before every first
-# run: such a run's mark holds its class's rank and the time it asked, and it takes a free slot only
-# while no live mark is ahead of its own (a mark still being written, with nothing in it yet, is passed
-# over). When every waiting run polled for a free slot by chance, one run of the loop bench's
-# transistor pair waited 7.6 minutes while runs that asked after it took slot after slot (run ci27).
-# A later run counts urgent runs as first runs, and one that has yielded long enough takes a free slot
-# outside that order.
+# First runs take the slots in the order they asked: a first run's mark holds the time it asked, and
+# it takes a free slot only while no live mark is older than its own (a mark still being written, with
+# no time in it yet, is passed over). When every waiting run polled for a free slot by chance, one run
+# of the loop bench's transistor pair waited 7.6 minutes while runs that asked after it took slot after
+# slot (run ci27). A later run that has yielded long enough takes a free slot outside that order.
 set -u
 dir=$1
 count=$2
 class=$3
 shift 3
 case $class in
-    urgent) rank=0 ;;
-    first) rank=1 ;;
-    later) rank=2 ;;
-    *) echo "slot: the class must be urgent, first or later, not '$class'" >&2; exit 2 ;;
+    first | later) ;;
+    *) echo "slot: the class must be first or later, not '$class'" >&2; exit 2 ;;
 esac
 yield=${SKILO_SLOT_YIELD:-300}
 case $yield in
@@ -41,8 +37,8 @@ mkdir -p "$dir/waiting"
 
 mark=$dir/waiting/$$
 asked=$(date +%s%N)
-if [ "$class" != later ]; then
-    echo "$rank $asked" > "$mark"
+if [ "$class" = first ]; then
+    echo "$asked" > "$mark"
     trap 'rm -f "$mark"' EXIT
     trap 'exit 143' HUP INT TERM
 fi
@@ -58,8 +54,7 @@ firstWaiting() {
     return 1
 }
 
-# whether a live urgent or first run is ahead of this one (by rank, then by the time of asking, then
-# by process number)
+# whether a live first run asked before this one (by the time of asking, then by process number)
 olderWaiting() {
     for entry in "$dir"/waiting/*; do
         [ -e "$entry" ] || continue
@@ -69,19 +64,12 @@ olderWaiting() {
             rm -f "$entry"
             continue
         fi
-        otherRank=
         other=
-        read -r otherRank other 2>/dev/null < "$entry"
-        case $otherRank$other in
+        read -r other 2>/dev/null < "$entry"
+        case $other in
             '' | *[!0-9]*) continue ;;
         esac
-        case $other in
-            '') continue ;;
-        esac
-        if [ "$otherRank" -lt "$rank" ]; then
-            return 0
-        fi
-        if [ "$otherRank" -eq "$rank" ] && { [ "$other" -lt "$asked" ] || { [ "$other" -eq "$asked" ] && [ "$pid" -lt $$ ]; }; }; then
+        if [ "$other" -lt "$asked" ] || { [ "$other" -eq "$asked" ] && [ "$pid" -lt $$ ]; }; then
             return 0
         fi
     done
@@ -95,7 +83,7 @@ patient() {
 }
 
 while :; do
-    if { [ "$class" != later ] && ! olderWaiting; } || { [ "$class" = later ] && { ! firstWaiting || ! patient; }; }; then
+    if { [ "$class" = first ] && ! olderWaiting; } || { [ "$class" = later ] && { ! firstWaiting || ! patient; }; }; then
         i=0
         while [ "$i" -lt "$count" ]; do
             exec 9>>"$dir/slot$i"

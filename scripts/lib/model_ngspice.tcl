@@ -32,9 +32,8 @@ namespace eval model {
     variable niceness 0
 
     # Simulation slots shared by the benches of a run (scripts/slot.sh): SKILO_SLOTS of them, 0 for
-    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below (the model's fit and settling run) takes none,
-    # one at -6 to -9 (the loop bench's chain, which ends a sign-off run) is urgent, one at -1 to -5 (the
-    # model, bandwidth and ripple benches) goes first and one at 0 or above (the vco bench) later.
+    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below, on a sign-off run's longest chains,
+    # takes none, and one below 0, on the model, loop, bandwidth and ripple benches' chains, goes first.
     variable slots [expr {[info exists ::env(SKILO_SLOTS)] && $::env(SKILO_SLOTS) ne "" ? $::env(SKILO_SLOTS) : 8}]
     variable slotsDir [expr {[info exists ::env(SKILO_SLOTS_DIR)] && $::env(SKILO_SLOTS_DIR) ne ""
                              ? $::env(SKILO_SLOTS_DIR) : [file join $root build slots]}]
@@ -52,7 +51,7 @@ proc model::slotPrefix {niceness} {
         return {}
     }
     return [list sh [file join $root scripts slot.sh] [file normalize $slotsDir] $slots \
-                [expr {$niceness <= -6 ? "urgent" : $niceness < 0 ? "first" : "later"}]]
+                [expr {$niceness < 0 ? "first" : "later"}]]
 }
 
 proc model::launch {workDir name text {init {}} {niceness {}}} {

@@ -176,19 +176,19 @@ With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.
 
 ### CI time
 
-CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s. Run ci23 (commit 22c0501, the code of ci22) took 45.9 minutes and 20,530 s, and the landing of that commit 45.0 minutes. After the machine restarted, the benches took 2.2 to 3.0 times their CPU of run ci23 (runs ci24 and ci25), and one oscillator characterisation run alone took 31.2 s of user time where one alone took 18.1 s before (runs exp/conc, not the same deck). Run ci24 (commit bee0c86, with a wait on the machine's runnable count that has since been taken out) took 115.3 minutes and 48,150 s and failed, because the bandwidth bench's runs never got a slot before its 60 minutes ran out. Run ci25 (commit 3ca7daf, the slots as in ci23) starved the same way: the oscillator and bandwidth benches' later runs waited behind one first run after another, the bandwidth bench ran out of its time at every corner, and the run was stopped 99 minutes in. A later run now yields to waiting first runs for 300 s at most (doc/failures.md, CI time, fifteenth attempt); no whole CI run has been made on that yet.
+CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s. Run ci23 (commit 22c0501, the code of ci22) took 45.9 minutes and 20,530 s, and the landing of that commit 45.0 minutes. After the machine restarted, the benches took 2.2 to 3.0 times their CPU of run ci23 (runs ci24 and ci25), and one oscillator characterisation run alone took 31.2 s of user time where one alone took 18.1 s before (runs exp/conc, not the same deck). Run ci24 (commit bee0c86, with a wait on the machine's runnable count that has since been taken out) took 115.3 minutes and 48,150 s and failed, because the bandwidth bench's runs never got a slot before its 60 minutes ran out. Run ci25 (commit 3ca7daf, the slots as in ci23) starved the same way: the oscillator and bandwidth benches' later runs waited behind one first run after another, the bandwidth bench ran out of its time at every corner, and the run was stopped 99 minutes in. A later run now yields to waiting first runs for 300 s at most (doc/failures.md, CI time, fifteenth attempt). The landing of that code (commit 8c4436e) failed after 6904 s and 49,050 s of CPU on a slower machine, the bandwidth bench again without a value; on a faster one, run ci27 of the same commit took 47.1 minutes and 20,000 s, SIGNOFF OPEN. Run ci28 (commit d08c284: first runs in the order they asked, the bandwidth and ripple benches first, the loop bench's pair outside the slots) took 45.1 minutes and 20,507 s, with the loop bench's pair ending the specification stage 9 minutes after every other bench. Run ci29 (commit 4278e1c: the loop bench urgent, the model bench's fit in a slot) took 47.5 minutes and 21,120 s, its model bench's fit queued and its settling runs ending the stage. Run ci30 (commit f4fac56: the loop bench urgent, the model bench's fit outside the slots) took 48.6 minutes and 21,273 s, the loop bench's pairs holding six slots while the other benches' runs waited. The code is back to that of run ci28, the shortest of the four (doc/failures.md, CI time, sixteenth to eighteenth attempts); the run is bound by its CPU, about 43 minutes on 8 cores.
 
-The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. A first run (the model and loop benches' runs) takes a free slot before any later one, and a later run yields so for 300 s at most, then takes a free slot as a first run does. The settling run, which the specification stage waits on, takes no slot and runs at niceness -20. The model bench's fit runs at -10 without a slot before it, and the fit's logic libraries build beside its sweeps. The other runs of the model and loop benches go first to a slot.
+The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. First runs (the model, loop, bandwidth and ripple benches', at niceness -5) take a free slot before later runs (the vco bench's), in the order they asked, and a later run yields for 300 s at most, then takes any free slot. The settling run takes no slot and runs at niceness -20, the model bench's fit, which it waits on, runs at -10 without a slot (its logic libraries build beside its sweeps), and so does the loop bench's transistor pair.
 
-The command benches print their children's CPU (bench_cpu_s), in run ci22:
+The command benches print their children's CPU (bench_cpu_s), in run ci28 (commit d08c284, the code of this tree):
 
 | Bench | tt (s) | ss_m40 (s) | ff (s) | Longest part |
 |---|---|---|---|---|
-| model | 2512 | 2506 | 2550 | the settling run |
-| loop | 1466 | 1372 | 1437 | two 23-cycle transistor runs side by side |
-| vco | 568 | 747 | 587 | 130 band runs in four processes, two start-up runs |
-| bandwidth | 534 | 488 | 566 | 15 to 18 oscillator runs at the codes that reach the channels |
-| ripple | 449 | 416 | 443 | the 300 ns sideband run with the detector, pump and filter in lock |
+| model | 2501 | 2662 | 2623 | the settling run |
+| loop | 1167 | 1155 | 1205 | two 23-cycle transistor runs side by side |
+| vco | 710 | 864 | 706 | 130 band runs in four processes, two start-up runs |
+| bandwidth | 530 | 449 | 526 | 15 to 18 oscillator runs at the codes that reach the channels |
+| ripple | 464 | 492 | 454 | the 300 ns sideband run with the detector, pump and filter in lock |
 
 The pump fault repeats the bandwidth bench at every corner, 551 to 629 s of CPU a corner in run ci22. The other benches (pump with its 93 runs, mmd, ldo, buf, bank, pfd), the logic bench, the flow (609 s) and the other faults took the rest; signoff does not report them one by one. The long runs of run ci22, with ngspice's elapsed analysis time under the CI load:
 

@@ -186,3 +186,6 @@ Each entry is something that did not work on the way, with its cause and the fix
 - CI time, thirteenth attempt: run ci23 (clean clone of commit 22c0501, the code of run ci22, quiet machine) took 45.9 minutes and 20,530 s of CPU, and the landing of that commit took 45.0 minutes (2702 s). Early in a sign-off run up to 45 processes were runnable at once, because the sign-off tool's own decks, the settling run and the model bench's fit take no simulation slot; the loop bench at tt took 890 s of CPU alone against 1312 s in run ci23.
 - CI time, fourteenth attempt: a run took a simulation slot only while fewer processes than cores were runnable (procs_running in /proc/stat; commit 7cc2030). Six unslotted and sixteen slotted copies of one oscillator run took 56.5 s and 401 s of CPU with that wait against 69.2 s and 508 s without it (runs exp/cont), but in a whole sign-off run (run ci24, clean clone of commit bee0c86, quiet machine) the first runs of the model and loop benches waited on the count most of the time, and a later run, which yields to any waiting first run, never started: the bandwidth bench's three runs at each corner waited until the bench's 60 minutes ran out, the loop bench's fit waited 15 to 20 minutes for its slots, and the run took 115.3 minutes and 48,150 s of CPU (SIGNOFF FAIL: bandwidth_bench_low and bandwidth_bench_high gave no value, and the pump fault could catch nothing). The benches took 2.2 to 2.6 times their CPU of run ci23 (model 6409 to 6770 s a corner against 2566 to 2666, loop 2909 to 2959 against about 1310, vco 1641 at ff against 633), and the ripple bench 1138 to 1181 s against 416 to 449 in run ci22. Part of that is the machine, which had restarted before the run: alone on it afterwards, a centre run of the loop bench's fit at tt took 31.2 s of user time, where a characterisation run alone took 18.1 s in runs exp/conc (not the same deck), and the model's lock run at 1472 MHz at tt took 107 s. The wait on the runnable count is out again (commit 3ca7daf).
 - CI time, fifteenth attempt: run ci25 (clean clone of commit 3ca7daf, the slots as in run ci23, quiet machine) was stopped 99 minutes in, after the bandwidth bench had run out of its 60 minutes at every corner without one run started. The model and loop benches' first runs came one after another from the start, and a later run yields to any waiting first run, so the oscillator bench's later runs, asked for 2 minutes in, were still waiting 63 minutes in, and the bandwidth bench's, asked for 22 minutes in, never started. The loop bench took 3533 to 3696 s of CPU a corner and the model bench 7551 and 8014 s at tt and ff (against about 1310 and 2566 to 2666 s in run ci23), on the slower machine and with more runs side by side for longer. A later run now yields for 300 s at most (SKILO_SLOT_YIELD) and then takes a free slot as a first run does (tests/model.test, model-slots-yield); no whole CI run has been made on that yet.
+- CI time, sixteenth attempt. The landing of commit 8c4436e (the 300 s yield) failed after 6904 s, on a machine where it took 49,050 s of CPU: bandwidth_bench_high gave no value, so the pump fault could catch nothing. On this machine, faster again (a 30-million-step Python loop took 2.5 s alone, against 6.1 s on the slower one), run ci27 (clean clone of 8c4436e, quiet machine) took 47.1 minutes and 20,000 s of CPU, SIGNOFF OPEN. It showed two waits. Each run of the bandwidth and ripple benches, as later runs, yielded the whole 300 s before it took a slot, so the bandwidth bench's first round of the walk began 18 minutes into the specification stage; and a first run took a free slot by chance of its polling, so the base run of the loop bench's transistor pair at ss_m40 waited 7.6 minutes while runs that asked after it took slot after slot, and ended the stage at 41.4 minutes. First runs now take the slots in the order they asked, the bandwidth and ripple benches' runs go first, and the pair ran outside the slots at niceness -10. Run ci28 (clean clone of d08c284) took 45.1 minutes and 20,507 s, the specification stage 2386 s and the faults 253 s; every bench but the loop bench ended within about 31 minutes of the stage's start, and the loop bench, which signoff starts some 7 minutes in behind the pump's 93 mismatch runs, began its pairs 32 minutes in and ended the stage at 39.8.
+- CI time, seventeenth attempt: the loop bench's runs, its pair among them, became urgent to a slot, ahead of every first run, and the model bench's fit went first to a slot instead of running outside the slots. Run ci29 (clean clone of 4278e1c) took 47.5 minutes and 21,120 s, the specification stage 2494 s and the faults 299 s. The loop bench ended 24 minutes into the stage instead of 40, but the model bench's fit, now queued with the rest, ended 14 to 19 minutes into the stage instead of about 2.5, so the settling runs that follow it ended 36 to 38 minutes in and the model bench ended the stage at 41.5 minutes. The model bench's fit runs outside the slots at -10 again (commit f4fac56).
+- CI time, eighteenth attempt: with the model bench's fit outside the slots again and the loop bench's runs urgent (commit f4fac56), run ci30 took 48.6 minutes and 21,273 s, the specification stage 2591 s and the faults 251 s. The settling runs began 3 minutes in, but the loop bench's six pair runs, urgent from about 22 minutes in, held six of the eight slots for some 9 minutes while 18 first runs of the model, bandwidth and ripple benches waited (26.7 minutes in), and those benches then ended the stage at 43 minutes. Of the four scheduling variants measured on this machine, the one of run ci28 was the shortest (45.1 minutes), so the code is back to it: first runs in the order they asked, the bandwidth and ripple benches first, the model bench's fit and the loop bench's pair outside the slots at -10, and no urgent class. The run is bound by its CPU (about 20,500 to 21,300 s, 43 to 44 minutes on 8 cores), so scheduling alone cannot bring it within 45 minutes with any margin; what the benches simulate has to shrink.
