@@ -43,19 +43,10 @@ if [ "$class" = first ]; then
     trap 'exit 143' HUP INT TERM
 fi
 
-firstWaiting() {
-    for entry in "$dir"/waiting/*; do
-        [ -e "$entry" ] || continue
-        if kill -0 "${entry##*/}" 2>/dev/null; then
-            return 0
-        fi
-        rm -f "$entry"
-    done
-    return 1
-}
-
-# whether a live first run asked before this one (by the time of asking, then by process number)
-olderWaiting() {
+# whether a live first run waits ahead of this one: for a later run any, for a first run one that
+# asked before it (by the time of asking, then by process number). A mark whose process has gone is
+# cleared.
+waitingAhead() {
     for entry in "$dir"/waiting/*; do
         [ -e "$entry" ] || continue
         pid=${entry##*/}
@@ -64,6 +55,7 @@ olderWaiting() {
             rm -f "$entry"
             continue
         fi
+        [ "$class" = later ] && return 0
         other=
         read -r other 2>/dev/null < "$entry"
         case $other in
@@ -76,14 +68,14 @@ olderWaiting() {
     return 1
 }
 
-# a later run that has yielded for long enough looks for a slot as a first run does
+# a later run that has yielded for long enough takes any free slot
 started=${asked%?????????}
 patient() {
     [ $(($(date +%s) - started)) -lt "$yield" ]
 }
 
 while :; do
-    if { [ "$class" = first ] && ! olderWaiting; } || { [ "$class" = later ] && { ! firstWaiting || ! patient; }; }; then
+    if ! waitingAhead || { [ "$class" = later ] && ! patient; }; then
         i=0
         while [ "$i" -lt "$count" ]; do
             exec 9>>"$dir/slot$i"
