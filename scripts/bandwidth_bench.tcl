@@ -6,11 +6,6 @@ source [file join $here lib model.tcl]
 model::signoffSettings bandwidth_bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
 set work [file normalize $env(SIGNOFF_DIR)]
 
-# Its runs go first to a simulation slot. As later runs, which yield to waiting first runs, each of its
-# rounds waited some 300 s for a slot and the bench ended 36.5 minutes into the specification stage
-# (run ci27); the pump fault reruns it at every corner.
-set model::niceness -5
-
 proc report {name value} {
     puts "$name = $value"
     flush stdout

@@ -45,15 +45,10 @@ proc report {name value} {
 
 # characterise and fit at this corner. The loop bench runs the model at the preset code alone, so
 # its fit sweeps that code only and takes its neighbours at the centre vctrl.
-# The model bench's fit comes before its settling run, the longest chain of a sign-off run, so its
-# runs go at niceness -10 where they may (as root) and take no simulation slot. Every other run of the
-# model and loop benches, which make the next longest chains, goes at -5 and first to a slot.
 if {$mode eq "model"} {
     model::buildAhead [file join $work model cosim_ahead] $nint $frac $icp
 }
-set model::niceness [expr {$mode eq "model" ? -10 : -5}]
 set fit [model::fitCorner [file join $work fit] $header $netlist $vdd $nint $frac [expr {$mode eq "model"}]]
-set model::niceness -5
 set code [dict get $fit preset]
 set vstart [dict get $fit vstart]
 report preset_code $code

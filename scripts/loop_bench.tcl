@@ -300,15 +300,12 @@ wrdata $name.txt [join $columns]
 set deckDir [file join $work transistor]
 file mkdir $deckDir
 
-# The pair starts late in a CI run, behind the other benches, and ends it, so it runs at niceness -10
-# where it may (as root) and takes no simulation slot: in a slot, one of its runs at ss_m40 waited
-# 7.6 minutes for one and ended the specification stage (run ci27).
 proc transistorRuns {runs} {
     global deckDir log
     set handles {}
     foreach {name edges stop} $runs {
         lappend handles $name [model::launch $deckDir $name [transistorDeck $name $edges $stop] \
-                                   {{set norefvalue} {set xtrtol=7}} -10]
+                                   {{set norefvalue} {set xtrtol=7}}]
     }
     set failures {}
     foreach {name handle} $handles {

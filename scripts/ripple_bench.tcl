@@ -9,11 +9,6 @@ source [file join $here lib model_ngspice.tcl]
 model::signoffSettings ripple_bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set work [file normalize $env(SIGNOFF_DIR)]
 
-# Its three runs follow one another and each goes first to a simulation slot: as later runs each
-# waited some 300 s for one, and the bench at ss_m40 ended 39.5 minutes into the specification stage
-# (run ci27).
-set model::niceness -5
-
 # No progress lines in the logs
 set quiet {{set norefvalue}}
 

@@ -954,155 +954,6 @@ test model-cosim-no-ahead {without a request no build starts ahead} -setup {
     set model::builds
 } -result {}
 
-# the most copies of a command that ran at once in count slots, of runs that each hold for seconds
-proc slotRuns {dir count runs seconds} {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    file delete -force $dir
-    file mkdir $dir
-    set log [file join $dir times]
-    set body {echo "$(date +%s%N) 1" >> "$1"; sleep "$2"; echo "$(date +%s%N) -1" >> "$1"}
-    set pids {}
-    for {set i 0} {$i < $runs} {incr i} {
-        lappend pids [exec sh $slot [file join $dir slots] $count later sh -c $body sh $log $seconds &]
-    }
-    foreach pid $pids {
-        model::reap $pid
-    }
-    set channel [open $log]
-    set events [lsort -index 0 -integer [lmap line [split [string trim [read $channel]] \n] {split $line}]]
-    close $channel
-    set running 0
-    set most 0
-    foreach event $events {
-        incr running [lindex $event 1]
-        set most [expr {max($most, $running)}]
-    }
-    return [list [llength $events] $most]
-}
-
-test model-slots-count {no more commands run at once than there are slots} -body {
-    list [slotRuns [file join $scratch model_slots] 2 5 1] [slotRuns [file join $scratch model_slots] 6 5 1]
-} -result {{10 2} {10 5}}
-
-test model-slots-status {the command's exit status comes back through its slot} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    list [catch {exec sh $slot [file join $scratch model_slots_status] 1 first sh -c {exit 3}} message] \
-        [lindex $::errorCode 0] [lindex $::errorCode 2]
-} -result {1 CHILDSTATUS 3}
-
-test model-slots-prefix {a run at niceness -10 or below, or with no slots, takes none; one below 0 goes first} -body {
-    set saved $model::slots
-    set words [list [lindex [model::slotPrefix 0] end] [lindex [model::slotPrefix -5] end] [llength [model::slotPrefix -10]]]
-    set model::slots 0
-    lappend words [llength [model::slotPrefix 0]]
-    set model::slots $saved
-    set words
-} -result {later first 0 0}
-
-# One slot, held for 2 s; then four later runs and, 0.15 s after them, a first run ask for it. Each
-# run notes its name when it starts. Each polls every 0.5 s, so after the release the later runs
-# look before the first run does.
-test model-slots-first {a first run takes a slot before later runs that asked for it earlier} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    set dir [file join $scratch model_slots_first]
-    file delete -force $dir
-    file mkdir $dir
-    set order [file join $dir order]
-    set pids [list [exec sh $slot [file join $dir slots] 1 later sh -c {echo hold >> "$1"; sleep 2} sh $order &]]
-    after 300
-    foreach name {later1 later2 later3 later4} {
-        lappend pids [exec sh $slot [file join $dir slots] 1 later sh -c {echo "$2" >> "$1"; sleep 0.1} sh $order $name &]
-    }
-    after 150
-    lappend pids [exec sh $slot [file join $dir slots] 1 first sh -c {echo "$2" >> "$1"; sleep 0.1} sh $order first &]
-    foreach pid $pids {
-        model::reap $pid
-    }
-    set channel [open $order]
-    set names [split [string trim [read $channel]] \n]
-    close $channel
-    list [lrange $names 0 1] [lsort [lrange $names 2 end]] [glob -nocomplain -directory [file join $dir slots waiting] *]
-} -result {{hold first} {later1 later2 later3 later4} {}}
-
-# One slot, held for 2 s; then first runs a, b and c ask for it 0.2 s apart, each running 0.3 s once
-# it has the slot. Each polls every 0.5 s from when it asked, so after the release c looks first and,
-# once a has run, c looks again before b: by chance alone the order would not be a b c.
-test model-slots-fifo {first runs take the slot in the order they asked for it} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    set dir [file join $scratch model_slots_fifo]
-    file delete -force $dir
-    file mkdir $dir
-    set order [file join $dir order]
-    set pids [list [exec sh $slot [file join $dir slots] 1 first sh -c {echo hold >> "$1"; sleep 2} sh $order &]]
-    after 300
-    foreach name {a b c} {
-        lappend pids [exec sh $slot [file join $dir slots] 1 first sh -c {echo "$2" >> "$1"; sleep 0.3} sh $order $name &]
-        after 200
-    }
-    foreach pid $pids {
-        model::reap $pid
-    }
-    set channel [open $order]
-    set names [split [string trim [read $channel]] \n]
-    close $channel
-    list $names [glob -nocomplain -directory [file join $dir slots waiting] *]
-} -result {{hold a b c} {}}
-
-# A live first run's mark that holds no time, as while it is written, holds no first run back.
-test model-slots-fifo-unwritten {a mark with no time in it does not hold a first run back} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    set dir [file join $scratch model_slots_unwritten]
-    file delete -force $dir
-    file mkdir [file join $dir slots waiting]
-    set waiter [exec sleep 20 &]
-    close [open [file join $dir slots waiting $waiter] w]
-    set result [exec sh $slot [file join $dir slots] 1 first sh -c {echo ran}]
-    exec kill $waiter
-    set result
-} -result ran
-
-test model-slots-stale {a first run's mark left by a process that has gone does not hold later runs back} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    set dir [file join $scratch model_slots_stale]
-    file delete -force $dir
-    file mkdir [file join $dir slots waiting]
-    set gone [exec sh -c {sh -c 'exit 0' & echo $!}]
-    after 200
-    close [open [file join $dir slots waiting $gone] w]
-    exec sh $slot [file join $dir slots] 1 later sh -c {echo ran}
-} -result ran
-
-# A live process's mark in waiting stands for a first run that waits all along. A later run yields
-# to it for SKILO_SLOT_YIELD seconds and then takes the free slot.
-proc slotYield {dir seconds} {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    file delete -force $dir
-    file mkdir [file join $dir slots waiting]
-    set waiter [exec sleep 20 &]
-    close [open [file join $dir slots waiting $waiter] w]
-    set ran [file join $dir ran]
-    set pid [exec env SKILO_SLOT_YIELD=$seconds sh $slot [file join $dir slots] 1 later sh -c {echo ran > "$1"} sh $ran &]
-    after 2500
-    set early [file exists $ran]
-    model::reap $pid
-    exec kill $waiter
-    return [list $early [file exists $ran]]
-}
-
-test model-slots-yield {a later run yields to a waiting first run for SKILO_SLOT_YIELD seconds, then runs} -body {
-    list [slotYield [file join $scratch model_slots_yield1] 1] [slotYield [file join $scratch model_slots_yield4] 4]
-} -result {{1 1} {0 1}}
-
-test model-slots-yield-garbled {a yield that is not a count of seconds fails} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    exec env SKILO_SLOT_YIELD=5s sh $slot [file join $scratch model_slots_garbled] 1 later true
-} -returnCodes error -match glob -result {*SKILO_SLOT_YIELD must be a count of seconds*}
-
-test model-slots-class {a class other than first or later fails} -body {
-    set slot [file join [file dirname [file dirname [file normalize [info script]]]] scripts slot.sh]
-    exec sh $slot [file join $scratch model_slots_class] 1 soon true
-} -returnCodes error -match glob -result {*class must be first or later*}
-
 test model-launch-failure-reason {the failure names the exit code and the log's first error line} -body {
     catch {model::finish [model::launch [file join $scratch model_launch] broken2 "* broken\nr1 a\n.tran 1n 10n\n.end\n"]} message
     list [regexp {\(exit [0-9]+; [^)]*(Error|error|ERROR)[^)]*\)} $message] [string match {*no error line*} $message]

@@ -22,42 +22,11 @@ proc model::ngspice {workDir name text} {
     return [model::finish [model::launch $workDir $name $text]]
 }
 
-# start deck text as NAME.sp in workDir, one thread, in the background at niceness (model::niceness when
-# empty) and in a simulation slot (model::slotPrefix); returns a handle for model::finish.
-# init holds further lines for the run's .spiceinit, which the runs of one folder share. The file is
-# written whole under another name and then renamed, because a run started just before may be reading
-# it: a run that read it half written ran without these settings.
-namespace eval model {
-    # niceness of a run that asks for none
-    variable niceness 0
-
-    # Simulation slots shared by the benches of a run (scripts/slot.sh): SKILO_SLOTS of them, 0 for
-    # none, in SKILO_SLOTS_DIR. A run at niceness -10 or below, on a sign-off run's longest chains,
-    # takes none, and one below 0, on the model, loop, bandwidth and ripple benches' chains, goes first.
-    variable slots [expr {[info exists ::env(SKILO_SLOTS)] && $::env(SKILO_SLOTS) ne "" ? $::env(SKILO_SLOTS) : 8}]
-    variable slotsDir [expr {[info exists ::env(SKILO_SLOTS_DIR)] && $::env(SKILO_SLOTS_DIR) ne ""
-                             ? $::env(SKILO_SLOTS_DIR) : [file join $root build slots]}]
-    if {![string is integer -strict $slots] || $slots < 0} {
-        error "model: SKILO_SLOTS must be a count, not '$slots'"
-    }
-}
-
-# the words that put a command in a slot, or none
-proc model::slotPrefix {niceness} {
-    variable slots
-    variable slotsDir
-    variable root
-    if {$slots == 0 || $niceness <= -10} {
-        return {}
-    }
-    return [list sh [file join $root scripts slot.sh] [file normalize $slotsDir] $slots \
-                [expr {$niceness < 0 ? "first" : "later"}]]
-}
-
-proc model::launch {workDir name text {init {}} {niceness {}}} {
-    if {$niceness eq ""} {
-        set niceness $model::niceness
-    }
+# start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for
+# model::finish. init holds further lines for the run's .spiceinit, which the runs of one folder
+# share. The file is written whole under another name and then renamed, because a run started just
+# before may be reading it: a run that read it half written ran without these settings.
+proc model::launch {workDir name text {init {}}} {
     file mkdir $workDir
     set spiceinit [file join $workDir .spiceinit]
     set partial [file join $workDir .spiceinit.$name]
@@ -72,9 +41,8 @@ proc model::launch {workDir name text {init {}} {niceness {}}} {
     puts -nonewline $channel $text
     close $channel
     file delete [file join $workDir $name.rc]
-    set script {dir=$1; name=$2; shift 2; cd "$dir" && "$@" ngspice -b "$name.sp" > "$name.log" 2>&1; echo $? > "$name.rc"}
-    set prefix [concat [model::slotPrefix $niceness] nice -n $niceness]
-    set pid [exec sh -c $script sh [file normalize $workDir] $name {*}$prefix &]
+    set script {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.rc"}
+    set pid [exec sh -c $script sh [file normalize $workDir] $name &]
     return [dict create workDir $workDir name $name pid $pid]
 }
 

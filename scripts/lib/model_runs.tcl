@@ -196,8 +196,7 @@ proc model::loopDeck {workDir fit settings} {
 
 # one model run in workDir. settings: name header netlist osdi cosim vdd fnom vstart phase0
 # cycles offset step stepCycle tstep, and optionally detector oscillator preset vcd serial (a level list
-# for model::serialFile) xtrtol (ngspice's trtol where XSPICE devices would set it to 1) niceness (of the
-# ngspice process) bypass (1 skips a device's evaluation while its terminal voltages hold still);
+# for model::serialFile) xtrtol (ngspice's trtol where XSPICE devices would set it to 1) bypass (1 skips a device's evaluation while its terminal voltages hold still);
 # returns dict analog (wave columns) edges (vcd signals) figures
 proc model::run {workDir fit settings} {
     return [model::collect [model::start $workDir $fit $settings]]
@@ -217,8 +216,7 @@ proc model::start {workDir fit settings} {
     model::serialFile [file join $workDir $name.serial] [expr {[info exists serial] ? $serial : {}}]
     dict set settings tstop [expr {$begin + $cycles * $period}]
     set init [expr {[info exists xtrtol] ? [list "set xtrtol=$xtrtol"] : {}}]
-    return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings] $init \
-                [expr {[info exists niceness] ? $niceness : {}}]]
+    return [model::launch $workDir $name [model::loopDeck $workDir $fit $settings] $init]
 }
 
 # wait for a run of model::start; returns as model::run, with the least and greatest vctrl in its figures

@@ -41,17 +41,14 @@ proc model::settleSettings {shared cycles step} {
     }
     return [dict merge $shared [dict create name settle cycles $cycles offset 0.0 step $step stepCycle 2 \
                                     tstep [expr {0.25 / $reference}] detector cells oscillator digital \
-                                    xtrtol 1 niceness -20 bypass 0 vcd {ref fdiv ck rstb hold clrb}]]
+                                    xtrtol 1 bypass 0 vcd {ref fdiv ck rstb hold clrb}]]
 }
 
 # start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
 # settling time of the slowest corner, the 2 us hold and half an 8 us window. With the modulator started
 # filled and trtol 1 without bypass, ss_m40's LO error over 8 us windows stayed within 1 kHz from
 # 10.71 us, and with trtol 1 or without bypass tt and ff from 9.75 to 9.96 and 9.04 us (runs exp/*, 1900
-# cycles). That needs 16.71 us of run; 1750 cycles (18.2 us) leave 1.5 us beyond it. The run is the longest
-# chain of a CI run and shares the machine with every other bench, so it runs at niceness -20 where it
-# may (as root); elsewhere nice leaves it at the usual priority. At -5, with some five runnable processes
-# a core, it ran at about 0.55 of its speed alone (2,006 s against some 1,100 s, run ci20b).
+# cycles). That needs 16.71 us of run; 1750 cycles (18.2 us) leave 1.5 us beyond it.
 proc model::settleStart {workDir fit shared {cycles 1750} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
