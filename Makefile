@@ -6,6 +6,10 @@ BLOCKS := vco bank pump pfd mmd ldo buf ripple bandwidth
 
 export TMPDIR := /tmp
 
+# Every bench that holds the bank simulates its extracted layout, so each target that
+# simulates needs the bank's GDS first.
+SIM_INPUTS := bank-gds
+
 include $(wildcard mk/*.mk)
 
 .PHONY: build loop model bench test netlist osdi budget bank-gds datasheet signoff flow
@@ -23,20 +27,20 @@ netlist: build/netlist/skilo.spice
 build/netlist/skilo.spice: xschem/skilo.sch $(wildcard xschem/*.sym)
 	tclsh scripts/netlist.tcl xschem/skilo.sch $@
 
-loop: netlist
+loop: $(SIM_INPUTS)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-model:
+model: $(SIM_INPUTS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-bench:
+bench: $(SIM_INPUTS)
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "BLOCK must be one of $(BLOCKS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 test:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: $(SIM_INPUTS)
 	signoff run $(CONFIG)
 
 bank-gds: build/gds/bank.gds
@@ -50,5 +54,5 @@ build/gds/bank.gds: scripts/bank_layout.tcl cells/bank.spice
 	test -s $@
 
 # the fit, the bandwidth rows and the jitter budget at one corner, without the settling run and the lock
-budget:
+budget: $(SIM_INPUTS)
 	SKILO_MODEL_RUN=budget signoff sim $(CONFIG) model --corner $(CORNER) --out build/budget/$(CORNER)

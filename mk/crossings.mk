@@ -54,7 +54,7 @@ crossings: $(CROSSINGS_RUNS)
 # to honour SKILO_VCO_RUN, else it would run the whole band at every crossing,
 # so it fails at once without it and runs again once the script changes.
 $(filter $(CROSSINGS_DIR)/startup_%,$(CROSSINGS_RUNS)): scripts/vco_bench.tcl
-$(CROSSINGS_RUNS): $(CROSSINGS_DIR)/%.log: $(CROSSINGS_CONFIG)
+$(CROSSINGS_RUNS): $(CROSSINGS_DIR)/%.log: $(CROSSINGS_CONFIG) | $(SIM_INPUTS)
 	@mkdir -p $(CROSSINGS_DIR)
 	@stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; options=; environment=; \
 	case $$bench in \
@@ -74,7 +74,7 @@ crossings-model: $(CROSSINGS_MODEL_RUNS)
 	@$(call crossings-failures,$(CROSSINGS_MODEL_RUNS)); \
 	grep -h -E '^(model [a-z0-9_]+: |row )' $(CROSSINGS_MODEL_RUNS); exit $$failed
 
-$(CROSSINGS_MODEL_RUNS): $(CROSSINGS_DIR)/model_%.log: $(CROSSINGS_CONFIG)
+$(CROSSINGS_MODEL_RUNS): $(CROSSINGS_DIR)/model_%.log: $(CROSSINGS_CONFIG) | $(SIM_INPUTS)
 	@mkdir -p $(CROSSINGS_DIR)
 	@echo "SKILO_MODEL_RUN=bandwidth signoff sim $(CROSSINGS_CONFIG) model --corner $*"
 	@$(call crossings-run,env SKILO_MODEL_RUN=bandwidth,$(CROSSINGS_CONFIG) model --corner $*)
@@ -86,7 +86,7 @@ crossings-loop: $(CROSSINGS_LOOP_RUNS)
 	@$(call crossings-failures,$(CROSSINGS_LOOP_RUNS)); \
 	grep -h -E '^((model|loop) [a-z0-9_]+: |row )' $(CROSSINGS_LOOP_RUNS); exit $$failed
 
-$(CROSSINGS_LOOP_RUNS): $(CROSSINGS_DIR)/whole/%.log: $(CROSSINGS_CONFIG) | netlist
+$(CROSSINGS_LOOP_RUNS): $(CROSSINGS_DIR)/whole/%.log: $(CROSSINGS_CONFIG) | $(SIM_INPUTS)
 	@mkdir -p $(CROSSINGS_DIR)/whole
 	@stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
 	echo "signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner"; \

@@ -6,7 +6,12 @@ DATASHEET_FLAGS ?=
 
 .PHONY: datasheet-test
 
-datasheet:
+# With no run on record, the whole sign-off run is made first
+$(DATASHEET_RUN)/report.json: | $(SIM_INPUTS)
+	@test "$(DATASHEET_RUN)" = build/signoff/skilo || { echo "datasheet: $(DATASHEET_RUN) holds no report.json"; exit 1; }
+	signoff run $(CONFIG)
+
+datasheet: $(DATASHEET_RUN)/report.json
 	tclsh scripts/datasheet.tcl $(DATASHEET_FLAGS) $(DATASHEET_RUN) $(DATASHEET_OUT)
 
 datasheet-test:

@@ -4,7 +4,7 @@ LOOP_LONG_OUT ?= build/loop-long/$(CORNER)
 
 .PHONY: loop-long
 
-loop-long:
+loop-long: $(SIM_INPUTS)
 	SKILO_LOOP_RUN=long signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_LONG_OUT)
 
 # The fit and the lock from reset at 1452, 1472 and 1492 MHz alone, side by side
@@ -12,7 +12,7 @@ LOCK_OUT ?= build/lock/$(CORNER)
 
 .PHONY: lock
 
-lock:
+lock: $(SIM_INPUTS)
 	SKILO_MODEL_RUN=lock signoff sim $(CONFIG) model --corner $(CORNER) --out $(LOCK_OUT)
 
 # The fit, the bandwidth rows and the reference spur at pump codes 0, 1 and 7 (a sign-off run takes
@@ -21,5 +21,5 @@ SPUR_OUT ?= build/spur/$(CORNER)
 
 .PHONY: spur
 
-spur:
+spur: $(SIM_INPUTS)
 	SKILO_MODEL_RUN=spur signoff sim $(CONFIG) model --corner $(CORNER) --out $(SPUR_OUT)
