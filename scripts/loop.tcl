@@ -28,13 +28,14 @@ set runLength short
 if {[info exists env(SKILO_LOOP_RUN)] && $env(SKILO_LOOP_RUN) ne ""} {
     set runLength $env(SKILO_LOOP_RUN)
 }
-# (fine is the short pair at the long pair's tolerance, to compare the two tolerances). The model's
+# (fine is the short pair at the long pair's tolerance and step, to compare the two). The model's
 # step response peaks near the tenth cycle after the step and is down to three quarters of its peak
 # by the twentieth, so the short pair measures 20 cycles.
+set fineStep 6e-12
 switch -- $runLength {
-    short { set cycles 20; set reltol 1e-3 }
-    fine { set cycles 20; set reltol 1e-4 }
-    long { set cycles 40; set reltol 1e-4 }
+    short { set cycles 20; set reltol 1e-3; set maxStep 16e-12 }
+    fine { set cycles 20; set reltol 1e-4; set maxStep $fineStep }
+    long { set cycles 40; set reltol 1e-4; set maxStep $fineStep }
     default { error "loop: SKILO_LOOP_RUN must be short, fine or long, not '$runLength'" }
 }
 

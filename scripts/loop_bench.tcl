@@ -17,11 +17,14 @@ set lagCycles 256
 set lagAverage 64
 set trim 0.5e-9
 
+# The edges of a run whose reference period is period times scale, its walk scaled with it
 set walk {}
-proc referenceEdges {advance stepSize} {
+proc referenceEdges {advance stepSize {scale 1.0}} {
     global period edgeCount releaseCycle warmup walk
-    return [loopdeck::referenceEdges $period $edgeCount [expr {$period / 2}] $advance \
-                [expr {$releaseCycle + 1}] $stepSize $warmup $walk]
+    set length [expr {$period * $scale}]
+    set shifts [concat {*}[lmap {cycle delay} $walk {list $cycle [expr {$delay * $scale}]}]]
+    return [loopdeck::referenceEdges $length $edgeCount [expr {$length / 2}] $advance \
+                [expr {$releaseCycle + 1}] $stepSize $warmup $shifts]
 }
 
 # One model run from the preset with the given reference edges: model::start's steps,
@@ -42,9 +45,8 @@ proc modelRun {name edges} {
                 ck [model::rises [dict get $run edges ck]]]
 }
 
-# mean divider lag behind the reference edges first to last (indices)
-proc meanLag {refEdges fdivEdges first last} {
-    global period
+# mean divider lag behind the reference edges first to last (indices), one period apart
+proc meanLag {refEdges fdivEdges first last period} {
     set from [lindex $refEdges $first]
     set to [expr {[lindex $refEdges $last] + $period}]
     set window [lmap t $fdivEdges {expr {$t > $from && $t < $to ? $t : [continue]}}]
@@ -68,7 +70,7 @@ set fdiv [dict get $run fdiv]
 set released [lmap t $fdiv {expr {$t > [lindex $ref $releaseCycle] ? $t : [continue]}}]
 set ratios [model::counts [dict get $run ck] [lrange $released 0 [expr {$lagCycles - 2}]] 30e-12]
 set settledFrom [expr {$lagCycles - $lagAverage}]
-set settledLag [meanLag $ref $fdiv $settledFrom [expr {$lagCycles - 2}]]
+set settledLag [meanLag $ref $fdiv $settledFrom [expr {$lagCycles - 2}] $period]
 set settledOffset [expr {$settledLag - [loopdeck::wander $ratios [dict get $shared fnom] $period $settledFrom [expr {$lagCycles - 2}]]}]
 # The modulator's pipeline start: the first edges after the release follow the divider's
 # wander down to its mean (loopdeck::walk), so the detector sees the settled mean lag from
@@ -136,10 +138,20 @@ set modelLockInstants [lmap t [lrange $baseEdges $warmup [expr {$warmup + $lockC
 set modelStepTime $stepTime
 set first [expr {$releaseCycle + 1}]
 set last [expr {$warmup + $lockCycles}]
-report model_lag_ns [format %.4f [expr {1e9 * [meanLag [dict get $modelBase ref] [dict get $modelBase fdiv] $first $last]}]]
+report model_lag_ns [format %.4f [expr {1e9 * [meanLag [dict get $modelBase ref] [dict get $modelBase fdiv] $first $last $period]}]]
 set modelDrift [loopdeck::drift [compare::samples [dict get $modelBase analog time] \
     [dict get $modelBase analog vctrl] $modelLockInstants model $width] $lockWindow]
 report model_vctrl_drift_mv [format %.2f [expr {1e3 * $modelDrift}]]
+
+# Trapezoidal integration runs the tank slower the longer the step: 9.12 MHz lower at the LO at
+# 16 ps than at 6 ps (runs warp/l6 and warp/l16, tt, vctrl held), which loopdeck::trapRatio gives
+# within 0.05 MHz, about 3 mV of vctrl. The transistor runs' reference period is stretched by the
+# ratio of the tank's frequency at their max step to that at the fine pair's, so that their loop
+# runs as at the fine step and locks where it would.
+set trapScale [expr {1.0 / [loopdeck::trapRatio [expr {2 * [dict get $shared fnom]}] $maxStep $fineStep]}]
+set transistorPeriod [expr {$period * $trapScale}]
+report transistor_max_step_ps [format %.2f [expr {1e12 * $maxStep}]]
+report transistor_period_ns [format %.6f [expr {1e9 * $transistorPeriod}]]
 
 # top netlist and logic library for the transistor runs
 set top [file join $work skilo.spice]
@@ -241,7 +253,7 @@ set columns {xtop.vctrl xtop.node_a xtop.fdiv xtop.ck xtop.ref_b xtop.hold_b xto
 
 # one transistor run from its reference edges
 proc transistorDeck {name edges stop} {
-    global header netlist top topText cosim vdd period warmup vstart corner code reltol columns root
+    global header netlist top topText cosim vdd period transistorPeriod warmup vstart corner code reltol maxStep columns root
     set levels [presetLevels $code]
     set text "skilo closed loop on transistors, $name at $corner\n"
     append text ".include $header\n.include $netlist\n.include $top\n"
@@ -251,7 +263,7 @@ proc transistorDeck {name edges stop} {
 vsupply vdd 0 {vdd}
 vbandgap vref_source 0 {vref}
 rbandgap vref_source vref 2k
-vreference ref_source 0 pwl([loopdeck::edgesPwl $edges $period 80e-12 $vdd])
+vreference ref_source 0 pwl([loopdeck::edgesPwl $edges $transistorPeriod 80e-12 $vdd])
 rreference ref_source ref 50
 vreset rst_source 0 pwl(0 0 [expr {$period / 4}] 0 [expr {$period / 4 + 100e-12}] {vdd})
 rreset rst_source rst_n 1k
@@ -274,7 +286,7 @@ clo_qn lo_qn 0 200f
 [presetIc $levels $topText]
 .options method=trap reltol=$reltol klu
 .save [join [lmap c $columns {string cat v( $c )}]] i(vsupply)
-.tran 1e-12 $stop 0 6e-12
+.tran 1e-12 $stop 0 $maxStep
 
 .control
 set wr_singlescale
@@ -332,7 +344,7 @@ proc transistorRuns {runs} {
 # The transistors' divider leaves its reset at its own delay after the releasing edge,
 # which the model does not quite share. A short run to the first divider edge measures
 # it for the transistors' advance.
-set probeEdges [lrange [referenceEdges 0.0 0.0] 0 $releaseCycle]
+set probeEdges [lrange [referenceEdges 0.0 0.0 $trapScale] 0 $releaseCycle]
 transistorRuns [list probe $probeEdges [expr {[lindex $probeEdges end] + 4e-9}]]
 set probe [wave::read [file join $deckDir probe.txt]]
 set refEdges [wave::crossings [dict get $probe time] [dict get $probe xtop.ref_b] [expr {$vdd / 2}] rise]
@@ -346,8 +358,8 @@ set transistorAdvance [expr {$advance + $modelRelease - $transistorRelease}]
 report transistor_advance_ns [format %.4f [expr {1e9 * $transistorAdvance}]]
 
 # the pair
-set baseEdges [referenceEdges $transistorAdvance 0.0]
-set steppedEdges [referenceEdges $transistorAdvance $step]
+set baseEdges [referenceEdges $transistorAdvance 0.0 $trapScale]
+set steppedEdges [referenceEdges $transistorAdvance $step $trapScale]
 set stepTime [lindex $baseEdges $warmup]
 set stop [expr {[lindex $baseEdges end] + 0.1e-9}]
 transistorRuns [list base $baseEdges $stop stepped $steppedEdges $stop]
@@ -374,11 +386,11 @@ set fdivEdges [wave::crossings $times [dict get $base xtop.fdiv] $half rise]
 if {[llength $refEdges] < $last + 2} {
     error "loop: [llength $refEdges] reference edges at the detector, fewer than [expr {$last + 2}]"
 }
-report transistor_lag_ns [format %.4f [expr {1e9 * [meanLag $refEdges $fdivEdges $first $last]}]]
+report transistor_lag_ns [format %.4f [expr {1e9 * [meanLag $refEdges $fdivEdges $first $last $transistorPeriod]}]]
 
 # divider periods against the ratios the modulator asked, ten cycles from the step
 set ckEdges [wave::crossings $times [dict get $base xtop.ck] $half rise]
-set window [lmap t $fdivEdges {expr {$t >= $stepTime - $period && $t <= $stepTime + ($lockCycles + 1) * $period ? $t : [continue]}}]
+set window [lmap t $fdivEdges {expr {$t >= $stepTime - $transistorPeriod && $t <= $stepTime + ($lockCycles + 1) * $transistorPeriod ? $t : [continue]}}]
 if {[llength $window] < $lockCycles + 1} {
     report divider_edges [llength $window]
     report locked 0
@@ -403,8 +415,8 @@ report divider_errors $wrong
 set transistorDifference [compare::difference [dict get $stepped time] [dict get $stepped xtop.vctrl] $times [dict get $base xtop.vctrl]]
 set differenceTimes [dict get $transistorDifference times]
 set differenceValues [dict get $transistorDifference values]
-set before [loopdeck::mean $differenceTimes [lmap v $differenceValues {expr {abs($v)}}] $period $stepTime]
-set after [loopdeck::mean $differenceTimes $differenceValues $stepTime [expr {$stepTime + $lockCycles * $period}]]
+set before [loopdeck::mean $differenceTimes [lmap v $differenceValues {expr {abs($v)}}] $transistorPeriod $stepTime]
+set after [loopdeck::mean $differenceTimes $differenceValues $stepTime [expr {$stepTime + $lockCycles * $transistorPeriod}]]
 report correction_mv [format %.4f [expr {1e3 * $after}]]
 report correction_floor_mv [format %.4f [expr {1e3 * $before}]]
 
@@ -427,7 +439,7 @@ report power_mw [format %.3f [expr {1e3 * $vdd * $current}]]
 
 # agreement of the model's step response with the transistors', once a cycle
 set agreement [compare::agreement [dict get $modelDifference times] [dict get $modelDifference values] $modelStepTime \
-                   $differenceTimes $differenceValues $stepTime $period $cycles $lead $width]
+                   $differenceTimes $differenceValues $stepTime $period $cycles $lead $width $transistorPeriod]
 report agreement_pct [format %.2f $agreement]
 
 # CPU of the bench and every run it waited for

@@ -164,6 +164,24 @@ test compare-phase {a staircase that moves at each edge reads the level of the c
     compare::samples $times $values [compare::cycleInstants 4.0 4.0 3 0.5] transistor
 } -result {1.0 2.0 3.0}
 
+# level k from edge k, at k period, to edge k + 1
+proc staircase {period count} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$period * $k + 0.01}] [expr {$period * ($k + 1) - 0.01}]
+        lappend values $k $k
+    }
+    return [list $times $values]
+}
+
+test compare-own-period {the transistors' samples follow their own reference period} -body {
+    lassign [staircase 4.0 9] modelTimes modelValues
+    lassign [staircase 5.0 9] times values
+    list [compare::agreement $modelTimes $modelValues 4.0 $times $values 5.0 4.0 6 0.5 0.0 5.0] \
+         [expr {[compare::agreement $modelTimes $modelValues 4.0 $times $values 5.0 4.0 6 0.5] > 10}]
+} -result {0.0 1}
+
 test compare-worst-late {the larger of two errors wins when it comes late} -body {
     format %.6f [compare::worstShare {0 1.1 1 1 1.3 0} {0 1 1 1 1 0}]
 } -result 30.000000

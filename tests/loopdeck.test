@@ -171,6 +171,29 @@ test loopdeck-walk-range {a settled range that starts before the walk fails} -bo
     loopdeck::walk {14 15 16 15 15 15 15 15} 1.5 10.0 6 2 9
 } -returnCodes error -match glob -result {*settled range*}
 
+test loopdeck-trap-known {a longer step runs the tank slower, as trap's atan law gives} -body {
+    # 2947.4 MHz, 12 ps against 6.8 ps: 1 - x^2 / 3 at x = pi f h gives 0.99723
+    format %.5f [loopdeck::trapRatio 2947.4e6 12e-12 6.8e-12]
+} -result 0.99722
+
+test loopdeck-trap-inverse {the ratio back to the first step is the inverse} -body {
+    set there [loopdeck::trapRatio 2947.4e6 12e-12 6.8e-12]
+    set back [loopdeck::trapRatio [expr {2947.4e6 * $there}] 6.8e-12 12e-12]
+    format %.9f [expr {$there * $back}]
+} -result 1.000000000
+
+test loopdeck-trap-same {the same step keeps the frequency} -body {
+    format %.9f [loopdeck::trapRatio 2947.4e6 6.8e-12 6.8e-12]
+} -result 1.000000000
+
+test loopdeck-trap-coarse {a step of fewer than 2 pi points a cycle fails} -body {
+    loopdeck::trapRatio 3e9 60e-12 6.8e-12
+} -returnCodes error -match glob -result {*fewer than 2 pi points*}
+
+test loopdeck-trap-garbled {a step that is not a number fails} -body {
+    loopdeck::trapRatio 3e9 12ps 6.8e-12
+} -returnCodes error -match glob -result {*positive number*}
+
 test loopdeck-symbol-pins {pins come in the symbol's order, boxes of other layers left out} -body {
     loopdeck::symbolPins [file join $cases loopdeck_ctrl.sym]
 } -result {vdd ref lock clrb}

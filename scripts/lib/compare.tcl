@@ -157,10 +157,14 @@ proc compare::worstShare {modelSamples transistorSamples} {
 # each, where no pump current flows. The two runs drift apart by a fraction of an
 # oscillator cycle, so a point-by-point comparison would mostly measure the
 # reference-rate ripple, and a single point the oscillator's own ripple on vctrl.
-proc compare::agreement {modelTimes modelValues modelStep transistorTimes transistorValues transistorStep period cycles lead {width 0.0}} {
+# The transistors' reference may run at a period of its own (transistorPeriod).
+proc compare::agreement {modelTimes modelValues modelStep transistorTimes transistorValues transistorStep period cycles lead {width 0.0} {transistorPeriod {}}} {
+    if {$transistorPeriod eq {}} {
+        set transistorPeriod $period
+    }
     set model [compare::samples $modelTimes $modelValues \
                    [compare::cycleInstants $modelStep $period $cycles $lead] model $width]
     set transistor [compare::samples $transistorTimes $transistorValues \
-                        [compare::cycleInstants $transistorStep $period $cycles $lead] transistor $width]
+                        [compare::cycleInstants $transistorStep $transistorPeriod $cycles $lead] transistor $width]
     return [compare::worstShare $model $transistor]
 }

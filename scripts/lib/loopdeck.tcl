@@ -192,6 +192,25 @@ proc loopdeck::walk {ratios frequency period first settledFrom settledTo} {
     return $shifts
 }
 
+# Trapezoidal integration at a fixed step h runs a resonance at f as atan(pi f h) / (pi h),
+# slower the longer the step. An oscillator that ran at frequency at max step reference runs
+# at this ratio of it at max step step.
+proc loopdeck::trapRatio {frequency step reference} {
+    foreach {name value} [list frequency $frequency step $step reference $reference] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "loopdeck: the $name must be a positive number, not '$value'"
+        }
+    }
+    set pi [expr {acos(-1)}]
+    foreach h [list $step $reference] {
+        if {$pi * $frequency * $h >= 0.5} {
+            error "loopdeck: a step of $h s leaves fewer than 2 pi points a cycle at $frequency Hz"
+        }
+    }
+    set exact [expr {tan($pi * $frequency * $reference) / ($pi * $reference)}]
+    return [expr {atan($pi * $exact * $step) / ($pi * $step * $frequency)}]
+}
+
 # Pin names of an xschem symbol, in its order
 proc loopdeck::symbolPins {path} {
     if {![file readable $path]} {
