@@ -16,12 +16,6 @@ xrref2 bandgap vref2 0 sky130_fd_pr__res_high_po w=1 l=2.15
 xrref3 bandgap vref3 0 sky130_fd_pr__res_high_po w=1 l=2.15
 xrref4 bandgap vref4 0 sky130_fd_pr__res_high_po w=1 l=2.15
 
-* a fifth, switches open and hold low as between the detector's pulses, for the
-* capacitance of its output, which sits on node A beside the filter's C2
-xcap vdd 0 vref5 low high low high low low high low out_cap vlocap vhicap pump
-xrref5 bandgap vref5 0 sky130_fd_pr__res_high_po w=1 l=2.15
-vcap out_cap 0 dc 0.85 ac 1
-
 * logic levels through 1 k, as from a logic buffer
 vhigh highsource 0 {vdd}
 xrhigh highsource high 0 sky130_fd_pr__res_high_po w=1 l=2.15
@@ -36,7 +30,9 @@ vdn sweep out_dn 0
 voff sweep out_off 0
 vhold sweep out_hold 0
 
-.tran 1n @RAMP_END@
+* The currents follow the ramp quasi-statically, so a 2 ns step reads them as a 1 ns one did
+* at half the points (tt, netlist of run bw_before_tt: iup alike to six digits, slopes within 0.2 %).
+.tran 1n @RAMP_END@ 0 2n
 
 .control
 set wr_singlescale
@@ -50,14 +46,6 @@ let vout = v(sweep)
 linearize vout iup idn ioff ihold
 wrdata @OUTPUT@ vout iup idn ioff ihold
 
-* output capacitance at 1 MHz, where the loop's phase is decided
-foreach level 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
-  alter vcap dc = $level
-  ac lin 1 1e6 1e6
-  let cout = imag(-i(vcap)) / (2 * pi * 1e6)
-  echo "pump_cap $level $&cout"
-  destroy all
-end
 rusage time
 .endc
 .end

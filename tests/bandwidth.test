@@ -27,6 +27,7 @@ proc running {step} {
 proc model::startVco {workDir header netlist vdd code levels args} {
     running 1
     lappend ::visited $code
+    lappend ::timing [list $code [llength $levels] {*}$args]
     dict create code $code levels $levels
 }
 proc model::collectVco {handle} {
@@ -66,12 +67,13 @@ proc reset {} {
     set ::mostFit 0
     set ::pumpDone 0
     set ::visited {}
+    set ::timing {}
     set ::offset 0.0
 }
 
 # Codes 7 and 56 (1572 and 1376 MHz) predict code 30 on the line of 1 / f^2, two codes from the
-# preset 32 that a fit would give; the walk still measures codes 27 to 37, and with three codes a
-# direction at once it runs up to two beyond the code that ends each direction.
+# preset 32 that a fit would give; the walk still measures codes 27 to 37, and stops at 26 and 38,
+# the codes that end each direction.
 test bandwidth-figures-start {the figures from the ends' start equal those from the preset} -body {
     reset
     set short [model::bandwidthFigures [scratch] header [file join $cases bandwidth_cells.spice] 1.8]
@@ -82,13 +84,23 @@ test bandwidth-figures-start {the figures from the ends' start equal those from 
         [lsort -integer [dict keys [dict get $short codes]]] \
         [expr {[dict get $short bw_max_mhz] == [dict get $fitted bw_max_mhz]}] \
         [expr {[dict get $short served bw_min_mhz] > 0}] [dict exists $short runs vco_56] [dict exists $short runs vco_63]
-} -result {30 {25 26 27 28 29 30 31 32 33 34 35 36 37 38 39} 1 {27 28 29 30 31 32 33 34 35 36 37} 1 1 1 0}
+} -result {30 {26 27 28 29 30 31 32 33 34 35 36 37 38} 1 {27 28 29 30 31 32 33 34 35 36 37} 1 1 1 0}
 
-test bandwidth-figures-processes {three runs at most with the pump, six in the walk} -body {
+test bandwidth-figures-processes {three runs at most with the pump, four in the walk} -body {
     reset
     model::bandwidthFigures [scratch] header [file join $cases bandwidth_cells.spice] 1.8
     list $::mostFit $::mostWalk $::most $::running [lrange $::visited 0 1]
-} -result {3 6 6 0 {7 56}}
+} -result {3 4 4 0 {7 56}}
+
+test bandwidth-figures-timing {the ends read 5 ns after their start, the walk's codes as the model bench's} -body {
+    reset
+    model::bandwidthFigures [scratch] header [file join $cases bandwidth_cells.spice] 1.8
+    set ends [lrange $::timing 0 1]
+    set walk [lsort -unique [lmap entry [lrange $::timing 2 end] {lrange $entry 1 end}]]
+    reset
+    model::loopFigures [scratch] header netlist 1.8 [dict create preset 32 pump $pump sources {vco pump}]
+    list $ends $walk [expr {[lsort -unique [lmap entry $::timing {lrange $entry 1 end}]] eq $walk}]
+} -result {{{7 1 0 4e-9 1e-9 5e-9} {56 1 0 4e-9 1e-9 5e-9}} {{5 0 5e-9 2.5e-9 20e-9}} 1}
 
 test bandwidth-figures-pump {the pump's measured current reaches the loop: twice the current, a wider loop} -body {
     reset

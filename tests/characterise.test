@@ -83,6 +83,38 @@ test characterise-ends-pairs {the ends two at a time, each pair collected before
     rename model::collectVcoPlain model::collectVco
 } -result {{{0 1 0} {7 1 0} {collect 0} {collect 7} {56 1 0} {63 1 0} {collect 56} {collect 63}} 1329.776 4}
 
+test characterise-ends-three {the fit's ends three at a time, so four runs with the pump's} -setup {
+    rename model::collectVco model::collectVcoPlain
+    proc model::collectVco {run} {
+        lappend ::started [list collect [dict get $run code]]
+        model::collectVcoPlain $run
+    }
+} -body {
+    set ::started {}
+    model::characteriseVco scratch header netlist 1.8 1472e6
+    lrange $::started 0 7
+} -cleanup {
+    rename model::collectVco {}
+    rename model::collectVcoPlain model::collectVco
+} -result {{0 1 0} {7 1 0} {56 1 0} {collect 0} {collect 7} {collect 56} {63 1 0} {collect 63}}
+
+# the pump's decks: four pumps on the current ramp, and the fifth alone for its capacitance
+proc pumps {text} {
+    llength [regexp -all -inline -line {^x\S+ .* pump$} $text]
+}
+
+test characterise-pump-decks {the ramp holds four pumps and no ac run, the capacitance deck one pump at 13 levels} -body {
+    set ramp [model::fill pump_char.sp {HEADER h.spice NETLIST n.spice OUTPUT pump.txt RAMP_END 1.9e-6}]
+    set cap [model::fill pump_cap.sp {HEADER h.spice NETLIST n.spice}]
+    regexp -line {^foreach level (.*)$} $cap -> levels
+    list [pumps $ramp] [regexp -line {^\s*ac } $ramp] [regexp -line {^\.tran 1n 1.9e-6 0 2n$} $ramp] \
+        [pumps $cap] [llength $levels] [regexp {echo "pump_cap \$level \$&cout"} $cap]
+} -result {4 0 1 1 13 1}
+
+test characterise-pump-cap-field {the capacitance deck without a netlist fails} -body {
+    model::fill pump_cap.sp {HEADER h.spice}
+} -returnCodes error -match glob -result {*still holds @NETLIST@*}
+
 # the ends of the synthetic bank, whose line of 1 / f^2 is exact
 proc ends {{order {0 7 56 63}}} {
     set centres {}

@@ -242,12 +242,12 @@ proc model::collectVco {handle} {
     dict create table $table figures [dict create vco_$code {points 1 cpu_s 1}]
 }
 
-test linear-band {codes 27 to 37 overlap the channels, and each walk stops within one code past the one beyond} -body {
+test linear-band {codes 27 to 37 overlap the channels, and each walk stops at the code beyond} -body {
     set ::visited {}
     set band [model::bandGains [temporaryDirectory] header netlist 1.8 {preset 32} 1472e6]
     list [dict keys [dict get $band codes]] [lsort -integer $::visited] \
         [format %.4f [dict get $band codes 30 vctrl]] [format %.1f [expr {[dict get $band codes 30 gain] / 1e6}]]
-} -result {{32 31 30 29 28 27 33 34 35 36 37} {25 26 27 28 29 30 31 32 33 34 35 36 37 38} 0.5000 10.0}
+} -result {{32 31 30 29 28 27 33 34 35 36 37} {26 27 28 29 30 31 32 33 34 35 36 37 38} 0.5000 10.0}
 
 test linear-band-edge {a preset at code 62 walks up to 63 and stops there} -setup {
     rename model::collectVco model::collectVcoPlain
@@ -266,7 +266,59 @@ test linear-band-edge {a preset at code 62 walks up to 63 and stops there} -setu
 } -cleanup {
     rename model::collectVco {}
     rename model::collectVcoPlain model::collectVco
-} -result {{57 58 59 60 61 62 63} {55 56 57 58 59 60 61 62 63}}
+} -result {{57 58 59 60 61 62 63} {56 57 58 59 60 61 62 63}}
+
+# Codes 26 and 38 are the first wholly above and below the channels (26 from 1489 to 1496 MHz).
+test linear-predict-beyond {the line through two measured codes finds the codes beyond} -body {
+    set points {}
+    foreach code {30 31} {
+        dict set points $code [list 0.5 [expr {1600e6 - 4e6 * $code - 3.5e6}] 0.85 [expr {1600e6 - 4e6 * $code}] \
+                                   1.2 [expr {1600e6 - 4e6 * $code + 3.5e6}]]
+    }
+    lmap {code direction} {27 -1 26 -1 25 -1 37 1 38 1 29 1} {
+        model::predictBeyond $points $code $direction 1472e6
+    }
+} -result {0 1 1 0 1 0}
+
+# The same bank 2.5 MHz higher: code 27 reaches 1491 MHz, inside the channels by a quarter of a step.
+test linear-predict-beyond-near {a code inside by less than half a step counts as beyond} -body {
+    set points {}
+    foreach code {30 31} {
+        dict set points $code [list 0.5 [expr {1602.5e6 - 4e6 * $code - 3.5e6}] 0.85 [expr {1602.5e6 - 4e6 * $code}] \
+                                   1.2 [expr {1602.5e6 - 4e6 * $code + 3.5e6}]]
+    }
+    lmap {code direction} {28 -1 27 -1 37 1 39 1} {
+        model::predictBeyond $points $code $direction 1472e6
+    }
+} -result {0 1 0 1}
+
+test linear-predict-beyond-one {one measured code gives no guess} -body {
+    model::predictBeyond {30 {0.5 1476.5e6 0.85 1480e6 1.2 1483.5e6}} 20 -1 1472e6
+} -result 0
+
+# Codes 28 and below jump 8 MHz up, so the line from 29 and 30 takes 28 for a code inside the
+# channels and the round runs on to 27. Codes 38 and above jump 4 MHz up, so the line from 36 and 37
+# takes 38 for the code beyond, the walk needs one more round, and the level line from 37 and 38
+# then runs it past 39 to 40.
+test linear-band-wrong-guess {a wrong guess costs a code or a round, never a missed code} -setup {
+    rename model::collectVco model::collectVcoPlain
+    proc model::collectVco {handle} {
+        set code [dict get $handle code]
+        set shift [expr {$code <= 28 ? 8e6 : ($code >= 38 ? 4e6 : 0.0)}]
+        set table {}
+        foreach v [dict get $handle levels] {
+            lappend table $code $v [expr {1600e6 + $shift - 4e6 * $code + 10e6 * ($v - 0.85)}]
+        }
+        dict create table $table figures [dict create vco_$code {points 1 cpu_s 1}]
+    }
+} -body {
+    set ::visited {}
+    set band [model::bandGains [temporaryDirectory] header netlist 1.8 {preset 32} 1472e6]
+    list [lsort -integer [dict keys [dict get $band codes]]] $::visited
+} -cleanup {
+    rename model::collectVco {}
+    rename model::collectVcoPlain model::collectVco
+} -result {{29 30 31 32 33 34 35 36 37 38} {32 31 33 34 30 29 35 36 28 27 37 38 39 40}}
 
 rename model::filterValues model::filterValuesSaved
 proc model::filterValues {workDir header netlist loads} {

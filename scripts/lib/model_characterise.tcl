@@ -98,16 +98,17 @@ proc model::collectVco {run} {
     return $result
 }
 
-# the bank's end codes and the codes beside them (or codes), each held at the centre vctrl, share
-# runs at a time; returns dict centres (code -> LO Hz) runs (run name -> points cpu_s)
-proc model::bankEnds {workDir header netlist vdd {share 4} {codes {0 7 56 63}}} {
+# the bank's end codes and the codes beside them (or codes), each held at the centre vctrl and read
+# from start to start + 4 ns, share runs at a time; returns dict centres (code -> LO Hz) runs (run
+# name -> points cpu_s)
+proc model::bankEnds {workDir header netlist vdd {share 4} {codes {0 7 56 63}} {start 20e-9}} {
     variable centre
     set centres {}
     set runs {}
     for {set first 0} {$first < [llength $codes]} {incr first $share} {
         set started {}
         foreach code [lrange $codes $first [expr {$first + $share - 1}]] {
-            lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 20e-9]
+            lappend started [model::startVco $workDir $header $netlist $vdd $code [list $centre] 0 4e-9 1e-9 $start]
         }
         foreach handle $started {
             set run [model::collectVco $handle]
@@ -172,7 +173,8 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
     # reads 0.85 V about 1.5 MHz lower than a run held there from its operating
     # point, because the varactor gates' bias settles over tens of nanoseconds, so
     # the sweeps are compared with one another and not with the end codes' runs.
-    set ends [model::bankEnds $workDir $header $netlist $vdd]
+    # The ends run three at a time, so the fit holds four runs with the pump's.
+    set ends [model::bankEnds $workDir $header $netlist $vdd 3]
     set centres [dict get $ends centres]
     set runs [dict get $ends runs]
     set nearest [model::nearestCode $centres $target]
@@ -227,18 +229,19 @@ proc model::characteriseVco {workDir header netlist vdd target {levels {}} {neig
 }
 
 # start the run of the pump's currents at icp code 1 over the output voltage in the background; returns
-# a handle for model::collectPump
+# a handle for model::collectPump, which runs the output capacitance after it
 proc model::startPump {workDir header netlist vdd} {
     set rampEnd [expr {100e-9 + $vdd * 1e-6}]
     set deck [model::fill pump_char.sp [dict create HEADER $header NETLIST $netlist OUTPUT pump.txt \
                                             RAMP_END [format %.4e $rampEnd]]]
-    return [model::launch $workDir pump $deck]
+    return [dict create run [model::launch $workDir pump $deck] workDir $workDir header $header netlist $netlist]
 }
 
-# wait for the pump's run and fit it; returns the fit dict
+# wait for the pump's run, read its output capacitance and fit it; returns the fit dict
 proc model::collectPump {handle vdd} {
-    set log [model::finish $handle]
-    set workDir [dict get $handle workDir]
+    model::finish [dict get $handle run]
+    dict with handle {}
+    set log [model::ngspice $workDir pump_cap [model::fill pump_cap.sp [dict create HEADER $header NETLIST $netlist]]]
     set columns [wave::read [file join $workDir pump.txt]]
     set table [dict create v {}]
     foreach name {iup idn ioff ihold} {

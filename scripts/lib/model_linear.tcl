@@ -194,12 +194,43 @@ proc model::nodeLoad {pump vctrl} {
     return [model::pumpCapAt [dict get $pump cap] $vctrl]
 }
 
+# whether code may lie wholly beyond the channels in direction, by the line through the two measured
+# codes nearest it in points (code -> {vctrl hz ...}). A code that the line puts inside the channels by
+# less than half a code's step counts as beyond, because the steps change where the bank's segments
+# meet: at ss_m40 the line from codes 8 and 7 put code 6 0.8 MHz inside, and it lay 0.1 MHz beyond
+# (run bw_cut2_ss_m40). With fewer than two measured codes it does not.
+proc model::predictBeyond {points code direction target} {
+    variable channelLow
+    variable channelHigh
+    # nearest two, the lower code first where two are as near
+    set nearest [lsort -integer [dict keys $points]]
+    set nearest [lrange [lsort -command [list apply {{code a b} {
+        expr {abs($a - $code) - abs($b - $code)}
+    }} $code] $nearest] 0 1]
+    if {[llength $nearest] < 2} {
+        return 0
+    }
+    set edges {}
+    foreach measured $nearest {
+        set gain [model::codeGain [dict get $points $measured] $target]
+        lappend edges [dict get $gain [expr {$direction < 0 ? "low" : "high"}]]
+    }
+    lassign $nearest m1 m2
+    lassign $edges q1 q2
+    set step [expr {($q1 - $q2) / double($m1 - $m2)}]
+    set edge [expr {$q1 + ($code - $m1) * $step}]
+    set margin [expr {0.5 * abs($step)}]
+    return [expr {$direction < 0 ? $edge > $channelHigh - $margin : $edge < $channelLow + $margin}]
+}
+
 # every code whose LO range over the vctrl window overlaps the channels, walking out from the preset
 # code in both directions until a code lies wholly beyond the channels on each side. Each round sweeps
-# the next two codes of each direction still open side by side, so a direction measures at most one
-# code past the one that ends it. Returns dict codes (code -> dict low high vctrl gain points, the
-# lower codes from the preset down first) centres (every measured code -> LO Hz at the hold point)
-# runs (run name -> points cpu_s)
+# up to share codes of each direction still open side by side, and a direction's round stops at the
+# code that the measured codes predict to lie beyond, so a direction runs past the code that ends it
+# only where that guess is wrong. At tt the walk took 15 runs, where two codes a round without the
+# guess took 16 (run base/model_tt) and three took 18 (run bw_before_tt). Returns dict codes (code ->
+# dict low high vctrl gain points, the lower codes from the preset down first) centres (every
+# measured code -> LO Hz at the hold point) runs (run name -> points cpu_s)
 proc model::bandGains {workDir header netlist vdd fit target {limit 24} {share 2}} {
     variable windowLevels
     variable channelLow
@@ -213,11 +244,17 @@ proc model::bandGains {workDir header netlist vdd fit target {limit 24} {share 2
     while {[llength $open] > 0} {
         set batch {}
         foreach direction $open {
-            for {set i 0} {$i < $share} {incr i} {
-                set code [expr {[dict get $next $direction] + $direction * $i}]
-                if {$code >= 0 && $code <= 63 && ![dict exists $points $code]} {
+            set code [dict get $next $direction]
+            set count 0
+            while {$count < $share && $code >= 0 && $code <= 63} {
+                if {![dict exists $points $code]} {
                     lappend batch $code
+                    incr count
+                    if {[model::predictBeyond $points $code $direction $target]} {
+                        break
+                    }
                 }
+                incr code $direction
             }
         }
         if {[dict size $points] + [llength $batch] > $limit} {
@@ -452,10 +489,10 @@ proc model::channelLines {served} {
 
 # loopFigures from the runs it needs alone: the pump's characterisation beside the bank's ends held
 # at the centre vctrl, two at a time, then the walk over the band from the code that the ends predict,
-# three codes a direction at once. One a direction made eight rounds of the walk, which under a planted
-# fault (the bench alone at three corners) were most of the bench's 290 s (run ci20b). The walk measures every code that reaches the channels from any start
-# inside or beside them, so the figures are those of the fitted preset's walk. Returns loopFigures'
-# dict with start (the walk's first code) and the ends' runs added to runs.
+# up to two codes a direction at once, so four runs at most. The walk measures every code that
+# reaches the channels from any start inside or beside them, so the figures are those of the fitted
+# preset's walk. Returns loopFigures' dict with start (the walk's first code) and the ends' runs
+# added to runs.
 proc model::bandwidthFigures {workDir header netlist vdd {nint 15} {frac 349525}} {
     foreach cell {pump ldo vco bank coil div2 buf c2c filt} {
         if {![model::hasCell $netlist $cell]} {
@@ -467,10 +504,12 @@ proc model::bandwidthFigures {workDir header netlist vdd {nint 15} {frac 349525}
     set pumpRun [model::startPump $fitDir $header $netlist $vdd]
 
     # The nearest code comes from the closest pair of ends that brackets the target, so codes 0 and
-    # 63 run only when 7 and 56 do not bracket it.
-    set ends [model::bankEnds $fitDir $header $netlist $vdd 2 {7 56}]
+    # 63 run only when 7 and 56 do not bracket it. The ends only choose where the walk starts, so
+    # they are read 5 ns after the start instead of 20: both ends still drift down by about 1.4 MHz
+    # over that time (run bw_before_tt), which moves the predicted code by a tenth of a code.
+    set ends [model::bankEnds $fitDir $header $netlist $vdd 2 {7 56} 5e-9]
     if {[catch {model::nearestCode [dict get $ends centres] $target} start]} {
-        set outer [model::bankEnds $fitDir $header $netlist $vdd 2 {0 63}]
+        set outer [model::bankEnds $fitDir $header $netlist $vdd 2 {0 63} 5e-9]
         set ends [dict create centres [dict merge [dict get $ends centres] [dict get $outer centres]] \
                       runs [dict merge [dict get $ends runs] [dict get $outer runs]]]
         set start [model::nearestCode [dict get $ends centres] $target]
@@ -478,7 +517,7 @@ proc model::bandwidthFigures {workDir header netlist vdd {nint 15} {frac 349525}
     set pump [model::collectPump $pumpRun $vdd]
 
     set fit [dict create preset $start pump $pump sources {vco pump}]
-    set result [model::loopFigures [file join $workDir linear] $header $netlist $vdd $fit $nint $frac 3]
+    set result [model::loopFigures [file join $workDir linear] $header $netlist $vdd $fit $nint $frac]
     dict set result start $start
     dict set result runs [dict merge [dict get $ends runs] [dict get $result runs]]
     return $result
