@@ -34,22 +34,29 @@ vprobe out xfilt.n1 dc 0
 set wr_singlescale
 set wr_vecnames
 
+* Window sweeps
+* Every point of a sweep restarts Newton with gmin stepping, about 0.12 s each, so the
+* window is read at five points. The mismatch falls steadily from 0.5 to 1.2 V in the
+* nominal runs and in every mismatch sample at tt, ss_m40 and ff (runs
+* before_pump_tt, before_pump_ss_m40, before_pump_ff at 50 mV steps), so its worst lies
+* at an end, and 0.85 V stays a point of the sweep.
+
 * Up on, down off
 alter vselup dc = 1.8
 alter vseldn dc = 0
-dc vforce 0.5 1.2 0.05
+dc vforce 0.5 1.2 0.175
 let iout_up = vforce#branch
 
 * Down on, up off
 alter vselup dc = 0
 alter vseldn dc = 1.8
-dc vforce 0.5 1.2 0.05
+dc vforce 0.5 1.2 0.175
 let iout_dn = vforce#branch
 
 * Both off, bleed alone
 alter vselup dc = 0
 alter vseldn dc = 0
-dc vforce 0.5 1.2 0.05
+dc vforce 0.5 1.2 0.175
 let iout_off = vforce#branch
 let vout = v(out)
 let iout_up = dc1.iout_up
