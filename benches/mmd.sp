@@ -74,7 +74,10 @@ Rm3 m3 0 1k
 * Temperature probe: with the supply it tells the sign-off corners apart
 Bheat heat 0 v=temper
 
-.tran 10p 260n 0 10p
+* 15 ps steps, 22 a cycle of the drive: against 10 ps the errors stay 0 and the edge
+* timings move by at most 3 ps at tt and ss_m40 (runs before_mmd_tt, mmd15, mmdss10,
+* mmdss15), for a third fewer points.
+.tran 15p 260n 0 15p
 
 .control
 set wr_singlescale
@@ -122,7 +125,7 @@ alterparam search = 1
 reset
 
 * Each ratio once, to about 1.5 ns past the last fdiv edge
-tran 10p 94n 0 10p
+tran 15p 94n 0 15p
 wrdata mmd_top.txt v(ck) v(fdiv) v(rstb) v(m3) v(m2) v(m1) v(m0) v(a1) v(a0)
 let drive = v(tp) - v(tn)
 meas tran drive_peak max drive from=20n to=94n
