@@ -45,7 +45,9 @@ xbb1 sb1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbb0 sb0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 * Regulator and tank
-Xldo vdd 0 vref en vreg nbias ldo
+* Vload senses the regulator's load for the load step below.
+Xldo vdd 0 vref en vreg_out nbias ldo
+Vload vreg_out vreg 0
 Xvco vreg 0 vctrl tp tn vco
 Xbank tp tn vctrl vreg 0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 bank
 Xcoil tp tn ct coil
@@ -78,6 +80,13 @@ Cwnode node_a 0 5f
 * Start-up
 .ic v(tp)=0.85 v(tn)=0.65 v(ip)=1.5 v(in)=1.05
 Ikick tp tn pulse(0 1m 10p 20p 20p 60p)
+
+* Load step
+* The swinging oscillator draws about 1.6 mA more from vreg than at the operating point,
+* and vreg dipped 12 mV at the start and was still 0.3 mV low at 350 ns (run
+* before_ripple_tt). Icomp draws that difference at the operating point, as a short first
+* run measures it, and hands it over to the oscillator in its first nanosecond.
+Icomp vreg 0 pwl(0 0 0.1n 0 0.6n 0)
 
 * Reference and divider edges at 96 MHz
 * ref rises at half a period and every period after, and the divider's edge follows it by
@@ -133,17 +142,37 @@ option klu
 
 echo "sideband code $&run_code tune $&run_tune lock_offset $&run_offset"
 
-* Sideband
-* The first 100 ns are left out while the regulator takes up the oscillator's
-* load: a fit from 100 ns reads within 0.1 dB of one from 200 ns, one from 80 ns
-* 1 dB off. The sideband is fitted over the two ripple periods that follow, a
-* resolution of 5 MHz. The run also reads the net charge into node A over the 18
-* whole reference cycles in the window, which stays near zero in lock.
-save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg vctrl vsense#branch
+* Window of the charge reading
+* Set before the first run, so that they stay in the const plot.
 let ref_period = 1 / 96e6
-let sideband_from = 10 * ref_period
-let sideband_to = 28 * ref_period
-tran 6p 300n 95n 6p
+let sideband_from = 6 * ref_period
+let sideband_to = 24 * ref_period
+
+* Load step
+* The first run reads the load at the operating point and its mean over 2 to 8 ns, once the
+* tank swings.
+save vload#branch
+tran 6p 8n 0 6p
+let load_static = vload#branch[0]
+meas tran load_running avg vload#branch from=2n to=8n
+let load_step = load_running - load_static
+let load_step_ma = 1e3 * load_step
+echo "sideband load_step_ma $&load_step_ma"
+if load_step lt 0 or load_step gt 10e-3
+  echo "ripple: the oscillator's load steps by $&load_step_ma mA at the start, outside 0 to 10 mA"
+  quit 1
+end
+alter @icomp[pwl] = [ 0 $&load_step 0.1n $&load_step 0.6n 0 ]
+
+* Sideband
+* The first 60 ns are left out while node A settles from its release. With the load step
+* taken up, fits from 60, 80 and 100 ns read -69.55, -70.23 and -70.32 dBc at tt, where
+* without it they read -71.58, -73.56 and -68.64 dBc (runs sbG and sbA, 6 ps steps). The
+* sideband is fitted over the two ripple periods that follow, a resolution of 5 MHz. The
+* run also reads the net charge into node A over the 18 whole reference cycles in the
+* window, which stays near zero in lock.
+save tp tn lo_ip lo_in lo_qp lo_qn vdd vreg vctrl vsense#branch
+tran 6p 260n 55n 6p
 meas tran sideband_charge integ i(vsense) from=$&sideband_from to=$&sideband_to
 let window_fc = 1e15 * sideband_charge / 18
 echo "sideband charge_fc $&window_fc"

@@ -93,7 +93,7 @@ R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted 
 
 ### Supply sideband
 
-The ripple bench (scripts/ripple_bench.tcl) holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It runs three decks. The first (benches/ripple.sp) runs the band search at its corner without the detector and pump: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps, and two 22 ns runs there, one with the bandgap and one with node A 10 mV higher, give the pushing at vreg and the oscillator's gain. The second (benches/ripple_lock.sp) finds the lock offset from two runs of the detector, the pump at code 1 and the filter alone, with node A held at the tuning. The third (benches/ripple_sideband.sp) puts the detector, pump and filter on the rippled rail beside the rest, with ref and the divider's edge at 96 MHz and the lock offset, and opens node A's hold half way down the first cycle's bleed ramp, where node A passes its mean, so that from then on only the pump and the filter set it. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of the 300 ns run. Beside it the bench prints each path's share, the ripple of vctrl times the oscillator's gain and the ripple of vreg times the pushing, both estimates from a static gain. The post script replays the search from the log, fails when the oscillator lies outside 2904 to 2984 MHz, and checks that the three decks ran at the same code, tuning and offset.
+The ripple bench (scripts/ripple_bench.tcl) holds the regulator, oscillator, bank, coil, divide-by-two, converter and LO buffers as transistors, with 200 fF on each LO port, and puts 10 mV peak at 10 MHz on the 1.8 V rail through 0.2 ohm. It runs three decks. The first (benches/ripple.sp) runs the band search at its corner without the detector and pump: each count is a short run of its own from the operating point with node A at 0.85 V, read over 14 tank periods once the amplitude has settled, and the controller's keep rule is applied to the count as the divider-edge counter would count it. It then solves the vctrl that gives 2944 MHz at that code in two steps, and two 22 ns runs there, one with the bandgap and one with node A 10 mV higher, give the pushing at vreg and the oscillator's gain. The second (benches/ripple_lock.sp) finds the lock offset from two runs of the detector, the pump at code 1 and the filter alone, with node A held at the tuning. The third (benches/ripple_sideband.sp) puts the detector, pump and filter on the rippled rail beside the rest, with ref and the divider's edge at 96 MHz and the lock offset, and opens node A's hold half way down the first cycle's bleed ramp, where node A passes its mean, so that from then on only the pump and the filter set it. The oscillator draws about 1.6 mA more from vreg once it swings than at the operating point, and the regulator takes some 300 ns to recover from that step, so a current source draws the difference from vreg at the operating point and hands it over to the oscillator in the first nanosecond. A first 8 ns run measures the step. The sideband comes from the LO's phase, fitted to the rising zero crossings of I and Q over the last two 10 MHz periods of the 260 ns run, from 60 ns, once node A has settled from its release. Beside it the bench prints each path's share, the ripple of vctrl times the oscillator's gain and the ripple of vreg times the pushing, both estimates from a static gain. The post script replays the search from the log, fails when the oscillator lies outside 2904 to 2984 MHz, and checks that the three decks ran at the same code, tuning and offset.
 
 | Corner | Code | Node A (V) | spur_dbc | Pump path (dBc) | Regulator path (dBc) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The ripple bench (scripts/ripple_bench.tcl) holds the regulator, oscillator, ban
 | ss_m40 | 11 | 0.672 | -64.28 | -58.57 | -54.03 | 382 |
 | ff | 42 | 0.878 | -71.32 | -58.47 | -56.62 | 375 |
 
-The figures are from runs f7b/*_8 on the tree of commit 9e465fa, and run ci22 read the same spur_dbc at every corner (with 416 to 449 s of CPU a corner under the CI load). The two paths work partly against each other, so the whole sideband lies 6 to 15 dB below either share. The first form of this bench read the pump's path from a second 300 ns sideband run with the ripple on the detector and pump alone (-57.98 dBc at tt against -58.83 dBc from vctrl's ripple) and took 764 s of CPU at tt; the bench without the pump took 238 s and read -56.65, -54.83 and -56.91 dBc (run ci15). At sf_lv_85_plow and ss_lv_85_plow, where the regulator rejects only 14.4 and 16.6 dB, the bench reads -48.55 and -54.37 dBc (doc/crossings.md).
+The figures are from runs f7b/*_8 on the tree of commit 9e465fa, and run ci22 read the same spur_dbc at every corner (with 416 to 449 s of CPU a corner under the CI load). They predate the load step and the fit from 60 ns. With both, spur_dbc reads -69.55 dBc at tt and -63.19 dBc at ss_m40, the pump's path -58.69 and -58.05 dBc and the regulator's -56.31 and -53.79 dBc (runs after_ripple_tt and sbss). Without the load step the reading swung from -62.6 to -75.4 dBc as the fit's start moved from 30 to 100 ns at tt, and with it the fits from 60 to 100 ns read -69.55 to -70.39 dBc. The two paths work partly against each other, so the whole sideband lies 6 to 15 dB below either share. The first form of this bench read the pump's path from a second 300 ns sideband run with the ripple on the detector and pump alone (-57.98 dBc at tt against -58.83 dBc from vctrl's ripple) and took 764 s of CPU at tt; the bench without the pump took 238 s and read -56.65, -54.83 and -56.91 dBc (run ci15). At sf_lv_85_plow and ss_lv_85_plow, where the regulator rejects only 14.4 and 16.6 dB, the bench reads -48.55 and -54.37 dBc (doc/crossings.md).
 
 ### Closed loop on transistors
 
