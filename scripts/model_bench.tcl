@@ -17,23 +17,27 @@ report vco_fit_error_code [dict get $error code]
 # SKILO_MODEL_RUN=lock, as make lock sets it, keeps the fit and the lock from reset alone.
 # SKILO_MODEL_RUN=spur, as make spur sets it, keeps the fit, the bandwidth rows and the reference
 # spur at pump codes 0, 1 and 7; a sign-off run takes the spur at the bandwidth rows' code alone.
+# SKILO_MODEL_RUN=settle keeps the fit and the settling run alone.
 set parts all
 if {[info exists env(SKILO_MODEL_RUN)] && $env(SKILO_MODEL_RUN) ne ""} {
     set parts $env(SKILO_MODEL_RUN)
 }
-if {$parts ni {all bandwidth budget lock spur}} {
-    error "loop: SKILO_MODEL_RUN must be all, bandwidth, budget, lock or spur, not '$parts'"
+if {$parts ni {all bandwidth budget lock spur settle}} {
+    error "loop: SKILO_MODEL_RUN must be all, bandwidth, budget, lock, spur or settle, not '$parts'"
 }
 set failures {}
 
-# The settling run on the transistor detector and pump is the longest, so it starts first. The three
-# locks from reset and then the linear figures and the budget go beside it. Its reference steps 2 ns
-# late two cycles after the preset start.
-if {$parts eq "all"} {
-    set settle [model::settleStart [file join $work settle] $fit $shared 1750 2e-9]
+# From here on the bench keeps at most three ngspice runs going. Each run starts in the order below
+# once an earlier one has ended, so the settling run, the longest, holds one place throughout and
+# the rest share two.
+set model::places 3
+
+# The settling run on the transistor detector and pump is the longest, so it starts first.
+if {$parts in {all settle}} {
+    set settle [model::settleStart [file join $work settle] $fit $shared]
 }
 
-# lock from reset at the band's ends and the reset channel, side by side
+# lock from reset at the band's ends and the reset channel
 set lockChannels [model::lockChannels $nint $frac]
 set locks {}
 if {$parts in {all lock}} {
@@ -42,24 +46,32 @@ if {$parts in {all lock}} {
     }
 }
 
-# Reference spur at pump code icp (the bandwidth rows' code), from the preset code's vctrl, beside
-# the locks from reset. make spur adds codes 0 and 7, one code at a time: its pair of runs, then its
-# run at the lock offset beside the next code's pair. Those two took some 1,200 s of a corner's CPU
-# under a sign-off run's load and bear on no row (run ci20b), so a sign-off run leaves them out. A
-# failed code prints no figure.
-set spurs {}
-set spurCodes [expr {$parts eq "spur" ? [lsort -unique [list $icp 0 7]] : $parts eq "all" ? [list $icp] : {}}]
-if {[llength $spurCodes]} {
-    foreach code $spurCodes {
-        if {[catch {dict set spurs $code [model::refSpurStart [file join $work spur] $header $netlist $vdd $code $vstart]} message]} {
-            puts "ref_spur: code $code did not start: $message"
-            continue
-        }
-        if {[catch {dict set spurs $code [model::refSpurLock [dict get $spurs $code]]} message]} {
-            puts "ref_spur: code $code found no lock offset: $message"
-            dict unset spurs $code
+if {$parts ni {lock settle}} {
+    # Every 1 MHz channel is judged at the code that the band search ends on and at the
+    # neighbour that a window's count rounded up gives, each at the vctrl where it locks.
+    # Each in-range code at the vctrl where it reaches the reset channel, or at the window
+    # end nearest it, is printed under window_ names for reference.
+    set linear [model::loopFigures [file join $work linear] $header $netlist $vdd $fit $nint $frac]
+    foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
+        report $key [dict get $linear served $key]
+        report window_$key [dict get $linear $key]
+    }
+    report bw_vctrl_min_v [dict get $linear served vctrl_min_v]
+    report bw_vctrl_max_v [dict get $linear served vctrl_max_v]
+    foreach line [model::channelLines [dict get $linear served]] {
+        puts $line
+    }
+
+    # the fit against the in-range codes' own sweeps, which it was not made from
+    set swept {}
+    dict for {code entry} [dict get $linear codes] {
+        foreach {v f} [dict get $entry points] {
+            lappend swept $code $v $f
         }
     }
+    set error [model::fitError [dict get $fit vco] $swept]
+    report vco_band_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
+    report vco_band_error_code [dict get $error code]
 }
 
 # Each channel's figures, then the worst over the channels. A channel whose run failed, or that
@@ -97,40 +109,35 @@ if {[dict size $locks]} {
     }
 }
 
-if {$parts ne "lock"} {
-    # Every 1 MHz channel is judged at the code that the band search ends on and at the
-    # neighbour that a window's count rounded up gives, each at the vctrl where it locks.
-    # Each in-range code at the vctrl where it reaches the reset channel, or at the window
-    # end nearest it, is printed under window_ names for reference.
-    set linear [model::loopFigures [file join $work linear] $header $netlist $vdd $fit $nint $frac]
-    foreach key {bw_min_mhz bw_max_mhz peaking_db phase_margin_deg} {
-        report $key [dict get $linear served $key]
-        report window_$key [dict get $linear $key]
-    }
-    report bw_vctrl_min_v [dict get $linear served vctrl_min_v]
-    report bw_vctrl_max_v [dict get $linear served vctrl_max_v]
-    foreach line [model::channelLines [dict get $linear served]] {
-        puts $line
-    }
-
-    # the fit against the in-range codes' own sweeps, which it was not made from
-    set swept {}
-    dict for {code entry} [dict get $linear codes] {
-        foreach {v f} [dict get $entry points] {
-            lappend swept $code $v $f
-        }
-    }
-    set error [model::fitError [dict get $fit vco] $swept]
-    report vco_band_error_mhz [format %.4f [expr {1e-6 * [dict get $error hz]}]]
-    report vco_band_error_code [dict get $error code]
-}
-
 # Jitter budget at the reset channel's code and vctrl, with the pump's charge law at pump code icp.
 # Its runs go beside the settling run and end well before it, so they add nothing to the bench's
 # length. make budget also draws its plot.
 if {$parts in {all budget}} {
-    set budget [model::budgetCollect [model::budgetStart [file join $work budget] $header $netlist $vdd \
-                                          $fit $linear $nint $frac $icp] [expr {$parts eq "budget"}]]
+    set budgetRuns [model::budgetStart [file join $work budget] $header $netlist $vdd $fit $linear $nint $frac $icp]
+}
+
+# Reference spur at pump code icp (the bandwidth rows' code), from the preset code's vctrl, beside
+# the budget. make spur adds codes 0 and 7, one code at a time: its pair of runs, then its
+# run at the lock offset beside the next code's pair. Those two took some 1,200 s of a corner's CPU
+# under a sign-off run's load and bear on no row (run ci20b), so a sign-off run leaves them out. A
+# failed code prints no figure.
+set spurs {}
+set spurCodes [expr {$parts eq "spur" ? [lsort -unique [list $icp 0 7]] : $parts eq "all" ? [list $icp] : {}}]
+if {[llength $spurCodes]} {
+    foreach code $spurCodes {
+        if {[catch {dict set spurs $code [model::refSpurStart [file join $work spur] $header $netlist $vdd $code $vstart]} message]} {
+            puts "ref_spur: code $code did not start: $message"
+            continue
+        }
+        if {[catch {dict set spurs $code [model::refSpurLock [dict get $spurs $code]]} message]} {
+            puts "ref_spur: code $code found no lock offset: $message"
+            dict unset spurs $code
+        }
+    }
+}
+
+if {$parts in {all budget}} {
+    set budget [model::budgetCollect $budgetRuns [expr {$parts eq "budget"}]]
     dict for {name value} [dict get $budget figures] {
         report $name $value
     }
@@ -159,7 +166,7 @@ if {[dict size $spurs]} {
 }
 
 # settling from the preset with the phase error
-if {$parts eq "all"} {
+if {$parts in {all settle}} {
     set figures [dict get [model::settleCollect $settle] figures]
     report settled [dict get $figures settled]
     foreach key {settle_time held final_error vctrl_mean vctrl_min ratio_average fdiv_period points cpu_s} {

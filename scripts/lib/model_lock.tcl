@@ -130,10 +130,11 @@ proc model::lastFall {changes} {
 # write (to en), the start-up (en to the divider's release), the search (to hold's last fall, the
 # aligned close) and the settling (to the time the LO is within limit and stays, for hold seconds at
 # least). The LO error is taken over windows of 8 us by default: over 2 us the modulator's phase
-# wander alone reads about 1.5 kHz, and over 4 us it still reaches 1.1 kHz at times at ss_m40.
+# wander alone reads about 1.5 kHz, and over 4 us it still reaches 1.1 kHz at times at ss_m40. The LO
+# phase is lo.va's delta, or the oscillator's edges against fnom in a run without it.
 # Returns dict lock_time_us write_us startup_us search_us settling_us flag_us (to the lock output)
 # vctrl_min_after_close (the least vctrl from the aligned close on) band vctrl codes settled errors
-proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
+proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6} {fnom {}}} {
     set edges [dict get $run edges]
     foreach name {en rstb hold} {
         if {![dict exists $edges $name]} {
@@ -143,7 +144,7 @@ proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
     set en [model::firstRise [dict get $edges en] $start]
     set released [expr {$en < 0 ? -1 : [model::firstRise [dict get $edges rstb] $en]}]
     set closed [model::lastFall [dict get $edges hold]]
-    set figures [model::settling $run $window $limit $hold]
+    set figures [model::settling $run $window $limit $hold $fnom]
     set end [lindex [dict get $run analog time] end]
     set result [dict create settled [dict get $figures settled] errors [dict get $figures errors] \
                     vctrl [dict get $figures vctrl_mean] band [model::bankCodeAt $edges $end] \
@@ -182,6 +183,11 @@ proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6}} {
 # settings of the lock run from the shared settings of model::prepare and the pump fit: registers at
 # reset (band 32), preset low, the ctrl write at start, cycles reference cycles. The loop starts at
 # the hold voltage, as after a long reset, and the LO error is judged against the channel of nint and frac.
+# The oscillator is the digital one that follows the bank code, with time steps of half an LO cycle at
+# most. With steps of up to 1 ns its edges wandered by 1.3 kHz over 8 us windows after the lock at
+# 1472 MHz at tt, where lo.va stayed within 0.5 kHz; with half a cycle they stayed within 0.3 kHz, the
+# lock time read 89.67 against lo.va's 89.83 us, the least vctrl after the close 0.6840 against 0.6844 V,
+# and the run took 447,000 points and 20 s against 593,000 and 57 s (runs exp/ld1472t, base/model_tt).
 proc model::lockSettings {shared fit nint frac cycles start} {
     variable reference
     variable sclkPeriod
@@ -190,25 +196,29 @@ proc model::lockSettings {shared fit nint frac cycles start} {
     set vhold [dict get $fit pump vhold]
     set vstart [expr {min(max($vhold, [dict get $vco vmin]), [dict get $vco vmax])}]
     set serial [model::serialLevels $start $sclkPeriod [list [model::writeFrame 0 $ctrlWrite]]]
+    set fnom [model::target $nint $frac]
     return [dict merge $shared [dict create name lock cycles $cycles offset 0.0 step 0.0 stepCycle -1 \
-                                    tstep [expr {0.25 / $reference}] preset 0 serial $serial vstart $vstart \
-                                    fnom [model::target $nint $frac] \
-                                    vcd {ref fdiv rstb en hold clrb lock t6 t5 t4 t3 t2 t1 t0 b2 b1 b0}]]
+                                    tstep [expr {0.25 / $reference}] tmax [expr {0.5 / $fnom}] preset 0 \
+                                    serial $serial vstart $vstart fnom $fnom oscillator bank \
+                                    vcd {ck ref fdiv rstb en hold clrb lock t6 t5 t4 t3 t2 t1 t0 b2 b1 b0}]]
 }
 
 # start the lock from reset in workDir, with its own logic library at the registers' reset values;
-# returns a handle for model::lockCollect
-proc model::lockStart {workDir fit shared nint frac icp {cycles 13000} {start 0.25e-6}} {
+# returns a handle for model::lockCollect. The run ends 2.3 us after the lock output rises, at 124.84 us
+# at the latest (run ci22), since the search and the lock detector's windows take the same number of
+# cycles at every channel and corner; the LO settles within 1 kHz and holds 10 us by 114 us.
+proc model::lockStart {workDir fit shared nint frac icp {cycles 12200} {start 0.25e-6}} {
     file mkdir $workDir
     set settings [model::lockSettings $shared $fit $nint $frac $cycles $start]
     dict set settings cosim [model::cosim $workDir 32 $nint $frac $icp]
-    return [dict create handle [model::start $workDir $fit $settings] start $start]
+    return [dict create handle [model::start $workDir $fit $settings] start $start fnom [dict get $settings fnom]]
 }
 
 # wait for the lock run; returns dict run figures (model::lockFigures, points, cpu_s, vctrl_min, vctrl_max)
 proc model::lockCollect {lock} {
     set run [model::collect [dict get $lock handle]]
-    set figures [dict merge [model::lockFigures $run [dict get $lock start]] [dict get $run figures]]
+    set figures [dict merge [model::lockFigures $run [dict get $lock start] 8e-6 1e3 10e-6 [dict get $lock fnom]] \
+                     [dict get $run figures]]
     return [dict create run $run figures $figures]
 }
 

@@ -22,11 +22,20 @@ proc model::ngspice {workDir name text} {
     return [model::finish [model::launch $workDir $name $text]]
 }
 
+# Runs of model::launch at once: places is the most (0 for no limit), running the exit-code files
+# of those started, each written when its run ends
+namespace eval model {
+    variable places 0
+    variable running {}
+}
+
 # start deck text as NAME.sp in workDir, one thread, in the background; returns a handle for
 # model::finish. init holds further lines for the run's .spiceinit, which the runs of one folder
 # share. The file is written whole under another name and then renamed, because a run started just
 # before may be reading it: a run that read it half written ran without these settings.
 proc model::launch {workDir name text {init {}}} {
+    variable running
+    model::waitForPlace
     file mkdir $workDir
     set spiceinit [file join $workDir .spiceinit]
     set partial [file join $workDir .spiceinit.$name]
@@ -43,7 +52,21 @@ proc model::launch {workDir name text {init {}}} {
     file delete [file join $workDir $name.rc]
     set script {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.rc"}
     set pid [exec sh -c $script sh [file normalize $workDir] $name &]
+    lappend running [file join [file normalize $workDir] $name.rc]
     return [dict create workDir $workDir name $name pid $pid]
+}
+
+# wait until fewer than places runs of model::launch are still running
+proc model::waitForPlace {} {
+    variable places
+    variable running
+    while {1} {
+        set running [lmap done $running {expr {[file exists $done] && [file size $done] > 0 ? [continue] : $done}}]
+        if {$places <= 0 || [llength $running] < $places} {
+            return
+        }
+        after 200
+    }
 }
 
 # wait for a run of model::launch; returns its log and fails on an ngspice error

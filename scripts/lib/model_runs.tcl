@@ -110,6 +110,39 @@ proc model::digitalOscillator {vco code delay} {
                       "+ init_phase=180 rise_delay=$delay fall_delay=$delay)"] \n]
 }
 
+# XSPICE's controlled digital oscillator that follows the bank code, for the lock from reset: a
+# behavioural source gives lo.va's law in GHz from vctrl and the bank bits (the vctrl part tabled every
+# 5 mV, flat beyond the fitted span) and ck runs at that rate, high at time zero as lo.va's output is.
+# lo.va needs two time points each half LO cycle and several Newton steps at each; these edges are
+# digital events.
+proc model::bankOscillator {vco fnom delay} {
+    set vmin [dict get $vco vmin]
+    set vmax [dict get $vco vmax]
+    set knots [dict get $vco knots]
+    set values [dict get $vco values]
+    set slopes [dict get $vco slopes]
+    set step 0.005
+    set points [expr {int(round(($vmax - $vmin) / $step))}]
+    set table [list [format %.4f [expr {$vmin - 1.0}]] [format %.9e [expr {1e-9 * [model::hermite $knots $values $slopes $vmin]}]]]
+    for {set i 0} {$i <= $points} {incr i} {
+        set v [expr {min($vmin + $i * $step, $vmax)}]
+        lappend table [format %.4f $v] [format %.9e [expr {1e-9 * [model::hermite $knots $values $slopes $v]}]]
+    }
+    lappend table [format %.4f [expr {$vmax + 1.0}]] [format %.9e [expr {1e-9 * [model::hermite $knots $values $slopes $vmax]}]]
+
+    # bank code from the bridged bits, as lo.va reads them
+    set segments [join [lmap bit {vt6 vt5 vt4 vt3 vt2 vt1 vt0} {string cat "u(v($bit)-0.5)"}] +]
+    set code "(8*($segments)+4*u(v(vb2)-0.5)+2*u(v(vb1)-0.5)+u(v(vb0)-0.5))"
+    dict with vco {}
+    set x "($code-$ccentre)"
+    set bank "1/sqrt($r0+($r1)*$x+($r2)*$x*$x+($rs)*(($segments)-$scentre))"
+    set law "$bank+(1+($gcode)*$x)*pwl(v(vctrl),[join $table ,])"
+    return [join [list "blo_rate lo_rate 0 v='max($law, [format %.6e [expr {1e-10 * $fnom}]])'" \
+                      "alo lo_rate ck lo_bank" \
+                      ".model lo_bank d_osc(cntl_array=\[0 10\] freq_array=\[0 10e9\] duty_cycle=0.5" \
+                      "+ init_phase=180 rise_delay=$delay fall_delay=$delay)"] \n]
+}
+
 # model deck text, writing the divider fragment into workDir; fit is from characterise, settings as for
 # model::run. The detector, pump and filter are the behavioural ones (detector model) or the cells
 # (detector cells, model::cellsDetector).
@@ -121,7 +154,8 @@ proc model::loopDeck {workDir fit settings} {
     set pump [dict get $fit pump]
     model::recordSpan $workDir $name $vco
 
-    # oscillator: lo.va, or XSPICE's controlled digital oscillator at the preset code
+    # oscillator: lo.va, XSPICE's controlled digital oscillator at the preset code, or one that
+    # follows the bank code
     switch -- $oscillator {
         va {
             set oscillatorText [join [list \
@@ -138,6 +172,14 @@ proc model::loopDeck {workDir fit settings} {
                 error "model: the digital oscillator starts at phase 0 only, not $phase0"
             }
             set oscillatorText [model::digitalOscillator $vco [dict get $fit preset] [dict get $delays bridge]]
+            set columns {vctrl node_a}
+            set preOsdi "* no Verilog-A device in this run"
+        }
+        bank {
+            if {$phase0 != 0} {
+                error "model: the digital oscillator starts at phase 0 only, not $phase0"
+            }
+            set oscillatorText [model::bankOscillator $vco $fnom [dict get $delays bridge]]
             set columns {vctrl node_a}
             set preOsdi "* no Verilog-A device in this run"
         }

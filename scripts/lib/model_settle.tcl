@@ -45,11 +45,12 @@ proc model::settleSettings {shared cycles step} {
 }
 
 # start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
-# settling time of the slowest corner, the 2 us hold and half an 8 us window. With the modulator started
-# filled and trtol 1 without bypass, ss_m40's LO error over 8 us windows stayed within 1 kHz from
-# 10.71 us, and with trtol 1 or without bypass tt and ff from 9.75 to 9.96 and 9.04 us (runs exp/*, 1900
-# cycles). That needs 16.71 us of run; 1750 cycles (18.2 us) leave 1.5 us beyond it.
-proc model::settleStart {workDir fit shared {cycles 1750} {step 2e-9}} {
+# settling time of the slowest corner, the 2 us hold and half an 8 us window. In run ci22 the LO error
+# over 8 us windows stayed within 1 kHz from 9.92, 10.88 and 8.54 us at tt, ss_m40 and ff, so ss_m40
+# needs 16.88 us of run; 1700 cycles (17.7 us) leave 0.8 us beyond it. Most of the 190 time points a
+# cycle are the detector's and pump's transistors switching at trtol 1 (delay chains, reset, pump
+# switches), in steps of 5 to 20 ps, not the oscillator's or divider's edges, which are events.
+proc model::settleStart {workDir fit shared {cycles 1700} {step 2e-9}} {
     file mkdir $workDir
     return [dict merge [model::start $workDir $fit [model::settleSettings $shared $cycles $step]] \
                 [dict create fnom [dict get $shared fnom]]]
