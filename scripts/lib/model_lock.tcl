@@ -185,9 +185,11 @@ proc model::lockFigures {run start {window 8e-6} {limit 1e3} {hold 10e-6} {fnom 
 # the hold voltage, as after a long reset, and the LO error is judged against the channel of nint and frac.
 # The oscillator is the digital one that follows the bank code, with time steps of half an LO cycle at
 # most. With steps of up to 1 ns its edges wandered by 1.3 kHz over 8 us windows after the lock at
-# 1472 MHz at tt, where lo.va stayed within 0.5 kHz; with half a cycle they stayed within 0.3 kHz, the
-# lock time read 89.67 against lo.va's 89.83 us, the least vctrl after the close 0.6840 against 0.6844 V,
-# and the run took 447,000 points and 20 s against 593,000 and 57 s (runs exp/ld1472t, base/model_tt).
+# 1472 MHz at tt, where lo.va stayed within 0.5 kHz. With half a cycle the worst lock time and the least
+# vctrl after the close read 89.83 us and 0.4921 V at tt against lo.va's 89.83 us and 0.4875 V (runs
+# runs/lock_tt and base/model_tt), 92.38 us and 0.5252 V at ss_m40 against 92.38 us and 0.5253 V, and
+# 88.71 us and 0.4698 V at ff against 88.71 us and 0.4699 V (runs exp/ab_*), in 411,000 to 422,000
+# points a channel against 528,000 to 744,000 and about 0.4 of the CPU.
 proc model::lockSettings {shared fit nint frac cycles start} {
     variable reference
     variable sclkPeriod

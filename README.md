@@ -64,7 +64,7 @@ The figures below come from run ci22, the whole `.ci/run` on a clean clone of co
 | charge_bend_pct, the charge law's bend (%) |  | 0.84 | 0.26 | 1.34 | model bench, detector, pump and filter on transistors |
 | lock_time, worst of 1452, 1472, 1492 MHz (us) | at most 100 | 89.83 | 92.38 | 88.71 | model bench, model |
 | lock output rises, worst channel (us) |  | 124.8 | 124.8 | 124.8 | the same |
-| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.487 | 0.525 | 0.470 | the same |
+| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.492 | 0.525 | 0.470 | the same |
 | model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
 | settled at (us) |  | 9.92 | 10.88 | 8.54 | the same |
 | lock_tt, lock_corners: locked | 1 | 1 | 1 | 1 | loop bench, transistors |
@@ -111,29 +111,31 @@ In run ci15 every divider period of the ten lock cycles held the ratio the modul
 
 ### Lock from reset and settling
 
-The model bench runs the lock from reset at 1452, 1472 and 1492 MHz side by side, each from a logic library whose registers reset to that channel's word. Each run writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search, the fill and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V). The bench prints each channel's figures, the worst lock time and lock-output time over the three (lock_time_us, lock_flag_us) and the least vctrl after the aligned close (lock_vctrl_min_v), which a row of our own holds at 0.45 V or more, the low comparator of the pump's window. lock_time_us is judged on the model's LO phase, which the chip cannot see; the lock output rises on the fourth good 1024-cycle window after the close.
+The model bench runs the lock from reset at 1452, 1472 and 1492 MHz, each from a logic library whose registers reset to that channel's word. Each run writes ctrl = 0x0f through the serial port at 10 MHz with preset low, and runs the start-up, the search, the fill and the settling to 1 kHz at the LO, judged over 8 us windows of the LO phase. The oscillator is XSPICE's controlled digital oscillator, driven by a behavioural source that gives the fitted law of lo.va from vctrl and the bank bits, with time steps of half an LO cycle at most. lo.va itself needs two time points each half LO cycle, with several Newton steps at each, and with steps of up to 1 ns the digital oscillator's phase wandered by 1.3 kHz over 8 us windows after the lock. The run ends at 127 us, 2.3 us after the lock output rises. It fails when vctrl leaves the span over which the oscillator is characterised (0.1 to 1.6 V). The bench prints each channel's figures, the worst lock time and lock-output time over the three (lock_time_us, lock_flag_us) and the least vctrl after the aligned close (lock_vctrl_min_v), which a row of our own holds at 0.45 V or more, the low comparator of the pump's window. lock_time_us is judged on the model's LO phase, which the chip cannot see; the lock output rises on the fourth good 1024-cycle window after the close.
 
 | Corner | Channel (MHz) | lock_time_us | lock_flag_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 1452 | 88.75 | 124.828 | 30 | 0.8569 | 0.7622 | 1.6, 2.7, 77.6, 6.9 |
-| tt | 1472 | 89.83 | 124.828 | 24 | 0.7610 | 0.6844 | 1.6, 2.7, 77.6, 8.0 |
-| tt | 1492 | 89.42 | 124.828 | 19 | 0.8255 | 0.4875 | 1.6, 2.7, 77.6, 7.5 |
-| ss_m40 | 1452 | 92.38 | 124.839 | 16 | 0.7183 | 0.6523 | 1.6, 2.7, 77.6, 10.5 |
-| ss_m40 | 1472 | 91.46 | 124.839 | 12 | 0.9387 | 0.6023 | 1.6, 2.7, 77.6, 9.6 |
-| ss_m40 | 1492 | 86.50 | 124.839 | 7 | 0.8392 | 0.5253 | 1.6, 2.7, 77.6, 4.6 |
-| ff | 1452 | 88.00 | 124.818 | 48 | 0.8164 | 0.7311 | 1.6, 2.7, 77.6, 6.1 |
-| ff | 1472 | 88.00 | 124.818 | 41 | 0.7550 | 0.6256 | 1.6, 2.7, 77.6, 6.1 |
-| ff | 1492 | 88.71 | 124.818 | 35 | 0.8110 | 0.4699 | 1.6, 2.7, 77.6, 6.8 |
+| tt | 1452 | 88.75 | 124.828 | 30 | 0.8565 | 0.7636 | 1.6, 2.7, 77.6, 6.9 |
+| tt | 1472 | 89.83 | 124.828 | 24 | 0.7606 | 0.6839 | 1.6, 2.7, 77.6, 8.0 |
+| tt | 1492 | 89.46 | 124.828 | 19 | 0.8253 | 0.4921 | 1.6, 2.7, 77.6, 7.6 |
+| ss_m40 | 1452 | 92.38 | 124.839 | 16 | 0.7181 | 0.6531 | 1.6, 2.7, 77.6, 10.5 |
+| ss_m40 | 1472 | 91.58 | 124.839 | 12 | 0.9385 | 0.6036 | 1.6, 2.7, 77.6, 9.7 |
+| ss_m40 | 1492 | 86.50 | 124.839 | 7 | 0.8390 | 0.5252 | 1.6, 2.7, 77.6, 4.6 |
+| ff | 1452 | 88.04 | 124.818 | 48 | 0.8164 | 0.7309 | 1.6, 2.7, 77.6, 6.2 |
+| ff | 1472 | 88.00 | 124.818 | 41 | 0.7547 | 0.6279 | 1.6, 2.7, 77.6, 6.1 |
+| ff | 1492 | 88.71 | 124.818 | 35 | 0.8110 | 0.4698 | 1.6, 2.7, 77.6, 6.8 |
 
-The figures are from run ci22, the same to every digit as run ci21b's.
+The figures are from the model bench's lock runs at tt (run runs/lock_tt) and from the same decks at ss_m40 and ff on the fits of run ci22 (runs exp/ab_*). On lo.va, as in run ci22, the lock time read the same at every channel except 1492 MHz at tt (89.42 us), 1472 MHz at ss_m40 (91.46 us) and 1452 MHz at ff (88.00 us), and the least vctrl after the close 0.4875, 0.5253 and 0.4699 V at the worst channel.
 
-The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 1 with KLU and without device bypass. The reference steps 2 ns late two cycles after the preset start. At trtol 2 with bypass, as the run was before, the LO error over 8 us windows fell within 1 kHz by about 9 us and then wandered to -1.26 kHz at tt and -1.42 kHz at ss_m40 (runs after/model_* and exp/long), so model_settled read 0 at those corners; trtol 1 without bypass stayed within 0.42 kHz at ss_m40 and settled at 10.71 us (run exp/ss_A, doc/failures.md). With the 2 us hold and half an 8 us window that needs 16.7 us, so the run is 1750 cycles (18.2 us). Run ci15, with the old close, trtol 2 and bypass, settled at 10.13, 12.75 and 10.04 us.
+The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 1 with KLU and without device bypass. The reference steps 2 ns late two cycles after the preset start. At trtol 2 with bypass, as the run was before, the LO error over 8 us windows fell within 1 kHz by about 9 us and then wandered to -1.26 kHz at tt and -1.42 kHz at ss_m40 (runs after/model_* and exp/long), so model_settled read 0 at those corners; trtol 1 without bypass stayed within 0.42 kHz at ss_m40 and settled at 10.71 us (run exp/ss_A, doc/failures.md). In run ci22 ss_m40 settled at 10.88 us, and with the 2 us hold and half an 8 us window that needs 16.88 us, so the run is 1700 cycles (17.7 us). Most of its 190 time points a cycle come from the detector's and pump's transistors switching (the delay chains, the reset and the pump's switches, in steps of 5 to 20 ps at trtol 1); the oscillator's and divider's edges are events and force none. A smaller reference step would settle sooner: at tt, 1 ns and 0.5 ns settled at 7.88 and 7.25 us against 9.92 us for 2 ns (runs exp/st_*), but the run keeps the 2 ns step. Run ci15, with the old close, trtol 2 and bypass, settled at 10.13, 12.75 and 10.04 us.
 
 | Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points |
 |---|---|---|---|---|---|
 | tt | 9.92 | 4.29 | -577 | 0.282 | 327908 |
 | ss_m40 | 10.88 | 3.33 | -602 | 0.295 | 352656 |
 | ff | 8.54 | 5.67 | -654 | 0.351 | 320316 |
+
+The table is from the 1750-cycle runs of run ci22. At 1700 cycles each run holds 0.52 us less, and at tt the final error reads -480 Hz (run ci22's tt run cut at 1700 cycles).
 
 ### Controller and crossings
 
