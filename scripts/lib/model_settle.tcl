@@ -47,7 +47,8 @@ proc model::settleSettings {shared cycles step} {
 # start the settling run in workDir; returns a handle for model::settleCollect. The run must reach the
 # settling time of the slowest corner, the 2 us hold and half an 8 us window. In run ci22 the LO error
 # over 8 us windows stayed within 1 kHz from 9.92, 10.88 and 8.54 us at tt, ss_m40 and ff, so ss_m40
-# needs 16.88 us of run; 1700 cycles (17.7 us) leave 0.8 us beyond it. Most of the 190 time points a
+# needs 16.88 us of run; 1700 cycles (17.7 us) leave 0.8 us beyond it (at tt run runs/model_tt settled
+# at 9.92 us and held 3.79 us, in 318,555 points against 327,908). Most of the 190 time points a
 # cycle are the detector's and pump's transistors switching at trtol 1 (delay chains, reset, pump
 # switches), in steps of 5 to 20 ps, not the oscillator's or divider's edges, which are events.
 proc model::settleStart {workDir fit shared {cycles 1700} {step 2e-9}} {
