@@ -110,9 +110,36 @@ let iim = imag(i(vkn) - i(vkp)) / 2
 wrdata startup_{$&code}_ac.txt vre vim ire iim
 destroy all
 
-* Growth over 30 ns at 50 time steps a cycle
+* Growth at 50 time steps a cycle, until the swing has settled: the peak of the
+* last 1.5 ns and that of 2 to 3.5 ns before the end agree within 0.5 %, the
+* peak 2.5 to 3 ns before the end within 4 %, and the swing is over 0.1 V. Up to
+* 12 ns is always run, then 1.5 ns at a time, up to 30 ns. A pause adds a time
+* point and moves the steps after it, so the first comes after the growth fit's
+* peaks: code 63 at ss_m40 reaches 100 times its kick at 9.5 ns (run
+* before_ss_m40).
 save tp tn
+let halt = 12e-9
+stop when time > $&halt
 tran 6p 30n 0 6p
+let settled = 0
+while halt lt 30e-9 and settled eq 0
+  let now = time[length(time) - 1]
+  let swing = abs(v(tp) - v(tn))
+  let newest = vecmax(swing * (time ge (now - 1.5e-9)))
+  let previous = vecmax(swing * (time ge (now - 3.5e-9)) * (time lt (now - 2e-9)))
+  let oldest = vecmax(swing * (time ge (now - 3e-9)) * (time lt (now - 2.5e-9)))
+  if newest gt 0.1 and abs(newest - previous) le 0.005 * newest and abs(oldest - newest) le 0.04 * newest
+    let settled = 1
+  else
+    let halt = halt + 1.5e-9
+    delete all
+    if halt lt 30e-9
+      stop when time > $&halt
+    end
+    resume
+  end
+end
+delete all
 let tank = v(tp) - v(tn)
 wrdata startup_{$&code}_tran.txt tank
 .endc

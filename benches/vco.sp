@@ -54,8 +54,8 @@ Rb2 r2 b2 1k
 Rb1 r1 b1 1k
 Rb0 r0 b0 1k
 
-* Start-up kick
-Ikick tp tn pulse(0 1m 10p 20p 20p 60p)
+* Kick of about 1.6 pC, which leaves the tank near its swing within a cycle
+Ikick tp tn pulse(0 20m 10p 20p 20p 60p)
 
 .control
 option klu
@@ -63,14 +63,16 @@ set wr_singlescale
 set wr_vecnames
 save tp tn vdd#branch
 
-* Each run starts from its own operating point. The first 3 ns are not kept,
-* and steps are 50 a cycle of the fastest code. A run stops once its swing has
-* settled: the peaks of its last two 1.5 ns windows agree within 0.5 % and the
-* peak 2.5 to 3 ns before the end within 4 %, so the post script finds at least
-* 2 ns of settled swing to read. Up to 7.5 ns is always run, then 1.5 ns at a
-* time, up to 30 ns. ngspice may log the first pause of a run as "Too many
-* iterations without convergence". The run goes on unchanged: paused at 7.5 ns,
-* code 63 at tt read the same frequencies as runs straight through.
+* Each run starts from its own operating point, and the kick brings the swing
+* near its final value in the first cycle. The first 1.5 ns, which hold the
+* kick's own frequency transient, are not kept, and steps are 50 a cycle of the
+* fastest code. A run stops once its swing has settled: the peak of its last
+* 1.5 ns and that of 2 to 3.5 ns before the end agree within 0.5 %, and the peak
+* 2 to 2.5 ns before the end within 4 %. The post script's windows end at the
+* last whole half cycle, up to 0.5 ns before the end, so it then finds the swing
+* settled and at least 2 ns of it to read. Up to 4 ns is always run, then 0.5 ns
+* at a time, up to 30 ns. ngspice may log the first pause of a run as "Too many
+* iterations without convergence". The run goes on unchanged.
 * The mid-window gain at code 32 comes from the range that holds it.
 foreach tune 0.5 1.2 0.75 0.95
   alter vtune dc = $tune
@@ -108,20 +110,20 @@ foreach tune 0.5 1.2 0.75 0.95
     let level = high * (binary - 2 * floor(binary / 2))
     alter vb0 dc = $&level
 
-    let halt = 7.5e-9
+    let halt = 4e-9
     stop when time > $&halt
-    tran 6p 30n 3n 6p
+    tran 6p 30n 1.5n 6p
     let settled = 0
     while halt lt 30e-9 and settled eq 0
       let now = time[length(time) - 1]
       let swing = abs(v(tp) - v(tn))
       let newest = vecmax(swing * (time ge (now - 1.5e-9)))
-      let previous = vecmax(swing * (time ge (now - 3e-9)) * (time lt (now - 1.5e-9)))
-      let oldest = vecmax(swing * (time ge (now - 3e-9)) * (time lt (now - 2.5e-9)))
+      let previous = vecmax(swing * (time ge (now - 3.5e-9)) * (time lt (now - 2e-9)))
+      let oldest = vecmax(swing * (time ge (now - 2.5e-9)) * (time lt (now - 2e-9)))
       if abs(newest - previous) le 0.005 * newest and abs(oldest - newest) le 0.04 * newest
         let settled = 1
       else
-        let halt = halt + 1.5e-9
+        let halt = halt + 0.5e-9
         delete all
         if halt lt 30e-9
           stop when time > $&halt

@@ -1,4 +1,4 @@
-# vco bench: benches/vco.sp over four code ranges and benches/startup.sp at two codes side by side, then the figures of vco_post.tcl and startup_post.tcl
+# vco bench: benches/vco.sp over four code ranges and benches/startup.sp at two codes, four runs at a time, then the figures of vco_post.tcl and startup_post.tcl
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -19,30 +19,32 @@ if {[info exists env(SKILO_VCO_RUN)]} {
     set parts startup
 }
 
-# The 130 runs of one deck follow one another, each from its own operating point, so
-# four ngspice processes over a quarter of the codes each take a quarter of the time.
-# The start-up runs at the two end codes are short and run beside them.
+# The 130 band runs of one deck follow one another, each from its own operating point,
+# so the codes are split into four ranges. At most four ngspice processes run at once:
+# the start-up runs at the two end codes wait for the first ranges to end.
 if {[catch {
-    set handles {}
+    set jobs {}
     if {"band" in $parts} {
         set channel [open [file join $root benches vco.sp]]
         set text [read $channel]
         close $channel
+
+        # One operating point at code 0 gives every band run its .nodeset lines, so each
+        # run's own operating point takes a few Newton steps instead of gmin stepping.
+        set seed [vco::seedDeck $text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+        set nodesets [vco::nodesets [model::ngspice $work vco_seed $seed]]
+
         foreach {first final} {0 15 16 31 32 47 48 63} {
-            set deck [vco::partDeck $text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $first $final]
-            lappend handles [model::launch $work vco_${first}_$final $deck]
+            lappend jobs vco_${first}_$final [vco::partDeck $text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $first $final $nodesets]
         }
     }
     set channel [open [file join $root benches startup.sp]]
     set text [read $channel]
     close $channel
     foreach code $startup::codes {
-        set deck [startup::deck $text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code]
-        lappend handles [model::launch $work startup_$code $deck]
+        lappend jobs startup_$code [startup::deck $text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code]
     }
-    foreach handle $handles {
-        model::finish $handle
-    }
+    vco::runAll $work $jobs 4
 } message]} {
     puts stderr "vco_bench: $message"
     exit 1

@@ -304,4 +304,97 @@ test vco-part-deck-no-default {a deck without the default range fails} -body {
     vco::partDeck "title\n.csparam first=0\n.end" h n 0 15
 } -returnCodes error -match glob -result {*no default .csparam final*}
 
+test vco-part-deck-nodesets {the nodesets follow the models and cells} -body {
+    lrange [split [vco::partDeck $deckText h n 0 15 {{.nodeset v(a)=1} {.nodeset v(b)=2}}] \n] 0 4
+} -result {{vco bench title} {.include h} {.include n} {.nodeset v(a)=1} {.nodeset v(b)=2}}
+
+# seed operating point
+
+set benchText "vco bench title\nV1 a 0 1\n.control\ntran 6p 30n\n.endc\n.end\n"
+
+test vco-seed-deck {the control block becomes one operating point printed between marks} -body {
+    split [vco::seedDeck $benchText h n] \n
+} -result {{vco bench title} {.include h} {.include n} {V1 a 0 1} .control {option klu} op {echo seed begin} {print all} {echo seed end} .endc .end}
+
+test vco-seed-deck-no-control {a deck without a control block fails} -body {
+    vco::seedDeck "title\nV1 a 0 1\n.end\n" h n
+} -returnCodes error -match glob -result {*no .control block*}
+
+set seedLog "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+seed begin
+b0 = 0.0000000000e+00
+ct = 7.0720697072e-01
+vdd#branch = -5.9186800000e-03
+xvco.gp = 1.4964273851e+00
+xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt#body = 1.2e-03
+seed end
+"
+
+test vco-nodesets {node voltages become nodesets, branch currents and internal nodes are left out} -body {
+    vco::nodesets $seedLog
+} -result {{.nodeset v(b0)=0.0000000000e+00} {.nodeset v(ct)=7.0720697072e-01} {.nodeset v(xvco.gp)=1.4964273851e+00}}
+
+test vco-nodesets-missing {a log without the marks fails} -body {
+    vco::nodesets "Error: no such vector\n"
+} -returnCodes error -match glob -result {*no node voltages*}
+
+test vco-nodesets-empty {marks with nothing between fail} -body {
+    vco::nodesets "seed begin\nvdd#branch = 1e-3\nseed end\n"
+} -returnCodes error -match glob -result {*no node voltages*}
+
+test vco-nodesets-garbled {a line that is no node voltage fails} -body {
+    vco::nodesets "seed begin\nct = 0.7\nvreg = nan\nseed end\n"
+} -returnCodes error -match glob -result {*'vreg = nan'*}
+
+# Runs at most a few at once
+
+namespace eval model {}
+
+# Stand-ins for the ngspice runs: a launch writes its exit code at once and counts the
+# runs under way, and a finish fails for a run named bad
+proc model::launch {workDir name text} {
+    incr ::started
+    incr ::underway
+    set ::most [expr {max($::most, $::underway)}]
+    set channel [open [file join $workDir $name.rc] w]
+    puts $channel 0
+    close $channel
+    return [dict create workDir $workDir name $name pid 0]
+}
+
+proc model::finish {handle} {
+    incr ::underway -1
+    lappend ::finished [dict get $handle name]
+    if {[dict get $handle name] eq "bad"} {
+        error "ngspice failed on bad"
+    }
+}
+
+proc pool {jobs limit} {
+    set ::started 0
+    set ::underway 0
+    set ::most 0
+    set ::finished {}
+    set folder [makeDirectory vco_pool]
+    set code [catch {vco::runAll $folder $jobs $limit} message]
+    removeDirectory vco_pool
+    return [list $code $message $::started $::most [lsort $::finished]]
+}
+
+test vco-run-all-limit {five runs under a limit of two run two at a time and all end} -body {
+    pool {a 1 b 2 c 3 d 4 e 5} 2
+} -result {0 {} 5 2 {a b c d e}}
+
+test vco-run-all-failure {a failed run stops the launches and fails} -body {
+    lrange [pool {a 1 bad 2 c 3 d 4} 1] 0 2
+} -result {1 {ngspice failed on bad} 2}
+
+test vco-run-all-no-limit {a limit under one fails} -body {
+    vco::runAll [temporaryDirectory] {a 1} 0
+} -returnCodes error -match glob -result {*no limit*}
+
+test vco-run-all-odd {a name without a deck fails} -body {
+    vco::runAll [temporaryDirectory] {a 1 b} 2
+} -returnCodes error -match glob -result {*deck for every name*}
+
 cleanupTests

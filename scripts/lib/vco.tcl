@@ -137,9 +137,9 @@ proc vco::code_step {table} {
     return [expr {($top - $bottom) / $last}]
 }
 
-# The vco bench deck for codes first to final, with the corner's models and cells included, for a
-# command bench that runs several such ranges side by side
-proc vco::partDeck {text header netlist first final} {
+# The vco bench deck for codes first to final, with the corner's models and cells included and
+# any .nodeset lines after them, for a command bench that runs several such ranges side by side
+proc vco::partDeck {text header netlist first final {nodesets {}}} {
     foreach value [list $first $final] {
         if {![string is entier -strict $value] || $value < 0 || $value >= $vco::codes} {
             error "vco: a code range needs codes from 0 to [expr {$vco::codes - 1}], not '$value'"
@@ -156,5 +156,77 @@ proc vco::partDeck {text header netlist first final} {
         }
         lset lines $index ".csparam $name=$value"
     }
+    return [join [linsert $lines 1 ".include $header" ".include $netlist" {*}$nodesets] \n]
+}
+
+# The vco bench's circuit at code 0 and the low tune with its control block replaced by one
+# operating point, whose node voltages the log prints between two marks
+proc vco::seedDeck {text header netlist} {
+    set start [string first "\n.control\n" $text]
+    set end [string first "\n.endc\n" $text]
+    if {$start < 0 || $end < $start} {
+        error "vco: the deck has no .control block"
+    }
+    set circuit [string range $text 0 $start]
+    set control [join {.control {option klu} op {echo seed begin} {print all} {echo seed end} .endc .end} \n]
+    set lines [split $circuit$control \n]
     return [join [linsert $lines 1 ".include $header" ".include $netlist"] \n]
+}
+
+# .nodeset lines from the node voltages of a seed run's log; branch currents and the devices'
+# internal nodes, whose names hold a #, are left out
+proc vco::nodesets {log} {
+    if {![regexp {seed begin\n(.*)\nseed end} $log -> block]} {
+        error "vco: the seed run's log has no node voltages"
+    }
+    set result {}
+    foreach line [split $block \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] || ![wave::isNumber $value]} {
+            error "vco: the seed run's log has '$line', not a node voltage"
+        }
+        if {[string first # $name] < 0} {
+            lappend result ".nodeset v($name)=$value"
+        }
+    }
+    if {[llength $result] == 0} {
+        error "vco: the seed run's log has no node voltages"
+    }
+    return $result
+}
+
+# Run the decks of jobs, a list of name deck pairs, in workDir with at most limit ngspice
+# processes at once, each started as soon as one ends; fails on the first run that fails
+proc vco::runAll {workDir jobs limit} {
+    if {![string is entier -strict $limit] || $limit < 1} {
+        error "vco: at most '$limit' runs at once is no limit"
+    }
+    if {[llength $jobs] % 2 != 0} {
+        error "vco: the jobs need a deck for every name"
+    }
+    set running {}
+    foreach {name deck} $jobs {
+        while {[llength $running] >= $limit} {
+            set running [waitOne $running]
+        }
+        lappend running [model::launch $workDir $name $deck]
+    }
+    while {[llength $running] > 0} {
+        set running [waitOne $running]
+    }
+}
+
+# Wait until one of the running handles has ended, finish it and return the others
+proc vco::waitOne {running} {
+    while 1 {
+        foreach handle $running {
+            if {[file exists [file join [dict get $handle workDir] [dict get $handle name].rc]]} {
+                model::finish $handle
+                return [lsearch -all -inline -not -exact $running $handle]
+            }
+        }
+        after 200
+    }
 }
