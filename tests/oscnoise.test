@@ -13,8 +13,9 @@ proc knownGamma {theta} {
 
 # A sine at f, 200 samples a cycle, whose phase steps by Gamma(theta) dq / qmax at each kick;
 # kicks every spacing cycles at phases stepped across the cycle, and the frequency drifts by drift
-# Hz/s. Returns {times values kicks}.
-proc kickedSine {f count spacing dq qmax {sign 1} {drift 0.0}} {
+# Hz/s. With tail above zero each kick also drags the phase by tail sin(theta) dq / qmax, decaying
+# with relaxation cycles, as the amplitude's settling does. Returns {times values kicks}.
+proc kickedSine {f count spacing dq qmax {sign 1} {drift 0.0} {tail 0.0} {relaxation 1.0}} {
     set pi [expr {acos(-1)}]
     set period [expr {1.0 / $f}]
     set kicks {}
@@ -27,6 +28,7 @@ proc kickedSine {f count spacing dq qmax {sign 1} {drift 0.0}} {
     set times {}
     set values {}
     set phase 0.0
+    set tails {}
     set next 0
     for {set i 0} {$i * $period / 200 <= $stop} {incr i} {
         set time [expr {$i * $period / 200}]
@@ -34,10 +36,15 @@ proc kickedSine {f count spacing dq qmax {sign 1} {drift 0.0}} {
             set centre [lindex $kicks $next 0]
             set theta [expr {fmod(2 * $pi * $f * $centre + $pi * $drift * $centre * $centre + $phase, 2 * $pi)}]
             set phase [expr {$phase + $sign * [knownGamma $theta] * $dq / $qmax}]
+            lappend tails $centre [expr {$tail * sin($theta) * $dq / $qmax}]
             incr next
         }
+        set dragged $phase
+        foreach {centre size} $tails {
+            set dragged [expr {$dragged + $size * exp(-($time - $centre) / $period / $relaxation)}]
+        }
         lappend times $time
-        lappend values [expr {sin(2 * $pi * $f * $time + $pi * $drift * $time * $time + $phase)}]
+        lappend values [expr {sin(2 * $pi * $f * $time + $pi * $drift * $time * $time + $dragged)}]
     }
     return [list $times $values $kicks]
 }
@@ -113,6 +120,43 @@ test oscnoise-1.5 {a window with too few crossings fails} -body {
     lassign [kickedSine 3e9 8 10 20e-15 2e-12] times values kicks
     model::kickShifts $times $values $kicks [expr {1 / 3e9}] 9.8 10
 } -returnCodes error -match glob -result {*crossings in a window*}
+
+test oscnoise-1.6 {kicks every 5 cycles with the amplitude's tail give the ISF within 2 % and the tail's time constant} -body {
+    lassign [kickedSine 3e9 24 5 20e-15 2e-12 1 -3e13 0.5 1.1] times values kicks
+    set period [expr {1 / 3e9}]
+    set shifts [model::kickShifts $times $values $kicks $period 1 5 fit]
+    set isf [model::isfOfKicks $shifts 2e-12 4]
+    set worst 0.0
+    foreach {theta gamma} [dict get $isf points] {
+        set worst [expr {max($worst, abs($gamma - [knownGamma $theta]) / 0.8)}]
+    }
+    # the same kicks read without the tail
+    set plain 0.0
+    foreach {theta gamma} [dict get [model::isfOfKicks [model::kickShifts $times $values $kicks $period 1 5 0] 2e-12 4] points] {
+        set plain [expr {max($plain, abs($gamma - [knownGamma $theta]) / 0.8)}]
+    }
+    list [expr {$worst < 0.02}] [expr {abs([dict get [lindex $shifts 0] relaxation] / 1.1 - 1) < 0.1}] [expr {$plain > 0.05}]
+} -result {1 1 1}
+
+test oscnoise-1.6slow {an amplitude tail slower than the search fails} -body {
+    lassign [kickedSine 3e9 24 5 20e-15 2e-12 1 -3e13 0.5 8.0] times values kicks
+    model::kickShifts $times $values $kicks [expr {1 / 3e9}] 1 5 fit
+} -returnCodes error -match glob -result {*settles over*too slowly*}
+
+test oscnoise-1.7 {the kick plan keeps the spacing, doubles the first four and steps the rest over 1.25 cycles} -body {
+    set period [expr {1 / 3e9}]
+    set plan [model::kickPlan 1e-9 $period 2e-12]
+    set kicks [dict get $plan kicks]
+    set closest Inf
+    foreach earlier [lrange $kicks 0 end-1] later [lrange $kicks 1 end] {
+        set closest [expr {min($closest, ([lindex $later 0] - [lindex $earlier 0]) / $period)}]
+    }
+    set doubles [lmap kick $kicks {expr {[lindex $kick 2] ? [format %.3g [lindex $kick 1]] : [continue]}}]
+    set regular [lmap kick $kicks {expr {[lindex $kick 2] ? [continue] : [lindex $kick 0]}}]
+    set span [expr {([lindex $regular end] - [lindex $regular 0]) / $period - 5 * ([llength $regular] - 1)}]
+    list [llength $kicks] [expr {$closest >= 5}] $doubles [format %.4f $span] \
+        [format %.3f [expr {([dict get $plan stop] - [lindex $kicks end 0]) / $period}]]
+} -result {24 1 {4e-14 4e-14 4e-14 4e-14} 1.1875 5.000}
 
 test oscnoise-2.1 {sin ISF and one resistor's white noise give the textbook L} -body {
     set white [expr {$boltzmann / 1e3}]

@@ -24,26 +24,34 @@
 
 namespace eval model {
     # The frequency drifts by about 1e-4 over the run as the regulator and the varactor bias
-    # settle, so the kicks fall up to a fifth of a cycle behind the phases planned from the short
-    # run's f0. The regular kicks therefore step over 1.25 cycles, and the kicks at twice the charge
-    # go first, before the drift has built up.
-    variable kickCount 32
+    # settle, so the kicks fall behind the phases planned from the short run's f0. The regular
+    # kicks therefore step over 1.25 cycles, and the kicks at twice the charge go first, before the
+    # drift has built up.
+    variable kickCount 20
     variable kickSpan 1.25
     # phases of the kicks at twice the charge, cycles between kicks, cycles skipped after a kick
     variable kickDoubles {0.0 0.25 0.5 0.75}
-    variable kickSpacing 10
-    variable kickSkip 4
+    variable kickSpacing 5
+    variable kickSkip 1
+    # The amplitude settles with a time constant of about 1.1 cycles after a kick and drags the
+    # phase meanwhile, so the fit takes that tail as an exponential instead of waiting 4 cycles
+    # for it. Kicks 5 cycles apart gave an ISF within 1.3 % rms of 32 kicks 10 apart read after 4
+    # cycles (runs osc/v2 and osc/base at tt). fit finds the time constant, 0 leaves the tail out.
+    variable amplitudeRelaxation fit
     # kick charge against qmax; trapezoid edges and top in seconds
     variable kickShare 0.01
     variable kickEdge 2e-12
-    # settling before the first kick, time points a cycle, phase points of the noise, harmonics of the fit
+    # Settling before the first kick, time points a cycle of the settling and the kicked runs, phase
+    # points of the noise and harmonics of the fit. The kicked run's phase comes from zero
+    # crossings, which 100 points a cycle resolve; the settling run keeps 200 for the bias points.
     variable oscillatorSettle 8e-9
     variable pointsPerCycle 200
+    variable kickPointsPerCycle 100
     variable noisePoints 16
     variable isfHarmonics 6
     # the fewest regular kicks that must give a phase, the widest phase gap between them, and the
     # scaling the double kicks must show
-    variable kicksNeeded 24
+    variable kicksNeeded 16
     variable kickGap 0.7854
     variable linearityLimit 0.1
 }
@@ -81,10 +89,12 @@ proc model::coilHalf {netlist} {
 # after it. The crossings' cycle counts are fitted as p0 + p1 x + p2 x^2 + step [after] + offset [fall]
 # with x = (t - centre) / period: the shared p2 takes the slow drift of the frequency as the regulator
 # and the varactor bias settle, which a line on each side would turn into a step because the window
-# after the kick lies further from it than the one before. Returns {phase step rms}: the phase at the
-# kick in cycles after a rising crossing, the step in cycles (positive an advance) and the fit's rms
-# in seconds.
-proc model::crossingStep {before after centre period} {
+# after the kick lies further from it than the one before. A kick also moves the amplitude, whose
+# relaxation drags the phase for a few cycles; with relaxation (cycles) above zero that tail is fitted
+# as a decaying exponential after the kick and, when previous is the kick before it, after that one
+# too. Returns {phase step rms count}: the phase at the kick in cycles after a rising crossing, the
+# step in cycles (positive an advance), the fit's rms in seconds and the crossings fitted.
+proc model::crossingStep {before after centre period {previous {}} {relaxation 0.0}} {
     foreach window [list $before $after] {
         if {[llength $window] < 6} {
             error "model: [llength $window] crossings in a window, not 6 or more"
@@ -108,7 +118,14 @@ proc model::crossingStep {before after centre period} {
             set fall [expr {[dict get $crossing rise] ? 0.0 : 1.0}]
             set count [expr {floor(($time - $reference) / $period + 0.25) + 0.5 * $fall}]
             set x [expr {($time - $centre) / $period}]
-            lappend rows [list 1.0 $x [expr {$x * $x}] $side $fall]
+            set row [list 1.0 $x [expr {$x * $x}] $side $fall]
+            if {$relaxation > 0} {
+                lappend row [expr {$side * exp(-$x / $relaxation)}]
+                if {$previous ne ""} {
+                    lappend row [expr {(1 - $side) * exp(-($time - $previous) / $period / $relaxation)}]
+                }
+            }
+            lappend rows $row
             lappend values $count
         }
     }
@@ -123,21 +140,41 @@ proc model::crossingStep {before after centre period} {
     }
     set slope [lindex $coefficients 1]
     return [list [lindex $coefficients 0] [lindex $coefficients 3] \
-                [expr {sqrt($squares / [llength $values]) * $period / $slope}]]
+                [expr {sqrt($squares / [llength $values]) * $period / $slope}] [llength $values]]
 }
 
-# Phase shifts of charge kicks in a differential waveform. kicks is a list of {centre dq ?double?}; the crossings
-# from skip cycles after a kick to half a cycle before the next one (or the run's end) make the window
-# after it, and those from skip cycles after the kick before it the window before it. Returns a list of
-# dicts centre dq double theta (radians after the rising crossing) shift (cycles, positive an advance)
-# rms (seconds).
-proc model::kickShifts {times values kicks period skip spacing} {
+# zero crossings of a differential waveform as dicts time rise
+proc model::kickCrossings {times values} {
     set crossings {}
     foreach time [wave::crossings $times $values 0.0 both] {
         set index [lsearch -sorted -real -bisect $times $time]
         lappend crossings [dict create time $time rise [expr {[lindex $values [expr {$index + 1}]] > [lindex $values $index]}]]
     }
+    return $crossings
+}
+
+# Phase shifts of charge kicks in a differential waveform. kicks is a list of {centre dq ?double?}; the crossings
+# from skip cycles after a kick to half a cycle before the next one (or the run's end) make the window
+# after it, and those from skip cycles after the kick before it the window before it. relaxation is the
+# amplitude's time constant in cycles (0 leaves it out, fit finds it as the one that fits every kick
+# best). Returns a list of dicts centre dq double theta (radians after the rising crossing) shift
+# (cycles, positive an advance) rms (seconds) relaxation (cycles).
+proc model::kickShifts {times values kicks period skip spacing {relaxation 0.0}} {
+    set crossings [model::kickCrossings $times $values]
     set end [lindex $times end]
+    # A tail that lasts beyond the search reads as a step, so the kicks would need more room.
+    if {$relaxation eq "fit"} {
+        set longest 5.0
+        set relaxation [model::kickRelaxation $crossings $kicks $period $skip $spacing $end 0.2 $longest]
+        if {$relaxation > 0.98 * $longest} {
+            error [format "model: the amplitude settles over %.2f cycles or more after a kick, too slowly for kicks %g cycles apart" \
+                       $relaxation $spacing]
+        }
+    }
+    return [model::shiftsOfCrossings $crossings $kicks $period $skip $spacing $end $relaxation]
+}
+
+proc model::shiftsOfCrossings {crossings kicks period skip spacing end relaxation} {
     set result {}
     set previous [expr {[lindex $kicks 0 0] - $spacing * $period}]
     for {set k 0} {$k < [llength $kicks]} {incr k} {
@@ -160,12 +197,50 @@ proc model::kickShifts {times values kicks period skip spacing} {
                 lappend after $crossing
             }
         }
-        lassign [model::crossingStep $before $after $centre $period] phase shift rms
+        lassign [model::crossingStep $before $after $centre $period [expr {$k ? $previous : {}}] $relaxation] \
+            phase shift rms count
         set theta [expr {2 * acos(-1) * ($phase - floor($phase))}]
-        lappend result [dict create centre $centre dq $dq double $double theta $theta shift $shift rms $rms]
+        lappend result [dict create centre $centre dq $dq double $double theta $theta shift $shift rms $rms \
+                            count $count relaxation $relaxation]
         set previous $centre
     }
     return $result
+}
+
+# The amplitude's time constant in cycles that fits the kicks' crossings best: a golden-section search
+# of the summed squared misses over low to high cycles.
+proc model::kickRelaxation {crossings kicks period skip spacing end {low 0.2} {high 5.0}} {
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    set a $low
+    set b $high
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [model::relaxationMiss $crossings $kicks $period $skip $spacing $end $c]
+    set fd [model::relaxationMiss $crossings $kicks $period $skip $spacing $end $d]
+    while {$b - $a > 0.005} {
+        if {$fc < $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [model::relaxationMiss $crossings $kicks $period $skip $spacing $end $c]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [model::relaxationMiss $crossings $kicks $period $skip $spacing $end $d]
+        }
+    }
+    return [expr {0.5 * ($a + $b)}]
+}
+
+proc model::relaxationMiss {crossings kicks period skip spacing end relaxation} {
+    set sum 0.0
+    foreach shift [model::shiftsOfCrossings $crossings $kicks $period $skip $spacing $end $relaxation] {
+        set sum [expr {$sum + [dict get $shift count] * [dict get $shift rms] ** 2}]
+    }
+    return $sum
 }
 
 # Fourier fit of an ISF to points {theta gamma ...} with harmonics harmonics; returns {c0 a1 b1 a2 b2 ...}
@@ -402,6 +477,42 @@ proc model::noiseOffsets {} {
     return $offsets
 }
 
+# Kicks after the rising crossing at last of an oscillator of period and qmax: the double ones, then
+# regular ones a phase step apart. The phases are not wrapped into one cycle, so no two kicks come
+# closer than the spacing. Returns dict kicks ({centre dq double} each) pwl (the kick current's
+# points) stop (the run's end, a spacing after the last kick).
+proc model::kickPlan {last period qmax} {
+    variable kickCount
+    variable kickSpan
+    variable kickDoubles
+    variable kickSpacing
+    variable kickShare
+    variable kickEdge
+    set charge [expr {$kickShare * $qmax}]
+    set current [expr {$charge / (2 * $kickEdge)}]
+    set phases {}
+    foreach phase $kickDoubles {
+        lappend phases $phase 2
+    }
+    set firstRegular [expr {ceil([lindex [lsort -real $kickDoubles] end])}]
+    for {set k 0} {$k < $kickCount} {incr k} {
+        lappend phases [expr {$firstRegular + $k * $kickSpan / $kickCount}] 1
+    }
+    set kicks {}
+    set pwl "0 0"
+    set index 0
+    foreach {phase scale} $phases {
+        set centre [expr {$last + (2 + $index * $kickSpacing + $phase) * $period}]
+        set start [expr {$centre - 1.5 * $kickEdge}]
+        set level [expr {$scale * $current}]
+        append pwl [format " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" $start [expr {$start + $kickEdge}] $level \
+                        [expr {$start + 2 * $kickEdge}] $level [expr {$start + 3 * $kickEdge}]]
+        lappend kicks [list $centre [expr {$scale * $charge}] [expr {$scale == 2}]]
+        incr index
+    }
+    return [dict create kicks $kicks pwl $pwl stop [expr {[lindex $kicks end 0] + $kickSpacing * $period}]]
+}
+
 # bank code through 1 k, as model/vco_char.sp has it
 proc model::bitLines {code} {
     set bits {}
@@ -415,14 +526,9 @@ proc model::bitLines {code} {
 # deck gives first; it settles in a few nanoseconds. Then the kicked run and the .noise deck at the
 # short run's last cycle go side by side. Returns a handle for model::oscillatorNoiseCollect.
 proc model::oscillatorNoiseStart {workDir header netlist vdd code vctrl} {
-    variable kickCount
-    variable kickSpan
-    variable kickDoubles
-    variable kickSpacing
-    variable kickShare
-    variable kickEdge
     variable oscillatorSettle
     variable pointsPerCycle
+    variable kickPointsPerCycle
     variable noisePoints
     file mkdir $workDir
     file delete {*}[glob -nocomplain -directory $workDir noise_*.raw settle.txt kicks.txt]
@@ -458,31 +564,11 @@ proc model::oscillatorNoiseStart {workDir header netlist vdd code vctrl} {
     set capacitance [expr {1.0 / ((2 * acos(-1) * $f0) ** 2 * $half)}]
     set qmax [expr {$capacitance * $amplitude}]
 
-    # kicks: the double ones, then regular ones a phase step apart
-    set charge [expr {$kickShare * $qmax}]
-    set current [expr {$charge / (2 * $kickEdge)}]
-    set kicks {}
-    set pwl "0 0"
-    set phases {}
-    foreach phase $kickDoubles {
-        lappend phases $phase 2
-    }
-    for {set k 0} {$k < $kickCount} {incr k} {
-        lappend phases [expr {fmod($k * $kickSpan / $kickCount, 1.0)}] 1
-    }
-    set index 0
-    foreach {phase scale} $phases {
-        set centre [expr {$last + (2 + $index * $kickSpacing + $phase) * $period}]
-        set start [expr {$centre - 1.5 * $kickEdge}]
-        set level [expr {$scale * $current}]
-        append pwl [format " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" $start [expr {$start + $kickEdge}] $level \
-                        [expr {$start + 2 * $kickEdge}] $level [expr {$start + 3 * $kickEdge}]]
-        lappend kicks [list $centre [expr {$scale * $charge}] [expr {$scale == 2}]]
-        incr index
-    }
-    set stop [expr {[lindex $kicks end 0] + $kickSpacing * $period}]
-    set step [expr {$period / $pointsPerCycle}]
-    set deck [model::fill oscnoise_kick.sp [dict merge $fields [dict create KICKS $pwl \
+    set plan [model::kickPlan $last $period $qmax]
+    set kicks [dict get $plan kicks]
+    set stop [dict get $plan stop]
+    set step [expr {$period / $kickPointsPerCycle}]
+    set deck [model::fill oscnoise_kick.sp [dict merge $fields [dict create KICKS [dict get $plan pwl] \
         TSTEP [format %.4e $step] TSTOP [format %.4e $stop] OUTPUT kicks.txt]]]
     set kickRun [model::launch $workDir oscnoise_kicks $deck]
 
@@ -579,6 +665,7 @@ proc model::oscillatorNoiseCollect {handle} {
     variable kickGap
     variable linearityLimit
     variable kickShare
+    variable amplitudeRelaxation
     dict with handle {}
     set kickLog [model::finish $kickRun]
     set noiseLog [model::finish $noiseRun]
@@ -588,7 +675,7 @@ proc model::oscillatorNoiseCollect {handle} {
     set times [dict get $columns time]
     set after [lmap time $times {expr {$time >= [lindex $kicks 0 0] ? $time : [continue]}}]
     set steps [expr {([llength $after] - 1) * $period / ([lindex $after end] - [lindex $after 0])}]
-    set shifts [model::kickShifts $times [dict get $columns dv] $kicks $period $kickSkip $kickSpacing]
+    set shifts [model::kickShifts $times [dict get $columns dv] $kicks $period $kickSkip $kickSpacing $amplitudeRelaxation]
 
     # A kick whose fit misses its crossings by more than a tenth of the shift that Gamma = 1
     # would give is dropped.
@@ -630,7 +717,7 @@ proc model::oscillatorNoiseCollect {handle} {
                      qmax_c $qmax kicks [dict get $isf kicks] f0_hz $f0 amplitude_v $amplitude \
                      capacitance_f $capacitance linearity [dict get $isf linearity] phase_gap_rad [dict get $isf gap] \
                      white_a2hz [dict get $noise white] flicker_1mhz_a2hz [dict get $noise flicker_1mhz] \
-                     points_per_cycle $steps]
+                     points_per_cycle $steps relaxation_cycles [dict get [lindex $shifts 0] relaxation]]
     set figures [dict merge $figures $levels]
     set cpu 0.0
     foreach {name log} [list oscnoise_kicks $kickLog oscnoise_noise $noiseLog] {
