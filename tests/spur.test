@@ -263,4 +263,14 @@ test spur-stimulus-3 {code bits} -body {
     list [model::pumpBits 1] [model::pumpBits 6]
 } -result {{0 0 1} {1 1 0}}
 
+test spur-side-odd {runs either side of lock over an odd number of cycles fail before they start} -body {
+    set saved $model::spurSideCycles
+    set model::spurSideCycles {12 7}
+    try {
+        model::refSpurStart [file join $scratch side] [file join $scratch none.spice] [file join $scratch none.spice] 1.8 1 0.8
+    } finally {
+        set model::spurSideCycles $saved
+    }
+} -returnCodes error -match glob -result {*even number of cycles*not 7}
+
 cleanupTests

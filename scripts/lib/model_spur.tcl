@@ -5,6 +5,17 @@ namespace eval model {
     variable spurC1Node xfilt.n1
     # lock window of the pump's comparators
     variable spurWindow {0.45 1.25}
+
+    # Time points a cycle: the waveform is written at 200, the solver may step over 100. Steps of
+    # twice the length moved the ripple at lock by 0.003 mV at tt (runs osc/spur_lock200 and
+    # osc/spur_lock100).
+    variable spurWrittenPoints 200
+    variable spurStepPoints 100
+
+    # The runs either side of lock only place the run at lock: with 12 cycles of warm-up and 8
+    # measured, the run at lock drifted as 0.8 ps from lock would at tt, well inside its check of
+    # 25 ps (run osc/spur_code1).
+    variable spurSideCycles {12 8}
 }
 
 # pump code bits {icp2 icp1 icp0} of code 0 to 7
@@ -86,16 +97,17 @@ proc model::spurRun {workDir name header netlist vdd code vctrl offset cycles} {
     variable reference
     variable delays
     variable spurC1Node
+    variable spurWrittenPoints
+    variable spurStepPoints
     set period [expr {1.0 / $reference}]
     set begin [expr {$period / 2}]
     model::spurStimulus [file join $workDir $name.stimulus] $begin $offset $cycles $code
     set detector [model::fill detector_cells.sp [dict create TBRIDGE [dict get $delays bridge] VDD $vdd \
                                                      VHALF [expr {$vdd / 2.0}]]]
-    set tstep [expr {$period / 200}]
     set deck [model::fill spur.sp [dict create RUN $name HEADER $header NETLIST $netlist \
                                         STIMULUS_FILE $name.stimulus DETECTOR $detector C1NODE $spurC1Node \
-                                        VSTART [format %.6f $vctrl] TSTEP [format %.6e $tstep] \
-                                        TMAX [format %.6e $tstep] \
+                                        VSTART [format %.6f $vctrl] TSTEP [format %.6e [expr {$period / $spurWrittenPoints}]] \
+                                        TMAX [format %.6e [expr {$period / $spurStepPoints}]] \
                                         TSTOP [format %.6e [expr {$begin + $cycles * $period}]]]]
     return [model::launch $workDir $name $deck]
 }
@@ -104,18 +116,23 @@ proc model::spurRun {workDir name header netlist vdd code vctrl offset cycles} {
 # model::refSpurLock and model::refSpurCollect. The lock offset is found from two runs, then measured at:
 # fdiv lags ref by the bleed's charge over the up current, less and more a step of 40 fC over the up
 # current, and C1's drift is interpolated to zero between them. The step moves node A's mean by about
-# 60 mV at any code. Each run warms up for warmup cycles and is measured over cycles more.
+# 60 mV at any code. The run at lock warms up for warmup cycles and is measured over cycles more, the
+# two either side of it as spurSideCycles has it.
 proc model::refSpurStart {workDir header netlist vdd code vctrl {warmup 10} {cycles 16}} {
     variable reference
     variable spurC1Node
     variable spurWindow
+    variable spurSideCycles
     file mkdir $workDir
     set period [expr {1.0 / $reference}]
     if {![string is double -strict $vctrl] || $vctrl < [lindex $spurWindow 0] || $vctrl > [lindex $spurWindow 1]} {
         error "model: the reference spur starts at a vctrl inside $spurWindow V, not '$vctrl'"
     }
-    if {$cycles < 4 || $cycles % 2} {
-        error "model: the reference spur measures an even number of cycles, 4 or more, not $cycles"
+    lassign $spurSideCycles sideWarmup sideCycles
+    foreach count [list $cycles $sideCycles] {
+        if {![string is integer -strict $count] || $count < 4 || $count % 2} {
+            error "model: the reference spur measures an even number of cycles, 4 or more, not $count"
+        }
     }
     lassign [split $spurC1Node .] instance node
     if {![regexp -nocase "(^|\\s)${node}(\\s|\$)" [join [model::cellText $netlist filt] \n]]} {
@@ -132,8 +149,8 @@ proc model::refSpurStart {workDir header netlist vdd code vctrl {warmup 10} {cyc
             error [format "model: a lock offset of %.3f ns at code %d lies outside the half period" [expr {1e9 * $offset}] $code]
         }
         set name spur_code${code}_$side
-        lappend runs [dict create offset $offset \
-                          run [model::spurRun $workDir $name $header $netlist $vdd $code $vctrl $offset [expr {$warmup + $cycles}]]]
+        lappend runs [dict create offset $offset warmup $sideWarmup cycles $sideCycles \
+                          run [model::spurRun $workDir $name $header $netlist $vdd $code $vctrl $offset [expr {$sideWarmup + $sideCycles}]]]
     }
     return [dict create workDir $workDir header $header netlist $netlist vdd $vdd code $code vctrl $vctrl \
                 warmup $warmup cycles $cycles currents $currents estimate $centre runs $runs \
@@ -376,7 +393,8 @@ proc model::refSpurLock {handle} {
     set measured {}
     foreach entry $runs {
         if {[catch {
-            lappend measured [dict get $entry offset] [model::spurCollectRun [dict get $entry run] $warmup $cycles 0]
+            lappend measured [dict get $entry offset] [model::spurCollectRun [dict get $entry run] \
+                                                           [dict get $entry warmup] [dict get $entry cycles] 0]
         } message]} {
             lappend problems $message
         }
