@@ -48,6 +48,11 @@ namespace eval model {
     variable pointsPerCycle 200
     variable kickPointsPerCycle 100
     variable noisePoints 16
+    # Each noise table holds every device's sources, about 4 MB at 29 frequencies, and reading 48 of
+    # them took 17 s of the bench's own CPU at tt. Two points a decade moved the phase noise table by
+    # at most 0.0005 dB from four, because each device's flicker is a power law that the offsets
+    # interpolate in log-log (runs osc/v2 and osc/v2dec2).
+    variable noisePerDecade 2
     variable isfHarmonics 6
     # the fewest regular kicks that must give a phase, the widest phase gap between them, and the
     # scaling the double kicks must show
@@ -530,6 +535,7 @@ proc model::oscillatorNoiseStart {workDir header netlist vdd code vctrl} {
     variable pointsPerCycle
     variable kickPointsPerCycle
     variable noisePoints
+    variable noisePerDecade
     file mkdir $workDir
     file delete {*}[glob -nocomplain -directory $workDir noise_*.raw settle.txt kicks.txt]
     set bits [model::bitLines $code]
@@ -588,7 +594,7 @@ proc model::oscillatorNoiseStart {workDir header netlist vdd code vctrl} {
         append lines [format "alter vholdp dc = %.6f\nalter vholdn dc = %.6f\nalter vholdreg dc = %.6f\n" \
                           [dict get $held tp] [dict get $held tn] [dict get $held vreg]]
         foreach output {p n d} {
-            append lines [format "noise v(read%s) vnoisein dec 4 %.6e %.6e 1\n" $output [expr {$f0 * 1e-7}] $f0]
+            append lines [format "noise v(read%s) vnoisein dec %d %.6e %.6e 1\n" $output $noisePerDecade [expr {$f0 * 1e-7}] $f0]
             append lines "setplot noise1\nwrite noise_$output$j.raw\ndestroy all\n"
         }
     }
