@@ -27,10 +27,11 @@ if {$parts ni {all bandwidth budget lock spur settle}} {
 }
 set failures {}
 
-# From here on the bench keeps at most three ngspice runs going. Each run starts in the order below
+# From here on the bench keeps at most two ngspice runs going. Each run starts in the order below
 # once an earlier one has ended, so the settling run, the longest, holds one place throughout and
-# the rest share two.
-set model::places 3
+# the rest follow one another in the other. With three places the settling run took 1,941 to 2,076 s
+# under a whole sign-off run's load against 1,287 s on a quieter machine (runs ci32 and base/model_tt).
+set model::places 2
 
 # The settling run on the transistor detector and pump is the longest, so it starts first.
 if {$parts in {all settle}} {

@@ -20,8 +20,8 @@ if {[info exists env(SKILO_VCO_RUN)]} {
 }
 
 # The 130 band runs of one deck follow one another, each from its own operating point,
-# so the codes are split into four ranges. At most four ngspice processes run at once:
-# the start-up runs at the two end codes wait for the first ranges to end.
+# so the codes are split into four ranges. At most two ngspice processes run at once:
+# the ranges and the start-up runs at the two end codes follow one another in two places.
 if {[catch {
     set jobs {}
     if {"band" in $parts} {
@@ -44,7 +44,7 @@ if {[catch {
     foreach code $startup::codes {
         lappend jobs startup_$code [startup::deck $text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code]
     }
-    vco::runAll $work $jobs 4
+    vco::runAll $work $jobs 2
 } message]} {
     puts stderr "vco_bench: $message"
     exit 1
