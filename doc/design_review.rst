@@ -213,7 +213,7 @@ The landed tree was read as a designer reads it, with one whole CI run on a clea
    * - F6
      - At every aligned close vctrl fell to about 0.2 V, and the oscillator model held its 0.5 to 1.2 V fit constant beyond the window, so the lock time came from a model used outside its fit. The 1.9 us R1 C1 tail made settling after the close about 11 us.
      - high
-     - Short model runs split the dip (doc/failures.md): the modulator's carry pipeline gave nint for its first four periods after a release, and the divider's first edge came about 0.6 ns short of the bleed's offset. Before every close skilo_ctrl now runs the divider for eight reference cycles with the modulator on and the detector cleared, so its delays hold its own carries, and the preset start leaves reset with the modulator four steps on; the ratio taken on the divider's first edge after a release is one LO cycle longer. The least vctrl after the close, over the locks from reset at 1452, 1472 and 1492 MHz, went from 0.085 to 0.48 V to 0.52 to 0.78 V at tt, ss_m40 and ff (runs lock3/before_* and after/lock_*), inside the pump's 0.45 V comparator, where vctrl leaving the characterised 0.1 to 1.6 V had failed 1492 MHz at tt and ss_m40. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop carry). The bleed is steered by hold between node A and a dummy cascode, as the slices are, so it is back within 2 ns of the release, and the transistor pair's reference edges follow the divider's wander over its first edges (loopdeck::walk).
+     - Short model runs split the dip (doc/failures.md): the modulator's carry pipeline gave nint for its first four periods after a release, and the divider's first edge came about 0.6 ns short of the bleed's offset. Before every close skilo_ctrl now runs the divider for eight reference cycles with the modulator on and the detector cleared, so its delays hold its own carries, and the preset start leaves reset with the modulator four steps on; the ratio taken on the divider's first edge after a release is one LO cycle longer. The least vctrl after the close, over the locks from reset at 1452, 1472 and 1492 MHz, went from 0.085 to 0.48 V (runs lock3/before_*) to 0.487, 0.525 and 0.470 V at tt, ss_m40 and ff at the worst channel (run ci22), inside the pump's 0.45 V comparator, where vctrl leaving the characterised 0.1 to 1.6 V had failed 1492 MHz at tt and ss_m40. The oscillator is characterised from 0.1 to 1.6 V and every model run fails when vctrl leaves that span. The filter's zero moved from 1.8 to 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF beside the pump's own 1.5 to 4 pF on node A, which the model and the linear loop carry). The bleed is steered by hold between node A and a dummy cascode, as the slices are, so it is back within 2 ns of the release, and the transistor pair's reference edges follow the divider's wander over its first edges (loopdeck::walk).
      - model bench: lock_time and lock_vctrl_min_v (a row of our own, at least 0.45 V) over the three channels, model_settled with its least vctrl, at every corner; logic bench: the first four ratios after every close and after the preset start; tests/model.test, runs that leave the span fail and the worst over the channels; loop bench: lock_tt, lock_corners and model_agreement at every corner; tests/loopdeck.test, the walk's delays, sign, mean and end
 
 
@@ -261,3 +261,43 @@ The tree with the flow, the jitter budget, the reference spur, the bleed slices 
      - medium
      - The bandwidth figures also come from a short bench of their own (the pump's characterisation, the oscillator's runs at the searched codes, the filter's values and the linear loop), whose rows bandwidth_bench_low and bandwidth_bench_high hold the same limits as bandwidth_low and bandwidth_high. The pump fault fails bandwidth_bench_high there. The specification's rows stay on the model bench, which prints the same figures from the same code.
      - the pump fault's row in signoff/skilo.toml; bandwidth bench at every corner
+
+Review of the loop at every channel
+-----------------------------------
+
+The tree that mends the close, locks from reset at 1452, 1472 and 1492 MHz, puts the pump on the rippled rail, measures the pump's charge law and drives the divider at the search's top was read by one reviewer, with numpy transcriptions of skilo_ctrl's modulator, of the close, of a linear loop with the project's filter, pump and bleed, and of the band search on the logic bench's oscillator table. One whole CI run of the landed tree (commit b1cb7a6) was made on a clean clone on a quiet 8-core machine, and model runs at three more channels on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F13
+     - The close's first extra LO cycle corrects a fixed 0.6 ns, while the lag after the close also carries the modulator's pending phase and the stale ratio that m and a hold from the fill's last edge. The 8-cycle fill steps the modulator 6 or 7 times, set by where fdiv sits when the search ends. The model's lock from reset at ff gave a least vctrl after the close of 0.439 V at 1488.912 MHz (DAB channel LV), under the 0.45 V row.
+     - high
+     - m and a reset to nint with the divider, the fill counted in divider edges, and the first ratio after the release chosen so that the mean lag after the close is the offset whatever the word and the phase.
+     - pending (signoff/pending, close_every_channel): the logic bench's close at every DAB channel at both fill counts and the model's lock at its worst channel are not built yet
+   * - F14
+     - The divider's run at the search's top uses each sign-off corner's own top, where the top channel's code sits just above a power of two. With the oscillator table shifted by 4 % either way the search's top swings from 2984 to about 3100 MHz, and at sf_lv_85_plow every search tries code 32, about 3040 MHz, while the mmd bench there runs at 3011.5 MHz.
+     - medium
+     - The search top of a corner or crossing comes from its own oscillator table, or the divider is driven at the highest frequency any in-band search can try over the box.
+     - pending (signoff/pending, divider_own_search_top)
+   * - F15
+     - At sf_lv_85_plow the supply sideband is -48.55 dBc, 8.45 dB inside the -40 dBc limit, and the regulator's share alone is -44.15 dBc, with the pump's share partly cancelling it.
+     - medium
+     - The regulator's rejection at 10 MHz at low headroom raised, or the core's pushing lowered, so that each path alone keeps 10 dB at every crossing.
+     - pending (signoff/pending, sideband_margin)
+   * - F16
+     - Records disagree with their runs or name none: F6's least vctrl above, F8's line and the bend with node A held name no run, and crossings_box does not say that the divider ran at 3011.5 MHz at every crossing.
+     - medium
+     - Each figure corrected and tied to its run.
+     - pending (signoff/pending, records_runs)
+   * - F17
+     - CI grew to about 20,500 s of CPU and 45 minutes on the project's machine (run ci28) and took 1 hour 59 minutes and 53,400 s on a slower one, where the bandwidth bench ran out of its 60 minutes waiting for simulation slots and the pump fault caught nothing. Eighteen attempts had reordered, reniced and slotted the same runs, and the run stayed bound by its CPU.
+     - high
+     - The slot scheduler and the niceness classes are gone, signoff runs as many benches as the machine has cores, each bench keeps a few runs going at a time, and the benches simulate less (README, CI time).
+     - CI's own time and CPU on a clean clone of a quiet machine, and each bench's CPU a corner, in the README's CI section: 39.8 minutes and 16,052 s in run ci33 against 45.1 minutes and 20,507 s in run ci28; the aims of 30 minutes and 10,250 s are pending (signoff/pending, ci_time)

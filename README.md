@@ -44,14 +44,14 @@ Every bench of signoff/skilo.toml that holds the bank simulates its extracted la
 
 ## Results
 
-The figures below come from run ci22, the whole `.ci/run` on a clean clone of commit 9e465fa on 2026-12-23 (started 04:53 UTC, a copy of the shared folder beside it, nothing else running on the machine), except the rows marked with other runs; the tree differs from that commit only in README.md, doc/ and signoff/pending. It ended SIGNOFF OPEN with 31 of 32 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
+The figures below come from run ci33, the whole `.ci/run` on a clean clone of commit cac5b3d on 2026-12-24 (started 07:01 UTC, a copy of the shared folder beside it, nothing else running on the machine); the tree differs from that commit only in README.md, doc/, signoff/pending and a comment in signoff/skilo.toml. Run ci32 (commit 07bd2c0, which differs in how many runs the model and vco benches keep going at once) printed every figure the same. It ended SIGNOFF OPEN with 31 of 32 items met; the one open item is startup_gain at ss_m40, a row of our own in signoff/pending. All 22 binding rows of the specification are met at tt, ss_m40 and ff, and the three planted faults were caught. The bank is simulated as its extracted layout (capacitance only) in every bench that holds it, and every other block as its schematic. Model figures come from the behavioural loop fitted to transistor runs of the same corner in the same bench. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_m40 | ff | From |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 2904 | 2687.7 | 2575.2 | 2810.8 | vco bench, transistors, extracted bank |
-| range_high, highest frequency (MHz) | at least 2984 | 3154.8 | 3061.6 | 3258.8 | the same |
-| code_overlap (%) | at least 25 | 55.9 | 55.3 | 56.0 | the same |
-| kvco_flatness, stretch (%) | at most 10 | 3.09 | 4.32 | 2.47 | the same |
+| range_low, lowest frequency (MHz) | at most 2904 | 2687.6 | 2575.2 | 2810.8 | vco bench, transistors, extracted bank |
+| range_high, highest frequency (MHz) | at least 2984 | 3154.7 | 3061.2 | 3259.0 | the same |
+| code_overlap (%) | at least 25 | 55.9 | 55.1 | 56.1 | the same |
+| kvco_flatness, stretch (%) | at most 10 | 3.16 | 4.48 | 2.46 | the same |
 | startup_gain, our own | at least 2 | 2.20 | 1.42 | 2.54 | vco bench, start-up runs, extracted bank |
 | bandwidth_low (MHz) | at least 1.0 | 1.304 | 1.108 | 1.387 | model bench, linear loop fitted on the extracted bank over the searched codes |
 | bandwidth_high (MHz) | at most 2.0 | 1.554 | 1.484 | 1.623 | the same |
@@ -60,34 +60,36 @@ The figures below come from run ci22, the whole `.ci/run` on a clean clone of co
 | bandwidth_bench_low to bandwidth_bench_high, our own (MHz) | 1.0 to 2.0 | 1.304 to 1.554 | 1.108 to 1.484 | 1.387 to 1.623 | bandwidth bench, the same linear loop from its own runs |
 | jitter, I/Q, 10 kHz to 10 MHz (ps) | at most 2.0 | 1.32 | 1.24 | 1.40 | model bench, an estimate from simulated sensitivities and device noise |
 | ref_spur, pump code 1 (dBc) | at most -45 | -54.4 | -57.5 | -50.6 | model bench, detector, pump and filter on transistors |
-| frac_spur, stretch (dBc) | at most -45 | -75.5 | -74.3 | -74.1 | model bench, model through the pump's charge law, worst of 21 in-band words (1488.0, 1488.1 and 1488.0 MHz) |
+| frac_spur, stretch (dBc) | at most -45 | -75.4 | -72.3 | -74.2 | model bench, model through the pump's charge law, worst of 21 in-band words (1488.0, 1488.1 and 1488.0 MHz) |
 | charge_bend_pct, the charge law's bend (%) |  | 0.84 | 0.26 | 1.34 | model bench, detector, pump and filter on transistors |
 | lock_time, worst of 1452, 1472, 1492 MHz (us) | at most 100 | 89.83 | 92.38 | 88.71 | model bench, model |
 | lock output rises, worst channel (us) |  | 124.8 | 124.8 | 124.8 | the same |
-| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.492 | 0.525 | 0.470 | the same |
+| lock_vctrl_min, least vctrl after the close, our own (V) | at least 0.45 | 0.491 | 0.524 | 0.469 | the same |
 | model_settled | 1 | 1 | 1 | 1 | model bench, model oscillator and dividers with the transistor detector, pump and filter |
 | settled at (us) |  | 9.92 | 10.88 | 8.54 | the same |
 | lock_tt, lock_corners: locked | 1 | 1 | 1 | 1 | loop bench, transistors |
-| base run drift over the lock cycles (mV) | at most 25 | 15.2 | 15.0 | 14.6 | the same |
-| correction after the step (mV) | negative | -25.6 | -25.2 | -26.6 | the same |
-| model_agreement (%) | at most 20 | 9.00 | 4.53 | 12.76 | loop bench, model against transistors |
+| base run drift over the lock cycles (mV) | at most 25 | 12.4 | 17.4 | 11.0 | the same |
+| correction after the step (mV) | negative | -25.6 | -25.0 | -26.6 | the same |
+| model_agreement (%) | at most 20 | 8.30 | 3.75 | 12.68 | loop bench, model against transistors |
 | power (mW) | at most 50 (tt) | 25.5 | 18.3 | 34.9 | loop bench, transistors |
 | pump_mismatch, mean +- 3 sigma of 30 samples (%) | within +-5 | -1.17 and 1.72 | -1.57 and 1.64 | 0.37 and 1.77 | pump bench, transistors |
 | pump_gain, Icp R1 / vref, our own | 4.23 to 5.73 | 4.94 | 4.96 | 4.90 | pump bench, transistors |
 | offset at codes 0, 1, 3, 7, our own (ns) | 1.5 to 2.5 | 1.83 | 1.83 | 1.82 | pump bench, transistors (code 7 shown; the others within 0.02 ns) |
 | divider_ratios, wrong periods | 0 | 0 | 0 | 0 | mmd bench, transistors |
 | divider_search_top, our own, wrong periods at the search's highest frequency | 0 | 0 | 0 | 0 | mmd bench, transistors, at 3009.6, 3011.3 and 3007.9 MHz on the tank's least swing |
-| supply_spur (dBc) | at most -40 | -68.64 | -64.28 | -71.32 | ripple bench, transistors, extracted bank, with the detector, pump and filter in lock |
+| supply_spur (dBc) | at most -40 | -69.55 | -63.19 | -74.91 | ripple bench, transistors, extracted bank, with the detector, pump and filter in lock |
 | logic_bench failures | 0 | 0 |  |  | logic bench, RTL in Verilator and Icarus |
 | flow_setup, slow corner (ns) | at least 0 | 1.113 |  |  | flow bench, stock OpenROAD flow |
 | flow_hold, fast corner (ns) | at least 0 | 0.190 |  |  | the same |
 | flow_routed, violations | 0 | 0 |  |  | the same |
 
+Against run ci22 some figures moved past their last digit, each with a change to what its bench simulates (runs ci22 and ci33): the band's ends, the overlap and the gain spread by up to 0.47 MHz and 0.16 points, because the band runs now read 1.5 ns after a larger kick (Oscillator and bank in doc/failures.md); the loop pair's drift, correction and agreement, at a 16 ps step with a stretched reference (Closed loop on transistors below); supply_spur, with the oscillator's load step taken up and the fit from 60 ns (Supply sideband below); lock_vctrl_min, from the lock on the digital oscillator (Lock from reset and settling below); and frac_spur at ss_m40, -74.3 to -72.3 dBc, a stretch row whose move was not traced (the charge-law run and the budget's code did not change, and the pump's fit did by 0.2 % in its down current's slope).
+
 ### Loop bandwidth
 
 The filter's zero sits at 1.5 us (R1 15 kOhm, C1 100 pF, C2 1 pF, R3 5 kOhm, C3 1 pF), where the first cut had it at 1.8 us (12 kOhm, 150 pF, 6 pF). The pump's output carries 1.5 to 4 pF of its own over the locked vctrl (its wide cascodes, enabled or not, leave saturation towards the window's ends), which sits on node A beside C2. The pump's characterisation reads that capacitance at 13 voltages from 0.3 to 1.5 V at each corner; the model puts it on node A at its value at the run's starting vctrl, and the linear loop adds it to C2 at each code's locked vctrl, so C2 itself is one 1 pF unit. C1 is as small as the 1.5 dB peaking row allows at ff (linear loop on the ff channels of run s2: 1.68, 1.50 and 1.36 dB with C1 at 80, 90 and 100 pF), and R1 centres the bandwidth in its window. Each 1 MHz channel from 1452 to 1492 MHz is judged at the code that skilo_ctrl's keep rule gives with every count rounded down, and at the code that counts rounded up give where that differs, each at the vctrl where it locks the channel. The model bench prints every channel's codes, locked vctrl and bandwidth, and the least and greatest locked vctrl.
 
-The bandwidth bench (scripts/bandwidth_bench.tcl) gives the same figures without the model's fit: the pump's characterisation with its output capacitance, the oscillator runs at the codes that reach the channels (started at the code that the bank's end codes predict for the reset channel), the filter's values and the linear loop, all at the corner. In run ci20b its figures equal the model bench's at every corner. It took 333 to 409 s of CPU a corner alone (runs bw/tt, bw/ss_m40 and bw/ff) and 506 to 624 s in CI, most of it in 14 to 18 oscillator runs of about 17 s each, over the 300 s aimed at. Its rows bandwidth_bench_low and bandwidth_bench_high hold the specification's limits, so the planted pump fault, a reference resistor half its drawn length that doubles every pump current, moves a row of the model without rerunning the settling run: it reads 2.225 MHz at ff and 2.112 MHz at tt against 2.0 (runs bw/faulted_ff and bw/faulted_tt).
+The bandwidth bench (scripts/bandwidth_bench.tcl) gives the same figures without the model's fit: the pump's characterisation with its output capacitance, the oscillator runs at the codes that reach the channels (started at the code that the bank's end codes predict for the reset channel), the filter's values and the linear loop, all at the corner. In run ci20b its figures equal the model bench's at every corner. Most of its CPU goes to the oscillator runs of the band walk, 13 to 18 a corner, at most four at a time. The walk stops a direction at the code that its two nearest measured codes put beyond the channels, or within half a code's step of them, and the end codes, which only choose where the walk starts, are read 5 ns after their start. The pump's output capacitance is swept in a deck of its own with one pump. That took the oscillator points from 126,858 to 102,488 at tt (runs bw_before_tt and bw_final_tt), about 89,000 at ss_m40 and 122,000 at ff, with every bandwidth, peaking and margin figure the same to its printed digit. Each oscillator run starts from an .ic that leaves a varactor gate about 0.16 V low, which relaxes through 18.6 kOhm with a time constant of about 19 ns, so the frequency still drifts while the run is read: at code 24 at tt an 80 ns start read the gain at the reset channel 3.5 % higher than today's 20 ns start (signoff/pending, osc_gain_settling). Its rows bandwidth_bench_low and bandwidth_bench_high hold the specification's limits, so the planted pump fault, a reference resistor half its drawn length that doubles every pump current, moves a row of the model without rerunning the settling run: it reads 2.225 MHz at ff and 2.116 MHz at tt against 2.0 (runs bw/faulted_ff and bw_fault_tt).
 
 R1 was chosen on the model benches of runs m0 (tt, ss_m40, ff, on the extracted bank), whose linear loops were recomputed over the searched codes with R1 scaled to 15 kOhm: the locked vctrl runs from about 0.63 to 1.08 V, and at ss_m40 the channels whose search can end on the code above lock it near 1.05 to 1.08 V, where the varactors' gain has fallen and which give the least bandwidth. `make crossings-model` judges the same rows at the six crossings (doc/crossings.md).
 
@@ -105,7 +107,7 @@ The figures are from runs f7b/*_8 on the tree of commit 9e465fa, and run ci22 re
 
 ### Closed loop on transistors
 
-The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3 and trtol 7. The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. Over the divider's first edges after the release they follow its wander, from the modulator's own ratios in the model's long run (loopdeck::walk), the same in the model and transistor runs, base and stepped. With the modulator started in its filled state, the wander leaves one edge to move: the divider loads the longer first ratio one period after the modulator gives it, so its second edge comes early, and that reference edge moves 0.90 ns earlier at every corner (runs after/loop_*). The pump's bleed flows all the time and hold steers it between node A and a dummy cascode, as the slices are, so it is at its 70 uA within 2 ns of the release; switched at its source it took about 150 ns, and the transistor pair rode 40 mV above the model after the preset start (doc/failures.md). The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
+The loop bench runs two closed-loop transistor runs side by side from preset, one with a 100 ps late reference from the fourth cycle, each over 3 warm-up and 20 measured cycles at reltol 1e-3, trtol 7 and a 16 ps maximum step. Trapezoidal integration runs an LC tank slower the longer its step, by atan(pi f h) / (pi f h), so the transistor runs' reference period is stretched by the ratio of that factor at 16 ps to that at 6 ps (0.62 % at the reset channel, loopdeck::trapRatio), and the pair locks at the vctrl where the earlier 6 ps pair did. On the oscillator's own runs at code 25 and tt the law gave the measured frequency within 0.02 MHz up to 14 ps and 0.05 MHz (about 3 mV of vctrl) at 16 ps, and 0.2 MHz off at 20 ps (runs warp/*). The pair then takes 15,800 points a run against 41,200 at 6 ps. At tt its figures read locked 1, a drift of 12.55 mV against 15.16, a correction of -25.56 against -25.61 mV, an agreement of 8.56 against 9.00 % and 25.47 against 25.49 mW (runs before_tt and s16_tt), and at ss_m40 and ff a drift of 17.42 and 10.63 mV and an agreement of 3.94 and 13.03 % (runs s16_*). The model's step response peaks near the tenth cycle after the step, so 20 measured cycles cover it. The reference edges are placed so that the divider lags them by the offset of the model's settled run at that corner. Over the divider's first edges after the release they follow its wander, from the modulator's own ratios in the model's long run (loopdeck::walk), the same in the model and transistor runs, base and stepped. With the modulator started in its filled state, the wander leaves one edge to move: the divider loads the longer first ratio one period after the modulator gives it, so its second edge comes early, and that reference edge moves 0.90 ns earlier at every corner (runs after/loop_*). The pump's bleed flows all the time and hold steers it between node A and a dummy cascode, as the slices are, so it is at its 70 uA within 2 ns of the release; switched at its source it took about 150 ns, and the transistor pair rode 40 mV above the model after the preset start (doc/failures.md). The loop bench's fit sweeps the preset code alone and takes its neighbours at 0.85 V, because it runs the model only at the preset code. `make loop-long CORNER=tt` runs the finer pair, 40 measured cycles at reltol 1e-4.
 
 In run ci15 every divider period of the ten lock cycles held the ratio the modulator asked, the step run's vctrl ended below the base run's (the right sign) at every corner, the base run's four-cycle mean of vctrl moved 14.2, 15.5 and 18.1 mV against the 25 mV bound, and the model's step response agreed with the transistors' within 9.46, 3.12 and 12.88 % of their peak (tt, ss_m40, ff). Run ci13, before the two mends, read drifts of 30.1, 58.5 and 28.3 mV and agreements of 23.30, 20.69 and 19.82 %.
 
@@ -115,27 +117,27 @@ The model bench runs the lock from reset at 1452, 1472 and 1492 MHz, each from a
 
 | Corner | Channel (MHz) | lock_time_us | lock_flag_us | Band | Settled vctrl (V) | Least vctrl after the close (V) | Write, start-up, search, settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 1452 | 88.75 | 124.828 | 30 | 0.8565 | 0.7636 | 1.6, 2.7, 77.6, 6.9 |
-| tt | 1472 | 89.83 | 124.828 | 24 | 0.7606 | 0.6839 | 1.6, 2.7, 77.6, 8.0 |
-| tt | 1492 | 89.46 | 124.828 | 19 | 0.8253 | 0.4921 | 1.6, 2.7, 77.6, 7.6 |
-| ss_m40 | 1452 | 92.38 | 124.839 | 16 | 0.7181 | 0.6531 | 1.6, 2.7, 77.6, 10.5 |
-| ss_m40 | 1472 | 91.58 | 124.839 | 12 | 0.9385 | 0.6036 | 1.6, 2.7, 77.6, 9.7 |
-| ss_m40 | 1492 | 86.50 | 124.839 | 7 | 0.8390 | 0.5252 | 1.6, 2.7, 77.6, 4.6 |
+| tt | 1452 | 88.75 | 124.828 | 30 | 0.8565 | 0.7635 | 1.6, 2.7, 77.6, 6.9 |
+| tt | 1472 | 89.83 | 124.828 | 24 | 0.7606 | 0.6840 | 1.6, 2.7, 77.6, 8.0 |
+| tt | 1492 | 89.50 | 124.828 | 19 | 0.8253 | 0.4914 | 1.6, 2.7, 77.6, 7.6 |
+| ss_m40 | 1452 | 92.38 | 124.839 | 16 | 0.7181 | 0.6532 | 1.6, 2.7, 77.6, 10.5 |
+| ss_m40 | 1472 | 91.58 | 124.839 | 12 | 0.9385 | 0.6027 | 1.6, 2.7, 77.6, 9.7 |
+| ss_m40 | 1492 | 86.50 | 124.839 | 7 | 0.8390 | 0.5243 | 1.6, 2.7, 77.6, 4.6 |
 | ff | 1452 | 88.04 | 124.818 | 48 | 0.8164 | 0.7309 | 1.6, 2.7, 77.6, 6.2 |
-| ff | 1472 | 88.00 | 124.818 | 41 | 0.7547 | 0.6279 | 1.6, 2.7, 77.6, 6.1 |
-| ff | 1492 | 88.71 | 124.818 | 35 | 0.8110 | 0.4698 | 1.6, 2.7, 77.6, 6.8 |
+| ff | 1472 | 88.00 | 124.818 | 41 | 0.7547 | 0.6273 | 1.6, 2.7, 77.6, 6.1 |
+| ff | 1492 | 88.71 | 124.818 | 35 | 0.8110 | 0.4692 | 1.6, 2.7, 77.6, 6.8 |
 
-The figures are from the model bench's lock runs at tt (run runs/lock_tt) and from the same decks at ss_m40 and ff on the fits of run ci22 (runs exp/ab_*). On lo.va, as in run ci22, the lock time read the same at every channel except 1492 MHz at tt (89.42 us), 1472 MHz at ss_m40 (91.46 us) and 1452 MHz at ff (88.00 us), and the least vctrl after the close 0.4875, 0.5253 and 0.4699 V at the worst channel.
+The figures are from run ci33. In runs of the same decks on earlier fits, made before the pump's characterisation was cut (runs runs/lock_tt and exp/ab_*), the least vctrl after the close read 0.4921, 0.5252 and 0.4698 V at the worst channel. On lo.va, as in run ci22, the lock time read the same at every channel except 1492 MHz at tt (89.42 us), 1472 MHz at ss_m40 (91.46 us) and 1452 MHz at ff (88.00 us), and the least vctrl after the close 0.4875, 0.5253 and 0.4699 V at the worst channel.
 
 The settling run (model_settled) keeps the model's dividers and takes the detector, pump and filter as transistors, with XSPICE's digital oscillator on the preset code's table, at trtol 1 with KLU and without device bypass. The reference steps 2 ns late two cycles after the preset start. At trtol 2 with bypass, as the run was before, the LO error over 8 us windows fell within 1 kHz by about 9 us and then wandered to -1.26 kHz at tt and -1.42 kHz at ss_m40 (runs after/model_* and exp/long), so model_settled read 0 at those corners; trtol 1 without bypass stayed within 0.42 kHz at ss_m40 and settled at 10.71 us (run exp/ss_A, doc/failures.md). In run ci22 ss_m40 settled at 10.88 us, and with the 2 us hold and half an 8 us window that needs 16.88 us, so the run is 1700 cycles (17.7 us). Most of its 190 time points a cycle come from the detector's and pump's transistors switching (the delay chains, the reset and the pump's switches, in steps of 5 to 20 ps at trtol 1); the oscillator's and divider's edges are events and force none. A smaller reference step would settle sooner: at tt, 1 ns and 0.5 ns settled at 7.88 and 7.25 us against 9.92 us for 2 ns (runs exp/st_*), but the run keeps the 2 ns step. Run ci15, with the old close, trtol 2 and bypass, settled at 10.13, 12.75 and 10.04 us.
 
 | Corner | Settled at (us) | Held (us) | Final error (Hz) | Least vctrl (V) | Points |
 |---|---|---|---|---|---|
-| tt | 9.92 | 4.29 | -577 | 0.282 | 327908 |
-| ss_m40 | 10.88 | 3.33 | -602 | 0.295 | 352656 |
-| ff | 8.54 | 5.67 | -654 | 0.351 | 320316 |
+| tt | 9.92 | 3.79 | -480 | 0.282 | 318555 |
+| ss_m40 | 10.88 | 2.83 | -444 | 0.295 | 342579 |
+| ff | 8.54 | 5.17 | -555 | 0.351 | 311163 |
 
-The table is from the 1750-cycle runs of run ci22. At 1700 cycles each run holds 0.52 us less, and at tt the final error reads -480 Hz (run ci22's tt run cut at 1700 cycles).
+The table is from the 1700-cycle runs of run ci33. The 1750-cycle runs of run ci22 settled at the same times and held 0.5 us more.
 
 ### Controller and crossings
 
@@ -147,7 +149,7 @@ The logic bench closes skilo_ctrl around a behavioural loop whose oscillator tab
 
 The pump's bleed is made of one 35 uA slice beside each 200 uA slice, enabled by the same code bit, so the detector's lock offset (the bleed's current times the 96 MHz period over the up current) is about 1.82 ns at every code. The pump bench prints it at codes 0, 1, 3 and 7 (offset_ns_codeN, with bleed_ua_codeN beside it), and rows of our own hold it within 1.5 to 2.5 ns at every corner on the nominal run. Hold steers each enabled slice between node A and a dummy cascode, and a slice whose bit is clear stays on its dummy cascode. At code 1 the bleed is back within 1 % 2 ns after the release, as before; at code 7 it takes 4.2 ns at tt and 8.5 ns at ff, because the release kicks the cascode bias.
 
-The model bench measures the reference spur on the transistor detector, pump and filter at pump codes 1, 0 and 7, with ref and fdiv at 96 MHz through kit buffers and the filter started at the preset code's vctrl. The lock offset is found, not assumed: two 26-cycle runs either side of the bleed's charge over the up current give C1's drift, a third run at the interpolated zero gives the figure, and it must drift less than 25 ps's worth with its ripple agreeing within 0.2 dB over the two halves of its window. The lock offset comes out 0.08 to 0.11 ns beyond the bleed's charge over the pump current at every code. The 96 MHz component of vctrl over 16 whole cycles, with the linear drift taken out, sets the FM sideband through the oscillator's gain at the code that serves the reset channel, and the row reads it at the I/Q outputs, 6 dB below the oscillator's (ref_spur_osc_dbc). In runs of the detector, pump and filter alone on the netlists of an earlier CI run (spur/*), code 1 read -53.9, -56.5 and -51.7 dBc at tt, ss_m40 and ff. With the bleed following the code the ripple grows with it (11, 22 and 87 mV peak at codes 0, 1 and 7 at tt), so code 7 reads -42.4 dBc at tt and -40.4 at ff, outside -45 (signoff/pending, ref_spur_code7). Each code costs about 3 minutes of CPU beside the settling run.
+The model bench measures the reference spur on the transistor detector, pump and filter at pump codes 1, 0 and 7, with ref and fdiv at 96 MHz through kit buffers and the filter started at the preset code's vctrl. The lock offset is found, not assumed: two 20-cycle runs either side of the bleed's charge over the up current give C1's drift, a third run at the interpolated zero gives the figure, and it must drift less than 25 ps's worth with its ripple agreeing within 0.2 dB over the two halves of its window. The lock offset comes out 0.08 to 0.11 ns beyond the bleed's charge over the pump current at every code. The 96 MHz component of vctrl over 16 whole cycles, with the linear drift taken out, sets the FM sideband through the oscillator's gain at the code that serves the reset channel, and the row reads it at the I/Q outputs, 6 dB below the oscillator's (ref_spur_osc_dbc). In runs of the detector, pump and filter alone on the netlists of an earlier CI run (spur/*), code 1 read -53.9, -56.5 and -51.7 dBc at tt, ss_m40 and ff. With the bleed following the code the ripple grows with it (11, 22 and 87 mV peak at codes 0, 1 and 7 at tt), so code 7 reads -42.4 dBc at tt and -40.4 at ff, outside -45 (signoff/pending, ref_spur_code7). Each code costs about 3 minutes of CPU beside the settling run.
 
 ### Oscillator start-up
 
@@ -168,7 +170,7 @@ The jitter budget (scripts/budget.py, numpy and scipy) adds up the phase noise a
 | Divider, detector | 300 fs rms a reference edge each, an assumed floor (signoff/pending, budget_divider_term) | closed-loop low-pass |
 | Reference | an assumed 96 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, falling 20 dB a decade to a -155 dBc/Hz floor | N squared, closed-loop low-pass |
 
-The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node 36 times with 1 % of its peak charge, once every 10 cycles at phases stepped over the cycle, and reads the impulse sensitivity function from the phase each kick leaves. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt (code 24, 2.955 GHz, run oscnoise/tt4) it gave -125.0 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 458 s of CPU. The charge a cycle against fdiv's lag comes from one transistor run of the detector, the pump at code 1 and the filter at the lock's vctrl: 17 lags over 1.6 ns either side of the lock offset, each measured twice, with node A clamped between pulses to its level before a locked pulse, so that the pump's own output capacitance holds the same charge at the start of every cycle (about 60 s of CPU a corner, beside the settling run). The bench prints the law's bend (charge_bend_pct, the largest departure from its best straight line as a share of the charge at the offset), and the budget interpolates the law for the phase, the fold and the fractional spur and fails on a lag outside it. frac_spur_dbc is the worst tone over the reset word and the 20 words 10 kHz, 100 kHz, 500 kHz and 2 MHz above 1/8, 1/4, 1/3, 3/8 and 1/2 of the fraction (1452 to 1488 MHz), with the word's LO (frac_spur_lo_mhz) and the noise floor beside it. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
+The oscillator's free-running phase noise comes from one transient of the oscillator with its regulator, extracted bank and divide-by-two, which kicks one tank node with 1 % of its peak charge, four double kicks and then 20 kicks 5 cycles apart at phases stepped over the cycle, at 100 points a cycle, and reads the impulse sensitivity function from the phase each kick leaves. After a kick the amplitude settles with a time constant of about 1.1 cycles and drags the phase meanwhile, so the fit takes that tail as a decaying exponential and reads the phase from one cycle after the kick; on the earlier run's 36 kicks, read that way, the function came within 0.7 % rms of the one read after 4 cycles. .noise at 16 points of the cycle, with the tank nodes and vreg held at their values there, gives each device's white noise at the oscillation frequency and its flicker noise at the offset, and the two are combined in the Hajimiri-Lee form with the cyclostationary weighting and the correlation between the two tank nodes. The other node's sensitivity is taken from symmetry. At tt (code 24, 2.955 GHz) it gives -124.96 dBc/Hz at 1 MHz at the oscillator, the core's devices giving three quarters of the white noise and the coil a quarter, for 91 s of CPU (run osc_tt_dec2), where 36 kicks every 10 cycles at 200 points a cycle gave -125.03 dBc/Hz for 273 s (run osc_tt_orig_quiet). The charge a cycle against fdiv's lag comes from one transistor run of the detector, the pump at code 1 and the filter at the lock's vctrl: 17 lags over 1.6 ns either side of the lock offset, each measured twice, with node A clamped between pulses to its level before a locked pulse, so that the pump's own output capacitance holds the same charge at the start of every cycle (about 60 s of CPU a corner, beside the settling run). The bench prints the law's bend (charge_bend_pct, the largest departure from its best straight line as a share of the charge at the offset), and the budget interpolates the law for the phase, the fold and the fractional spur and fails on a lag outside it. frac_spur_dbc is the worst tone over the reset word and the 20 words 10 kHz, 100 kHz, 500 kHz and 2 MHz above 1/8, 1/4, 1/3, 3/8 and 1/2 of the fraction (1452 to 1488 MHz), with the word's LO (frac_spur_lo_mhz) and the noise floor beside it. The pushing is the low-frequency value over the whole band, so the regulator term reads high above the varactor-bias low-pass.
 
 With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.32, 1.24 and 1.40 ps at tt, ss_m40 and ff, the law bending by 0.84, 0.26 and 1.34 % and folding 0.54, 0.27 and 0.76 ps of the modulator's noise into the band, and frac_spur_dbc read -75.5, -74.3 and -74.1 dBc, at 1488.0 to 1488.1 MHz, 9 to 18 dB above its floor; taken as Icp times the width, the same inputs gave 1.20, 1.21 and 1.18 ps. Held within 10 mV, node A changed the bend by less than 0.1 points, so the bend comes from the shortest up pulses, under about 1 ns, which deliver 2 to 10 fC less than the straight line. Before the law, at tt (runs budget/tt and oscnoise/osc_tt2), the budget gave 1.11 ps: regulator 0.79, modulator 0.57, pump up 0.37, bleed 0.37, pump down 0.08, oscillator 0.07, reference 0.06, divider and detector 0.06 each and filter 0.04 ps, with no fold, and frac_spur_dbc -85.9 dBc at its noise floor on near-integer words outside the band. On the 36-unit core that was tried (run full/model_tt) the regulator term grew to 1.32 ps with -231 MHz/V of pushing, and the total to 1.49 ps.
 
@@ -178,31 +180,17 @@ With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.
 
 ### CI time
 
-CI is timed on a clean clone with nothing else running on the machine, as the landing runs it. Run ci22 (commit 9e465fa) took 48.3 minutes from start to end and 21,126 s of CPU (user and system, /usr/bin/time over `.ci/run`), against 45 minutes, so ci_time stands in signoff/pending. The builds and make test, whose files now run side by side, took 72 s before the sign-off started, against about 174 s in run ci21b. signoff/skilo.toml took 2824 s (the specification 2492 s, the faults 331 s) beside signoff/bank.toml. The ripple bench's runs wait for simulation slots behind the model and loop benches, so its sideband runs began 36 minutes in and ended the specification stage. Run ci22b, with those runs outside the slots (commit 5802496), took 50.6 minutes and 23,269 s, every bench taking 7 to 35 % more CPU, so the slots were kept. The landing of commit 38cfd56 took 42.4 minutes, where run ci21b of the same code took 45.6 minutes and 20,302 s. Run ci23 (commit 22c0501, the code of ci22) took 45.9 minutes and 20,530 s, and the landing of that commit 45.0 minutes. After the machine restarted, the benches took 2.2 to 3.0 times their CPU of run ci23 (runs ci24 and ci25), and one oscillator characterisation run alone took 31.2 s of user time where one alone took 18.1 s before (runs exp/conc, not the same deck). Run ci24 (commit bee0c86, with a wait on the machine's runnable count that has since been taken out) took 115.3 minutes and 48,150 s and failed, because the bandwidth bench's runs never got a slot before its 60 minutes ran out. Run ci25 (commit 3ca7daf, the slots as in ci23) starved the same way: the oscillator and bandwidth benches' later runs waited behind one first run after another, the bandwidth bench ran out of its time at every corner, and the run was stopped 99 minutes in. A later run now yields to waiting first runs for 300 s at most (doc/failures.md, CI time, fifteenth attempt). The landing of that code (commit 8c4436e) failed after 6904 s and 49,050 s of CPU on a slower machine, the bandwidth bench again without a value; on a faster one, run ci27 of the same commit took 47.1 minutes and 20,000 s, SIGNOFF OPEN. Run ci28 (commit d08c284: first runs in the order they asked, the bandwidth and ripple benches first, the loop bench's pair outside the slots) took 45.1 minutes and 20,507 s, with the loop bench's pair ending the specification stage 9 minutes after every other bench. Run ci29 (commit 4278e1c: the loop bench urgent, the model bench's fit in a slot) took 47.5 minutes and 21,120 s, its model bench's fit queued and its settling runs ending the stage. Run ci30 (commit f4fac56: the loop bench urgent, the model bench's fit outside the slots) took 48.6 minutes and 21,273 s, the loop bench's pairs holding six slots while the other benches' runs waited. The code is back to that of run ci28, the shortest of the four (doc/failures.md, CI time, sixteenth to eighteenth attempts); the run is bound by its CPU, about 43 minutes on 8 cores.
+CI is timed as the landing runs it, on a clean clone with nothing else running on the machine. On this machine (8 cores; a 30-million-step Python loop takes 2.2 s alone) run ci33 took 39.8 minutes and 16,052 s of CPU (user and system, /usr/bin/time over `.ci/run`) and ended SIGNOFF OPEN, where run ci28 of commit d08c284 took 45.1 minutes and 20,507 s on a machine of the same speed. The builds and make test took 79 s, signoff/skilo.toml 2310 s (the specification 2050 s, the faults 259 s) beside signoff/bank.toml. signoff runs as many benches at once as the machine has cores, and each command bench keeps a few ngspice runs going: the model and vco benches two, the bandwidth bench four, the loop bench its pair. The run is still bound by its CPU: the machine's load average stood at 11 to 16 on its 8 cores for most of it, so the settling runs, its longest chain, took 1,794 to 1,860 s where one took 1,287 s in a model bench run at tt under less load (run base/model_tt), and the aims of 30 minutes and 10,250 s stand in signoff/pending (ci_time). The command benches print their children's CPU (bench_cpu_s), and the longest run's analysis time is elapsed time under the run's load:
 
-The command benches' runs wait for one of eight simulation slots (scripts/slot.sh), because runs crowded onto the cores each cost more CPU: 24 copies of one oscillator run side by side each took 1.29 times the CPU of eight. First runs (the model, loop, bandwidth and ripple benches', at niceness -5) take a free slot before later runs (the vco bench's), in the order they asked, and a later run yields for 300 s at most, then takes any free slot. The settling run takes no slot and runs at niceness -20, the model bench's fit, which it waits on, runs at -10 without a slot (its logic libraries build beside its sweeps), and so does the loop bench's transistor pair.
+| Bench | tt (s) | ss_m40 (s) | ff (s) | ci28, tt / ss_m40 / ff (s) | Longest run, points and elapsed time at tt / ss_m40 / ff |
+|---|---|---|---|---|---|
+| model | 2290 | 2240 | 2342 | 2501 / 2662 / 2623 | settling run: 318,555 / 342,579 / 311,163 points, 1822 / 1860 / 1794 s |
+| loop | 849 | 868 | 825 | 1167 / 1155 / 1205 | transistor pair's base run: 15,764 / 15,781 / 15,773 points, 595 / 597 / 569 s |
+| vco | 307 | 338 | 309 | 710 / 864 / 706 | four band decks of 16 codes each, two at a time |
+| bandwidth | 496 | 413 | 452 | 530 / 449 / 526 | one oscillator run of the walk: 6,654 points, 26 to 78 s |
+| ripple | 470 | 504 | 464 | 464 / 492 / 454 | sideband run: 427 / 488 / 470 s |
 
-The command benches print their children's CPU (bench_cpu_s), in run ci28 (commit d08c284, the code of this tree):
-
-| Bench | tt (s) | ss_m40 (s) | ff (s) | Longest part |
-|---|---|---|---|---|
-| model | 2501 | 2662 | 2623 | the settling run |
-| loop | 1167 | 1155 | 1205 | two 23-cycle transistor runs side by side |
-| vco | 710 | 864 | 706 | 130 band runs in four processes, two start-up runs |
-| bandwidth | 530 | 449 | 526 | 15 to 18 oscillator runs at the codes that reach the channels |
-| ripple | 464 | 492 | 454 | the 300 ns sideband run with the detector, pump and filter in lock |
-
-The pump fault repeats the bandwidth bench at every corner, 551 to 629 s of CPU a corner in run ci22. The other benches (pump with its 93 runs, mmd, ldo, buf, bank, pfd), the logic bench, the flow (609 s) and the other faults took the rest; signoff does not report them one by one. The long runs of run ci22, with ngspice's elapsed analysis time under the CI load:
-
-| Run | tt | ss_m40 | ff |
-|---|---|---|---|
-| settling run (model) | 327908 points, 1147 s | 352656 points, 1244 s | 320316 points, 1148 s |
-| lock from reset at 1452 MHz (model) | 743813 points, 148 s | 646982 points, 114 s | 557939 points, 116 s |
-| lock from reset at 1472 MHz (model) | 592732 points, 93 s | 710028 points, 97 s | 608442 points, 100 s |
-| lock from reset at 1492 MHz (model) | 567302 points, 134 s | 616934 points, 123 s | 528037 points, 121 s |
-| transistor pair, base run (loop) | 41162 points, 607 s | 41203 points, 552 s | 41147 points, 598 s |
-| transistor pair, stepped run (loop) | 41161 points, 585 s | 41198 points, 539 s | 41146 points, 563 s |
-| the fit's longest run (model) | 88 s | 88 s | 81 s |
+The pump fault repeats the bandwidth bench at every corner in the faults stage. The deck benches (pump with its 93 runs, mmd, and ldo, buf, bank and pfd, which no row uses), the logic bench, the flow and the other faults took the rest; signoff does not report them one by one.
 
 ## Plots
 
@@ -221,11 +209,11 @@ The plots in doc/plots were drawn by `python3 scripts/plots.py build/signoff/ski
 On a fresh machine, beside the sign-off tool:
 
 ```
-make loop CORNER=tt     # netlist the xschem top and run the closed loop on transistors
+make loop CORNER=tt     # draw the bank, then run the closed loop on transistors
 make test               # the project's own tests of its measurements and logic
 ```
 
-`make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf, ripple or bandwidth), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make lock CORNER=ff` runs the fit and the three locks from reset alone. `make spur CORNER=ff` runs the fit, the bandwidth rows and the reference spur at pump codes 0, 1 and 7; a sign-off run takes code 1 alone. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
+Every target that simulates draws the bank first, because each bench that holds it simulates its extracted layout. `make bench BLOCK=vco CORNER=ss_m40` runs one block's bench (vco, bank, pump, pfd, mmd, ldo, buf, ripple or bandwidth), and `make model CORNER=ff` fits the behavioural loop to that corner and runs it. `make lock CORNER=ff` runs the fit and the three locks from reset alone. `make spur CORNER=ff` runs the fit, the bandwidth rows and the reference spur at pump codes 0, 1 and 7; a sign-off run takes code 1 alone. `make logic` runs the controller's self-checking bench and reset test, `make loop-long CORNER=tt` the finer transistor pair, and `make -j2 crossings` the short block benches at the corners of the box. `make crossings-model` runs the model's bandwidth rows at the crossings. `make bank-gds` draws the bank in Magic (build/gds/bank.gds, part of `make build`), and `klayout -zz -r scripts/bank_plot.py` draws doc/plots/bank_layout.png from it. `make flow` runs the controller through the OpenROAD flow, `make budget CORNER=tt` the jitter budget at one corner, and `make datasheet` writes doc/datasheet.md from the last whole sign-off run (build/signoff/skilo, made first when there is none, or DATASHEET_RUN=folder); it refuses a partial run unless DATASHEET_FLAGS=--partial.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs.
 

@@ -20,6 +20,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The bleed was one fixed 70 uA sink while the pump runs 200 uA to 1.6 mA, so the lock offset (the bleed's charge over the pump current) was 3.8 ns at code 0 and 0.55 ns at code 7. From code 2 up it fell inside the modulator's span of about 1.36 ns either way, which brought down pulses back and folded the shaped noise through the pump's mismatch (design review of the landed loop, F2). The bleed is now one 35 uA slice beside each 200 uA slice, enabled at its source by the same code bit and steered by hold as before. A slice whose bit is clear is parked on its dummy cascode, because its idle source gate would otherwise add 4.4 pF to node A at 0.3 V. The pump bench gives 1.81 to 1.84 ns at codes 0, 1, 3 and 7 at tt, ss_m40 and ff (nominal devices) and over 30 mismatch samples at tt. At code 1 the bleed stays at 69.93 uA at tt and is back within 1 % 2 ns after hold falls. At code 7 the release kicks vbnc by 23 mV at ff, so the bleed takes 8.5 ns to come within 1 % (a pump-alone run with node A held at 0.99 V).
 - At sf, 1.71 V and -40 C the pump's reference amplifier had no gain: its regular-threshold pfet mirror load (4/1 at 10 uA) needed 1.30 V between source and gate, which left its drains at 0.40 V and the nfet input pair in triode with 1.212 V on its gate. xref rose to 1.46 V, xmref left saturation and every copy carried about twice its current, so pump_gain read 8.11 and 9.73 at sf_lv_m40_plow and sf_lv_m40_phigh (pump bench at the corners of the box). At ss_m40 the same amplifier already ran 3 % high. The mirror load is now low-threshold: pump_gain reads 5.20 and 5.22 at those two crossings, and the up current at code 1 moved from 398.59 to 395.55 uA at tt, 377.91 to 366.62 uA at ss_m40 and 439.60 to 436.04 uA at ff (runs pumpamp/*, nominal devices).
 - With the bleed following the code, the charge the up pulse returns each cycle grows with the code, and so does the reference-rate ripple on vctrl: 11, 22 and 87 mV peak at codes 0, 1 and 7 at tt (detector, pump and filter on transistors at the lock offset, Kvco of the reset channel's code). At code 7 the spur at the LO reads -42.4 dBc at tt, -45.5 at ss_m40 and -40.4 at ff against -45, where code 1, the code of the bandwidth rows, reads about -54. This is open: the loop's filter is sized for code 1, at which the bandwidth rows hold, and code 7 would need a filter of its own.
+- The pump bench read its output window at 15 voltages in each of its three sweeps, and each point restarted Newton with gmin stepping. The mismatch falls steadily over the window in the nominal run and every sample at the three corners, so its worst lies at an end: five points (0.5 to 1.2 V in 175 mV steps, 0.85 V among them) give every figure and sample statistic to the digit (runs before_pump_* and after_pump_*).
 
 ## Divider
 
@@ -60,6 +61,8 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The supply pushing was about -160 MHz/V at code 32, tt, on the first cut (about -110 from the core and -50 from the varactor gate bias), against the 60 MHz/V that the plan first budgeted. The varactor gates of the core and the bank now take their bias from vreg through a 93 kohm, 2 pF low-pass (0.84 MHz). In the ripple bench at tt, on the schematic bank, shorting that resistor gave -142 MHz/V at 10 MHz and -54.5 dBc, and the low-pass gave -118 MHz/V and -55.7 dBc. The gates' share at 10 MHz was about 24 MHz/V, half the first estimate, and the rest is the core's. At DC both read about -150 MHz/V. The regulator already rejects 26 to 28 dB at 10 MHz at the sign-off corners (ripple bench), twice the 13 dB that the supply sideband needs at 120 MHz/V, so the regulator was not changed.
 - The vco bench kicked the tank with 1 mA and read the frequency from 3 ns on, so it never showed whether the core could start from noise, and at ss_m40 it read the frequency while the swing was still growing. A start-up run now kicks the tank with about 0.4 mV at codes 0 and 63 at vctrl 0.5 V and reports the loop gain as 1 + 2 Q sigma / omega0, from the envelope's growth and the tank's loaded Q from its admittance at the operating point with the core's negative conductance added back. With the 20-unit core the gain at code 63 was 2.20 at tt, 1.42 at ss_m40 (Q 7.06, envelope tenfold in 4.8 ns) and 2.54 at ff, against 2 (design review of the landed loop, F3). A core of 36 units with the fixed capacitor 20.1 um a side to give back the devices' extra capacitance gave 3.40, 2.39 and 3.65 with every range row held (vco bench, run ci17, stopped after its vco benches), at about 2.35 mA more core current at tt, and with R1 at 15.75 kOhm the bandwidth stayed centred (1.149 to 1.449 MHz over the corners, model bench bandwidth part, runs resize2). But the oscillator gain at the reset channel's code fell from 33.6 to 25.9 MHz/V at tt, and the model's settling run there settled at 15.54 us and held only 0.25 of its 2 us in 1900 cycles (run full/model_tt), where the 20-unit core settled at 10.13 us, so model_settled would have failed. The core went back to 20 units and R1 to 15 kOhm, and startup_gain stays in signoff/pending at 1.42 with that attempt. A wider core that keeps the gain (more base varactor beside it) is the next attempt.
 - The frequency is now read only once the swing is within 5 % of its final value. At ss_m40 the old reading had put the gain spread at 9.1 % and the mid-window gain at 45.8 MHz/V; read after settling they are 4.3 % and 34.9 MHz/V, and 103 of the 130 runs there run longer than 7.5 ns.
+- The vco bench's band runs read each frequency between 3 and 15 ns after a 1 mA kick, while the regulator and the varactor bias were still drifting (up to 0.2 MHz per ns at ss_m40), and at tt over the tail of the start-up's own frequency transient (about +0.15 MHz). A 20 mA kick now leaves the tank near its swing in the first cycle, the reading starts at 1.5 ns and each run stops once settled from 4 ns on, which took the band runs from 162,760 to 89,162 points at tt and from 218,167 to 99,052 at ss_m40 and moved the band's ends by 0.15 MHz at tt and up to 0.47 MHz at ss_m40 (runs before_* and cut3_*). In one trial the deck stopped a run that the post script then refused as not settled (code 39 at 0.5 V, ss_m40), because the two judged settling over windows anchored at different times; the deck now compares the window 2 to 3.5 ns before the end, as the post script does.
+- The band walk's oscillator runs start from an .ic on the tank that leaves a varactor gate about 0.16 V low, and the gate relaxes through 18.6 kOhm with a time constant of about 19 ns, so the frequency still drifts while a run is read (1471.1 to 1469.7 MHz at the LO from 3 to 24 ns at code 24, tt). At that code a 10 ns start read the gain at the reset channel 9.8 % lower and an 80 ns start 3.5 % higher than the 20 ns start of today, and three codes in one run between -4.3 and +0.05 %. The walk keeps its 20 ns start, and the figures it gives stand in signoff/pending (osc_gain_settling) until the runs start with the gate at its operating point.
 
 ## Linear loop
 
@@ -78,6 +81,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Tolerance at tt, 3 warm-up and 25 measured cycles: reltol 1e-3 gave locked 1, a 14.3 mV drift and 15.8 % agreement at 713 s of CPU a run; reltol 1e-4 gave locked 1, 13.2 mV and 15.9 % at 1063 to 1125 s. The pair runs at 1e-3. A 10 ps maximum step cut the points by a third but rejected 845 of 5820 steps, so the step stays at 6 ps.
 - Not mended: in model and transistors alike vctrl rises 85 to 125 mV above the fitted value over the first 3 to 5 cycles and then decays slowly, and the lags of cycles 2 to 4 run 0.2 to 0.6 ns above the settled mean. The lock cycles sit on the plateau, so the running mean stays within 25 mV, but the pair is not at its settled vctrl. We suspect the modulator's start from empty accumulators; no run has shown it yet.
 - With C1 at 100 pF, C2 at 1 pF and the pump's capacitance in the model, the loop bench's agreement read 15.79, 19.81 and 10.78 % at tt, ss_m40 and ff (run s3), but the base runs' four-cycle means of vctrl moved 42.9, 66.8 and 27.7 mV over the ten lock cycles, against 25 mV, so locked read 0 at every corner (divider errors 0, corrections -20.6, -19.4 and -24.4 mV). The model's base run at ff shows the cause: after the preset start the modulator gives nint for five periods, so the divider walks 0.24 ns a period, the first three up pulses run about 0.54 ns longer than the settled pattern (3.19, 2.95 and 2.71 ns against 2.65, 2.40 and 2.16) and vctrl climbs 100 to 180 mV in three cycles before it falls back over some twenty; the transistors climb further than the model. Starting node A at the settled sawtooth's low point (95 mV below C1 at ff) left the model's climb as it was (its drift 18.4 mV before, 23.9 after), and a longer warm-up still left 31 to 53 mV at tt and ff within the 23-cycle runs, where the slow part follows R1 C1. Not mended: lock_tt and lock_corners are in signoff/pending. A start whose reference edges follow the modulator's walk over its first periods, or a modulator that starts in its settled state, is the next thing to try.
+- At 6 ps the loop bench's transistor tank ran 0.43 MHz faster at the LO than at the fit's 6.8 ps, about 26 mV of vctrl, and a 12 ps pair stretched to match 6.8 ps instead drifted 20.51 mV at tt, because that offset had been cancelling part of an upward ramp of vctrl as the regulator's output rose by about 11 mV over the run (runs s12_tt and warp/*). The 16 ps pair is stretched to match the 6 ps pair, so the offset is still there; starting the regulator nearer its settled value was not tried.
 
 ## Logic
 
@@ -145,6 +149,7 @@ Each entry is something that did not work on the way, with its cause and the fix
 - The ripple bench's band search first ran as one transient that paused at each count. At ss_m40 a code measured just after a bit switched off read 4.7 MHz low and took about 200 ns to recover, and the search chose code 10 with node A at 0.56 V where a longer run reads code 11. Each count is now a short run of its own from the operating point, read over 14 tank periods from 15 ns. Such a run still reads 2 to 3 MHz above the settled oscillator (tt, code 32: 2890.4 MHz at 15 to 20 ns, 2888.3 MHz at 197 ns), so a decision as thin as ff's (code 42 kept 0.29 MHz above the threshold) is uncertain at that level.
 - In a .control block, let vectors vanish when the next tran makes a new plot, delete all on a paused run removes the save list, and reset drops saves. The ripple deck keeps its search state in the const plot and issues save again after each reset. An alter of a bit source that named a parameter the deck no longer had gave "no assignment found" sixty times, and signoff voided the run.
 - The ripple bench first fitted the LO phase from time zero and read I and Q 6 dB apart (-47.7 and -53.6 dBc) with -59 MHz/V of pushing, because vreg dips by 12 mV when the oscillator starts. The fit now leaves out the first 150 ns; a fit from 100 ns reads within 0.1 dB of one from 200 ns.
+- The sideband run's reading depended on where its phase fit began: from the same 400 ns run at tt, fits from 30 to 100 ns read -62.6 to -75.4 dBc, because the swinging oscillator draws about 1.6 mA more from vreg than at the operating point (1.91 mA at ss_m40), and vreg dipped 12 mV and was still 0.3 mV low at 350 ns (scratch runs sbA). A first 8 ns run now measures that step, and a current source carries it at the operating point and hands it to the oscillator in the first nanosecond; fits from 60 to 100 ns then read -69.55 to -70.39 dBc (scratch runs sbG), and the run is 260 ns with its fit from 60 ns, against 300 ns from 100 ns (spur_dbc -68.64 to -69.55 dBc at tt and -64.28 to -63.19 dBc at ss_m40, runs before_ripple_tt, after_ripple_tt and sbss).
 - Straight-line zero crossings read a synthetic -120 MHz/V of pushing as -122.7, because the interpolation error follows the phase. Each crossing is now placed on a local cubic, which reads -120.1.
 - Pushing taken from the rail run read -160 MHz/V, because the rail also reaches the tank past the regulator (the bit buffers, the converter and the LO buffers). With only the regulator's supply rippled the LO read -58.5 dBc, with everything else rippled and the regulator quiet -67.6 dBc, and -55.8 dBc with both. The pushing now comes from a second run with the ripple on the bandgap source, where only vreg moves.
 - On the extracted bank, runs of 600 ns and 400 ns took 653 to 676 s of CPU a corner under load. Two 350 ns runs, the last two 10 MHz periods of each fitted, take 486 to 513 s.
@@ -176,3 +181,10 @@ Each entry is something that did not work on the way, with its cause and the fix
 - Oscillator start-up, third attempt. On the 34-unit core of the second attempt, the loop bench's transistor run at ff started node A and C1 at the vctrl where the model's own run holds the preset code's LO on the channel (0.9276 V) instead of the fit's vstart (1.0395 V). The start moved the wrong way: over the lock cycles the LO ran 2.5 to 3.8 MHz below the channel (mean -3484.7 kHz), vctrl drifted 34.96 mV against 25, locked read 0 and the agreement 10.89 % (run su3/loop_ff, 2898 s of CPU). The transistors lock above the fit's vctrl, not below it, so the start is not the cause of the second attempt's drift, and the core stays at 20 units. After three recorded attempts startup_gain stays in signoff/pending at its best figure on the present core, 1.42 at ss_m40.
 - The ripple bench with the detector, the pump at code 1 and the filter in lock took 764 s of CPU at tt against 238 s without them (run f7/final_tt). The detector and pump sat in every short run of the band search, the lock-offset runs carried the whole oscillator and LO chain, and the pump's path came from a second 300 ns sideband run. The bench now runs three decks from one script: the search without the detector and pump, which ends on the same codes and tunings as before, the lock-offset runs with only the detector, pump and filter, and one sideband run with everything. Each path's share is the ripple at its node in that run times the oscillator's static gain from that node: for vctrl from a 22 ns run with node A 10 mV higher (36.1 MHz/V at tt), for vreg the pushing. At tt the pump's share reads -58.8 dBc against -58.0 dBc from the second run, and the bench takes 373 s of CPU (run f7b/tt_8). The two shares added with their phases read 0.4 to 3.5 dB above the measured sideband, because the static pushing overstates the pushing at 10 MHz.
 - A deck's runs on the circuit as ngspice first reads it took 10 to 20 % more CPU than after a reset, with the same points and iterations (matrix load 15.9 s against 13.9 s). Each ripple deck now resets before its first run.
+- The lock from reset on lo.va took 530,000 to 740,000 points a channel (93 to 148 s of CPU each in run ci22), because lo.va's analog output needs two time points each half LO cycle. On XSPICE's digital oscillator driven by lo.va's fitted law from vctrl and the bank bits it takes about 411,000 to 422,000 points; with steps of up to 1 ns the oscillator's phase then wandered by 1.3 kHz over 8 us windows after the lock, against 0.5 kHz on lo.va, so its steps are held to half an LO cycle. Every lock time read the same except three channels, which moved by 0.04 to 0.12 us (runs lock_tt and exp/ab_*).
+- Most of the settling run's 190 time points a reference cycle come from the transistor detector's and pump's switching (the delay chains, the reset and the pump's switches, in steps of 5 to 20 ps at trtol 1), not from the oscillator's and divider's edges, which are events: a maximum step of 3 ns in place of 1 ns saved 17 of 4,879 points. Judging the divider's lag instead of the LO error did not allow shorter windows, because the 1 to 3 kHz wander over 2 us windows is the loop's own.
+- The oscillator-kick run read the impulse sensitivity function 4 cycles after each kick, because the amplitude settles with a time constant of about 1.1 cycles and drags the phase meanwhile. Read 1 cycle after the kick with that tail fitted as a decaying exponential, the function came within 0.7 % rms of the 4-cycle reading on the same kicks, against 5 % without the tail, so 20 kicks 5 cycles apart at 100 points a cycle now serve for 36 kicks 10 cycles apart at 200 (15,154 points against 77,597 at tt, -124.96 against -125.03 dBc/Hz at 1 MHz).
+
+## CI time
+
+- Eighteen attempts, from run ci9 to run ci30, scheduled the same runs instead of cutting them: niceness classes for the settling run, the fit and the transistor pair, then eight simulation slots shared by the benches (scripts/slot.sh) with first and later classes, a wait on the machine's runnable count, a bounded yield, first-come order and an urgent class. Each moved CI by a few minutes either way (43.8 to 50.6 minutes and 18,815 to 23,269 s of CPU on this machine), because the run was bound by its CPU, and every wait that favoured one bench starved another: on a slower machine the bandwidth bench's runs waited for a slot until its 60 minutes ran out, so the pump fault caught nothing (runs ci24 and ci25, the landing of commit 8c4436e after 6,904 s, and a clean-clone run of commit b1cb7a6 that took 1 hour 59 minutes and 53,400 s, SIGNOFF FAIL). signoff also starts a configuration's benches in the order of the specification's rows, so the pump's 93 mismatch runs come before the mmd and loop benches whatever the [[bench]] order. The cause was a CPU-bound run scheduled instead of cut. The slots and the niceness classes are gone, signoff runs as many benches as the machine has cores, each bench keeps a few runs going, and the benches simulate less: the lock from reset on the digital oscillator, the loop pair at a 16 ps step, band runs that start near their swing and stop once settled, 20 kicks for the impulse sensitivity function, a shorter band walk, five points of the pump's window and a 15 ps step in the mmd bench. Run ci32 (clean clone of commit 07bd2c0, quiet machine) took 45.7 minutes and 17,820 s with three runs at once in the model bench and four in the vco bench, and its settling runs took 1,941 to 2,076 s under the load; with two in each, run ci33 (commit cac5b3d) took 39.8 minutes and 16,052 s, every figure the same. The settling run, about 1,290 s of CPU a corner on the transistor detector and pump, is still the longest chain, so the aims of 30 minutes and 10,250 s stay open (signoff/pending, ci_time).
