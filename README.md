@@ -190,7 +190,7 @@ CI is timed as the landing runs it, on a clean clone with nothing else running o
 | bandwidth | 496 | 413 | 452 | 530 / 449 / 526 | one oscillator run of the walk: 6,654 points, 26 to 78 s |
 | ripple | 470 | 504 | 464 | 464 / 492 / 454 | sideband run: 427 / 488 / 470 s |
 
-The pump fault repeats the bandwidth bench at every corner in the faults stage. The deck benches (pump with its 93 runs, mmd, and ldo, buf, bank and pfd, which no row uses), the logic bench, the flow and the other faults took the rest; signoff does not report them one by one.
+Crowding alone costs CPU here: `make loop CORNER=tt` on a fresh clone with nothing else running drew the bank and ran the loop bench in 310 s and 537 s of CPU (run fresh2, the tree of run ci33), against 849 s of CPU for the same bench inside run ci33. The pump fault repeats the bandwidth bench at every corner in the faults stage. The deck benches (pump with its 93 runs, mmd, and ldo, buf, bank and pfd, which no row uses), the logic bench, the flow and the other faults took the rest; signoff does not report them one by one.
 
 ## Plots
 
