@@ -180,7 +180,7 @@ With the charge law (runs f8/*, `make budget` at each corner) the budget gave 1.
 
 ### CI time
 
-CI is timed as the landing runs it, on a clean clone with nothing else running on the machine. On this machine (8 cores; a 30-million-step Python loop takes 2.2 s alone) run ci33 took 39.8 minutes and 16,052 s of CPU (user and system, /usr/bin/time over `.ci/run`) and ended SIGNOFF OPEN, where run ci28 of commit d08c284 took 45.1 minutes and 20,507 s on a machine of the same speed. The builds and make test took 79 s, signoff/skilo.toml 2310 s (the specification 2050 s, the faults 259 s) beside signoff/bank.toml. signoff runs as many benches at once as the machine has cores, and each command bench keeps a few ngspice runs going: the model and vco benches two, the bandwidth bench four, the loop bench its pair. The run is still bound by its CPU: the machine's load average stood at 11 to 16 on its 8 cores for most of it, so the settling runs, its longest chain, took 1,794 to 1,860 s where one took 1,287 s in a model bench run at tt under less load (run base/model_tt), and the aims of 30 minutes and 10,250 s stand in signoff/pending (ci_time). The command benches print their children's CPU (bench_cpu_s), and the longest run's analysis time is elapsed time under the run's load:
+CI is timed as the landing runs it, on a clean clone with nothing else running on the machine. On this machine (8 cores; a 30-million-step Python loop takes 2.2 s alone) run ci33 took 39.8 minutes and 16,052 s of CPU (user and system, /usr/bin/time over `.ci/run`) and ended SIGNOFF OPEN, where run ci28 of commit d08c284 took 45.1 minutes and 20,507 s on a machine of the same speed. The builds and make test took 79 s, signoff/skilo.toml 2310 s (the specification 2050 s, the faults 259 s) beside signoff/bank.toml. signoff runs as many benches at once as the machine has cores, and each command bench keeps a few ngspice runs going: the model bench two once its fit is done (the fit, about a minute at the start, runs its sweeps side by side), the vco bench two, the bandwidth bench four and the loop bench its pair. The run is still bound by its CPU: the machine's load average stood at 11 to 16 on its 8 cores for most of it, so the settling runs, its longest chain, took 1,794 to 1,860 s where one took 1,287 s in a model bench run at tt under less load (run base/model_tt), and the aims of 30 minutes and 10,250 s stand in signoff/pending (ci_time). The command benches print their children's CPU (bench_cpu_s), and the longest run's analysis time is elapsed time under the run's load:
 
 | Bench | tt (s) | ss_m40 (s) | ff (s) | ci28, tt / ss_m40 / ff (s) | Longest run, points and elapsed time at tt / ss_m40 / ff |
 |---|---|---|---|---|---|
