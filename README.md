@@ -30,7 +30,7 @@ skilo_ctrl is synthesisable SystemVerilog. It holds a 3-wire register port, the 
 
 A frame is 16 bits, MSB first, sampled on sclk rising edges while sen is high: a read flag, 7 address bits and 8 data bits. The port is sampled on ref, so sclk must stay below about 20 MHz.
 
-After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. Before the loop closes, the divider runs for eight reference cycles with the modulator on, the detector cleared and vctrl still held, so that the modulator's carry delays hold its own carries. The divider is then held in reset for a cycle, and the loop closes from an aligned start: the clear is released on one reference edge, and hold and the divider reset on the next. The divider's first edge comes about 1.3 ns after that edge, about 0.6 ns short of the bleed's 1.9 ns offset, so the ratio that the modulator gives on that edge is one LO cycle longer. The divider loads each ratio one period after it is given, so its edges from the third on lag by the offset and only the second comes about 0.9 ns early. Without the fill the modulator gave nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and the two shortfalls together took vctrl to 0.09 V after the close at 1492 MHz (doc/failures.md). Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac.
+After a write of ctrl.en the sequencer enables the regulator, waits 256 reference cycles, releases the divider reset and holds vctrl at 0.85 V with the detector cleared. The search sets one bit a step from the MSB, waits 32 cycles and counts fdiv edges over 1024 cycles with the modulator frozen at nint. A bit is kept when nint x count x 2^10 is at least nint x 2^20 + frac - 1536 nint, which is the target 1024 (nint + frac / 2^20) / nint less 1.5 counts. A window's count is the real count rounded down or up, by its phase to the divider's edges, so where a code lies close to that threshold the search can end on it or on the code above; the bandwidth rows judge both. A seventh count at the final code fails the search when it is more than 5 counts from the target. Before the loop closes, the divider runs for eight reference cycles with the modulator on, the detector cleared and vctrl still held, so that the modulator's carry delays hold its own carries. The divider is then held in reset for a cycle, and the loop closes from an aligned start: the clear is released on one reference edge, and hold and the divider reset on the next. The divider's first edge comes about 1.3 ns after that edge, about 0.6 ns short of the bleed's 1.9 ns offset, so the ratio that the modulator gives on that edge is one LO cycle longer. The divider loads each ratio one period after it is given, so its edges from the third on lag by the offset and only the second comes about 0.9 ns early. Without the fill the modulator gave nint for its first four periods, 4 frac / 2^20 LO cycles short of the mean ratio, and the two shortfalls together took vctrl to 0.09 V after the close at 1492 MHz (doc/failures.md). Lock needs four 1024-cycle windows in a row whose count is within one of 1024 with vctrl inside the pump's window comparators. Once locked, a failed window clears lock, sets lol and, with search_en, starts a new search, and so does any write of nint or frac. The search runs at the die's temperature of the moment, and its band is held for as long as the loop runs. At a held band the oscillator's frequency moves with temperature and vctrl follows it, so a drift of some tens of degrees after lock can take vctrl past one of the pump's window comparators, soonest where the settled vctrl already lies toward one of them. The next window to end then fails: lock clears, lol is set and, with search_en, a new search and close follow, and the LO is back on its channel about 85 us later and the lock output high about 120 us later, as the search, settling and lock-output times in the table under Lock from reset and settling show. Without search_en, or with manual_band, the band stays and lock rises again only after four good windows.
 
 The preset input (tied low in the application) starts a simulation in lock. With preset high at reset release the controller skips the start-up wait and the search, keeps its registers, releases the detector's clear on the first reference edge and hold and the divider reset on the second. There is no fill in this start, so the modulator leaves reset in the state that four steps on its reset word give, and the ratio it gives on the divider's first edge is one LO cycle longer, as after a search.
 
